@@ -1,0 +1,30 @@
+# zephrc build and sign-off
+
+CARGO ?= cargo
+ZEPHRC := target/release/zephrc
+JOBS ?= $(shell nproc)
+
+.PHONY: release models test signoff check clean
+
+release:
+	$(CARGO) build --release
+
+# characterise the CI sample and write its libraries
+models: release
+	$(ZEPHRC) characterise -j $(JOBS)
+	$(ZEPHRC) liberty
+
+test: release
+	$(CARGO) test --release
+
+signoff: models
+	signoff run signoff/zephrc.toml
+
+# run the tests, rebuild the models, sign off, then print what is still open
+check: test models
+	@status=0; signoff run signoff/zephrc.toml || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

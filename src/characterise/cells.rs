@@ -1,0 +1,80 @@
+//! The specification's cells
+
+use anyhow::{Result, bail};
+
+/// One cell kind, in every flavour
+#[derive(Clone, Copy, Debug)]
+pub struct CellKind {
+    pub base: &'static str,
+    pub output: &'static str,
+    pub function: &'static str,
+    /// Arcs as (pin, side states), each side state written as a `when` expression
+    pub arcs: &'static [(&'static str, &'static [&'static str])],
+}
+
+pub const CELLS: [CellKind; 6] = [
+    CellKind { base: "INVx3", output: "Y", function: "!A", arcs: &[("A", &[""])] },
+    CellKind { base: "BUFx4f", output: "Y", function: "A", arcs: &[("A", &[""])] },
+    CellKind {
+        base: "NAND2xp5",
+        output: "Y",
+        function: "!(A & B)",
+        arcs: &[("A", &["B"]), ("B", &["A"])],
+    },
+    CellKind {
+        base: "AOI21xp5",
+        output: "Y",
+        function: "!((A1 & A2) | B)",
+        arcs: &[
+            ("A1", &["A2 & !B"]),
+            ("A2", &["A1 & !B"]),
+            ("B", &["!A1 & !A2", "!A1 & A2", "A1 & !A2"]),
+        ],
+    },
+    CellKind {
+        base: "XOR2xp5",
+        output: "Y",
+        function: "(A ^ B)",
+        arcs: &[("A", &["!B", "B"]), ("B", &["!A", "A"])],
+    },
+    CellKind {
+        base: "MAJIxp5",
+        output: "Y",
+        function: "!((A & B) | (B & C) | (A & C))",
+        arcs: &[("A", &["!B & C", "B & !C"]), ("B", &["!A & C", "A & !C"]), ("C", &["!A & B", "A & !B"])],
+    },
+];
+
+pub fn find(base: &str) -> Result<&'static CellKind> {
+    match CELLS.iter().find(|kind| kind.base == base) {
+        Some(kind) => Ok(kind),
+        None => bail!("cell '{base}' is not one of zephrc's cells ({})", names().join(", ")),
+    }
+}
+
+pub fn names() -> Vec<&'static str> {
+    CELLS.iter().map(|kind| kind.base).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::logic::Expr;
+    use crate::model::driver::parse_when;
+
+    #[test]
+    fn every_side_state_sensitises_its_arc() {
+        for kind in CELLS {
+            let expr = Expr::parse(kind.function).unwrap();
+            for (pin, states) in kind.arcs {
+                for state in *states {
+                    let side = parse_when(state).unwrap();
+                    assert_eq!(side.len() + 1, expr.pins().len(), "{} {pin} {state}", kind.base);
+                    expr.output_rises(pin, &side).unwrap();
+                }
+            }
+            println!("{}: {} arcs", kind.base, kind.arcs.len());
+        }
+        assert!(find("NOR2xp33").is_err());
+    }
+}

@@ -1,0 +1,80 @@
+//! Corners from the locked limits file
+
+use crate::kit::Process;
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Deserialize)]
+struct Limits {
+    #[serde(default)]
+    corner: Vec<Corner>,
+}
+
+impl Corner {
+    pub fn process(&self) -> Result<Process> {
+        Process::parse(&self.process)
+    }
+
+    /// Temperatures above 125 C lie past the kit's models and tables
+    pub fn extrapolated(&self) -> bool {
+        self.temp > 125.0
+    }
+}
+
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("corner file {} is missing", path.display()))?;
+    let limits: Limits = toml::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+    if limits.corner.is_empty() {
+        bail!("{} defines no corner", path.display());
+    }
+    for corner in &limits.corner {
+        corner.process()?;
+        if !(corner.vdd > 0.0 && corner.vdd < 2.0) {
+            bail!("corner {} has an unusable vdd {}", corner.name, corner.vdd);
+        }
+    }
+    Ok(limits.corner)
+}
+
+pub fn find_corner(path: &Path, name: &str) -> Result<Corner> {
+    let corners = read_corners(path)?;
+    match corners.iter().find(|corner| corner.name == name) {
+        Some(corner) => Ok(corner.clone()),
+        None => bail!(
+            "corner '{name}' is not in {} ({})",
+            path.display(),
+            corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", ")
+        ),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_locked_corners() {
+        let corners = read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
+        assert_eq!(corners.len(), 8);
+        let hot = find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_150c").unwrap();
+        assert!(hot.extrapolated());
+        assert!(!corners[0].extrapolated());
+        assert!(find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_99c").is_err());
+        assert!(read_corners(Path::new("signoff/none.toml")).is_err());
+        let folder = std::env::temp_dir().join("zephrc-corner-test");
+        std::fs::create_dir_all(&folder).unwrap();
+        let garbled = folder.join("garbled.toml");
+        std::fs::write(&garbled, "[[corner]]\nname = \"x\"\nprocess = \"zz\"\nvdd = 0.7\ntemp = 25\n").unwrap();
+        assert!(read_corners(&garbled).is_err());
+    }
+}

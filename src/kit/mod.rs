@@ -1,0 +1,220 @@
+//! Kit access
+
+use anyhow::{Context, Result, bail};
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+pub mod netlist;
+
+pub use netlist::runtime_netlist;
+
+/// Threshold flavour of an ASAP7 cell
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Flavour {
+    R,
+    L,
+    SL,
+}
+
+impl Flavour {
+    pub const ALL: [Flavour; 3] = [Flavour::R, Flavour::L, Flavour::SL];
+
+    pub fn parse(text: &str) -> Result<Flavour> {
+        match text {
+            "R" => Ok(Flavour::R),
+            "L" => Ok(Flavour::L),
+            "SL" => Ok(Flavour::SL),
+            _ => bail!("unknown flavour '{text}': the kit has R, L and SL"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Flavour::R => "R",
+            Flavour::L => "L",
+            Flavour::SL => "SL",
+        }
+    }
+
+    pub fn cell_name(self, base: &str) -> String {
+        format!("{base}_ASAP7_75t_{}", self.name())
+    }
+}
+
+impl fmt::Display for Flavour {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        formatter.write_str(self.name())
+    }
+}
+
+/// Process corner of the device models
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Process {
+    Tt,
+    Ss,
+    Ff,
+}
+
+impl Process {
+    pub fn parse(text: &str) -> Result<Process> {
+        match text {
+            "tt" => Ok(Process::Tt),
+            "ss" => Ok(Process::Ss),
+            "ff" => Ok(Process::Ff),
+            _ => bail!("unknown process '{text}': the kit has tt, ss and ff"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Process::Tt => "tt",
+            Process::Ss => "ss",
+            Process::Ff => "ff",
+        }
+    }
+
+    fn model_file(self) -> &'static str {
+        match self {
+            Process::Tt => "7nm_TT.pm",
+            Process::Ss => "7nm_SS.pm",
+            Process::Ff => "7nm_FF.pm",
+        }
+    }
+}
+
+/// Files of the one kit zephrc supports, ASAP7
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub root: PathBuf,
+    pub platform: PathBuf,
+}
+
+impl Kit {
+    /// Open a kit by name under $PDK_ROOT and $FLOW_HOME, checking that its files exist.
+    pub fn open(name: &str) -> Result<Kit> {
+        if name != "asap7" {
+            bail!("unknown kit '{name}': zephrc supports only asap7");
+        }
+        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+        let flow_home = std::env::var("FLOW_HOME").unwrap_or_else(|_| "/opt/orfs/flow".into());
+        Kit::at(
+            Path::new(&pdk_root).join("asap7"),
+            Path::new(&flow_home).join("platforms/asap7"),
+        )
+    }
+
+    pub fn at(root: PathBuf, platform: PathBuf) -> Result<Kit> {
+        let kit = Kit { root, platform };
+        for flavour in Flavour::ALL {
+            require(&kit.netlist(flavour))?;
+            require(&kit.lef(flavour))?;
+        }
+        require(&kit.osdi())?;
+        Ok(kit)
+    }
+
+    pub fn netlist(&self, flavour: Flavour) -> PathBuf {
+        self.root
+            .join(format!("netlist/asap7sc7p5t_28_{}.sp", flavour.name()))
+    }
+
+    pub fn lef(&self, flavour: Flavour) -> PathBuf {
+        self.platform
+            .join(format!("lef/asap7sc7p5t_28_{}_1x_220121a.lef", flavour.name()))
+    }
+
+    pub fn osdi(&self) -> PathBuf {
+        self.root.join("models/osdi/bsimcmg.osdi")
+    }
+
+    pub fn models(&self, process: Process) -> Result<PathBuf> {
+        let path = self.root.join("models/ngspice").join(process.model_file());
+        require(&path)?;
+        Ok(path)
+    }
+
+    pub fn rc_setup(&self) -> Result<PathBuf> {
+        let path = self.platform.join("setRC.tcl");
+        require(&path)?;
+        Ok(path)
+    }
+
+    /// Read a cell's area (um2) from the platform's cell LEF.
+    pub fn area(&self, flavour: Flavour, cell: &str) -> Result<f64> {
+        let path = self.lef(flavour);
+        let text = std::fs::read_to_string(&path)
+            .with_context(|| format!("cannot read {}", path.display()))?;
+        lef_area(&text, cell).with_context(|| format!("in {}", path.display()))
+    }
+}
+
+fn require(path: &Path) -> Result<()> {
+    if !path.is_file() {
+        bail!("kit file {} is missing", path.display());
+    }
+    Ok(())
+}
+
+/// Area of one macro in LEF text, from its SIZE statement
+pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
+    let mut inside = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let parse = |word: &str| -> Result<f64> {
+                    word.trim_end_matches(';')
+                        .parse::<f64>()
+                        .with_context(|| format!("line {}: bad SIZE '{}'", number + 1, line.trim()))
+                };
+                return Ok(parse(width)? * parse(height)?);
+            }
+            ["END", name] if inside && *name == cell => {
+                bail!("macro {cell} has no SIZE")
+            }
+            _ => {}
+        }
+    }
+    bail!("macro {cell} is not in the LEF")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wrong_kit_name_fails() {
+        let error = Kit::open("nokit").unwrap_err().to_string();
+        println!("nokit: {error}");
+        assert!(error.contains("nokit"));
+    }
+
+    #[test]
+    fn missing_kit_file_is_named() {
+        let error = Kit::at("/nonexistent/asap7".into(), "/nonexistent/platform".into())
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("asap7sc7p5t_28_R.sp"), "{error}");
+    }
+
+    #[test]
+    fn lef_area_reads_size() {
+        let text = "MACRO A_X\n  SIZE 0.5 BY 0.27 ;\nEND A_X\nMACRO INV\n  CLASS CORE ;\n  SIZE 0.27 BY 0.27 ;\nEND INV\n";
+        let area = lef_area(text, "INV").unwrap();
+        assert!((area - 0.0729).abs() < 1e-12);
+        assert!(lef_area(text, "NAND").is_err());
+        let garbled = "MACRO INV\n  SIZE 0.2x7 BY 0.27 ;\nEND INV\n";
+        let error = lef_area(garbled, "INV").unwrap_err().to_string();
+        assert!(error.contains("line 2"), "{error}");
+        assert!(lef_area("MACRO INV\nEND INV\n", "INV").is_err());
+    }
+
+    #[test]
+    fn kit_area_of_invx3() {
+        let kit = Kit::open("asap7").unwrap();
+        let area = kit.area(Flavour::R, "INVx3_ASAP7_75t_R").unwrap();
+        println!("INVx3_ASAP7_75t_R area {area}");
+        assert!((area - 0.0729).abs() < 1e-9);
+    }
+}

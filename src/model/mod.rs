@@ -1,0 +1,5 @@
+//! Tables and model files
+
+pub mod driver;
+pub mod syntax;
+pub mod table;

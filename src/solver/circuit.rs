@@ -1,0 +1,267 @@
+//! Circuit description
+
+use std::collections::HashMap;
+use std::sync::Arc;
+
+use anyhow::{Context, Result, bail, ensure};
+
+use super::waveform::Waveform;
+
+/// Current-source model of one cell stage between an input and an output node.
+pub trait StageModel: Send + Sync {
+    /// Current out of the cell into its output node (mA) at (vin, vout), with d/dvin and d/dvout.
+    fn current(&self, vin: f64, vout: f64) -> Result<(f64, f64, f64)>;
+    /// Miller capacitance between input and output, and output capacitance to ground (fF).
+    fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)>;
+}
+
+/// Handle to a node of one `Circuit`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct NodeId(pub(crate) usize);
+
+impl NodeId {
+    pub const GROUND: NodeId = NodeId(0);
+
+    pub fn is_ground(self) -> bool {
+        self.0 == 0
+    }
+}
+
+#[derive(Debug, Clone)]
+pub(crate) struct Resistor {
+    pub a: NodeId,
+    pub b: NodeId,
+    pub kohm: f64,
+}
+
+#[derive(Debug, Clone)]
+pub(crate) struct Capacitor {
+    pub a: NodeId,
+    pub b: NodeId,
+    pub ff: f64,
+}
+
+#[derive(Debug, Clone)]
+pub(crate) struct Source {
+    pub node: NodeId,
+    pub waveform: Waveform,
+}
+
+#[derive(Clone)]
+pub(crate) struct Driver {
+    pub input: NodeId,
+    pub output: NodeId,
+    pub model: Arc<dyn StageModel>,
+}
+
+/// Netlist of resistors, capacitors, grounded voltage sources and cell drivers.
+///
+/// Element values are checked when the circuit is simulated, so the adding
+/// calls never fail.
+#[derive(Clone)]
+pub struct Circuit {
+    names: Vec<String>,
+    index: HashMap<String, NodeId>,
+    pub(crate) resistors: Vec<Resistor>,
+    pub(crate) capacitors: Vec<Capacitor>,
+    pub(crate) sources: Vec<Source>,
+    pub(crate) drivers: Vec<Driver>,
+}
+
+impl Default for Circuit {
+    fn default() -> Self {
+        Self::new()
+    }
+}
+
+impl Circuit {
+    pub fn new() -> Self {
+        Circuit {
+            names: vec!["0".to_string()],
+            index: HashMap::new(),
+            resistors: Vec::new(),
+            capacitors: Vec::new(),
+            sources: Vec::new(),
+            drivers: Vec::new(),
+        }
+    }
+
+    /// Creates the node or returns the existing one. "0" and "gnd" (any case) are ground.
+    pub fn node(&mut self, name: &str) -> NodeId {
+        if name == "0" || name.eq_ignore_ascii_case("gnd") {
+            return NodeId::GROUND;
+        }
+        if let Some(&node) = self.index.get(name) {
+            return node;
+        }
+        let node = NodeId(self.names.len());
+        self.names.push(name.to_string());
+        self.index.insert(name.to_string(), node);
+        node
+    }
+
+    /// Name of a node, or "?" for a handle from another circuit.
+    pub fn name(&self, node: NodeId) -> &str {
+        self.names.get(node.0).map_or("?", String::as_str)
+    }
+
+    /// Number of nodes including ground.
+    pub fn node_count(&self) -> usize {
+        self.names.len()
+    }
+
+    pub fn resistor(&mut self, a: NodeId, b: NodeId, kohm: f64) {
+        self.resistors.push(Resistor { a, b, kohm });
+    }
+
+    pub fn capacitor(&mut self, a: NodeId, b: NodeId, ff: f64) {
+        self.capacitors.push(Capacitor { a, b, ff });
+    }
+
+    /// Voltage source from `node` to ground.
+    pub fn source(&mut self, node: NodeId, waveform: Waveform) {
+        self.sources.push(Source { node, waveform });
+    }
+
+    pub fn driver(&mut self, input: NodeId, output: NodeId, model: Arc<dyn StageModel>) {
+        self.drivers.push(Driver {
+            input,
+            output,
+            model,
+        });
+    }
+
+    /// Rejects bad element values, misplaced sources and drivers, and nodes without a DC path to ground.
+    pub fn check(&self) -> Result<()> {
+        let count = self.names.len();
+        let known = |node: NodeId| -> Result<()> {
+            ensure!(
+                node.0 < count,
+                "node handle {} does not belong to this circuit",
+                node.0
+            );
+            Ok(())
+        };
+
+        // Check passive elements
+        for resistor in &self.resistors {
+            known(resistor.a)?;
+            known(resistor.b)?;
+            let label = format!(
+                "resistor {}-{}",
+                self.name(resistor.a),
+                self.name(resistor.b)
+            );
+            ensure!(
+                resistor.kohm.is_finite() && resistor.kohm > 0.0,
+                "{label} has the value {} kOhm, which is not positive and finite",
+                resistor.kohm
+            );
+            ensure!(
+                resistor.a != resistor.b,
+                "{label} connects a node to itself"
+            );
+        }
+        for capacitor in &self.capacitors {
+            known(capacitor.a)?;
+            known(capacitor.b)?;
+            let label = format!(
+                "capacitor {}-{}",
+                self.name(capacitor.a),
+                self.name(capacitor.b)
+            );
+            ensure!(
+                capacitor.ff.is_finite() && capacitor.ff > 0.0,
+                "{label} has the value {} fF, which is not positive and finite",
+                capacitor.ff
+            );
+            ensure!(
+                capacitor.a != capacitor.b,
+                "{label} connects a node to itself"
+            );
+        }
+
+        // Check sources
+        let mut driven = vec![false; count];
+        for source in &self.sources {
+            known(source.node)?;
+            let name = self.name(source.node);
+            ensure!(
+                !source.node.is_ground(),
+                "a voltage source is placed on ground"
+            );
+            ensure!(
+                !driven[source.node.0],
+                "node {name} has two voltage sources"
+            );
+            driven[source.node.0] = true;
+            source
+                .waveform
+                .check()
+                .with_context(|| format!("source on node {name}"))?;
+        }
+
+        // Check drivers
+        for driver in &self.drivers {
+            known(driver.input)?;
+            known(driver.output)?;
+            let output = self.name(driver.output);
+            ensure!(
+                !driver.output.is_ground(),
+                "a driver output is placed on ground"
+            );
+            ensure!(
+                !driven[driver.output.0],
+                "driver output {output} is also a voltage source node"
+            );
+            ensure!(
+                driver.input != driver.output,
+                "driver input and output are both node {output}"
+            );
+        }
+
+        // Find nodes without a DC path
+        let mut parent: Vec<usize> = (0..count).collect();
+        fn root(parent: &mut [usize], mut node: usize) -> usize {
+            while parent[node] != node {
+                parent[node] = parent[parent[node]];
+                node = parent[node];
+            }
+            node
+        }
+        let anchored = self
+            .sources
+            .iter()
+            .map(|source| source.node)
+            .chain(self.drivers.iter().map(|driver| driver.output));
+        for node in anchored {
+            let top = root(&mut parent, node.0);
+            let ground = root(&mut parent, 0);
+            parent[top] = ground;
+        }
+        for resistor in &self.resistors {
+            let a = root(&mut parent, resistor.a.0);
+            let b = root(&mut parent, resistor.b.0);
+            parent[a] = b;
+        }
+        let ground = root(&mut parent, 0);
+        let floating: Vec<&str> = (1..count)
+            .filter(|&node| root(&mut parent, node) != ground)
+            .map(|node| self.names[node].as_str())
+            .collect();
+        if !floating.is_empty() {
+            let shown: Vec<&str> = floating.iter().take(8).copied().collect();
+            bail!(
+                "{} node(s) have no DC path to ground, so the matrix would be singular: {}{}",
+                floating.len(),
+                shown.join(", "),
+                if floating.len() > shown.len() {
+                    ", ..."
+                } else {
+                    ""
+                }
+            );
+        }
+        Ok(())
+    }
+}

@@ -1,0 +1,15 @@
+//! Transient solver
+
+mod circuit;
+mod measure;
+mod mna;
+mod transient;
+mod waveform;
+
+pub use circuit::{Circuit, NodeId, StageModel};
+pub use measure::{Stats, Waveforms};
+pub use transient::{Settings, transient};
+pub use waveform::Waveform;
+
+#[cfg(test)]
+mod tests;

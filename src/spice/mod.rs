@@ -1,0 +1,226 @@
+//! ngspice decks and runs
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+pub mod output;
+
+pub use output::{echo_values, read_wrdata};
+
+/// Deck templates, compiled into the binary from templates/
+pub fn template(name: &str) -> Result<&'static str> {
+    match name {
+        "dc_current" => Ok(include_str!("../../templates/dc_current.sp")),
+        "ac_capacitance" => Ok(include_str!("../../templates/ac_capacitance.sp")),
+        "input_capacitance" => Ok(include_str!("../../templates/input_capacitance.sp")),
+        _ => bail!("no deck template named '{name}'"),
+    }
+}
+
+/// Fill {{key}} fields of a template; an unknown or unused field is an error.
+pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
+    let mut output = String::with_capacity(template.len() * 2);
+    let mut rest = template;
+    let mut used = std::collections::BTreeSet::new();
+    while let Some(start) = rest.find("{{") {
+        output.push_str(&rest[..start]);
+        let end = rest[start..]
+            .find("}}")
+            .with_context(|| format!("unclosed field in template near '{}'", &rest[start..(start + 20).min(rest.len())]))?;
+        let key = &rest[start + 2..start + end];
+        let value = fields
+            .get(key)
+            .with_context(|| format!("template field '{key}' has no value"))?;
+        output.push_str(value);
+        used.insert(key);
+        rest = &rest[start + end + 2..];
+    }
+    output.push_str(rest);
+    for key in fields.keys() {
+        if !used.contains(key) {
+            bail!("value for '{key}' has no field in the template");
+        }
+    }
+    Ok(output)
+}
+
+/// One ngspice run in a folder of its own
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+}
+
+/// What a finished run left behind
+#[derive(Clone, Debug)]
+pub struct Finished {
+    pub name: String,
+    pub folder: PathBuf,
+    pub log: String,
+}
+
+/// Worker pool that runs ngspice decks
+pub struct Pool {
+    pub workers: usize,
+    pub root: PathBuf,
+    pub osdi: PathBuf,
+    pub program: String,
+}
+
+impl Pool {
+    pub fn new(root: &Path, osdi: &Path, workers: usize) -> Pool {
+        Pool {
+            workers: workers.max(1),
+            root: root.to_path_buf(),
+            osdi: osdi.to_path_buf(),
+            program: "ngspice".into(),
+        }
+    }
+
+    /// Run a batch; every run must finish cleanly or the batch fails naming the deck.
+    pub fn run(&self, batch: &str, jobs: Vec<Job>) -> Result<Vec<Finished>> {
+        let folder = self.root.join(batch);
+        std::fs::create_dir_all(&folder)?;
+
+        // write decks and the job list
+        let mut list = String::new();
+        let mut prepared = Vec::new();
+        for job in &jobs {
+            let run_folder = folder.join(&job.name);
+            std::fs::create_dir_all(&run_folder)?;
+            std::fs::write(run_folder.join("deck.sp"), &job.deck)?;
+            std::fs::write(
+                run_folder.join(".spiceinit"),
+                format!("set num_threads=1\nosdi {}\n", self.osdi.display()),
+            )?;
+            list.push_str(&format!(
+                "cd {} && {} -b -o run.log deck.sp\n",
+                run_folder.display(),
+                self.program
+            ));
+            prepared.push((job.name.clone(), run_folder));
+        }
+        std::fs::write(self.root.join(format!("{batch}.jobs")), list)?;
+
+        // run them
+        let next = AtomicUsize::new(0);
+        let done = AtomicUsize::new(0);
+        let results: Mutex<Vec<Option<Result<Finished>>>> = Mutex::new((0..prepared.len()).map(|_| None).collect());
+        let total = prepared.len();
+        std::thread::scope(|scope| {
+            for _ in 0..self.workers.min(total.max(1)) {
+                scope.spawn(|| {
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        if index >= total {
+                            break;
+                        }
+                        let (name, run_folder) = &prepared[index];
+                        let result = self.run_one(name, run_folder);
+                        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+                        eprintln!("  {batch}: {count}/{total} {name}{}", if result.is_ok() { "" } else { " FAILED" });
+                        results.lock().unwrap()[index] = Some(result);
+                    }
+                });
+            }
+        });
+        let _ = std::io::stderr().flush();
+        results
+            .into_inner()
+            .unwrap()
+            .into_iter()
+            .map(|result| result.expect("every job runs"))
+            .collect()
+    }
+
+    fn run_one(&self, name: &str, folder: &Path) -> Result<Finished> {
+        let deck = folder.join("deck.sp");
+        let status = Command::new(&self.program)
+            .args(["-b", "-o", "run.log", "deck.sp"])
+            .current_dir(folder)
+            .stdin(std::process::Stdio::null())
+            .stdout(std::process::Stdio::null())
+            .stderr(std::process::Stdio::piped())
+            .output()
+            .with_context(|| format!("cannot start {} for {}", self.program, deck.display()))?;
+        let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
+        let stderr = String::from_utf8_lossy(&status.stderr).to_string();
+        if !status.status.success() {
+            bail!("ngspice failed on {} ({}): {}", deck.display(), status.status, first_problem(&log, &stderr));
+        }
+        if let Some(problem) = find_problem(&log).or_else(|| find_problem(&stderr)) {
+            bail!("ngspice reported a problem on {}: {problem}", deck.display());
+        }
+        Ok(Finished { name: name.to_string(), folder: folder.to_path_buf(), log })
+    }
+}
+
+/// First line of a log that says a run went wrong
+pub fn find_problem(log: &str) -> Option<String> {
+    log.lines()
+        .find(|line| {
+            let lower = line.to_ascii_lowercase();
+            lower.contains("error")
+                || lower.contains("too small")
+                || lower.contains("failed")
+                || lower.contains("singular")
+                || lower.contains("aborted")
+                || lower.contains("no convergence")
+        })
+        .map(|line| line.trim().to_string())
+}
+
+fn first_problem(log: &str, stderr: &str) -> String {
+    find_problem(log)
+        .or_else(|| find_problem(stderr))
+        .or_else(|| stderr.lines().last().map(str::to_string))
+        .unwrap_or_else(|| "no message".into())
+}
+
+/// Format a number for a deck with enough digits
+pub fn number(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fill_checks_fields() {
+        let mut fields = BTreeMap::new();
+        fields.insert("a", "1".to_string());
+        assert_eq!(fill("x {{a}} y", &fields).unwrap(), "x 1 y");
+        assert!(fill("x {{b}} y", &fields).unwrap_err().to_string().contains("'b'"));
+        assert!(fill("x y", &fields).unwrap_err().to_string().contains("'a'"));
+        assert!(fill("x {{a y", &fields).is_err());
+    }
+
+    #[test]
+    fn problems_are_found() {
+        assert!(find_problem("Note: fine\nReference value : 1\n").is_none());
+        assert!(find_problem("doAnalyses: TRAN:  Timestep too small").is_some());
+        assert!(find_problem("Error: no such vector").is_some());
+        assert!(find_problem("tout  failed!").is_some());
+    }
+
+    #[test]
+    fn failing_deck_is_named() {
+        let root = std::env::temp_dir().join("zephrc-pool-test");
+        let _ = std::fs::remove_dir_all(&root);
+        let kit = crate::kit::Kit::open("asap7").unwrap();
+        let pool = Pool::new(&root, &kit.osdi(), 2);
+        let good = Job { name: "good".into(), deck: "good deck\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n".into() };
+        let bad = Job { name: "bad".into(), deck: "bad deck\nr1 a 0 1k\nv1 a 0 1\nq9 x y\n.op\n.end\n".into() };
+        let error = pool.run("batch", vec![good.clone(), bad]).unwrap_err().to_string();
+        println!("bad deck: {error}");
+        assert!(error.contains("bad/deck.sp"), "{error}");
+        let list = std::fs::read_to_string(root.join("batch.jobs")).unwrap();
+        assert_eq!(list.lines().count(), 2);
+    }
+}

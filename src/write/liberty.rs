@@ -1,0 +1,507 @@
+//! Liberty writer
+
+use crate::characterise::logic::Expr;
+use crate::model::driver::{ArcModel, CellModel};
+use crate::model::syntax::{Group, format_number};
+use crate::model::table::Table;
+use crate::solver::{self, Circuit, Settings, Waveform};
+use anyhow::{Context, Result, bail, ensure};
+use std::sync::Arc;
+
+/// Input slews (ps, 10 to 90 %) of every timing table
+pub const SLEWS: [f64; 13] = [5.0, 7.5, 10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 120.0, 160.0, 240.0, 320.0];
+
+/// Output loads (fF) of every timing table
+pub const LOADS: [f64; 14] = [0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 69.12, 92.16];
+
+/// Share of the arc bound that interpolation between grid points may use
+pub const REFINE_SHARE: f64 = 0.25;
+
+/// Rounds of midpoint insertion
+pub const REFINE_PASSES: usize = 3;
+
+/// Delay and slew of one arc at one point
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+/// Solve one arc with a straight-ramp input and a lumped load.
+pub fn arc_timing(arc: &ArcModel, vdd: f64, input_rises: bool, output_rises: bool, slew: f64, load: f64) -> Result<Timing> {
+    let ramp = slew / 0.8;
+    let start = 10.0;
+    let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+    let mut circuit = Circuit::new();
+    let input = circuit.node("in");
+    let output = circuit.node("out");
+    let ground = circuit.node("0");
+    circuit.source(input, Waveform::Ramp { start, duration: ramp, from, to });
+    circuit.capacitor(output, ground, load);
+    circuit.driver(input, output, Arc::new(arc.tables.clone()));
+
+    // extend the run until the output has settled, a bounded number of times
+    let mut stop = start + ramp + 100.0 + 6.0 * load;
+    for _ in 0..6 {
+        let waveforms = solver::transient(&circuit, &Settings::new(stop))
+            .with_context(|| format!("arc {} at slew {slew} ps, load {load} fF", arc.pin))?;
+        let crossing = |level: f64, rising: bool| waveforms.crossing(output, level * vdd, rising, 0.0);
+        let input_middle = waveforms
+            .crossing(input, 0.5 * vdd, input_rises, 0.0)
+            .context("input never crosses 50 %")?;
+        let (low, high) = if output_rises { (0.1, 0.9) } else { (0.9, 0.1) };
+        if let (Some(middle), Some(first), Some(last)) =
+            (crossing(0.5, output_rises), crossing(low, output_rises), crossing(high, output_rises))
+        {
+            return Ok(Timing { delay: middle - input_middle, slew: last - first });
+        }
+        stop *= 2.0;
+    }
+    bail!("arc {} at slew {slew} ps, load {load} fF: output never completes its edge", arc.pin)
+}
+
+/// Timing tables of one pin: (cell_rise, rise_transition, cell_fall, fall_transition)
+pub struct PinTables {
+    pub pin: String,
+    pub sense: &'static str,
+    pub rise: Option<(Table, Table)>,
+    pub fall: Option<(Table, Table)>,
+}
+
+/// Delays and slews of one pin on a grid, row-major over (slew, load)
+pub struct PinValues {
+    pub pin: String,
+    pub sense: &'static str,
+    pub rise: Option<(Vec<f64>, Vec<f64>)>,
+    pub fall: Option<(Vec<f64>, Vec<f64>)>,
+}
+
+/// Build the tables of every related pin, taking the slowest side state at each point.
+pub fn pin_tables(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec<PinTables>> {
+    let table = |values: Vec<f64>| Table::new(vec![slews.to_vec(), loads.to_vec()], values);
+    let pack = |slot: Option<(Vec<f64>, Vec<f64>)>| -> Result<Option<(Table, Table)>> {
+        slot.map(|(delays, transitions)| Ok((table(delays)?, table(transitions)?))).transpose()
+    };
+    pin_values(model, slews, loads)?
+        .into_iter()
+        .map(|values| Ok(PinTables { pin: values.pin, sense: values.sense, rise: pack(values.rise)?, fall: pack(values.fall)? }))
+        .collect()
+}
+
+/// Solve every related pin at each (slew, load), taking the slowest side state at each point.
+pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec<PinValues>> {
+    let expr = Expr::parse(&model.function)?;
+    let mut pins: Vec<String> = Vec::new();
+    for arc in &model.arcs {
+        if !pins.contains(&arc.pin) {
+            pins.push(arc.pin.clone());
+        }
+    }
+    let mut result = Vec::new();
+    for pin in pins {
+        let sense = expr.sense(&pin)?.liberty();
+        let mut rise: Option<(Vec<f64>, Vec<f64>)> = None;
+        let mut fall: Option<(Vec<f64>, Vec<f64>)> = None;
+        for arc in model.arcs.iter().filter(|arc| arc.pin == pin) {
+            for input_rises in [true, false] {
+                let output_rises = expr.output_rises(&pin, &arc.side)? == input_rises;
+                let mut delays = Vec::with_capacity(slews.len() * loads.len());
+                let mut transitions = Vec::with_capacity(slews.len() * loads.len());
+                for &slew in slews {
+                    for &load in loads {
+                        let timing = arc_timing(arc, model.voltage, input_rises, output_rises, slew, load)
+                            .with_context(|| format!("{} {}", model.cell, arc.when()))?;
+                        delays.push(timing.delay);
+                        transitions.push(timing.slew);
+                    }
+                }
+                let slot = if output_rises { &mut rise } else { &mut fall };
+                match slot {
+                    None => *slot = Some((delays, transitions)),
+                    Some((worst_delays, worst_transitions)) => {
+                        for index in 0..delays.len() {
+                            worst_delays[index] = worst_delays[index].max(delays[index]);
+                            worst_transitions[index] = worst_transitions[index].max(transitions[index]);
+                        }
+                    }
+                }
+            }
+        }
+        result.push(PinValues { pin, sense, rise, fall });
+    }
+    Ok(result)
+}
+
+/// Header data of one library
+pub struct LibraryHeader<'a> {
+    pub name: &'a str,
+    pub corner: &'a str,
+    pub process: &'a str,
+    pub voltage: f64,
+    pub temperature: f64,
+}
+
+/// Write a whole library from cell models
+pub fn library(header: &LibraryHeader, cells: &[(CellModel, Vec<PinTables>)]) -> Result<String> {
+    ensure!(!cells.is_empty(), "library {} has no cells", header.name);
+    let mut library = Group::new("library", vec![header.name.to_string()]);
+    let mut comment = format!(
+        "Generated by zephrc liberty from zephrc's own ngspice characterisation at {}",
+        header.corner
+    );
+    if header.temperature > 125.0 {
+        comment.push_str(&format!(
+            "; {} C is extrapolated, above the 125 C range of the kit's models and tables",
+            header.temperature
+        ));
+    }
+    library.push_simple("comment", comment);
+    library.push_simple("delay_model", "table_lookup");
+    library.push_simple("time_unit", "1ps");
+    library.push_simple("voltage_unit", "1V");
+    library.push_simple("current_unit", "1mA");
+    library.push_simple("pulling_resistance_unit", "1kohm");
+    library.push_simple("leakage_power_unit", "1pW");
+    library.push_complex("capacitive_load_unit", vec!["1".into(), "ff".into()]);
+    library.push_complex("voltage_map", vec!["VDD".into(), format_number(header.voltage)]);
+    library.push_complex("voltage_map", vec!["VSS".into(), "0".into()]);
+    for (name, value) in [
+        ("input_threshold_pct_rise", 50.0),
+        ("input_threshold_pct_fall", 50.0),
+        ("output_threshold_pct_rise", 50.0),
+        ("output_threshold_pct_fall", 50.0),
+        ("slew_lower_threshold_pct_rise", 10.0),
+        ("slew_lower_threshold_pct_fall", 10.0),
+        ("slew_upper_threshold_pct_rise", 90.0),
+        ("slew_upper_threshold_pct_fall", 90.0),
+        ("slew_derate_from_library", 1.0),
+        ("nom_process", 1.0),
+    ] {
+        library.push_simple(name, format_number(value));
+    }
+    library.push_simple("nom_temperature", format_number(header.temperature));
+    library.push_simple("nom_voltage", format_number(header.voltage));
+    let mut templates: Vec<(Vec<f64>, Vec<f64>)> = Vec::new();
+    for (model, tables) in cells {
+        let (delay, _) = tables
+            .first()
+            .and_then(|pin| pin.rise.as_ref().or(pin.fall.as_ref()))
+            .with_context(|| format!("{} has no timing table", model.cell))?;
+        let axes = (delay.axes[0].clone(), delay.axes[1].clone());
+        if !templates.contains(&axes) {
+            templates.push(axes);
+        }
+    }
+    let largest_slew = templates.iter().map(|(slews, _)| *slews.last().unwrap()).fold(0.0, f64::max);
+    library.push_simple("default_max_transition", format_number(largest_slew));
+    let mut conditions = Group::new("operating_conditions", vec![header.corner.to_string()]);
+    conditions.push_simple("process", "1");
+    conditions.push_simple("temperature", format_number(header.temperature));
+    conditions.push_simple("voltage", format_number(header.voltage));
+    library.push_group(conditions);
+    library.push_simple("default_operating_conditions", header.corner.to_string());
+
+    let template_name = |index: usize| format!("delay_template_{}", index + 1);
+    for (index, (slews, loads)) in templates.iter().enumerate() {
+        let mut template = Group::new("lu_table_template", vec![template_name(index)]);
+        template.push_simple("variable_1", "input_net_transition");
+        template.push_simple("variable_2", "total_output_net_capacitance");
+        template.push_complex("index_1", vec![join(slews)]);
+        template.push_complex("index_2", vec![join(loads)]);
+        library.push_group(template);
+    }
+
+    for (model, tables) in cells {
+        let (delay, _) = tables[0].rise.as_ref().or(tables[0].fall.as_ref()).unwrap();
+        let axes = (delay.axes[0].clone(), delay.axes[1].clone());
+        let index = templates.iter().position(|known| *known == axes).unwrap();
+        library.push_group(cell_group(model, tables, &template_name(index), &axes.1)?);
+    }
+    Ok(format!(
+        "/* {} at {}, written by zephrc liberty */\n{}",
+        header.name,
+        header.corner,
+        library.write()
+    ))
+}
+
+fn cell_group(model: &CellModel, tables: &[PinTables], template: &str, loads: &[f64]) -> Result<Group> {
+    let mut cell = Group::new("cell", vec![model.cell.clone()]);
+    cell.push_simple("area", format_number(model.area));
+    for (name, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        let mut pin = Group::new("pg_pin", vec![name.to_string()]);
+        pin.push_simple("voltage_name", name);
+        pin.push_simple("pg_type", kind);
+        cell.push_group(pin);
+    }
+    for input in &model.inputs {
+        let mut pin = Group::new("pin", vec![input.name.clone()]);
+        pin.push_simple("direction", "input");
+        pin.push_simple("related_power_pin", "VDD");
+        pin.push_simple("related_ground_pin", "VSS");
+        let average = 0.5 * (input.rise_capacitance + input.fall_capacitance);
+        pin.push_simple("capacitance", format_number(average));
+        pin.push_simple("rise_capacitance", format_number(input.rise_capacitance));
+        pin.push_simple("fall_capacitance", format_number(input.fall_capacitance));
+        cell.push_group(pin);
+    }
+    let mut output = Group::new("pin", vec![model.output.clone()]);
+    output.push_simple("direction", "output");
+    output.push_simple("function", model.function.clone());
+    output.push_simple("related_power_pin", "VDD");
+    output.push_simple("related_ground_pin", "VSS");
+    output.push_simple("max_capacitance", format_number(*loads.last().unwrap()));
+    for pin_tables in tables {
+        let mut timing = Group::new("timing", vec![]);
+        timing.push_simple("related_pin", pin_tables.pin.clone());
+        timing.push_simple("timing_sense", pin_tables.sense);
+        timing.push_simple("timing_type", "combinational");
+        let kinds = [("cell_rise", "rise_transition", &pin_tables.rise), ("cell_fall", "fall_transition", &pin_tables.fall)];
+        for (delay_name, slew_name, slot) in kinds {
+            let (delay, slew) = slot
+                .as_ref()
+                .with_context(|| format!("{} pin {} has no {delay_name} arc", model.cell, pin_tables.pin))?;
+            timing.push_group(Group::from_table(delay_name, vec![template.to_string()], delay));
+            timing.push_group(Group::from_table(slew_name, vec![template.to_string()], slew));
+        }
+        output.push_group(timing);
+    }
+    cell.push_group(output);
+    Ok(cell)
+}
+
+fn join(values: &[f64]) -> String {
+    values.iter().map(|value| format_number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+/// Worst error between grid points, as a share of the arc bound (5 % or 2 ps)
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct BetweenError {
+    pub ratio: f64,
+    pub slew: f64,
+    pub load: f64,
+    pub table_ps: f64,
+    pub solver_ps: f64,
+}
+
+/// Arc bound of the specification: 5 % or 2 ps, whichever is larger
+pub fn bound(reference: f64) -> f64 {
+    (0.05 * reference.abs()).max(2.0)
+}
+
+/// Grid of one cell's tables, with midpoints added wherever interpolation misses
+/// `share` of the bound, for at most `passes` rounds.
+pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, passes: usize) -> Result<(Vec<f64>, Vec<f64>, BetweenError)> {
+    let (mut slews, mut loads) = (slews.to_vec(), loads.to_vec());
+    for pass in 0..=passes {
+        let tables = pin_tables(model, &slews, &loads)?;
+        let mut split_slew = vec![false; slews.len() - 1];
+        let mut split_load = vec![false; loads.len() - 1];
+        let mut worst = BetweenError::default();
+        for (interval, pair) in slews.windows(2).enumerate() {
+            let middle = 0.5 * (pair[0] + pair[1]);
+            let errors = between_errors(model, &tables, &[middle], &loads)?;
+            split_slew[interval] = errors.ratio > share;
+            worst = worse(worst, errors);
+        }
+        for (interval, pair) in loads.windows(2).enumerate() {
+            let middle = 0.5 * (pair[0] + pair[1]);
+            let errors = between_errors(model, &tables, &slews, &[middle])?;
+            split_load[interval] = errors.ratio > share;
+            worst = worse(worst, errors);
+        }
+        eprintln!(
+            "  {} pass {pass}: {}x{} points, worst between points {:.2} of the bound at slew {} ps, load {} fF",
+            model.cell,
+            slews.len(),
+            loads.len(),
+            worst.ratio,
+            worst.slew,
+            worst.load
+        );
+        if pass == passes || !(split_slew.contains(&true) || split_load.contains(&true)) {
+            return Ok((slews, loads, worst));
+        }
+        slews = split(&slews, &split_slew);
+        loads = split(&loads, &split_load);
+    }
+    unreachable!("the last pass returns")
+}
+
+fn worse(left: BetweenError, right: BetweenError) -> BetweenError {
+    if right.ratio > left.ratio { right } else { left }
+}
+
+fn split(axis: &[f64], flags: &[bool]) -> Vec<f64> {
+    let mut result = vec![axis[0]];
+    for (interval, flag) in flags.iter().enumerate() {
+        if *flag {
+            result.push(round_grid(0.5 * (axis[interval] + axis[interval + 1])));
+        }
+        result.push(axis[interval + 1]);
+    }
+    result
+}
+
+fn round_grid(value: f64) -> f64 {
+    (value * 1e4).round() / 1e4
+}
+
+/// Interpolated tables against the solver at the given points, worst ratio to the bound
+pub fn between_errors(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[f64]) -> Result<BetweenError> {
+    let direct = pin_values(model, slews, loads)?;
+    let mut worst = BetweenError::default();
+    for (table, solved) in tables.iter().zip(&direct) {
+        for (grid, exact) in [(&table.rise, &solved.rise), (&table.fall, &solved.fall)] {
+            let (Some((grid_delay, grid_slew)), Some((exact_delay, exact_slew))) = (grid, exact) else {
+                continue;
+            };
+            for (grid_table, exact_table) in [(grid_delay, exact_delay), (grid_slew, exact_slew)] {
+                for (index, &slew) in slews.iter().enumerate() {
+                    for (column, &load) in loads.iter().enumerate() {
+                        let solver_ps = exact_table[index * loads.len() + column];
+                        let table_ps = grid_table.at(&[slew, load])?;
+                        let ratio = (table_ps - solver_ps).abs() / bound(solver_ps);
+                        worst = worse(worst, BetweenError { ratio, slew, load, table_ps, solver_ps });
+                    }
+                }
+            }
+        }
+    }
+    Ok(worst)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::driver::{ArcModel, InputPin, StageTables};
+
+    const VDD: f64 = 0.7;
+    const PULL_UP: f64 = 20.0;
+    const PULL_DOWN: f64 = 10.0;
+
+    /// Inverter of two resistors, weaker up than down; bilinear, so the tables hold it exactly
+    fn resistive_current(vin: f64, vout: f64) -> f64 {
+        let on = vin / VDD;
+        (1.0 - on) * (VDD - vout) / PULL_UP - on * vout / PULL_DOWN
+    }
+
+    fn resistive_inverter() -> CellModel {
+        let grid: Vec<f64> = (0..=28).map(|index| -0.35 + 0.05 * index as f64).collect();
+        let mut current = Vec::new();
+        for &vin in &grid {
+            for &vout in &grid {
+                current.push(resistive_current(vin, vout));
+            }
+        }
+        let axes = vec![grid.clone(), grid.clone()];
+        let zero = Table::new(axes.clone(), vec![0.0; grid.len() * grid.len()]).unwrap();
+        CellModel {
+            cell: "RINV".into(),
+            corner: "tt_25c".into(),
+            process: "tt".into(),
+            voltage: VDD,
+            temperature: 25.0,
+            area: 0.1,
+            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 1.0, fall_capacitance: 1.1 }],
+            output: "Y".into(),
+            function: "!A".into(),
+            arcs: vec![ArcModel {
+                pin: "A".into(),
+                side: vec![],
+                tables: StageTables { current: Table::new(axes, current).unwrap(), miller: zero.clone(), output: zero },
+            }],
+        }
+    }
+
+    /// Second simulation of the same circuit: fixed-step RK4 of C dV/dt = I(Vin(t), V)
+    fn reference(input_rises: bool, slew: f64, load: f64) -> Timing {
+        let ramp = slew / 0.8;
+        let start = 10.0;
+        let input = |t: f64| {
+            let share = ((t - start) / ramp).clamp(0.0, 1.0);
+            if input_rises { VDD * share } else { VDD * (1.0 - share) }
+        };
+        let slope = |t: f64, v: f64| resistive_current(input(t), v) / load;
+        let step = 0.002;
+        let mut v = if input_rises { VDD } else { 0.0 };
+        let (mut t, mut crossings) = (0.0, Vec::new());
+        let levels = [0.1 * VDD, 0.5 * VDD, 0.9 * VDD];
+        while t < 3000.0 && crossings.len() < 3 {
+            let k1 = slope(t, v);
+            let k2 = slope(t + step / 2.0, v + step * k1 / 2.0);
+            let k3 = slope(t + step / 2.0, v + step * k2 / 2.0);
+            let k4 = slope(t + step, v + step * k3);
+            let next = v + step * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+            for level in levels {
+                if (v - level) * (next - level) < 0.0 {
+                    crossings.push((level, t + step * (level - v) / (next - v)));
+                }
+            }
+            v = next;
+            t += step;
+        }
+        let at = |level: f64| crossings.iter().find(|(known, _)| *known == level).unwrap().1;
+        Timing { delay: at(0.5 * VDD) - (start + ramp / 2.0), slew: (at(0.9 * VDD) - at(0.1 * VDD)).abs() }
+    }
+
+    #[test]
+    fn tables_match_a_second_simulation() {
+        let model = resistive_inverter();
+        let (slews, loads) = ([5.0, 40.0], [2.0, 10.0, 30.0]);
+        let tables = pin_tables(&model, &slews, &loads).unwrap();
+        assert_eq!(tables[0].sense, "negative_unate");
+        let (rise_delay, rise_slew) = tables[0].rise.as_ref().unwrap();
+        let (fall_delay, fall_slew) = tables[0].fall.as_ref().unwrap();
+        for (index, &slew) in slews.iter().enumerate() {
+            for (column, &load) in loads.iter().enumerate() {
+                let rise = reference(false, slew, load);
+                let fall = reference(true, slew, load);
+                let table_rise = (rise_delay.value(&[index, column]), rise_slew.value(&[index, column]));
+                let table_fall = (fall_delay.value(&[index, column]), fall_slew.value(&[index, column]));
+                println!("slew {slew} load {load}: rise {table_rise:?} vs {rise:?}, fall {table_fall:?} vs {fall:?}");
+                for (table, exact) in [(table_rise.0, rise.delay), (table_rise.1, rise.slew), (table_fall.0, fall.delay), (table_fall.1, fall.slew)] {
+                    assert!((table - exact).abs() < 0.002 * exact + 0.01, "{table} against {exact}");
+                }
+            }
+        }
+
+        // the weaker pull-up makes the rising edge slower, so a swap would show
+        assert!(rise_delay.value(&[0, 2]) > 1.5 * fall_delay.value(&[0, 2]));
+    }
+
+    #[test]
+    fn coarse_grid_gains_points() {
+        let model = resistive_inverter();
+        let (slews, loads, worst) = refine_grid(&model, &[5.0, 320.0], &[0.5, 60.0], 0.25, 3).unwrap();
+        println!("refined to {slews:?} x {loads:?}, worst {worst:?}");
+        assert!(slews.len() > 2 || loads.len() > 2);
+        let (_, _, settled) = refine_grid(&model, &slews, &loads, 1.0, 0).unwrap();
+        assert!(settled.ratio <= worst.ratio + 1e-9);
+    }
+
+    #[test]
+    fn bound_is_five_percent_or_two_ps() {
+        assert_eq!(bound(10.0), 2.0);
+        assert_eq!(bound(40.0), 2.0);
+        assert!((bound(40.2) - 2.01).abs() < 1e-12);
+        assert_eq!(bound(-100.0), 5.0);
+    }
+
+    #[test]
+    fn library_text_reads_back() {
+        let model = resistive_inverter();
+        let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();
+        let header = LibraryHeader { name: "test_lib", corner: "tt_150c", process: "tt", voltage: VDD, temperature: 150.0 };
+        let text = library(&header, &[(model, tables)]).unwrap();
+        assert!(text.contains("extrapolated"));
+        let group = crate::model::syntax::parse(&text, "test.lib").unwrap();
+        let cell = group.require_group("cell", "RINV").unwrap();
+        let output = cell.require_group("pin", "Y").unwrap();
+        let timing = output.groups("timing").next().unwrap();
+        assert_eq!(timing.simple("timing_sense"), Some("negative_unate"));
+        let rise = timing.groups("cell_rise").next().unwrap().table().unwrap();
+        assert_eq!(rise.axes[0], vec![5.0, 40.0]);
+        assert!(library(&header, &[]).is_err());
+    }
+}

@@ -1,0 +1,3 @@
+//! Output writers
+
+pub mod liberty;
