@@ -470,6 +470,54 @@ mod tests {
         assert!(rise_delay.value(&[0, 2]) > 1.5 * fall_delay.value(&[0, 2]));
     }
 
+    fn with_strengths(strengths: &[f64]) -> CellModel {
+        let base = resistive_inverter();
+        let states = ["!A1 & !A2", "A1 & !A2"];
+        let arcs = strengths
+            .iter()
+            .zip(states)
+            .map(|(strength, state)| {
+                let mut arc = base.arcs[0].clone();
+                arc.pin = "B".into();
+                arc.side = crate::model::driver::parse_when(state).unwrap();
+                arc.tables.current.values.iter_mut().for_each(|value| *value *= strength);
+                arc
+            })
+            .collect();
+        CellModel { function: "!((A1 & A2) | B)".into(), arcs, ..base }
+    }
+
+    #[test]
+    fn slowest_side_state_wins_in_either_order() {
+        let (slews, loads) = ([5.0, 40.0], [2.0, 10.0]);
+        let weak = pin_tables(&with_strengths(&[0.5]), &slews, &loads).unwrap();
+        for order in [[1.0, 0.5], [0.5, 1.0]] {
+            let both = pin_tables(&with_strengths(&order), &slews, &loads).unwrap();
+            assert_eq!(both[0].rise.as_ref().unwrap().0, weak[0].rise.as_ref().unwrap().0, "{order:?}");
+            assert_eq!(both[0].fall.as_ref().unwrap().1, weak[0].fall.as_ref().unwrap().1, "{order:?}");
+        }
+    }
+
+    #[test]
+    fn worse_keeps_the_larger_ratio_in_either_order() {
+        let small = BetweenError { ratio: 0.1, slew: 1.0, ..Default::default() };
+        let large = BetweenError { ratio: 0.3, slew: 2.0, ..Default::default() };
+        assert_eq!(worse(small, large), large);
+        assert_eq!(worse(large, small), large);
+    }
+
+    #[test]
+    fn split_starts_just_past_the_share() {
+        let model = resistive_inverter();
+        let (slews, loads) = ([5.0, 80.0, 320.0], [0.5, 20.0, 60.0]);
+        let (_, _, worst) = refine_grid(&model, &slews, &loads, f64::INFINITY, 0).unwrap();
+        let (kept, _, _) = refine_grid(&model, &slews, &loads, worst.ratio * 1.001, 1).unwrap();
+        let (split_slews, split_loads, _) = refine_grid(&model, &slews, &loads, worst.ratio * 0.999, 1).unwrap();
+        println!("worst {:.4}: kept {kept:?}, split {split_slews:?} x {split_loads:?}", worst.ratio);
+        assert_eq!(kept, slews.to_vec());
+        assert!(split_slews.len() + split_loads.len() == 7);
+    }
+
     #[test]
     fn coarse_grid_gains_points() {
         let model = resistive_inverter();

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was raised later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix (or the reason for none), and the test, run or pending row that covers it. A part that is not built yet is covered by its row in ``signoff/pending`` until it lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The reversed-profile fault judged on a repeated line under the 10 % line bound. Each segment sits in one region, so reversing the profile only reorders the stages and the total barely moves.
+     - high
+     - Judge the fault on one unrepeated, wire-dominated stage (a strong driver on 1 mm of M4) under the 5 % stage bound, after a test shows that ngspice separates the two directions by more than 10 %.
+     - ``unbuilt:fault_profile_reversed`` and ``unbuilt:stages``
+   * - 2
+     - Verify benches run at every signoff corner. At ``ss_100c`` a 25 to 150 C profile needs SS tables that do not exist, and at ``tt_50c`` a ``dtemp`` written against 25 C puts every device 25 C too hot.
+     - high
+     - Profile-driven rows run at ``tt_25c`` only, with that reason. Each device's ``dtemp`` is its temperature minus ``SIGNOFF_TEMP``. SS and FF get fixed-temperature cases.
+     - ``unbuilt:thermal_profile`` and ``unbuilt:stages``
+   * - 3
+     - A 10 mV grid with an AC solve at every point costs hours for the full library, and three-axis tables at that grid reach gigabytes.
+     - high
+     - The current table stays on 10 mV. The capacitance tables use 100 mV, the coarsest step tried, which moves every INVx3 table entry at ``tt_25c`` by at most 0.024 of the arc bound against a 25 mV grid. CI builds a fixed sample.
+     - ``.ci/run`` (12 ngspice runs, 5.6 s on 2 cores); the grid measurement in the user guide; ``unbuilt:full_library``
+   * - 4
+     - The immunity bisection called a bracket that never flips an error, although a full-VDD glitch on an INVx3_R receiver at 92 fF and 40 ps reaches only 0.635 V. The bracket top was also fixed at 0.7 V.
+     - high
+     - Bracket each point from zero to the corner's VDD, store "immune up to VDD" as a documented value that playback confirms, and fail only a flip at zero height.
+     - ``unbuilt:immunity`` and ``unbuilt:fault_bisection_bracket``
+   * - 5
+     - Victim and receiver nodes swing past the rails (0.823 V, 0.962 V and -0.215 V were seen), so clamped tables lose the holder's restoring current, and an unsigned glitch height picks the wrong curve.
+     - high
+     - Every driver table reaches VDD/2 beyond each rail. Glitches will carry a sign, and an excursion away from the threshold gets its own verdict.
+     - ``characterise::tests::grid_reaches_past_the_rails``; ``unbuilt:glitch_report``
+   * - 6
+     - A single-node model of NAND2xp5_R pin A was 1.45 to 2.03 ps fast because of the stack's internal node.
+     - high
+     - A stage model may carry one internal node as a second port. Which arcs need it is decided by measurement, starting with NAND2xp5 pin A.
+     - ``zephrc:liberty:NAND2xp5_ASAP7_75t_*/tt_25c/present`` rows
+   * - 7
+     - Flipping AOI21's sense in an arc description that the characteriser also reads makes it drive the wrong edge, so the build crashes instead of catching the fault.
+     - medium
+     - The characteriser derives every edge from the logic function. The fault goes into the Liberty writer's derivation of ``timing_sense``.
+     - ``characterise::logic::tests::edges_follow_the_function``, ``characterise::cells::tests::every_side_state_sensitises_its_arc``; ``unbuilt:fault_aoi21_sense``
+   * - 8
+     - Segment boundaries cannot always fall on region boundaries (k_opt is 271 for 10 mm of M4).
+     - medium
+     - A straddling segment's sections are split exactly at the region boundary.
+     - ``unbuilt:thermal_profile``
+   * - 9
+     - Currents stated in uA while fF, V and ps give mA, so tables would be off by 1000.
+     - low
+     - Currents are stored in mA.
+     - ``characterise::tests::invx3_current_entry_against_ngspice_amperes`` and ``characterise::tests::current_table_matches_ohms_law``
+
+Second review
+-------------
+
+These cases were found by reading the plan and were checked with the shortest simulation that shows them, where one applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Noise models without a side state. XOR2xp5 pin A quiet low drives Y up with B=0 and down with B=1, so one table cannot tell the next stage which quiet level it sees. For AOI21xp5_R pin B (40 ps glitch, 2 fF) an ngspice bisection gave flip heights of 0.612 V at A1 A2 = 00, 0.613 V at 01 and 0.618 V at 10. The spread is small and 00 is the least immune, but the state still matters.
+     - medium
+     - Noise models are stored per pin, side state and output quiet level. A case that names no state uses the least immune one, and playback covers every state.
+     - ``unbuilt:immunity``, ``unbuilt:propagation``, ``unbuilt:noise_playback``
+   * - 2
+     - A propagated glitch loaded by a lumped capacitor. A 0.7 V, 600 ps triangle through 1.7 kOhm into 1 mm of M4 peaks at 0.563 V at the near end and 0.159 V at the far end in ngspice, while the same wire lumped at the near end peaks at 0.470 V. Both ends miss by far more than 3 % of VDD.
+     - high
+     - Each propagated glitch is solved through the next driver model, its distributed wire and its receivers. The tables remain an exported model, and near-end and far-end heights are gated on one two-stage case.
+     - ``unbuilt:glitch_report``
+   * - 3
+     - SDF, slew and SPEF values that read cleanly but are wrong. A SPEF written in kOhm under ``*R_UNIT 1 OHM`` or an SDF with rise and fall swapped passes a capacitance check and a clean read.
+     - high
+     - On one stage with clearly unequal edges, annotated delays and slews and the SPEF-based wire delay are read back from OpenSTA and held to the solver's figures and a hand-calculated Elmore delay.
+     - ``unbuilt:sdf``, ``unbuilt:spef``, ``unbuilt:sta_read``
+   * - 4
+     - The kit median held to the 25 % bar of plain netlists, although the kit's ``.sp`` netlists that zephrc characterises carry Calibre parasitics, for which the bar is 10 %.
+     - medium
+     - ``signoff/zephrc.toml`` tightens ``reference_plain_pct`` to 10.
+     - signoff ``reference`` in CI (2.26 % at ``tt_25c``)

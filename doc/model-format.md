@@ -1,0 +1,66 @@
+# Cell model files
+
+A cell model file (`build/models/CORNER/CELL.csm`) holds everything that zephrc knows of one cell at one corner: its receiver capacitances and, for each timing arc, the driver model of the stage that the arc switches. `zephrc characterise` writes the file and `zephrc liberty` reads it. The file uses Liberty's lexical syntax (groups, simple and complex attributes, `/* */` comments, backslash continuation), so a Liberty reader can parse it, but its top group is `zephrc_cell` rather than `library`.
+
+Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
+
+## Example
+
+    zephrc_cell (INVx3_ASAP7_75t_R) {
+      comment : "written by zephrc characterise from its own ngspice runs";
+      corner : tt_25c;
+      process : tt;
+      voltage : 0.7;
+      temperature : 25;
+      area : 0.0729;
+
+      pin (A) {
+        direction : input;
+        rise_capacitance : 1.735929;
+        fall_capacitance : 1.735471;
+      }
+
+      pin (Y) {
+        direction : output;
+        function : "!A";
+
+        stage (A) {
+          related_pin : "A";
+          when : "";
+          dc_current () {
+            index_1 ("-0.35, -0.34, ..., 1.05");
+            index_2 ("-0.35, -0.34, ..., 1.05");
+            values ( \
+              "0.5461714, 0.5445885, ...", \
+              ...
+            );
+          }
+          miller_capacitance () { ... }
+          output_capacitance () { ... }
+        }
+      }
+    }
+
+## Attributes
+
+| group | attribute | meaning |
+|---|---|---|
+| `zephrc_cell` | `corner`, `process` | corner name and process of the locked corner file |
+| | `voltage`, `temperature` | VDD (V) and device temperature (C) of the runs |
+| | `extrapolated` | `true` above 125 C, where the kit's models stop |
+| | `area` | cell area from the platform LEF (um2) |
+| `pin`, input | `rise_capacitance`, `fall_capacitance` | charge over swing (fF) drawn by the pin on a rising and a falling input |
+| `pin`, output | `function` | Liberty logic function |
+| `stage` | `related_pin` | the switching input of the arc |
+| | `when` | side state of the other inputs, empty when there are none |
+| | `dc_current` | current out of the cell into its output (mA); `index_1` is the input voltage and `index_2` the output voltage |
+| | `miller_capacitance` | capacitance between input and output (fF), same indices |
+| | `output_capacitance` | capacitance from output to ground (fF), same indices |
+
+Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2`. The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
+
+The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`.
+
+## Errors
+
+A file that does not parse, a missing attribute or table, a table whose rows do not match its indices, and an unreadable number all stop `zephrc liberty` with the file name and line number.
