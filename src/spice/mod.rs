@@ -148,8 +148,11 @@ impl Pool {
             .stderr(std::process::Stdio::piped())
             .output()
             .with_context(|| format!("cannot start {} for {}", self.program, deck.display()))?;
-        let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
         let stderr = String::from_utf8_lossy(&status.stderr).to_string();
+        let log = match std::fs::read_to_string(folder.join("run.log")) {
+            Ok(log) => log,
+            Err(error) => bail!("ngspice left no log for {} ({}): {error}; {}", deck.display(), status.status, first_problem("", &stderr)),
+        };
         if !status.status.success() {
             bail!("ngspice failed on {} ({}): {}", deck.display(), status.status, first_problem(&log, &stderr));
         }
@@ -222,5 +225,12 @@ mod tests {
         assert!(error.contains("bad/deck.sp"), "{error}");
         let list = std::fs::read_to_string(root.join("batch.jobs")).unwrap();
         assert_eq!(list.lines().count(), 2);
+
+        // a simulator that exits cleanly but leaves no log also fails
+        let mut silent = Pool::new(&root, &kit.osdi(), 1);
+        silent.program = "true".into();
+        let error = silent.run("silent", vec![good]).unwrap_err().to_string();
+        println!("no log: {error}");
+        assert!(error.contains("no log") && error.contains("good/deck.sp"), "{error}");
     }
 }
