@@ -29,7 +29,7 @@ First review
      - A 10 mV grid with an AC solve at every point costs hours for the full library, and three-axis tables at that grid reach gigabytes.
      - high
      - The current table stays on 10 mV. The capacitance tables use 100 mV, the coarsest step tried, which moves every INVx3 table entry at ``tt_25c`` by at most 0.024 of the arc bound against a 25 mV grid. CI builds a fixed sample.
-     - ``.ci/run`` (12 ngspice runs, 5.6 s on 2 cores); the grid measurement in the user guide; ``unbuilt:full_library``
+     - ``.ci/run``; the cost and grid measurements in the user guide; ``unbuilt:full_library``
    * - 4
      - The immunity bisection called a bracket that never flips an error, although a full-VDD glitch on an INVx3_R receiver at 92 fF and 40 ps reaches only 0.635 V. The bracket top was also fixed at 0.7 V.
      - high
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and were checked with the shortest simulation that shows them, where one applies.
+These cases were found by reading the plan. Cases 1 and 2 were checked with one-off ngspice decks on the kit's AOI21xp5_ASAP7_75t_R netlist and on a 50-section M4 ladder. Those decks are not kept in the repository, and their figures stand only as the reason for each rule.
 
 .. list-table::
    :header-rows: 1

@@ -511,11 +511,12 @@ mod tests {
         let model = resistive_inverter();
         let (slews, loads) = ([5.0, 80.0, 320.0], [0.5, 20.0, 60.0]);
         let (_, _, worst) = refine_grid(&model, &slews, &loads, f64::INFINITY, 0).unwrap();
-        let (kept, _, _) = refine_grid(&model, &slews, &loads, worst.ratio * 1.001, 1).unwrap();
+        let (kept, kept_loads, _) = refine_grid(&model, &slews, &loads, worst.ratio * 1.001, 1).unwrap();
         let (split_slews, split_loads, _) = refine_grid(&model, &slews, &loads, worst.ratio * 0.999, 1).unwrap();
         println!("worst {:.4}: kept {kept:?}, split {split_slews:?} x {split_loads:?}", worst.ratio);
         assert_eq!(kept, slews.to_vec());
-        assert!(split_slews.len() + split_loads.len() == 7);
+        assert_eq!(kept_loads, loads.to_vec());
+        assert_eq!(split_slews.len() + split_loads.len(), 7);
     }
 
     #[test]

@@ -16,7 +16,7 @@ For each arc and side state, three runs are made.
 
 All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches drive nodes past the rails. The AC points of one arc are split over the workers.
 
-The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `--capacitance-step 0.1` and `0.025` on the commit that added this page).
+The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
 
 A run that exits with an error, leaves a measure undefined, prints an ngspice error or leaves a missing or garbled output file stops the batch with the name of its deck. No value is defaulted.
 
@@ -26,13 +26,13 @@ The solver builds a modified nodal analysis system, factors its linear part once
 
 ## Liberty tables
 
-`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 to 0.12 of the bound.
+`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4).
 
 Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state.
 
 ## Measured accuracy
 
-The figures below are from `signoff run signoff/zephrc.toml` in `make check` on the commit that added this page. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp.
+The figures below are from `signoff run signoff/zephrc.toml` on the libraries built from commit 9c596f4 (the arcs items of its `report.json`). signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp.
 
 | cell | worst arc error | kit median at `tt_25c` |
 |---|---|---|
@@ -41,7 +41,7 @@ The figures below are from `signoff run signoff/zephrc.toml` in `make check` on 
 | INVx3_ASAP7_75t_SL | 0.81 ps (0.4 %, rise transition at 92.16 fF) | |
 | all three | | 2.26 % over 2028 entries (bound 10 %) |
 
-Characterising the three cells takes 12 ngspice runs, 5.6 s on 2 cores (8.5 s of CPU), and writing the three libraries 4.9 s on one core.
+Characterising the three cells takes 12 ngspice runs, 5.2 s on 2 cores (8.0 s of CPU), and writing the three libraries 4.2 s on one core (`taskset -c 0,1 zephrc characterise -j 2` and `taskset -c 0 zephrc liberty` on commit 9c596f4).
 
 ## Parts not built yet
 
