@@ -6,6 +6,7 @@ use std::path::PathBuf;
 use zephrc::characterise::{self, Options, Request, cells, corner};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
+use zephrc::verify::rc;
 use zephrc::write::liberty;
 
 #[derive(Parser)]
@@ -42,6 +43,51 @@ enum Command {
         #[command(flatten)]
         selection: Selection,
     },
+    /// Compare zephrc with fresh ngspice runs and print figures for signoff
+    Verify {
+        #[command(subcommand)]
+        what: Verify,
+    },
+}
+
+#[derive(Subcommand)]
+enum Verify {
+    /// The solver against ngspice on identical linear RC netlists
+    Rc {
+        /// Folder of RC case files
+        #[arg(long, default_value = "tests/cases/rc")]
+        cases: PathBuf,
+        /// Locked accuracy bounds
+        #[arg(long, default_value = "signoff/gates.toml")]
+        gates: PathBuf,
+        /// Run folder (default: $SIGNOFF_DIR/rc under signoff, else BUILD/verify/rc)
+        #[arg(long)]
+        output: Option<PathBuf>,
+        /// Also write the report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// ngspice workers (default: one per core)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+}
+
+fn workers(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(usize::from).unwrap_or(1))
+}
+
+/// Names the commit that a report comes from.
+fn provenance(command: &str) -> String {
+    let described = std::process::Command::new("git")
+        .args(["describe", "--always", "--dirty", "--abbrev=7"])
+        .output()
+        .ok()
+        .filter(|output| output.status.success())
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string());
+    match described {
+        Some(commit) => format!("Written by `{command}` on commit {commit}."),
+        None => format!("Written by `{command}`; the commit could not be read from git."),
+    }
 }
 
 #[derive(clap::Args)]
@@ -82,7 +128,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Characterise { selection, jobs, capacitance_step } => {
             let kit = Kit::open(&cli.kit)?;
             let corner = corner::find_corner(&cli.limits, &selection.corner)?;
-            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(usize::from).unwrap_or(1));
+            let workers = workers(jobs);
             let mut options = Options::new(&cli.build, workers);
             options.capacitance_step = capacitance_step;
             let started = std::time::Instant::now();
@@ -122,6 +168,21 @@ fn run(cli: Cli) -> Result<()> {
                 std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
                 eprintln!("wrote {}", path.display());
             }
+            Ok(())
+        }
+        Command::Verify { what: Verify::Rc { cases, gates, output, report, jobs } } => {
+            let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
+                Some(folder) => PathBuf::from(folder).join("rc"),
+                None => cli.build.join("verify").join("rc"),
+            });
+            let options = rc::RcOptions { cases, gates, output: output.clone(), workers: workers(jobs) };
+            let summary = rc::verify_rc(&options)?;
+            let text = rc::report(&summary, &provenance("zephrc verify rc"))?;
+            for path in std::iter::once(output.join("report.md")).chain(report) {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            print!("{}", rc::figures(&summary)?);
             Ok(())
         }
     }

@@ -56,30 +56,35 @@ impl Waveforms {
 
     /// First time at or after `after` (ps) at which the node crosses `level` (V)
     /// in the given direction, linearly interpolated between time points.
-    ///
-    /// A rising crossing starts strictly below the level and ends at or above it,
-    /// and a falling crossing the reverse.
     pub fn crossing(&self, node: NodeId, level: f64, rising: bool, after: f64) -> Option<f64> {
-        let volts = self.voltage(node);
-        for index in 1..self.time.len() {
-            if self.time[index] < after {
-                continue;
-            }
-            let (v0, v1) = (volts[index - 1], volts[index]);
-            let crosses = if rising {
-                v0 < level && v1 >= level
-            } else {
-                v0 > level && v1 <= level
-            };
-            if !crosses {
-                continue;
-            }
-            let (t0, t1) = (self.time[index - 1], self.time[index]);
-            let time = t0 + (t1 - t0) * (level - v0) / (v1 - v0);
-            if time >= after {
-                return Some(time);
-            }
-        }
-        None
+        crossing(&self.time, self.voltage(node), level, rising, after)
     }
+}
+
+/// First time at or after `after` at which `volts` crosses `level` in the given
+/// direction, linearly interpolated between time points.
+///
+/// A rising crossing starts strictly below the level and ends at or above it,
+/// and a falling crossing the reverse.
+pub fn crossing(time: &[f64], volts: &[f64], level: f64, rising: bool, after: f64) -> Option<f64> {
+    for index in 1..time.len().min(volts.len()) {
+        if time[index] < after {
+            continue;
+        }
+        let (v0, v1) = (volts[index - 1], volts[index]);
+        let crosses = if rising {
+            v0 < level && v1 >= level
+        } else {
+            v0 > level && v1 <= level
+        };
+        if !crosses {
+            continue;
+        }
+        let (t0, t1) = (time[index - 1], time[index]);
+        let at = t0 + (t1 - t0) * (level - v0) / (v1 - v0);
+        if at >= after {
+            return Some(at);
+        }
+    }
+    None
 }

@@ -7,7 +7,7 @@ mod transient;
 mod waveform;
 
 pub use circuit::{Circuit, NodeId, StageModel};
-pub use measure::{Stats, Waveforms};
+pub use measure::{Stats, Waveforms, crossing};
 pub use transient::{Settings, transient};
 pub use waveform::Waveform;
 

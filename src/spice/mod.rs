@@ -8,9 +8,10 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
+pub mod ladder;
 pub mod output;
 
-pub use output::{echo_values, read_wrdata};
+pub use output::{Raw, echo_values, read_raw, read_wrdata};
 
 /// Deck templates, compiled into the binary from templates/
 pub fn template(name: &str) -> Result<&'static str> {
@@ -18,6 +19,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "dc_current" => Ok(include_str!("../../templates/dc_current.sp")),
         "ac_capacitance" => Ok(include_str!("../../templates/ac_capacitance.sp")),
         "input_capacitance" => Ok(include_str!("../../templates/input_capacitance.sp")),
+        "rc_ladder" => Ok(include_str!("../../templates/rc_ladder.sp")),
         _ => bail!("no deck template named '{name}'"),
     }
 }
@@ -62,13 +64,16 @@ pub struct Finished {
     pub name: String,
     pub folder: PathBuf,
     pub log: String,
+    /// Wall time of the ngspice process, start-up included.
+    pub elapsed: std::time::Duration,
 }
 
 /// Worker pool that runs ngspice decks
 pub struct Pool {
     pub workers: usize,
     pub root: PathBuf,
-    pub osdi: PathBuf,
+    /// Device model library loaded by every run, none for linear decks.
+    pub osdi: Option<PathBuf>,
     pub program: String,
 }
 
@@ -77,9 +82,14 @@ impl Pool {
         Pool {
             workers: workers.max(1),
             root: root.to_path_buf(),
-            osdi: osdi.to_path_buf(),
+            osdi: Some(osdi.to_path_buf()),
             program: "ngspice".into(),
         }
+    }
+
+    /// Pool for decks that need no device models.
+    pub fn linear(root: &Path, workers: usize) -> Pool {
+        Pool { workers: workers.max(1), root: root.to_path_buf(), osdi: None, program: "ngspice".into() }
     }
 
     /// Run a batch; every run must finish cleanly or the batch fails naming the deck.
@@ -94,10 +104,11 @@ impl Pool {
             let run_folder = folder.join(&job.name);
             std::fs::create_dir_all(&run_folder)?;
             std::fs::write(run_folder.join("deck.sp"), &job.deck)?;
-            std::fs::write(
-                run_folder.join(".spiceinit"),
-                format!("set num_threads=1\nosdi {}\n", self.osdi.display()),
-            )?;
+            let mut init = "set num_threads=1\n".to_string();
+            if let Some(osdi) = &self.osdi {
+                init.push_str(&format!("osdi {}\n", osdi.display()));
+            }
+            std::fs::write(run_folder.join(".spiceinit"), init)?;
             list.push_str(&format!(
                 "cd {} && {} -b -o run.log deck.sp\n",
                 run_folder.display(),
@@ -140,6 +151,7 @@ impl Pool {
 
     fn run_one(&self, name: &str, folder: &Path) -> Result<Finished> {
         let deck = folder.join("deck.sp");
+        let started = std::time::Instant::now();
         let status = Command::new(&self.program)
             .args(["-b", "-o", "run.log", "deck.sp"])
             .current_dir(folder)
@@ -159,7 +171,7 @@ impl Pool {
         if let Some(problem) = find_problem(&log).or_else(|| find_problem(&stderr)) {
             bail!("ngspice reported a problem on {}: {problem}", deck.display());
         }
-        Ok(Finished { name: name.to_string(), folder: folder.to_path_buf(), log })
+        Ok(Finished { name: name.to_string(), folder: folder.to_path_buf(), log, elapsed: started.elapsed() })
     }
 }
 

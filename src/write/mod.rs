@@ -1,3 +1,4 @@
 //! Output writers
 
 pub mod liberty;
+pub mod plot;

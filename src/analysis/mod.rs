@@ -1,0 +1,3 @@
+//! Analyses beside the solver
+
+pub mod sakurai;

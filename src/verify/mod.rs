@@ -1,0 +1,6 @@
+//! Checks against fresh ngspice runs
+
+pub mod compare;
+pub mod corners;
+pub mod gates;
+pub mod rc;

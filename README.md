@@ -2,11 +2,11 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read.
 
-This release covers the first chain of the method: INVx3 in the R, L and SL flavours at `tt_25c`. Everything else that the specification asks for is listed in `signoff/pending`, one row per missing cell, corner, part or planted fault.
+This release covers INVx3 in the R, L and SL flavours at `tt_25c`, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing cell, corner, part or planted fault.
 
 ## Quick start
 
-You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, and the `signoff` command.
+You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
 Run the main job on the shipped default (INVx3, three flavours, `tt_25c`):
 
@@ -18,13 +18,15 @@ Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole and prints `signoff/pending`. It fails when the tests or the sign-off fail.
+`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole and prints `signoff/pending`. It fails when the tests or the sign-off fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine, which zephrc needs and does not ship. It re-reads every library with OpenSTA and Yosys, re-simulates the arcs with its own ngspice runs at and between grid points, and compares the tables with the kit's own at `tt_25c`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and nothing is released while the list holds a row.
 
-The configuration is `signoff/zephrc.toml`. The files `signoff/zephrc.limits.toml`, `signoff/gates.toml` and the rows of `signoff/pending` come from the specification and are not edited here, except that pending rows are dropped or narrowed as parts are built. The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
+The configuration is `signoff/zephrc.toml`. The files `signoff/zephrc.limits.toml`, `signoff/gates.toml` and the rows of `signoff/pending` come from the specification and are not edited here, except that pending rows are dropped or narrowed as parts are built, and rows whose reason starts with `tool:` are added where signoff cannot judge an item.
+
+signoff judges no corner without a `lib` once a models configuration holds a `[[spec]]` row, so the locked rows `zephrc:liberty:CORNER/present` can no longer fail. Each corner without a library therefore stands as a `tool:` row `unbuilt:library:CORNER`, and the test `verify::corners::tests::project_files_agree` fails when a corner of the limits file has neither a `lib` nor such a row, or when a row stands for a corner that has one. The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
 
 ## Commands
 
@@ -32,12 +34,13 @@ The configuration is `signoff/zephrc.toml`. The files `signoff/zephrc.limits.tom
 |---|---|---|
 | `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [-j N]` | kit netlists and models, `templates/` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
 | `zephrc liberty [--corner C] [--cells K,..] [--flavours ..]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 
 Corners are taken from `signoff/zephrc.limits.toml`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array.
 
 ## Method
 
-The user guide in `doc/guide.md` describes the characterisation, the solver and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
+The user guide in `doc/guide.md` describes the characterisation, the solver, the wires and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, the RC case format in `doc/case-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
 
 ## Layout
 
@@ -48,11 +51,18 @@ The user guide in `doc/guide.md` describes the characterisation, the solver and 
 | `src/characterise/` | cells, corners, logic functions, DC and AC characterisation, input capacitance |
 | `src/model/` | tables and interpolation, Liberty syntax, the cell model files |
 | `src/solver/` | the transient solver |
-| `src/write/` | the Liberty writer |
+| `src/case/` | case files |
+| `src/wire/` | RC ladders and coupling for the solver |
+| `src/analysis/` | Sakurai's closed forms |
+| `src/verify/` | comparisons with fresh ngspice runs, and the corner rows of the pending list |
+| `src/write/` | the Liberty writer, gnuplot pictures |
 | `templates/` | SPICE deck templates |
+| `tests/cases/` | case files that the project writes |
+| `tests/faults/` | planted-fault patches |
 | `signoff/` | sign-off configuration, locked limits and gates, the pending list |
 | `lib/` | a committed Liberty sample, compared with the rebuilt one by `signoff` |
+| `reports/` | short reports of runs, each naming its command and commit |
 
 ## Packages
 
-zephrc uses nalgebra for its matrices, clap for its command line, serde and toml for the corner file, and anyhow and thiserror for errors, all from crates.io.
+zephrc uses nalgebra for its matrices, clap for its command line, serde and toml for the corner and case files, and anyhow and thiserror for errors, all from crates.io. The pictures are drawn by gnuplot, from Debian's `gnuplot-nox` package, which `.ci/run` installs when it is missing.
