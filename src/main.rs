@@ -177,7 +177,10 @@ fn run(cli: Cli) -> Result<()> {
             });
             let options = rc::RcOptions { cases, gates, output: output.clone(), workers: workers(jobs) };
             let summary = rc::verify_rc(&options)?;
-            let text = rc::report(&summary, &provenance("zephrc verify rc"))?;
+            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
+            let header = format!("{} The ngspice runs used {} workers on {cores} available cores.", provenance(&command.join(" ")), options.workers);
+            let text = rc::report(&summary, &header)?;
             for path in std::iter::once(output.join("report.md")).chain(report) {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
                 eprintln!("wrote {}", path.display());

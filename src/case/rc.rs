@@ -77,6 +77,15 @@ impl Drive {
         }
     }
 
+    /// Every level that the source takes at a corner.
+    pub fn corner_levels(&self) -> Vec<f64> {
+        match self {
+            Drive::Dc { level } => vec![*level],
+            Drive::Ramp { from, to, .. } => vec![*from, *to],
+            Drive::Pwl { points } => points.iter().map(|point| point[1]).collect(),
+        }
+    }
+
     /// Level at the start and at the end, equal for a quiet source.
     pub fn levels(&self) -> (f64, f64) {
         match self {
@@ -203,7 +212,19 @@ impl RcCase {
                     .waveform()
                     .check()
                     .with_context(|| format!("run '{}', line '{line}'", run.name))?;
+                let margin = 1e-9 * self.vdd;
+                if let Some(level) = drive.corner_levels().into_iter().find(|&level| level < -margin || level > self.vdd + margin) {
+                    bail!("run '{}', line '{line}': level {level} V lies outside 0 to vdd = {} V", run.name, self.vdd);
+                }
             }
+
+            // Tie vdd to the drives, because the bound is a share of it
+            let full = run.drive.values().any(|drive| {
+                let levels = drive.corner_levels();
+                let near = |target: f64| levels.iter().any(|level| (level - target).abs() <= 1e-9 * self.vdd);
+                near(0.0) && near(self.vdd)
+            });
+            ensure!(full, "run '{}': no line swings from 0 to vdd = {} V", run.name, self.vdd);
         }
         Ok(())
     }
@@ -294,6 +315,11 @@ drive.b = { kind = "dc", level = 0.0 }
             ("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"dc\", level = 0.0 }\ndrive.c = { kind = \"dc\", level = 0.0 }", "not a line"),
             ("duration_ps = 20", "duration_ps = 0", "duration"),
             ("start_ps = 10", "start_ps = -10", "before 0 ps"),
+            ("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"pwl\", points = [[-1, 0], [5, 0.7]] }", "PWL drive starts before 0 ps"),
+            ("vdd = 0.7", "vdd = 35", "no line swings"),
+            ("vdd = 0.7", "vdd = 0.6", "outside 0 to vdd"),
+            ("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"dc\", level = -0.001 }", "level -0.001 V"),
+            ("to = 0.7", "to = 0.5", "no line swings"),
             ("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"pwl\", points = [[0, 0], [5, 0.7], [5, 0]] }", "strictly increasing"),
             ("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"pwl\", points = [] }", "no points"),
             ("load_ff = 0", "load_ff = 0\nwidth_um = 1", "width_um"),

@@ -84,12 +84,12 @@ pub fn rc_deck(case: &RcCase, run: &Run) -> Result<RcDeck> {
     }
 
     // Write coupling capacitors section by section
-    for coupling in &case.couplings {
+    for (index, coupling) in case.couplings.iter().enumerate() {
         let [first, second] = &coupling.between;
         let line = case.line(first).expect("checked case");
         let farads = coupling.c_ff_per_um * line.length_um / line.sections as f64 * 1e-15;
         for section in 1..=line.sections {
-            let element = format!("cc_{first}_{second}_{section}");
+            let element = format!("cc{index}_{section}");
             match line.section {
                 Section::Gamma => couplings.push(format!("{element} {first}_{section} {second}_{section} {}", si(farads))),
                 Section::Pi => {
@@ -138,10 +138,24 @@ mod tests {
         // Line b has its source on the near end and no load
         assert!(deck.contains("vb b_0 0 dc 0.000000000e0"));
         assert!(!deck.contains("cl_b"));
-        assert!(deck.contains("cc_a_b_1 a_1 b_1 2.000000000e-15"));
-        assert_eq!(deck.matches("cc_a_b_").count(), 4);
+        assert!(deck.contains("cc0_1 a_1 b_1 2.000000000e-15"));
+        assert_eq!(deck.matches("\ncc0_").count(), 4);
         assert_eq!(written.nodes.len(), 1 + 5 + 5);
         assert!(deck.contains("write rc.raw v(a_in) v(a_0)"));
+    }
+
+    #[test]
+    fn couplings_have_their_own_names() {
+        let third = "\n[[line]]\nname = \"b_c\"\nlength_um = 100\nsections = 4\nsection = \"gamma\"\nr_kohm_per_um = 0.01\nc_ff_per_um = 0.1\nsource_kohm = 0\nload_ff = 0\n";
+        let text = crate::case::rc::tests::PAIR
+            .replace("[[coupling]]", &format!("{third}\n[[coupling]]\nbetween = [\"a\", \"b_c\"]\nc_ff_per_um = 0.01\n\n[[coupling]]"))
+            .replace("drive.b = { kind = \"dc\", level = 0.0 }", "drive.b = { kind = \"dc\", level = 0.0 }\ndrive.b_c = { kind = \"dc\", level = 0.0 }");
+        let case = RcCase::parse("three", &text).unwrap();
+        let deck = rc_deck(&case, &case.runs[0]).unwrap().deck;
+        assert_eq!(deck.matches("\ncc0_").count(), 4);
+        assert_eq!(deck.matches("\ncc1_").count(), 4);
+        assert!(deck.contains("cc0_1 a_1 b_c_1 "), "{deck}");
+        assert!(deck.contains("cc1_1 a_1 b_1 "), "{deck}");
     }
 
     #[test]
@@ -149,9 +163,9 @@ mod tests {
         let text = crate::case::rc::tests::PAIR.replace("\"gamma\"", "\"pi\"");
         let case = RcCase::parse("pair", &text).unwrap();
         let deck = rc_deck(&case, &case.runs[0]).unwrap().deck;
-        assert!(deck.contains("cc_a_b_1n a_0 b_0 1.000000000e-15"));
-        assert!(deck.contains("cc_a_b_4f a_4 b_4 1.000000000e-15"));
-        assert_eq!(deck.matches("cc_a_b_").count(), 8);
+        assert!(deck.contains("cc0_1n a_0 b_0 1.000000000e-15"));
+        assert!(deck.contains("cc0_4f a_4 b_4 1.000000000e-15"));
+        assert_eq!(deck.matches("\ncc0_").count(), 8);
         assert!(deck.contains("xb_1 b_0 b_1 pi r=5.000000000e2 c=1.250000000e-15"));
     }
 }

@@ -195,6 +195,26 @@ mod tests {
     }
 
     #[test]
+    fn stop_time_and_merge_limits() {
+        // Ends within 1e-6 of the stop time pass, and ends just past it fail
+        let stop = 1000.0;
+        let reference = trace(&[0.0, 500.0, stop], &[("n", &[0.0, 0.3, 0.7])]);
+        for (end, good) in [(stop * (1.0 - 0.9e-6), true), (stop * (1.0 - 1.1e-6), false), (stop * (1.0 + 1.1e-6), false)] {
+            let other = trace(&[0.0, 500.0, end], &[("n", &[0.0, 0.3, 0.7])]);
+            assert_eq!(worst_difference(&other, &reference, stop).is_ok(), good, "{end}");
+            assert_eq!(worst_difference(&reference, &other, stop).is_ok(), good, "{end}");
+        }
+        let late = trace(&[stop * 1.1e-6, 500.0, stop], &[("n", &[0.0, 0.3, 0.7])]);
+        assert!(worst_difference(&late, &reference, stop).is_err());
+
+        // Points closer than 1e-9 of the stop time merge, and points further apart do not
+        let close = trace(&[0.0, 500.0 + 0.5e-6, stop], &[("n", &[0.0, 0.3, 0.7])]);
+        assert_eq!(common_grid(&reference, &close, stop).unwrap().len(), 3);
+        let apart = trace(&[0.0, 500.0 + 2e-6, stop], &[("n", &[0.0, 0.3, 0.7])]);
+        assert_eq!(common_grid(&reference, &apart, stop).unwrap().len(), 4);
+    }
+
+    #[test]
     fn mismatched_traces_fail() {
         let time = [0.0, 1.0, 2.0];
         let good = trace(&time, &[("a", &[0.0, 0.1, 0.2])]);

@@ -164,7 +164,7 @@ pub fn verify_rc(options: &RcOptions) -> Result<RcSummary> {
             let seconds = started.elapsed().as_secs_f64();
             eprintln!("  solver {label}: {} nodes, {} points, {:.1} ms", trace.nodes.len(), trace.time.len(), seconds * 1e3);
             let deck = rc_deck(case, run).with_context(|| label.clone())?;
-            jobs.push(Job { name: format!("{}_{}", case.name, run.name), deck: deck.deck });
+            jobs.push(Job { name: format!("{}-{}", case.name, run.name), deck: deck.deck });
             solved.push((case, run, trace, seconds, deck.nodes));
         }
     }
@@ -178,6 +178,7 @@ pub fn verify_rc(options: &RcOptions) -> Result<RcSummary> {
     let mut runs = Vec::new();
     for ((case, run, solver, solver_seconds, nodes), done) in solved.into_iter().zip(finished) {
         let label = format!("{}/{}", case.name, run.name);
+        ensure!(done.name == format!("{}-{}", case.name, run.name), "ngspice run {} came back for {label}", done.name);
         let ngspice = ngspice_trace(&done.folder, &nodes).with_context(|| format!("ngspice on {label}"))?;
         let ngspice_seconds = measure(&done.log, "Transient analysis time").with_context(|| format!("ngspice log of {label}"))?;
         let worst = worst_difference(&solver, &ngspice, case.stop_ps).with_context(|| format!("comparing {label}"))?;
@@ -211,7 +212,7 @@ pub fn verify_rc(options: &RcOptions) -> Result<RcSummary> {
 
 /// Draws far-end waveforms of both simulators and the difference at the worst node.
 fn plot_run(folder: &Path, case: &RcCase, run: &Run, solver: &Trace, ngspice: &Trace, worst: &Difference) -> Result<()> {
-    let stem = format!("{}_{}", case.name, run.name);
+    let stem = format!("{}-{}", case.name, run.name);
     let grid = common_grid(solver, ngspice, case.stop_ps)?;
     let fars: Vec<String> = case.lines.iter().map(|line| ladder::node_name(&line.name, line.sections)).collect();
     let mut data = String::new();
@@ -303,7 +304,7 @@ pub fn report(summary: &RcSummary, header: &str) -> Result<String> {
     writeln!(text, "\n## Sakurai's coupled-line estimate\n")?;
     writeln!(
         text,
-        "Interconnection from Design Perspective (the coupling slide) gives t_pd / RC as a function of eta = Cc / C and fits it by 1.63 eta + 0.37 for eta up to 2. A least-squares fit of the same expression over 0 <= eta <= 2, recomputed here, is {:.4} eta + {:.4}. R and C are one line's resistance and ground capacitance, without the load. The estimate is printed beside the delays of every run of a pair of equal lines driven by steps with no source resistance, and it is not gated.\n",
+        "Interconnection from Design Perspective (the coupling slide) gives t_pd / RC as a function of eta = Cc / C and fits it by 1.63 eta + 0.37 for eta up to 2. A least-squares fit of the same expression over 0 <= eta <= 2, recomputed here, is {:.4} eta + {:.4}. R and C are one line's resistance and ground capacitance, without the load. The estimate is printed beside the delays of every run of a pair of equal lines with no source resistance, and it is not gated.\n",
         summary.fit.slope, summary.fit.intercept
     )?;
     writeln!(text, "| case | run | eta | RC (ps) | exact (ps) | slide fit (ps) | refit (ps) | line | solver (ps) | ngspice (ps) |")?;

@@ -38,7 +38,7 @@ Units are those of the rest of zephrc: um, kOhm, fF, ps and V.
 | key | meaning |
 |---|---|
 | `title` | one line that describes the case |
-| `vdd` | supply (V); the waveform bound is a share of it |
+| `vdd` | supply (V), which sets the waveform bound |
 | `stop_ps` | end of every run of the case |
 | `[[line]] name` | lowercase letters, digits and `_`, starting with a letter |
 | `length_um`, `sections` | the line is cut into this many equal sections |
@@ -58,7 +58,9 @@ Units are those of the rest of zephrc: um, kOhm, fF, ps and V.
 | `ramp` | `from`, `to`, `start_ps` and `duration_ps` (0 to 100 % of the swing) |
 | `pwl` | `points`, a list of `[time_ps, volts]` in strictly increasing time, held flat outside them |
 
-A missing or unknown key, a line that a run does not drive, a coupling between unequal lines, a negative or zero value where a positive one is needed, and PWL times that do not increase are all errors that name the file and the key.
+A missing or unknown key, a line that a run does not drive, a coupling between unequal lines, a negative or zero value where a positive one is needed, and PWL times that do not increase are all errors. Each names the file and the line, coupling or run at fault.
+
+Every source level must lie between 0 and `vdd`, and every run must hold at least one source that reaches both 0 and `vdd`. The waveform bound is a share of `vdd`, so a case cannot widen it by stating a larger supply than its sources use.
 
 ## Nodes
 
