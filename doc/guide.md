@@ -37,9 +37,9 @@ A wire is a ladder of equal sections between its source and its far-end load. A 
 | `single_line` | 1 mm with the platform's M4 values per um, 200 pi sections, 1 kOhm source | a ramp, a PWL pulse | 0.584 mV (0.083 %) |
 | `uneven_pair` | two unequal 300 um lines, 30 pi sections, coupling two thirds of the weaker line's capacitance | each line switching alone, opposite edges with 10 and 80 ps ramps, a triangular pulse | 0.257 mV (0.037 %) |
 
-The figures come from `reports/rc_linear.md`, written by `zephrc verify rc -j 2` on commit 41fc89e. The largest differences appear as a sawtooth in the pictures, which is the linear interpolation between the solver's accepted time points (160 to 450 per run, against 2,060 to 2,280 for ngspice). The 50 % delays of the two simulators agree within 0.13 ps on every switching line.
+The figures come from `reports/rc_linear.md`, written by `zephrc verify rc -j 2` on commit 48c6081. The solver keeps 163 to 452 time points per run, and ngspice 2,060 to 2,282. The 50 % delays of the two simulators agree within 0.13 ps on every switching line.
 
-The planted fault `tests/faults/coupling_to_ground.patch` stamps every coupling capacitor from the first line's node to ground. signoff plants it in a copy of the project, and `rc_linear` then reads 42.1 (on commit 41fc89e).
+The planted fault `tests/faults/coupling_to_ground.patch` stamps every coupling capacitor from the first line's node to ground. signoff plants it in a copy of the project, and `rc_linear` then reads 42.1 (the `faults` item of `signoff run signoff/zephrc.toml` on commit 48c6081).
 
 ### Sakurai's coupled-line estimate
 
@@ -58,7 +58,7 @@ The report prints the estimate beside the 50 % delays of `sharma_pair_steps`, wh
 
 ### Run time
 
-The report times the solver's transient and ngspice's own transient analysis (from `rusage`) on the same netlists. Over the 13 runs the solver takes 154 ms and ngspice 1033 ms, a ratio of 6.7 (`zephrc verify rc -j 2` under `taskset -c 0,1`, commit 41fc89e). The ratio is 10 to 18 on the 104-node pair and 2 to 4 on the 202-node line, where the dense factorisation of each new step size starts to dominate. Note that ngspice takes about 2,100 points per run because of the deck's largest step, and that its start-up and ASCII output add another 100 to 280 ms per run.
+The report times the solver's transient and ngspice's own transient analysis (from `rusage`) on the same netlists. Over the 13 runs the solver takes 129 ms and ngspice 851 ms, a ratio of 6.6 (`zephrc verify rc -j 2` under `taskset -c 0,1`, commit 48c6081). Per run the ratio lies between 2.3 and 25.6, and it is lowest on the 202-node line. The same command on commit 41fc89e gave 6.7 overall, but single runs moved by up to a factor of 2 between the two, so read these times as rough. Note that ngspice takes over 2,000 points per run because of the deck's largest step, and that its start-up and ASCII output add another 50 to 170 ms per run.
 
 ## Liberty tables
 

@@ -1,6 +1,6 @@
 # RC ladders against ngspice
 
-Written by `zephrc verify rc` on commit 41fc89e.
+Written by `zephrc verify rc -j 2 --report reports/rc_linear.md` on commit 48c6081. The ngspice runs used 2 workers on 2 available cores.
 
 Each run is solved by zephrc and by ngspice from the same case file. Both waveforms of every node are put on the merged time grid of the two runs, and the largest difference is held to 1 % of VDD.
 
@@ -45,7 +45,7 @@ Delays run from the 50 % crossing of a line's source to the 50 % crossing of its
 
 ## Sakurai's coupled-line estimate
 
-Interconnection from Design Perspective (the coupling slide) gives t_pd / RC as a function of eta = Cc / C and fits it by 1.63 eta + 0.37 for eta up to 2. A least-squares fit of the same expression over 0 <= eta <= 2, recomputed here, is 1.6786 eta + 0.1876. R and C are one line's resistance and ground capacitance, without the load. The estimate is printed beside the delays of every run of a pair of equal lines driven by steps with no source resistance, and it is not gated.
+Interconnection from Design Perspective (the coupling slide) gives t_pd / RC as a function of eta = Cc / C and fits it by 1.63 eta + 0.37 for eta up to 2. A least-squares fit of the same expression over 0 <= eta <= 2, recomputed here, is 1.6786 eta + 0.1876. R and C are one line's resistance and ground capacitance, without the load. The estimate is printed beside the delays of every run of a pair of equal lines with no source resistance, and it is not gated.
 
 | case | run | eta | RC (ps) | exact (ps) | slide fit (ps) | refit (ps) | line | solver (ps) | ngspice (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -61,17 +61,17 @@ The solver time is its transient alone, on one thread. The ngspice time is its o
 
 | case | run | solver (ms) | solver points | ngspice (ms) | ngspice points | process (ms) | ngspice / solver |
 |---|---|---|---|---|---|---|---|
-| sharma_pair | quiet_low | 5.1 | 172 | 78.2 | 2110 | 204.5 | 15.4 |
-| sharma_pair | quiet_high | 3.7 | 167 | 66.3 | 2098 | 207.4 | 17.9 |
-| sharma_pair | in_phase | 4.3 | 177 | 66.7 | 2110 | 221.0 | 15.7 |
-| sharma_pair | opposite | 4.0 | 163 | 69.8 | 2111 | 226.5 | 17.3 |
-| sharma_pair_steps | aggressor_quiet | 8.1 | 334 | 81.4 | 2282 | 224.1 | 10.0 |
-| sharma_pair_steps | in_phase | 8.4 | 339 | 77.5 | 2273 | 221.3 | 9.3 |
-| sharma_pair_steps | opposite | 7.3 | 335 | 51.7 | 2271 | 203.5 | 7.1 |
-| single_line | rise | 28.5 | 282 | 120.9 | 2190 | 402.6 | 4.2 |
-| single_line | pulse | 66.5 | 452 | 141.2 | 2060 | 410.7 | 2.1 |
-| uneven_pair | b_rises_a_quiet | 4.2 | 289 | 63.5 | 2147 | 164.2 | 15.2 |
-| uneven_pair | a_falls_b_quiet | 3.3 | 244 | 75.3 | 2149 | 168.4 | 22.5 |
-| uneven_pair | opposite_mismatched | 4.8 | 329 | 65.7 | 2124 | 165.2 | 13.6 |
-| uneven_pair | b_pulse | 5.7 | 328 | 75.1 | 2213 | 175.3 | 13.2 |
-| all | | 153.9 | | 1033.2 | | 2994.6 | 6.7 |
+| sharma_pair | quiet_low | 6.3 | 172 | 53.1 | 2110 | 153.2 | 8.4 |
+| sharma_pair | quiet_high | 3.6 | 167 | 69.8 | 2098 | 208.8 | 19.5 |
+| sharma_pair | in_phase | 4.7 | 177 | 59.7 | 2110 | 153.2 | 12.8 |
+| sharma_pair | opposite | 4.1 | 163 | 72.4 | 2111 | 200.7 | 17.8 |
+| sharma_pair_steps | aggressor_quiet | 10.0 | 334 | 57.5 | 2282 | 151.3 | 5.8 |
+| sharma_pair_steps | in_phase | 8.0 | 339 | 70.6 | 2273 | 155.8 | 8.8 |
+| sharma_pair_steps | opposite | 8.2 | 335 | 60.4 | 2271 | 157.8 | 7.4 |
+| single_line | rise | 26.8 | 282 | 111.5 | 2190 | 281.4 | 4.2 |
+| single_line | pulse | 45.6 | 452 | 105.3 | 2060 | 268.2 | 2.3 |
+| uneven_pair | b_rises_a_quiet | 2.7 | 289 | 45.7 | 2147 | 104.3 | 16.8 |
+| uneven_pair | a_falls_b_quiet | 1.8 | 244 | 46.4 | 2149 | 102.6 | 25.6 |
+| uneven_pair | opposite_mismatched | 3.3 | 329 | 50.7 | 2124 | 119.6 | 15.6 |
+| uneven_pair | b_pulse | 3.7 | 328 | 47.6 | 2213 | 107.5 | 12.9 |
+| all | | 128.7 | | 850.6 | | 2164.5 | 6.6 |
