@@ -56,8 +56,9 @@ pub fn common_grid(first: &Trace, second: &Trace, stop: f64) -> Result<Vec<f64>>
         ensure!(start.abs() <= tolerance, "the {label} trace starts at {start} ps, not 0");
         ensure!((end - stop).abs() <= tolerance, "the {label} trace ends at {end} ps, not at the stop time {stop} ps");
     }
+    let start = first.time[0].max(second.time[0]);
     let end = first.time[first.time.len() - 1].min(second.time[second.time.len() - 1]);
-    let mut grid: Vec<f64> = first.time.iter().chain(&second.time).copied().filter(|&t| t >= 0.0 && t <= end).collect();
+    let mut grid: Vec<f64> = first.time.iter().chain(&second.time).copied().filter(|&t| t >= start && t <= end).collect();
     grid.sort_by(f64::total_cmp);
     grid.dedup_by(|a, b| (*a - *b).abs() <= 1e-9 * stop);
     Ok(grid)
@@ -206,6 +207,12 @@ mod tests {
         }
         let late = trace(&[stop * 1.1e-6, 500.0, stop], &[("n", &[0.0, 0.3, 0.7])]);
         assert!(worst_difference(&late, &reference, stop).is_err());
+
+        // A start just inside the tolerance is compared from that start on
+        let shifted = trace(&[stop * 0.9e-6, 500.0, stop], &[("n", &[0.0, 0.3, 0.7])]);
+        assert_eq!(common_grid(&reference, &shifted, stop).unwrap()[0], stop * 0.9e-6);
+        assert!(worst_difference(&reference, &shifted, stop).is_ok());
+        assert!(worst_difference(&shifted, &reference, stop).is_ok());
 
         // Points closer than 1e-9 of the stop time merge, and points further apart do not
         let close = trace(&[0.0, 500.0 + 0.5e-6, stop], &[("n", &[0.0, 0.3, 0.7])]);

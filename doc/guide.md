@@ -45,7 +45,7 @@ The planted fault `tests/faults/coupling_to_ground.patch` stamps every coupling 
 
 Interconnection from Design Perspective (the coupling slide, after Kawaguchi and Sakurai) gives the delay of a capacitively coupled distributed RC line as t_pd / RC = 1/2 + 2 eta - ln((e/2) sqrt(1 + 8 eta + 6 eta^2)) / sqrt(6), with eta = Cc / C, and approximates it by 1.63 eta + 0.37 for eta up to 2. zephrc recomputes that line by least squares over 0 <= eta <= 2 and gets 1.6786 eta + 0.1876. The slide's line is therefore not the least-squares line. It follows the expression at both ends instead (0.37 against 0.3747 at eta = 0, and 3.63 against 3.617 at eta = 2).
 
-The report prints the estimate beside the 50 % delays of `sharma_pair_steps`, whose lines are equal, driven by steps and free of source resistance. R is one line's resistance (50 Ohm) and C its ground capacitance (504 fF), so RC is 25.20 ps and eta is 0.508. The slide's text does not say which switching pattern the estimate describes, so it is printed beside every pattern. None of these figures is gated.
+The report prints the estimate beside the 50 % delays of `sharma_pair_steps`, whose lines are equal, driven by steps and free of source resistance. R is one line's resistance (50 Ohm) and C its ground capacitance (504 fF), so RC is 25.20 ps and eta is 0.508. The slide's text does not say which switching pattern the estimate describes, so it is printed beside every pattern. None of these figures is gated. The table below is taken from `reports/rc_linear.md` (commit 48c6081).
 
 | figure | ps |
 |---|---|
