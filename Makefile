@@ -12,7 +12,7 @@ release:
 # characterise the CI sample and write its libraries
 models: release
 	$(ZEPHRC) characterise -j $(JOBS)
-	$(ZEPHRC) liberty
+	$(ZEPHRC) liberty -j $(JOBS)
 
 test: release
 	$(CARGO) test --release

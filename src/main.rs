@@ -7,7 +7,7 @@ use zephrc::characterise::{self, Options, Request, cells, corner};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
 use zephrc::verify::rc;
-use zephrc::write::liberty;
+use zephrc::write::{kit_error, liberty};
 
 #[derive(Parser)]
 #[command(name = "zephrc", about = "Delay and noise calculator for driver-wire-receiver stages on ASAP7")]
@@ -37,11 +37,44 @@ enum Command {
         /// Grid step of the capacitance tables (V)
         #[arg(long, default_value_t = 0.1)]
         capacitance_step: f64,
+        /// Grid step of the current tables of stages with an internal node (V)
+        #[arg(long, default_value_t = 0.05)]
+        node_current_step: f64,
+        /// Grid step of the coupling tables of stages with an internal node (V)
+        #[arg(long, default_value_t = 0.175)]
+        node_capacitance_step: f64,
+        /// Model every arc with one node, ignoring the cell table's internal nodes, to measure what they gain
+        #[arg(long)]
+        single_node: bool,
     },
     /// Write Liberty libraries from the cell models
     Liberty {
         #[command(flatten)]
         selection: Selection,
+        /// Solver threads (default: one per core)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Histograms of the error against the kit's tables, from a signoff run's report
+    KitError {
+        /// signoff's output folder of the run
+        #[arg(long, default_value = "build/signoff/zephrc-ci")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "tt_25c")]
+        corner: String,
+        /// Folder of the pictures
+        #[arg(long, default_value = "build/histograms")]
+        pictures: PathBuf,
+        /// Also write the report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Compare the timing tables of two libraries, as a share of the arc bound
+    CompareLibraries {
+        /// Reference library, whose grid points are compared
+        reference: PathBuf,
+        /// Library interpolated at those points
+        other: PathBuf,
     },
     /// Compare zephrc with fresh ngspice runs and print figures for signoff
     Verify {
@@ -52,6 +85,17 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Verify {
+    /// Each arc's model against transient runs of the kit netlist, side state by side state
+    Arcs {
+        #[command(flatten)]
+        selection: Selection,
+        /// Also write the table here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// ngspice workers (default: one per core)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     /// The solver against ngspice on identical linear RC netlists
     Rc {
         /// Folder of RC case files
@@ -96,7 +140,7 @@ struct Selection {
     #[arg(long, default_value = "tt_25c")]
     corner: String,
     /// Cells by kind, comma separated
-    #[arg(long, value_delimiter = ',', default_value = "INVx3")]
+    #[arg(long, value_delimiter = ',', default_value = "INVx3,BUFx4f,NAND2xp5,AOI21xp5,XOR2xp5,MAJIxp5")]
     cells: Vec<String>,
     /// Flavours, comma separated
     #[arg(long, value_delimiter = ',', default_value = "R,L,SL")]
@@ -125,34 +169,81 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Characterise { selection, jobs, capacitance_step } => {
+        Command::Characterise { selection, jobs, capacitance_step, node_current_step, node_capacitance_step, single_node } => {
             let kit = Kit::open(&cli.kit)?;
             let corner = corner::find_corner(&cli.limits, &selection.corner)?;
             let workers = workers(jobs);
             let mut options = Options::new(&cli.build, workers);
             options.capacitance_step = capacitance_step;
+            options.node_current_step = node_current_step;
+            options.node_capacitance_step = node_capacitance_step;
+            options.single_node = single_node;
             let started = std::time::Instant::now();
             let written = characterise::characterise(&kit, &corner, &selection.requests()?, &options)?;
             eprintln!("characterised {} cells in {:.1} s", written.len(), started.elapsed().as_secs_f64());
             Ok(())
         }
-        Command::Liberty { selection } => {
+        Command::KitError { signoff, corner, pictures, report } => {
+            let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
+            let entries = kit_error::read_entries(&read(signoff.join("models").join(format!("reference.{corner}.csv")))?)?;
+            let json = read(signoff.join("report.json"))?;
+            let arcs = kit_error::worst_arcs(&json)?;
+            let figures: serde_json::Value = serde_json::from_str(&json)?;
+            let median = figures.pointer("/figures").and_then(|all| {
+                all.as_object()?.iter().find(|(name, _)| name.starts_with(&format!("kit_median_error_{corner}"))).and_then(|(_, value)| value.as_f64())
+            });
+            let verdict = figures.pointer("/verdict").and_then(|verdict| verdict.as_str()).unwrap_or("not recorded");
+            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let header = format!(
+                "{} It reads `models/reference.{corner}.csv` and `report.json` of the signoff run in `{}`, whose verdict was {verdict}. The pictures are in `{}`.",
+                provenance(&command.join(" ")),
+                signoff.display(),
+                pictures.display()
+            );
+            let text = kit_error::report(&entries, &arcs, median, &header, &pictures)?;
+            print!("{text}");
+            if let Some(path) = report {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::CompareLibraries { reference, other } => {
+            let read = |path: &PathBuf| std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()));
+            let differences = liberty::compare_libraries(&read(&reference)?, &read(&other)?)?;
+            println!("| cell | worst table | slew (ps) | load (fF) | reference (ps) | other (ps) | share of bound |");
+            println!("|---|---|---|---|---|---|---|");
+            for difference in &differences {
+                let worst = &difference.worst;
+                println!(
+                    "| {} | {} | {} | {} | {:.3} | {:.3} | {:.3} |",
+                    difference.cell, difference.table, worst.slew, worst.load, worst.table_ps, worst.solver_ps, worst.ratio
+                );
+            }
+            Ok(())
+        }
+        Command::Liberty { selection, jobs } => {
             let corner = corner::find_corner(&cli.limits, &selection.corner)?;
+            let mut models = Vec::new();
             for flavour in &selection.flavours {
                 let flavour = Flavour::parse(flavour)?;
-                let mut cells = Vec::new();
                 for kind in &selection.cells {
-                    let kind = cells::find(kind)?;
-                    let cell = flavour.cell_name(kind.base);
+                    let cell = flavour.cell_name(cells::find(kind)?.base);
                     let model = CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?;
                     if model.corner != corner.name {
                         anyhow::bail!("model of {cell} is for corner {}, not {}", model.corner, corner.name);
                     }
-                    let (slews, loads, _) =
-                        liberty::refine_grid(&model, &liberty::SLEWS, &liberty::LOADS, liberty::REFINE_SHARE, liberty::REFINE_PASSES)?;
-                    let tables = liberty::pin_tables(&model, &slews, &loads)?;
-                    cells.push((model, tables));
+                    models.push((flavour, model));
                 }
+            }
+            let flavours: Vec<Flavour> = models.iter().map(|(flavour, _)| *flavour).collect();
+            let solved = liberty::cell_tables(models.into_iter().map(|(_, model)| model).collect(), workers(jobs))?;
+            let mut solved: Vec<(Flavour, (CellModel, Vec<liberty::PinTables>))> = flavours.into_iter().zip(solved).collect();
+            for flavour in &selection.flavours {
+                let flavour = Flavour::parse(flavour)?;
+                let (mine, rest): (Vec<_>, Vec<_>) = solved.into_iter().partition(|(known, _)| *known == flavour);
+                solved = rest;
+                let cells: Vec<(CellModel, Vec<liberty::PinTables>)> = mine.into_iter().map(|(_, cell)| cell).collect();
                 let name = format!("zephrc_{}_{}", flavour.name(), corner.name);
                 let header = liberty::LibraryHeader {
                     name: &name,
@@ -166,6 +257,36 @@ fn run(cli: Cli) -> Result<()> {
                 std::fs::create_dir_all(&folder)?;
                 let path = folder.join(format!("{name}.lib"));
                 std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::Verify { what: Verify::Arcs { selection, report, jobs } } => {
+            let kit = Kit::open(&cli.kit)?;
+            let corner = corner::find_corner(&cli.limits, &selection.corner)?;
+            let mut models = Vec::new();
+            for request in selection.requests()? {
+                let cell = request.cell();
+                models.push((request.flavour, CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?));
+            }
+            let options = Options::new(&cli.build, workers(jobs));
+            let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &options)?;
+            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let mut text = format!(
+                "{} Each arc's model was solved at input slews {:?} ps and loads {:?} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
+                provenance(&command.join(" ")),
+                characterise::measure::SLEWS,
+                characterise::measure::LOADS,
+                corner.name,
+                characterise::measure::HEADER
+            );
+            for comparison in &comparisons {
+                text.push_str(&characterise::measure::row(comparison));
+                text.push('\n');
+            }
+            print!("{text}");
+            if let Some(path) = report {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
                 eprintln!("wrote {}", path.display());
             }
             Ok(())

@@ -3,9 +3,10 @@
 pub mod cells;
 pub mod corner;
 pub mod logic;
+pub mod measure;
 
 use crate::kit::{Flavour, Kit, netlist::CellNetlist};
-use crate::model::driver::{ArcModel, CellModel, InputPin, StageTables, parse_when};
+use crate::model::driver::{ArcModel, CellModel, InputPin, NodeTables, Stage, StageTables, parse_when};
 use crate::model::table::Table;
 use crate::spice::{self, Job, Pool};
 use anyhow::{Context, Result, bail, ensure};
@@ -24,6 +25,12 @@ pub struct Options {
     pub current_step: f64,
     /// Grid step of the capacitance tables (V)
     pub capacitance_step: f64,
+    /// Grid step of the current tables of stages with an internal node (V)
+    pub node_current_step: f64,
+    /// Grid step of the coupling tables of stages with an internal node (V)
+    pub node_capacitance_step: f64,
+    /// Model every arc with one node, ignoring the cell table's internal nodes, for comparison
+    pub single_node: bool,
     /// Frequency of the small-signal capacitance runs (Hz)
     pub frequency: f64,
     /// Input slew (ps, 10 to 90 %) and load (fF) of the input capacitance run
@@ -38,6 +45,9 @@ impl Options {
             workers,
             current_step: 0.01,
             capacitance_step: 0.1,
+            node_current_step: 0.05,
+            node_capacitance_step: 0.175,
+            single_node: false,
             frequency: 1e9,
             input_slew: 20.0,
             input_load: 5.76,
@@ -74,6 +84,8 @@ struct Plan {
     netlist: CellNetlist,
     netlist_path: PathBuf,
     arcs: Vec<(String, Vec<(String, bool)>, String)>,
+    /// Runtime netlist with the internal node as a port, and that node, by arc tag
+    nodes: BTreeMap<String, (CellNetlist, PathBuf, String)>,
 }
 
 /// Characterise cells at one corner and write their model files.
@@ -88,6 +100,8 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     let kit_folder = build.join("kit");
     let current_grid = voltage_grid(corner.vdd, options.current_step)?;
     let capacitance_grid = voltage_grid(corner.vdd, options.capacitance_step)?;
+    let node_current_grid = voltage_grid(corner.vdd, options.node_current_step)?;
+    let node_capacitance_grid = voltage_grid(corner.vdd, options.node_capacitance_step)?;
 
     // plan jobs
     let mut plans = Vec::new();
@@ -97,12 +111,20 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
         let (netlist, netlist_path) = crate::kit::runtime_netlist(kit, request.flavour, &cell, &kit_folder)?;
         let expr = Expr::parse(request.kind.function)?;
         let mut arcs = Vec::new();
+        let mut nodes = BTreeMap::new();
         for (pin, states) in request.kind.arcs {
             for (index, state) in states.iter().enumerate() {
                 let side = parse_when(state)?;
                 expr.output_rises(pin, &side)
                     .with_context(|| format!("{cell} arc {pin} when '{state}'"))?;
-                arcs.push((pin.to_string(), side, format!("{pin}{index}")));
+                let tag = format!("{pin}{index}");
+                if let Some(node) = request.kind.node(pin, state).filter(|_| !options.single_node) {
+                    let exposed = crate::kit::netlist::expose_node(&netlist, node)?;
+                    let path = kit_folder.join(format!("{cell}.{node}.sp"));
+                    std::fs::write(&path, &exposed.text)?;
+                    nodes.insert(tag.clone(), (exposed, path, node.to_string()));
+                }
+                arcs.push((pin.to_string(), side, tag));
             }
         }
         let base = DeckBase {
@@ -112,8 +134,25 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
             models: &models,
             corner,
             output: request.kind.output,
+            node: None,
         };
         for (pin, side, tag) in &arcs {
+            if let Some((exposed, path, node)) = nodes.get(tag) {
+                let with_node = DeckBase { netlist: exposed, netlist_path: path, node: Some(node), ..base };
+                for (chunk, inputs) in split_even(&node_current_grid, options.workers).iter().enumerate() {
+                    jobs.push(Job {
+                        name: format!("{cell}_{tag}_dcnode{chunk}"),
+                        deck: with_node.dc_node_deck(pin, side, inputs, &node_current_grid, options)?,
+                    });
+                }
+                for (chunk, inputs) in split_even(&node_capacitance_grid, options.workers).iter().enumerate() {
+                    jobs.push(Job {
+                        name: format!("{cell}_{tag}_acnode{chunk}"),
+                        deck: with_node.ac_node_deck(pin, side, inputs, &node_capacitance_grid, options)?,
+                    });
+                }
+                continue;
+            }
             jobs.push(Job { name: format!("{cell}_{tag}_dc"), deck: base.dc_deck(pin, side, &current_grid, options)? });
             for (chunk, inputs) in split_even(&capacitance_grid, options.workers).iter().enumerate() {
                 jobs.push(Job {
@@ -130,13 +169,15 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
                 .with_context(|| format!("{cell} pin {pin} has no arc"))?;
             jobs.push(Job { name: format!("{cell}_{pin}_cin"), deck: base.input_deck(&pin, &side, options)? });
         }
-        plans.push(Plan { cell, netlist, netlist_path, arcs });
+        plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
 
     // run
     eprintln!("characterise {}: {} ngspice runs on {} workers", corner.name, jobs.len(), options.workers);
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run(&format!("characterise_{}", corner.name), jobs)?;
+    let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
+    eprintln!("characterise {}: {} runs took {busy:.0} s of ngspice time in all", corner.name, finished.len());
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
     let get = |name: &str| -> Result<&spice::Finished> {
         by_name.get(name).copied().with_context(|| format!("run {name} is missing"))
@@ -146,16 +187,24 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     let mut written = Vec::new();
     for (plan, request) in plans.iter().zip(requests) {
         let mut arcs = Vec::new();
+        let chunks = |prefix: &str| -> Vec<&spice::Finished> {
+            (0..).map_while(|chunk| by_name.get(format!("{prefix}{chunk}").as_str()).copied()).collect()
+        };
         for (pin, side, tag) in &plan.arcs {
-            let current = read_current(get(&format!("{}_{tag}_dc", plan.cell))?, &current_grid)?;
-            let mut runs = Vec::new();
-            let mut chunk = 0;
-            while let Some(run) = by_name.get(format!("{}_{tag}_ac{chunk}", plan.cell).as_str()) {
-                runs.push(*run);
-                chunk += 1;
-            }
-            let (miller, output) = read_capacitances(&runs, &capacitance_grid)?;
-            arcs.push(ArcModel { pin: pin.clone(), side: side.clone(), tables: StageTables { current, miller, output } });
+            let stage = match plan.nodes.get(tag) {
+                Some((_, _, node)) => {
+                    let (node_current, output_current) =
+                        read_node_currents(&chunks(&format!("{}_{tag}_dcnode", plan.cell)), &node_current_grid)?;
+                    let coupling = read_node_coupling(&chunks(&format!("{}_{tag}_acnode", plan.cell)), &node_capacitance_grid)?;
+                    Stage::Node(std::sync::Arc::new(NodeTables { node: node.clone(), node_current, output_current, coupling }))
+                }
+                None => {
+                    let current = read_current(get(&format!("{}_{tag}_dc", plan.cell))?, &current_grid)?;
+                    let (miller, output) = read_capacitances(&chunks(&format!("{}_{tag}_ac", plan.cell)), &capacitance_grid)?;
+                    Stage::Single(StageTables { current, miller, output })
+                }
+            };
+            arcs.push(ArcModel { pin: pin.clone(), side: side.clone(), stage });
         }
         let mut inputs = Vec::new();
         for pin in input_pins(request.kind) {
@@ -212,6 +261,7 @@ fn input_pins(kind: &CellKind) -> Vec<String> {
     pins
 }
 
+#[derive(Clone, Copy)]
 struct DeckBase<'a> {
     cell: &'a str,
     netlist: &'a CellNetlist,
@@ -219,6 +269,8 @@ struct DeckBase<'a> {
     models: &'a Path,
     corner: &'a Corner,
     output: &'a str,
+    /// Internal net forced by its own source, if any
+    node: Option<&'a str>,
 }
 
 impl DeckBase<'_> {
@@ -231,6 +283,7 @@ impl DeckBase<'_> {
                 "VDD" => "vdd".to_string(),
                 name if name == pin => "in".to_string(),
                 name if name == self.output => "out".to_string(),
+                name if self.node.is_some_and(|node| node.eq_ignore_ascii_case(name)) => "node".to_string(),
                 name => {
                     let level = side
                         .iter()
@@ -272,12 +325,31 @@ impl DeckBase<'_> {
     fn ac_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], outputs: &[f64], options: &Options) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
         fields.insert("arc", arc_label(pin, side));
-        // Bracket each value, because ngspice reads "-0.35 -0.3" as one subtraction.
-        let list = |values: &[f64]| values.iter().map(|value| format!("({value})")).collect::<Vec<_>>().join(" ");
-        fields.insert("inputs", list(inputs));
-        fields.insert("outputs", list(outputs));
+        fields.insert("inputs", bracketed(inputs));
+        fields.insert("outputs", bracketed(outputs));
         fields.insert("frequency", format!("{:e}", options.frequency));
         spice::fill(spice::template("ac_capacitance")?, &fields)
+    }
+
+    fn dc_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], grid: &[f64], options: &Options) -> Result<String> {
+        let mut fields = self.fields(pin, side)?;
+        fields.insert("arc", arc_label(pin, side));
+        fields.insert("node", self.node.context("a node deck needs a node")?.to_string());
+        fields.insert("inputs", bracketed(inputs));
+        fields.insert("start", format!("{}", grid[0]));
+        fields.insert("stop", format!("{}", grid[grid.len() - 1]));
+        fields.insert("step", format!("{}", options.node_current_step));
+        spice::fill(spice::template("dc_node_current")?, &fields)
+    }
+
+    fn ac_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], levels: &[f64], options: &Options) -> Result<String> {
+        let mut fields = self.fields(pin, side)?;
+        fields.insert("arc", arc_label(pin, side));
+        fields.insert("node", self.node.context("a node deck needs a node")?.to_string());
+        fields.insert("inputs", bracketed(inputs));
+        fields.insert("levels", bracketed(levels));
+        fields.insert("frequency", format!("{:e}", options.frequency));
+        spice::fill(spice::template("ac_node_capacitance")?, &fields)
     }
 
     fn input_deck(&self, pin: &str, side: &[(String, bool)], options: &Options) -> Result<String> {
@@ -295,6 +367,11 @@ impl DeckBase<'_> {
         fields.insert("stop", "800".to_string());
         spice::fill(spice::template("input_capacitance")?, &fields)
     }
+}
+
+/// Values for ngspice's compose, each bracketed, because ngspice reads "-0.35 -0.3" as one subtraction.
+fn bracketed(values: &[f64]) -> String {
+    values.iter().map(|value| format!("({value})")).collect::<Vec<_>>().join(" ")
 }
 
 fn arc_label(pin: &str, side: &[(String, bool)]) -> String {
@@ -361,6 +438,59 @@ pub fn read_capacitances(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Tab
     ))
 }
 
+/// Position of a value on a grid
+fn locate(grid: &[f64], value: f64) -> Result<usize> {
+    grid.iter()
+        .position(|point| (point - value).abs() < 1e-6)
+        .with_context(|| format!("point at {value} V is off the grid"))
+}
+
+/// Node and output current tables (mA) over (Vin, Vnode, Vout) from the DC runs of one arc
+pub fn read_node_currents(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Table, Table)> {
+    ensure!(!runs.is_empty(), "no DC node runs");
+    let count = grid.len();
+    let mut node = vec![f64::NAN; count * count * count];
+    let mut output = node.clone();
+    for run in runs {
+        let path = run.folder.join("dc_node_current.txt");
+        for row in spice::read_wrdata(&path, 5)? {
+            let index = (locate(grid, row[1])? * count + locate(grid, row[2])?) * count + locate(grid, row[0])?;
+            ensure!(node[index].is_nan(), "{}: point {} {} {} appears twice", path.display(), row[1], row[2], row[0]);
+            output[index] = row[3] * 1e3;
+            node[index] = row[4] * 1e3;
+        }
+    }
+    if let Some(index) = node.iter().position(|value| value.is_nan()) {
+        let (input, rest) = (index / (count * count), index % (count * count));
+        bail!("DC node runs left the point {} {} {} without a value", grid[input], grid[rest / count], grid[rest % count]);
+    }
+    let axes = vec![grid.to_vec(), grid.to_vec(), grid.to_vec()];
+    Ok((Table::new(axes.clone(), node)?, Table::new(axes, output)?))
+}
+
+/// Coupling tables (fF) over (Vin, Vnode, Vout) from the AC runs of one arc
+pub fn read_node_coupling(runs: &[&spice::Finished], grid: &[f64]) -> Result<[Table; 6]> {
+    ensure!(!runs.is_empty(), "no AC node runs");
+    let count = grid.len();
+    let mut values = vec![vec![f64::NAN; count * count * count]; 6];
+    for run in runs {
+        for row in spice::echo_values(&run.log, "zk", 9).with_context(|| format!("in {}", run.folder.display()))? {
+            let index = (locate(grid, row[0])? * count + locate(grid, row[1])?) * count + locate(grid, row[2])?;
+            ensure!(values[0][index].is_nan(), "{}: AC point {} {} {} appears twice", run.folder.display(), row[0], row[1], row[2]);
+            for (table, value) in values.iter_mut().zip(&row[3..]) {
+                table[index] = value * 1e15;
+            }
+        }
+    }
+    if let Some(index) = values[0].iter().position(|value| value.is_nan()) {
+        let (input, rest) = (index / (count * count), index % (count * count));
+        bail!("AC node runs left the point {} {} {} without a value", grid[input], grid[rest / count], grid[rest % count]);
+    }
+    let axes = vec![grid.to_vec(), grid.to_vec(), grid.to_vec()];
+    let tables: Vec<Table> = values.into_iter().map(|table| Table::new(axes.clone(), table)).collect::<Result<_>>()?;
+    Ok(tables.try_into().expect("six coupling tables"))
+}
+
 /// Rise and fall input capacitance (fF) as charge over swing
 pub fn read_input_capacitance(run: &spice::Finished, vdd: f64) -> Result<(f64, f64)> {
     let rise = spice::output::measure(&run.log, "qrise").with_context(|| format!("in {}", run.folder.display()))?;
@@ -415,6 +545,7 @@ mod tests {
                 models: &self.models,
                 corner: &self.corner,
                 output: "Y",
+                node: None,
             }
         }
     }
@@ -460,6 +591,46 @@ mod tests {
     }
 
     #[test]
+    fn node_tables_recover_known_elements() {
+        let fake = Fake::new("FAKE_N", "r1 A n 10k\nr2 n Y 20k\ncx A n 0.2f\ncn n VSS 0.4f\nc2 n Y 0.3f\nco Y VSS 0.5f");
+        let exposed = crate::kit::netlist::expose_node(&fake.netlist, "n").unwrap();
+        let path = fake.path.with_extension("n.sp");
+        std::fs::write(&path, &exposed.text).unwrap();
+        let base = DeckBase { netlist: &exposed, netlist_path: &path, node: Some("n"), ..fake.base() };
+        let options = Options { node_current_step: 0.35, node_capacitance_step: 0.35, ..Options::new(Path::new("build"), 2) };
+        let grid = voltage_grid(0.7, 0.35).unwrap();
+        let mut jobs = Vec::new();
+        for (index, inputs) in split_even(&grid, 2).iter().enumerate() {
+            jobs.push(Job { name: format!("dc{index}"), deck: base.dc_node_deck("A", &[], inputs, &grid, &options).unwrap() });
+            jobs.push(Job { name: format!("ac{index}"), deck: base.ac_node_deck("A", &[], inputs, &grid, &options).unwrap() });
+        }
+        let runs = fake.pool.run("node", jobs).unwrap();
+        let pick = |prefix: &str| -> Vec<&spice::Finished> { runs.iter().filter(|run| run.name.starts_with(prefix)).collect() };
+        let (node, output) = read_node_currents(&pick("dc"), &grid).unwrap();
+        let coupling = read_node_coupling(&pick("ac"), &grid).unwrap();
+
+        // currents by Ohm's law (mA), in the node and the output, off the grid in all three axes
+        for [vin, vnode, vout] in [[0.7, 0.0, 0.35], [-0.35, 1.05, 0.0], [0.2, 0.45, 0.6]] {
+            let into_node = (vin - vnode) / 10.0 + (vout - vnode) / 20.0;
+            let into_output = (vnode - vout) / 20.0;
+            let (got_node, got_output) = (node.at(&[vin, vnode, vout]).unwrap(), output.at(&[vin, vnode, vout]).unwrap());
+            println!("({vin}, {vnode}, {vout}): node {got_node} mA against {into_node}, output {got_output} mA against {into_output}");
+            assert!((got_node - into_node).abs() < 1e-6 && (got_output - into_output).abs() < 1e-6);
+        }
+
+        // coupling in fF, rows node then output, columns input, node, output
+        let expected = [0.2, -0.9, 0.3, 0.0, 0.3, -0.8];
+        for (table, value) in coupling.iter().zip(expected) {
+            println!("coupling {:?} against {value}", &table.values[..3]);
+            assert!(table.values.iter().all(|got| (got - value).abs() < 1e-4), "{value}");
+        }
+
+        // a lost run leaves points without a value
+        assert!(read_node_currents(&pick("dc0"), &grid).is_err());
+        assert!(read_node_coupling(&pick("ac1"), &grid).is_err());
+    }
+
+    #[test]
     fn input_capacitance_is_charge_over_swing() {
         let fake = Fake::new("FAKE_CIN", "cin A VSS 1.5f\nry Y VSS 1k");
         let options = Options::new(Path::new("build"), 2);
@@ -484,7 +655,7 @@ mod tests {
         let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
         let models = kit.models(crate::kit::Process::Tt).unwrap();
         let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
-        let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y" };
+        let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
         let options = Options { current_step: 0.05, ..Options::new(&folder, 2) };
         let grid = voltage_grid(0.7, options.current_step).unwrap();
         let deck = base.dc_deck("A", &[], &grid, &options).unwrap();

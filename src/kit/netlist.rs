@@ -120,6 +120,43 @@ pub fn convert_device(line: &str) -> Result<String> {
     Ok(words.join(" "))
 }
 
+/// Copy of a runtime netlist whose top subcircuit has one internal net as an extra last port.
+pub fn expose_node(netlist: &CellNetlist, node: &str) -> Result<CellNetlist> {
+    let header = format!(".subckt {} ", netlist.cell);
+    let mut inside = false;
+    let mut found = false;
+    let mut lines = Vec::new();
+    for line in netlist.text.lines() {
+        if line.starts_with(&header) {
+            inside = true;
+            let (ports, params) = line.split_once(" params:").context("runtime subcircuit has no params")?;
+            lines.push(format!("{ports} {node} params:{params}"));
+            continue;
+        }
+        if inside {
+            if line.to_ascii_lowercase().starts_with(".ends") {
+                inside = false;
+            } else if line
+                .split_whitespace()
+                .skip(1)
+                .any(|word| word.trim_start_matches('+').eq_ignore_ascii_case(node))
+            {
+                found = true;
+            }
+        }
+        lines.push(line.to_string());
+    }
+    if netlist.ports.iter().any(|port| port.eq_ignore_ascii_case(node)) {
+        bail!("{node} is already a port of {}", netlist.cell);
+    }
+    if !found {
+        bail!("{} has no net {node} in its top subcircuit", netlist.cell);
+    }
+    let mut ports = netlist.ports.clone();
+    ports.push(node.to_string());
+    Ok(CellNetlist { cell: netlist.cell.clone(), ports, text: lines.join("\n") + "\n" })
+}
+
 fn split_subcircuits(text: &str) -> Vec<(String, Vec<String>)> {
     let mut result = Vec::new();
     let mut current: Option<(String, Vec<String>)> = None;
@@ -175,6 +212,16 @@ x_PM_X%Y vss Y N_M0_g
         let broken = SAMPLE.replace(".subckt PM_X%Y", ".subckt PM_Z%Y");
         let error = extract(&broken, "X").unwrap_err().to_string();
         assert!(error.contains("PM_X%Y"), "{error}");
+    }
+
+    #[test]
+    fn node_becomes_last_port() {
+        let netlist = extract(SAMPLE, "X").unwrap();
+        let exposed = expose_node(&netlist, "N_M0_g").unwrap();
+        assert_eq!(exposed.ports, ["VSS", "VDD", "A", "Y", "N_M0_g"]);
+        assert!(exposed.text.contains(".subckt X VSS VDD A Y N_M0_g params: dtemp=0"), "{}", exposed.text);
+        assert!(expose_node(&netlist, "N_M9_d").unwrap_err().to_string().contains("N_M9_d"));
+        assert!(expose_node(&netlist, "A").is_err());
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use super::syntax::{self, Group};
 use super::table::Table;
-use crate::solver::StageModel;
+use crate::solver::{NodeStageModel, StageModel};
 use anyhow::{Context, Result, bail, ensure};
 use std::path::Path;
 
@@ -26,12 +26,61 @@ impl StageModel for StageTables {
     }
 }
 
+/// Names of the coupling tables of a stage with an internal node, rows node then output,
+/// columns input, node, output
+pub const COUPLING_NAMES: [&str; 6] = [
+    "node_input_capacitance",
+    "node_node_capacitance",
+    "node_output_capacitance",
+    "output_input_capacitance",
+    "output_node_capacitance",
+    "output_output_capacitance",
+];
+
+/// Tables of a stage with one internal node as a second port, over (Vin, Vnode, Vout)
+#[derive(Clone, Debug)]
+pub struct NodeTables {
+    /// Kit net that was forced as the node
+    pub node: String,
+    pub node_current: Table,
+    pub output_current: Table,
+    /// Coupling in the order of `COUPLING_NAMES` (fF)
+    pub coupling: [Table; 6],
+}
+
+impl NodeStageModel for NodeTables {
+    fn currents(&self, volts: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]> {
+        let read = |table: &Table| -> Result<(f64, [f64; 3])> {
+            let gradient = table.gradient(&volts)?;
+            Ok((table.at(&volts)?, [gradient[0], gradient[1], gradient[2]]))
+        };
+        Ok([read(&self.node_current)?, read(&self.output_current)?])
+    }
+
+    fn coupling(&self, volts: [f64; 3]) -> Result<[[f64; 3]; 2]> {
+        let mut result = [[0.0; 3]; 2];
+        for (index, table) in self.coupling.iter().enumerate() {
+            result[index / 3][index % 3] = table.at(&volts)?;
+        }
+        Ok(result)
+    }
+}
+
+/// Driver model of one arc
+#[derive(Clone, Debug)]
+pub enum Stage {
+    /// One channel-connected stage from the input to the output
+    Single(StageTables),
+    /// A stage with one internal node as a second port, shared because its tables are large
+    Node(std::sync::Arc<NodeTables>),
+}
+
 /// One timing arc's stage model, in one side state
 #[derive(Clone, Debug)]
 pub struct ArcModel {
     pub pin: String,
     pub side: Vec<(String, bool)>,
-    pub tables: StageTables,
+    pub stage: Stage,
 }
 
 impl ArcModel {
@@ -94,9 +143,21 @@ impl CellModel {
             let mut stage = Group::new("stage", vec![arc.pin.clone()]);
             stage.push_simple("related_pin", arc.pin.clone());
             stage.push_simple("when", arc.when());
-            stage.push_group(Group::from_table("dc_current", vec![], &arc.tables.current));
-            stage.push_group(Group::from_table("miller_capacitance", vec![], &arc.tables.miller));
-            stage.push_group(Group::from_table("output_capacitance", vec![], &arc.tables.output));
+            match &arc.stage {
+                Stage::Single(tables) => {
+                    stage.push_group(Group::from_table("dc_current", vec![], &tables.current));
+                    stage.push_group(Group::from_table("miller_capacitance", vec![], &tables.miller));
+                    stage.push_group(Group::from_table("output_capacitance", vec![], &tables.output));
+                }
+                Stage::Node(tables) => {
+                    stage.push_simple("internal_node", tables.node.clone());
+                    stage.push_group(Group::from_table("dc_current", vec![], &tables.output_current));
+                    stage.push_group(Group::from_table("node_current", vec![], &tables.node_current));
+                    for (name, table) in COUPLING_NAMES.iter().zip(&tables.coupling) {
+                        stage.push_group(Group::from_table(*name, vec![], table));
+                    }
+                }
+            }
             output.push_group(stage);
         }
         top.push_group(output);
@@ -136,15 +197,41 @@ impl CellModel {
                     .with_context(|| format!("line {}: stage {pin} has no {kind}", stage.line))?
                     .table()
             };
-            let tables = StageTables {
-                current: table("dc_current")?,
-                miller: table("miller_capacitance")?,
-                output: table("output_capacitance")?,
+            let axes = |name: &str, table: &Table, count: usize| -> Result<()> {
+                ensure!(table.axes.len() == count, "line {}: {name} of stage {pin} needs {count} axes", stage.line);
+                Ok(())
             };
-            for (name, table) in [("dc_current", &tables.current), ("miller_capacitance", &tables.miller), ("output_capacitance", &tables.output)] {
-                ensure!(table.axes.len() == 2, "line {}: {name} of stage {pin} needs two axes", stage.line);
-            }
-            arcs.push(ArcModel { pin, side, tables });
+            let model = match stage.simple("internal_node") {
+                None => {
+                    let tables = StageTables {
+                        current: table("dc_current")?,
+                        miller: table("miller_capacitance")?,
+                        output: table("output_capacitance")?,
+                    };
+                    for (name, table) in [("dc_current", &tables.current), ("miller_capacitance", &tables.miller), ("output_capacitance", &tables.output)] {
+                        axes(name, table, 2)?;
+                    }
+                    Stage::Single(tables)
+                }
+                Some(node) => {
+                    let mut coupling = Vec::new();
+                    for name in COUPLING_NAMES {
+                        let found = table(name)?;
+                        axes(name, &found, 3)?;
+                        coupling.push(found);
+                    }
+                    let tables = NodeTables {
+                        node: node.to_string(),
+                        node_current: table("node_current")?,
+                        output_current: table("dc_current")?,
+                        coupling: coupling.try_into().expect("six coupling tables"),
+                    };
+                    axes("dc_current", &tables.output_current, 3)?;
+                    axes("node_current", &tables.node_current, 3)?;
+                    Stage::Node(std::sync::Arc::new(tables))
+                }
+            };
+            arcs.push(ArcModel { pin, side, stage: model });
         }
         ensure!(!arcs.is_empty(), "line {}: output pin has no stage", output.line);
         Ok(CellModel {
@@ -226,7 +313,7 @@ mod tests {
             arcs: vec![ArcModel {
                 pin: "A".into(),
                 side: vec![],
-                tables: StageTables { current: table(0.0), miller: table(0.5), output: table(1.0) },
+                stage: Stage::Single(StageTables { current: table(0.0), miller: table(0.5), output: table(1.0) }),
             }],
         }
     }
@@ -238,7 +325,8 @@ mod tests {
         let back = CellModel::from_group(&syntax::parse(&text, "sample").unwrap()).unwrap();
         assert_eq!(back.cell, "INVx3_ASAP7_75t_R");
         assert_eq!(back.inputs[0].fall_capacitance, 0.58);
-        assert_eq!(back.arcs[0].tables.miller.values[0], 1.5);
+        let Stage::Single(tables) = &back.arcs[0].stage else { panic!("stage kind changed") };
+        assert_eq!(tables.miller.values[0], 1.5);
         assert_eq!(back.function, "!A");
     }
 
@@ -257,6 +345,62 @@ mod tests {
         let missing = text.replace("output_capacitance", "other_capacitance");
         let group = syntax::parse(&missing, "missing.csm").unwrap();
         assert!(CellModel::from_group(&group).is_err());
+    }
+
+    fn node_sample() -> CellModel {
+        let axes = vec![vec![0.0, 0.7], vec![-0.1, 0.3, 0.8], vec![0.0, 0.7]];
+        let table = |offset: f64| {
+            let values = (0..12).map(|index| offset + index as f64 * 0.25 - 1.0).collect();
+            Table::new(axes.clone(), values).unwrap()
+        };
+        let coupling = [table(1.0), table(2.0), table(3.0), table(4.0), table(5.0), table(6.0)];
+        let mut model = sample();
+        model.arcs[0].stage = Stage::Node(std::sync::Arc::new(NodeTables {
+            node: "N_M0_d".into(),
+            node_current: table(0.5),
+            output_current: table(-0.5),
+            coupling,
+        }));
+        model
+    }
+
+    #[test]
+    fn node_stage_round_trip() {
+        let text = node_sample().to_group().write();
+        let back = CellModel::from_group(&syntax::parse(&text, "node").unwrap()).unwrap();
+        let Stage::Node(tables) = &back.arcs[0].stage else { panic!("node stage read back as single") };
+        assert_eq!(tables.node, "N_M0_d");
+        assert_eq!(tables.output_current.values[0], -1.5);
+        assert_eq!(tables.node_current.values[1], -0.25);
+        for (index, table) in tables.coupling.iter().enumerate() {
+            assert_eq!(table.values[0], index as f64, "{}", COUPLING_NAMES[index]);
+        }
+
+        // each row of the coupling comes from its own table, off the grid in all three axes
+        let point = [0.35, 0.55, 0.2];
+        let coupling = tables.coupling(point).unwrap();
+        assert_eq!(coupling[1][2], tables.coupling[5].at(&point).unwrap());
+        assert_ne!(coupling[0][2], coupling[1][2]);
+        let [(node, _), (output, _)] = tables.currents(point).unwrap();
+        assert_eq!(node, tables.node_current.at(&point).unwrap());
+        assert_eq!(output, tables.output_current.at(&point).unwrap());
+
+        // a missing coupling table or a two-axis current fails
+        let missing = text.replace("output_node_capacitance", "other_capacitance");
+        assert!(CellModel::from_group(&syntax::parse(&missing, "missing").unwrap()).is_err());
+        let mut flat = sample();
+        let Stage::Single(single) = &flat.arcs[0].stage else { unreachable!() };
+        let single = single.clone();
+        flat.arcs[0].stage = Stage::Node(std::sync::Arc::new(NodeTables {
+            node: "N_M0_d".into(),
+            node_current: single.current.clone(),
+            output_current: single.current.clone(),
+            coupling: std::array::from_fn(|_| single.current.clone()),
+        }));
+        let text = flat.to_group().write();
+        let error = format!("{:#}", CellModel::from_group(&syntax::parse(&text, "flat").unwrap()).unwrap_err());
+        println!("two-axis node stage: {error}");
+        assert!(error.contains("needs 3 axes"), "{error}");
     }
 
     #[test]

@@ -15,6 +15,17 @@ pub trait StageModel: Send + Sync {
     fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)>;
 }
 
+/// Current-source model of a stage with one internal node as a second port.
+///
+/// Voltages are ordered (input, node, output). Rows of the results are the node and the output.
+pub trait NodeStageModel: Send + Sync {
+    /// Currents out of the cell into the node and the output (mA), each with its gradient.
+    fn currents(&self, volts: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]>;
+    /// Coupling (fF): the capacitive current into a row is the sum of coupling times dV/dt
+    /// over the input, node and output, so the diagonal entries are negative.
+    fn coupling(&self, volts: [f64; 3]) -> Result<[[f64; 3]; 2]>;
+}
+
 /// Handle to a node of one `Circuit`.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct NodeId(pub(crate) usize);
@@ -54,6 +65,14 @@ pub(crate) struct Driver {
     pub model: Arc<dyn StageModel>,
 }
 
+#[derive(Clone)]
+pub(crate) struct NodeDriver {
+    pub input: NodeId,
+    pub node: NodeId,
+    pub output: NodeId,
+    pub model: Arc<dyn NodeStageModel>,
+}
+
 /// Netlist of resistors, capacitors, grounded voltage sources and cell drivers.
 ///
 /// Element values are checked when the circuit is simulated, so the adding
@@ -66,6 +85,7 @@ pub struct Circuit {
     pub(crate) capacitors: Vec<Capacitor>,
     pub(crate) sources: Vec<Source>,
     pub(crate) drivers: Vec<Driver>,
+    pub(crate) node_drivers: Vec<NodeDriver>,
 }
 
 impl Default for Circuit {
@@ -83,6 +103,7 @@ impl Circuit {
             capacitors: Vec::new(),
             sources: Vec::new(),
             drivers: Vec::new(),
+            node_drivers: Vec::new(),
         }
     }
 
@@ -129,6 +150,11 @@ impl Circuit {
             output,
             model,
         });
+    }
+
+    /// Driver whose stage has an internal node as a second port.
+    pub fn node_driver(&mut self, input: NodeId, node: NodeId, output: NodeId, model: Arc<dyn NodeStageModel>) {
+        self.node_drivers.push(NodeDriver { input, node, output, model });
     }
 
     /// Rejects bad element values, misplaced sources and drivers, and nodes without a DC path to ground.
@@ -220,6 +246,22 @@ impl Circuit {
             );
         }
 
+        for driver in &self.node_drivers {
+            for node in [driver.input, driver.node, driver.output] {
+                known(node)?;
+            }
+            let (node, output) = (self.name(driver.node), self.name(driver.output));
+            for (role, handle) in [("output", driver.output), ("internal node", driver.node)] {
+                ensure!(!handle.is_ground(), "a driver {role} is placed on ground");
+                ensure!(!driven[handle.0], "driver {role} {} is also a voltage source node", self.name(handle));
+            }
+            ensure!(
+                driver.input != driver.output && driver.input != driver.node && driver.node != driver.output,
+                "driver input, node and output must be three nodes, not {}, {node} and {output}",
+                self.name(driver.input)
+            );
+        }
+
         // Find nodes without a DC path
         let mut parent: Vec<usize> = (0..count).collect();
         fn root(parent: &mut [usize], mut node: usize) -> usize {
@@ -233,7 +275,8 @@ impl Circuit {
             .sources
             .iter()
             .map(|source| source.node)
-            .chain(self.drivers.iter().map(|driver| driver.output));
+            .chain(self.drivers.iter().map(|driver| driver.output))
+            .chain(self.node_drivers.iter().flat_map(|driver| [driver.node, driver.output]));
         for node in anchored {
             let top = root(&mut parent, node.0);
             let ground = root(&mut parent, 0);

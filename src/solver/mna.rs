@@ -100,8 +100,10 @@ impl Network {
         }
 
         // Collect driver ports
-        for driver in &circuit.drivers {
-            for node in [driver.output, driver.input] {
+        let single = circuit.drivers.iter().map(|driver| vec![driver.output, driver.input]);
+        let with_node = circuit.node_drivers.iter().map(|driver| vec![driver.output, driver.node, driver.input]);
+        for nodes in single.chain(with_node) {
+            for node in nodes {
                 if let Role::Solved(row) = network.roles[node.0]
                     && network.port_of[node.0].is_none()
                 {

@@ -6,7 +6,7 @@ mod mna;
 mod transient;
 mod waveform;
 
-pub use circuit::{Circuit, NodeId, StageModel};
+pub use circuit::{Circuit, NodeId, NodeStageModel, StageModel};
 pub use measure::{Stats, Waveforms, crossing};
 pub use transient::{Settings, transient};
 pub use waveform::Waveform;

@@ -780,3 +780,79 @@ fn crossing_interpolates_and_respects_after() {
     assert!(close(rise, 3.5, 1e-9) && close(fall, 6.5, 1e-9));
     assert_eq!(waves.crossing(a, 0.35, true, 3.6), None);
 }
+
+/// Two inverters in series, seen as one stage with the middle node as its second port.
+struct Cascade {
+    first: Inverter,
+    second: Inverter,
+}
+
+impl NodeStageModel for Cascade {
+    fn currents(&self, [vin, node, vout]: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]> {
+        let (first, first_in, first_out) = self.first.current(vin, node)?;
+        let (second, second_in, second_out) = self.second.current(node, vout)?;
+        Ok([(first, [first_in, first_out, 0.0]), (second, [0.0, second_in, second_out])])
+    }
+
+    fn coupling(&self, [vin, node, vout]: [f64; 3]) -> Result<[[f64; 3]; 2]> {
+        let (first_miller, first_own) = self.first.capacitances(vin, node)?;
+        let (second_miller, second_own) = self.second.capacitances(node, vout)?;
+        Ok([
+            [first_miller, -(first_miller + first_own + second_miller), second_miller],
+            [0.0, second_miller, -(second_miller + second_own)],
+        ])
+    }
+}
+
+fn cascade_pair(behind: Option<f64>, as_node: bool) -> (Waveforms, NodeId) {
+    let mut circuit = Circuit::new();
+    let (source, gate, middle, output) = (circuit.node("s"), circuit.node("a"), circuit.node("x"), circuit.node("y"));
+    circuit.source(source, Waveform::Ramp { start: 10.0, duration: 8.0, from: VDD, to: 0.0 });
+    match behind {
+        Some(kohm) => circuit.resistor(source, gate, kohm),
+        None => circuit.resistor(source, gate, 1e-3),
+    }
+    circuit.capacitor(gate, NodeId::GROUND, 0.5);
+    circuit.capacitor(output, NodeId::GROUND, 3.0);
+    // Soft knees keep some output conductance everywhere, which the DC Newton from rest needs
+    let first = Inverter { gain: 1.0, threshold: 0.2, knee: 0.6 };
+    let second = Inverter { gain: 2.0, threshold: 0.25, knee: 0.8 };
+    if as_node {
+        circuit.node_driver(gate, middle, output, Arc::new(Cascade { first, second }));
+    } else {
+        circuit.driver(gate, middle, Arc::new(first));
+        circuit.driver(middle, output, Arc::new(second));
+    }
+    let waves = transient(&circuit, &settings(80.0)).unwrap_or_else(|error| panic!("as one stage {as_node}: {error:#}"));
+    (waves, output)
+}
+
+#[test]
+fn node_driver_matches_two_drivers() {
+    for behind in [None, Some(5.0)] {
+        let (pair, output) = cascade_pair(behind, false);
+        let (node, _) = cascade_pair(behind, true);
+        let rise = |waves: &Waveforms| waves.crossing(output, VDD / 2.0, false, 0.0).unwrap();
+        let (by_node, by_pair) = (rise(&node), rise(&pair));
+        println!("  input resistor {behind:?} kOhm: output 50 % at {by_node:.4} ps as one stage, {by_pair:.4} ps as two drivers");
+        assert!(by_node > 15.0 && (by_node - by_pair).abs() < 0.01, "{by_node} against {by_pair}");
+    }
+}
+
+#[test]
+fn node_driver_nodes_are_checked() {
+    let mut circuit = Circuit::new();
+    let (input, output) = (circuit.node("a"), circuit.node("y"));
+    circuit.source(input, rising_input(1.0, 1.0));
+    circuit.node_driver(input, output, output, Arc::new(Cascade { first: Inverter::new(), second: Inverter::new() }));
+    let error = transient(&circuit, &settings(10.0)).unwrap_err().to_string();
+    println!("  node on the output: {error}");
+    assert!(error.contains("three nodes"));
+
+    let mut circuit = Circuit::new();
+    let (input, middle, output) = (circuit.node("a"), circuit.node("x"), circuit.node("y"));
+    circuit.source(input, rising_input(1.0, 1.0));
+    circuit.source(middle, rising_input(1.0, 1.0));
+    circuit.node_driver(input, middle, output, Arc::new(Cascade { first: Inverter::new(), second: Inverter::new() }));
+    assert!(transient(&circuit, &settings(10.0)).is_err());
+}

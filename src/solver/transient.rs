@@ -92,7 +92,13 @@ struct State {
     miller: Vec<f64>,
     /// Output capacitance current of each driver to ground (mA).
     output_cap: Vec<f64>,
+    /// Capacitive currents of each driver with an internal node (mA).
+    node_caps: Vec<NodeCaps>,
 }
+
+/// Capacitive current terms of one driver with an internal node: into the node and the
+/// output from each of the three voltages, then the input's share with the node and the output.
+type NodeCaps = [f64; 8];
 
 /// Integration rule: capacitor current = coef C dv - history * previous current.
 #[derive(Clone, Copy)]
@@ -133,6 +139,7 @@ struct PortLoad {
     jacobian: DMatrix<f64>,
     miller: Vec<f64>,
     output_cap: Vec<f64>,
+    node_caps: Vec<NodeCaps>,
 }
 
 /// Runs the operating point at t = 0 and integrates to `settings.stop`.
@@ -182,6 +189,7 @@ impl Engine<'_> {
             cap_current: DVector::zeros(self.network.solved.len()),
             miller: vec![0.0; self.circuit.drivers.len()],
             output_cap: vec![0.0; self.circuit.drivers.len()],
+            node_caps: vec![[0.0; 8]; self.circuit.node_drivers.len()],
         };
         let mut state = match self
             .solve(&rest, 0.0, Method::DC, self.settings.dc_newton)
@@ -470,9 +478,9 @@ impl Engine<'_> {
                     load = Some(current);
                     break;
                 }
-                if change > NEWTON_LIMIT {
-                    update *= NEWTON_LIMIT / change;
-                }
+                // Limit each port on its own, so that one port with little conductance
+                // cannot hold back the others, as a stage behind another would
+                update.iter_mut().for_each(|value| *value = value.clamp(-NEWTON_LIMIT, NEWTON_LIMIT));
                 ports += update;
             }
             if load.is_none() {
@@ -513,6 +521,7 @@ impl Engine<'_> {
             cap_current,
             miller: load.miller,
             output_cap: load.output_cap,
+            node_caps: load.node_caps,
         }))
     }
 
@@ -531,6 +540,7 @@ impl Engine<'_> {
             jacobian: DMatrix::identity(count, count) * PORT_SHUNT,
             miller: Vec::with_capacity(self.circuit.drivers.len()),
             output_cap: Vec::with_capacity(self.circuit.drivers.len()),
+            node_caps: Vec::with_capacity(self.circuit.node_drivers.len()),
         };
 
         for (index, driver) in self.circuit.drivers.iter().enumerate() {
@@ -592,6 +602,87 @@ impl Engine<'_> {
             }
             load.miller.push(miller);
             load.output_cap.push(to_ground);
+        }
+
+        for (index, driver) in self.circuit.node_drivers.iter().enumerate() {
+            let label = || {
+                format!(
+                    "driver {} -> {} -> {} at t = {time} ps",
+                    self.circuit.name(driver.input),
+                    self.circuit.name(driver.node),
+                    self.circuit.name(driver.output)
+                )
+            };
+            let nodes = [driver.input, driver.node, driver.output];
+            let port: Vec<Option<usize>> = nodes.iter().map(|node| self.network.port_of[node.0]).collect();
+            let volts_now: Vec<f64> = nodes
+                .iter()
+                .zip(&port)
+                .map(|(node, port)| match port {
+                    Some(port) => ports[*port],
+                    None => volts[node.0],
+                })
+                .collect();
+            let volts_now = [volts_now[0], volts_now[1], volts_now[2]];
+
+            // Evaluate the static currents into the node and the output
+            let currents = driver.model.currents(volts_now).with_context(label)?;
+            for (row, (current, gradient)) in currents.iter().enumerate() {
+                ensure!(
+                    current.is_finite() && gradient.iter().all(|value| value.is_finite()),
+                    "{}: model current {current} or its gradient is not finite at {volts_now:?} V",
+                    label()
+                );
+                let target = port[row + 1].context("driver port is not solved")?;
+                load.current[target] += current;
+                for column in 0..3 {
+                    if let Some(source) = port[column] {
+                        load.jacobian[(target, source)] += gradient[column];
+                    }
+                }
+            }
+
+            // Integrate each capacitive term at the step midpoint
+            let mut terms = [0.0; 8];
+            if method.coef > 0.0 {
+                let before: Vec<f64> = nodes.iter().map(|node| previous.volts[node.0]).collect();
+                let middle = [
+                    0.5 * (volts_now[0] + before[0]),
+                    0.5 * (volts_now[1] + before[1]),
+                    0.5 * (volts_now[2] + before[2]),
+                ];
+                let coupling = driver.model.coupling(middle).with_context(label)?;
+                ensure!(
+                    coupling.iter().flatten().all(|value| value.is_finite()),
+                    "{}: model coupling {coupling:?} is not finite",
+                    label()
+                );
+                let change: Vec<f64> = (0..3).map(|column| volts_now[column] - before[column]).collect();
+                let history = &previous.node_caps[index];
+                for row in 0..2 {
+                    let target = port[row + 1].context("driver port is not solved")?;
+                    for column in 0..3 {
+                        let term = row * 3 + column;
+                        let value = coupling[row][column];
+                        terms[term] = method.coef * value * change[column] - method.history * history[term];
+                        load.current[target] += terms[term];
+                        if let Some(source) = port[column] {
+                            load.jacobian[(target, source)] += method.coef * value;
+                        }
+                    }
+
+                    // The input gives the charge that its coupling takes, as a two-terminal capacitor would
+                    if let Some(input) = port[0] {
+                        let value = coupling[row][0];
+                        let term = 6 + row;
+                        terms[term] = method.coef * value * (change[0] - change[row + 1]) - method.history * history[term];
+                        load.current[input] -= terms[term];
+                        load.jacobian[(input, input)] -= method.coef * value;
+                        load.jacobian[(input, target)] += method.coef * value;
+                    }
+                }
+            }
+            load.node_caps.push(terms);
         }
         Ok(load)
     }

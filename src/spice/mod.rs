@@ -20,6 +20,9 @@ pub fn template(name: &str) -> Result<&'static str> {
         "ac_capacitance" => Ok(include_str!("../../templates/ac_capacitance.sp")),
         "input_capacitance" => Ok(include_str!("../../templates/input_capacitance.sp")),
         "rc_ladder" => Ok(include_str!("../../templates/rc_ladder.sp")),
+        "arc_transient" => Ok(include_str!("../../templates/arc_transient.sp")),
+        "dc_node_current" => Ok(include_str!("../../templates/dc_node_current.sp")),
+        "ac_node_capacitance" => Ok(include_str!("../../templates/ac_node_capacitance.sp")),
         _ => bail!("no deck template named '{name}'"),
     }
 }
@@ -134,7 +137,10 @@ impl Pool {
                         let (name, run_folder) = &prepared[index];
                         let result = self.run_one(name, run_folder);
                         let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-                        eprintln!("  {batch}: {count}/{total} {name}{}", if result.is_ok() { "" } else { " FAILED" });
+                        match &result {
+                            Ok(run) => eprintln!("  {batch}: {count}/{total} {name} {:.1} s", run.elapsed.as_secs_f64()),
+                            Err(_) => eprintln!("  {batch}: {count}/{total} {name} FAILED"),
+                        }
                         results.lock().unwrap()[index] = Some(result);
                     }
                 });
@@ -175,19 +181,37 @@ impl Pool {
     }
 }
 
-/// First line of a log that says a run went wrong
+/// First line of a log that says a run went wrong.
+///
+/// ngspice falls back from one DC homotopy to the next (dynamic gmin, true gmin,
+/// source stepping, a transient operating point) and warns at each failed attempt or
+/// singular matrix on the way. Such warnings are a problem only when no later attempt
+/// of the same point succeeds.
 pub fn find_problem(log: &str) -> Option<String> {
-    log.lines()
-        .find(|line| {
-            let lower = line.to_ascii_lowercase();
-            lower.contains("error")
-                || lower.contains("too small")
-                || lower.contains("failed")
-                || lower.contains("singular")
-                || lower.contains("aborted")
-                || lower.contains("no convergence")
-        })
-        .map(|line| line.trim().to_string())
+    let mut pending: Option<String> = None;
+    for line in log.lines() {
+        let lower = line.to_ascii_lowercase();
+        let fallback = lower.starts_with("warning:")
+            && (lower.contains("gmin stepping failed") || lower.contains("source stepping failed") || lower.contains("singular matrix"));
+        if fallback {
+            pending.get_or_insert_with(|| line.trim().to_string());
+            continue;
+        }
+        if lower.contains("stepping completed") || lower.contains("transient op finished successfully") {
+            pending = None;
+            continue;
+        }
+        if lower.contains("error")
+            || lower.contains("too small")
+            || lower.contains("failed")
+            || lower.contains("singular")
+            || lower.contains("aborted")
+            || lower.contains("no convergence")
+        {
+            return Some(line.trim().to_string());
+        }
+    }
+    pending.map(|line| format!("{line}, and no later attempt succeeded"))
 }
 
 fn first_problem(log: &str, stderr: &str) -> String {
@@ -222,6 +246,17 @@ mod tests {
         assert!(find_problem("doAnalyses: TRAN:  Timestep too small").is_some());
         assert!(find_problem("Error: no such vector").is_some());
         assert!(find_problem("tout  failed!").is_some());
+
+        // a homotopy that recovers passes, one that gives up does not
+        let recovered = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n";
+        assert!(find_problem(recovered).is_none());
+        let singular = "Warning: singular matrix:  check node x1.n_m3_g\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n";
+        assert!(find_problem(singular).is_none());
+        let given_up = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n";
+        assert!(find_problem(given_up).unwrap().contains("no later attempt"));
+        assert!(find_problem("Warning: singular matrix:  check node x\n").is_some());
+        let then_error = "Warning: source stepping failed\nNote: Transient op started\nError: op failed\n";
+        assert!(find_problem(then_error).is_some());
     }
 
     #[test]

@@ -1,7 +1,7 @@
 //! Liberty writer
 
 use crate::characterise::logic::Expr;
-use crate::model::driver::{ArcModel, CellModel};
+use crate::model::driver::{ArcModel, CellModel, Stage};
 use crate::model::syntax::{Group, format_number};
 use crate::model::table::Table;
 use crate::solver::{self, Circuit, Settings, Waveform};
@@ -38,7 +38,13 @@ pub fn arc_timing(arc: &ArcModel, vdd: f64, input_rises: bool, output_rises: boo
     let ground = circuit.node("0");
     circuit.source(input, Waveform::Ramp { start, duration: ramp, from, to });
     circuit.capacitor(output, ground, load);
-    circuit.driver(input, output, Arc::new(arc.tables.clone()));
+    match &arc.stage {
+        Stage::Single(tables) => circuit.driver(input, output, Arc::new(tables.clone())),
+        Stage::Node(tables) => {
+            let node = circuit.node("node");
+            circuit.node_driver(input, node, output, tables.clone());
+        }
+    }
 
     // extend the run until the output has settled, a bounded number of times
     let mut stop = start + ramp + 100.0 + 6.0 * load;
@@ -130,6 +136,32 @@ pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec
         result.push(PinValues { pin, sense, rise, fall });
     }
     Ok(result)
+}
+
+/// Refine each cell's grid and solve its tables, cells shared among `workers` threads
+pub fn cell_tables(models: Vec<CellModel>, workers: usize) -> Result<Vec<(CellModel, Vec<PinTables>)>> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: std::sync::Mutex<Vec<Option<Result<Vec<PinTables>>>>> = std::sync::Mutex::new((0..models.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(models.len().max(1)) {
+            scope.spawn(|| {
+                loop {
+                    let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    let Some(model) = models.get(index) else { break };
+                    let result = refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES)
+                        .and_then(|(slews, loads, _)| pin_tables(model, &slews, &loads))
+                        .with_context(|| format!("tables of {}", model.cell));
+                    results.lock().unwrap()[index] = Some(result);
+                }
+            });
+        }
+    });
+    let results = results.into_inner().unwrap();
+    models
+        .into_iter()
+        .zip(results)
+        .map(|(model, result)| Ok((model, result.expect("every cell is solved")?)))
+        .collect()
 }
 
 /// Header data of one library
@@ -371,10 +403,66 @@ pub fn between_errors(model: &CellModel, tables: &[PinTables], slews: &[f64], lo
     Ok(worst)
 }
 
+/// Worst difference of one cell's timing tables from a reference library
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellDifference {
+    pub cell: String,
+    /// Table kind and related pin of the worst entry, such as "cell_rise A"
+    pub table: String,
+    pub worst: BetweenError,
+}
+
+/// Compare every timing table of `reference` with the same table of `other`, at the
+/// reference's grid points, as a share of the arc bound. A cell, pin or table that
+/// `other` lacks is an error.
+pub fn compare_libraries(reference: &str, other: &str) -> Result<Vec<CellDifference>> {
+    let reference = crate::model::syntax::parse(reference, "reference library")?;
+    let other = crate::model::syntax::parse(other, "compared library")?;
+    let mut result = Vec::new();
+    for cell in reference.groups("cell") {
+        let name = cell.args.first().context("cell without a name")?;
+        let twin = other.require_group("cell", name)?;
+        let mut worst = CellDifference { cell: name.clone(), table: String::new(), worst: BetweenError::default() };
+        for pin in cell.groups("pin").filter(|pin| pin.simple("direction") == Some("output")) {
+            let twin_pin = twin.require_group("pin", &pin.args[0])?;
+            for timing in pin.groups("timing") {
+                let related = timing.require_simple("related_pin")?;
+                let twin_timing = twin_pin
+                    .groups("timing")
+                    .find(|candidate| candidate.simple("related_pin") == Some(related))
+                    .with_context(|| format!("{name}: no timing from {related} in the compared library"))?;
+                for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+                    let Some(table) = timing.groups(kind).next() else { continue };
+                    let table = table.table()?;
+                    let twin_table = twin_timing
+                        .groups(kind)
+                        .next()
+                        .with_context(|| format!("{name}: no {kind} from {related} in the compared library"))?
+                        .table()?;
+                    for (row, &slew) in table.axes[0].iter().enumerate() {
+                        for (column, &load) in table.axes[1].iter().enumerate() {
+                            let table_ps = table.value(&[row, column]);
+                            let solver_ps = twin_table.at(&[slew, load])?;
+                            let ratio = (solver_ps - table_ps).abs() / bound(table_ps);
+                            if ratio > worst.worst.ratio || worst.table.is_empty() {
+                                worst.table = format!("{kind} {related}");
+                                worst.worst = BetweenError { ratio, slew, load, table_ps, solver_ps };
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        result.push(worst);
+    }
+    ensure!(!result.is_empty(), "the reference library has no cell");
+    Ok(result)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::driver::{ArcModel, InputPin, StageTables};
+    use crate::model::driver::{ArcModel, InputPin, Stage, StageTables};
 
     const VDD: f64 = 0.7;
     const PULL_UP: f64 = 20.0;
@@ -409,7 +497,7 @@ mod tests {
             arcs: vec![ArcModel {
                 pin: "A".into(),
                 side: vec![],
-                tables: StageTables { current: Table::new(axes, current).unwrap(), miller: zero.clone(), output: zero },
+                stage: Stage::Single(StageTables { current: Table::new(axes, current).unwrap(), miller: zero.clone(), output: zero }),
             }],
         }
     }
@@ -480,7 +568,8 @@ mod tests {
                 let mut arc = base.arcs[0].clone();
                 arc.pin = "B".into();
                 arc.side = crate::model::driver::parse_when(state).unwrap();
-                arc.tables.current.values.iter_mut().for_each(|value| *value *= strength);
+                let Stage::Single(tables) = &mut arc.stage else { unreachable!("the test inverter has one stage") };
+                tables.current.values.iter_mut().for_each(|value| *value *= strength);
                 arc
             })
             .collect();
@@ -535,6 +624,36 @@ mod tests {
         assert_eq!(bound(40.0), 2.0);
         assert!((bound(40.2) - 2.01).abs() < 1e-12);
         assert_eq!(bound(-100.0), 5.0);
+    }
+
+    #[test]
+    fn library_differences_are_found() {
+        let model = resistive_inverter();
+        let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();
+        let header = LibraryHeader { name: "test_lib", corner: "tt_25c", process: "tt", voltage: VDD, temperature: 25.0 };
+        let text = library(&header, &[(model, tables)]).unwrap();
+        let same = compare_libraries(&text, &text).unwrap();
+        assert_eq!(same[0].worst.ratio, 0.0);
+
+        // move one fall-transition entry up by 6 %, past the 5 % bound, and find it from either side
+        let group = crate::model::syntax::parse(&text, "test").unwrap();
+        let timing = group.require_group("cell", "RINV").unwrap().require_group("pin", "Y").unwrap().groups("timing").next().unwrap();
+        let fall = timing.groups("fall_transition").next().unwrap().table().unwrap();
+        let value = fall.value(&[1, 0]);
+        assert!(value > 40.0, "the entry must lie in the 5 % part of the bound");
+        let entry = crate::model::syntax::format_number(value);
+        let position = text.rfind(&entry).unwrap();
+        let changed = format!("{}{}{}", &text[..position], crate::model::syntax::format_number(value * 1.06), &text[position + entry.len()..]);
+        for (first, second, expected) in [(&text, &changed, 1.2), (&changed, &text, 1.2 / 1.06)] {
+            let found = compare_libraries(first, second).unwrap();
+            println!("{:?}", found[0]);
+            assert_eq!(found[0].table, "fall_transition A");
+            assert!((found[0].worst.ratio - expected).abs() < 1e-3, "{} against {expected}", found[0].worst.ratio);
+            assert_eq!((found[0].worst.slew, found[0].worst.load), (40.0, 2.0));
+        }
+
+        // a cell missing from the compared library fails
+        assert!(compare_libraries(&text, &text.replace("cell (RINV)", "cell (OTHER)")).is_err());
     }
 
     #[test]
