@@ -44,12 +44,12 @@ First review
      - A single-node model of NAND2xp5_R pin A was 1.45 to 2.03 ps fast because of the stack's internal node.
      - high
      - A stage model may carry one internal node as a second port. Which arcs need it is decided by measurement, starting with NAND2xp5 pin A.
-     - ``zephrc:liberty:NAND2xp5_ASAP7_75t_*/tt_25c/present`` rows
+     - ``zephrc verify arcs`` (``reports/arcs_tt_25c.md`` and ``reports/arcs_single_node_tt_25c.md``) and signoff ``arcs`` on all 18 cells
    * - 7
      - Flipping AOI21's sense in an arc description that the characteriser also reads makes it drive the wrong edge, so the build crashes instead of catching the fault.
      - medium
      - The characteriser derives every edge from the logic function. The fault goes into the Liberty writer's derivation of ``timing_sense``.
-     - ``characterise::logic::tests::edges_follow_the_function``, ``characterise::cells::tests::every_side_state_sensitises_its_arc``; ``unbuilt:fault_aoi21_sense``
+     - ``characterise::logic::tests::edges_follow_the_function``, ``characterise::cells::tests::every_side_state_sensitises_its_arc``, and the ``aoi21_sense`` fault failing signoff ``liberty``
    * - 8
      - Segment boundaries cannot always fall on region boundaries (k_opt is 271 for 10 mm of M4).
      - medium

@@ -627,6 +627,21 @@ mod tests {
     }
 
     #[test]
+    fn threads_keep_the_cell_order() {
+        let first = resistive_inverter();
+        let mut second = with_strengths(&[0.5]);
+        second.cell = "RAOI".into();
+        let solved = cell_tables(vec![first.clone(), second.clone()], 2).unwrap();
+        assert_eq!(solved[0].0.cell, "RINV");
+        assert_eq!(solved[1].0.cell, "RAOI");
+        for (model, tables) in &solved {
+            let (slews, loads, _) = refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES).unwrap();
+            let alone = pin_tables(model, &slews, &loads).unwrap();
+            assert_eq!(tables[0].rise.as_ref().unwrap().0, alone[0].rise.as_ref().unwrap().0, "{}", model.cell);
+        }
+    }
+
+    #[test]
     fn library_differences_are_found() {
         let model = resistive_inverter();
         let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();

@@ -2,17 +2,17 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read.
 
-This release covers INVx3 in the R, L and SL flavours at `tt_25c`, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing cell, corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours at `tt_25c`, 18 cells in all, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
-Run the main job on the shipped default (INVx3, three flavours, `tt_25c`):
+Run the main job on the shipped default (the six cells, three flavours, `tt_25c`):
 
     make models
 
-This characterises the cells into `build/models/tt_25c/` and writes `build/lib/tt_25c/zephrc_{R,L,SL}_tt_25c.lib`.
+This characterises the cells into `build/models/tt_25c/` and writes `build/lib/tt_25c/zephrc_{R,L,SL}_tt_25c.lib`. It takes about 1,600 s of ngspice time and 9 minutes of solver time (see the user guide for the run behind these figures).
 
 Run the tests and the sign-off, as CI does:
 
@@ -32,8 +32,11 @@ signoff judges no corner without a `lib` once a models configuration holds a `[[
 
 | command | reads | writes |
 |---|---|---|
-| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [-j N]` | kit netlists and models, `templates/` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
-| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [-j N] [--single-node]` | kit netlists and models, `templates/` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
+| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..] [-j N]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc verify arcs [--cells K,..] [--flavours ..] [--report FILE] [-j N]` | `build/models/C/`, kit netlists | a table of each arc's model against ngspice transients, side state by side state |
+| `zephrc kit-error [--signoff DIR] [--corner C] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables, as text and as PNG in `build/histograms/` |
+| `zephrc compare-libraries REFERENCE OTHER` | two Liberty files | the worst difference of each cell's timing tables, as a share of the arc bound |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 
 Corners are taken from `signoff/zephrc.limits.toml`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array.
@@ -55,7 +58,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `src/wire/` | RC ladders and coupling for the solver |
 | `src/analysis/` | Sakurai's closed forms |
 | `src/verify/` | comparisons with fresh ngspice runs, and the corner rows of the pending list |
-| `src/write/` | the Liberty writer, gnuplot pictures |
+| `src/write/` | the Liberty writer, the kit-error report, gnuplot pictures |
 | `templates/` | SPICE deck templates |
 | `tests/cases/` | case files that the project writes |
 | `tests/faults/` | planted-fault patches |
@@ -65,4 +68,4 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 
 ## Packages
 
-zephrc uses nalgebra for its matrices, clap for its command line, serde and toml for the corner and case files, and anyhow and thiserror for errors, all from crates.io. The pictures are drawn by gnuplot, from Debian's `gnuplot-nox` package, which `.ci/run` installs when it is missing.
+zephrc uses nalgebra for its matrices, clap for its command line, serde and toml for the corner and case files, serde_json for signoff's report, and anyhow and thiserror for errors, all from crates.io. The pictures are drawn by gnuplot, from Debian's `gnuplot-nox` package, which `.ci/run` installs when it is missing.

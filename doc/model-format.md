@@ -57,9 +57,23 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
 | | `miller_capacitance` | capacitance between input and output (fF), same indices |
 | | `output_capacitance` | capacitance from output to ground (fF), same indices |
 
-Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2`. The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
+Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2` (for three indices, one row per pair of `index_1` and `index_2`, each over `index_3`). The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
 
 The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`.
+
+## Stages with an internal node
+
+A stage whose arc needs a second port carries `internal_node`, the kit net that was forced by a source during its runs, and its tables have three indices: `index_1` is the input voltage, `index_2` the internal node's voltage and `index_3` the output voltage.
+
+| group | meaning |
+|---|---|
+| `internal_node` | kit net forced as the node, such as `N_M0_d` |
+| `dc_current` | current out of the cell into its output (mA) |
+| `node_current` | current out of the cell into the internal node (mA) |
+| `node_input_capacitance`, `node_node_capacitance`, `node_output_capacitance` | coupling of the node to the input, the node and the output (fF) |
+| `output_input_capacitance`, `output_node_capacitance`, `output_output_capacitance` | coupling of the output to the input, the node and the output (fF) |
+
+The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The current tables are on a 50 mV grid and the coupling tables on a 175 mV grid, both from -VDD/2 to 1.5 VDD in all three axes.
 
 ## Errors
 
