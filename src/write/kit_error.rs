@@ -141,7 +141,7 @@ pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_media
     if let Some(median) = signoff_median {
         writeln!(text, "signoff's own figure for the corner is a median error of {median:.2} %.\n")?;
     }
-    writeln!(text, "## Per flavour\n\nThe error of an entry is (zephrc - kit) / kit, over every delay and slew entry that signoff compared.\n")?;
+    writeln!(text, "## Per flavour\n\nThe error of an entry is (zephrc - kit) / |kit|, over every delay and slew entry that signoff compared. A delay can be negative at a slow input and a light load, which is why the magnitude is taken.\n")?;
     writeln!(text, "| flavour | entries | median of the absolute error (%) | {} |", (0..=BIN_EDGES.len()).map(bin_label).collect::<Vec<_>>().join(" | "))?;
     writeln!(text, "|---|---|---|{}", "---|".repeat(BIN_EDGES.len() + 1))?;
     std::fs::create_dir_all(pictures)?;

@@ -18,7 +18,7 @@ Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole and prints `signoff/pending`. It fails when the tests or the sign-off fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
+`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables from signoff's report into `build/kit_error_tt_25c.md` and `build/histograms/`, and prints `signoff/pending`. It fails when the tests or the sign-off fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
 
 ## Sign-off
 
