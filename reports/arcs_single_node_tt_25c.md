@@ -1,0 +1,82 @@
+Written by `zephrc --build /tmp/single2/build verify arcs --cells NAND2xp5,AOI21xp5,MAJIxp5 --flavours R,L,SL -j 4 --report reports/arcs_single_node_tt_25c.md` on commit 5e61709-dirty. Each arc's model was solved at input slews [5.0, 20.0, 80.0, 240.0] ps and loads [0.72, 2.88, 11.52, 46.08] fF and compared with an ngspice transient of the kit netlist at tt_25c.
+
+| cell | pin | side state | output | internal node | worst at slew (ps) / load (fF) | delay error (ps) | slew error (ps) | delay errors over all points (ps) | share of bound |
+|---|---|---|---|---|---|---|---|---|---|
+| NAND2xp5_ASAP7_75t_R | A | B | fall | - | 240 / 0.72 | -0.43 | +1.24 | -0.68 to -0.17 | 0.59 |
+| NAND2xp5_ASAP7_75t_R | A | B | rise | - | 240 / 0.72 | +0.05 | +0.26 | -0.06 to +0.09 | 0.10 |
+| NAND2xp5_ASAP7_75t_R | B | A | fall | - | 240 / 0.72 | -0.02 | +0.11 | -0.08 to +0.02 | 0.04 |
+| NAND2xp5_ASAP7_75t_R | B | A | rise | - | 240 / 0.72 | +0.01 | +0.06 | -0.04 to +0.04 | 0.02 |
+| AOI21xp5_ASAP7_75t_R | A1 | A2 & !B | fall | - | 80 / 0.72 | +0.13 | +0.16 | -0.08 to +0.13 | 0.08 |
+| AOI21xp5_ASAP7_75t_R | A1 | A2 & !B | rise | - | 80 / 0.72 | -0.51 | +0.80 | -0.51 to +0.02 | 0.40 |
+| AOI21xp5_ASAP7_75t_R | A2 | A1 & !B | fall | - | 80 / 0.72 | -0.23 | +0.69 | -0.25 to -0.04 | 0.35 |
+| AOI21xp5_ASAP7_75t_R | A2 | A1 & !B | rise | - | 80 / 0.72 | -0.49 | +0.86 | -0.49 to -0.00 | 0.43 |
+| AOI21xp5_ASAP7_75t_R | B | !A1 & !A2 | fall | - | 240 / 0.72 | -0.01 | +0.07 | -0.05 to +0.03 | 0.03 |
+| AOI21xp5_ASAP7_75t_R | B | !A1 & !A2 | rise | - | 240 / 0.72 | -0.01 | +0.10 | -0.06 to +0.03 | 0.04 |
+| AOI21xp5_ASAP7_75t_R | B | !A1 & A2 | fall | - | 240 / 0.72 | -0.01 | +0.07 | -0.04 to +0.04 | 0.03 |
+| AOI21xp5_ASAP7_75t_R | B | !A1 & A2 | rise | - | 240 / 0.72 | -0.01 | +0.15 | -0.05 to +0.02 | 0.05 |
+| AOI21xp5_ASAP7_75t_R | B | A1 & !A2 | fall | - | 240 / 0.72 | -0.15 | -0.36 | -0.26 to +0.18 | 0.15 |
+| AOI21xp5_ASAP7_75t_R | B | A1 & !A2 | rise | - | 240 / 0.72 | +0.04 | +0.28 | -0.06 to +0.08 | 0.10 |
+| MAJIxp5_ASAP7_75t_R | A | !B & C | fall | - | 240 / 0.72 | +0.14 | +0.34 | -0.04 to +0.20 | 0.14 |
+| MAJIxp5_ASAP7_75t_R | A | !B & C | rise | - | 20 / 0.72 | +0.38 | -0.54 | -0.40 to +0.41 | 0.27 |
+| MAJIxp5_ASAP7_75t_R | A | B & !C | fall | - | 240 / 0.72 | +0.04 | -0.58 | -0.31 to +0.34 | 0.22 |
+| MAJIxp5_ASAP7_75t_R | A | B & !C | rise | - | 240 / 0.72 | +0.07 | +0.37 | -0.05 to +0.15 | 0.13 |
+| MAJIxp5_ASAP7_75t_R | B | !A & C | fall | - | 80 / 0.72 | +0.75 | +0.06 | +0.02 to +0.76 | 0.37 |
+| MAJIxp5_ASAP7_75t_R | B | !A & C | rise | - | 80 / 0.72 | -1.89 | +2.52 | -1.89 to +0.61 | 1.26 |
+| MAJIxp5_ASAP7_75t_R | B | A & !C | fall | - | 240 / 0.72 | -1.65 | +3.79 | -1.65 to +0.26 | 1.80 |
+| MAJIxp5_ASAP7_75t_R | B | A & !C | rise | - | 80 / 0.72 | +0.63 | -0.06 | +0.02 to +0.65 | 0.31 |
+| MAJIxp5_ASAP7_75t_R | C | !A & B | fall | - | 240 / 0.72 | +0.09 | +1.19 | -0.79 to +0.24 | 0.52 |
+| MAJIxp5_ASAP7_75t_R | C | !A & B | rise | - | 240 / 0.72 | -1.35 | +3.06 | -1.91 to +0.13 | 1.20 |
+| MAJIxp5_ASAP7_75t_R | C | A & !B | fall | - | 240 / 0.72 | -1.56 | +3.79 | -1.56 to -0.06 | 1.80 |
+| MAJIxp5_ASAP7_75t_R | C | A & !B | rise | - | 80 / 0.72 | -0.25 | +1.09 | -0.39 to +0.25 | 0.54 |
+| NAND2xp5_ASAP7_75t_L | A | B | fall | - | 80 / 0.72 | -0.17 | +0.49 | -0.28 to +0.03 | 0.24 |
+| NAND2xp5_ASAP7_75t_L | A | B | rise | - | 80 / 0.72 | +0.03 | +0.22 | -0.03 to +0.06 | 0.11 |
+| NAND2xp5_ASAP7_75t_L | B | A | fall | - | 240 / 0.72 | -0.02 | +0.11 | -0.03 to +0.02 | 0.05 |
+| NAND2xp5_ASAP7_75t_L | B | A | rise | - | 240 / 0.72 | +0.02 | +0.07 | -0.02 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_L | A1 | A2 & !B | fall | - | 80 / 0.72 | +0.06 | +0.12 | -0.04 to +0.10 | 0.06 |
+| AOI21xp5_ASAP7_75t_L | A1 | A2 & !B | rise | - | 20 / 0.72 | -0.27 | +0.12 | -0.27 to +0.05 | 0.14 |
+| AOI21xp5_ASAP7_75t_L | A2 | A1 & !B | fall | - | 80 / 0.72 | -0.02 | +0.28 | -0.11 to +0.01 | 0.14 |
+| AOI21xp5_ASAP7_75t_L | A2 | A1 & !B | rise | - | 80 / 0.72 | -0.05 | +0.30 | -0.25 to +0.02 | 0.15 |
+| AOI21xp5_ASAP7_75t_L | B | !A1 & !A2 | fall | - | 240 / 0.72 | +0.01 | +0.08 | -0.03 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_L | B | !A1 & !A2 | rise | - | 240 / 0.72 | +0.01 | +0.08 | -0.03 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_L | B | !A1 & A2 | fall | - | 240 / 0.72 | -0.00 | +0.09 | -0.03 to +0.03 | 0.04 |
+| AOI21xp5_ASAP7_75t_L | B | !A1 & A2 | rise | - | 240 / 0.72 | +0.01 | +0.09 | -0.03 to +0.02 | 0.04 |
+| AOI21xp5_ASAP7_75t_L | B | A1 & !A2 | fall | - | 240 / 0.72 | -0.27 | -0.14 | -0.27 to +0.09 | 0.13 |
+| AOI21xp5_ASAP7_75t_L | B | A1 & !A2 | rise | - | 240 / 0.72 | +0.03 | +0.36 | -0.03 to +0.06 | 0.13 |
+| MAJIxp5_ASAP7_75t_L | A | !B & C | fall | - | 240 / 0.72 | +0.07 | +0.48 | -0.04 to +0.15 | 0.19 |
+| MAJIxp5_ASAP7_75t_L | A | !B & C | rise | - | 240 / 0.72 | -0.33 | -0.27 | -0.33 to +0.30 | 0.17 |
+| MAJIxp5_ASAP7_75t_L | A | B & !C | fall | - | 240 / 0.72 | -0.42 | -0.24 | -0.42 to +0.21 | 0.21 |
+| MAJIxp5_ASAP7_75t_L | A | B & !C | rise | - | 240 / 0.72 | +0.07 | +0.57 | -0.02 to +0.11 | 0.21 |
+| MAJIxp5_ASAP7_75t_L | B | !A & C | fall | - | 80 / 0.72 | +0.47 | +0.47 | +0.01 to +0.47 | 0.24 |
+| MAJIxp5_ASAP7_75t_L | B | !A & C | rise | - | 80 / 0.72 | -0.37 | +1.27 | -0.47 to +0.70 | 0.64 |
+| MAJIxp5_ASAP7_75t_L | B | A & !C | fall | - | 80 / 0.72 | -0.54 | +1.46 | -0.54 to +0.36 | 0.73 |
+| MAJIxp5_ASAP7_75t_L | B | A & !C | rise | - | 80 / 0.72 | +0.38 | +0.58 | +0.01 to +0.38 | 0.29 |
+| MAJIxp5_ASAP7_75t_L | C | !A & B | fall | - | 80 / 0.72 | +0.13 | +0.73 | -0.18 to +0.18 | 0.36 |
+| MAJIxp5_ASAP7_75t_L | C | !A & B | rise | - | 80 / 0.72 | -0.54 | +1.40 | -0.86 to +0.29 | 0.70 |
+| MAJIxp5_ASAP7_75t_L | C | A & !B | fall | - | 80 / 0.72 | -0.58 | +1.57 | -0.60 to +0.05 | 0.79 |
+| MAJIxp5_ASAP7_75t_L | C | A & !B | rise | - | 80 / 0.72 | +0.09 | +0.84 | -0.20 to +0.09 | 0.42 |
+| NAND2xp5_ASAP7_75t_SL | A | B | fall | - | 80 / 2.88 | -0.07 | +0.15 | -0.14 to +0.03 | 0.07 |
+| NAND2xp5_ASAP7_75t_SL | A | B | rise | - | 20 / 2.88 | +0.02 | +0.08 | -0.04 to +0.04 | 0.04 |
+| NAND2xp5_ASAP7_75t_SL | B | A | fall | - | 20 / 0.72 | +0.01 | -0.06 | -0.01 to +0.01 | 0.03 |
+| NAND2xp5_ASAP7_75t_SL | B | A | rise | - | 240 / 2.88 | +0.00 | +0.11 | -0.03 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_SL | A1 | A2 & !B | fall | - | 80 / 2.88 | +0.02 | +0.12 | -0.03 to +0.07 | 0.05 |
+| AOI21xp5_ASAP7_75t_SL | A1 | A2 & !B | rise | - | 5 / 0.72 | -0.15 | -0.03 | -0.15 to +0.07 | 0.07 |
+| AOI21xp5_ASAP7_75t_SL | A2 | A1 & !B | fall | - | 80 / 2.88 | -0.02 | +0.22 | -0.05 to +0.02 | 0.10 |
+| AOI21xp5_ASAP7_75t_SL | A2 | A1 & !B | rise | - | 20 / 0.72 | -0.10 | +0.12 | -0.10 to +0.06 | 0.06 |
+| AOI21xp5_ASAP7_75t_SL | B | !A1 & !A2 | fall | - | 20 / 0.72 | +0.00 | -0.07 | -0.02 to +0.02 | 0.04 |
+| AOI21xp5_ASAP7_75t_SL | B | !A1 & !A2 | rise | - | 20 / 0.72 | +0.01 | -0.07 | -0.02 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_SL | B | !A1 & A2 | fall | - | 20 / 0.72 | +0.00 | -0.07 | -0.02 to +0.02 | 0.04 |
+| AOI21xp5_ASAP7_75t_SL | B | !A1 & A2 | rise | - | 240 / 0.72 | +0.01 | +0.08 | -0.01 to +0.02 | 0.03 |
+| AOI21xp5_ASAP7_75t_SL | B | A1 & !A2 | fall | - | 80 / 0.72 | -0.06 | -0.23 | -0.19 to +0.05 | 0.11 |
+| AOI21xp5_ASAP7_75t_SL | B | A1 & !A2 | rise | - | 240 / 0.72 | +0.02 | +0.25 | -0.02 to +0.04 | 0.08 |
+| MAJIxp5_ASAP7_75t_SL | A | !B & C | fall | - | 240 / 0.72 | +0.06 | +0.37 | -0.01 to +0.12 | 0.12 |
+| MAJIxp5_ASAP7_75t_SL | A | !B & C | rise | - | 80 / 0.72 | -0.06 | -0.32 | -0.24 to +0.16 | 0.16 |
+| MAJIxp5_ASAP7_75t_SL | A | B & !C | fall | - | 240 / 0.72 | -0.33 | -0.32 | -0.33 to +0.10 | 0.16 |
+| MAJIxp5_ASAP7_75t_SL | A | B & !C | rise | - | 80 / 0.72 | +0.07 | +0.21 | -0.02 to +0.10 | 0.10 |
+| MAJIxp5_ASAP7_75t_SL | B | !A & C | fall | - | 20 / 0.72 | +0.39 | +0.07 | +0.02 to +0.39 | 0.19 |
+| MAJIxp5_ASAP7_75t_SL | B | !A & C | rise | - | 5 / 2.88 | +0.46 | +0.06 | -0.08 to +0.65 | 0.23 |
+| MAJIxp5_ASAP7_75t_SL | B | A & !C | fall | - | 80 / 0.72 | +0.07 | +0.75 | -0.06 to +0.38 | 0.37 |
+| MAJIxp5_ASAP7_75t_SL | B | A & !C | rise | - | 80 / 0.72 | +0.33 | +0.52 | +0.01 to +0.33 | 0.26 |
+| MAJIxp5_ASAP7_75t_SL | C | !A & B | fall | - | 80 / 2.88 | +0.04 | +0.48 | -0.08 to +0.15 | 0.21 |
+| MAJIxp5_ASAP7_75t_SL | C | !A & B | rise | - | 80 / 0.72 | -0.04 | +0.52 | -0.49 to +0.27 | 0.26 |
+| MAJIxp5_ASAP7_75t_SL | C | A & !B | fall | - | 80 / 0.72 | -0.10 | +0.78 | -0.39 to +0.07 | 0.39 |
+| MAJIxp5_ASAP7_75t_SL | C | A & !B | rise | - | 20 / 0.72 | +0.02 | +0.38 | -0.07 to +0.11 | 0.19 |
