@@ -38,7 +38,7 @@ enum Command {
         #[arg(long, default_value_t = 0.1)]
         capacitance_step: f64,
         /// Grid step of the current tables of stages with an internal node (V)
-        #[arg(long, default_value_t = 0.05)]
+        #[arg(long, default_value_t = 0.035)]
         node_current_step: f64,
         /// Grid step of the coupling tables of stages with an internal node (V)
         #[arg(long, default_value_t = 0.175)]

@@ -45,7 +45,7 @@ impl Options {
             workers,
             current_step: 0.01,
             capacitance_step: 0.1,
-            node_current_step: 0.05,
+            node_current_step: 0.035,
             node_capacitance_step: 0.175,
             single_node: false,
             frequency: 1e9,
