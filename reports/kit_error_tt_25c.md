@@ -1,6 +1,6 @@
 # Error against the kit's tables
 
-Written by `zephrc kit-error --report reports/kit_error_tt_25c.md` on commit 94ebf11-dirty. It reads `models/reference.tt_25c.csv` and `report.json` of the signoff run in `build/signoff/zephrc-ci`, whose verdict was PASS. The pictures are in `build/histograms`.
+Written by `zephrc kit-error --report reports/kit_error_tt_25c.md` on commit f20275c. It reads `models/reference.tt_25c.csv` and `report.json` of the signoff run in `build/signoff/zephrc-ci`, whose verdict was PASS. The pictures are in `build/histograms`.
 
 signoff's own figure for the corner is a median error of 2.18 %.
 
