@@ -6,7 +6,18 @@ zephrc replaces each cell arc by a current-source model made from ngspice runs o
 
 `zephrc characterise` copies the subcircuits of each cell from the kit's `asap7sc7p5t_28_{R,L,SL}.sp` into `build/kit/`. Each transistor is renamed from M to N, because ngspice instantiates OSDI devices only under N, and loses its `W=` parameter, which BSIM-CMG does not know. A `dtemp` parameter is added so that later stages can run each instance at its own temperature. The kit's Calibre parasitics are kept.
 
-For each arc and side state, three runs are made.
+The cells and their arcs follow the architecture's cell table. Every arc is characterised in each of its sensitising side states, and the characteriser derives its input and output edges from the cell's logic function.
+
+| cell | function | arcs (pin with side state) |
+|---|---|---|
+| INVx3 | Y = !A | A |
+| BUFx4f | Y = A | A |
+| NAND2xp5 | Y = !(A & B) | A with B, B with A |
+| AOI21xp5 | Y = !((A1 & A2) \| B) | A1 with A2 & !B, A2 with A1 & !B, B with !A1 & !A2, !A1 & A2 and A1 & !A2 |
+| XOR2xp5 | Y = A ^ B | A with !B and B, B with !A and A |
+| MAJIxp5 | Y = !(A&B \| B&C \| A&C) | each pin with the other two at 01 and 10 |
+
+For each arc and side state with a single-node model, three runs are made.
 
 | run | template | result |
 |---|---|---|
@@ -17,6 +28,48 @@ For each arc and side state, three runs are made.
 All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches drive nodes past the rails. The AC points of one arc are split over the workers.
 
 The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
+
+## Internal nodes
+
+A stage model may carry one internal node of the cell as a second port. The runtime netlist then gets that kit net as an extra port, a source forces it during the runs, and the model holds the node's and the output's currents over (Vin, Vnode, Vout), with the coupling of the node and the output to all three voltages (`templates/dc_node_current.sp` and `templates/ac_node_capacitance.sp`). The solver integrates the node as a port of its own. The file format is in `doc/model-format.md`.
+
+| cell | arcs with an internal node | kit net | why |
+|---|---|---|---|
+| BUFx4f | A | `N_M0_d`, the first stage's output | two stages |
+| XOR2xp5 | every arc | `N_M0_d`, the output of the NOR2 stage | two stages, the last one switched by the pin and the node |
+| MAJIxp5 | B with A & !C, C with A & !B | `N_M0_d`, the NMOS stack node below A's transistor | single-node model misses |
+| MAJIxp5 | B with !A & C, C with !A & B | `N_M5_d`, the PMOS stack node above A's transistor | single-node model misses |
+
+Every other arc has a single-node model. The choice was made by measurement with `zephrc verify arcs`, which solves each arc's model in each side state at input slews of 5, 20, 80 and 240 ps and loads of 0.72, 2.88, 11.52 and 46.08 fF, and compares delay and slew with an ngspice transient of the kit netlist (`templates/arc_transient.sp`) at the same point. An arc gets an internal node when its single-node model misses the arc bound (5 % or 2 ps, whichever is larger) at any of these points in any flavour.
+
+| arc | output | single-node model, worst share of the bound (R, L, SL) | with the internal node (R, L, SL) |
+|---|---|---|---|
+| NAND2xp5 A with B | fall | 0.59, 0.24, 0.07 | not used |
+| AOI21xp5 A2 with A1 & !B | rise | 0.43, 0.15, 0.06 | not used |
+| MAJIxp5 B with !A & C | fall | 0.37, 0.24, 0.19 | 0.25, 0.36, 0.22 |
+| MAJIxp5 B with !A & C | rise | 1.26, 0.64, 0.23 | 0.36, 0.30, 0.24 |
+| MAJIxp5 B with A & !C | fall | 1.80, 0.73, 0.37 | 0.24, 0.28, 0.18 |
+| MAJIxp5 B with A & !C | rise | 0.31, 0.29, 0.26 | 0.19, 0.40, 0.28 |
+| MAJIxp5 C with !A & B | fall | 0.52, 0.36, 0.21 | 0.68, 0.29, 0.24 |
+| MAJIxp5 C with !A & B | rise | 1.20, 0.70, 0.26 | 0.27, 0.27, 0.19 |
+| MAJIxp5 C with A & !B | fall | 1.80, 0.79, 0.39 | 0.26, 0.23, 0.21 |
+| MAJIxp5 C with A & !B | rise | 0.54, 0.42, 0.19 | 0.57, 0.31, 0.24 |
+
+The single-node figures are from `reports/arcs_single_node_tt_25c.md` (`zephrc characterise --single-node`, which ignores the cell table's nodes, then `zephrc verify arcs`), and those with the node from `reports/arcs_tt_25c.md`, which holds every arc of the 18 cells. Each report names its command and commit. The single-node model of NAND2xp5_R pin A is 0.17 to 0.68 ps fast over the 16 points, not the 1.45 to 2.03 ps of the design review's probe, and stays within the bound, so NAND2xp5 keeps it. MAJIxp5's misses are in R only, all at the lightest load of 0.72 fF. The cell table is shared by the flavours, so L and SL carry the node too. One node serves both edges of an arc. On the edge that it was not chosen for, the node model lies between 0.19 and 0.68 of the bound, against 0.19 to 0.54 for a single node. The closest any arc comes to the bound is MAJIxp5_R pin C with !A & B, output falling, at 0.68 (a slew 1.55 ps too slow at a 240 ps input into 0.72 fF).
+
+Single-node models of the two-stage cells could not be built. The nested DC sweep of BUFx4f_R with only its input and output forced fell back to ngspice's transient operating point and had written no row after 23 minutes, when it was stopped. The single-node model of XOR2xp5_R pin A with !B drove the solver's output to 1.098 V, past the 1.05 V top of its table, at a 5 ps slew into 0.72 fF. Both were seen while this method was being built, before commit 06694e8.
+
+The current tables of a stage with an internal node are on a 35 mV grid and its coupling tables on a 175 mV grid, against 10 mV and 100 mV for single-node tables, because a three-axis table costs the cube of its points. The steps were chosen on MAJIxp5_R, whose arcs with a node come closest to the bound. The table gives the worst share of the bound over its arcs with a node, from `zephrc characterise --cells MAJIxp5 --flavours R` with the two steps and then `zephrc verify arcs`, and the ngspice time of the characterisation. The runs shared the machine with other work, so the times are rough.
+
+| current step (mV) | coupling step (mV) | worst share of the bound | ngspice time (s) |
+|---|---|---|---|
+| 50 | 175 | 0.98 | 273 |
+| 50 | 100 | 1.01 | 665 |
+| 35 | 175 | 0.68 | 441 |
+| 25 | 175 | 0.53 | 850 |
+| 25 | 100 | 0.55 | 1234 |
+
+The coupling step hardly matters there, and the current step does. The first row is from `make models` on commit 06694e8 and the others from the code of commit 7956c44, which characterises in the same way. On XOR2xp5_R the worst arc is 0.72 of the bound with the 50 mV grid, 0.61 with the 35 mV grid of `reports/arcs_tt_25c.md`, and 0.44 with 25 mV and 100 mV grids, and on BUFx4f_R the libraries of the two grids differ by at most 0.23 of the bound (`zephrc characterise --cells BUFx4f,XOR2xp5 --flavours R --node-current-step 0.025 --node-capacitance-step 0.1`, then `zephrc verify arcs`, `zephrc liberty` and `zephrc compare-libraries` against the libraries of `make models` on commit 06694e8). On MAJIxp5_R the 35 mV grid took 1.6 times the ngspice time of the 50 mV grid, and the 25 mV grid 3.1 times.
 
 A run that exits with an error, leaves a measure undefined, prints an ngspice error or leaves a missing or garbled output file stops the batch with the name of its deck. No value is defaulted.
 
@@ -62,22 +115,23 @@ The report times the solver's transient and ngspice's own transient analysis (fr
 
 ## Liberty tables
 
-`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4).
+`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
 
-Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state.
+Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state, and no `when` is written. XOR2xp5's pins are `non_unate`, so each of their tables takes, entry by entry, the slower of the two side states that give its output edge.
 
 ## Measured accuracy
 
-The figures below are from `signoff run signoff/zephrc.toml` on the libraries built from commit 9c596f4 (the arcs items of its `report.json`). signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp.
+The figures below are from `signoff run signoff/zephrc.toml` on the libraries that `make models` built on commit ba65c17, whose verdict was SIGNOFF PASS, read by `zephrc kit-error` into `reports/kit_error_tt_25c.md`. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. All 324 arc items passed, and the kit median over 20,832 entries is 2.18 % (bound 10 %).
 
-| cell | worst arc error | kit median at `tt_25c` |
+| flavour | entries | median of the absolute error against the kit (%) |
 |---|---|---|
-| INVx3_ASAP7_75t_R | 0.25 ps (2.5 %, rise transition between grid points) | |
-| INVx3_ASAP7_75t_L | 0.21 ps (1.2 %, rise transition between grid points) | |
-| INVx3_ASAP7_75t_SL | 0.81 ps (0.4 %, rise transition at 92.16 fF) | |
-| all three | | 2.26 % over 2028 entries (bound 10 %) |
+| R | 6760 | 2.57 |
+| L | 7208 | 2.02 |
+| SL | 6864 | 1.85 |
 
-Characterising the three cells takes 12 ngspice runs, 5.2 s on 2 cores (8.0 s of CPU), and writing the three libraries 4.2 s on one core (`taskset -c 0,1 zephrc characterise -j 2` and `taskset -c 0 zephrc liberty` on commit 9c596f4).
+The worst arc item of each cell lies between 0.06 and 0.26 of the arc bound. The largest are MAJIxp5_ASAP7_75t_R (slew B to Y rising between grid points, 51.90 ps against 52.58 ps), NAND2xp5_ASAP7_75t_R (delay A to Y falling, 43.37 ps against 43.94 ps) and XOR2xp5_ASAP7_75t_R (slew A to Y rising, 49.09 ps against 48.49 ps). The report holds the table for all 18 cells, and `make check` draws one histogram picture per flavour into `build/histograms/`.
+
+Characterising the 18 cells takes 516 ngspice runs and 2,562 s of ngspice time (`make models JOBS=6` under `taskset -c 2-7` on commit ba65c17, 435 s on 6 workers), and the whole of `make models` took 9.9 minutes there.
 
 ## Parts not built yet
 
