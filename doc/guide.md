@@ -131,7 +131,7 @@ The figures below are from `signoff run signoff/zephrc.toml` on the libraries th
 
 The worst arc item of each cell lies between 0.06 and 0.26 of the arc bound. The largest are MAJIxp5_ASAP7_75t_R (slew B to Y rising between grid points, 51.90 ps against 52.58 ps), NAND2xp5_ASAP7_75t_R (delay A to Y falling, 43.37 ps against 43.94 ps) and XOR2xp5_ASAP7_75t_R (slew A to Y rising, 49.09 ps against 48.49 ps). The report holds the table for all 18 cells, and `make check` draws one histogram picture per flavour into `build/histograms/`.
 
-Characterising the 18 cells takes 516 ngspice runs and 2,562 s of ngspice time (`make models JOBS=6` under `taskset -c 2-7` on commit ba65c17, 435 s on 6 workers), and the whole of `make models` took 9.9 minutes there.
+Characterising the 18 cells takes 516 ngspice runs and 2,562 s of ngspice time (`make models JOBS=6` under `taskset -c 2-7` on commit ba65c17, 435 s on 6 workers), and the whole of `make models` took 9.9 minutes there. In CI on 2 cores the same characterisation takes 234 runs, because each node sweep is split once per worker, with 2,417 s of ngspice time and 1,213 s of wall time, and the whole of `make check`, with the tests, the libraries and the sign-off with its two planted faults, took 2,024 s (`.ci/run` on a clean clone of commit 4001bd9 with an empty HOME under `taskset -c 0,1`). That is within the 60 minutes that CI allows.
 
 ## Parts not built yet
 
