@@ -160,6 +160,11 @@ impl Selection {
     }
 }
 
+/// This run's command line, starting with "zephrc"
+fn command_line() -> String {
+    std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
+}
+
 fn main() {
     if let Err(error) = run(Cli::parse()) {
         eprintln!("zephrc: error: {error:#}");
@@ -189,14 +194,17 @@ fn run(cli: Cli) -> Result<()> {
             let json = read(signoff.join("report.json"))?;
             let arcs = kit_error::worst_arcs(&json)?;
             let figures: serde_json::Value = serde_json::from_str(&json)?;
-            let median = figures.pointer("/figures").and_then(|all| {
-                all.as_object()?.iter().find(|(name, _)| name.starts_with(&format!("kit_median_error_{corner}"))).and_then(|(_, value)| value.as_f64())
-            });
+            let key = format!("kit_median_error_{corner}_plain_pct");
+            let median = figures
+                .pointer("/figures")
+                .and_then(|all| all.get(&key))
+                .and_then(|value| value.as_f64())
+                .with_context(|| format!("signoff's report has no figure {key}"))?;
             let verdict = figures.pointer("/verdict").and_then(|verdict| verdict.as_str()).unwrap_or("not recorded");
-            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let command = command_line();
             let header = format!(
                 "{} It reads `models/reference.{corner}.csv` and `report.json` of the signoff run in `{}`, whose verdict was {verdict}. The pictures are in `{}`.",
-                provenance(&command.join(" ")),
+                provenance(&command),
                 signoff.display(),
                 pictures.display()
             );
@@ -271,10 +279,10 @@ fn run(cli: Cli) -> Result<()> {
             }
             let options = Options::new(&cli.build, workers(jobs));
             let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &options)?;
-            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let command = command_line();
             let mut text = format!(
                 "{} Each arc's model was solved at input slews {:?} ps and loads {:?} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
-                provenance(&command.join(" ")),
+                provenance(&command),
                 characterise::measure::SLEWS,
                 characterise::measure::LOADS,
                 corner.name,
@@ -298,9 +306,9 @@ fn run(cli: Cli) -> Result<()> {
             });
             let options = rc::RcOptions { cases, gates, output: output.clone(), workers: workers(jobs) };
             let summary = rc::verify_rc(&options)?;
-            let command: Vec<String> = std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect();
+            let command = command_line();
             let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
-            let header = format!("{} The ngspice runs used {} workers on {cores} available cores.", provenance(&command.join(" ")), options.workers);
+            let header = format!("{} The ngspice runs used {} workers on {cores} available cores.", provenance(&command), options.workers);
             let text = rc::report(&summary, &header)?;
             for path in std::iter::once(output.join("report.md")).chain(report) {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;

@@ -5,7 +5,6 @@ use std::collections::BTreeMap;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub mod ladder;
@@ -122,37 +121,19 @@ impl Pool {
         std::fs::write(self.root.join(format!("{batch}.jobs")), list)?;
 
         // run them
-        let next = AtomicUsize::new(0);
         let done = AtomicUsize::new(0);
-        let results: Mutex<Vec<Option<Result<Finished>>>> = Mutex::new((0..prepared.len()).map(|_| None).collect());
         let total = prepared.len();
-        std::thread::scope(|scope| {
-            for _ in 0..self.workers.min(total.max(1)) {
-                scope.spawn(|| {
-                    loop {
-                        let index = next.fetch_add(1, Ordering::SeqCst);
-                        if index >= total {
-                            break;
-                        }
-                        let (name, run_folder) = &prepared[index];
-                        let result = self.run_one(name, run_folder);
-                        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-                        match &result {
-                            Ok(run) => eprintln!("  {batch}: {count}/{total} {name} {:.1} s", run.elapsed.as_secs_f64()),
-                            Err(_) => eprintln!("  {batch}: {count}/{total} {name} FAILED"),
-                        }
-                        results.lock().unwrap()[index] = Some(result);
-                    }
-                });
+        let results = crate::threads::map(&prepared, self.workers, |_, (name, run_folder)| {
+            let result = self.run_one(name, run_folder);
+            let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+            match &result {
+                Ok(run) => eprintln!("  {batch}: {count}/{total} {name} {:.1} s", run.elapsed.as_secs_f64()),
+                Err(_) => eprintln!("  {batch}: {count}/{total} {name} FAILED"),
             }
+            result
         });
         let _ = std::io::stderr().flush();
-        results
-            .into_inner()
-            .unwrap()
-            .into_iter()
-            .map(|result| result.expect("every job runs"))
-            .collect()
+        results.into_iter().collect()
     }
 
     fn run_one(&self, name: &str, folder: &Path) -> Result<Finished> {

@@ -129,7 +129,7 @@ pub fn worst_arcs(report: &str) -> Result<BTreeMap<String, ArcItem>> {
 }
 
 /// Text report and one PNG per flavour
-pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_median: Option<f64>, header: &str, pictures: &Path) -> Result<String> {
+pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_median: f64, header: &str, pictures: &Path) -> Result<String> {
     let mut by_flavour: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     let mut by_cell: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     for entry in entries {
@@ -138,9 +138,7 @@ pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_media
     }
     let mut text = String::new();
     writeln!(text, "# Error against the kit's tables\n\n{header}\n")?;
-    if let Some(median) = signoff_median {
-        writeln!(text, "signoff's own figure for the corner is a median error of {median:.2} %.\n")?;
-    }
+    writeln!(text, "signoff's own figure for the corner is a median error of {signoff_median:.2} %.\n")?;
     writeln!(text, "## Per flavour\n\nThe error of an entry is (zephrc - kit) / |kit|, over every delay and slew entry that signoff compared. A delay can be negative at a slow input and a light load, which is why the magnitude is taken.\n")?;
     writeln!(text, "| flavour | entries | median of the absolute error (%) | {} |", (0..=BIN_EDGES.len()).map(bin_label).collect::<Vec<_>>().join(" | "))?;
     writeln!(text, "|---|---|---|{}", "---|".repeat(BIN_EDGES.len() + 1))?;
@@ -246,11 +244,11 @@ mod tests {
         }
         let folder = std::env::temp_dir().join("zephrc-kit-error-test");
         let _ = std::fs::remove_dir_all(&folder);
-        let text = report(&entries, &arcs, Some(2.5), "header", &folder).unwrap();
+        let text = report(&entries, &arcs, 2.5, "header", &folder).unwrap();
         println!("{text}");
         assert!(text.contains("| L | 2 | 6.25 |"));
         assert!(folder.join("kit_error_SL.png").exists());
         arcs.remove("INVx3_ASAP7_75t_L");
-        assert!(report(&entries, &arcs, None, "header", &folder).is_err());
+        assert!(report(&entries, &arcs, 2.5, "header", &folder).is_err());
     }
 }

@@ -140,28 +140,12 @@ pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec
 
 /// Refine each cell's grid and solve its tables, cells shared among `workers` threads
 pub fn cell_tables(models: Vec<CellModel>, workers: usize) -> Result<Vec<(CellModel, Vec<PinTables>)>> {
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: std::sync::Mutex<Vec<Option<Result<Vec<PinTables>>>>> = std::sync::Mutex::new((0..models.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.max(1).min(models.len().max(1)) {
-            scope.spawn(|| {
-                loop {
-                    let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                    let Some(model) = models.get(index) else { break };
-                    let result = refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES)
-                        .and_then(|(slews, loads, _)| pin_tables(model, &slews, &loads))
-                        .with_context(|| format!("tables of {}", model.cell));
-                    results.lock().unwrap()[index] = Some(result);
-                }
-            });
-        }
+    let results = crate::threads::map(&models, workers, |_, model| {
+        refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES)
+            .and_then(|(slews, loads, _)| pin_tables(model, &slews, &loads))
+            .with_context(|| format!("tables of {}", model.cell))
     });
-    let results = results.into_inner().unwrap();
-    models
-        .into_iter()
-        .zip(results)
-        .map(|(model, result)| Ok((model, result.expect("every cell is solved")?)))
-        .collect()
+    models.into_iter().zip(results).map(|(model, result)| Ok((model, result?))).collect()
 }
 
 /// Header data of one library

@@ -12,7 +12,7 @@ Run the main job on the shipped default (the six cells, three flavours, `tt_25c`
 
     make models
 
-This characterises the cells into `build/models/tt_25c/` and writes `build/lib/tt_25c/zephrc_{R,L,SL}_tt_25c.lib`. It takes about 1,600 s of ngspice time and 9 minutes of solver time (see the user guide for the run behind these figures).
+This characterises the cells into `build/models/tt_25c/` and writes `build/lib/tt_25c/zephrc_{R,L,SL}_tt_25c.lib`. On 6 cores it took 2,562 s of ngspice time and 9.9 minutes in all, and on the 2 cores of CI about 35 minutes with the tests and the sign-off (the user guide names the runs).
 
 Run the tests and the sign-off, as CI does:
 

@@ -40,7 +40,7 @@ A stage model may carry one internal node of the cell as a second port. The runt
 | MAJIxp5 | B with A & !C, C with A & !B | `N_M0_d`, the NMOS stack node below A's transistor | single-node model misses |
 | MAJIxp5 | B with !A & C, C with !A & B | `N_M5_d`, the PMOS stack node above A's transistor | single-node model misses |
 
-Every other arc has a single-node model. The choice was made by measurement with `zephrc verify arcs`, which solves each arc's model in each side state at input slews of 5, 20, 80 and 240 ps and loads of 0.72, 2.88, 11.52 and 46.08 fF, and compares delay and slew with an ngspice transient of the kit netlist (`templates/arc_transient.sp`) at the same point. An arc gets an internal node when its single-node model misses the arc bound (5 % or 2 ps, whichever is larger) at any of these points in any flavour.
+Every other arc has a single-node model. The choice was made by measurement with `zephrc verify arcs`, which solves each arc's model in each side state at input slews of 5, 20, 80 and 240 ps and loads of 0.72, 2.88, 11.52 and 46.08 fF, and compares delay and slew with an ngspice transient of the cell's runtime copy of the kit netlist (`templates/arc_transient.sp`) at the same point. An arc gets an internal node when its single-node model misses the arc bound (5 % or 2 ps, whichever is larger) at any of these points in any flavour.
 
 | arc | output | single-node model, worst share of the bound (R, L, SL) | with the internal node (R, L, SL) |
 |---|---|---|---|
