@@ -104,6 +104,12 @@ impl Pool {
         let mut prepared = Vec::new();
         for job in &jobs {
             let run_folder = folder.join(&job.name);
+            // Start from an empty folder, because decks that append to their output
+            // would otherwise read the rows of an earlier run too
+            if run_folder.exists() {
+                std::fs::remove_dir_all(&run_folder)
+                    .with_context(|| format!("cannot empty {}", run_folder.display()))?;
+            }
             std::fs::create_dir_all(&run_folder)?;
             std::fs::write(run_folder.join("deck.sp"), &job.deck)?;
             let mut init = "set num_threads=1\n".to_string();
@@ -253,6 +259,11 @@ mod tests {
         assert!(error.contains("bad/deck.sp"), "{error}");
         let list = std::fs::read_to_string(root.join("batch.jobs")).unwrap();
         assert_eq!(list.lines().count(), 2);
+
+        // a rerun starts from an empty folder
+        std::fs::write(root.join("batch/good/stale.txt"), "old rows\n").unwrap();
+        pool.run("batch", vec![good.clone()]).unwrap();
+        assert!(!root.join("batch/good/stale.txt").exists());
 
         // a simulator that exits cleanly but leaves no log also fails
         let mut silent = Pool::new(&root, &kit.osdi(), 1);
