@@ -3,7 +3,7 @@
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
-use zephrc::characterise::{self, Options, Request, cells, corner};
+use zephrc::characterise::{self, Options, Request, cells, corner, variant};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
 use zephrc::verify::rc;
@@ -46,6 +46,9 @@ enum Command {
         /// Model every arc with one node, ignoring the cell table's internal nodes, to measure what they gain
         #[arg(long)]
         single_node: bool,
+        /// Characterise at this temperature (C) in place of the corner's, as corner PROCESS_TEMPc, to measure interpolation in temperature
+        #[arg(long, conflicts_with = "variant")]
+        temperature: Option<f64>,
     },
     /// Write Liberty libraries from the cell models
     Liberty {
@@ -139,6 +142,12 @@ struct Selection {
     /// Corner, as named in the limits file
     #[arg(long, default_value = "tt_25c")]
     corner: String,
+    /// Build variant of the variants file, in place of --corner and --cells: its cells at each of its corners
+    #[arg(long, conflicts_with_all = ["corner", "cells"])]
+    variant: Option<String>,
+    /// Variants file
+    #[arg(long, default_value = "variants.toml")]
+    variants: PathBuf,
     /// Cells by kind, comma separated
     #[arg(long, value_delimiter = ',', default_value = "INVx3,BUFx4f,NAND2xp5,AOI21xp5,XOR2xp5,MAJIxp5")]
     cells: Vec<String>,
@@ -149,15 +158,35 @@ struct Selection {
 
 impl Selection {
     fn requests(&self) -> Result<Vec<Request<'static>>> {
-        let mut requests = Vec::new();
-        for flavour in &self.flavours {
-            let flavour = Flavour::parse(flavour)?;
-            for cell in &self.cells {
-                requests.push(Request { flavour, kind: cells::find(cell)? });
+        requests(&self.flavours, &self.cells)
+    }
+
+    /// Corners and the requests at each: the variant's, or the one corner and the cells given
+    fn plan(&self, limits: &std::path::Path) -> Result<Vec<(corner::Corner, Vec<Request<'static>>)>> {
+        match &self.variant {
+            None => Ok(vec![(corner::find_corner(limits, &self.corner)?, self.requests()?)]),
+            Some(name) => {
+                let corners = corner::read_corners(limits)?;
+                let variant = variant::read_variant(&self.variants, name, &corners)?;
+                variant
+                    .corners
+                    .iter()
+                    .map(|(corner, kinds)| Ok((corner::find_corner(limits, corner)?, requests(&self.flavours, kinds)?)))
+                    .collect()
             }
         }
-        Ok(requests)
     }
+}
+
+fn requests(flavours: &[String], kinds: &[String]) -> Result<Vec<Request<'static>>> {
+    let mut requests = Vec::new();
+    for flavour in flavours {
+        let flavour = Flavour::parse(flavour)?;
+        for cell in kinds {
+            requests.push(Request { flavour, kind: cells::find(cell)? });
+        }
+    }
+    Ok(requests)
 }
 
 /// This run's command line, starting with "zephrc"
@@ -174,9 +203,8 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Characterise { selection, jobs, capacitance_step, node_current_step, node_capacitance_step, single_node } => {
+        Command::Characterise { selection, jobs, capacitance_step, node_current_step, node_capacitance_step, single_node, temperature } => {
             let kit = Kit::open(&cli.kit)?;
-            let corner = corner::find_corner(&cli.limits, &selection.corner)?;
             let workers = workers(jobs);
             let mut options = Options::new(&cli.build, workers);
             options.capacitance_step = capacitance_step;
@@ -184,8 +212,17 @@ fn run(cli: Cli) -> Result<()> {
             options.node_capacitance_step = node_capacitance_step;
             options.single_node = single_node;
             let started = std::time::Instant::now();
-            let written = characterise::characterise(&kit, &corner, &selection.requests()?, &options)?;
-            eprintln!("characterised {} cells in {:.1} s", written.len(), started.elapsed().as_secs_f64());
+            let mut count = 0;
+            for (mut corner, requests) in selection.plan(&cli.limits)? {
+                if let Some(temperature) = temperature {
+                    corner = corner.at_temperature(temperature)?;
+                }
+                let corner_started = std::time::Instant::now();
+                let written = characterise::characterise(&kit, &corner, &requests, &options)?;
+                eprintln!("characterised {} cells at {} in {:.1} s", written.len(), corner.name, corner_started.elapsed().as_secs_f64());
+                count += written.len();
+            }
+            eprintln!("characterised {count} cells in {:.1} s", started.elapsed().as_secs_f64());
             Ok(())
         }
         Command::KitError { signoff, corner, pictures, report } => {
@@ -231,41 +268,43 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Liberty { selection, jobs } => {
-            let corner = corner::find_corner(&cli.limits, &selection.corner)?;
+            // every corner's cells are solved on one set of threads, then written corner by corner
+            let plan = selection.plan(&cli.limits)?;
             let mut models = Vec::new();
-            for flavour in &selection.flavours {
-                let flavour = Flavour::parse(flavour)?;
-                for kind in &selection.cells {
-                    let cell = flavour.cell_name(cells::find(kind)?.base);
+            for (corner, requests) in &plan {
+                for request in requests {
+                    let cell = request.cell();
                     let model = CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?;
                     if model.corner != corner.name {
                         anyhow::bail!("model of {cell} is for corner {}, not {}", model.corner, corner.name);
                     }
-                    models.push((flavour, model));
+                    models.push(model);
                 }
             }
-            let flavours: Vec<Flavour> = models.iter().map(|(flavour, _)| *flavour).collect();
-            let solved = liberty::cell_tables(models.into_iter().map(|(_, model)| model).collect(), workers(jobs))?;
-            let mut solved: Vec<(Flavour, (CellModel, Vec<liberty::PinTables>))> = flavours.into_iter().zip(solved).collect();
-            for flavour in &selection.flavours {
-                let flavour = Flavour::parse(flavour)?;
-                let (mine, rest): (Vec<_>, Vec<_>) = solved.into_iter().partition(|(known, _)| *known == flavour);
-                solved = rest;
-                let cells: Vec<(CellModel, Vec<liberty::PinTables>)> = mine.into_iter().map(|(_, cell)| cell).collect();
-                let name = format!("zephrc_{}_{}", flavour.name(), corner.name);
-                let header = liberty::LibraryHeader {
-                    name: &name,
-                    corner: &corner.name,
-                    process: &corner.process,
-                    voltage: corner.vdd,
-                    temperature: corner.temp,
-                };
-                let text = liberty::library(&header, &cells)?;
-                let folder = cli.build.join("lib").join(&corner.name);
-                std::fs::create_dir_all(&folder)?;
-                let path = folder.join(format!("{name}.lib"));
-                std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
+            let mut solved = liberty::cell_tables(models, workers(jobs))?.into_iter();
+            for (corner, requests) in &plan {
+                let mut cells: Vec<(Flavour, (CellModel, Vec<liberty::PinTables>))> =
+                    requests.iter().map(|request| (request.flavour, solved.next().expect("one result per model"))).collect();
+                for flavour in &selection.flavours {
+                    let flavour = Flavour::parse(flavour)?;
+                    let (mine, rest): (Vec<_>, Vec<_>) = cells.into_iter().partition(|(known, _)| *known == flavour);
+                    cells = rest;
+                    let mine: Vec<(CellModel, Vec<liberty::PinTables>)> = mine.into_iter().map(|(_, cell)| cell).collect();
+                    let name = format!("zephrc_{}_{}", flavour.name(), corner.name);
+                    let header = liberty::LibraryHeader {
+                        name: &name,
+                        corner: &corner.name,
+                        process: &corner.process,
+                        voltage: corner.vdd,
+                        temperature: corner.temp,
+                    };
+                    let text = liberty::library(&header, &mine)?;
+                    let folder = cli.build.join("lib").join(&corner.name);
+                    std::fs::create_dir_all(&folder)?;
+                    let path = folder.join(format!("{name}.lib"));
+                    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+                    eprintln!("wrote {}", path.display());
+                }
             }
             Ok(())
         }

@@ -28,6 +28,14 @@ impl Corner {
     pub fn extrapolated(&self) -> bool {
         self.temp > 125.0
     }
+
+    /// The same process and supply at another temperature, named PROCESS_TEMPc
+    pub fn at_temperature(&self, temp: f64) -> Result<Corner> {
+        if !(temp.is_finite() && (-40.0..=150.0).contains(&temp)) {
+            bail!("{temp} C lies outside the -40 to 150 C that zephrc characterises");
+        }
+        Ok(Corner { name: format!("{}_{}c", self.process, temp), process: self.process.clone(), vdd: self.vdd, temp })
+    }
 }
 
 pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
@@ -70,6 +78,9 @@ mod tests {
         assert!(hot.extrapolated());
         assert!(!corners[0].extrapolated());
         assert!(find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_99c").is_err());
+        let between = corners[0].at_temperature(37.5).unwrap();
+        assert_eq!((between.name.as_str(), between.temp, between.vdd), ("tt_37.5c", 37.5, 0.7));
+        assert!(corners[0].at_temperature(151.0).is_err() && corners[0].at_temperature(f64::NAN).is_err());
         assert!(read_corners(Path::new("signoff/none.toml")).is_err());
         let folder = std::env::temp_dir().join("zephrc-corner-test");
         std::fs::create_dir_all(&folder).unwrap();

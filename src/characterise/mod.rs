@@ -4,6 +4,7 @@ pub mod cells;
 pub mod corner;
 pub mod logic;
 pub mod measure;
+pub mod variant;
 
 use crate::kit::{Flavour, Kit, netlist::CellNetlist};
 use crate::model::driver::{ArcModel, CellModel, InputPin, NodeTables, Stage, StageTables, parse_when};
@@ -33,9 +34,11 @@ pub struct Options {
     pub single_node: bool,
     /// Frequency of the small-signal capacitance runs (Hz)
     pub frequency: f64,
-    /// Input slew (ps, 10 to 90 %) and load (fF) of the input capacitance run
+    /// Input slew (ps, 10 to 90 %) and load (fF) of the input capacitance and C(V) runs
     pub input_slew: f64,
     pub input_load: f64,
+    /// Time (ps) from rest with the supply ramping up until the first input edge of a transient run
+    pub settle: f64,
 }
 
 impl Options {
@@ -51,6 +54,7 @@ impl Options {
             frequency: 1e9,
             input_slew: 20.0,
             input_load: 5.76,
+            settle: 100.0,
         }
     }
 }
@@ -168,6 +172,7 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
                 .map(|(_, side, _)| side.clone())
                 .with_context(|| format!("{cell} pin {pin} has no arc"))?;
             jobs.push(Job { name: format!("{cell}_{pin}_cin"), deck: base.input_deck(&pin, &side, options)? });
+            jobs.push(Job { name: format!("{cell}_{pin}_cv"), deck: base.cv_deck(&pin, &side, &current_grid, options)? });
         }
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
@@ -208,9 +213,13 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
         }
         let mut inputs = Vec::new();
         for pin in input_pins(request.kind) {
-            let run = get(&format!("{}_{pin}_cin", plan.cell))?;
-            let (rise, fall) = read_input_capacitance(run, corner.vdd)?;
-            inputs.push(InputPin { name: pin, rise_capacitance: rise, fall_capacitance: fall });
+            let transient = read_input_capacitance(get(&format!("{}_{pin}_cin", plan.cell))?, corner.vdd)?;
+            let (cv_rise, cv_fall) = read_receiver_cv(get(&format!("{}_{pin}_cv", plan.cell))?, &current_grid, corner.vdd, options)?;
+            let input = InputPin { name: pin, rise_capacitance: transient.rise, fall_capacitance: transient.fall, cv_rise, cv_fall };
+            let check = ReceiverCheck::new(&input, &transient, corner.vdd)?;
+            // reported for every pin; the gate is the test at one pin per edge (invx3_receiver_cv_against_its_transient_run)
+            eprintln!("  {} {}: {}", plan.cell, input.name, check.describe());
+            inputs.push(input);
         }
         let model = CellModel {
             cell: plan.cell.clone(),
@@ -355,17 +364,38 @@ impl DeckBase<'_> {
     fn input_deck(&self, pin: &str, side: &[(String, bool)], options: &Options) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
         let ramp = options.input_slew / 0.8;
-        let rise_start = 20.0;
-        let fall_start = 400.0;
+        let rise_start = options.settle + 20.0;
+        let fall_start = options.settle + 400.0;
         fields.insert("pin", pin.to_string());
+        fields.insert("settle", format!("{}", options.settle));
         fields.insert("rise_start", format!("{rise_start}"));
         fields.insert("rise_end", format!("{}", rise_start + ramp));
+        fields.insert("rise_half", format!("{}", rise_start + ramp / 2.0));
         fields.insert("fall_start", format!("{fall_start}"));
         fields.insert("fall_end", format!("{}", fall_start + ramp));
+        fields.insert("fall_half", format!("{}", fall_start + ramp / 2.0));
+        fields.insert("half", format!("{}", self.corner.vdd / 2.0));
         fields.insert("load", format!("{}", options.input_load));
         fields.insert("step", "0.1".to_string());
-        fields.insert("stop", "800".to_string());
+        fields.insert("stop", format!("{}", fall_start + 400.0));
         spice::fill(spice::template("input_capacitance")?, &fields)
+    }
+
+    /// C(V) run: the input ramps at the nominal slew's rate past both ends of `grid` and back.
+    fn cv_deck(&self, pin: &str, side: &[(String, bool)], grid: &[f64], options: &Options) -> Result<String> {
+        let mut fields = self.fields(pin, side)?;
+        let plan = CvPlan::new(grid, self.corner.vdd, options)?;
+        fields.insert("pin", pin.to_string());
+        fields.insert("low", format!("{}", plan.low));
+        fields.insert("high", format!("{}", plan.high));
+        fields.insert("rise_start", format!("{}", plan.rise_start));
+        fields.insert("rise_end", format!("{}", plan.rise_start + plan.ramp));
+        fields.insert("fall_start", format!("{}", plan.fall_start));
+        fields.insert("fall_end", format!("{}", plan.fall_start + plan.ramp));
+        fields.insert("stop", format!("{}", plan.stop));
+        fields.insert("max_step", "0.2".to_string());
+        fields.insert("load", format!("{}", options.input_load));
+        spice::fill(spice::template("receiver_cv")?, &fields)
     }
 }
 
@@ -491,17 +521,158 @@ pub fn read_node_coupling(runs: &[&spice::Finished], grid: &[f64]) -> Result<[Ta
     Ok(tables.try_into().expect("six coupling tables"))
 }
 
+/// Input capacitance (fF) from the transient run, as charge over swing: over the whole swing and
+/// settling, and over the first half of each edge's swing, before the output moves
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TransientCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+    /// Rising input from 0 to VDD/2
+    pub rise_first_half: f64,
+    /// Falling input from VDD to VDD/2
+    pub fall_first_half: f64,
+}
+
 /// Rise and fall input capacitance (fF) as charge over swing
-pub fn read_input_capacitance(run: &spice::Finished, vdd: f64) -> Result<(f64, f64)> {
-    let rise = spice::output::measure(&run.log, "qrise").with_context(|| format!("in {}", run.folder.display()))?;
-    let fall = spice::output::measure(&run.log, "qfall").with_context(|| format!("in {}", run.folder.display()))?;
+pub fn read_input_capacitance(run: &spice::Finished, vdd: f64) -> Result<TransientCapacitance> {
+    let read = |name: &str| spice::output::measure(&run.log, name).with_context(|| format!("in {}", run.folder.display()));
+    let (rise, fall, rise_half, fall_half) = (read("qrise")?, read("qfall")?, read("qrise_half")?, read("qfall_half")?);
     // The source delivers charge into the pin on a rising input, so ngspice's branch current is negative there.
     ensure!(
-        rise < 0.0 && fall > 0.0,
-        "{}: input charge has the wrong sign (rise {rise:e} C, fall {fall:e} C)",
+        rise < 0.0 && fall > 0.0 && rise_half < 0.0 && fall_half > 0.0,
+        "{}: input charge has the wrong sign (rise {rise:e} C, fall {fall:e} C, first halves {rise_half:e} C and {fall_half:e} C)",
         run.folder.display()
     );
-    Ok((-rise / vdd * 1e15, fall / vdd * 1e15))
+    Ok(TransientCapacitance {
+        rise: -rise / vdd * 1e15,
+        fall: fall / vdd * 1e15,
+        rise_first_half: -rise_half / (vdd / 2.0) * 1e15,
+        fall_first_half: fall_half / (vdd / 2.0) * 1e15,
+    })
+}
+
+/// Timing of the C(V) run (ps and V)
+#[derive(Clone, Copy, Debug)]
+struct CvPlan {
+    low: f64,
+    high: f64,
+    /// Ramp rate (V/ps) of the nominal slew
+    rate: f64,
+    ramp: f64,
+    rise_start: f64,
+    fall_start: f64,
+    stop: f64,
+}
+
+impl CvPlan {
+    fn new(grid: &[f64], vdd: f64, options: &Options) -> Result<CvPlan> {
+        ensure!(grid.len() >= 2, "a C(V) grid needs two points");
+        let step = grid[1] - grid[0];
+        // the ramp passes each end of the grid by two steps, so the first and last points are read on a straight ramp
+        let (low, high) = (round_mv(grid[0] - 2.0 * step), round_mv(grid[grid.len() - 1] + 2.0 * step));
+        let rate = 0.8 * vdd / options.input_slew;
+        let ramp = (high - low) / rate;
+        let rise_start = options.settle;
+        let fall_start = rise_start + ramp + 100.0;
+        Ok(CvPlan { low, high, rate, ramp, rise_start, fall_start, stop: fall_start + ramp + 50.0 })
+    }
+}
+
+/// C(V) tables (fF) over `grid` for a rising and a falling input, each the pin's charge over a
+/// window one grid step wide around each voltage, divided by that step
+pub fn read_receiver_cv(run: &spice::Finished, grid: &[f64], vdd: f64, options: &Options) -> Result<(Table, Table)> {
+    let plan = CvPlan::new(grid, vdd, options)?;
+    let path = run.folder.join("receiver_cv.txt");
+    let rows = spice::read_wrdata(&path, 3)?;
+    ensure!(rows.len() >= 100, "{}: {} rows are too few for a C(V) run", path.display(), rows.len());
+    let times: Vec<f64> = rows.iter().map(|row| row[0] * 1e12).collect();
+    ensure!(times.windows(2).all(|pair| pair[1] > pair[0]), "{}: time does not increase", path.display());
+    ensure!(times[times.len() - 1] >= plan.stop - 1.0, "{}: the run stops at {} ps, before {} ps", path.display(), times[times.len() - 1], plan.stop);
+    // charge through the source (C) from the start, by trapezoids
+    let mut charge = vec![0.0; rows.len()];
+    for index in 1..rows.len() {
+        charge[index] = charge[index - 1] + 0.5 * (rows[index][2] + rows[index - 1][2]) * (times[index] - times[index - 1]) * 1e-12;
+    }
+    let sample = |time: f64| -> (f64, f64) {
+        let upper = times.partition_point(|&point| point < time).clamp(1, times.len() - 1);
+        let fraction = (time - times[upper - 1]) / (times[upper] - times[upper - 1]);
+        let blend = |column: &dyn Fn(usize) -> f64| column(upper - 1) + fraction * (column(upper) - column(upper - 1));
+        (blend(&|index| rows[index][1]), blend(&|index| charge[index]))
+    };
+    let step = grid[1] - grid[0];
+    let mut tables = Vec::new();
+    for rising in [true, false] {
+        let time_at = |volts: f64| {
+            if rising { plan.rise_start + (volts - plan.low) / plan.rate } else { plan.fall_start + (plan.high - volts) / plan.rate }
+        };
+        let mut values = Vec::with_capacity(grid.len());
+        for &volts in grid {
+            let (below, above) = (volts - step / 2.0, volts + step / 2.0);
+            let ((v_below, q_below), (v_above, q_above)) = (sample(time_at(below)), sample(time_at(above)));
+            ensure!(
+                (v_below - below).abs() < 1e-3 && (v_above - above).abs() < 1e-3,
+                "{}: the input is at {v_below} and {v_above} V where the ramp puts {below} and {above} V",
+                path.display()
+            );
+            // the pin's charge is the source's with its sign turned
+            values.push(-(q_above - q_below) / (v_above - v_below) * 1e15);
+        }
+        tables.push(Table::new(vec![grid.to_vec()], values).with_context(|| format!("C(V) of {}", path.display()))?);
+    }
+    let fall = tables.pop().expect("two tables");
+    let rise = tables.pop().expect("two tables");
+    Ok((rise, fall))
+}
+
+/// The charge that C(V) gives against the charge of the transient input-capacitance run
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ReceiverCheck {
+    /// C(V) over 0 to VDD against the whole-swing capacitance, relative difference, rising and falling input
+    pub whole_rise: f64,
+    pub whole_fall: f64,
+    /// C(V) over each edge's first half swing against the transient run's first half
+    pub first_rise: f64,
+    pub first_fall: f64,
+}
+
+/// Largest relative difference of the first-half charges. A swapped edge moves the Miller charge
+/// into the first half and a factor of 2 moves all of it, well past this.
+pub const FIRST_HALF_LIMIT: f64 = 0.10;
+
+impl ReceiverCheck {
+    pub fn new(pin: &InputPin, transient: &TransientCapacitance, vdd: f64) -> Result<ReceiverCheck> {
+        let relative = |got: f64, reference: f64| (got - reference) / reference;
+        let mean = |table: &Table, from: f64, to: f64| -> Result<f64> { Ok(table.integral(from, to)? / (to - from)) };
+        Ok(ReceiverCheck {
+            whole_rise: relative(mean(&pin.cv_rise, 0.0, vdd)?, transient.rise),
+            whole_fall: relative(mean(&pin.cv_fall, 0.0, vdd)?, transient.fall),
+            first_rise: relative(mean(&pin.cv_rise, 0.0, vdd / 2.0)?, transient.rise_first_half),
+            first_fall: relative(mean(&pin.cv_fall, vdd / 2.0, vdd)?, transient.fall_first_half),
+        })
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "C(V) charge against the transient run: {:+.1} % rising and {:+.1} % falling over 0 to VDD, {:+.1} % and {:+.1} % over each edge's first half",
+            100.0 * self.whole_rise,
+            100.0 * self.whole_fall,
+            100.0 * self.first_rise,
+            100.0 * self.first_fall
+        )
+    }
+
+    /// Fails when a first-half charge differs by more than `FIRST_HALF_LIMIT`
+    pub fn require(&self) -> Result<()> {
+        for (edge, value) in [("rising", self.first_rise), ("falling", self.first_fall)] {
+            ensure!(
+                value.is_finite() && value.abs() <= FIRST_HALF_LIMIT,
+                "the C(V) charge over the first half of a {edge} input differs from the transient run's by {:+.1} %, past {:.0} %",
+                100.0 * value,
+                100.0 * FIRST_HALF_LIMIT
+            );
+        }
+        Ok(())
+    }
 }
 
 #[cfg(test)]
@@ -635,16 +806,114 @@ mod tests {
         let fake = Fake::new("FAKE_CIN", "cin A VSS 1.5f\nry Y VSS 1k");
         let options = Options::new(Path::new("build"), 2);
         let deck = fake.base().input_deck("A", &[], &options).unwrap();
-        let runs = fake.pool.run("cin", vec![Job { name: "cin".into(), deck }]).unwrap();
-        let (rise, fall) = read_input_capacitance(&runs[0], 0.7).unwrap();
-        println!("1.5 fF capacitor measures {rise} fF rising, {fall} fF falling");
-        assert!((rise - 1.5).abs() < 0.002 && (fall - 1.5).abs() < 0.002);
+        let grid = voltage_grid(0.7, 0.05).unwrap();
+        let cv = fake.base().cv_deck("A", &[], &grid, &options).unwrap();
+        let runs = fake.pool.run("cin", vec![Job { name: "cin".into(), deck }, Job { name: "cv".into(), deck: cv }]).unwrap();
+        let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
+        println!("1.5 fF capacitor measures {transient:?}");
+        for value in [transient.rise, transient.fall, transient.rise_first_half, transient.fall_first_half] {
+            assert!((value - 1.5).abs() < 0.002, "{value}");
+        }
+
+        // C(V) of the capacitor is flat at 1.5 fF past both rails, and its charge agrees with the transient run
+        let (rise, fall) = read_receiver_cv(&runs[1], &grid, 0.7, &options).unwrap();
+        println!("C(V) rising {:?}\nC(V) falling {:?}", rise.values, fall.values);
+        assert!(rise.values.iter().chain(&fall.values).all(|value| (value - 1.5).abs() < 0.002));
+        let pin = InputPin { name: "A".into(), rise_capacitance: transient.rise, fall_capacitance: transient.fall, cv_rise: rise, cv_fall: fall };
+        let check = ReceiverCheck::new(&pin, &transient, 0.7).unwrap();
+        println!("{}", check.describe());
+        assert!(check.whole_rise.abs() < 0.002 && check.first_fall.abs() < 0.002);
+        check.require().unwrap();
 
         // a swapped sign or a missing measure fails
-        let swapped = spice::Finished { log: "qrise = 1e-15\nqfall = -1e-15\n".into(), ..runs[0].clone() };
+        let swapped = spice::Finished { log: "qrise = 1e-15\nqfall = -1e-15\nqrise_half = -1e-15\nqfall_half = 1e-15\n".into(), ..runs[0].clone() };
         assert!(read_input_capacitance(&swapped, 0.7).is_err());
-        let missing = spice::Finished { log: "qrise = -1e-15\n".into(), ..runs[0].clone() };
+        let missing = spice::Finished { log: "qrise = -1e-15\nqfall = 1e-15\nqrise_half = -1e-15\n".into(), ..runs[0].clone() };
         assert!(read_input_capacitance(&missing, 0.7).is_err());
+
+        // a C(V) run that stops early, lost its file or has a garbled row fails
+        let text = std::fs::read_to_string(runs[1].folder.join("receiver_cv.txt")).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let broken = |body: String| {
+            let folder = std::env::temp_dir().join("zephrc-fake-cv-broken");
+            let _ = std::fs::remove_dir_all(&folder);
+            std::fs::create_dir_all(&folder).unwrap();
+            std::fs::write(folder.join("receiver_cv.txt"), body).unwrap();
+            read_receiver_cv(&spice::Finished { folder, ..runs[1].clone() }, &grid, 0.7, &options)
+        };
+        assert!(broken(lines[..lines.len() / 2].join("\n")).is_err());
+        assert!(broken(text.replacen("e-", "x-", 1)).is_err());
+        assert!(broken(String::new()).is_err());
+    }
+
+    /// Transient and C(V) first-half capacitances for checks: rise 1.0 fF, fall 1.3 fF in the first halves
+    fn checked(rise_scale: f64, fall_scale: f64, swap: bool) -> Result<ReceiverCheck> {
+        // C(V) that is 1.0 fF below VDD/2 and 1.3 fF above on a rising input, mirrored on a falling one
+        let grid = vec![-0.35, 0.0, 0.35, 0.7, 1.05];
+        let rise = Table::new(vec![grid.clone()], vec![1.0, 1.0, 1.0, 1.6, 1.6].iter().map(|value| value * rise_scale).collect())?;
+        let fall = Table::new(vec![grid], vec![1.6, 1.6, 1.0, 1.0, 1.0].iter().map(|value| value * fall_scale).collect())?;
+        let (cv_rise, cv_fall) = if swap { (fall, rise) } else { (rise, fall) };
+        let pin = InputPin { name: "A".into(), rise_capacitance: 1.15, fall_capacitance: 1.15, cv_rise, cv_fall };
+        // first halves of the tables: 1.0 fF; whole swing: 1.15 fF
+        let transient = TransientCapacitance { rise: 1.15, fall: 1.15, rise_first_half: 1.0, fall_first_half: 1.0 };
+        ReceiverCheck::new(&pin, &transient, 0.7)
+    }
+
+    #[test]
+    fn receiver_check_limits() {
+        let good = checked(1.0, 1.0, false).unwrap();
+        println!("{}", good.describe());
+        assert!(good.whole_rise.abs() < 1e-12 && good.first_rise.abs() < 1e-12 && good.first_fall.abs() < 1e-12);
+        good.require().unwrap();
+
+        // just inside and just past the limit, on either edge
+        checked(1.0 + 0.99 * FIRST_HALF_LIMIT, 1.0, false).unwrap().require().unwrap();
+        checked(1.0, 1.0 - 0.99 * FIRST_HALF_LIMIT, false).unwrap().require().unwrap();
+        assert!(checked(1.0 + 1.01 * FIRST_HALF_LIMIT, 1.0, false).unwrap().require().is_err());
+        assert!(checked(1.0, 1.0 - 1.01 * FIRST_HALF_LIMIT, false).unwrap().require().is_err());
+
+        // swapped edges put the Miller charge in the first halves; a factor of 2 fails either way
+        let swapped = checked(1.0, 1.0, true).unwrap();
+        println!("swapped: {}", swapped.describe());
+        assert!(swapped.require().is_err());
+        assert!(checked(2.0, 1.0, false).unwrap().require().is_err());
+        assert!(checked(1.0, 0.5, false).unwrap().require().is_err());
+    }
+
+    /// One pin of the kit, one point per edge: INVx3_R pin A at tt_25c. The C(V) charge over each
+    /// edge's first half agrees with the transient run; the same tables with their edges swapped,
+    /// or doubled, do not.
+    #[test]
+    fn invx3_receiver_cv_against_its_transient_run() {
+        let kit = Kit::open("asap7").unwrap();
+        let folder = std::env::temp_dir().join("zephrc-invx3-cv");
+        let _ = std::fs::remove_dir_all(&folder);
+        let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
+        let models = kit.models(crate::kit::Process::Tt).unwrap();
+        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+        let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
+        let options = Options::new(&folder, 2);
+        let grid = voltage_grid(0.7, options.current_step).unwrap();
+        let jobs = vec![
+            Job { name: "cin".into(), deck: base.input_deck("A", &[], &options).unwrap() },
+            Job { name: "cv".into(), deck: base.cv_deck("A", &[], &grid, &options).unwrap() },
+        ];
+        let runs = Pool::new(&folder.join("runs"), &kit.osdi(), 2).run("cv", jobs).unwrap();
+        let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
+        let (cv_rise, cv_fall) = read_receiver_cv(&runs[1], &grid, 0.7, &options).unwrap();
+        let pin = InputPin { name: "A".into(), rise_capacitance: transient.rise, fall_capacitance: transient.fall, cv_rise, cv_fall };
+        let check = ReceiverCheck::new(&pin, &transient, 0.7).unwrap();
+        println!("{transient:?}\n{}", check.describe());
+        check.require().unwrap();
+        let swapped = InputPin { cv_rise: pin.cv_fall.clone(), cv_fall: pin.cv_rise.clone(), ..pin.clone() };
+        let swapped = ReceiverCheck::new(&swapped, &transient, 0.7).unwrap();
+        println!("swapped: {}", swapped.describe());
+        assert!(swapped.require().is_err());
+        let doubled = InputPin {
+            cv_rise: Table::new(pin.cv_rise.axes.clone(), pin.cv_rise.values.iter().map(|value| 2.0 * value).collect()).unwrap(),
+            ..pin.clone()
+        };
+        assert!(ReceiverCheck::new(&doubled, &transient, 0.7).unwrap().require().is_err());
     }
 
     #[test]

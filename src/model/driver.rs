@@ -98,8 +98,31 @@ impl ArcModel {
 #[derive(Clone, Debug)]
 pub struct InputPin {
     pub name: String,
+    /// Charge over swing (fF) on a rising and a falling input, for Liberty
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    /// Capacitance C(V) over the input voltage (fF) on a rising and a falling input, for the solver
+    pub cv_rise: Table,
+    pub cv_fall: Table,
+}
+
+impl InputPin {
+    /// A pin whose C(V) is flat at its rise and fall capacitance from -VDD/2 to 1.5 VDD, for tests
+    pub fn flat(name: &str, rise: f64, fall: f64, vdd: f64) -> InputPin {
+        let axis = vec![-vdd / 2.0, 1.5 * vdd];
+        InputPin {
+            name: name.to_string(),
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            cv_rise: Table::new(vec![axis.clone()], vec![rise, rise]).expect("flat table"),
+            cv_fall: Table::new(vec![axis], vec![fall, fall]).expect("flat table"),
+        }
+    }
+
+    /// C(V) of one input edge
+    pub fn cv(&self, rising: bool) -> &Table {
+        if rising { &self.cv_rise } else { &self.cv_fall }
+    }
 }
 
 /// Everything zephrc knows of one cell at one corner
@@ -134,6 +157,8 @@ impl CellModel {
             pin.push_simple("direction", "input");
             pin.push_simple("rise_capacitance", syntax::format_number(input.rise_capacitance));
             pin.push_simple("fall_capacitance", syntax::format_number(input.fall_capacitance));
+            pin.push_group(Group::from_table("receiver_cv_rise", vec![], &input.cv_rise));
+            pin.push_group(Group::from_table("receiver_cv_fall", vec![], &input.cv_fall));
             top.push_group(pin);
         }
         let mut output = Group::new("pin", vec![self.output.clone()]);
@@ -172,11 +197,24 @@ impl CellModel {
         for pin in top.groups("pin") {
             ensure!(pin.args.len() == 1, "line {}: pin needs one name", pin.line);
             match pin.require_simple("direction")? {
-                "input" => inputs.push(InputPin {
-                    name: pin.args[0].clone(),
-                    rise_capacitance: pin.float("rise_capacitance")?,
-                    fall_capacitance: pin.float("fall_capacitance")?,
-                }),
+                "input" => {
+                    let cv = |kind: &str| -> Result<Table> {
+                        let table = pin
+                            .groups(kind)
+                            .next()
+                            .with_context(|| format!("line {}: input pin {} has no {kind}", pin.line, pin.args[0]))?
+                            .table()?;
+                        ensure!(table.axes.len() == 1, "line {}: {kind} of pin {} needs 1 axis", pin.line, pin.args[0]);
+                        Ok(table)
+                    };
+                    inputs.push(InputPin {
+                        name: pin.args[0].clone(),
+                        rise_capacitance: pin.float("rise_capacitance")?,
+                        fall_capacitance: pin.float("fall_capacitance")?,
+                        cv_rise: cv("receiver_cv_rise")?,
+                        cv_fall: cv("receiver_cv_fall")?,
+                    })
+                }
                 "output" => {
                     ensure!(output.is_none(), "line {}: second output pin", pin.line);
                     output = Some(pin);
@@ -272,6 +310,154 @@ impl CellModel {
     }
 }
 
+/// Models of one cell at several characterised temperatures of one process and supply,
+/// queried at any temperature between them, linearly in temperature.
+#[derive(Clone, Debug)]
+pub struct TemperatureSet {
+    models: Vec<CellModel>,
+}
+
+impl TemperatureSet {
+    pub fn new(mut models: Vec<CellModel>) -> Result<TemperatureSet> {
+        ensure!(!models.is_empty(), "a temperature set needs at least one model");
+        models.sort_by(|left, right| left.temperature.total_cmp(&right.temperature));
+        let first = &models[0];
+        for model in &models[1..] {
+            ensure!(
+                model.cell == first.cell && model.process == first.process && model.voltage == first.voltage,
+                "{} {} at {} V cannot join {} {} at {} V in one temperature set",
+                model.cell,
+                model.process,
+                model.voltage,
+                first.cell,
+                first.process,
+                first.voltage
+            );
+        }
+        if let Some(pair) = models.windows(2).find(|pair| pair[0].temperature == pair[1].temperature) {
+            bail!("{} is characterised twice at {} C ({} and {})", first.cell, pair[0].temperature, pair[0].corner, pair[1].corner);
+        }
+        Ok(TemperatureSet { models })
+    }
+
+    /// Lowest and highest characterised temperature (C)
+    pub fn range(&self) -> (f64, f64) {
+        (self.models[0].temperature, self.models[self.models.len() - 1].temperature)
+    }
+
+    pub fn temperatures(&self) -> Vec<f64> {
+        self.models.iter().map(|model| model.temperature).collect()
+    }
+
+    /// The model at `temperature`: a characterised one, or a blend of the two around it.
+    /// A temperature outside the characterised range is an error.
+    pub fn at(&self, temperature: f64) -> Result<CellModel> {
+        let (low, high) = self.range();
+        ensure!(
+            temperature.is_finite() && temperature >= low && temperature <= high,
+            "{} is characterised from {low} to {high} C ({}), so {temperature} C is outside its range",
+            self.models[0].cell,
+            self.temperatures().iter().map(|value| format!("{value}")).collect::<Vec<_>>().join(", ")
+        );
+        if let Some(model) = self.models.iter().find(|model| model.temperature == temperature) {
+            return Ok(model.clone());
+        }
+        let upper = self.models.partition_point(|model| model.temperature < temperature);
+        CellModel::between(&self.models[upper - 1], &self.models[upper], temperature)
+    }
+}
+
+impl CellModel {
+    /// The model at `temperature` between two models of the same cell, process and supply,
+    /// every table and capacitance interpolated linearly in temperature.
+    pub fn between(lower: &CellModel, upper: &CellModel, temperature: f64) -> Result<CellModel> {
+        ensure!(
+            lower.cell == upper.cell && lower.process == upper.process && lower.voltage == upper.voltage,
+            "cannot interpolate {} {} at {} V with {} {} at {} V",
+            lower.cell,
+            lower.process,
+            lower.voltage,
+            upper.cell,
+            upper.process,
+            upper.voltage
+        );
+        ensure!(
+            lower.temperature < upper.temperature && temperature >= lower.temperature && temperature <= upper.temperature,
+            "{temperature} C does not lie between {} C and {} C",
+            lower.temperature,
+            upper.temperature
+        );
+        let weight = (temperature - lower.temperature) / (upper.temperature - lower.temperature);
+        let mix = |low: f64, high: f64| low + weight * (high - low);
+        let table = |low: &Table, high: &Table, what: &str| {
+            Table::between(low, high, weight).with_context(|| format!("{} {what}", lower.cell))
+        };
+        ensure!(
+            lower.inputs.len() == upper.inputs.len() && lower.arcs.len() == upper.arcs.len() && lower.function == upper.function,
+            "{} has other pins or arcs at {} C than at {} C",
+            lower.cell,
+            lower.temperature,
+            upper.temperature
+        );
+        let mut inputs = Vec::new();
+        for (low, high) in lower.inputs.iter().zip(&upper.inputs) {
+            ensure!(low.name == high.name, "{}: pin {} faces pin {}", lower.cell, low.name, high.name);
+            inputs.push(InputPin {
+                name: low.name.clone(),
+                rise_capacitance: mix(low.rise_capacitance, high.rise_capacitance),
+                fall_capacitance: mix(low.fall_capacitance, high.fall_capacitance),
+                cv_rise: table(&low.cv_rise, &high.cv_rise, "receiver_cv_rise")?,
+                cv_fall: table(&low.cv_fall, &high.cv_fall, "receiver_cv_fall")?,
+            });
+        }
+        let mut arcs = Vec::new();
+        for (low, high) in lower.arcs.iter().zip(&upper.arcs) {
+            ensure!(
+                low.pin == high.pin && low.side == high.side,
+                "{}: arc {} when '{}' faces arc {} when '{}'",
+                lower.cell,
+                low.pin,
+                low.when(),
+                high.pin,
+                high.when()
+            );
+            let stage = match (&low.stage, &high.stage) {
+                (Stage::Single(low), Stage::Single(high)) => Stage::Single(StageTables {
+                    current: table(&low.current, &high.current, "dc_current")?,
+                    miller: table(&low.miller, &high.miller, "miller_capacitance")?,
+                    output: table(&low.output, &high.output, "output_capacitance")?,
+                }),
+                (Stage::Node(low), Stage::Node(high)) if low.node == high.node => {
+                    let mut coupling = Vec::new();
+                    for (index, name) in COUPLING_NAMES.iter().enumerate() {
+                        coupling.push(table(&low.coupling[index], &high.coupling[index], name)?);
+                    }
+                    Stage::Node(std::sync::Arc::new(NodeTables {
+                        node: low.node.clone(),
+                        node_current: table(&low.node_current, &high.node_current, "node_current")?,
+                        output_current: table(&low.output_current, &high.output_current, "dc_current")?,
+                        coupling: coupling.try_into().expect("six coupling tables"),
+                    }))
+                }
+                _ => bail!("{}: arc {} when '{}' has another stage kind or node at each temperature", lower.cell, low.pin, low.when()),
+            };
+            arcs.push(ArcModel { pin: low.pin.clone(), side: low.side.clone(), stage });
+        }
+        Ok(CellModel {
+            cell: lower.cell.clone(),
+            corner: format!("{}..{}", lower.corner, upper.corner),
+            process: lower.process.clone(),
+            voltage: lower.voltage,
+            temperature,
+            area: lower.area,
+            inputs,
+            output: lower.output.clone(),
+            function: lower.function.clone(),
+            arcs,
+        })
+    }
+}
+
 /// Side state from a `when` such as "A1 & !B"
 pub fn parse_when(text: &str) -> Result<Vec<(String, bool)>> {
     let mut side = Vec::new();
@@ -307,7 +493,7 @@ mod tests {
             voltage: 0.7,
             temperature: 25.0,
             area: 0.0729,
-            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 0.61, fall_capacitance: 0.58 }],
+            inputs: vec![InputPin::flat("A", 0.61, 0.58, 0.7)],
             output: "Y".into(),
             function: "!A".into(),
             arcs: vec![ArcModel {
@@ -408,5 +594,115 @@ mod tests {
         assert_eq!(parse_when("A1 & !B").unwrap(), vec![("A1".to_string(), true), ("B".to_string(), false)]);
         assert!(parse_when("").unwrap().is_empty());
         assert!(parse_when("A1 | B").is_err());
+    }
+
+    /// A model whose every value follows f(vin, vout, T) with a cross term, so that no two
+    /// corners of any cell of the table, in voltage or temperature, are equal
+    fn at_temperature(temperature: f64, name: &str) -> CellModel {
+        let vin = vec![-0.35, 0.0, 0.35, 0.7, 1.05];
+        let vout = vec![-0.35, 0.1, 0.7, 1.05];
+        let surface = |offset: f64| {
+            let values = vin
+                .iter()
+                .flat_map(|&x| vout.iter().map(move |&y| offset + x * x + 3.0 * y + x * y * (1.0 + 0.01 * temperature) + 0.002 * temperature * temperature))
+                .collect();
+            Table::new(vec![vin.clone(), vout.clone()], values).unwrap()
+        };
+        let mut model = sample();
+        model.corner = name.into();
+        model.temperature = temperature;
+        model.arcs[0].stage = Stage::Single(StageTables { current: surface(0.0), miller: surface(0.5), output: surface(1.0) });
+        let cv = |offset: f64| {
+            let values = vin.iter().map(|&x| offset + x * x + 0.003 * temperature * (1.0 + x)).collect();
+            Table::new(vec![vin.clone()], values).unwrap()
+        };
+        model.inputs = vec![InputPin {
+            name: "A".into(),
+            rise_capacitance: 0.6 + 0.001 * temperature,
+            fall_capacitance: 0.58 + 0.0012 * temperature,
+            cv_rise: cv(1.0),
+            cv_fall: cv(1.2),
+        }];
+        model
+    }
+
+    fn set() -> TemperatureSet {
+        TemperatureSet::new(vec![at_temperature(75.0, "tt_75c"), at_temperature(25.0, "tt_25c"), at_temperature(50.0, "tt_50c")]).unwrap()
+    }
+
+    /// Linear in T between two characterised temperatures, written out from the two models' own look-ups
+    fn by_hand(low: f64, high: f64, temperature: f64, point: [f64; 2]) -> (f64, f64, f64) {
+        let weight = (temperature - low) / (high - low);
+        let (lower, upper) = (at_temperature(low, "low"), at_temperature(high, "high"));
+        let current = |model: &CellModel| match &model.arcs[0].stage {
+            Stage::Single(tables) => tables.current.at(&point).unwrap(),
+            Stage::Node(_) => unreachable!(),
+        };
+        let cv = |model: &CellModel| model.inputs[0].cv_fall.at(&[point[0]]).unwrap();
+        let rise = |model: &CellModel| model.inputs[0].rise_capacitance;
+        let mix = |a: f64, b: f64| a + weight * (b - a);
+        (mix(current(&lower), current(&upper)), mix(cv(&lower), cv(&upper)), mix(rise(&lower), rise(&upper)))
+    }
+
+    fn read(model: &CellModel, point: [f64; 2]) -> (f64, f64, f64) {
+        let Stage::Single(tables) = &model.arcs[0].stage else { unreachable!() };
+        (tables.current.at(&point).unwrap(), model.inputs[0].cv_fall.at(&[point[0]]).unwrap(), model.inputs[0].rise_capacitance)
+    }
+
+    fn close(got: (f64, f64, f64), expected: (f64, f64, f64), label: &str) {
+        println!("{label}: got {got:?}, by hand {expected:?}");
+        for (a, b) in [(got.0, expected.0), (got.1, expected.1), (got.2, expected.2)] {
+            assert!((a - b).abs() <= 1e-12 * b.abs().max(1.0), "{label}");
+        }
+    }
+
+    #[test]
+    fn temperature_interpolation_off_the_grid() {
+        let set = set();
+        assert_eq!(set.range(), (25.0, 75.0));
+
+        // off the grid in temperature and in both voltage axes, first interval
+        let point = [0.2, 0.5];
+        let model = set.at(31.0).unwrap();
+        assert_eq!(model.temperature, 31.0);
+        close(read(&model, point), by_hand(25.0, 50.0, 31.0, point), "31 C");
+
+        // the last interval in temperature and in both voltage axes
+        let point = [0.9, 0.8];
+        close(read(&set.at(68.75).unwrap(), point), by_hand(50.0, 75.0, 68.75, point), "68.75 C");
+
+        // the blend is not the neighbour: the tables differ at every temperature
+        assert_ne!(read(&set.at(68.75).unwrap(), point).0, read(&set.at(75.0).unwrap(), point).0);
+
+        // a characterised temperature returns its own model, ends included
+        assert_eq!(set.at(50.0).unwrap().corner, "tt_50c");
+        assert_eq!(set.at(75.0).unwrap().corner, "tt_75c");
+        assert_eq!(set.at(25.0).unwrap().corner, "tt_25c");
+    }
+
+    #[test]
+    fn temperature_outside_the_range_is_an_error() {
+        let set = set();
+        for temperature in [24.999, 75.001, 150.0, -40.0, f64::NAN] {
+            let error = format!("{:#}", set.at(temperature).unwrap_err());
+            println!("{temperature} C: {error}");
+            assert!(error.contains("outside its range"), "{error}");
+        }
+    }
+
+    #[test]
+    fn temperature_set_refuses_mixed_models() {
+        let mut other = at_temperature(50.0, "ss_50c");
+        other.voltage = 0.63;
+        assert!(TemperatureSet::new(vec![at_temperature(25.0, "tt_25c"), other]).is_err());
+        assert!(TemperatureSet::new(vec![at_temperature(25.0, "a"), at_temperature(25.0, "b")]).is_err());
+        assert!(TemperatureSet::new(vec![]).is_err());
+
+        // tables on other grids, or another stage kind, cannot be blended
+        let mut coarse = at_temperature(50.0, "tt_50c");
+        coarse.inputs[0].cv_rise = Table::new(vec![vec![-0.35, 1.05]], vec![1.0, 2.0]).unwrap();
+        assert!(CellModel::between(&at_temperature(25.0, "tt_25c"), &coarse, 30.0).is_err());
+        assert!(CellModel::between(&at_temperature(25.0, "tt_25c"), &node_sample(), 30.0).is_err());
+        assert!(CellModel::between(&at_temperature(50.0, "tt_50c"), &at_temperature(25.0, "tt_25c"), 30.0).is_err());
     }
 }

@@ -157,6 +157,31 @@ impl Table {
         Ok(gradient)
     }
 
+    /// Exact integral of a one-axis table's interpolant from `from` to `to`, both inside the table.
+    pub fn integral(&self, from: f64, to: f64) -> Result<f64> {
+        ensure!(self.axes.len() == 1, "an integral needs a table of one axis, not {}", self.axes.len());
+        ensure!(from <= to, "integral from {from} to {to} runs backwards");
+        let points = &self.axes[0];
+        let (value_from, value_to) = (self.at(&[from])?, self.at(&[to])?);
+        let mut total = 0.0;
+        let (mut left, mut left_value) = (from, value_from);
+        for (index, &point) in points.iter().enumerate() {
+            if point > from && point < to {
+                total += 0.5 * (left_value + self.values[index]) * (point - left);
+                (left, left_value) = (point, self.values[index]);
+            }
+        }
+        Ok(total + 0.5 * (left_value + value_to) * (to - left))
+    }
+
+    /// Table between two tables on the same grid, `weight` of the way from `lower` to `upper`.
+    pub fn between(lower: &Table, upper: &Table, weight: f64) -> Result<Table> {
+        ensure!(lower.axes == upper.axes, "tables to blend lie on different grids");
+        ensure!((0.0..=1.0).contains(&weight), "blend weight {weight} lies outside 0 to 1");
+        let values = lower.values.iter().zip(&upper.values).map(|(low, high)| low + weight * (high - low)).collect();
+        Table::new(lower.axes.clone(), values)
+    }
+
     fn check_point(&self, point: &[f64]) -> Result<()> {
         ensure!(
             point.len() == self.axes.len(),
@@ -391,6 +416,34 @@ mod tests {
             volume(4.0, 1.5, 5.0),
             "3-axis last grid point",
         );
+    }
+
+    #[test]
+    fn integral_of_one_axis_table() {
+        // corners all differ; integral by hand over trapezoids, off the grid at both ends and in the last interval
+        let table = Table::new(vec![vec![0.0, 1.0, 3.0, 4.0]], vec![2.0, 5.0, 1.0, 7.0]).unwrap();
+        // 0.5 to 3.5: trapezoids 0.5..1 of (3.5, 5), 1..3 of (5, 1) and 3..3.5 of (1, 4)
+        let hand = 0.5 * (3.5 + 5.0) * 0.5 + 0.5 * (5.0 + 1.0) * 2.0 + 0.5 * (1.0 + 4.0) * 0.5;
+        assert_close(table.integral(0.5, 3.5).unwrap(), hand, "integral across cells");
+        assert_close(table.integral(3.2, 3.9).unwrap(), 0.5 * (2.2 + 6.4) * 0.7, "integral in the last interval");
+        assert_close(table.integral(0.0, 4.0).unwrap(), 3.5 + 6.0 + 4.0, "integral over the table");
+        assert_close(table.integral(2.0, 2.0).unwrap(), 0.0, "empty integral");
+        assert!(table.integral(-0.1, 1.0).is_err());
+        assert!(table.integral(1.0, 4.1).is_err());
+        assert!(table.integral(2.0, 1.0).is_err());
+        assert!(table_2d().integral(0.5, 1.0).is_err());
+    }
+
+    #[test]
+    fn between_blends_value_by_value() {
+        let lower = table_2d();
+        let upper = Table::new(lower.axes.clone(), lower.values.iter().map(|value| 2.0 * value + 1.0).collect()).unwrap();
+        let mid = Table::between(&lower, &upper, 0.25).unwrap();
+        let (x, y) = (1.25, 0.4);
+        let expected = 0.75 * lower.at(&[x, y]).unwrap() + 0.25 * upper.at(&[x, y]).unwrap();
+        assert_close(mid.at(&[x, y]).unwrap(), expected, "blend off the grid");
+        assert!(Table::between(&lower, &upper, 1.5).is_err());
+        assert!(Table::between(&lower, &table_3d(), 0.5).is_err());
     }
 
     #[test]

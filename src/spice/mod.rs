@@ -18,6 +18,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "dc_current" => Ok(include_str!("../../templates/dc_current.sp")),
         "ac_capacitance" => Ok(include_str!("../../templates/ac_capacitance.sp")),
         "input_capacitance" => Ok(include_str!("../../templates/input_capacitance.sp")),
+        "receiver_cv" => Ok(include_str!("../../templates/receiver_cv.sp")),
         "rc_ladder" => Ok(include_str!("../../templates/rc_ladder.sp")),
         "arc_transient" => Ok(include_str!("../../templates/arc_transient.sp")),
         "dc_node_current" => Ok(include_str!("../../templates/dc_node_current.sp")),

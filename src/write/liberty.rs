@@ -475,7 +475,7 @@ mod tests {
             voltage: VDD,
             temperature: 25.0,
             area: 0.1,
-            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 1.0, fall_capacitance: 1.1 }],
+            inputs: vec![InputPin::flat("A", 1.0, 1.1, VDD)],
             output: "Y".into(),
             function: "!A".into(),
             arcs: vec![ArcModel {
