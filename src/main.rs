@@ -99,6 +99,33 @@ enum Verify {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Models interpolated in temperature against models characterised directly at the same temperature
+    Temperature {
+        /// Corner whose process and supply the temperatures share
+        #[arg(long, default_value = "tt_25c")]
+        corner: String,
+        /// Cells by kind, comma separated
+        #[arg(long, value_delimiter = ',', default_value = "INVx3")]
+        cells: Vec<String>,
+        /// Flavours, comma separated
+        #[arg(long, value_delimiter = ',', default_value = "R,L,SL")]
+        flavours: Vec<String>,
+        /// Temperatures (C) characterised directly with `characterise --temperature`
+        #[arg(long, value_delimiter = ',', default_value = "37.5,87.5,137.5")]
+        at: Vec<f64>,
+        /// Locked accuracy bounds
+        #[arg(long, default_value = "signoff/gates.toml")]
+        gates: PathBuf,
+        /// Fail when the worst share of the [stages] bound exceeds this
+        #[arg(long)]
+        limit: Option<f64>,
+        /// Also write the report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Solver threads (default: one per core)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     /// The solver against ngspice on identical linear RC netlists
     Rc {
         /// Folder of RC case files
@@ -229,7 +256,7 @@ fn run(cli: Cli) -> Result<()> {
             let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
             let entries = kit_error::read_entries(&read(signoff.join("models").join(format!("reference.{corner}.csv")))?)?;
             let json = read(signoff.join("report.json"))?;
-            let arcs = kit_error::worst_arcs(&json)?;
+            let arcs = kit_error::worst_arcs(&json, &corner)?;
             let figures: serde_json::Value = serde_json::from_str(&json)?;
             let key = format!("kit_median_error_{corner}_plain_pct");
             let median = figures
@@ -245,7 +272,7 @@ fn run(cli: Cli) -> Result<()> {
                 signoff.display(),
                 pictures.display()
             );
-            let text = kit_error::report(&entries, &arcs, median, &header, &pictures)?;
+            let text = kit_error::report(&corner, &entries, &arcs, median, &header, &pictures)?;
             print!("{text}");
             if let Some(path) = report {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
@@ -335,6 +362,63 @@ fn run(cli: Cli) -> Result<()> {
             if let Some(path) = report {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
                 eprintln!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::Verify { what: Verify::Temperature { corner, cells, flavours, at, gates, limit, report, jobs } } => {
+            use zephrc::model::driver::TemperatureSet;
+            use zephrc::verify::{gates::bound, temperature};
+            let base = corner::find_corner(&cli.limits, &corner)?;
+            let corners: Vec<corner::Corner> = corner::read_corners(&cli.limits)?
+                .into_iter()
+                .filter(|other| other.process == base.process && other.vdd == base.vdd)
+                .collect();
+            // delays and slews are held to the same stage bound, whichever is stricter
+            let stage = |quantity: &str| -> Result<temperature::Bound> {
+                Ok(temperature::Bound {
+                    percent: bound(&gates, "stages", &format!("{quantity}_pct"))?,
+                    floor_ps: bound(&gates, "stages", &format!("{quantity}_ps"))?,
+                })
+            };
+            let (delay, slew) = (stage("delay")?, stage("slew")?);
+            anyhow::ensure!(delay == slew, "the [stages] bounds of delay and slew differ, and this comparison holds both to one");
+            let mut tasks = Vec::new();
+            for request in requests(&flavours, &cells)? {
+                let cell = request.cell();
+                let mut models = Vec::new();
+                for known in &corners {
+                    models.push(CellModel::read(&characterise::model_path(&cli.build, &known.name, &cell))?);
+                }
+                let set = TemperatureSet::new(models)?;
+                for &temperature in &at {
+                    let direct_corner = base.at_temperature(temperature)?;
+                    let direct = CellModel::read(&characterise::model_path(&cli.build, &direct_corner.name, &cell))?;
+                    anyhow::ensure!(direct.temperature == temperature, "{cell} at {} holds {} C", direct_corner.name, direct.temperature);
+                    tasks.push((set.clone(), direct));
+                }
+            }
+            let results = zephrc::threads::map(&tasks, workers(jobs), |_, (set, direct)| temperature::compare(set, direct, delay));
+            let differences: Vec<temperature::Difference> = results.into_iter().collect::<Result<_>>()?;
+            let command = command_line();
+            let header = format!(
+                "{} Each model was interpolated linearly in temperature between the characterised corners {} and compared with the model characterised directly at that temperature, over the Liberty grid of {} input slews and {} loads, every arc and edge, delays and slews, as a share of the [stages] bound ({} % or {} ps).",
+                provenance(&command),
+                corners.iter().map(|known| known.name.as_str()).collect::<Vec<_>>().join(", "),
+                liberty::SLEWS.len(),
+                liberty::LOADS.len(),
+                delay.percent,
+                delay.floor_ps
+            );
+            let text = temperature::report(&differences, &header)?;
+            print!("{text}");
+            if let Some(path) = report {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            let worst = temperature::worst_difference(&differences)?;
+            println!("temperature_interpolation = {:.4}", worst.ratio);
+            if let Some(limit) = limit {
+                anyhow::ensure!(worst.ratio <= limit, "{} at {} C is {:.3} of the bound, past the limit {limit}", worst.cell, worst.temperature, worst.ratio);
             }
             Ok(())
         }

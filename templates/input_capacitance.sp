@@ -10,12 +10,13 @@ zephrc input capacitance {{cell}} pin {{pin}}
 vvdd vdd 0 pwl(0 0 10p {{vdd}})
 vvss vss 0 0
 * The ramps pass VDD/2 at a corner of their own, so that ngspice puts a time point there.
+* The run goes on past the last measure, because ngspice can abort at its stop time (BUFx4f_SL at ff_0c).
 vin in 0 pwl(0 0 {{rise_start}}p 0 {{rise_half}}p {{half}} {{rise_end}}p {{vdd}} {{fall_start}}p {{vdd}} {{fall_half}}p {{half}} {{fall_end}}p 0)
 cload out 0 {{load}}f
 {{side_sources}}
 x1 {{ports}} {{cell}}
 
-.tran {{step}}p {{stop}}p 0 0.2p uic
+.tran {{step}}p {{run_stop}}p 0 0.2p uic
 .meas tran qrise integ i(vin) from={{settle}}p to={{fall_start}}p
 .meas tran qfall integ i(vin) from={{fall_start}}p to={{stop}}p
 * the first half of each edge's swing, before the output moves: 0 to VDD/2 rising, VDD to VDD/2 falling

@@ -3,6 +3,7 @@ zephrc receiver capacitance {{cell}} pin {{pin}}
 * slew's rate from {{low}} V to {{high}} V and back, past both rails, and the pin's current over
 * that rate is its capacitance at each input voltage, for a rising and a falling input.
 * The supply ramps up from zero and the cell settles from rest (uic) until the first edge.
+* The run goes on past the last edge, because ngspice can abort at its stop time.
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
@@ -15,7 +16,7 @@ cload out 0 {{load}}f
 {{side_sources}}
 x1 {{ports}} {{cell}}
 
-.tran 0.05p {{stop}}p 0 {{max_step}}p uic
+.tran 0.05p {{run_stop}}p 0 {{max_step}}p uic
 .control
 set wr_singlescale
 run

@@ -378,6 +378,7 @@ impl DeckBase<'_> {
         fields.insert("load", format!("{}", options.input_load));
         fields.insert("step", "0.1".to_string());
         fields.insert("stop", format!("{}", fall_start + 400.0));
+        fields.insert("run_stop", format!("{}", fall_start + 500.0));
         spice::fill(spice::template("input_capacitance")?, &fields)
     }
 
@@ -392,7 +393,7 @@ impl DeckBase<'_> {
         fields.insert("rise_end", format!("{}", plan.rise_start + plan.ramp));
         fields.insert("fall_start", format!("{}", plan.fall_start));
         fields.insert("fall_end", format!("{}", plan.fall_start + plan.ramp));
-        fields.insert("stop", format!("{}", plan.stop));
+        fields.insert("run_stop", format!("{}", plan.stop + 100.0));
         fields.insert("max_step", "0.2".to_string());
         fields.insert("load", format!("{}", options.input_load));
         spice::fill(spice::template("receiver_cv")?, &fields)

@@ -856,3 +856,52 @@ fn node_driver_nodes_are_checked() {
     circuit.node_driver(input, middle, output, Arc::new(Cascade { first: Inverter::new(), second: Inverter::new() }));
     assert!(transient(&circuit, &settings(10.0)).is_err());
 }
+
+/// Inverter whose tables end at a given output voltage.
+struct Topped {
+    inner: Inverter,
+    top: f64,
+}
+
+impl StageModel for Topped {
+    fn current(&self, vin: f64, vout: f64) -> Result<(f64, f64, f64)> {
+        if vout > self.top {
+            bail!("current query outside table: vout = {vout} V");
+        }
+        self.inner.current(vin, vout)
+    }
+
+    fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)> {
+        self.inner.capacitances(vin, vout)
+    }
+}
+
+#[test]
+fn newton_update_off_the_table_is_halved() {
+    println!("An input held low and a 2.74 kOhm load put the output near 0.66 V. The limited Newton");
+    println!("steps of 0.1 V reach 0.6 V, and the next update goes past the table's top at 0.68 V.");
+    let mut circuit = Circuit::new();
+    let (input, output) = (circuit.node("a"), circuit.node("y"));
+    circuit.source(input, Waveform::Dc(0.0));
+    circuit.capacitor(output, NodeId::GROUND, 1.0);
+    circuit.resistor(output, NodeId::GROUND, 2.74);
+    let model = Topped { inner: Inverter { gain: 1.0, threshold: 0.2, knee: 0.02 }, top: 0.68 };
+    circuit.driver(input, output, Arc::new(model));
+    let waves = transient(&circuit, &settings(1.0)).unwrap();
+    let level = waves.voltage(output)[0];
+    // by hand: 0.25 tanh((0.7 - v) / 0.02) = v / 2.74 near v = 0.66
+    let balance = 0.25 * ((0.7 - level) / 0.02).tanh() - level / 2.74;
+    println!("  operating point {level:.5} V, current balance {balance:e} mA");
+    assert!((level - 0.66).abs() < 0.01 && balance.abs() < 1e-6);
+
+    println!("A table that ends below the operating point still fails, naming the query");
+    let mut circuit = Circuit::new();
+    let (input, output) = (circuit.node("a"), circuit.node("y"));
+    circuit.source(input, Waveform::Dc(0.0));
+    circuit.capacitor(output, NodeId::GROUND, 1.0);
+    circuit.resistor(output, NodeId::GROUND, 2.74);
+    circuit.driver(input, output, Arc::new(Topped { inner: Inverter { gain: 1.0, threshold: 0.2, knee: 0.02 }, top: 0.62 }));
+    let message = format!("{:#}", transient(&circuit, &settings(1.0)).unwrap_err());
+    println!("  error: {message}");
+    assert!(message.contains("outside table"));
+}

@@ -13,6 +13,9 @@ const NEWTON_LIMIT: f64 = 0.1;
 /// Newton stops once its update is below this share of `abstol`.
 const NEWTON_SHARE: f64 = 1e-3;
 
+/// Halvings of a Newton update that took a port off a model's tables, per solve
+const NEWTON_HALVINGS: usize = 40;
+
 /// Limits and tolerances of a transient run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Settings {
@@ -456,8 +459,21 @@ impl Engine<'_> {
         let mut load = None;
         if !network.ports.is_empty() {
             let identity = DMatrix::<f64>::identity(ports.len(), ports.len());
+            // the last ports at which every model could be read, and the halvings taken back to them
+            let mut readable = ports.clone();
+            let mut halvings = 0;
             for iteration in 0..iterations {
-                let current = self.port_load(&ports, &volts, previous, method, time)?;
+                let current = match self.port_load(&ports, &volts, previous, method, time) {
+                    Ok(current) => current,
+                    // an update that left a model's tables is halved, a bounded number of times
+                    Err(_) if iteration > 0 && halvings < NEWTON_HALVINGS => {
+                        halvings += 1;
+                        ports = (&readable + &ports) * 0.5;
+                        continue;
+                    }
+                    Err(error) => return Err(error),
+                };
+                readable.copy_from(&ports);
                 let residual = &ports - &open_ports - &factor.impedance * &current.current;
                 let jacobian = &identity - &factor.impedance * &current.jacobian;
                 let Some(mut update) = jacobian.lu().solve(&(-residual)) else {

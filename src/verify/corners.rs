@@ -1,11 +1,17 @@
-//! Corners without a library
+//! Corners without a library, and cells that the CI variant leaves out
 
+use crate::characterise::variant::Variant;
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeSet;
 
 /// Pending key under which a corner without a library stands.
 pub fn row_key(corner: &str) -> String {
     format!("unbuilt:library:{corner}")
+}
+
+/// Pending key under which a cell kind, every flavour, stands at a corner where `variant` does not build it.
+pub fn sample_key(variant: &str, kind: &str, corner: &str) -> String {
+    format!("zephrc-{variant}:liberty:{kind}_ASAP7_75t_*/{corner}/present")
 }
 
 fn corner_names(table: &toml::Table, file: &str) -> Result<Vec<(String, bool)>> {
@@ -26,6 +32,16 @@ fn corner_names(table: &toml::Table, file: &str) -> Result<Vec<(String, bool)>> 
         .collect()
 }
 
+/// Keys of the pending rows that start with `prefix`
+fn keys<'a>(pending: &'a str, prefix: &str) -> BTreeSet<&'a str> {
+    pending
+        .lines()
+        .filter(|line| !line.trim().is_empty() && !line.trim_start().starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(prefix))
+        .collect()
+}
+
 /// Holds every corner of the limits file that the configuration gives no `lib` to a
 /// pending row of its own, and every such row to a corner that still lacks one.
 ///
@@ -38,13 +54,7 @@ pub fn check_rows(limits: &str, config: &str, pending: &str) -> Result<()> {
     ensure!(!corners.is_empty(), "the limits file defines no corner");
     let with_lib: BTreeSet<String> =
         corner_names(&config, "configuration")?.into_iter().filter(|(_, has_lib)| *has_lib).map(|(name, _)| name).collect();
-
-    let rows: BTreeSet<&str> = pending
-        .lines()
-        .filter(|line| !line.trim().is_empty() && !line.trim_start().starts_with('#'))
-        .filter_map(|line| line.split_whitespace().next())
-        .filter(|key| key.starts_with("unbuilt:library:"))
-        .collect();
+    let rows = keys(pending, "unbuilt:library:");
 
     let mut problems = Vec::new();
     for (corner, _) in &corners {
@@ -67,6 +77,45 @@ pub fn check_rows(limits: &str, config: &str, pending: &str) -> Result<()> {
     Ok(())
 }
 
+/// Holds the `zephrc-VARIANT:liberty:` rows of the pending list to exactly the cell kinds and
+/// corners of the configuration's [library] that `variant` does not build.
+pub fn check_sample(variant: &Variant, corners: &[String], config: &str, pending: &str) -> Result<()> {
+    let config: toml::Table = toml::from_str(config).context("cannot read the signoff configuration")?;
+    let cells = config
+        .get("library")
+        .and_then(|library| library.get("cells"))
+        .and_then(|cells| cells.as_array())
+        .context("the configuration has no [library] cells")?;
+    let mut kinds = BTreeSet::new();
+    for cell in cells {
+        let cell = cell.as_str().context("a [library] cell is not a string")?;
+        let kind = cell.split("_ASAP7_75t_").next().filter(|kind| *kind != cell).with_context(|| format!("{cell} is not an ASAP7 cell name"))?;
+        kinds.insert(kind.to_string());
+    }
+    let mut expected = BTreeSet::new();
+    for corner in corners {
+        let built = variant.cells(corner);
+        for kind in &kinds {
+            if !built.iter().any(|known| known == kind) {
+                expected.insert(sample_key(&variant.name, kind, corner));
+            }
+        }
+    }
+    let prefix = format!("zephrc-{}:liberty:", variant.name);
+    let rows: BTreeSet<String> = keys(pending, &prefix).into_iter().map(str::to_string).collect();
+    let mut problems = Vec::new();
+    for missing in expected.difference(&rows) {
+        problems.push(format!("variant {} leaves out what {missing} names, and no pending row stands for it", variant.name));
+    }
+    for extra in rows.difference(&expected) {
+        problems.push(format!("the pending row {extra} names nothing that variant {} leaves out", variant.name));
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("; "));
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -80,6 +129,35 @@ mod tests {
         let (limits, config, pending) = (read("signoff/zephrc.limits.toml"), read("signoff/zephrc.toml"), read("signoff/pending"));
         check_rows(&limits, &config, &pending).unwrap();
         println!("every lib-less corner of signoff/zephrc.limits.toml stands in signoff/pending");
+        let corners = crate::characterise::corner::read_corners(std::path::Path::new("signoff/zephrc.limits.toml")).unwrap();
+        let ci = crate::characterise::variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners).unwrap();
+        let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
+        check_sample(&ci, &names, &config, &pending).unwrap();
+        println!("every cell and corner that the ci variant leaves out stands in signoff/pending");
+    }
+
+    #[test]
+    fn sample_rows_follow_the_variant() {
+        let variant = Variant { name: "ci".into(), corners: vec![("hot".into(), vec!["INVx3".into(), "NAND2xp5".into()]), ("cold".into(), vec!["INVx3".into()])] };
+        let corners = vec!["hot".to_string(), "cold".to_string()];
+        let config = "[library]\ncells = [\"INVx3_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_L\"]\n";
+        let row = "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_*/cold/present   left out\n";
+        check_sample(&variant, &corners, config, row).unwrap();
+        let cases = [
+            (config, "", "no pending row"),
+            (config, "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_*/cold/present x\nzephrc-ci:liberty:INVx3_ASAP7_75t_*/hot/present x\n", "names nothing"),
+            ("[library]\ncells = [\"INVx3\"]\n", row, "not an ASAP7 cell name"),
+            ("name = \"x\"\n", row, "no [library] cells"),
+            ("[library\n", row, "cannot read"),
+        ];
+        for (config, pending, expected) in cases {
+            let error = format!("{:#}", check_sample(&variant, &corners, config, pending).unwrap_err());
+            println!("{expected}: {error}");
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
+        // a variant that builds the kind everywhere needs no row
+        let whole = Variant { corners: vec![("hot".into(), vec!["INVx3".into(), "NAND2xp5".into()]), ("cold".into(), vec!["NAND2xp5".into(), "INVx3".into()])], ..variant };
+        check_sample(&whole, &corners, config, "").unwrap();
     }
 
     #[test]

@@ -4,3 +4,4 @@ pub mod compare;
 pub mod corners;
 pub mod gates;
 pub mod rc;
+pub mod temperature;

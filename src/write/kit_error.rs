@@ -99,7 +99,8 @@ pub struct ArcItem {
 }
 
 /// Worst delay or slew item per cell from the `arcs` check of signoff's `report.json`
-pub fn worst_arcs(report: &str) -> Result<BTreeMap<String, ArcItem>> {
+/// Worst arc item of each cell at one corner, from items named CELL/CORNER/...
+pub fn worst_arcs(report: &str, corner: &str) -> Result<BTreeMap<String, ArcItem>> {
     let report: serde_json::Value = serde_json::from_str(report).context("signoff report is not JSON")?;
     let items = report
         .pointer("/checks/arcs/items")
@@ -108,6 +109,9 @@ pub fn worst_arcs(report: &str) -> Result<BTreeMap<String, ArcItem>> {
     let mut worst: BTreeMap<String, ArcItem> = BTreeMap::new();
     for item in items {
         let name = item.get("name").and_then(|name| name.as_str()).context("arcs item without a name")?;
+        if name.split('/').nth(1) != Some(corner) {
+            continue;
+        }
         let Some(table) = item.get("table_ps") else { continue };
         let table_ps = table.as_f64().with_context(|| format!("{name}: table_ps is not a number"))?;
         let range = item.get("ngspice_ps").and_then(|range| range.as_array()).with_context(|| format!("{name}: no ngspice_ps"))?;
@@ -124,12 +128,12 @@ pub fn worst_arcs(report: &str) -> Result<BTreeMap<String, ArcItem>> {
             }
         }
     }
-    ensure!(!worst.is_empty(), "signoff report holds no arcs item with table_ps");
+    ensure!(!worst.is_empty(), "signoff report holds no arcs item with table_ps at {corner}");
     Ok(worst)
 }
 
 /// Text report and one PNG per flavour
-pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_median: f64, header: &str, pictures: &Path) -> Result<String> {
+pub fn report(corner: &str, entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_median: f64, header: &str, pictures: &Path) -> Result<String> {
     let mut by_flavour: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     let mut by_cell: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     for entry in entries {
@@ -137,7 +141,7 @@ pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_media
         by_cell.entry(&entry.cell).or_default().push(entry.error_pct());
     }
     let mut text = String::new();
-    writeln!(text, "# Error against the kit's tables\n\n{header}\n")?;
+    writeln!(text, "# Error against the kit's tables at {corner}\n\n{header}\n")?;
     writeln!(text, "signoff's own figure for the corner is a median error of {signoff_median:.2} %.\n")?;
     writeln!(text, "## Per flavour\n\nThe error of an entry is (zephrc - kit) / |kit|, over every delay and slew entry that signoff compared. A delay can be negative at a slow input and a light load, which is why the magnitude is taken.\n")?;
     writeln!(text, "| flavour | entries | median of the absolute error (%) | {} |", (0..=BIN_EDGES.len()).map(bin_label).collect::<Vec<_>>().join(" | "))?;
@@ -147,7 +151,7 @@ pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_media
         let counts = histogram(errors);
         let shown: Vec<String> = counts.iter().map(usize::to_string).collect();
         writeln!(text, "| {flavour} | {} | {:.2} | {} |", errors.len(), median_abs(errors)?, shown.join(" | "))?;
-        draw(pictures, flavour, &counts)?;
+        draw(pictures, corner, flavour, &counts)?;
     }
     writeln!(text, "\n## Per cell\n\nThe worst arc is the delay or slew item of signoff's `arcs` check that lies furthest from ngspice, as a share of the arc bound (5 % or 2 ps), against the largest ngspice value over the side states.\n")?;
     writeln!(text, "| cell | entries | median of the absolute error (%) | worst arc item | table (ps) | ngspice (ps) | share of bound |")?;
@@ -160,13 +164,13 @@ pub fn report(entries: &[Entry], arcs: &BTreeMap<String, ArcItem>, signoff_media
     Ok(text)
 }
 
-fn draw(folder: &Path, flavour: &str, counts: &[usize]) -> Result<()> {
+fn draw(folder: &Path, corner: &str, flavour: &str, counts: &[usize]) -> Result<()> {
     let data: String = counts.iter().enumerate().map(|(bin, count)| format!("{bin} {count} {}\n", plot::quoted(&bin_label(bin)))).collect();
-    let name = format!("kit_error_{flavour}");
+    let name = format!("kit_error_{corner}_{flavour}");
     std::fs::write(folder.join(format!("{name}.dat")), data)?;
     let script = format!(
         "set terminal pngcairo noenhanced size 900,420\nset output '{name}.png'\nset title {}\nset style fill solid 0.6\nset boxwidth 0.8\nset xtics rotate by -30\nset ylabel 'entries'\nset xlabel 'error against the kit (%)'\nplot '{name}.dat' using 1:2:xtic(3) with boxes notitle\n",
-        plot::quoted(&format!("flavour {flavour}: zephrc against the kit's tables"))
+        plot::quoted(&format!("{corner}, flavour {flavour}: zephrc against the kit's tables"))
     );
     plot::gnuplot(folder, &format!("{name}.gp"), &script)
 }
@@ -221,18 +225,22 @@ mod tests {
         let small = item("X_75t_R/tt_25c/delay/A-Y/rise", 10.5, 9.0, 10.0);
         let large = item("X_75t_R/tt_25c/slew/A-Y/rise", 41.0, 30.0, 44.0);
         let capacitance = "{\"name\": \"X_75t_R/tt_25c/capacitance/A\", \"status\": \"pass\"}";
+        // an item of another corner, further off than both, belongs to that corner alone
+        let other = item("X_75t_R/ss_100c/delay/A-Y/rise", 90.0, 10.0, 10.0);
         for order in [[&small, &large], [&large, &small]] {
-            let report = format!("{{\"checks\": {{\"arcs\": {{\"items\": [{capacitance}, {}, {}]}}}}}}", order[0], order[1]);
-            let worst = worst_arcs(&report).unwrap();
+            let report = format!("{{\"checks\": {{\"arcs\": {{\"items\": [{capacitance}, {other}, {}, {}]}}}}}}", order[0], order[1]);
+            let worst = worst_arcs(&report, "tt_25c").unwrap();
             let found = &worst["X_75t_R"];
             assert_eq!(found.name, "X_75t_R/tt_25c/slew/A-Y/rise");
             assert!((found.ratio - 3.0 / 2.2).abs() < 1e-9, "{}", found.ratio);
+            assert_eq!(worst_arcs(&report, "ss_100c").unwrap()["X_75t_R"].name, "X_75t_R/ss_100c/delay/A-Y/rise");
+            assert!(worst_arcs(&report, "ff_0c").is_err());
         }
 
         // no arcs check, or an item without its ngspice range, fails
-        assert!(worst_arcs("{\"checks\": {}}").is_err());
+        assert!(worst_arcs("{\"checks\": {}}", "tt_25c").is_err());
         let broken = "{\"checks\": {\"arcs\": {\"items\": [{\"name\": \"X/tt_25c/delay\", \"table_ps\": 1.0}]}}}";
-        assert!(worst_arcs(broken).is_err());
+        assert!(worst_arcs(broken, "tt_25c").is_err());
     }
 
     #[test]
@@ -244,11 +252,11 @@ mod tests {
         }
         let folder = std::env::temp_dir().join("zephrc-kit-error-test");
         let _ = std::fs::remove_dir_all(&folder);
-        let text = report(&entries, &arcs, 2.5, "header", &folder).unwrap();
+        let text = report("tt_25c", &entries, &arcs, 2.5, "header", &folder).unwrap();
         println!("{text}");
         assert!(text.contains("| L | 2 | 6.25 |"));
-        assert!(folder.join("kit_error_SL.png").exists());
+        assert!(folder.join("kit_error_tt_25c_SL.png").exists());
         arcs.remove("INVx3_ASAP7_75t_L");
-        assert!(report(&entries, &arcs, 2.5, "header", &folder).is_err());
+        assert!(report("tt_25c", &entries, &arcs, 2.5, "header", &folder).is_err());
     }
 }

@@ -444,7 +444,7 @@ pub fn compare_libraries(reference: &str, other: &str) -> Result<Vec<CellDiffere
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::model::driver::{ArcModel, InputPin, Stage, StageTables};
 
@@ -458,7 +458,7 @@ mod tests {
         (1.0 - on) * (VDD - vout) / PULL_UP - on * vout / PULL_DOWN
     }
 
-    fn resistive_inverter() -> CellModel {
+    pub(crate) fn resistive_inverter() -> CellModel {
         let grid: Vec<f64> = (0..=28).map(|index| -0.35 + 0.05 * index as f64).collect();
         let mut current = Vec::new();
         for &vin in &grid {

@@ -18,6 +18,11 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
         direction : input;
         rise_capacitance : 1.735929;
         fall_capacitance : 1.735471;
+        receiver_cv_rise () {
+          index_1 ("-0.35, -0.34, ..., 1.05");
+          values ("1.34, 1.35, ...");
+        }
+        receiver_cv_fall () { ... }
       }
 
       pin (Y) {
@@ -49,7 +54,8 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
 | | `voltage`, `temperature` | VDD (V) and device temperature (C) of the runs |
 | | `extrapolated` | `true` above 125 C, where the kit's models stop |
 | | `area` | cell area from the platform LEF (um2) |
-| `pin`, input | `rise_capacitance`, `fall_capacitance` | charge over swing (fF) drawn by the pin on a rising and a falling input |
+| `pin`, input | `rise_capacitance`, `fall_capacitance` | charge over swing (fF) drawn by the pin on a rising and a falling input, from 0 to VDD and until the cell settles |
+| | `receiver_cv_rise`, `receiver_cv_fall` | the pin's capacitance C(V) (fF) over the input voltage (`index_1`, V) on a rising and a falling input, on the 10 mV grid from -VDD/2 to 1.5 VDD |
 | `pin`, output | `function` | Liberty logic function |
 | `stage` | `related_pin` | the switching input of the arc |
 | | `when` | side state of the other inputs, empty when there are none |
@@ -60,6 +66,14 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
 Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2` (for three indices, one row per pair of `index_1` and `index_2`, each over `index_3`). The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
 
 The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`.
+
+## Receiver C(V)
+
+The solver loads a wire with each receiver's C(V) rather than one capacitance. Both tables come from one ngspice run of the kit netlist in which the pin's own cell drives its nominal load (5.76 fF) and the input ramps at the rate of the nominal 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD and back. Each entry is the charge that the pin draws while its voltage crosses a window one grid step wide around the entry, divided by that step. The rising table thus carries the Miller charge of the falling output where the input is high, and the falling table where it is low.
+
+Over 0 to VDD, C(V) holds less charge than `rise_capacitance` and `fall_capacitance`, because the Miller charge that flows after the input has stopped at a rail lies past that rail in the C(V) run. Over the first half of each edge's swing, before the output moves, the two agree. The user guide gives both differences.
+
+Models of one cell at two temperatures of one process and supply can be blended: every table entry, capacitance and C(V) entry is interpolated linearly in temperature. A temperature outside the characterised ones is an error.
 
 ## Stages with an internal node
 
