@@ -72,6 +72,15 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Short report of a library sign-off run: verdict, checks, worst arc per corner, kit median per flavour
+    LibraryReport {
+        /// signoff's output folder of the run
+        #[arg(long, default_value = "build/signoff/zephrc-full")]
+        signoff: PathBuf,
+        /// Also write the report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Compare the timing tables of two libraries, as a share of the arc bound
     CompareLibraries {
         /// Reference library, whose grid points are compared
@@ -246,7 +255,7 @@ fn run(cli: Cli) -> Result<()> {
                 }
                 let corner_started = std::time::Instant::now();
                 let written = characterise::characterise(&kit, &corner, &requests, &options)?;
-                eprintln!("characterised {} cells at {} in {:.1} s", written.len(), corner.name, corner_started.elapsed().as_secs_f64());
+                eprintln!("characterised {} cells at {} in {:.1} s", written.len(), corner.label(), corner_started.elapsed().as_secs_f64());
                 count += written.len();
             }
             eprintln!("characterised {count} cells in {:.1} s", started.elapsed().as_secs_f64());
@@ -273,6 +282,33 @@ fn run(cli: Cli) -> Result<()> {
                 pictures.display()
             );
             let text = kit_error::report(&corner, &entries, &arcs, median, &header, &pictures)?;
+            print!("{text}");
+            if let Some(path) = report {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::LibraryReport { signoff, report } => {
+            use zephrc::write::library_report;
+            let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
+            let json = read(signoff.join("report.json"))?;
+            let mut corners = Vec::new();
+            let mut entries = std::collections::BTreeMap::new();
+            for corner in corner::read_corners(&cli.limits)? {
+                let kit_tables = corner.unlike_kit.is_none();
+                if kit_tables {
+                    let csv = read(signoff.join("models").join(format!("reference.{}.csv", corner.name)))?;
+                    entries.insert(corner.name.clone(), kit_error::read_entries(&csv)?);
+                }
+                corners.push(library_report::CornerInfo { name: corner.name, temperature: corner.temp, kit_tables });
+            }
+            let header = format!(
+                "{} It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `{}`.",
+                provenance(&command_line()),
+                signoff.display()
+            );
+            let text = library_report::report(&json, &corners, &entries, &header)?;
             print!("{text}");
             if let Some(path) = report {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
@@ -351,7 +387,7 @@ fn run(cli: Cli) -> Result<()> {
                 provenance(&command),
                 characterise::measure::SLEWS,
                 characterise::measure::LOADS,
-                corner.name,
+                corner.label(),
                 characterise::measure::HEADER
             );
             for comparison in &comparisons {

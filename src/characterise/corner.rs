@@ -11,6 +11,9 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// Why the kit's tables do not bear on this corner, where they do not
+    #[serde(default)]
+    pub unlike_kit: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -29,12 +32,23 @@ impl Corner {
         self.temp > 125.0
     }
 
+    /// The corner's name, with a flag where its temperature is extrapolated
+    pub fn label(&self) -> String {
+        if self.extrapolated() { format!("{} (extrapolated above 125 C)", self.name) } else { self.name.clone() }
+    }
+
     /// The same process and supply at another temperature, named PROCESS_TEMPc
     pub fn at_temperature(&self, temp: f64) -> Result<Corner> {
         if !(temp.is_finite() && (-40.0..=150.0).contains(&temp)) {
             bail!("{temp} C lies outside the -40 to 150 C that zephrc characterises");
         }
-        Ok(Corner { name: format!("{}_{}c", self.process, temp), process: self.process.clone(), vdd: self.vdd, temp })
+        Ok(Corner {
+            name: format!("{}_{}c", self.process, temp),
+            process: self.process.clone(),
+            vdd: self.vdd,
+            temp,
+            unlike_kit: Some("a temperature of its own, which no kit table has".into()),
+        })
     }
 }
 
@@ -77,6 +91,8 @@ mod tests {
         let hot = find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_150c").unwrap();
         assert!(hot.extrapolated());
         assert!(!corners[0].extrapolated());
+        assert_eq!(hot.label(), "tt_150c (extrapolated above 125 C)");
+        assert_eq!(find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_125c").unwrap().label(), "tt_125c");
         assert!(find_corner(Path::new("signoff/zephrc.limits.toml"), "tt_99c").is_err());
         let between = corners[0].at_temperature(37.5).unwrap();
         assert_eq!((between.name.as_str(), between.temp, between.vdd), ("tt_37.5c", 37.5, 0.7));

@@ -178,7 +178,7 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     }
 
     // run
-    eprintln!("characterise {}: {} ngspice runs on {} workers", corner.name, jobs.len(), options.workers);
+    eprintln!("characterise {}: {} ngspice runs on {} workers", corner.label(), jobs.len(), options.workers);
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run(&format!("characterise_{}", corner.name), jobs)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
@@ -704,7 +704,7 @@ mod tests {
                 ports: vec!["VSS".into(), "VDD".into(), "A".into(), "Y".into()],
                 text,
             };
-            let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+            let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
             let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
             Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
         }
@@ -891,7 +891,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
         let models = kit.models(crate::kit::Process::Tt).unwrap();
-        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
         let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
         let options = Options::new(&folder, 2);
         let grid = voltage_grid(0.7, options.current_step).unwrap();
@@ -924,7 +924,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
         let models = kit.models(crate::kit::Process::Tt).unwrap();
-        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0 };
+        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
         let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
         let options = Options { current_step: 0.05, ..Options::new(&folder, 2) };
         let grid = voltage_grid(0.7, options.current_step).unwrap();

@@ -2,4 +2,5 @@
 
 pub mod kit_error;
 pub mod liberty;
+pub mod library_report;
 pub mod plot;
