@@ -7,8 +7,10 @@ JOBS ?= $(shell nproc)
 VARIANT ?= ci
 # corners whose kit tables signoff compares with, and whose error histograms are drawn
 KIT_CORNERS := tt_25c ss_100c ff_0c
+# temperatures between the TT corners at which INVx3 is characterised directly, to measure interpolation
+BETWEEN := 37.5 87.5 137.5
 
-.PHONY: release models test signoff histograms check library clean
+.PHONY: release models test signoff histograms temperature check library clean
 
 release:
 	$(CARGO) build --release
@@ -21,6 +23,12 @@ models: release
 test: release
 	$(CARGO) test --release
 
+# INVx3 interpolated in temperature between the TT corners against INVx3 characterised directly,
+# held to a quarter of the [stages] bound
+temperature: models
+	for t in $(BETWEEN); do $(ZEPHRC) characterise --corner tt_25c --temperature $$t --cells INVx3 -j $(JOBS) || exit 1; done
+	$(ZEPHRC) verify temperature --cells INVx3 --at $(shell echo $(BETWEEN) | tr ' ' ',') --limit 0.25 --report build/temperature_interpolation.md
+
 signoff: models
 	signoff run signoff/zephrc.toml -D variant=$(VARIANT)
 
@@ -31,8 +39,9 @@ histograms:
 	        --pictures build/histograms/$(VARIANT) --report build/kit_error_$(VARIANT)_$$corner.md > /dev/null || status=1; \
 	done; exit $$status
 
-# run the tests, rebuild the models, sign off, draw the histograms, then print what is still open
-check: test models
+# run the tests, rebuild the models, measure the interpolation in temperature, sign off, draw the
+# histograms, then print what is still open
+check: test models temperature
 	@status=0; signoff run signoff/zephrc.toml -D variant=$(VARIANT) || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=$(VARIANT) || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \

@@ -2,23 +2,25 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours at `tt_25c`, 18 cells in all, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
-Run the main job on the shipped default (the six cells, three flavours, `tt_25c`):
+Run the main job on the shipped default, the CI sample of `variants.toml` (every cell at `tt_25c`, INVx3 and BUFx4f in every flavour at every corner):
 
     make models
 
-This characterises the cells into `build/models/tt_25c/` and writes `build/lib/tt_25c/zephrc_{R,L,SL}_tt_25c.lib`. On 6 cores it took 2,562 s of ngspice time and 9.9 minutes in all, and on the 2 cores of CI about 35 minutes with the tests and the sign-off (the user guide names the runs).
+This characterises the cells into `build/models/CORNER/` and writes `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`. The user guide gives its cost on 2 cores.
 
 Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables from signoff's report into `build/kit_error_tt_25c.md` and `build/histograms/`, and prints `signoff/pending`. It fails when the tests or the sign-off fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
+`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
+
+The full library, every cell at every corner, is its own run, `make library` (about two hours on 6 cores), which signs off with `-D variant=full` and writes `reports/library_full.md`.
 
 ## Sign-off
 
@@ -26,20 +28,22 @@ The project's sign-off is the `signoff` command installed on the machine, which 
 
 The configuration is `signoff/zephrc.toml`. The files `signoff/zephrc.limits.toml`, `signoff/gates.toml` and the rows of `signoff/pending` come from the specification and are not edited here, except that pending rows are dropped or narrowed as parts are built, and rows whose reason starts with `tool:` are added where signoff cannot judge an item.
 
-signoff judges no corner without a `lib` once a models configuration holds a `[[spec]]` row, so the locked rows `zephrc:liberty:CORNER/present` can no longer fail. Each corner without a library therefore stands as a `tool:` row `unbuilt:library:CORNER`, and the test `verify::corners::tests::project_files_agree` fails when a corner of the limits file has neither a `lib` nor such a row, or when a row stands for a corner that has one. The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
+Every corner of the limits file has a `lib` in the configuration. signoff judges each cell of `[library]` at every corner, so a cell that the CI variant leaves out of a corner stands as a row `zephrc-ci:liberty:CELL/CORNER/present` that names the full run. The test `verify::corners::tests::project_files_agree` fails when those rows and `variants.toml` disagree, or when a corner has neither a `lib` nor an `unbuilt:library:CORNER` row (signoff stops judging lib-less corners once a models configuration holds a `[[spec]]` row, so that test stands in for it). The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
 
 ## Commands
 
 | command | reads | writes |
 |---|---|---|
-| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [-j N] [--single-node]` | kit netlists and models, `templates/` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
-| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..] [-j N]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [--variant V] [--temperature T] [-j N] [--single-node]` | kit netlists and models, `templates/`, `variants.toml` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
+| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..] [--variant V] [-j N]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc verify temperature [--cells K,..] [--at 37.5,87.5,137.5] [--limit X] [--report FILE]` | the models of every TT corner and those characterised with `--temperature` | the worst difference of each interpolated model from the direct one, as a share of the `[stages]` bound |
+| `zephrc library-report [--signoff DIR] [--report FILE]` | signoff's `report.json` and `reference.CORNER.csv` | the verdict, each check, the worst arc per corner and the kit median per flavour |
 | `zephrc verify arcs [--cells K,..] [--flavours ..] [--report FILE] [-j N]` | `build/models/C/`, kit netlists | a table of each arc's model against ngspice transients, side state by side state |
-| `zephrc kit-error [--signoff DIR] [--corner C] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables, as text and as PNG in `build/histograms/` |
+| `zephrc kit-error [--signoff DIR] [--corner C] [--pictures DIR] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables at one corner, as text and as PNG |
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files | the worst difference of each cell's timing tables, as a share of the arc bound |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 
-Corners are taken from `signoff/zephrc.limits.toml`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array.
+Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the cells of each corner from `variants.toml`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array.
 
 ## Method
 
@@ -63,6 +67,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `tests/cases/` | case files that the project writes |
 | `tests/faults/` | planted-fault patches |
 | `signoff/` | sign-off configuration, locked limits and gates, the pending list |
+| `variants.toml` | the cells of each build variant at each corner |
 | `lib/` | a committed Liberty sample, compared with the rebuilt one by `signoff` |
 | `reports/` | short reports of runs, each naming its command and commit |
 
