@@ -142,7 +142,7 @@ pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec
 pub fn cell_tables(models: Vec<CellModel>, workers: usize) -> Result<Vec<(CellModel, Vec<PinTables>)>> {
     let results = crate::threads::map(&models, workers, |_, model| {
         refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES)
-            .and_then(|(slews, loads, _)| pin_tables(model, &slews, &loads))
+            .map(|refined| refined.tables)
             .with_context(|| format!("tables of {}", model.cell))
     });
     models.into_iter().zip(results).map(|(model, result)| Ok((model, result?))).collect()
@@ -307,7 +307,7 @@ pub fn bound(reference: f64) -> f64 {
 
 /// Grid of one cell's tables, with midpoints added wherever interpolation misses
 /// `share` of the bound, for at most `passes` rounds.
-pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, passes: usize) -> Result<(Vec<f64>, Vec<f64>, BetweenError)> {
+pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, passes: usize) -> Result<Refined> {
     let (mut slews, mut loads) = (slews.to_vec(), loads.to_vec());
     for pass in 0..=passes {
         let tables = pin_tables(model, &slews, &loads)?;
@@ -336,12 +336,20 @@ pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, 
             worst.load
         );
         if pass == passes || !(split_slew.contains(&true) || split_load.contains(&true)) {
-            return Ok((slews, loads, worst));
+            return Ok(Refined { slews, loads, worst, tables });
         }
         slews = split(&slews, &split_slew);
         loads = split(&loads, &split_load);
     }
     unreachable!("the last pass returns")
+}
+
+/// A cell's final grid, the worst error between its points, and its tables on that grid
+pub struct Refined {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub worst: BetweenError,
+    pub tables: Vec<PinTables>,
 }
 
 fn worse(left: BetweenError, right: BetweenError) -> BetweenError {
@@ -583,9 +591,9 @@ pub(crate) mod tests {
     fn split_starts_just_past_the_share() {
         let model = resistive_inverter();
         let (slews, loads) = ([5.0, 80.0, 320.0], [0.5, 20.0, 60.0]);
-        let (_, _, worst) = refine_grid(&model, &slews, &loads, f64::INFINITY, 0).unwrap();
-        let (kept, kept_loads, _) = refine_grid(&model, &slews, &loads, worst.ratio * 1.001, 1).unwrap();
-        let (split_slews, split_loads, _) = refine_grid(&model, &slews, &loads, worst.ratio * 0.999, 1).unwrap();
+        let worst = refine_grid(&model, &slews, &loads, f64::INFINITY, 0).unwrap().worst;
+        let Refined { slews: kept, loads: kept_loads, .. } = refine_grid(&model, &slews, &loads, worst.ratio * 1.001, 1).unwrap();
+        let Refined { slews: split_slews, loads: split_loads, .. } = refine_grid(&model, &slews, &loads, worst.ratio * 0.999, 1).unwrap();
         println!("worst {:.4}: kept {kept:?}, split {split_slews:?} x {split_loads:?}", worst.ratio);
         assert_eq!(kept, slews.to_vec());
         assert_eq!(kept_loads, loads.to_vec());
@@ -595,10 +603,10 @@ pub(crate) mod tests {
     #[test]
     fn coarse_grid_gains_points() {
         let model = resistive_inverter();
-        let (slews, loads, worst) = refine_grid(&model, &[5.0, 320.0], &[0.5, 60.0], 0.25, 3).unwrap();
+        let Refined { slews, loads, worst, .. } = refine_grid(&model, &[5.0, 320.0], &[0.5, 60.0], 0.25, 3).unwrap();
         println!("refined to {slews:?} x {loads:?}, worst {worst:?}");
         assert!(slews.len() > 2 || loads.len() > 2);
-        let (_, _, settled) = refine_grid(&model, &slews, &loads, 1.0, 0).unwrap();
+        let settled = refine_grid(&model, &slews, &loads, 1.0, 0).unwrap().worst;
         assert!(settled.ratio <= worst.ratio + 1e-9);
     }
 
@@ -619,8 +627,9 @@ pub(crate) mod tests {
         assert_eq!(solved[0].0.cell, "RINV");
         assert_eq!(solved[1].0.cell, "RAOI");
         for (model, tables) in &solved {
-            let (slews, loads, _) = refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES).unwrap();
-            let alone = pin_tables(model, &slews, &loads).unwrap();
+            let refined = refine_grid(model, &SLEWS, &LOADS, REFINE_SHARE, REFINE_PASSES).unwrap();
+            let alone = pin_tables(model, &refined.slews, &refined.loads).unwrap();
+            assert_eq!(refined.tables[0].rise.as_ref().unwrap().0, alone[0].rise.as_ref().unwrap().0, "{}", model.cell);
             assert_eq!(tables[0].rise.as_ref().unwrap().0, alone[0].rise.as_ref().unwrap().0, "{}", model.cell);
         }
     }
