@@ -24,10 +24,42 @@ For each arc and side state with a single-node model, three runs are made.
 | nested DC sweep of input and output sources | `templates/dc_current.sp` | I(Vin, Vout) on a 10 mV grid, in mA |
 | small-signal AC at 1 GHz at every DC point | `templates/ac_capacitance.sp` | Miller capacitance Cm and output capacitance Co on a 100 mV grid, in fF |
 | transient with a 20 ps input edge and a 5.76 fF load | `templates/input_capacitance.sp` | rise and fall input capacitance as charge over swing |
+| transient with the input ramping past both rails at the same rate, the same load | `templates/receiver_cv.sp` | the pin's C(V) for a rising and a falling input, per input pin |
 
 All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches drive nodes past the rails. The AC points of one arc are split over the workers.
 
 The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
+
+Every transient deck starts from rest: the supply ramps up from zero over 10 ps, ngspice starts with `uic`, and the cell settles for 100 ps before the input moves. At `ff_0c`, ngspice finds no operating point for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run, seen on commit 3dc43e9's decks), which the architecture had warned of. Each transient also runs 100 ps past its last measure, because the input-capacitance run of BUFx4f_SL at `ff_0c` aborted exactly at its stop time. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
+
+## Corners
+
+The corners are those of `signoff/zephrc.limits.toml`, and every number of a corner (model file, VDD, temperature) is read from it. A missing model file is an error that names it.
+
+| corner | models | VDD (V) | temperature (C) | kit tables |
+|---|---|---|---|---|
+| `tt_25c` | 7nm_TT | 0.70 | 25 | yes |
+| `tt_50c`, `tt_75c`, `tt_100c`, `tt_125c` | 7nm_TT | 0.70 | 50 to 125 | no |
+| `tt_150c` | 7nm_TT | 0.70 | 150 | no; extrapolated |
+| `ss_100c` | 7nm_SS | 0.63 | 100 | yes |
+| `ff_0c` | 7nm_FF | 0.77 | 0 | yes |
+
+150 C lies above the 125 C to which the kit's models and tables reach. The `tt_150c` libraries say so in their header comment, the model files carry `extrapolated : true`, and every report line of `zephrc characterise`, `zephrc verify arcs`, `zephrc verify temperature` and `zephrc library-report` that uses a temperature above 125 C adds "extrapolated above 125 C".
+
+`variants.toml` says which cells each build variant characterises at each corner, always in the three flavours. The `ci` variant, which `make models` and CI build, holds every cell at `tt_25c` and INVx3 and BUFx4f at every corner. The `full` variant, which `make library` builds and signs off with `-D variant=full`, holds every cell at every corner. signoff judges each of the 18 cells at every corner, so each cell kind and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_*/CORNER/present`, naming the full run, and a test holds those rows to `variants.toml`.
+
+Two more changes came with the corners. The solver's Newton iteration halves an update that leaves a model's tables, up to 40 times in one solve, because the DC operating point of BUFx4f_SL at `ff_0c` stepped its output to -0.4 V, past the table's -0.385 V, while the libraries were written. And `zephrc kit-error` draws one picture per corner and flavour.
+
+## Receiver C(V)
+
+Each input pin also gets its capacitance over the input voltage, for a rising and a falling input, which the stage solver will load its wires with. `templates/receiver_cv.sp` drives the pin of its own cell, with the other inputs at the side state of the pin's first arc and the output on the nominal 5.76 fF load, by a ramp at the rate of a 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD, and back. Each table entry, on the 10 mV grid, is the charge that the pin draws while the input crosses a window one grid step wide around it, divided by that step. The rising table therefore holds the Miller charge of the falling output where the input is high (for INVx3_R at `tt_25c` it rises from 1.3 fF below VDD/2 to 2.3 fF near 0.75 V), and the falling table holds it where the input is low.
+
+The charge that C(V) gives is compared with the transient input-capacitance run of the same pin in two ways.
+
+- Over 0 to VDD, C(V) holds less charge than the rise and fall capacitance of Liberty, because in the transient run the input stops at the rail and the output's Miller charge still flows after it, while in the C(V) run that charge falls past the rail. For INVx3 the difference is -17.8 % rising and -19.8 % falling in R, -13.1 and -16.1 % in L, and -9.5 and -12.8 % in SL. Over all 36 pins of the 18 cells at `tt_25c` it lies between -32.0 % (MAJIxp5_R pin A, falling) and +21.8 % (XOR2xp5_SL pin B, rising).
+- Over the first half of each edge's swing (0 to VDD/2 rising, VDD to VDD/2 falling), before the output moves, the two agree: INVx3 is within +1.6 to +2.0 % in all three flavours. Swapping the rising and falling tables of INVx3_R moves the Miller charge into the first halves and the difference to +16.9 % and +22.2 %, and doubling a table moves it to about +100 %. The test `invx3_receiver_cv_against_its_transient_run` holds INVx3_R at `tt_25c` within 10 % on both edges and shows that the swapped and the doubled tables fail, and `receiver_check_limits` tries values just inside and just past 10 % on either edge.
+
+`zephrc characterise` prints both differences for every pin. At `tt_25c` the first-half difference of the falling edge lies between +0.4 and +2.8 % for every pin, and that of the rising edge between +1.3 and +7.7 % for every pin except three of MAJIxp5: pin A at +18.7 % (R), +11.6 % (L) and +8.0 % (SL), and pin B at +11.2 % (R). Those pins start their rising ramp from rest in the transient run, where a stack node still lags the input, while the C(V) run passes 0 V already moving, so that check is not a gate beyond INVx3. The figures are from `zephrc characterise --variant full` on commit e500fcf.
 
 ## Internal nodes
 
