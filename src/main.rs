@@ -225,6 +225,16 @@ fn requests(flavours: &[String], kinds: &[String]) -> Result<Vec<Request<'static
     Ok(requests)
 }
 
+/// Print a report, and write it to `path` as well when one is given
+fn emit(text: &str, path: Option<PathBuf>) -> Result<()> {
+    print!("{text}");
+    if let Some(path) = path {
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        eprintln!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
 /// This run's command line, starting with "zephrc"
 fn command_line() -> String {
     std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
@@ -282,11 +292,7 @@ fn run(cli: Cli) -> Result<()> {
                 pictures.display()
             );
             let text = kit_error::report(&corner, &entries, &arcs, median, &header, &pictures)?;
-            print!("{text}");
-            if let Some(path) = report {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            emit(&text, report)?;
             Ok(())
         }
         Command::LibraryReport { signoff, report } => {
@@ -309,11 +315,7 @@ fn run(cli: Cli) -> Result<()> {
                 signoff.display()
             );
             let text = library_report::report(&json, &corners, &entries, &header)?;
-            print!("{text}");
-            if let Some(path) = report {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            emit(&text, report)?;
             Ok(())
         }
         Command::CompareLibraries { reference, other } => {
@@ -394,11 +396,7 @@ fn run(cli: Cli) -> Result<()> {
                 text.push_str(&characterise::measure::row(comparison));
                 text.push('\n');
             }
-            print!("{text}");
-            if let Some(path) = report {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            emit(&text, report)?;
             Ok(())
         }
         Command::Verify { what: Verify::Temperature { corner, cells, flavours, at, gates, limit, report, jobs } } => {
@@ -446,11 +444,7 @@ fn run(cli: Cli) -> Result<()> {
                 delay.floor_ps
             );
             let text = temperature::report(&differences, &header)?;
-            print!("{text}");
-            if let Some(path) = report {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            emit(&text, report)?;
             let worst = temperature::worst_difference(&differences)?;
             println!("temperature_interpolation = {:.4}", worst.ratio);
             if let Some(limit) = limit {

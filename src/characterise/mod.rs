@@ -709,6 +709,17 @@ mod tests {
             Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
         }
 
+        /// INVx3_R of the kit itself, in a fresh folder
+        fn invx3(name: &str) -> Fake {
+            let kit = Kit::open("asap7").unwrap();
+            let folder = std::env::temp_dir().join(name);
+            let _ = std::fs::remove_dir_all(&folder);
+            let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
+            let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
+            let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
+            Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
+        }
+
         fn base(&self) -> DeckBase<'_> {
             DeckBase {
                 cell: &self.netlist.cell,
@@ -886,20 +897,15 @@ mod tests {
     /// or doubled, do not.
     #[test]
     fn invx3_receiver_cv_against_its_transient_run() {
-        let kit = Kit::open("asap7").unwrap();
-        let folder = std::env::temp_dir().join("zephrc-invx3-cv");
-        let _ = std::fs::remove_dir_all(&folder);
-        let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
-        let models = kit.models(crate::kit::Process::Tt).unwrap();
-        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
-        let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
-        let options = Options::new(&folder, 2);
+        let cell = Fake::invx3("zephrc-invx3-cv");
+        let base = cell.base();
+        let options = Options::new(Path::new("build"), 2);
         let grid = voltage_grid(0.7, options.current_step).unwrap();
         let jobs = vec![
             Job { name: "cin".into(), deck: base.input_deck("A", &[], &options).unwrap() },
             Job { name: "cv".into(), deck: base.cv_deck("A", &[], &grid, &options).unwrap() },
         ];
-        let runs = Pool::new(&folder.join("runs"), &kit.osdi(), 2).run("cv", jobs).unwrap();
+        let runs = cell.pool.run("cv", jobs).unwrap();
         let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
         let (cv_rise, cv_fall) = read_receiver_cv(&runs[1], &grid, 0.7, &options).unwrap();
         let pin = InputPin { name: "A".into(), rise_capacitance: transient.rise, fall_capacitance: transient.fall, cv_rise, cv_fall };
@@ -919,14 +925,9 @@ mod tests {
 
     #[test]
     fn invx3_current_entry_against_ngspice_amperes() {
-        let kit = Kit::open("asap7").unwrap();
-        let folder = std::env::temp_dir().join("zephrc-invx3-amperes");
-        let _ = std::fs::remove_dir_all(&folder);
-        let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
-        let models = kit.models(crate::kit::Process::Tt).unwrap();
-        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
-        let base = DeckBase { cell: "INVx3_ASAP7_75t_R", netlist: &netlist, netlist_path: &path, models: &models, corner: &corner, output: "Y", node: None };
-        let options = Options { current_step: 0.05, ..Options::new(&folder, 2) };
+        let cell = Fake::invx3("zephrc-invx3-amperes");
+        let (base, models, path) = (cell.base(), &cell.models, &cell.path);
+        let options = Options { current_step: 0.05, ..Options::new(Path::new("build"), 2) };
         let grid = voltage_grid(0.7, options.current_step).unwrap();
         let deck = base.dc_deck("A", &[], &grid, &options).unwrap();
 
@@ -936,8 +937,7 @@ mod tests {
             models.display(),
             path.display()
         );
-        let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
-        let runs = pool.run("units", vec![Job { name: "dc".into(), deck }, Job { name: "op".into(), deck: point }]).unwrap();
+        let runs = cell.pool.run("units", vec![Job { name: "dc".into(), deck }, Job { name: "op".into(), deck: point }]).unwrap();
         let table = read_current(&runs[0], &grid).unwrap();
         let amperes = spice::echo_values(&runs[1].log, "zop", 1).unwrap()[0][0];
         let milliamperes = table.at(&[0.2, 0.45]).unwrap();

@@ -667,13 +667,13 @@ pub(crate) mod tests {
     #[test]
     fn library_text_reads_back() {
         let model = resistive_inverter();
-        let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();
+        let solved = || vec![(model.clone(), pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap())];
         let header = LibraryHeader { name: "test_lib", corner: "tt_150c", process: "tt", voltage: VDD, temperature: 150.0 };
-        let text = library(&header, &[(model.clone(), pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap())]).unwrap();
+        let text = library(&header, &solved()).unwrap();
         assert!(text.contains("150 C is extrapolated"));
         // 125 C is the kit's last temperature, and is not flagged
         let edge = LibraryHeader { temperature: 125.0, corner: "tt_125c", ..header };
-        assert!(!library(&edge, &[(model.clone(), pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap())]).unwrap().contains("extrapolated"));
+        assert!(!library(&edge, &solved()).unwrap().contains("extrapolated"));
         let group = crate::model::syntax::parse(&text, "test.lib").unwrap();
         let cell = group.require_group("cell", "RINV").unwrap();
         let output = cell.require_group("pin", "Y").unwrap();

@@ -61,6 +61,14 @@ The charge that C(V) gives is compared with the transient input-capacitance run 
 
 `zephrc characterise` prints both differences for every pin. At `tt_25c` the first-half difference of the falling edge lies between +0.4 and +2.8 % for every pin, and that of the rising edge between +1.3 and +7.7 % for every pin except three of MAJIxp5: pin A at +18.7 % (R), +11.6 % (L) and +8.0 % (SL), and pin B at +11.2 % (R). Those pins start their rising ramp from rest in the transient run, where a stack node still lags the input, while the C(V) run passes 0 V already moving, so that check is not a gate beyond INVx3. The figures are from `zephrc characterise --variant full` on commit e500fcf.
 
+## Temperature
+
+A cell's models at several temperatures of one process and supply form a set that can be queried at any temperature between the lowest and the highest: each table entry, each capacitance and each C(V) entry is interpolated linearly between the two characterised temperatures around the query, so that the tables stay on their grids and the solver interpolates them as before. A characterised temperature returns its own model, and a query outside the set is an error that names the range. At TT the set holds the six corners from 25 to 150 C, and at SS and FF one temperature each.
+
+`make temperature` measures what the interpolation costs. It characterises INVx3 in the three flavours directly at 37.5, 87.5 and 137.5 C (`zephrc characterise --corner tt_25c --temperature T`), interpolates the TT set at the same temperatures, solves both models over the Liberty grid (13 slews and 14 loads, both edges), and divides the worst delay or slew difference by the `[stages]` bound of `signoff/gates.toml` (5 % or 2 ps). `zephrc verify temperature --limit 0.25` fails past a quarter of the bound, and `make check` runs it.
+
+TEMPERATURE_RESULTS
+
 ## Internal nodes
 
 A stage model may carry one internal node of the cell as a second port. The runtime netlist then gets that kit net as an extra port, a source forces it during the runs, and the model holds the node's and the output's currents over (Vin, Vnode, Vout), with the coupling of the node and the output to all three voltages (`templates/dc_node_current.sp` and `templates/ac_node_capacitance.sp`). The solver integrates the node as a port of its own. The file format is in `doc/model-format.md`.
