@@ -108,7 +108,7 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
                         fields.insert("end", format!("{}", start + ramp));
                         fields.insert("load", format!("{load}"));
                         let stop = start + ramp + 4.0 * (timing.delay.abs() + timing.slew) + 200.0;
-                        fields.insert("stop", format!("{:.0}", stop));
+                        fields.insert("stop", spice::run_stop(stop));
                         fields.insert("middle", format!("{middle}"));
                         fields.insert("low", format!("{}", 0.1 * corner.vdd));
                         fields.insert("high", format!("{}", 0.9 * corner.vdd));

@@ -378,7 +378,7 @@ impl DeckBase<'_> {
         fields.insert("load", format!("{}", options.input_load));
         fields.insert("step", "0.1".to_string());
         fields.insert("stop", format!("{}", fall_start + 400.0));
-        fields.insert("run_stop", format!("{}", fall_start + 500.0));
+        fields.insert("run_stop", spice::run_stop(fall_start + 500.0));
         spice::fill(spice::template("input_capacitance")?, &fields)
     }
 
@@ -393,7 +393,7 @@ impl DeckBase<'_> {
         fields.insert("rise_end", format!("{}", plan.rise_start + plan.ramp));
         fields.insert("fall_start", format!("{}", plan.fall_start));
         fields.insert("fall_end", format!("{}", plan.fall_start + plan.ramp));
-        fields.insert("run_stop", format!("{}", plan.stop + 100.0));
+        fields.insert("run_stop", spice::run_stop(plan.stop + 100.0));
         fields.insert("max_step", "0.2".to_string());
         fields.insert("load", format!("{}", options.input_load));
         spice::fill(spice::template("receiver_cv")?, &fields)
@@ -709,15 +709,20 @@ mod tests {
             Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
         }
 
-        /// INVx3_R of the kit itself, in a fresh folder
+        /// INVx3_R of the kit itself at tt_25c, in a fresh folder
         fn invx3(name: &str) -> Fake {
+            Fake::kit(name, Flavour::R, "INVx3_ASAP7_75t_R", "tt_25c")
+        }
+
+        /// A cell of the kit itself at a corner of the limits file, in a fresh folder
+        fn kit(name: &str, flavour: Flavour, cell: &str, corner: &str) -> Fake {
             let kit = Kit::open("asap7").unwrap();
             let folder = std::env::temp_dir().join(name);
             let _ = std::fs::remove_dir_all(&folder);
-            let (netlist, path) = crate::kit::runtime_netlist(&kit, Flavour::R, "INVx3_ASAP7_75t_R", &folder).unwrap();
-            let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
+            let (netlist, path) = crate::kit::runtime_netlist(&kit, flavour, cell, &folder).unwrap();
+            let corner = corner::find_corner(Path::new("signoff/zephrc.limits.toml"), corner).unwrap();
             let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
-            Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
+            Fake { netlist, path, models: kit.models(corner.process().unwrap()).unwrap(), corner, pool }
         }
 
         fn base(&self) -> DeckBase<'_> {
@@ -921,6 +926,23 @@ mod tests {
             ..pin.clone()
         };
         assert!(ReceiverCheck::new(&doubled, &transient, 0.7).unwrap().require().is_err());
+    }
+
+    /// The input-capacitance run that aborted at its stop time of 1000 ps, and its C(V) run
+    #[test]
+    fn bufx4f_l_transients_reach_their_stop_at_tt_75c() {
+        let cell = Fake::kit("zephrc-bufx4f-75c", Flavour::L, "BUFx4f_ASAP7_75t_L", "tt_75c");
+        let options = Options::new(Path::new("build"), 2);
+        let grid = voltage_grid(0.7, options.current_step).unwrap();
+        let jobs = vec![
+            Job { name: "cin".into(), deck: cell.base().input_deck("A", &[], &options).unwrap() },
+            Job { name: "cv".into(), deck: cell.base().cv_deck("A", &[], &grid, &options).unwrap() },
+        ];
+        let runs = cell.pool.run("stop", jobs).unwrap();
+        let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
+        let (rise, fall) = read_receiver_cv(&runs[1], &grid, 0.7, &options).unwrap();
+        println!("{transient:?}, C(V) at VDD/2 {} and {} fF", rise.at(&[0.35]).unwrap(), fall.at(&[0.35]).unwrap());
+        assert!(transient.rise > 0.5 && transient.rise < 2.0);
     }
 
     #[test]

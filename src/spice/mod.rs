@@ -210,6 +210,14 @@ fn first_problem(log: &str, stderr: &str) -> String {
 }
 
 /// Format a number for a deck with enough digits
+/// Stop time (ps) of a transient run, as written in a deck: a little past `end` and off the
+/// step grid. ngspice 45 aborted with "Timestep too small" exactly at a stop time of 900 ps and
+/// of 1000 ps with `.tran 0.1p STOP 0 0.2p` (the input-capacitance runs of BUFx4f_SL at ff_0c
+/// and BUFx4f_L at tt_75c), and finished at 1000.25, 1000.37 and 1000.5 ps.
+pub fn run_stop(end: f64) -> String {
+    format!("{:.2}", end.ceil() + 0.37)
+}
+
 pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
@@ -217,6 +225,13 @@ pub fn number(value: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn stop_times_fall_off_the_step_grid() {
+        assert_eq!(run_stop(1000.0), "1000.37");
+        assert_eq!(run_stop(899.2), "900.37");
+        assert!(run_stop(0.0).parse::<f64>().unwrap() > 0.0);
+    }
 
     #[test]
     fn fill_checks_fields() {
