@@ -52,7 +52,8 @@ library:
 	$(MAKE) --no-print-directory models VARIANT=full
 	@status=0; signoff run signoff/zephrc.toml -D variant=full || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=full || status=1; \
-	$(ZEPHRC) library-report --signoff build/signoff/zephrc-full --report reports/library_full.md || status=1; \
+	$(ZEPHRC) library-report --signoff build/signoff/zephrc-full --report reports/library_full.md \
+	    --built-by "\`make library\` with $(JOBS) workers" || status=1; \
 	exit $$status
 
 clean:

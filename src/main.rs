@@ -80,6 +80,9 @@ enum Command {
         /// Also write the report here
         #[arg(long)]
         report: Option<PathBuf>,
+        /// How the libraries were built, for the report's header
+        #[arg(long)]
+        built_by: String,
     },
     /// Compare the timing tables of two libraries, as a share of the arc bound
     CompareLibraries {
@@ -295,7 +298,7 @@ fn run(cli: Cli) -> Result<()> {
             emit(&text, report)?;
             Ok(())
         }
-        Command::LibraryReport { signoff, report } => {
+        Command::LibraryReport { signoff, report, built_by } => {
             use zephrc::write::library_report;
             let read = |path: PathBuf| std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()));
             let json = read(signoff.join("report.json"))?;
@@ -310,7 +313,7 @@ fn run(cli: Cli) -> Result<()> {
                 corners.push(library_report::CornerInfo { name: corner.name, temperature: corner.temp, kit_tables });
             }
             let header = format!(
-                "{} It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `{}`.",
+                "{} It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `{}`. The libraries were built by {built_by}.",
                 provenance(&command_line()),
                 signoff.display()
             );
