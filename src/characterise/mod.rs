@@ -37,7 +37,7 @@ pub struct Options {
     /// Input slew (ps, 10 to 90 %) and load (fF) of the input capacitance and C(V) runs
     pub input_slew: f64,
     pub input_load: f64,
-    /// Time (ps) from rest with the supply ramping up until the first input edge of a transient run
+    /// Time (ps) from the operating point at the start of a transient run to its first input edge
     pub settle: f64,
 }
 
@@ -928,21 +928,29 @@ mod tests {
         assert!(ReceiverCheck::new(&doubled, &transient, 0.7).unwrap().require().is_err());
     }
 
-    /// The input-capacitance run that aborted at its stop time of 1000 ps, and its C(V) run
+    /// Transients that failed: BUFx4f_L's input-capacitance run aborted at its stop time of 1000 ps
+    /// at tt_75c, and ngspice found no operating point for BUFx4f_R with its input low at ff_0c.
     #[test]
-    fn bufx4f_l_transients_reach_their_stop_at_tt_75c() {
-        let cell = Fake::kit("zephrc-bufx4f-75c", Flavour::L, "BUFx4f_ASAP7_75t_L", "tt_75c");
-        let options = Options::new(Path::new("build"), 2);
-        let grid = voltage_grid(0.7, options.current_step).unwrap();
-        let jobs = vec![
-            Job { name: "cin".into(), deck: cell.base().input_deck("A", &[], &options).unwrap() },
-            Job { name: "cv".into(), deck: cell.base().cv_deck("A", &[], &grid, &options).unwrap() },
-        ];
-        let runs = cell.pool.run("stop", jobs).unwrap();
-        let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
-        let (rise, fall) = read_receiver_cv(&runs[1], &grid, 0.7, &options).unwrap();
-        println!("{transient:?}, C(V) at VDD/2 {} and {} fF", rise.at(&[0.35]).unwrap(), fall.at(&[0.35]).unwrap());
-        assert!(transient.rise > 0.5 && transient.rise < 2.0);
+    fn bufx4f_transients_run_through() {
+        for (name, flavour, cell, corner) in [
+            ("zephrc-bufx4f-75c", Flavour::L, "BUFx4f_ASAP7_75t_L", "tt_75c"),
+            ("zephrc-bufx4f-0c", Flavour::R, "BUFx4f_ASAP7_75t_R", "ff_0c"),
+        ] {
+            let cell = Fake::kit(name, flavour, cell, corner);
+            let vdd = cell.corner.vdd;
+            let options = Options::new(Path::new("build"), 2);
+            let grid = voltage_grid(vdd, options.current_step).unwrap();
+            let jobs = vec![
+                Job { name: "cin".into(), deck: cell.base().input_deck("A", &[], &options).unwrap() },
+                Job { name: "cv".into(), deck: cell.base().cv_deck("A", &[], &grid, &options).unwrap() },
+            ];
+            let runs = cell.pool.run("transients", jobs).unwrap();
+            let transient = read_input_capacitance(&runs[0], vdd).unwrap();
+            let (rise, fall) = read_receiver_cv(&runs[1], &grid, vdd, &options).unwrap();
+            let middle = [vdd / 2.0];
+            println!("{corner}: {transient:?}, C(V) at VDD/2 {} and {} fF", rise.at(&middle).unwrap(), fall.at(&middle).unwrap());
+            assert!(transient.rise > 0.5 && transient.rise < 2.0);
+        }
     }
 
     #[test]
