@@ -1,20 +1,20 @@
 zephrc arc transient {{cell}} {{arc}}
 * One arc of the kit netlist: a straight input ramp into the cell, a lumped load on its output.
-* The run starts from its DC operating point. rshunt puts 1 TOhm from every node to ground
-* (under 1 pA), without which ngspice finds no operating point for BUFx4f_R driven low at ff_0c.
+* The run starts from its DC operating point. Where ngspice finds none (BUFx4f_R driven low at
+* ff_0c), the run is made again from rest: the supply ramps up and the cell settles (uic).
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.options itl1=500 itl2=200 itl4=50 rshunt=1e12
+.options itl1=500 itl2=200 itl4=50
 
-vvdd vdd 0 {{vdd}}
+vvdd vdd 0 {{supply}}
 vvss vss 0 0
 vin in 0 pwl(0 {{from}} {{start}}p {{from}} {{end}}p {{to}})
 cload out 0 {{load}}f
 {{side_sources}}
 x1 {{ports}} {{cell}}
 
-.tran 0.1p {{stop}}p 0 1p
+.tran 0.1p {{stop}}p 0 1p{{uic}}
 .meas tran tin when v(in)={{middle}} {{input_edge}}=1
 .meas tran tmiddle when v(out)={{middle}} {{output_edge}}=last
 .meas tran tlow when v(out)={{low}} {{output_edge}}=last

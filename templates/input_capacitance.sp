@@ -1,13 +1,13 @@
 zephrc input capacitance {{cell}} pin {{pin}}
 * Charge over swing drawn from the pin's source while the cell drives its nominal load.
-* The run starts from its DC operating point. rshunt puts 1 TOhm from every node to ground
-* (under 1 pA), without which ngspice finds no operating point for BUFx4f_R driven low at ff_0c.
+* The run starts from its DC operating point. Where ngspice finds none (BUFx4f_R driven low at
+* ff_0c), the run is made again from rest: the supply ramps up and the cell settles (uic).
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.options itl1=500 itl2=200 itl4=50 rshunt=1e12
+.options itl1=500 itl2=200 itl4=50
 
-vvdd vdd 0 {{vdd}}
+vvdd vdd 0 {{supply}}
 vvss vss 0 0
 * The ramps pass VDD/2 at a corner of their own, so that ngspice puts a time point there.
 * The run goes on past the last measure, because ngspice can abort at its stop time (BUFx4f_SL at ff_0c).
@@ -16,7 +16,7 @@ cload out 0 {{load}}f
 {{side_sources}}
 x1 {{ports}} {{cell}}
 
-.tran {{step}}p {{run_stop}}p 0 0.2p
+.tran {{step}}p {{run_stop}}p 0 0.2p{{uic}}
 .meas tran qrise integ i(vin) from={{settle}}p to={{fall_start}}p
 .meas tran qfall integ i(vin) from={{fall_start}}p to={{stop}}p
 * the first half of each edge's swing, before the output moves: 0 to VDD/2 rising, VDD to VDD/2 falling

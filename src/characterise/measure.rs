@@ -1,6 +1,6 @@
 //! Cell models against transient runs of the kit netlist
 
-use super::{DeckBase, Options, corner::Corner, logic::Expr};
+use super::{DeckBase, Options, Start, corner::Corner, logic::Expr};
 use crate::kit::{Flavour, Kit};
 use crate::model::driver::{CellModel, Stage};
 use crate::spice::{self, Job, Pool, output::measure};
@@ -70,6 +70,7 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
     // plan one run per point
     let mut comparisons = Vec::new();
     let mut jobs = Vec::new();
+    let mut from_rest = BTreeMap::new();
     for (flavour, model) in models {
         ensure!(
             model.corner == corner.name,
@@ -122,6 +123,10 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
                             slew,
                             load
                         );
+                        let mut rest = fields.clone();
+                        base.start_fields(&mut rest, Start::Rest);
+                        base.start_fields(&mut fields, Start::OperatingPoint);
+                        from_rest.insert(name.clone(), spice::fill(spice::template("arc_transient")?, &rest)?);
                         jobs.push(Job { name: name.clone(), deck: spice::fill(spice::template("arc_transient")?, &fields)? });
                         points.push((name, slew, load, timing));
                     }
@@ -138,7 +143,7 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
     // run and read back
     eprintln!("compare arcs at {}: {} ngspice runs on {} workers", corner.name, jobs.len(), options.workers);
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
-    let finished = pool.run(&format!("arcs_{}", corner.name), jobs)?;
+    let finished = pool.run_with_fallbacks(&format!("arcs_{}", corner.name), jobs, &from_rest)?;
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
     let mut result = Vec::new();
     for (cell, pin, when, output_rises, node, points) in comparisons {

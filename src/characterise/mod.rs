@@ -107,9 +107,10 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     let node_current_grid = voltage_grid(corner.vdd, options.node_current_step)?;
     let node_capacitance_grid = voltage_grid(corner.vdd, options.node_capacitance_step)?;
 
-    // plan jobs
+    // plan jobs, with decks that start from rest for transients whose operating point ngspice cannot find
     let mut plans = Vec::new();
     let mut jobs = Vec::new();
+    let mut from_rest = BTreeMap::new();
     for request in requests {
         let cell = request.cell();
         let (netlist, netlist_path) = crate::kit::runtime_netlist(kit, request.flavour, &cell, &kit_folder)?;
@@ -171,8 +172,11 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
                 .find(|(arc_pin, _, _)| *arc_pin == pin)
                 .map(|(_, side, _)| side.clone())
                 .with_context(|| format!("{cell} pin {pin} has no arc"))?;
-            jobs.push(Job { name: format!("{cell}_{pin}_cin"), deck: base.input_deck(&pin, &side, options)? });
-            jobs.push(Job { name: format!("{cell}_{pin}_cv"), deck: base.cv_deck(&pin, &side, &current_grid, options)? });
+            let (cin, cv) = (format!("{cell}_{pin}_cin"), format!("{cell}_{pin}_cv"));
+            jobs.push(Job { name: cin.clone(), deck: base.input_deck(&pin, &side, options, Start::OperatingPoint)? });
+            jobs.push(Job { name: cv.clone(), deck: base.cv_deck(&pin, &side, &current_grid, options, Start::OperatingPoint)? });
+            from_rest.insert(cin, base.input_deck(&pin, &side, options, Start::Rest)?);
+            from_rest.insert(cv, base.cv_deck(&pin, &side, &current_grid, options, Start::Rest)?);
         }
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
@@ -180,7 +184,7 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     // run
     eprintln!("characterise {}: {} ngspice runs on {} workers", corner.label(), jobs.len(), options.workers);
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
-    let finished = pool.run(&format!("characterise_{}", corner.name), jobs)?;
+    let finished = pool.run_with_fallbacks(&format!("characterise_{}", corner.name), jobs, &from_rest)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
     eprintln!("characterise {}: {} runs took {busy:.0} s of ngspice time in all", corner.name, finished.len());
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
@@ -282,6 +286,24 @@ struct DeckBase<'a> {
     node: Option<&'a str>,
 }
 
+/// How a transient run starts: from its DC operating point, or from rest with the supply ramping
+/// up and `uic`, for a cell whose operating point ngspice cannot find
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Start {
+    OperatingPoint,
+    Rest,
+}
+
+impl Start {
+    /// The supply source's value and the `.tran` line's ending
+    fn fields(self, vdd: f64) -> (String, String) {
+        match self {
+            Start::OperatingPoint => (format!("{vdd}"), String::new()),
+            Start::Rest => (format!("pwl(0 0 10p {vdd})"), " uic".to_string()),
+        }
+    }
+}
+
 impl DeckBase<'_> {
     fn fields(&self, pin: &str, side: &[(String, bool)]) -> Result<BTreeMap<&'static str, String>> {
         let mut ports = Vec::new();
@@ -361,8 +383,16 @@ impl DeckBase<'_> {
         spice::fill(spice::template("ac_node_capacitance")?, &fields)
     }
 
-    fn input_deck(&self, pin: &str, side: &[(String, bool)], options: &Options) -> Result<String> {
+    /// Fields of a transient's supply and start
+    pub(crate) fn start_fields(&self, fields: &mut BTreeMap<&'static str, String>, start: Start) {
+        let (supply, uic) = start.fields(self.corner.vdd);
+        fields.insert("supply", supply);
+        fields.insert("uic", uic);
+    }
+
+    fn input_deck(&self, pin: &str, side: &[(String, bool)], options: &Options, start: Start) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
+        self.start_fields(&mut fields, start);
         let ramp = options.input_slew / 0.8;
         let rise_start = options.settle + 20.0;
         let fall_start = options.settle + 400.0;
@@ -383,8 +413,9 @@ impl DeckBase<'_> {
     }
 
     /// C(V) run: the input ramps at the nominal slew's rate past both ends of `grid` and back.
-    fn cv_deck(&self, pin: &str, side: &[(String, bool)], grid: &[f64], options: &Options) -> Result<String> {
+    fn cv_deck(&self, pin: &str, side: &[(String, bool)], grid: &[f64], options: &Options, start: Start) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
+        self.start_fields(&mut fields, start);
         let plan = CvPlan::new(grid, self.corner.vdd, options)?;
         fields.insert("pin", pin.to_string());
         fields.insert("low", format!("{}", plan.low));
@@ -822,9 +853,9 @@ mod tests {
     fn input_capacitance_is_charge_over_swing() {
         let fake = Fake::new("FAKE_CIN", "cin A VSS 1.5f\nry Y VSS 1k");
         let options = Options::new(Path::new("build"), 2);
-        let deck = fake.base().input_deck("A", &[], &options).unwrap();
+        let deck = fake.base().input_deck("A", &[], &options, Start::OperatingPoint).unwrap();
         let grid = voltage_grid(0.7, 0.05).unwrap();
-        let cv = fake.base().cv_deck("A", &[], &grid, &options).unwrap();
+        let cv = fake.base().cv_deck("A", &[], &grid, &options, Start::OperatingPoint).unwrap();
         let runs = fake.pool.run("cin", vec![Job { name: "cin".into(), deck }, Job { name: "cv".into(), deck: cv }]).unwrap();
         let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
         println!("1.5 fF capacitor measures {transient:?}");
@@ -907,8 +938,8 @@ mod tests {
         let options = Options::new(Path::new("build"), 2);
         let grid = voltage_grid(0.7, options.current_step).unwrap();
         let jobs = vec![
-            Job { name: "cin".into(), deck: base.input_deck("A", &[], &options).unwrap() },
-            Job { name: "cv".into(), deck: base.cv_deck("A", &[], &grid, &options).unwrap() },
+            Job { name: "cin".into(), deck: base.input_deck("A", &[], &options, Start::OperatingPoint).unwrap() },
+            Job { name: "cv".into(), deck: base.cv_deck("A", &[], &grid, &options, Start::OperatingPoint).unwrap() },
         ];
         let runs = cell.pool.run("cv", jobs).unwrap();
         let transient = read_input_capacitance(&runs[0], 0.7).unwrap();
@@ -940,16 +971,23 @@ mod tests {
             let vdd = cell.corner.vdd;
             let options = Options::new(Path::new("build"), 2);
             let grid = voltage_grid(vdd, options.current_step).unwrap();
-            let jobs = vec![
-                Job { name: "cin".into(), deck: cell.base().input_deck("A", &[], &options).unwrap() },
-                Job { name: "cv".into(), deck: cell.base().cv_deck("A", &[], &grid, &options).unwrap() },
-            ];
-            let runs = cell.pool.run("transients", jobs).unwrap();
+            let deck = |start| cell.base().input_deck("A", &[], &options, start).unwrap();
+            let cv = |start| cell.base().cv_deck("A", &[], &grid, &options, start).unwrap();
+            let jobs = vec![Job { name: "cin".into(), deck: deck(Start::OperatingPoint) }, Job { name: "cv".into(), deck: cv(Start::OperatingPoint) }];
+            let from_rest = BTreeMap::from([("cin".to_string(), deck(Start::Rest)), ("cv".to_string(), cv(Start::Rest))]);
+            let runs = cell.pool.run_with_fallbacks("transients", jobs.clone(), &from_rest).unwrap();
             let transient = read_input_capacitance(&runs[0], vdd).unwrap();
             let (rise, fall) = read_receiver_cv(&runs[1], &grid, vdd, &options).unwrap();
             let middle = [vdd / 2.0];
             println!("{corner}: {transient:?}, C(V) at VDD/2 {} and {} fF", rise.at(&middle).unwrap(), fall.at(&middle).unwrap());
             assert!(transient.rise > 0.5 && transient.rise < 2.0);
+
+            // only the run whose operating point ngspice cannot find starts from rest (at ff_0c the
+            // input-capacitance run, whose input starts low; the C(V) run starts at -0.4 V and finds
+            // its own), and without that deck its batch fails
+            let at_zero = corner == "ff_0c";
+            assert_eq!((runs[0].from_rest, runs[1].from_rest), (at_zero, false), "{corner}");
+            assert_eq!(cell.pool.run("transients", jobs).is_err(), at_zero, "{corner}");
         }
     }
 

@@ -69,6 +69,13 @@ pub struct Finished {
     pub log: String,
     /// Wall time of the ngspice process, start-up included.
     pub elapsed: std::time::Duration,
+    /// The run found no operating point and was made again from its deck that starts from rest
+    pub from_rest: bool,
+}
+
+/// Whether a transient's log says that ngspice found no operating point to start from
+pub fn no_operating_point(log: &str) -> bool {
+    log.contains("initial timepoint") || log.contains("Transient op failed")
 }
 
 /// Worker pool that runs ngspice decks
@@ -97,6 +104,13 @@ impl Pool {
 
     /// Run a batch; every run must finish cleanly or the batch fails naming the deck.
     pub fn run(&self, batch: &str, jobs: Vec<Job>) -> Result<Vec<Finished>> {
+        self.run_with_fallbacks(batch, jobs, &BTreeMap::new())
+    }
+
+    /// Run a batch. A job named in `from_rest` whose transient finds no operating point is made
+    /// again, once, from that deck, which starts from rest; its first log is kept as
+    /// `first_attempt.log`. Any other failure, and a second one, fails the batch naming the deck.
+    pub fn run_with_fallbacks(&self, batch: &str, jobs: Vec<Job>, from_rest: &BTreeMap<String, String>) -> Result<Vec<Finished>> {
         let folder = self.root.join(batch);
         std::fs::create_dir_all(&folder)?;
 
@@ -131,9 +145,16 @@ impl Pool {
         let done = AtomicUsize::new(0);
         let total = prepared.len();
         let results = crate::threads::map(&prepared, self.workers, |_, (name, run_folder)| {
-            let result = self.run_one(name, run_folder);
+            let mut result = self.run_one(name, run_folder);
+            if let (Err(_), Some(deck)) = (&result, from_rest.get(name)) {
+                let log = std::fs::read_to_string(run_folder.join("run.log")).unwrap_or_default();
+                if no_operating_point(&log) {
+                    result = self.again_from_rest(name, run_folder, deck);
+                }
+            }
             let count = done.fetch_add(1, Ordering::SeqCst) + 1;
             match &result {
+                Ok(run) if run.from_rest => eprintln!("  {batch}: {count}/{total} {name} {:.1} s, from rest", run.elapsed.as_secs_f64()),
                 Ok(run) => eprintln!("  {batch}: {count}/{total} {name} {:.1} s", run.elapsed.as_secs_f64()),
                 Err(_) => eprintln!("  {batch}: {count}/{total} {name} FAILED"),
             }
@@ -141,6 +162,16 @@ impl Pool {
         });
         let _ = std::io::stderr().flush();
         results.into_iter().collect()
+    }
+
+    /// The second attempt of a run whose operating point was not found
+    fn again_from_rest(&self, name: &str, folder: &Path, deck: &str) -> Result<Finished> {
+        std::fs::rename(folder.join("run.log"), folder.join("first_attempt.log"))?;
+        std::fs::rename(folder.join("deck.sp"), folder.join("first_attempt.sp"))?;
+        std::fs::write(folder.join("deck.sp"), deck)?;
+        let mut finished = self.run_one(name, folder).context("the second attempt, from rest")?;
+        finished.from_rest = true;
+        Ok(finished)
     }
 
     fn run_one(&self, name: &str, folder: &Path) -> Result<Finished> {
@@ -165,7 +196,7 @@ impl Pool {
         if let Some(problem) = find_problem(&log).or_else(|| find_problem(&stderr)) {
             bail!("ngspice reported a problem on {}: {problem}", deck.display());
         }
-        Ok(Finished { name: name.to_string(), folder: folder.to_path_buf(), log, elapsed: started.elapsed() })
+        Ok(Finished { name: name.to_string(), folder: folder.to_path_buf(), log, elapsed: started.elapsed(), from_rest: false })
     }
 }
 

@@ -30,7 +30,7 @@ All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches dri
 
 The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
 
-Every transient deck starts from its DC operating point with `.options rshunt=1e12`, which puts 1 TOhm from every node to ground (under 1 pA at any node). Without it ngspice finds no operating point for BUFx4f_R with its input low at `ff_0c` ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run, seen on commit 3dc43e9's decks), which the architecture had warned of, and `.nodeset`, gmin stepping and source stepping did not help. A start from rest (`uic` with the supply ramped up and 100 ps to settle) was tried first and dropped: the stack node of NAND2xp5 and AOI21xp5 had not settled by the first edge, which moved their input capacitance by up to 4 % from the operating point's. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
+Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), which the architecture had warned of, and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
 
 ## Corners
 
