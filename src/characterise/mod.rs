@@ -186,7 +186,7 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run_with_fallbacks(&format!("characterise_{}", corner.name), jobs, &from_rest)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
-    eprintln!("characterise {}: {} runs took {busy:.0} s of ngspice time in all", corner.name, finished.len());
+    eprintln!("characterise {}: {} runs took {busy:.0} s of ngspice time in all", corner.label(), finished.len());
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
     let get = |name: &str| -> Result<&spice::Finished> {
         by_name.get(name).copied().with_context(|| format!("run {name} is missing"))
@@ -221,8 +221,8 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
             let (cv_rise, cv_fall) = read_receiver_cv(get(&format!("{}_{pin}_cv", plan.cell))?, &current_grid, corner.vdd, options)?;
             let input = InputPin { name: pin, rise_capacitance: transient.rise, fall_capacitance: transient.fall, cv_rise, cv_fall };
             let check = ReceiverCheck::new(&input, &transient, corner.vdd)?;
-            // reported for every pin; the gate is the test at one pin per edge (invx3_receiver_cv_against_its_transient_run)
             eprintln!("  {} {}: {}", plan.cell, input.name, check.describe());
+            check.require().with_context(|| format!("{} pin {} at {}", plan.cell, input.name, corner.label()))?;
             inputs.push(input);
         }
         let model = CellModel {

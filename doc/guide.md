@@ -56,10 +56,10 @@ Each input pin also gets its capacitance over the input voltage, for a rising an
 
 The charge that C(V) gives is compared with the transient input-capacitance run of the same pin in two ways.
 
-- Over 0 to VDD, C(V) holds less charge than the rise and fall capacitance of Liberty, because in the transient run the input stops at the rail and the output's Miller charge still flows after it, while in the C(V) run that charge falls past the rail. For INVx3 the difference is -17.8 % rising and -19.8 % falling in R, -13.1 and -16.1 % in L, and -9.5 and -12.8 % in SL. Over all 36 pins of the 18 cells at `tt_25c` it lies between -32.0 % (MAJIxp5_R pin A, falling) and +21.8 % (XOR2xp5_SL pin B, rising).
-- Over the first half of each edge's swing (0 to VDD/2 rising, VDD to VDD/2 falling), before the output moves, the two agree: INVx3 is within +1.6 to +2.0 % in all three flavours. Swapping the rising and falling tables of INVx3_R moves the Miller charge into the first halves and the difference to +16.9 % and +22.2 %, and doubling a table moves it to about +100 %. The test `invx3_receiver_cv_against_its_transient_run` holds INVx3_R at `tt_25c` within 10 % on both edges and shows that the swapped and the doubled tables fail, and `receiver_check_limits` tries values just inside and just past 10 % on either edge.
+- Over 0 to VDD, C(V) holds less charge than the rise and fall capacitance of Liberty, because in the transient run the input stops at the rail and the output's Miller charge still flows after it, while in the C(V) run that charge falls past the rail. For INVx3 the difference is -17.8 % rising and -19.8 % falling in R, -13.1 and -16.1 % in L, and -9.5 and -12.8 % in SL. Over all 36 pins of the 18 cells at `tt_25c` it lies between -33.2 % (NAND2xp5_R pin B, rising) and +22.1 % (XOR2xp5_SL pin B, rising).
+- Over the first half of each edge's swing (0 to VDD/2 rising, VDD to VDD/2 falling), before the output moves, the two agree: INVx3 is within +1.6 to +1.9 % in all three flavours, and every pin at `tt_25c` within +0.5 to +6.8 % rising (the largest NAND2xp5_SL pin A) and +0.4 to +2.8 % falling. Swapping the rising and falling tables of INVx3_R moves the Miller charge into the first halves and the difference to +16.9 % and +22.2 %, and doubling a table moves it to about +100 %.
 
-`zephrc characterise` prints both differences for every pin. At `tt_25c` the first-half difference of the falling edge lies between +0.4 and +2.8 % for every pin, and that of the rising edge between +1.3 and +7.7 % for every pin except three of MAJIxp5: pin A at +18.7 % (R), +11.6 % (L) and +8.0 % (SL), and pin B at +11.2 % (R). Those pins start their rising ramp from rest in the transient run, where a stack node still lags the input, while the C(V) run passes 0 V already moving, so that check is not a gate beyond INVx3. The figures are from `zephrc characterise --variant full` on commit e500fcf.
+`zephrc characterise` prints both differences for every pin and stops when a first-half difference passes 10 %. Over the 36 pins of the full library at all eight corners, the first-half difference lies between +0.5 and +7.0 % rising (the largest NAND2xp5_SL pin A) and between -0.6 and +4.7 % falling (`zephrc characterise --variant full` on commit c9c3ce1, which printed the figures without stopping on them). The test `invx3_receiver_cv_against_its_transient_run` holds INVx3_R at `tt_25c` within 10 % of the first-half charge on both edges and shows that the swapped and the doubled tables fail, and `receiver_check_limits` tries values just inside and just past 10 % on either edge.
 
 ## Temperature
 
@@ -67,7 +67,13 @@ A cell's models at several temperatures of one process and supply form a set tha
 
 `make temperature` measures what the interpolation costs. It characterises INVx3 in the three flavours directly at 37.5, 87.5 and 137.5 C (`zephrc characterise --corner tt_25c --temperature T`), interpolates the TT set at the same temperatures, solves both models over the Liberty grid (13 slews and 14 loads, both edges), and divides the worst delay or slew difference by the `[stages]` bound of `signoff/gates.toml` (5 % or 2 ps). `zephrc verify temperature --limit 0.25` fails past a quarter of the bound, and `make check` runs it.
 
-TEMPERATURE_RESULTS
+| cell | 37.5 C (25 to 50) | 87.5 C (75 to 100) | 137.5 C (125 to 150, extrapolated) |
+|---|---|---|---|
+| INVx3_R | 0.026 | 0.024 | 0.017 |
+| INVx3_L | 0.013 | 0.019 | 0.017 |
+| INVx3_SL | 0.012 | 0.013 | 0.012 |
+
+The table gives the worst share of the bound over both edges, delays and slews, from `reports/temperature_interpolation.md` (`zephrc verify temperature` on the models of `zephrc characterise --variant full` and `zephrc characterise --temperature`, commit c9c3ce1). The worst, 0.026, is a rising slew of INVx3_R at a 320 ps input into 0.72 fF (37.931 ps interpolated against 37.879 ps), well inside the quarter of the bound, so no temperature was added to the six TT corners. The CI run measures the same figure on its own models.
 
 ## Internal nodes
 
@@ -161,17 +167,32 @@ Timing senses and edges are derived from the cell's logic function, never declar
 
 ## Measured accuracy
 
-The figures below are from `signoff run signoff/zephrc.toml` on the libraries that `make models` built on commit ba65c17, whose verdict was SIGNOFF PASS, read by `zephrc kit-error` into `reports/kit_error_tt_25c.md`. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. All 324 arc items passed, and the kit median over 20,832 entries is 2.18 % (bound 10 %).
+The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. FULL_VERDICT
 
-| flavour | entries | median of the absolute error against the kit (%) |
-|---|---|---|
-| R | 6760 | 2.57 |
-| L | 7208 | 2.02 |
-| SL | 6864 | 1.85 |
+| corner | kit median (%) | R (%) | L (%) | SL (%) | worst arc item, share of the bound |
+|---|---|---|---|---|---|
+FULL_ROWS
 
-The worst arc item of each cell lies between 0.06 and 0.26 of the arc bound. The largest are MAJIxp5_ASAP7_75t_R (slew B to Y rising between grid points, 51.90 ps against 52.58 ps), NAND2xp5_ASAP7_75t_R (delay A to Y falling, 43.37 ps against 43.94 ps) and XOR2xp5_ASAP7_75t_R (slew A to Y rising, 49.09 ps against 48.49 ps). The report holds the table for all 18 cells, and `make check` draws one histogram picture per flavour into `build/histograms/`.
+The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs.
 
-Characterising the 18 cells takes 516 ngspice runs and 2,562 s of ngspice time (`make models JOBS=6` under `taskset -c 2-7` on commit ba65c17, 435 s on 6 workers), and the whole of `make models` took 9.9 minutes there. In CI on 2 cores the same characterisation takes 234 runs, because each node sweep is split once per worker, with 2,417 s of ngspice time and 1,213 s of wall time, and the whole of `make check`, with the tests, the libraries and the sign-off with its two planted faults, took 2,024 s (`.ci/run` on a clean clone of commit 4001bd9 with an empty HOME under `taskset -c 0,1`). That is within the 60 minutes that CI allows.
+## Cost
+
+The characterisation cost of a corner is its runs times their measured ngspice time. The full variant was characterised by `zephrc characterise --variant full -j 8` for `tt_25c` and by `zephrc characterise --corner C -j 6` under `taskset -c 2-7` for each other corner, all on commit c9c3ce1, and written by `zephrc liberty --variant full -j 6` (FULL_LIBERTY s). It was not run on 8 workers throughout: at `tt_25c` 8 workers on this machine's 8 cores took 927 s, against 418 s or less for every other TT corner on 6, because the runs slowed each other.
+
+| corner | runs | ngspice time (s) | wall time (s) | workers |
+|---|---|---|---|---|
+| `tt_25c` | 636 | 7,341 | 927 | 8 |
+| `tt_50c` | 552 | 2,456 | 418 | 6 |
+| `tt_75c` | 552 | 2,215 | 376 | 6 |
+| `tt_100c` | 552 | 1,975 | 338 | 6 |
+| `tt_125c` | 552 | 2,028 | 347 | 6 |
+| `tt_150c` | 552 | 2,069 | 356 | 6 |
+| `ss_100c` | 552 | 2,042 | 348 | 6 |
+| `ff_0c` | 579 | 5,144 | 870 | 6 |
+
+`ff_0c` costs twice as much as the others, because its 0.77 V supply gives 45 points a node axis at 35 mV, against 41, and its DC sweeps converge more slowly. The node sweeps are split once per worker, so the run count follows the workers.
+
+The CI sample on 2 cores (`.ci/run` on a clean clone of commit 5a794a3 under `taskset -c 0,1`, while a full run took the other six cores) characterised `tt_25c` in 270 runs and 3,344 s of ngspice time (1,682 s of wall time), and each other corner, INVx3 and BUFx4f in three flavours, in 33 runs and 159 to 249 s of ngspice time (`ss_100c` least, `ff_0c` most) and 82 to 179 s of wall time. That run took 60.6 minutes in all, its Liberty step about 9 minutes, its sign-off 2.5 minutes and its two planted faults 4 minutes. It is an upper bound, because the other six cores were busy with the full run: the same sample's `tt_25c` took 1,213 s of wall time for 234 runs on commit 4001bd9 with the machine otherwise idle.
 
 ## Parts not built yet
 
