@@ -20,7 +20,7 @@ Run the tests and the sign-off, as CI does:
 
 `make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
 
-The full library, every cell at every corner, is its own run, `make library` (about two hours on 6 cores), which signs off with `-D variant=full` and writes `reports/library_full.md`.
+The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 66 minutes and its Liberty step 23 minutes on 6 to 8 workers here (the user guide gives the runs).
 
 ## Sign-off
 

@@ -167,17 +167,24 @@ Timing senses and edges are derived from the cell's logic function, never declar
 
 ## Measured accuracy
 
-The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. FULL_VERDICT
+The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. The verdict was SIGNOFF PASS: `liberty` 464 of 464 items, `logic` 144 of 144, `arcs` 2,592 of 2,592 and `reference` 3 of 3, with both planted faults caught. No cell, arc or corner was left out.
 
 | corner | kit median (%) | R (%) | L (%) | SL (%) | worst arc item, share of the bound |
 |---|---|---|---|---|---|
-FULL_ROWS
+| `tt_25c` | 2.18 | 2.57 | 2.02 | 1.85 | 0.26, MAJIxp5_R slew B to Y rising, between grid points |
+| `tt_50c` | | | | | 0.41, MAJIxp5_R slew A to Y falling, between grid points |
+| `tt_75c` | | | | | 0.32, XOR2xp5_R slew A to Y rising |
+| `tt_100c` | | | | | 0.31, XOR2xp5_R delay A to Y falling, between grid points |
+| `tt_125c` | | | | | 0.30, INVx3_L slew A to Y falling, between grid points |
+| `tt_150c` (extrapolated) | | | | | 0.27, XOR2xp5_R delay A to Y falling, between grid points |
+| `ss_100c` | 3.13 | 3.83 | 2.97 | 2.49 | 0.46, AOI21xp5_R delay A1 to Y rising, between grid points |
+| `ff_0c` | 1.64 | 1.88 | 1.56 | 1.49 | 0.25, AOI21xp5_R slew B to Y falling |
 
 The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs.
 
 ## Cost
 
-The characterisation cost of a corner is its runs times their measured ngspice time. The full variant was characterised by `zephrc characterise --variant full -j 8` for `tt_25c` and by `zephrc characterise --corner C -j 6` under `taskset -c 2-7` for each other corner, all on commit c9c3ce1, and written by `zephrc liberty --variant full -j 6` (FULL_LIBERTY s). It was not run on 8 workers throughout: at `tt_25c` 8 workers on this machine's 8 cores took 927 s, against 418 s or less for every other TT corner on 6, because the runs slowed each other.
+The characterisation cost of a corner is its runs times their measured ngspice time. The full variant was characterised by `zephrc characterise --variant full -j 8` for `tt_25c` and by `zephrc characterise --corner C -j 6` under `taskset -c 2-7` for each other corner, all on commit c9c3ce1, and written by `zephrc liberty --variant full -j 6` (1,406 s for the 144 cells). It was not run on 8 workers throughout: at `tt_25c` 8 workers on this machine's 8 cores took 927 s, against 418 s or less for every other TT corner on 6, because the runs slowed each other.
 
 | corner | runs | ngspice time (s) | wall time (s) | workers |
 |---|---|---|---|---|
