@@ -240,7 +240,6 @@ fn first_problem(log: &str, stderr: &str) -> String {
         .unwrap_or_else(|| "no message".into())
 }
 
-/// Format a number for a deck with enough digits
 /// Stop time (ps) of a transient run, as written in a deck: a little past `end` and off the
 /// step grid. ngspice 45 aborted with "Timestep too small" exactly at a stop time of 900 ps and
 /// of 1000 ps with `.tran 0.1p STOP 0 0.2p` (the input-capacitance runs of BUFx4f_SL at ff_0c
@@ -249,6 +248,7 @@ pub fn run_stop(end: f64) -> String {
     format!("{:.2}", end.ceil() + 0.37)
 }
 
+/// Format a number for a deck with enough digits
 pub fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
