@@ -52,7 +52,7 @@ Two more changes came with the corners. The solver's Newton iteration halves an 
 
 ## Receiver C(V)
 
-Each input pin also gets its capacitance over the input voltage, for a rising and a falling input, which the stage solver will load its wires with. `templates/receiver_cv.sp` drives the pin of its own cell, with the other inputs at the side state of the pin's first arc and the output on the nominal 5.76 fF load, by a ramp at the rate of a 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD, and back. Each table entry, on the 10 mV grid, is the charge that the pin draws while the input crosses a window one grid step wide around it, divided by that step. The rising table therefore holds the Miller charge of the falling output where the input is high (for INVx3_R at `tt_25c` it rises from 1.3 fF below VDD/2 to 2.3 fF near 0.75 V), and the falling table holds it where the input is low.
+Each input pin also gets its capacitance over the input voltage, for a rising and a falling input, which the stage solver will load its wires with. `templates/receiver_cv.sp` drives the pin of its own cell, with the other inputs at the side state of the pin's first arc and the output on the nominal 5.76 fF load, by a ramp at the rate of a 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD, and back. Each table entry, on the 10 mV grid, is the charge that the pin draws while the input crosses a window one grid step wide around it, divided by that step. The rising table therefore holds the Miller charge of the falling output where the input is high (for INVx3_R at `tt_25c` it lies near 1.3 fF below VDD/2 and peaks at 2.1 fF near 0.83 V), and the falling table holds it where the input is low.
 
 The charge that C(V) gives is compared with the transient input-capacitance run of the same pin in two ways.
 
