@@ -10,50 +10,73 @@ KIT_CORNERS := tt_25c ss_100c ff_0c
 # temperatures between the TT corners at which INVx3 is characterised directly, to measure interpolation
 BETWEEN := 37.5 87.5 137.5
 
-.PHONY: release models test signoff histograms temperature check library clean
+# wall time of each phase, appended as it ends; zephrc characterise adds one line per corner
+PHASES := build/phases.log
+
+# run a command as a named phase and print its wall time when it ends
+define timed
+	@mkdir -p build; started=$$(date +%s); status=0; ( $(2) ) || status=$$?; \
+	echo "phase $(1): $$(( $$(date +%s) - started )) s$$( [ $$status -eq 0 ] || echo ", failed with exit $$status" )" | tee -a $(PHASES); \
+	exit $$status
+endef
+
+.PHONY: release models test signoff histograms temperature check phases-start library clean
 
 release:
-	$(CARGO) build --release
+	$(call timed,release build,$(CARGO) build --release)
 
 # characterise the variant's cells at each of its corners and write their libraries
 models: release
-	$(ZEPHRC) characterise --variant $(VARIANT) -j $(JOBS)
-	$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS)
+	$(call timed,characterise,$(ZEPHRC) characterise --variant $(VARIANT) -j $(JOBS))
+	$(call timed,liberty,$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS))
 
 test: release
-	$(CARGO) test --release
+	$(call timed,tests,$(CARGO) test --release)
 
 # INVx3 interpolated in temperature between the TT corners against INVx3 characterised directly,
 # held to a quarter of the [stages] bound
 temperature: models
-	for t in $(BETWEEN); do $(ZEPHRC) characterise --corner tt_25c --temperature $$t --cells INVx3 -j $(JOBS) || exit 1; done
-	$(ZEPHRC) verify temperature --cells INVx3 --at $(shell echo $(BETWEEN) | tr ' ' ',') --limit 0.25 --report build/temperature_interpolation.md
+	$(call timed,temperature,for t in $(BETWEEN); do $(ZEPHRC) characterise --corner tt_25c --temperature $$t --cells INVx3 -j $(JOBS) || exit 1; done && \
+	    $(ZEPHRC) verify temperature --cells INVx3 --at $(shell echo $(BETWEEN) | tr ' ' ',') --limit 0.25 --report build/temperature_interpolation.md)
 
 signoff: models
-	signoff run signoff/zephrc.toml -D variant=$(VARIANT)
+	$(call timed,signoff,signoff run signoff/zephrc.toml -D variant=$(VARIANT))
 
 # draw the error against the kit's tables from the last sign-off run of the variant
 histograms:
-	@status=0; for corner in $(KIT_CORNERS); do \
+	$(call timed,histograms,status=0; for corner in $(KIT_CORNERS); do \
 	    $(ZEPHRC) kit-error --signoff build/signoff/zephrc-$(VARIANT) --corner $$corner \
 	        --pictures build/histograms/$(VARIANT) --report build/kit_error_$(VARIANT)_$$corner.md > /dev/null || status=1; \
-	done; exit $$status
+	done; exit $$status)
+
+phases-start:
+	@mkdir -p build && rm -f $(PHASES) && date +%s > build/phases.started
 
 # run the tests, rebuild the models, measure the interpolation in temperature, sign off, draw the
-# histograms, then print what is still open
-check: test models temperature
-	@status=0; signoff run signoff/zephrc.toml -D variant=$(VARIANT) || status=$$?; \
+# histograms, then print what is still open and the time of each phase
+check: phases-start test models temperature
+	@status=0; \
+	$(MAKE) --no-print-directory signoff-run VARIANT=$(VARIANT) || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=$(VARIANT) || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Phase times (wall clock):"; cat $(PHASES); \
+	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"; \
 	exit $$status
 
+# the sign-off alone, on what is built
+.PHONY: signoff-run
+signoff-run:
+	$(call timed,signoff,signoff run signoff/zephrc.toml -D variant=$(VARIANT))
+
 # the full library: every cell at every corner, signed off, with its report in reports/
-library:
+library: phases-start
 	$(MAKE) --no-print-directory models VARIANT=full
-	@status=0; signoff run signoff/zephrc.toml -D variant=full || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory signoff-run VARIANT=full || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=full || status=1; \
 	$(ZEPHRC) library-report --signoff build/signoff/zephrc-full --report reports/library_full.md \
 	    --built-by "\`make library\` with $(JOBS) workers" || status=1; \
+	echo; echo "Phase times (wall clock):"; cat $(PHASES); \
+	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"; \
 	exit $$status
 
 clean:

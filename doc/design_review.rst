@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second set of cases was raised later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix (or the reason for none), and the test, run or pending row that covers it. A part that is not built yet is covered by its row in ``signoff/pending`` until it lands.
+The plan was reviewed before design work began, and a second set of cases was raised later by reading the plan and the specification. Later reviews of the stage, temperature and output plan and of the CI sample, the path reference and the noise playback were added in the same form. Findings are numbered as in the Design review of the architecture. Each finding below has its failing case, its severity, the fix (or the reason for none), and the test, run or pending row that covers it. A part that is not built yet is covered by its row in ``signoff/pending`` until it lands.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Cases 1 and 2 were checked with one-off ngspice decks on the kit's AOI21xp5_ASAP7_75t_R netlist and on a 50-section M4 ladder. Those decks are not kept in the repository, and their figures stand only as the reason for each rule.
+These cases were found by reading the plan. Cases 10 and 11 were checked with one-off ngspice decks on the kit's AOI21xp5_ASAP7_75t_R netlist and on a 50-section M4 ladder. Those decks are not kept in the repository, and their figures stand only as the reason for each rule.
 
 .. list-table::
    :header-rows: 1
@@ -75,23 +75,98 @@ These cases were found by reading the plan. Cases 1 and 2 were checked with one-
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - 10
      - Noise models without a side state. XOR2xp5 pin A quiet low drives Y up with B=0 and down with B=1, so one table cannot tell the next stage which quiet level it sees. For AOI21xp5_R pin B (40 ps glitch, 2 fF) an ngspice bisection gave flip heights of 0.612 V at A1 A2 = 00, 0.613 V at 01 and 0.618 V at 10. The spread is small and 00 is the least immune, but the state still matters.
      - medium
      - Noise models are stored per pin, side state and output quiet level. A case that names no state uses the least immune one, and playback covers every state.
      - ``unbuilt:immunity``, ``unbuilt:propagation``, ``unbuilt:noise_playback``
-   * - 2
+   * - 11
      - A propagated glitch loaded by a lumped capacitor. A 0.7 V, 600 ps triangle through 1.7 kOhm into 1 mm of M4 peaks at 0.563 V at the near end and 0.159 V at the far end in ngspice, while the same wire lumped at the near end peaks at 0.470 V. Both ends miss by far more than 3 % of VDD.
      - high
      - Each propagated glitch is solved through the next driver model, its distributed wire and its receivers. The tables remain an exported model, and near-end and far-end heights are gated on one two-stage case.
      - ``unbuilt:glitch_report``
-   * - 3
+   * - 12
      - SDF, slew and SPEF values that read cleanly but are wrong. A SPEF written in kOhm under ``*R_UNIT 1 OHM`` or an SDF with rise and fall swapped passes a capacitance check and a clean read.
      - high
      - On one stage with clearly unequal edges, annotated delays and slews and the SPEF-based wire delay are read back from OpenSTA and held to the solver's figures and a hand-calculated Elmore delay.
      - ``unbuilt:sdf``, ``unbuilt:spef``, ``unbuilt:sta_read``
-   * - 4
+   * - 13
      - The kit median held to the 25 % bar of plain netlists, although the kit's ``.sp`` netlists that zephrc characterises carry Calibre parasitics, for which the bar is 10 %.
      - medium
      - ``signoff/zephrc.toml`` tightens ``reference_plain_pct`` to 10.
      - signoff ``reference`` in CI (2.26 % at ``tt_25c``)
+
+Review of the stage, temperature and output plan
+------------------------------------------------
+
+These cases were found by reading the stage, temperature and output sections of the plan before their issues were filed. Two probes found no fault. Device currents at 87.5 C interpolated from 75 and 100 C held within 0.03 %, and ngspice separates the two profile directions of the reversal case by 12.9 to 13.7 %, above the 10 % that the fault needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The STA readback held the wire delay of OpenSTA's ``dmp_ceff_elmore`` calculator to a hand Elmore delay within 10 %. That calculator passes the driver waveform through a single pole. On M4 into an INVx3_R pin it gives 73.8 ps against 84.1 ps Elmore at 200 um (-12 %) and 1453 ps against 1959 ps at 1 mm (-26 %), so a correct build would fail.
+     - high
+     - ``sta::find_elmore`` is held within 1 % of a hand Elmore delay that counts the pin capacitance (1959.39 ps against 1959.42 ps by hand at 1 mm). ``dmp_ceff_elmore`` is reported without a gate.
+     - ``unbuilt:sta_read`` and ``unbuilt:spef``
+   * - 15
+     - The signoff netlist (``$SIGNOFF_NETLIST``) has no ``dtemp`` parameter, so a reference deck that sets ``dtemp=125`` on a 150 C driver stops with "0 formal but 1 actual params". If zephrc's own copies in ``build/kit/`` are included first, ngspice ignores signoff's copy and the reference runs zephrc's rewrite.
+     - high
+     - The bench writes its own copy of each cell from the text of ``$SIGNOFF_NETLIST`` with ``dtemp`` added, and never includes ``build/kit/``. At ``.temp 25``, ``dtemp=125`` gives exactly the current of ``.temp 150`` (87.55 uA).
+     - ``unbuilt:stages`` and ``unbuilt:thermal_profile``
+   * - 16
+     - Unless ``corners`` narrows a spec row, signoff runs it at every corner of the limits file, even where no library was written. A fixed-temperature stage row at ``ss_100c`` needs SS models that the CI sample did not hold, so a clean CI fails.
+     - high
+     - Every verify row names its corners. Profile rows run at ``tt_25c``, and fixed-temperature rows run at ``tt_25c``, ``ss_100c`` and ``ff_0c``. The CI sample holds their cells at those corners.
+     - ``unbuilt:stages`` and ``unbuilt:thermal_profile``
+   * - 17
+     - ``setRC.tcl`` gives M1 1e-10 fF/um, a value that its own comment describes as patched up from a negative number. The file still parses, so an M1 wire would silently carry no capacitance.
+     - low
+     - A layer below 0.01 fF/um is refused, and the message quotes the file's comment.
+     - ``unbuilt:wire_rc``
+
+Review of the CI sample, the path reference and the noise playback
+------------------------------------------------------------------
+
+These cases were found by reading the CI sample and its budget, the path reference and the next four issues before they were filed. A probe found that NAND2xp5_R pin A draws 0.489 fF with its side input sensitising and 0.391 fF with it blocking, which supports holding off-path fanout gates in a sensitising state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The 2-core budget had no line for noise work. Fourteen immunity tables of 20 bisection steps take 5 to 10 minutes even with 48 receivers in a deck (4.3 s a step at a 2 ps ceiling). A 20-step playback takes as long again, and the ``bisection_bracket`` fault has to characterise again before it can be caught.
+     - high
+     - Noise characterisation, playback and the bracket fault each get a budget line. The CI noise sample is cut to INVx3_R pin A and AOI21xp5_R pin B at ``tt_25c`` and INVx3_R pin A at ``ss_100c`` and ``ff_0c``. Playback uses a short window search. Each issue holds its part to its line.
+     - ``unbuilt:immunity``, ``unbuilt:noise_playback`` and ``unbuilt:fault_bisection_bracket``. ``make check`` prints the wall time of each phase, which each issue quotes against its budget line.
+   * - 19
+     - A playback reference made by a fresh bisection with the same step count calls the characteriser's own routine. With the bracket fault planted, INVx3_R at 9 fF and 40 ps (true flip height 0.598 V) converges to 0.69999 V in both the model and the reference, so ``spec:noise`` passes and the fault is missed.
+     - high
+     - The playback search shares no code with the characteriser. It runs at the model's height plus and minus one and two bounds, then takes a few steps inside that window. The fault's build characterises at least one table again. The rule that a reference shares only the case parser now extends to the characteriser's search routines.
+     - ``unbuilt:noise_playback`` and ``unbuilt:fault_bisection_bracket``
+   * - 20
+     - The sample held stage drivers at ``tt_25c`` only, while TT profile cases put devices at 62 C or 150 C. The model's temperature range check then stops ``verify stages``, and the BUFx4f of the reversal case sits at 150 C.
+     - high
+     - The cells of a TT profile case are in the sample at every TT corner that its devices span. The reversal case is driven by three INVx3 in parallel.
+     - ``unbuilt:stages``, ``unbuilt:thermal_profile`` and ``unbuilt:fault_profile_reversed``
+   * - 21
+     - A fixed-temperature path row at ``ss_100c`` and ``ff_0c`` needs every cell of the mapped netlist at those corners, and characterising XOR2xp5 and MAJIxp5 there costs about 20 minutes on 2 cores.
+     - medium
+     - CI path cases use single-node cells only (INVx3, NAND2xp5, AOI21xp5). Paths through XOR2xp5 and MAJIxp5 are reported from the full run.
+     - ``unbuilt:timed_paths``
+   * - 22
+     - A sample whose L and SL libraries hold only INVx3 and BUFx4f cannot be mapped. ABC stops with "Library with only 2 cell classes cannot be used", which breaks the requirement that Yosys maps a small design with any library written.
+     - low
+     - Every library written in CI holds at least three cell functions, and Yosys maps with each of them.
+     - Every library that the ci variant writes holds INVx3, NAND2xp5 and AOI21xp5 (``characterise::variant::tests::every_ci_library_holds_three_functions``). The Yosys mapping itself stands as ``unbuilt:yosys``.

@@ -178,11 +178,11 @@ fn provenance(command: &str) -> String {
 
 #[derive(clap::Args)]
 struct Selection {
-    /// Corner, as named in the limits file
-    #[arg(long, default_value = "tt_25c")]
-    corner: String,
-    /// Build variant of the variants file, in place of --corner and --cells: its cells at each of its corners
-    #[arg(long, conflicts_with_all = ["corner", "cells"])]
+    /// Corner, as named in the limits file (tt_25c by default); with --variant, that corner of the variant only
+    #[arg(long)]
+    corner: Option<String>,
+    /// Build variant of the variants file, in place of --cells: its cells at each of its corners
+    #[arg(long, conflicts_with = "cells")]
     variant: Option<String>,
     /// Variants file
     #[arg(long, default_value = "variants.toml")]
@@ -190,39 +190,53 @@ struct Selection {
     /// Cells by kind, comma separated
     #[arg(long, value_delimiter = ',', default_value = "INVx3,BUFx4f,NAND2xp5,AOI21xp5,XOR2xp5,MAJIxp5")]
     cells: Vec<String>,
-    /// Flavours, comma separated
+    /// Flavours, comma separated; with --variant, those of its flavours that are named here
     #[arg(long, value_delimiter = ',', default_value = "R,L,SL")]
     flavours: Vec<String>,
 }
 
 impl Selection {
+    fn corner_name(&self) -> &str {
+        self.corner.as_deref().unwrap_or("tt_25c")
+    }
+
     fn requests(&self) -> Result<Vec<Request<'static>>> {
-        requests(&self.flavours, &self.cells)
+        let flavours = self.flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
+        let entries: Vec<variant::Entry> = self.cells.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect();
+        requests(&flavours, &entries)
     }
 
     /// Corners and the requests at each: the variant's, or the one corner and the cells given
     fn plan(&self, limits: &std::path::Path) -> Result<Vec<(corner::Corner, Vec<Request<'static>>)>> {
         match &self.variant {
-            None => Ok(vec![(corner::find_corner(limits, &self.corner)?, self.requests()?)]),
+            None => Ok(vec![(corner::find_corner(limits, self.corner_name())?, self.requests()?)]),
             Some(name) => {
                 let corners = corner::read_corners(limits)?;
                 let variant = variant::read_variant(&self.variants, name, &corners)?;
+                let flavours = self.flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
+                if let Some(only) = &self.corner {
+                    anyhow::ensure!(!variant.cells(only).is_empty(), "variant {name} builds nothing at corner {only}");
+                }
                 variant
                     .corners
                     .iter()
-                    .map(|(corner, kinds)| Ok((corner::find_corner(limits, corner)?, requests(&self.flavours, kinds)?)))
+                    .filter(|(corner, _)| self.corner.as_ref().is_none_or(|only| only == corner))
+                    .map(|(corner, entries)| Ok((corner::find_corner(limits, corner)?, requests(&flavours, entries)?)))
                     .collect()
             }
         }
     }
 }
 
-fn requests(flavours: &[String], kinds: &[String]) -> Result<Vec<Request<'static>>> {
+/// Requests in flavour order, each cell kind in the flavours that both its entry and `flavours` name
+fn requests(flavours: &[Flavour], entries: &[variant::Entry]) -> Result<Vec<Request<'static>>> {
     let mut requests = Vec::new();
-    for flavour in flavours {
-        let flavour = Flavour::parse(flavour)?;
-        for cell in kinds {
-            requests.push(Request { flavour, kind: cells::find(cell)? });
+    for &flavour in flavours {
+        for entry in entries.iter().filter(|entry| entry.builds(flavour)) {
+            let kind = cells::find(&entry.kind)?;
+            if !requests.iter().any(|known: &Request| known.flavour == flavour && known.kind.base == kind.base) {
+                requests.push(Request { flavour, kind });
+            }
         }
     }
     Ok(requests)
@@ -235,6 +249,18 @@ fn emit(text: &str, path: Option<PathBuf>) -> Result<()> {
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         eprintln!("wrote {}", path.display());
     }
+    Ok(())
+}
+
+/// Print a phase's wall time as `make check` does, and append it to the build's phase log
+fn phase(build: &std::path::Path, name: &str, elapsed: std::time::Duration) -> Result<()> {
+    use std::io::Write;
+    let line = format!("phase {name}: {:.0} s", elapsed.as_secs_f64());
+    eprintln!("{line}");
+    std::fs::create_dir_all(build)?;
+    let path = build.join("phases.log");
+    let mut log = std::fs::OpenOptions::new().create(true).append(true).open(&path).with_context(|| format!("cannot write {}", path.display()))?;
+    writeln!(log, "{line}")?;
     Ok(())
 }
 
@@ -269,6 +295,7 @@ fn run(cli: Cli) -> Result<()> {
                 let corner_started = std::time::Instant::now();
                 let written = characterise::characterise(&kit, &corner, &requests, &options)?;
                 eprintln!("characterised {} cells at {} in {:.1} s", written.len(), corner.label(), corner_started.elapsed().as_secs_f64());
+                phase(&cli.build, &format!("characterise {}", corner.name), corner_started.elapsed())?;
                 count += written.len();
             }
             eprintln!("characterised {count} cells in {:.1} s", started.elapsed().as_secs_f64());
@@ -295,6 +322,7 @@ fn run(cli: Cli) -> Result<()> {
                 pictures.display()
             );
             let text = kit_error::report(&corner, &entries, &arcs, median, &header, &pictures)?;
+            eprintln!("kit median at {corner}: {median:.2} % over {} entries", entries.len());
             emit(&text, report)?;
             Ok(())
         }
@@ -353,11 +381,13 @@ fn run(cli: Cli) -> Result<()> {
             for (corner, requests) in &plan {
                 let mut cells: Vec<(Flavour, (CellModel, Vec<liberty::PinTables>))> =
                     requests.iter().map(|request| (request.flavour, solved.next().expect("one result per model"))).collect();
-                for flavour in &selection.flavours {
-                    let flavour = Flavour::parse(flavour)?;
+                for flavour in Flavour::ALL {
                     let (mine, rest): (Vec<_>, Vec<_>) = cells.into_iter().partition(|(known, _)| *known == flavour);
                     cells = rest;
                     let mine: Vec<(CellModel, Vec<liberty::PinTables>)> = mine.into_iter().map(|(_, cell)| cell).collect();
+                    if mine.is_empty() {
+                        continue;
+                    }
                     let name = format!("zephrc_{}_{}", flavour.name(), corner.name);
                     let header = liberty::LibraryHeader {
                         name: &name,
@@ -378,7 +408,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Verify { what: Verify::Arcs { selection, report, jobs } } => {
             let kit = Kit::open(&cli.kit)?;
-            let corner = corner::find_corner(&cli.limits, &selection.corner)?;
+            let corner = corner::find_corner(&cli.limits, selection.corner_name())?;
             let mut models = Vec::new();
             for request in selection.requests()? {
                 let cell = request.cell();
@@ -420,7 +450,9 @@ fn run(cli: Cli) -> Result<()> {
             let (delay, slew) = (stage("delay")?, stage("slew")?);
             anyhow::ensure!(delay == slew, "the [stages] bounds of delay and slew differ, and this comparison holds both to one");
             let mut tasks = Vec::new();
-            for request in requests(&flavours, &cells)? {
+            let flavours = flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
+            let entries: Vec<variant::Entry> = cells.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect();
+            for request in requests(&flavours, &entries)? {
                 let cell = request.cell();
                 let mut models = Vec::new();
                 for known in &corners {

@@ -16,17 +16,18 @@ x1 {{ports}} {{cell}}
 
 .control
 compose inputs values {{inputs}}
-compose levels values {{levels}}
+compose nodes values {{nodes}}
+compose outputs values {{outputs}}
 let w = 2 * pi * {{frequency}}
 let i = 0
 while i < length(inputs)
   let j = 0
-  while j < length(levels)
+  while j < length(nodes)
     let k = 0
-    while k < length(levels)
+    while k < length(outputs)
       let vi = inputs[i]
-      let vn = levels[j]
-      let vo = levels[k]
+      let vn = nodes[j]
+      let vo = outputs[k]
       alter vin dc = vi
       alter vnode dc = vn
       alter vout dc = vo

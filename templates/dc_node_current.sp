@@ -22,7 +22,7 @@ let i = 0
 while i < length(inputs)
   let vi = inputs[i]
   alter vin dc = vi
-  dc vout {{start}} {{stop}} {{step}} vnode {{start}} {{stop}} {{step}}
+  dc vout {{start}} {{stop}} {{step}} vnode {{node_start}} {{node_stop}} {{step}}
   wrdata dc_node_current.txt v(in) v(node) i(vout) i(vnode)
   destroy all
   let i = i + 1

@@ -30,6 +30,10 @@ pub struct Options {
     pub node_current_step: f64,
     /// Grid step of the coupling tables of stages with an internal node (V)
     pub node_capacitance_step: f64,
+    /// Reach of the node axis of stages with an internal node beyond each rail, as a share of VDD
+    pub node_margin: f64,
+    /// Grid steps between the input points of node tables beyond the rails: current, then coupling
+    pub node_input_strides: (usize, usize),
     /// Model every arc with one node, ignoring the cell table's internal nodes, for comparison
     pub single_node: bool,
     /// Frequency of the small-signal capacitance runs (Hz)
@@ -50,6 +54,8 @@ impl Options {
             capacitance_step: 0.1,
             node_current_step: 0.035,
             node_capacitance_step: 0.175,
+            node_margin: 0.25,
+            node_input_strides: (3, 2),
             single_node: false,
             frequency: 1e9,
             input_slew: 20.0,
@@ -69,6 +75,36 @@ pub fn voltage_grid(vdd: f64, step: f64) -> Result<Vec<f64>> {
 
 fn round_mv(value: f64) -> f64 {
     (value * 1e6).round() / 1e6
+}
+
+/// Points of `grid` from the last one at or below `low` to the first one at or above `high`
+pub fn span(grid: &[f64], low: f64, high: f64) -> Result<Vec<f64>> {
+    let tolerance = 1e-9;
+    let first = grid.iter().rposition(|&point| point <= low + tolerance).with_context(|| format!("the grid starts above {low} V"))?;
+    let last = grid.iter().position(|&point| point >= high - tolerance).with_context(|| format!("the grid ends below {high} V"))?;
+    Ok(grid[first..=last].to_vec())
+}
+
+/// Points of `grid` inside [low, high], and outside it every `stride`-th point counted from the
+/// nearest one inside, with both ends of the grid
+pub fn coarse_outside(grid: &[f64], low: f64, high: f64, stride: usize) -> Result<Vec<f64>> {
+    ensure!(stride >= 1, "a stride must be at least one grid step");
+    let inside = span(grid, low, high)?;
+    let first = grid.iter().position(|&point| point == inside[0]).expect("a span lies on its grid");
+    let last = first + inside.len() - 1;
+    let keep = |index: usize| {
+        index == 0 || index == grid.len() - 1 || (first..=last).contains(&index) || (index < first && (first - index) % stride == 0) || (index > last && (index - last) % stride == 0)
+    };
+    Ok(grid.iter().enumerate().filter(|&(index, _)| keep(index)).map(|(_, &point)| point).collect())
+}
+
+/// Axes (input, node, output) of a node table on `grid`. Input points beyond the rails are
+/// thinned, and the node axis stops `margin` of VDD beyond each rail, because an internal node
+/// follows the cell's own stage and no wire couples into it.
+pub fn node_axes(grid: &[f64], vdd: f64, margin: f64, stride: usize) -> Result<[Vec<f64>; 3]> {
+    let inputs = coarse_outside(grid, 0.0, vdd, stride)?;
+    let nodes = span(grid, -margin * vdd, (1.0 + margin) * vdd)?;
+    Ok([inputs, nodes, grid.to_vec()])
 }
 
 /// One cell of one flavour to characterise
@@ -104,8 +140,10 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     let kit_folder = build.join("kit");
     let current_grid = voltage_grid(corner.vdd, options.current_step)?;
     let capacitance_grid = voltage_grid(corner.vdd, options.capacitance_step)?;
-    let node_current_grid = voltage_grid(corner.vdd, options.node_current_step)?;
-    let node_capacitance_grid = voltage_grid(corner.vdd, options.node_capacitance_step)?;
+    let node_current_axes =
+        node_axes(&voltage_grid(corner.vdd, options.node_current_step)?, corner.vdd, options.node_margin, options.node_input_strides.0)?;
+    let node_capacitance_axes =
+        node_axes(&voltage_grid(corner.vdd, options.node_capacitance_step)?, corner.vdd, options.node_margin, options.node_input_strides.1)?;
 
     // plan jobs, with decks that start from rest for transients whose operating point ngspice cannot find
     let mut plans = Vec::new();
@@ -144,16 +182,16 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
         for (pin, side, tag) in &arcs {
             if let Some((exposed, path, node)) = nodes.get(tag) {
                 let with_node = DeckBase { netlist: exposed, netlist_path: path, node: Some(node), ..base };
-                for (chunk, inputs) in split_even(&node_current_grid, options.workers).iter().enumerate() {
+                for (chunk, inputs) in split_even(&node_current_axes[0], options.workers).iter().enumerate() {
                     jobs.push(Job {
                         name: format!("{cell}_{tag}_dcnode{chunk}"),
-                        deck: with_node.dc_node_deck(pin, side, inputs, &node_current_grid, options)?,
+                        deck: with_node.dc_node_deck(pin, side, inputs, &node_current_axes, options)?,
                     });
                 }
-                for (chunk, inputs) in split_even(&node_capacitance_grid, options.workers).iter().enumerate() {
+                for (chunk, inputs) in split_even(&node_capacitance_axes[0], options.workers).iter().enumerate() {
                     jobs.push(Job {
                         name: format!("{cell}_{tag}_acnode{chunk}"),
-                        deck: with_node.ac_node_deck(pin, side, inputs, &node_capacitance_grid, options)?,
+                        deck: with_node.ac_node_deck(pin, side, inputs, &node_capacitance_axes, options)?,
                     });
                 }
                 continue;
@@ -203,8 +241,8 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
             let stage = match plan.nodes.get(tag) {
                 Some((_, _, node)) => {
                     let (node_current, output_current) =
-                        read_node_currents(&chunks(&format!("{}_{tag}_dcnode", plan.cell)), &node_current_grid)?;
-                    let coupling = read_node_coupling(&chunks(&format!("{}_{tag}_acnode", plan.cell)), &node_capacitance_grid)?;
+                        read_node_currents(&chunks(&format!("{}_{tag}_dcnode", plan.cell)), &node_current_axes)?;
+                    let coupling = read_node_coupling(&chunks(&format!("{}_{tag}_acnode", plan.cell)), &node_capacitance_axes)?;
                     Stage::Node(std::sync::Arc::new(NodeTables { node: node.clone(), node_current, output_current, coupling }))
                 }
                 None => {
@@ -362,23 +400,28 @@ impl DeckBase<'_> {
         spice::fill(spice::template("ac_capacitance")?, &fields)
     }
 
-    fn dc_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], grid: &[f64], options: &Options) -> Result<String> {
+    /// DC node deck at `inputs`, sweeping the node and output axes of `axes`, each evenly spaced
+    fn dc_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], axes: &[Vec<f64>; 3], options: &Options) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
         fields.insert("arc", arc_label(pin, side));
         fields.insert("node", self.node.context("a node deck needs a node")?.to_string());
         fields.insert("inputs", bracketed(inputs));
-        fields.insert("start", format!("{}", grid[0]));
-        fields.insert("stop", format!("{}", grid[grid.len() - 1]));
+        let [_, nodes, outputs] = axes;
+        fields.insert("node_start", format!("{}", nodes[0]));
+        fields.insert("node_stop", format!("{}", nodes[nodes.len() - 1]));
+        fields.insert("start", format!("{}", outputs[0]));
+        fields.insert("stop", format!("{}", outputs[outputs.len() - 1]));
         fields.insert("step", format!("{}", options.node_current_step));
         spice::fill(spice::template("dc_node_current")?, &fields)
     }
 
-    fn ac_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], levels: &[f64], options: &Options) -> Result<String> {
+    fn ac_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], axes: &[Vec<f64>; 3], options: &Options) -> Result<String> {
         let mut fields = self.fields(pin, side)?;
         fields.insert("arc", arc_label(pin, side));
         fields.insert("node", self.node.context("a node deck needs a node")?.to_string());
         fields.insert("inputs", bracketed(inputs));
-        fields.insert("levels", bracketed(levels));
+        fields.insert("nodes", bracketed(&axes[1]));
+        fields.insert("outputs", bracketed(&axes[2]));
         fields.insert("frequency", format!("{:e}", options.frequency));
         spice::fill(spice::template("ac_node_capacitance")?, &fields)
     }
@@ -508,36 +551,35 @@ fn locate(grid: &[f64], value: f64) -> Result<usize> {
 }
 
 /// Node and output current tables (mA) over (Vin, Vnode, Vout) from the DC runs of one arc
-pub fn read_node_currents(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Table, Table)> {
+pub fn read_node_currents(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Result<(Table, Table)> {
     ensure!(!runs.is_empty(), "no DC node runs");
-    let count = grid.len();
-    let mut node = vec![f64::NAN; count * count * count];
+    let [inputs, nodes, outputs] = axes;
+    let mut node = vec![f64::NAN; inputs.len() * nodes.len() * outputs.len()];
     let mut output = node.clone();
     for run in runs {
         let path = run.folder.join("dc_node_current.txt");
         for row in spice::read_wrdata(&path, 5)? {
-            let index = (locate(grid, row[1])? * count + locate(grid, row[2])?) * count + locate(grid, row[0])?;
+            let index = (locate(inputs, row[1])? * nodes.len() + locate(nodes, row[2])?) * outputs.len() + locate(outputs, row[0])?;
             ensure!(node[index].is_nan(), "{}: point {} {} {} appears twice", path.display(), row[1], row[2], row[0]);
             output[index] = row[3] * 1e3;
             node[index] = row[4] * 1e3;
         }
     }
     if let Some(index) = node.iter().position(|value| value.is_nan()) {
-        let (input, rest) = (index / (count * count), index % (count * count));
-        bail!("DC node runs left the point {} {} {} without a value", grid[input], grid[rest / count], grid[rest % count]);
+        let [input, level, out] = unflatten(axes, index);
+        bail!("DC node runs left the point {input} {level} {out} without a value");
     }
-    let axes = vec![grid.to_vec(), grid.to_vec(), grid.to_vec()];
-    Ok((Table::new(axes.clone(), node)?, Table::new(axes, output)?))
+    Ok((Table::new(axes.to_vec(), node)?, Table::new(axes.to_vec(), output)?))
 }
 
 /// Coupling tables (fF) over (Vin, Vnode, Vout) from the AC runs of one arc
-pub fn read_node_coupling(runs: &[&spice::Finished], grid: &[f64]) -> Result<[Table; 6]> {
+pub fn read_node_coupling(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Result<[Table; 6]> {
     ensure!(!runs.is_empty(), "no AC node runs");
-    let count = grid.len();
-    let mut values = vec![vec![f64::NAN; count * count * count]; 6];
+    let [inputs, nodes, outputs] = axes;
+    let mut values = vec![vec![f64::NAN; inputs.len() * nodes.len() * outputs.len()]; 6];
     for run in runs {
         for row in spice::echo_values(&run.log, "zk", 9).with_context(|| format!("in {}", run.folder.display()))? {
-            let index = (locate(grid, row[0])? * count + locate(grid, row[1])?) * count + locate(grid, row[2])?;
+            let index = (locate(inputs, row[0])? * nodes.len() + locate(nodes, row[1])?) * outputs.len() + locate(outputs, row[2])?;
             ensure!(values[0][index].is_nan(), "{}: AC point {} {} {} appears twice", run.folder.display(), row[0], row[1], row[2]);
             for (table, value) in values.iter_mut().zip(&row[3..]) {
                 table[index] = value * 1e15;
@@ -545,12 +587,19 @@ pub fn read_node_coupling(runs: &[&spice::Finished], grid: &[f64]) -> Result<[Ta
         }
     }
     if let Some(index) = values[0].iter().position(|value| value.is_nan()) {
-        let (input, rest) = (index / (count * count), index % (count * count));
-        bail!("AC node runs left the point {} {} {} without a value", grid[input], grid[rest / count], grid[rest % count]);
+        let [input, level, out] = unflatten(axes, index);
+        bail!("AC node runs left the point {input} {level} {out} without a value");
     }
-    let axes = vec![grid.to_vec(), grid.to_vec(), grid.to_vec()];
-    let tables: Vec<Table> = values.into_iter().map(|table| Table::new(axes.clone(), table)).collect::<Result<_>>()?;
+    let tables: Vec<Table> = values.into_iter().map(|table| Table::new(axes.to_vec(), table)).collect::<Result<_>>()?;
     Ok(tables.try_into().expect("six coupling tables"))
+}
+
+/// Voltages of a flat index into a table over `axes`
+fn unflatten(axes: &[Vec<f64>; 3], index: usize) -> [f64; 3] {
+    let (count_node, count_output) = (axes[1].len(), axes[2].len());
+    let input = index / (count_node * count_output);
+    let rest = index % (count_node * count_output);
+    [axes[0][input], axes[1][rest / count_output], axes[2][rest % count_output]]
 }
 
 /// Input capacitance (fF) from the transient run, as charge over swing: over the whole swing and
@@ -816,20 +865,23 @@ mod tests {
         let path = fake.path.with_extension("n.sp");
         std::fs::write(&path, &exposed.text).unwrap();
         let base = DeckBase { netlist: &exposed, netlist_path: &path, node: Some("n"), ..fake.base() };
-        let options = Options { node_current_step: 0.35, node_capacitance_step: 0.35, ..Options::new(Path::new("build"), 2) };
-        let grid = voltage_grid(0.7, 0.35).unwrap();
+        let options = Options { node_current_step: 0.175, node_capacitance_step: 0.175, ..Options::new(Path::new("build"), 2) };
+        let axes = node_axes(&voltage_grid(0.7, 0.175).unwrap(), 0.7, 0.25, 2).unwrap();
+        assert_eq!(axes.each_ref().map(Vec::len), [7, 7, 9]);
         let mut jobs = Vec::new();
-        for (index, inputs) in split_even(&grid, 2).iter().enumerate() {
-            jobs.push(Job { name: format!("dc{index}"), deck: base.dc_node_deck("A", &[], inputs, &grid, &options).unwrap() });
-            jobs.push(Job { name: format!("ac{index}"), deck: base.ac_node_deck("A", &[], inputs, &grid, &options).unwrap() });
+        for (index, inputs) in split_even(&axes[0], 2).iter().enumerate() {
+            jobs.push(Job { name: format!("dc{index}"), deck: base.dc_node_deck("A", &[], inputs, &axes, &options).unwrap() });
+            jobs.push(Job { name: format!("ac{index}"), deck: base.ac_node_deck("A", &[], inputs, &axes, &options).unwrap() });
         }
         let runs = fake.pool.run("node", jobs).unwrap();
         let pick = |prefix: &str| -> Vec<&spice::Finished> { runs.iter().filter(|run| run.name.starts_with(prefix)).collect() };
-        let (node, output) = read_node_currents(&pick("dc"), &grid).unwrap();
-        let coupling = read_node_coupling(&pick("ac"), &grid).unwrap();
+        let (node, output) = read_node_currents(&pick("dc"), &axes).unwrap();
+        let coupling = read_node_coupling(&pick("ac"), &axes).unwrap();
+        assert_eq!(node.axes, axes.to_vec());
 
         // currents by Ohm's law (mA), in the node and the output, off the grid in all three axes
-        for [vin, vnode, vout] in [[0.7, 0.0, 0.35], [-0.35, 1.05, 0.0], [0.2, 0.45, 0.6]] {
+        // and in the thinned input interval beyond the rail
+        for [vin, vnode, vout] in [[0.7, 0.0, 0.35], [-0.35, 0.875, 0.0], [0.2, 0.45, 0.6], [-0.2, 0.8, 1.0]] {
             let into_node = (vin - vnode) / 10.0 + (vout - vnode) / 20.0;
             let into_output = (vnode - vout) / 20.0;
             let (got_node, got_output) = (node.at(&[vin, vnode, vout]).unwrap(), output.at(&[vin, vnode, vout]).unwrap());
@@ -844,9 +896,39 @@ mod tests {
             assert!(table.values.iter().all(|got| (got - value).abs() < 1e-4), "{value}");
         }
 
-        // a lost run leaves points without a value
-        assert!(read_node_currents(&pick("dc0"), &grid).is_err());
-        assert!(read_node_coupling(&pick("ac1"), &grid).is_err());
+        // a node past the axis is an error, and a lost run leaves points without a value
+        assert!(node.at(&[0.35, 0.9, 0.35]).is_err());
+        assert!(read_node_currents(&pick("dc0"), &axes).is_err());
+        assert!(read_node_coupling(&pick("ac1"), &axes).is_err());
+    }
+
+    #[test]
+    fn node_axes_keep_the_rails_and_thin_the_ends() {
+        // at each corner's VDD the rails lie on every axis, and the ends of the grid are kept
+        for (vdd, inputs, nodes) in [(0.7, 29, 31), (0.63, 25, 29), (0.77, 31, 35)] {
+            let grid = voltage_grid(vdd, 0.035).unwrap();
+            let [input, node, output] = node_axes(&grid, vdd, 0.25, 3).unwrap();
+            println!("VDD {vdd}: {} inputs from {} to {}, {} nodes from {} to {}, {} outputs", input.len(), input[0], input[input.len() - 1], node.len(), node[0], node[node.len() - 1], output.len());
+            assert_eq!((input.len(), node.len(), output), (inputs, nodes, grid.clone()));
+            assert_eq!((input[0], input[input.len() - 1]), (grid[0], grid[grid.len() - 1]));
+            for rail in [0.0, vdd] {
+                assert!(input.iter().chain(&node).filter(|&&point| (point - rail).abs() < 1e-9).count() == 2, "rail {rail}");
+            }
+            assert!(node[0] <= -0.25 * vdd && node[0] > -0.25 * vdd - 0.035);
+            assert!(node[node.len() - 1] >= 1.25 * vdd && node[node.len() - 1] < 1.25 * vdd + 0.035);
+
+            // inside the rails the input keeps every point, beyond them every third
+            let below: Vec<f64> = input.iter().copied().filter(|&point| point < 0.0).collect();
+            assert!(below.windows(2).all(|pair| pair[1] - pair[0] <= 3.0 * 0.035 + 1e-9));
+            assert!(input.windows(2).filter(|pair| pair[0] >= 0.0 && pair[1] <= vdd).all(|pair| (pair[1] - pair[0] - 0.035).abs() < 1e-9));
+        }
+
+        // a stride of one keeps the whole grid, and a span outside the grid fails
+        let grid = voltage_grid(0.7, 0.035).unwrap();
+        assert_eq!(coarse_outside(&grid, 0.0, 0.7, 1).unwrap(), grid);
+        assert!(coarse_outside(&grid, 0.0, 0.7, 0).is_err());
+        assert!(span(&grid, -0.4, 0.7).is_err());
+        assert!(span(&grid, 0.0, 1.1).is_err());
     }
 
     #[test]
@@ -987,6 +1069,26 @@ mod tests {
             // its own), and without that deck its batch fails
             let at_zero = corner == "ff_0c";
             assert_eq!((runs[0].from_rest, runs[1].from_rest), (at_zero, false), "{corner}");
+
+            // the batch's job list, run line by line from a shell, makes the same runs
+            if at_zero {
+                let list = std::fs::read_to_string(cell.pool.root.join("transients.jobs")).unwrap();
+                assert_eq!(list.lines().count(), 2);
+                for (line, pooled) in list.lines().zip(&runs) {
+                    for stale in ["run.log", "first_attempt.log", "first_attempt.sp", "input_capacitance.txt"] {
+                        let _ = std::fs::remove_file(pooled.folder.join(stale));
+                    }
+                    std::fs::write(pooled.folder.join("deck.sp"), &jobs.iter().find(|job| job.name == pooled.name).unwrap().deck).unwrap();
+                    let status = std::process::Command::new("bash").args(["-c", line]).status().unwrap();
+                    assert!(status.success(), "{line}");
+                    let log = std::fs::read_to_string(pooled.folder.join("run.log")).unwrap();
+                    assert!(spice::find_problem(&log).is_none(), "{}", pooled.name);
+                    assert_eq!(pooled.folder.join("first_attempt.log").exists(), pooled.from_rest, "{}", pooled.name);
+                }
+                let listed = read_input_capacitance(&spice::Finished { log: std::fs::read_to_string(runs[0].folder.join("run.log")).unwrap(), ..runs[0].clone() }, vdd).unwrap();
+                println!("{corner} from the job list: {listed:?}");
+                assert_eq!(listed, transient);
+            }
             assert_eq!(cell.pool.run("transients", jobs).is_err(), at_zero, "{corner}");
         }
     }

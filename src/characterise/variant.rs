@@ -1,21 +1,52 @@
 //! Build variants: which cells each variant builds at each corner
 
 use super::cells;
+use crate::kit::Flavour;
 use super::corner::Corner;
 use anyhow::{Context, Result, bail, ensure};
 use std::path::Path;
+
+/// One cell kind that a variant builds at a corner, in the flavours it names
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub kind: String,
+    pub flavours: Vec<Flavour>,
+}
+
+impl Entry {
+    /// Read "INVx3" (every flavour) or "BUFx4f_R" (one flavour)
+    pub fn parse(text: &str) -> Result<Entry> {
+        if cells::find(text).is_ok() {
+            return Ok(Entry { kind: text.to_string(), flavours: Flavour::ALL.to_vec() });
+        }
+        let (kind, flavour) = text
+            .rsplit_once('_')
+            .with_context(|| format!("{text} is neither a cell kind nor a kind with a flavour such as INVx3_R"))?;
+        cells::find(kind)?;
+        Ok(Entry { kind: kind.to_string(), flavours: vec![Flavour::parse(flavour)?] })
+    }
+
+    pub fn builds(&self, flavour: Flavour) -> bool {
+        self.flavours.contains(&flavour)
+    }
+}
 
 /// Cells of one variant at each corner, in the order of the limits file
 #[derive(Clone, Debug, PartialEq)]
 pub struct Variant {
     pub name: String,
-    pub corners: Vec<(String, Vec<String>)>,
+    pub corners: Vec<(String, Vec<Entry>)>,
 }
 
 impl Variant {
-    /// Cell kinds built at `corner`, empty where the variant builds none
-    pub fn cells(&self, corner: &str) -> &[String] {
+    /// Cell kinds built at `corner` with their flavours, empty where the variant builds none
+    pub fn cells(&self, corner: &str) -> &[Entry] {
         self.corners.iter().find(|(name, _)| name == corner).map(|(_, cells)| cells.as_slice()).unwrap_or(&[])
+    }
+
+    /// Whether the variant builds `kind` in `flavour` at `corner`
+    pub fn builds(&self, corner: &str, kind: &str, flavour: Flavour) -> bool {
+        self.cells(corner).iter().any(|entry| entry.kind == kind && entry.builds(flavour))
     }
 }
 
@@ -34,17 +65,27 @@ pub fn parse_variant(text: &str, name: &str, corners: &[Corner]) -> Result<Varia
     for corner in corners {
         let Some(list) = section.get(&corner.name) else { continue };
         let list = list.as_array().with_context(|| format!("variant '{name}' corner {} is not a list of cells", corner.name))?;
-        let mut kinds = Vec::new();
-        for entry in list {
-            let kind = entry.as_str().with_context(|| format!("variant '{name}' corner {}: {entry} is not a cell name", corner.name))?;
-            cells::find(kind).with_context(|| format!("variant '{name}' corner {}", corner.name))?;
-            ensure!(!kinds.iter().any(|known| known == kind), "variant '{name}' lists {kind} twice at {}", corner.name);
-            kinds.push(kind.to_string());
+        let mut entries: Vec<Entry> = Vec::new();
+        for item in list {
+            let text = item.as_str().with_context(|| format!("variant '{name}' corner {}: {item} is not a cell name", corner.name))?;
+            let entry = Entry::parse(text).with_context(|| format!("variant '{name}' corner {}", corner.name))?;
+
+            // merge flavours of one kind listed apart, refusing any listed twice
+            match entries.iter_mut().find(|known| known.kind == entry.kind) {
+                Some(known) => {
+                    for flavour in entry.flavours {
+                        ensure!(!known.builds(flavour), "variant '{name}' lists {}_{flavour} twice at {}", entry.kind, corner.name);
+                        known.flavours.push(flavour);
+                    }
+                    known.flavours.sort_by_key(|flavour| Flavour::ALL.iter().position(|known| known == flavour));
+                }
+                None => entries.push(entry),
+            }
         }
-        if kinds.is_empty() {
+        if entries.is_empty() {
             bail!("variant '{name}' lists no cell at {}", corner.name);
         }
-        result.push((corner.name.clone(), kinds));
+        result.push((corner.name.clone(), entries));
     }
     ensure!(!result.is_empty(), "variant '{name}' builds no corner");
     Ok(Variant { name: name.to_string(), corners: result })
@@ -68,24 +109,62 @@ mod tests {
     fn project_variants_read() {
         let ci = read_variant(Path::new("variants.toml"), "ci", &corners()).unwrap();
         let full = read_variant(Path::new("variants.toml"), "full", &corners()).unwrap();
-        assert_eq!(ci.cells("tt_25c").len(), 6);
         assert_eq!(full.corners.len(), 8);
-        assert!(full.corners.iter().all(|(_, cells)| cells.len() == 6));
-        for (_, cells) in &ci.corners {
-            assert!(cells.iter().any(|cell| cell == "INVx3") && cells.iter().any(|cell| cell == "BUFx4f"));
+        assert!(full.corners.iter().all(|(_, cells)| cells.len() == 6 && cells.iter().all(|entry| entry.flavours == Flavour::ALL)));
+        assert_eq!(ci.corners.len(), 8);
+        for (corner, _) in &ci.corners {
+            for flavour in Flavour::ALL {
+                assert!(ci.builds(corner, "INVx3", flavour), "INVx3_{flavour} at {corner}");
+            }
         }
+        for kind in ["INVx3", "BUFx4f", "NAND2xp5", "AOI21xp5"] {
+            assert!(ci.builds("tt_25c", kind, Flavour::R), "{kind}_R at tt_25c");
+        }
+    }
+
+    /// Yosys's ABC refuses a library with fewer than three cell functions, and CI maps with each.
+    #[test]
+    fn every_ci_library_holds_three_functions() {
+        let ci = read_variant(Path::new("variants.toml"), "ci", &corners()).unwrap();
+        for (corner, entries) in &ci.corners {
+            for flavour in Flavour::ALL {
+                let functions: std::collections::BTreeSet<&str> = entries
+                    .iter()
+                    .filter(|entry| entry.builds(flavour))
+                    .map(|entry| cells::find(&entry.kind).unwrap().function)
+                    .collect();
+                println!("zephrc_{flavour}_{corner}: {} functions", functions.len());
+                assert!(functions.len() >= 3, "zephrc_{flavour}_{corner} holds {} cell functions", functions.len());
+            }
+        }
+    }
+
+    #[test]
+    fn flavours_per_cell() {
+        let corners = corners();
+        let variant = parse_variant("[a]\ntt_25c = [\"INVx3\", \"BUFx4f_R\", \"NAND2xp5_SL\", \"NAND2xp5_L\"]\n", "a", &corners).unwrap();
+        let cells = variant.cells("tt_25c");
+        assert_eq!(cells[0], Entry { kind: "INVx3".into(), flavours: Flavour::ALL.to_vec() });
+        assert_eq!(cells[1], Entry { kind: "BUFx4f".into(), flavours: vec![Flavour::R] });
+        assert_eq!(cells[2], Entry { kind: "NAND2xp5".into(), flavours: vec![Flavour::L, Flavour::SL] });
+        assert!(variant.builds("tt_25c", "BUFx4f", Flavour::R) && !variant.builds("tt_25c", "BUFx4f", Flavour::L));
+        assert!(!variant.builds("ff_0c", "INVx3", Flavour::R));
     }
 
     #[test]
     fn bad_variants_fail() {
         let corners = corners();
-        assert_eq!(parse_variant("[a]\ntt_25c = [\"INVx3\"]\n", "a", &corners).unwrap().cells("tt_25c"), ["INVx3".to_string()]);
+        assert_eq!(parse_variant("[a]\ntt_25c = [\"INVx3\"]\n", "a", &corners).unwrap().cells("tt_25c")[0].kind, "INVx3");
         assert!(parse_variant("[a]\ntt_25c = [\"INVx3\"]\n", "a", &corners).unwrap().cells("ff_0c").is_empty());
         let cases = [
             ("[a]\ntt_25c = [\"INVx3\"]\n", "b", "no variant 'b'"),
             ("[a]\ntt_99c = [\"INVx3\"]\n", "a", "tt_99c"),
             ("[a]\ntt_25c = [\"INVx9\"]\n", "a", "INVx9"),
+            ("[a]\ntt_25c = [\"INVx3_Q\"]\n", "a", "unknown flavour 'Q'"),
+            ("[a]\ntt_25c = [\"INVx9_R\"]\n", "a", "INVx9"),
             ("[a]\ntt_25c = [\"INVx3\", \"INVx3\"]\n", "a", "twice"),
+            ("[a]\ntt_25c = [\"INVx3\", \"INVx3_L\"]\n", "a", "INVx3_L twice"),
+            ("[a]\ntt_25c = [\"INVx3_R\", \"INVx3_R\"]\n", "a", "INVx3_R twice"),
             ("[a]\ntt_25c = []\n", "a", "no cell"),
             ("[a]\ntt_25c = \"INVx3\"\n", "a", "not a list"),
             ("[a]\n", "a", "no corner"),

@@ -16,9 +16,8 @@ pub struct StageTables {
 
 impl StageModel for StageTables {
     fn current(&self, vin: f64, vout: f64) -> Result<(f64, f64, f64)> {
-        let value = self.current.at(&[vin, vout])?;
-        let gradient = self.current.gradient(&[vin, vout])?;
-        Ok((value, gradient[0], gradient[1]))
+        let (value, [by_input, by_output]) = self.current.at_with_gradient(&[vin, vout])?;
+        Ok((value, by_input, by_output))
     }
 
     fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)> {
@@ -50,11 +49,7 @@ pub struct NodeTables {
 
 impl NodeStageModel for NodeTables {
     fn currents(&self, volts: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]> {
-        let read = |table: &Table| -> Result<(f64, [f64; 3])> {
-            let gradient = table.gradient(&volts)?;
-            Ok((table.at(&volts)?, [gradient[0], gradient[1], gradient[2]]))
-        };
-        Ok([read(&self.node_current)?, read(&self.output_current)?])
+        Ok([self.node_current.at_with_gradient(&volts)?, self.output_current.at_with_gradient(&volts)?])
     }
 
     fn coupling(&self, volts: [f64; 3]) -> Result<[[f64; 3]; 2]> {

@@ -99,6 +99,15 @@ impl Table {
         Ok(self.blend(&cells))
     }
 
+    /// Interpolated value and its partial derivatives, as `at` and `gradient` give them,
+    /// from one search of the grid and with no allocation.
+    pub fn at_with_gradient<const N: usize>(&self, point: &[f64; N]) -> Result<(f64, [f64; N])> {
+        let cells = self.locate(point)?;
+        let mut gradient = [0.0; N];
+        self.slopes(&cells, &mut gradient);
+        Ok((self.blend(&cells), gradient))
+    }
+
     /// Interpolated value with the point clamped into the table.
     /// The flag is set when any coordinate had to be moved.
     pub fn at_clamped(&self, point: &[f64]) -> Result<(f64, bool)> {
@@ -133,27 +142,8 @@ impl Table {
     /// above is returned, and on the upper edge that of the last cell.
     pub fn gradient(&self, point: &[f64]) -> Result<Vec<f64>> {
         let cells = self.locate(point)?;
-        let dimensions = cells.len();
-        let mut gradient = vec![0.0; dimensions];
-
-        for corner in 0..(1usize << dimensions) {
-            let (index, weights) = self.corner(&cells, corner);
-            let value = self.value(&index);
-            for (axis, slope) in gradient.iter_mut().enumerate() {
-                let points = &self.axes[axis];
-                let lower = cells[axis].0;
-                let width = points[lower + 1] - points[lower];
-                let sign = if (corner >> axis) & 1 == 1 { 1.0 } else { -1.0 };
-                let others: f64 = weights
-                    .iter()
-                    .enumerate()
-                    .filter(|&(other, _)| other != axis)
-                    .map(|(_, weight)| weight)
-                    .product();
-                *slope += sign * others * value / width;
-            }
-        }
-
+        let mut gradient = vec![0.0; cells.count];
+        self.slopes(&cells, &mut gradient);
         Ok(gradient)
     }
 
@@ -200,54 +190,82 @@ impl Table {
     }
 
     /// Lower grid index and fraction across the cell for every axis.
-    fn locate(&self, point: &[f64]) -> Result<Vec<(usize, f64)>> {
+    fn locate(&self, point: &[f64]) -> Result<Cells> {
         self.check_point(point)?;
-        point
-            .iter()
-            .zip(&self.axes)
-            .enumerate()
-            .map(|(axis, (&coordinate, points))| {
-                let last = points.len() - 1;
-                let (low, high) = (points[0], points[last]);
-                let tolerance = EDGE_TOLERANCE * (high - low);
-                if coordinate < low - tolerance || coordinate > high + tolerance {
-                    bail!(
-                        "{} value {coordinate} is outside the table range [{low}, {high}]",
-                        AXIS_NAMES[axis]
-                    );
-                }
+        let mut cells = Cells { count: point.len(), lower: [0; 3], fraction: [0.0; 3] };
+        for (axis, (&coordinate, points)) in point.iter().zip(&self.axes).enumerate() {
+            let last = points.len() - 1;
+            let (low, high) = (points[0], points[last]);
+            let tolerance = EDGE_TOLERANCE * (high - low);
+            if coordinate < low - tolerance || coordinate > high + tolerance {
+                bail!(
+                    "{} value {coordinate} is outside the table range [{low}, {high}]",
+                    AXIS_NAMES[axis]
+                );
+            }
 
-                // Count interior points at or below the query to find its cell
-                let lower = points[1..last].partition_point(|&grid| grid <= coordinate);
-                let fraction = (coordinate - points[lower]) / (points[lower + 1] - points[lower]);
-                Ok((lower, fraction.clamp(0.0, 1.0)))
-            })
-            .collect()
+            // Count interior points at or below the query to find its cell
+            let lower = points[1..last].partition_point(|&grid| grid <= coordinate);
+            let fraction = (coordinate - points[lower]) / (points[lower + 1] - points[lower]);
+            cells.lower[axis] = lower;
+            cells.fraction[axis] = fraction.clamp(0.0, 1.0);
+        }
+        Ok(cells)
     }
 
-    /// Grid index and per-axis weights of one cell corner. Bit k picks the upper side of axis k.
-    fn corner(&self, cells: &[(usize, f64)], corner: usize) -> (Vec<usize>, Vec<f64>) {
-        cells
-            .iter()
-            .enumerate()
-            .map(|(axis, &(lower, fraction))| {
-                if (corner >> axis) & 1 == 1 {
-                    (lower + 1, fraction)
-                } else {
-                    (lower, 1.0 - fraction)
-                }
-            })
-            .unzip()
+    /// Flat value index and per-axis weights of one cell corner. Bit k picks the upper side of axis k.
+    fn corner(&self, cells: &Cells, corner: usize) -> (usize, [f64; 3]) {
+        let mut flat = 0;
+        let mut weights = [0.0; 3];
+        for axis in 0..cells.count {
+            let (position, weight) = if (corner >> axis) & 1 == 1 {
+                (cells.lower[axis] + 1, cells.fraction[axis])
+            } else {
+                (cells.lower[axis], 1.0 - cells.fraction[axis])
+            };
+            flat = flat * self.axes[axis].len() + position;
+            weights[axis] = weight;
+        }
+        (flat, weights)
     }
 
-    fn blend(&self, cells: &[(usize, f64)]) -> f64 {
-        (0..(1usize << cells.len()))
+    fn blend(&self, cells: &Cells) -> f64 {
+        (0..(1usize << cells.count))
             .map(|corner| {
-                let (index, weights) = self.corner(cells, corner);
-                weights.iter().product::<f64>() * self.value(&index)
+                let (flat, weights) = self.corner(cells, corner);
+                weights[..cells.count].iter().product::<f64>() * self.values[flat]
             })
             .sum()
     }
+
+    /// Partial derivatives of the interpolant in the located cell, added into `gradient`.
+    fn slopes(&self, cells: &Cells, gradient: &mut [f64]) {
+        for corner in 0..(1usize << cells.count) {
+            let (flat, weights) = self.corner(cells, corner);
+            let value = self.values[flat];
+            for (axis, slope) in gradient.iter_mut().enumerate() {
+                let points = &self.axes[axis];
+                let lower = cells.lower[axis];
+                let width = points[lower + 1] - points[lower];
+                let sign = if (corner >> axis) & 1 == 1 { 1.0 } else { -1.0 };
+                let others: f64 = weights[..cells.count]
+                    .iter()
+                    .enumerate()
+                    .filter(|&(other, _)| other != axis)
+                    .map(|(_, weight)| weight)
+                    .product();
+                *slope += sign * others * value / width;
+            }
+        }
+    }
+}
+
+/// Cell of a query: the lower grid index and the fraction across the cell on each axis
+#[derive(Clone, Copy, Debug)]
+struct Cells {
+    count: usize,
+    lower: [usize; 3],
+    fraction: [f64; 3],
 }
 
 #[cfg(test)]

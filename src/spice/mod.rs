@@ -73,9 +73,28 @@ pub struct Finished {
     pub from_rest: bool,
 }
 
+/// Log text by which ngspice says that a transient found no operating point to start from
+const NO_OPERATING_POINT: [&str; 2] = ["initial timepoint", "Transient op failed"];
+
 /// Whether a transient's log says that ngspice found no operating point to start from
 pub fn no_operating_point(log: &str) -> bool {
-    log.contains("initial timepoint") || log.contains("Transient op failed")
+    NO_OPERATING_POINT.iter().any(|mark| log.contains(mark))
+}
+
+/// Shell command of one job in a batch's job list. A job with a twin that starts from rest
+/// makes it again from `from_rest.sp` when its log says that no operating point was found,
+/// keeping the first attempt as the pool does, and otherwise keeps the first run's exit status.
+fn job_line(folder: &Path, program: &str, twin: bool) -> String {
+    let run = format!("{program} -b -o run.log deck.sp");
+    if !twin {
+        return format!("cd {} && {run}\n", folder.display());
+    }
+    let marks: Vec<String> = NO_OPERATING_POINT.iter().map(|mark| format!("-e '{mark}'")).collect();
+    format!(
+        "cd {} && {{ {run}; status=$?; if grep -q -F {} run.log; then mv run.log first_attempt.log && mv deck.sp first_attempt.sp && cp from_rest.sp deck.sp && {run}; else (exit $status); fi; }}\n",
+        folder.display(),
+        marks.join(" ")
+    )
 }
 
 /// Worker pool that runs ngspice decks
@@ -132,11 +151,11 @@ impl Pool {
                 init.push_str(&format!("osdi {}\n", osdi.display()));
             }
             std::fs::write(run_folder.join(".spiceinit"), init)?;
-            list.push_str(&format!(
-                "cd {} && {} -b -o run.log deck.sp\n",
-                run_folder.display(),
-                self.program
-            ));
+            let twin = from_rest.get(&job.name);
+            if let Some(deck) = twin {
+                std::fs::write(run_folder.join("from_rest.sp"), deck)?;
+            }
+            list.push_str(&job_line(&run_folder, &self.program, twin.is_some()));
             prepared.push((job.name.clone(), run_folder));
         }
         std::fs::write(self.root.join(format!("{batch}.jobs")), list)?;

@@ -1,6 +1,7 @@
 //! Corners without a library, and cells that the CI variant leaves out
 
 use crate::characterise::variant::Variant;
+use crate::kit::Flavour;
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeSet;
 
@@ -12,6 +13,11 @@ pub fn row_key(corner: &str) -> String {
 /// Pending key under which a cell kind, every flavour, stands at a corner where `variant` does not build it.
 pub fn sample_key(variant: &str, kind: &str, corner: &str) -> String {
     format!("zephrc-{variant}:liberty:{kind}_ASAP7_75t_*/{corner}/present")
+}
+
+/// Pending key under which one flavour of a cell kind stands at a corner where `variant` builds other flavours.
+pub fn flavour_key(variant: &str, kind: &str, flavour: Flavour, corner: &str) -> String {
+    format!("zephrc-{variant}:liberty:{kind}_ASAP7_75t_{flavour}/{corner}/present")
 }
 
 fn corner_names(table: &toml::Table, file: &str) -> Result<Vec<(String, bool)>> {
@@ -77,8 +83,9 @@ pub fn check_rows(limits: &str, config: &str, pending: &str) -> Result<()> {
     Ok(())
 }
 
-/// Holds the `zephrc-VARIANT:liberty:` rows of the pending list to exactly the cell kinds and
-/// corners of the configuration's [library] that `variant` does not build.
+/// Holds the `zephrc-VARIANT:liberty:` rows of the pending list to exactly the cells and corners
+/// of the configuration's [library] that `variant` does not build: one row with `*` for a kind
+/// that it builds in no flavour at a corner, and one row per flavour that it leaves out otherwise.
 pub fn check_sample(variant: &Variant, corners: &[String], config: &str, pending: &str) -> Result<()> {
     let config: toml::Table = toml::from_str(config).context("cannot read the signoff configuration")?;
     let cells = config
@@ -86,18 +93,24 @@ pub fn check_sample(variant: &Variant, corners: &[String], config: &str, pending
         .and_then(|library| library.get("cells"))
         .and_then(|cells| cells.as_array())
         .context("the configuration has no [library] cells")?;
-    let mut kinds = BTreeSet::new();
+    let mut kinds: Vec<(String, Vec<Flavour>)> = Vec::new();
     for cell in cells {
         let cell = cell.as_str().context("a [library] cell is not a string")?;
-        let kind = cell.split("_ASAP7_75t_").next().filter(|kind| *kind != cell).with_context(|| format!("{cell} is not an ASAP7 cell name"))?;
-        kinds.insert(kind.to_string());
+        let (kind, flavour) = cell.split_once("_ASAP7_75t_").with_context(|| format!("{cell} is not an ASAP7 cell name"))?;
+        let flavour = Flavour::parse(flavour).with_context(|| format!("{cell} is not an ASAP7 cell name"))?;
+        match kinds.iter_mut().find(|(known, _)| known == kind) {
+            Some((_, flavours)) => flavours.push(flavour),
+            None => kinds.push((kind.to_string(), vec![flavour])),
+        }
     }
     let mut expected = BTreeSet::new();
     for corner in corners {
-        let built = variant.cells(corner);
-        for kind in &kinds {
-            if !built.iter().any(|known| known == kind) {
+        for (kind, flavours) in &kinds {
+            let missing: Vec<Flavour> = flavours.iter().copied().filter(|&flavour| !variant.builds(corner, kind, flavour)).collect();
+            if missing.len() == flavours.len() {
                 expected.insert(sample_key(&variant.name, kind, corner));
+            } else {
+                expected.extend(missing.into_iter().map(|flavour| flavour_key(&variant.name, kind, flavour, corner)));
             }
         }
     }
@@ -119,6 +132,7 @@ pub fn check_sample(variant: &Variant, corners: &[String], config: &str, pending
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::characterise::variant::Entry;
 
     const LIMITS: &str = "[[corner]]\nname = \"hot\"\n[[corner]]\nname = \"cold\"\n";
     const CONFIG: &str = "name = \"x\"\n[[corner]]\nname = \"hot\"\nlib = [\"a.lib\"]\n";
@@ -136,9 +150,17 @@ mod tests {
         println!("every cell and corner that the ci variant leaves out stands in signoff/pending");
     }
 
+    fn entry(kind: &str, flavours: &[Flavour]) -> Entry {
+        Entry { kind: kind.into(), flavours: flavours.to_vec() }
+    }
+
     #[test]
     fn sample_rows_follow_the_variant() {
-        let variant = Variant { name: "ci".into(), corners: vec![("hot".into(), vec!["INVx3".into(), "NAND2xp5".into()]), ("cold".into(), vec!["INVx3".into()])] };
+        let all = Flavour::ALL;
+        let variant = Variant {
+            name: "ci".into(),
+            corners: vec![("hot".into(), vec![entry("INVx3", &all), entry("NAND2xp5", &all)]), ("cold".into(), vec![entry("INVx3", &all)])],
+        };
         let corners = vec!["hot".to_string(), "cold".to_string()];
         let config = "[library]\ncells = [\"INVx3_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_R\", \"NAND2xp5_ASAP7_75t_L\"]\n";
         let row = "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_*/cold/present   left out\n";
@@ -146,7 +168,9 @@ mod tests {
         let cases = [
             (config, "", "no pending row"),
             (config, "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_*/cold/present x\nzephrc-ci:liberty:INVx3_ASAP7_75t_*/hot/present x\n", "names nothing"),
+            (config, "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_R/cold/present x\nzephrc-ci:liberty:NAND2xp5_ASAP7_75t_L/cold/present x\n", "no pending row"),
             ("[library]\ncells = [\"INVx3\"]\n", row, "not an ASAP7 cell name"),
+            ("[library]\ncells = [\"INVx3_ASAP7_75t_Q\"]\n", row, "not an ASAP7 cell name"),
             ("name = \"x\"\n", row, "no [library] cells"),
             ("[library\n", row, "cannot read"),
         ];
@@ -155,9 +179,23 @@ mod tests {
             println!("{expected}: {error}");
             assert!(error.contains(expected), "{expected}: {error}");
         }
+
         // a variant that builds the kind everywhere needs no row
-        let whole = Variant { corners: vec![("hot".into(), vec!["INVx3".into(), "NAND2xp5".into()]), ("cold".into(), vec!["NAND2xp5".into(), "INVx3".into()])], ..variant };
+        let whole = Variant {
+            corners: vec![("hot".into(), vec![entry("INVx3", &all), entry("NAND2xp5", &all)]), ("cold".into(), vec![entry("NAND2xp5", &all), entry("INVx3", &all)])],
+            ..variant.clone()
+        };
         check_sample(&whole, &corners, config, "").unwrap();
+
+        // a kind built in some flavours stands by each flavour left out, and not by *
+        let partial = Variant {
+            corners: vec![("hot".into(), vec![entry("INVx3", &all), entry("NAND2xp5", &all)]), ("cold".into(), vec![entry("INVx3", &all), entry("NAND2xp5", &[Flavour::R])])],
+            ..variant
+        };
+        check_sample(&partial, &corners, config, "zephrc-ci:liberty:NAND2xp5_ASAP7_75t_L/cold/present x\n").unwrap();
+        let error = check_sample(&partial, &corners, config, row).unwrap_err().to_string();
+        println!("partial kind under *: {error}");
+        assert!(error.contains("NAND2xp5_ASAP7_75t_L/cold") && error.contains("names nothing"), "{error}");
     }
 
     #[test]

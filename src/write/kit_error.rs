@@ -142,7 +142,7 @@ pub fn report(corner: &str, entries: &[Entry], arcs: &BTreeMap<String, ArcItem>,
     }
     let mut text = String::new();
     writeln!(text, "# Error against the kit's tables at {corner}\n\n{header}\n")?;
-    writeln!(text, "signoff's own figure for the corner is a median error of {signoff_median:.2} %.\n")?;
+    writeln!(text, "signoff's own figure for the corner is a median error of {signoff_median:.2} % over {} entries.\n", entries.len())?;
     writeln!(text, "## Per flavour\n\nThe error of an entry is (zephrc - kit) / |kit|, over every delay and slew entry that signoff compared. A delay can be negative at a slow input and a light load, which is why the magnitude is taken.\n")?;
     writeln!(text, "| flavour | entries | median of the absolute error (%) | {} |", (0..=BIN_EDGES.len()).map(bin_label).collect::<Vec<_>>().join(" | "))?;
     writeln!(text, "|---|---|---|{}", "---|".repeat(BIN_EDGES.len() + 1))?;

@@ -84,18 +84,33 @@ pub struct PinValues {
 
 /// Build the tables of every related pin, taking the slowest side state at each point.
 pub fn pin_tables(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec<PinTables>> {
+    tables_kept(model, slews, loads, &mut Solved::default())
+}
+
+fn tables_kept(model: &CellModel, slews: &[f64], loads: &[f64], solved: &mut Solved) -> Result<Vec<PinTables>> {
     let table = |values: Vec<f64>| Table::new(vec![slews.to_vec(), loads.to_vec()], values);
     let pack = |slot: Option<(Vec<f64>, Vec<f64>)>| -> Result<Option<(Table, Table)>> {
         slot.map(|(delays, transitions)| Ok((table(delays)?, table(transitions)?))).transpose()
     };
-    pin_values(model, slews, loads)?
+    pin_values_kept(model, slews, loads, solved)?
         .into_iter()
         .map(|values| Ok(PinTables { pin: values.pin, sense: values.sense, rise: pack(values.rise)?, fall: pack(values.fall)? }))
         .collect()
 }
 
+/// Solved points of one cell by arc, input edge, slew and load, so that a refined grid
+/// solves only its new points
+#[derive(Default)]
+pub struct Solved {
+    points: std::collections::HashMap<(usize, bool, u64, u64), Timing>,
+}
+
 /// Solve every related pin at each (slew, load), taking the slowest side state at each point.
 pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec<PinValues>> {
+    pin_values_kept(model, slews, loads, &mut Solved::default())
+}
+
+fn pin_values_kept(model: &CellModel, slews: &[f64], loads: &[f64], solved: &mut Solved) -> Result<Vec<PinValues>> {
     let expr = Expr::parse(&model.function)?;
     let mut pins: Vec<String> = Vec::new();
     for arc in &model.arcs {
@@ -108,15 +123,23 @@ pub fn pin_values(model: &CellModel, slews: &[f64], loads: &[f64]) -> Result<Vec
         let sense = expr.sense(&pin)?.liberty();
         let mut rise: Option<(Vec<f64>, Vec<f64>)> = None;
         let mut fall: Option<(Vec<f64>, Vec<f64>)> = None;
-        for arc in model.arcs.iter().filter(|arc| arc.pin == pin) {
+        for (index, arc) in model.arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin) {
             for input_rises in [true, false] {
                 let output_rises = expr.output_rises(&pin, &arc.side)? == input_rises;
                 let mut delays = Vec::with_capacity(slews.len() * loads.len());
                 let mut transitions = Vec::with_capacity(slews.len() * loads.len());
                 for &slew in slews {
                     for &load in loads {
-                        let timing = arc_timing(arc, model.voltage, input_rises, output_rises, slew, load)
-                            .with_context(|| format!("{} {}", model.cell, arc.when()))?;
+                        let key = (index, input_rises, slew.to_bits(), load.to_bits());
+                        let timing = match solved.points.get(&key) {
+                            Some(&timing) => timing,
+                            None => {
+                                let timing = arc_timing(arc, model.voltage, input_rises, output_rises, slew, load)
+                                    .with_context(|| format!("{} {}", model.cell, arc.when()))?;
+                                solved.points.insert(key, timing);
+                                timing
+                            }
+                        };
                         delays.push(timing.delay);
                         transitions.push(timing.slew);
                     }
@@ -309,20 +332,21 @@ pub fn bound(reference: f64) -> f64 {
 /// `share` of the bound, for at most `passes` rounds.
 pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, passes: usize) -> Result<Refined> {
     let (mut slews, mut loads) = (slews.to_vec(), loads.to_vec());
+    let mut solved = Solved::default();
     for pass in 0..=passes {
-        let tables = pin_tables(model, &slews, &loads)?;
+        let tables = tables_kept(model, &slews, &loads, &mut solved)?;
         let mut split_slew = vec![false; slews.len() - 1];
         let mut split_load = vec![false; loads.len() - 1];
         let mut worst = BetweenError::default();
         for (interval, pair) in slews.windows(2).enumerate() {
-            let middle = 0.5 * (pair[0] + pair[1]);
-            let errors = between_errors(model, &tables, &[middle], &loads)?;
+            let middle = round_grid(0.5 * (pair[0] + pair[1]));
+            let errors = errors_kept(model, &tables, &[middle], &loads, &mut solved)?;
             split_slew[interval] = errors.ratio > share;
             worst = worse(worst, errors);
         }
         for (interval, pair) in loads.windows(2).enumerate() {
-            let middle = 0.5 * (pair[0] + pair[1]);
-            let errors = between_errors(model, &tables, &slews, &[middle])?;
+            let middle = round_grid(0.5 * (pair[0] + pair[1]));
+            let errors = errors_kept(model, &tables, &slews, &[middle], &mut solved)?;
             split_load[interval] = errors.ratio > share;
             worst = worse(worst, errors);
         }
@@ -373,7 +397,11 @@ fn round_grid(value: f64) -> f64 {
 
 /// Interpolated tables against the solver at the given points, worst ratio to the bound
 pub fn between_errors(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[f64]) -> Result<BetweenError> {
-    let direct = pin_values(model, slews, loads)?;
+    errors_kept(model, tables, slews, loads, &mut Solved::default())
+}
+
+fn errors_kept(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[f64], solved: &mut Solved) -> Result<BetweenError> {
+    let direct = pin_values_kept(model, slews, loads, solved)?;
     let mut worst = BetweenError::default();
     for (table, solved) in tables.iter().zip(&direct) {
         for (grid, exact) in [(&table.rise, &solved.rise), (&table.fall, &solved.fall)] {

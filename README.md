@@ -8,7 +8,7 @@ This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
-Run the main job on the shipped default, the CI sample of `variants.toml` (every cell at `tt_25c`, INVx3 and BUFx4f in every flavour at every corner):
+Run the main job on the shipped default, the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`):
 
     make models
 
@@ -18,17 +18,17 @@ Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project.
+`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project. Each phase prints its wall time as it ends (`phase tests: 212 s`, and one line per corner for the characterisation), and `make check` ends with all of them and the total, which are also kept in `build/phases.log`.
 
-The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 66 minutes and its Liberty step 23 minutes on 6 to 8 workers here (the user guide gives the runs).
+XOR2xp5 and MAJIxp5, BUFx4f in L and SL, and BUFx4f away from `tt_25c` are left out of the CI sample, because their node tables do not fit CI's budget on 2 cores. The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 66 minutes and its Liberty step 23 minutes on 6 to 8 workers here (the user guide gives the runs).
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine, which zephrc needs and does not ship. It re-reads every library with OpenSTA and Yosys, re-simulates the arcs with its own ngspice runs at and between grid points, and compares the tables with the kit's own at `tt_25c`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and nothing is released while the list holds a row.
+The project's sign-off is the `signoff` command installed on the machine, which zephrc needs and does not ship. It re-reads every library with OpenSTA and Yosys, re-simulates the arcs with its own ngspice runs at and between grid points, and compares the tables with the kit's own at `tt_25c`, `ss_100c` and `ff_0c`, the corners at which the kit ships tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, and nothing is released while the list holds a row.
 
 The configuration is `signoff/zephrc.toml`. The files `signoff/zephrc.limits.toml`, `signoff/gates.toml` and the rows of `signoff/pending` come from the specification and are not edited here, except that pending rows are dropped or narrowed as parts are built, and rows whose reason starts with `tool:` are added where signoff cannot judge an item.
 
-Every corner of the limits file has a `lib` in the configuration. signoff judges each cell of `[library]` at every corner, so a cell that the CI variant leaves out of a corner stands as a row `zephrc-ci:liberty:CELL/CORNER/present` that names the full run. The test `verify::corners::tests::project_files_agree` fails when those rows and `variants.toml` disagree, or when a corner has neither a `lib` nor an `unbuilt:library:CORNER` row (signoff stops judging lib-less corners once a models configuration holds a `[[spec]]` row, so that test stands in for it). The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
+Every corner of the limits file has a `lib` in the configuration. signoff judges each cell of `[library]` at every corner, so a cell that the CI variant leaves out of a corner stands as a row `zephrc-ci:liberty:CELL/CORNER/present` that names the full run, with `*` for the flavour where the variant builds the cell in no flavour there. The committed R sample of `tt_25c` that signoff's `rebuilt` check compares is kept per variant, in `lib/ci/` and `lib/full/`. The test `verify::corners::tests::project_files_agree` fails when those rows and `variants.toml` disagree, or when a corner has neither a `lib` nor an `unbuilt:library:CORNER` row (signoff stops judging lib-less corners once a models configuration holds a `[[spec]]` row, so that test stands in for it). The kit's `.sp` netlists carry Calibre parasitics, so the configuration holds the kit median to 10 % rather than the 25 % allowed for plain netlists.
 
 ## Commands
 
@@ -43,7 +43,7 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files | the worst difference of each cell's timing tables, as a share of the arc bound |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 
-Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the cells of each corner from `variants.toml`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array.
+Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the cells of each corner from `variants.toml`, narrowed to one corner by `--corner` and to the flavours that `--flavours` names. An entry of `variants.toml` is a cell kind, built in R, L and SL, or a kind with one flavour such as `BUFx4f_R`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array. A transient with a twin deck that starts from rest carries it as `from_rest.sp` in its folder, and its line makes the run again from it when ngspice finds no operating point, as the pool does.
 
 ## Method
 
@@ -68,7 +68,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `tests/faults/` | planted-fault patches |
 | `signoff/` | sign-off configuration, locked limits and gates, the pending list |
 | `variants.toml` | the cells of each build variant at each corner |
-| `lib/` | a committed Liberty sample, compared with the rebuilt one by `signoff` |
+| `lib/ci/`, `lib/full/` | the committed R sample of `tt_25c` of each variant, compared with the rebuilt one by `signoff` |
 | `reports/` | short reports of runs, each naming its command and commit |
 
 ## Packages
