@@ -92,7 +92,7 @@ These cases were found by reading the plan. Cases 10 and 11 were checked with on
      - ``unbuilt:sdf``, ``unbuilt:spef``, ``unbuilt:sta_read``
    * - 13
      - The kit median held to the 25 % bar of plain netlists, although the kit's ``.sp`` netlists that zephrc characterises carry Calibre parasitics, for which the bar is 10 %.
-     - medium
+     - high
      - ``signoff/zephrc.toml`` tightens ``reference_plain_pct`` to 10.
      - signoff ``reference`` in CI (2.26 % at ``tt_25c``)
 
