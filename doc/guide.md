@@ -46,7 +46,14 @@ The corners are those of `signoff/zephrc.limits.toml`, and every number of a cor
 
 150 C lies above the 125 C to which the kit's models and tables reach. The `tt_150c` libraries say so in their header comment, the model files carry `extrapolated : true`, and every report line of `zephrc characterise`, `zephrc verify arcs`, `zephrc verify temperature` and `zephrc library-report` that uses a temperature above 125 C adds "extrapolated above 125 C".
 
-`variants.toml` says which cells each build variant characterises at each corner, always in the three flavours. The `ci` variant, which `make models` and CI build, holds every cell at `tt_25c` and INVx3 and BUFx4f at every corner. The `full` variant, which `make library` builds and signs off with `-D variant=full`, holds every cell at every corner. signoff judges each of the 18 cells at every corner, so each cell kind and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_*/CORNER/present`, naming the full run, and a test holds those rows to `variants.toml`.
+`variants.toml` says which cells each build variant characterises at each corner. An entry is a cell kind, built in R, L and SL, or a kind with one flavour (`BUFx4f_R`). The `full` variant, which `make library` builds and signs off with `-D variant=full`, holds every cell at every corner. The `ci` variant, which `make models` and CI build, holds what CI must prove on 2 cores and no more:
+
+| cells | corners | why |
+|---|---|---|
+| INVx3, NAND2xp5, AOI21xp5 in R, L and SL | every corner | INVx3 for temperature interpolation and receivers, and three cell functions in every library, because Yosys's ABC refuses a library with fewer |
+| BUFx4f_R | `tt_25c` | a cell with an internal node, so that the node method runs in CI |
+
+XOR2xp5 and MAJIxp5 are left out of CI, because their node tables alone cost about 2,000 s of ngspice time at `tt_25c`. The full run covers them, and BUFx4f in L and SL and away from `tt_25c`. signoff judges each of the 18 cells at every corner, so each cell and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_FLAVOUR/CORNER/present`, with `*` for the flavour where no flavour of the kind is built there, naming the full run. The test `verify::corners::tests::project_files_agree` holds those rows to `variants.toml`, and `characterise::variant::tests::every_ci_library_holds_three_functions` holds the sample to three functions a library. signoff's `rebuilt` check compares the R library of `tt_25c` with a committed sample of the same variant, `lib/ci/zephrc_R_tt_25c.lib` or `lib/full/zephrc_R_tt_25c.lib`.
 
 Two more changes came with the corners. The solver's Newton iteration halves an update that leaves a model's tables, up to 40 times in one solve, because the DC operating point of BUFx4f_SL at `ff_0c` stepped its output to -0.4 V, past the table's -0.385 V, while the libraries were written. And `zephrc kit-error` draws one picture per corner and flavour.
 
@@ -117,6 +124,16 @@ The current tables of a stage with an internal node are on a 35 mV grid and its 
 
 The coupling step hardly matters there, and the current step does. The first row is from `make models` on commit 06694e8 and the others from the code of commit 7956c44, which characterises in the same way. On XOR2xp5_R the worst arc is 0.72 of the bound with the 50 mV grid, 0.61 with the 35 mV grid of `reports/arcs_tt_25c.md`, and 0.44 with 25 mV and 100 mV grids, and on BUFx4f_R the libraries of the two grids differ by at most 0.23 of the bound (`zephrc characterise --cells BUFx4f,XOR2xp5 --flavours R --node-current-step 0.025 --node-capacitance-step 0.1`, then `zephrc verify arcs`, `zephrc liberty` and `zephrc compare-libraries` against the libraries of `make models` on commit 06694e8). On MAJIxp5_R the 35 mV grid took 1.6 times the ngspice time of the 50 mV grid, and the 25 mV grid 3.1 times.
 
+A three-axis table costs the product of its axis lengths, so each axis of a node table holds only the points that a stage can need. The output axis runs from -VDD/2 to 1.5 VDD, like every single-node table, because a wire and its neighbour drive the output past the rails. The input axis spans the same range, but beyond the rails it keeps only every third point of the 35 mV grid and every second point of the 175 mV grid, with both ends. Inside the rails, where a stage's input spends its switching time, it keeps every point. The node axis stops at the first grid point a quarter of VDD or more beyond each rail, because an internal node is driven only by the cell's own devices and no wire couples into it. A node that leaves its axis stops the solver with an error that names the table range, as any query outside a table does.
+
+| VDD (V) | current points (input x node x output) | on the whole grid | coupling points | on the whole grid | node axis of the current table (V) |
+|---|---|---|---|---|---|
+| 0.70 | 29 x 31 x 41 = 36,859 | 68,921 | 7 x 7 x 9 = 441 | 729 | -0.175 to 0.875 |
+| 0.63 | 25 x 29 x 37 = 26,825 | 50,653 | 8 x 8 x 9 = 576 | 729 | -0.175 to 0.805 |
+| 0.77 | 31 x 35 x 45 = 48,825 | 91,125 | 8 x 8 x 10 = 640 | 1,000 | -0.21 to 0.98 |
+
+The node's reach was measured on the Liberty solves of BUFx4f, XOR2xp5 and MAJIxp5, every arc over the refined grid with inputs ramping between the rails, by printing each node's lowest and highest voltage from a build of the Liberty writer with that print added (the print is not kept). At `tt_25c` (R only) the node stayed between -0.105 and 0.814 V (MAJIxp5 pin B with A & !C, and pin B with !A & C), and at `ff_0c` (all three flavours) between -0.103 and 0.882 V, which leaves at least 60 mV to the axis ends. The thinned input points lie outside the rails, where no Liberty solve reaches, and every kept point is a point of the full grid. The libraries of the two methods therefore agree: over all 18 cells at `tt_25c` no table entry moved by more than 0.001 ps (`zephrc compare-libraries` of the libraries from the whole grid, commit 9e36462, against those from the thinned axes, commit ba86e1e).
+
 A run that exits with an error, leaves a measure undefined, prints an ngspice error or leaves a missing or garbled output file stops the batch with the name of its deck. No value is defaulted.
 
 ## Solver
@@ -161,7 +178,7 @@ The report times the solver's transient and ngspice's own transient analysis (fr
 
 ## Liberty tables
 
-`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
+`zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. Every point that a cell's rounds solve is kept, so a midpoint that becomes a grid point is not solved again. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
 
 Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state, and no `when` is written. XOR2xp5's pins are `non_unate`, so each of their tables takes, entry by entry, the slower of the two side states that give its output edge.
 

@@ -87,7 +87,7 @@ A stage whose arc needs a second port carries `internal_node`, the kit net that 
 | `node_input_capacitance`, `node_node_capacitance`, `node_output_capacitance` | coupling of the node to the input, the node and the output (fF) |
 | `output_input_capacitance`, `output_node_capacitance`, `output_output_capacitance` | coupling of the output to the input, the node and the output (fF) |
 
-The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid, both from -VDD/2 to 1.5 VDD in all three axes.
+The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid. The output axis runs from -VDD/2 to 1.5 VDD. The input axis spans the same range, but beyond the rails it keeps only every third point of the current grid and every second of the coupling grid, with both ends. The node axis stops at the first grid point a quarter of VDD or more beyond each rail. A query past the node axis is an error, like any query outside a table.
 
 ## Errors
 
