@@ -1,6 +1,6 @@
 # Library sign-off
 
-Written by `zephrc library-report --signoff build/signoff/zephrc-full --report reports/library_full.md --built-by zephrc characterise on commit c9c3ce1 (--variant full -j 8 for tt_25c, then --corner C -j 6 for each other corner), zephrc liberty --variant full -j 6 from the same build, and signoff run signoff/zephrc.toml -D variant=full` on commit c411935. It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `build/signoff/zephrc-full`. The libraries were built by zephrc characterise on commit c9c3ce1 (--variant full -j 8 for tt_25c, then --corner C -j 6 for each other corner), zephrc liberty --variant full -j 6 from the same build, and signoff run signoff/zephrc.toml -D variant=full.
+Written by `zephrc library-report --signoff build/signoff/zephrc-full --report reports/library_full.md --built-by `make library` with 7 workers on commit 53dd03c (characterise 2,198 s, liberty 182 s, signoff 142 s of wall time)` on commit 43c7e3c. It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `build/signoff/zephrc-full`. The libraries were built by `make library` with 7 workers on commit 53dd03c (characterise 2,198 s, liberty 182 s, signoff 142 s of wall time).
 
 signoff's verdict: **PASS**.
 
