@@ -132,7 +132,7 @@ A three-axis table costs the product of its axis lengths, so each axis of a node
 | 0.63 | 25 x 29 x 37 = 26,825 | 50,653 | 8 x 8 x 9 = 576 | 729 | -0.175 to 0.805 |
 | 0.77 | 31 x 35 x 45 = 48,825 | 91,125 | 8 x 8 x 10 = 640 | 1,000 | -0.21 to 0.98 |
 
-The node's reach was measured on the Liberty solves of BUFx4f, XOR2xp5 and MAJIxp5, every arc over the refined grid with inputs ramping between the rails, by printing each node's lowest and highest voltage from a build of the Liberty writer with that print added (the print is not kept). At `tt_25c` (R only) the node stayed between -0.105 and 0.814 V (MAJIxp5 pin B with A & !C, and pin B with !A & C), and at `ff_0c` (all three flavours) between -0.103 and 0.882 V, which leaves at least 60 mV to the axis ends. The thinned input points lie outside the rails, where no Liberty solve reaches, and every kept point is a point of the full grid. The libraries of the two methods therefore agree: over all 18 cells at `tt_25c` no table entry moved by more than 0.001 ps (`zephrc compare-libraries` of the libraries from the whole grid, commit 9e36462, against those from the thinned axes, commit ba86e1e).
+The node's reach was measured on the Liberty solves of BUFx4f, XOR2xp5 and MAJIxp5, every arc over the refined grid with inputs ramping between the rails, by printing each node's lowest and highest voltage from a build of the Liberty writer with that print added (the print is not kept). At `tt_25c` (R only) the node stayed between -0.105 and 0.814 V (MAJIxp5 pin B with A & !C, and pin B with !A & C), and at `ff_0c` (all three flavours) between -0.103 and 0.882 V, which leaves at least 60 mV to the axis ends. The thinned input points lie outside the rails, where no Liberty solve reaches, and every kept point is a point of the full grid. The libraries of the two methods therefore agree. Over all 18 cells at `tt_25c` and `ff_0c`, the largest change of a table entry is 0.002 of the arc bound (a fall transition of XOR2xp5_R at `ff_0c`, 31.310 ps on the whole grid and 31.314 ps on the thinned axes), from `zephrc compare-libraries` in `reports/node_axes.md`, which names both builds.
 
 A run that exits with an error, leaves a measure undefined, prints an ngspice error or leaves a missing or garbled output file stops the batch with the name of its deck. No value is defaulted.
 
@@ -197,26 +197,54 @@ The full library, every cell in every flavour at all eight corners (144 cells), 
 | `ss_100c` | 3.13 | 3.83 | 2.97 | 2.49 | 0.46, AOI21xp5_R delay A1 to Y rising, between grid points |
 | `ff_0c` | 1.64 | 1.88 | 1.56 | 1.49 | 0.25, AOI21xp5_R slew B to Y falling |
 
-The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs.
+The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs. The CI sample holds fewer cells, so its medians are taken over fewer entries, and `zephrc kit-error` prints the count beside each: 2.18 % over 10,400 entries at `tt_25c`, 2.91 % over 9,828 at `ss_100c` and 1.70 % over 9,828 at `ff_0c` (the timed CI run on commit 386e543 below).
 
 ## Cost
 
-The characterisation cost of a corner is its runs times their measured ngspice time. The full variant was characterised by `zephrc characterise --variant full -j 8` for `tt_25c` and by `zephrc characterise --corner C -j 6` under `taskset -c 2-7` for each other corner, all on commit c9c3ce1, and written by `zephrc liberty --variant full -j 6` (1,406 s for the 144 cells). It was not run on 8 workers throughout: at `tt_25c` 8 workers on this machine's 8 cores took 927 s, against 418 s or less for every other TT corner on 6, because the runs slowed each other.
+The characterisation cost of a corner is its runs times their measured ngspice time. Most of it lies in the node tables of BUFx4f, XOR2xp5 and MAJIxp5. The table compares the ngspice time of the whole grid (`zephrc characterise --corner C -j 6` under `taskset -c 2-7` on commit 9e36462) with that of the thinned node axes (`make library` with 7 workers on commit 53dd03c), split by kind of run. Both ran on this machine with some other work beside them, so read the times as rough.
 
-| corner | runs | ngspice time (s) | wall time (s) | workers |
+| corner | kind of run | whole grid (s) | thinned node axes (s) | ratio |
 |---|---|---|---|---|
-| `tt_25c` | 636 | 7,341 | 927 | 8 |
-| `tt_50c` | 552 | 2,456 | 418 | 6 |
-| `tt_75c` | 552 | 2,215 | 376 | 6 |
-| `tt_100c` | 552 | 1,975 | 338 | 6 |
-| `tt_125c` | 552 | 2,028 | 347 | 6 |
-| `tt_150c` | 552 | 2,069 | 356 | 6 |
-| `ss_100c` | 552 | 2,042 | 348 | 6 |
-| `ff_0c` | 579 | 5,144 | 870 | 6 |
+| `tt_25c` | node currents (DC) | 1,982 in 162 runs | 1,138 in 189 runs | 0.57 |
+| `tt_25c` | node coupling (AC) | 812 in 108 runs | 509 in 81 runs | 0.63 |
+| `tt_25c` | every other run | 326 | 348 | |
+| `tt_25c` | all | 3,121 | 1,995 | 0.64 |
+| `ff_0c` | node currents (DC) | 3,380 in 162 runs | 1,541 in 189 runs | 0.46 |
+| `ff_0c` | node coupling (AC) | 1,213 in 135 runs | 684 in 108 runs | 0.56 |
+| `ff_0c` | every other run | 885 | 748 | |
+| `ff_0c` | all | 5,477 | 2,974 | 0.54 |
 
-`ff_0c` costs twice as much as the others, because its 0.77 V supply gives 45 points a node axis at 35 mV, against 41, and its DC sweeps converge more slowly. The node sweeps are split once per worker, so the run count follows the workers.
+The node sweeps are split once per worker, so the run count follows the workers. `ff_0c` still costs most, because its 0.77 V supply gives its axes more points and its DC sweeps converge more slowly.
 
-The CI sample on 2 cores (`.ci/run` on a clean clone of commit 5a794a3 under `taskset -c 0,1`, while a full run took the other six cores) characterised `tt_25c` in 270 runs and 3,344 s of ngspice time (1,682 s of wall time), and each other corner, INVx3 and BUFx4f in three flavours, in 33 runs and 159 to 249 s of ngspice time (`ss_100c` least, `ff_0c` most) and 82 to 179 s of wall time. That run took 60.6 minutes in all, its Liberty step about 9 minutes, its sign-off 2.5 minutes and its two planted faults 4 minutes. It is an upper bound, because the other six cores were busy with the full run: the same sample's `tt_25c` took 1,213 s of wall time for 234 runs on commit 4001bd9 with the machine otherwise idle.
+The full library run, `make library` with 7 workers on commit 53dd03c, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step gained most from table look-ups that allocate nothing, which halved the time of a solve, and from keeping every solved point of a cell's refinement rounds.
+
+| corner | runs | ngspice time (s) | wall time (s) |
+|---|---|---|---|
+| `tt_25c` | 582 | 1,995 | 293 |
+| `tt_50c` | 582 | 1,818 | 267 |
+| `tt_75c` | 582 | 1,768 | 261 |
+| `tt_100c` | 582 | 1,604 | 236 |
+| `tt_125c` | 582 | 1,444 | 213 |
+| `tt_150c` | 582 | 1,276 | 188 |
+| `ss_100c` | 609 | 1,460 | 217 |
+| `ff_0c` | 609 | 2,974 | 522 |
+
+The CI sample was timed by `.ci/run` on a clean clone of commit 386e543 with an empty HOME, under `taskset -c 0,1` on an otherwise idle machine. Its characterisation made 870 ngspice runs in 1,150 s of ngspice time, and `make check` took 1,087 s in all. Each line below is a phase time that `make check` printed, beside its line of the 2-core budget.
+
+| phase | wall time (s) | budget (min) |
+|---|---|---|
+| release build | 111 | 6 with the tests and installs |
+| tests | 78 | |
+| characterise `tt_25c` (114 runs, 184 s of ngspice time) | 94 | 14 for all corners |
+| characterise each other corner (108 runs, 103 to 212 s of ngspice time) | 53 to 108 | |
+| characterise, all eight corners | 589 | |
+| liberty | 118 | 4 with the temperature check |
+| temperature (INVx3 at three temperatures and the comparison) | 31 | |
+| signoff, with its two planted faults | 159 | 6 |
+| histograms | 1 | |
+| total | 1,087 | 30 for this part |
+
+`ff_0c` is again the dearest corner (108 s), and `tt_100c` the cheapest (53 s).
 
 ## Parts not built yet
 
