@@ -201,9 +201,7 @@ impl Selection {
     }
 
     fn requests(&self) -> Result<Vec<Request<'static>>> {
-        let flavours = self.flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
-        let entries: Vec<variant::Entry> = self.cells.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect();
-        requests(&flavours, &entries)
+        requests(&parse_flavours(&self.flavours)?, &every_flavour(&self.cells))
     }
 
     /// Corners and the requests at each: the variant's, or the one corner and the cells given
@@ -213,7 +211,7 @@ impl Selection {
             Some(name) => {
                 let corners = corner::read_corners(limits)?;
                 let variant = variant::read_variant(&self.variants, name, &corners)?;
-                let flavours = self.flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
+                let flavours = parse_flavours(&self.flavours)?;
                 if let Some(only) = &self.corner {
                     anyhow::ensure!(!variant.cells(only).is_empty(), "variant {name} builds nothing at corner {only}");
                 }
@@ -226,6 +224,15 @@ impl Selection {
             }
         }
     }
+}
+
+fn parse_flavours(names: &[String]) -> Result<Vec<Flavour>> {
+    names.iter().map(|name| Flavour::parse(name)).collect()
+}
+
+/// Entries that build each kind in every flavour
+fn every_flavour(kinds: &[String]) -> Vec<variant::Entry> {
+    kinds.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect()
 }
 
 /// Requests in flavour order, each cell kind in the flavours that both its entry and `flavours` name
@@ -450,9 +457,7 @@ fn run(cli: Cli) -> Result<()> {
             let (delay, slew) = (stage("delay")?, stage("slew")?);
             anyhow::ensure!(delay == slew, "the [stages] bounds of delay and slew differ, and this comparison holds both to one");
             let mut tasks = Vec::new();
-            let flavours = flavours.iter().map(|flavour| Flavour::parse(flavour)).collect::<Result<Vec<_>>>()?;
-            let entries: Vec<variant::Entry> = cells.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect();
-            for request in requests(&flavours, &entries)? {
+            for request in requests(&parse_flavours(&flavours)?, &every_flavour(&cells))? {
                 let cell = request.cell();
                 let mut models = Vec::new();
                 for known in &corners {
