@@ -39,8 +39,7 @@ temperature: models
 	$(call timed,temperature,for t in $(BETWEEN); do $(ZEPHRC) characterise --corner tt_25c --temperature $$t --cells INVx3 -j $(JOBS) || exit 1; done && \
 	    $(ZEPHRC) verify temperature --cells INVx3 --at $(shell echo $(BETWEEN) | tr ' ' ',') --limit 0.25 --report build/temperature_interpolation.md)
 
-signoff: models
-	$(call timed,signoff,signoff run signoff/zephrc.toml -D variant=$(VARIANT))
+signoff: models signoff-run
 
 # draw the error against the kit's tables from the last sign-off run of the variant
 histograms:
