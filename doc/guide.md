@@ -53,7 +53,7 @@ The corners are those of `signoff/zephrc.limits.toml`, and every number of a cor
 | INVx3, NAND2xp5, AOI21xp5 in R, L and SL | every corner | INVx3 for temperature interpolation and receivers, and three cell functions in every library, because Yosys's ABC refuses a library with fewer |
 | BUFx4f_R | `tt_25c` | a cell with an internal node, so that the node method runs in CI |
 
-XOR2xp5 and MAJIxp5 are left out of CI, because their node tables alone cost about 2,000 s of ngspice time at `tt_25c`. The full run covers them, and BUFx4f in L and SL and away from `tt_25c`. signoff judges each of the 18 cells at every corner, so each cell and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_FLAVOUR/CORNER/present`, with `*` for the flavour where no flavour of the kind is built there, naming the full run. The test `verify::corners::tests::project_files_agree` holds those rows to `variants.toml`, and `characterise::variant::tests::every_ci_library_holds_three_functions` holds the sample to three functions a library. signoff's `rebuilt` check compares the R library of `tt_25c` with a committed sample of the same variant, `lib/ci/zephrc_R_tt_25c.lib` or `lib/full/zephrc_R_tt_25c.lib`.
+XOR2xp5 and MAJIxp5 are left out of CI, because in three flavours at `tt_25c` alone they took 1,702 s of ngspice time in 318 runs with the thinned node axes (`make library` on commit 53dd03c), against 1,150 s for the whole CI sample at all eight corners. The full run covers them, and BUFx4f in L and SL and away from `tt_25c`. signoff judges each of the 18 cells at every corner, so each cell and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_FLAVOUR/CORNER/present`, with `*` for the flavour where no flavour of the kind is built there, naming the full run. The test `verify::corners::tests::project_files_agree` holds those rows to `variants.toml`, and `characterise::variant::tests::every_ci_library_holds_three_functions` holds the sample to three functions a library. signoff's `rebuilt` check compares the R library of `tt_25c` with a committed sample of the same variant, `lib/ci/zephrc_R_tt_25c.lib` or `lib/full/zephrc_R_tt_25c.lib`.
 
 Two more changes came with the corners. The solver's Newton iteration halves an update that leaves a model's tables, up to 40 times in one solve, because the DC operating point of BUFx4f_SL at `ff_0c` stepped its output to -0.4 V, past the table's -0.385 V, while the libraries were written. And `zephrc kit-error` draws one picture per corner and flavour.
 
