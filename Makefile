@@ -20,7 +20,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: release models test signoff histograms temperature check phases-start library clean
+.PHONY: release models test signoff histograms temperature check phases-start phases-end library clean
 
 release:
 	$(call timed,release build,$(CARGO) build --release)
@@ -51,6 +51,11 @@ histograms:
 phases-start:
 	@mkdir -p build && rm -f $(PHASES) && date +%s > build/phases.started
 
+# print every phase time since phases-start and the total
+phases-end:
+	@echo; echo "Phase times (wall clock):"; cat $(PHASES); \
+	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"
+
 # run the tests, rebuild the models, measure the interpolation in temperature, sign off, draw the
 # histograms, then print what is still open and the time of each phase
 check: phases-start test models temperature
@@ -58,8 +63,7 @@ check: phases-start test models temperature
 	$(MAKE) --no-print-directory signoff-run VARIANT=$(VARIANT) || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=$(VARIANT) || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	echo; echo "Phase times (wall clock):"; cat $(PHASES); \
-	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"; \
+	$(MAKE) --no-print-directory phases-end; \
 	exit $$status
 
 # the sign-off alone, on what is built
@@ -74,8 +78,7 @@ library: phases-start
 	$(MAKE) --no-print-directory histograms VARIANT=full || status=1; \
 	$(ZEPHRC) library-report --signoff build/signoff/zephrc-full --report reports/library_full.md \
 	    --built-by "\`make library\` with $(JOBS) workers" || status=1; \
-	echo; echo "Phase times (wall clock):"; cat $(PHASES); \
-	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"; \
+	$(MAKE) --no-print-directory phases-end; \
 	exit $$status
 
 clean:

@@ -232,7 +232,7 @@ fn parse_flavours(names: &[String]) -> Result<Vec<Flavour>> {
 
 /// Entries that build each kind in every flavour
 fn every_flavour(kinds: &[String]) -> Vec<variant::Entry> {
-    kinds.iter().map(|kind| variant::Entry { kind: kind.clone(), flavours: Flavour::ALL.to_vec() }).collect()
+    kinds.iter().map(|kind| variant::Entry::every_flavour(kind)).collect()
 }
 
 /// Requests in flavour order, each cell kind in the flavours that both its entry and `flavours` name

@@ -14,10 +14,14 @@ pub struct Entry {
 }
 
 impl Entry {
+    pub fn every_flavour(kind: &str) -> Entry {
+        Entry { kind: kind.to_string(), flavours: Flavour::ALL.to_vec() }
+    }
+
     /// Read "INVx3" (every flavour) or "BUFx4f_R" (one flavour)
     pub fn parse(text: &str) -> Result<Entry> {
         if cells::find(text).is_ok() {
-            return Ok(Entry { kind: text.to_string(), flavours: Flavour::ALL.to_vec() });
+            return Ok(Entry::every_flavour(text));
         }
         let (kind, flavour) = text
             .rsplit_once('_')

@@ -615,6 +615,27 @@ mod tests {
     }
 
     #[test]
+    fn value_with_gradient_agrees_with_each_alone() {
+        // off the grid in every axis, in the first and in the last interval
+        let table = table_2d();
+        for (point, [x0, x1, y0, y1]) in [([0.75, 0.2], [0.5, 1.0, 0.1, 0.3]), ([3.0, 1.2], [2.0, 4.0, 0.7, 1.5])] {
+            let (value, gradient) = table.at_with_gradient(&point).unwrap();
+            assert_close(value, bilinear(x0, x1, y0, y1, point[0], point[1]), "2-axis value");
+            assert_eq!(value, table.at(&point).unwrap());
+            assert_eq!(gradient.to_vec(), table.gradient(&point).unwrap());
+        }
+        let table = table_3d();
+        let point = [3.0, 1.2, 4.0];
+        let (value, gradient) = table.at_with_gradient(&point).unwrap();
+        assert_close(value, trilinear([2.0, 4.0, 0.7, 1.5, 2.0, 5.0], 3.0, 1.2, 4.0), "3-axis value");
+        assert_eq!(gradient.to_vec(), table.gradient(&point).unwrap());
+
+        // outside the table, or with the wrong number of axes, it fails
+        assert!(table.at_with_gradient(&[3.0, 1.6, 4.0]).is_err());
+        assert!(table.at_with_gradient(&[3.0, 1.2]).is_err());
+    }
+
+    #[test]
     fn gradient_on_grid_uses_cell_above() {
         let table = table_2d();
         let gradient = table.gradient(&[1.0, 0.3]).unwrap();

@@ -165,10 +165,10 @@ impl Pool {
         let total = prepared.len();
         let results = crate::threads::map(&prepared, self.workers, |_, (name, run_folder)| {
             let mut result = self.run_one(name, run_folder);
-            if let (Err(_), Some(deck)) = (&result, from_rest.get(name)) {
+            if result.is_err() && from_rest.contains_key(name) {
                 let log = std::fs::read_to_string(run_folder.join("run.log")).unwrap_or_default();
                 if no_operating_point(&log) {
-                    result = self.again_from_rest(name, run_folder, deck);
+                    result = self.again_from_rest(name, run_folder);
                 }
             }
             let count = done.fetch_add(1, Ordering::SeqCst) + 1;
@@ -183,11 +183,12 @@ impl Pool {
         results.into_iter().collect()
     }
 
-    /// The second attempt of a run whose operating point was not found
-    fn again_from_rest(&self, name: &str, folder: &Path, deck: &str) -> Result<Finished> {
+    /// The second attempt of a run whose operating point was not found, from the twin deck
+    /// `from_rest.sp` that the run's line of the job list uses too
+    fn again_from_rest(&self, name: &str, folder: &Path) -> Result<Finished> {
         std::fs::rename(folder.join("run.log"), folder.join("first_attempt.log"))?;
         std::fs::rename(folder.join("deck.sp"), folder.join("first_attempt.sp"))?;
-        std::fs::write(folder.join("deck.sp"), deck)?;
+        std::fs::copy(folder.join("from_rest.sp"), folder.join("deck.sp"))?;
         let mut finished = self.run_one(name, folder).context("the second attempt, from rest")?;
         finished.from_rest = true;
         Ok(finished)

@@ -17,7 +17,7 @@ pub fn sample_key(variant: &str, kind: &str, corner: &str) -> String {
 
 /// Pending key under which one flavour of a cell kind stands at a corner where `variant` builds other flavours.
 pub fn flavour_key(variant: &str, kind: &str, flavour: Flavour, corner: &str) -> String {
-    format!("zephrc-{variant}:liberty:{kind}_ASAP7_75t_{flavour}/{corner}/present")
+    format!("zephrc-{variant}:liberty:{}/{corner}/present", flavour.cell_name(kind))
 }
 
 fn corner_names(table: &toml::Table, file: &str) -> Result<Vec<(String, bool)>> {

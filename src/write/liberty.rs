@@ -101,7 +101,7 @@ fn tables_kept(model: &CellModel, slews: &[f64], loads: &[f64], solved: &mut Sol
 /// Solved points of one cell by arc, input edge, slew and load, so that a refined grid
 /// solves only its new points
 #[derive(Default)]
-pub struct Solved {
+struct Solved {
     points: std::collections::HashMap<(usize, bool, u64, u64), Timing>,
 }
 
@@ -400,8 +400,8 @@ pub fn between_errors(model: &CellModel, tables: &[PinTables], slews: &[f64], lo
     errors_kept(model, tables, slews, loads, &mut Solved::default())
 }
 
-fn errors_kept(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[f64], solved: &mut Solved) -> Result<BetweenError> {
-    let direct = pin_values_kept(model, slews, loads, solved)?;
+fn errors_kept(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[f64], kept: &mut Solved) -> Result<BetweenError> {
+    let direct = pin_values_kept(model, slews, loads, kept)?;
     let mut worst = BetweenError::default();
     for (table, solved) in tables.iter().zip(&direct) {
         for (grid, exact) in [(&table.rise, &solved.rise), (&table.fall, &solved.fall)] {

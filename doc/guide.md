@@ -216,7 +216,7 @@ The characterisation cost of a corner is its runs times their measured ngspice t
 
 The node sweeps are split once per worker, so the run count follows the workers. `ff_0c` still costs most, because its 0.77 V supply gives its axes more points and its DC sweeps converge more slowly.
 
-The full library run, `make library` with 7 workers on commit 53dd03c, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step gained most from table look-ups that allocate nothing, which halved the time of a solve, and from keeping every solved point of a cell's refinement rounds.
+The full library run, `make library` with 7 workers on commit 53dd03c, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve.
 
 | corner | runs | ngspice time (s) | wall time (s) |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Node table axes against the whole grid
 
-Written by `zephrc compare-libraries REFERENCE OTHER` for each flavour at `tt_25c` and `ff_0c`. The reference libraries were characterised on the whole grid by the code of commit 9e36462 (`zephrc characterise --corner C -j 6`) and written by `zephrc liberty` of that commit at `tt_25c`. At `ff_0c` they were written by a build that added only the allocation-free table look-ups of commit ba86e1e and a print of each node's range, whose output was byte for byte that of commit 9e36462 on AOI21xp5_R at `tt_25c`. The other libraries were built by `make library` on commit 53dd03c, with the thinned input axis and the shortened node axis. Each row is a cell's worst table entry, as a share of the arc bound (5 % or 2 ps, whichever is larger).
+Written by `zephrc compare-libraries REFERENCE OTHER` for each flavour at `tt_25c` and `ff_0c`. The reference libraries were characterised on the whole grid by the code of commit 9e36462 (`zephrc characterise --corner C -j 6`) and written by `zephrc liberty` of that commit at `tt_25c`. At `ff_0c` they were written by a build of the work that became commit ba86e1e, taken before the node axes and the kept refinement points were added. Its Liberty writer and solver differed from commit 9e36462 only by the allocation-free table look-ups and a print of each node's range, and its library of AOI21xp5_R at `tt_25c` was byte for byte that of commit 9e36462. The other libraries were built by `make library` on commit 53dd03c, with the thinned input axis and the shortened node axis. Each row is a cell's worst table entry, as a share of the arc bound (5 % or 2 ps, whichever is larger).
 
 ## tt_25c
 
