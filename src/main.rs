@@ -32,7 +32,7 @@ enum Command {
         #[command(flatten)]
         selection: Selection,
         /// ngspice workers (default: one per core)
-        #[arg(short = 'j', long)]
+        #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
         /// Grid step of the capacitance tables (V)
         #[arg(long, default_value_t = 0.1)]
@@ -47,7 +47,7 @@ enum Command {
         #[arg(long)]
         single_node: bool,
         /// Characterise at this temperature (C) in place of the corner's, as corner PROCESS_TEMPc, to measure interpolation in temperature
-        #[arg(long, conflicts_with = "variant")]
+        #[arg(long, conflicts_with = "variant", allow_negative_numbers = true)]
         temperature: Option<f64>,
     },
     /// Write Liberty libraries from the cell models
@@ -55,7 +55,7 @@ enum Command {
         #[command(flatten)]
         selection: Selection,
         /// Solver threads (default: one per core)
-        #[arg(short = 'j', long)]
+        #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
     },
     /// Histograms of the error against the kit's tables, from a signoff run's report
@@ -63,6 +63,7 @@ enum Command {
         /// signoff's output folder of the run
         #[arg(long, default_value = "build/signoff/zephrc-ci")]
         signoff: PathBuf,
+        /// Corner of the kit's tables, as named in the limits file (tt_25c, ss_100c or ff_0c)
         #[arg(long, default_value = "tt_25c")]
         corner: String,
         /// Folder of the pictures
@@ -104,11 +105,17 @@ enum Verify {
     Arcs {
         #[command(flatten)]
         selection: Selection,
+        /// Input slews (ps), comma separated
+        #[arg(long, value_delimiter = ',', default_values_t = characterise::measure::SLEWS)]
+        slews: Vec<f64>,
+        /// Output loads (fF), comma separated
+        #[arg(long, value_delimiter = ',', default_values_t = characterise::measure::LOADS)]
+        loads: Vec<f64>,
         /// Also write the table here
         #[arg(long)]
         report: Option<PathBuf>,
         /// ngspice workers (default: one per core)
-        #[arg(short = 'j', long)]
+        #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
     },
     /// Models interpolated in temperature against models characterised directly at the same temperature
@@ -123,7 +130,7 @@ enum Verify {
         #[arg(long, value_delimiter = ',', default_value = "R,L,SL")]
         flavours: Vec<String>,
         /// Temperatures (C) characterised directly with `characterise --temperature`
-        #[arg(long, value_delimiter = ',', default_value = "37.5,87.5,137.5")]
+        #[arg(long, value_delimiter = ',', default_value = "37.5,87.5,137.5", allow_hyphen_values = true)]
         at: Vec<f64>,
         /// Locked accuracy bounds
         #[arg(long, default_value = "signoff/gates.toml")]
@@ -135,7 +142,7 @@ enum Verify {
         #[arg(long)]
         report: Option<PathBuf>,
         /// Solver threads (default: one per core)
-        #[arg(short = 'j', long)]
+        #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
     },
     /// The solver against ngspice on identical linear RC netlists
@@ -153,9 +160,18 @@ enum Verify {
         #[arg(long)]
         report: Option<PathBuf>,
         /// ngspice workers (default: one per core)
-        #[arg(short = 'j', long)]
+        #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
     },
+}
+
+/// Worker count of `-j`, at least one
+fn worker_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("the worker count must be at least 1".into()),
+        Ok(count) => Ok(count),
+        Err(_) => Err(format!("'{text}' is not a worker count (a whole number, at least 1)")),
+    }
 }
 
 fn workers(jobs: Option<usize>) -> usize {
@@ -301,11 +317,11 @@ fn run(cli: Cli) -> Result<()> {
                 }
                 let corner_started = std::time::Instant::now();
                 let written = characterise::characterise(&kit, &corner, &requests, &options)?;
-                eprintln!("characterised {} cells at {} in {:.1} s", written.len(), corner.label(), corner_started.elapsed().as_secs_f64());
+                eprintln!("characterised {} at {} in {:.1} s", zephrc::count(written.len(), "cell"), corner.label(), corner_started.elapsed().as_secs_f64());
                 phase(&cli.build, &format!("characterise {}", corner.name), corner_started.elapsed())?;
                 count += written.len();
             }
-            eprintln!("characterised {count} cells in {:.1} s", started.elapsed().as_secs_f64());
+            eprintln!("characterised {} in {:.1} s", zephrc::count(count, "cell"), started.elapsed().as_secs_f64());
             Ok(())
         }
         Command::KitError { signoff, corner, pictures, report } => {
@@ -358,15 +374,29 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::CompareLibraries { reference, other } => {
             let read = |path: &PathBuf| std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()));
-            let differences = liberty::compare_libraries(&read(&reference)?, &read(&other)?)?;
-            println!("| cell | worst table | slew (ps) | load (fF) | reference (ps) | other (ps) | share of bound |");
-            println!("|---|---|---|---|---|---|---|");
-            for difference in &differences {
+            let (reference_name, other_name) = (reference.display().to_string(), other.display().to_string());
+            let compared = liberty::compare_libraries((&reference_name, &read(&reference)?), (&other_name, &read(&other)?))?;
+            println!("| cell | entries compared | worst table | slew (ps) | load (fF) | reference (ps) | other (ps) | share of bound |");
+            println!("|---|---|---|---|---|---|---|---|");
+            for difference in &compared.cells {
                 let worst = &difference.worst;
+                let entries = format!("{} of {}", difference.compared, difference.compared + difference.outside);
+                if difference.compared == 0 {
+                    println!("| {} | {entries} | none within the other's slew and load range | | | | | |", difference.cell);
+                    continue;
+                }
                 println!(
-                    "| {} | {} | {} | {} | {:.3} | {:.3} | {:.3} |",
+                    "| {} | {entries} | {} | {} | {} | {:.3} | {:.3} | {:.3} |",
                     difference.cell, difference.table, worst.slew, worst.load, worst.table_ps, worst.solver_ps, worst.ratio
                 );
+            }
+            if compared.cells.iter().any(|difference| difference.outside > 0) {
+                println!("\nEntries of the reference outside the other table's slew and load range are not compared.");
+            }
+            for (name, only) in [(&reference_name, &compared.only_reference), (&other_name, &compared.only_other)] {
+                if !only.is_empty() {
+                    println!("\nOnly in {name}, not compared: {}.", only.join(", "));
+                }
             }
             Ok(())
         }
@@ -413,7 +443,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Verify { what: Verify::Arcs { selection, report, jobs } } => {
+        Command::Verify { what: Verify::Arcs { selection, slews, loads, report, jobs } } => {
             let kit = Kit::open(&cli.kit)?;
             let corner = corner::find_corner(&cli.limits, selection.corner_name())?;
             let mut models = Vec::new();
@@ -422,13 +452,13 @@ fn run(cli: Cli) -> Result<()> {
                 models.push((request.flavour, CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?));
             }
             let options = Options::new(&cli.build, workers(jobs));
-            let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &options)?;
+            let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &slews, &loads, &options)?;
             let command = command_line();
             let mut text = format!(
-                "{} Each arc's model was solved at input slews {:?} ps and loads {:?} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
+                "{} Each arc's model was solved at input slews of {} ps and loads of {} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
                 provenance(&command),
-                characterise::measure::SLEWS,
-                characterise::measure::LOADS,
+                slews.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
+                loads.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
                 corner.label(),
                 characterise::measure::HEADER
             );
@@ -501,7 +531,12 @@ fn run(cli: Cli) -> Result<()> {
             let summary = rc::verify_rc(&options)?;
             let command = command_line();
             let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
-            let header = format!("{} The ngspice runs used {} workers on {cores} available cores.", provenance(&command), options.workers);
+            let header = format!(
+                "{} The ngspice runs used {} on {} available.",
+                provenance(&command),
+                zephrc::count(options.workers, "worker"),
+                zephrc::count(cores, "core")
+            );
             let text = rc::report(&summary, &header)?;
             for path in std::iter::once(output.join("report.md")).chain(report) {
                 std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
@@ -510,5 +545,62 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", rc::figures(&summary)?);
             Ok(())
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parse(arguments: &[&str]) -> Result<Cli, clap::Error> {
+        Cli::try_parse_from(std::iter::once("zephrc").chain(arguments.iter().copied()))
+    }
+
+    #[test]
+    fn worker_count_is_at_least_one() {
+        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"]] {
+            let mut arguments = command.to_vec();
+            arguments.extend(["-j", "0"]);
+            let error = parse(&arguments).err().expect("-j 0 is refused").to_string();
+            println!("{}: {error}", command.join(" "));
+            assert!(error.contains("at least 1"), "{error}");
+        }
+        assert!(parse(&["characterise", "-j", "two"]).is_err());
+        assert!(parse(&["characterise", "-j", "-1"]).is_err());
+        let Command::Characterise { jobs, .. } = parse(&["characterise", "-j", "1"]).unwrap().command else { panic!("not characterise") };
+        assert_eq!(jobs, Some(1));
+    }
+
+    #[test]
+    fn negative_temperatures_parse() {
+        let Command::Characterise { temperature, .. } = parse(&["characterise", "--temperature", "-10"]).unwrap().command else {
+            panic!("not characterise")
+        };
+        assert_eq!(temperature, Some(-10.0));
+        let Command::Verify { what: Verify::Temperature { at, .. } } = parse(&["verify", "temperature", "--at", "-10,37.5"]).unwrap().command else {
+            panic!("not verify temperature")
+        };
+        assert_eq!(at, vec![-10.0, 37.5]);
+    }
+
+    #[test]
+    fn repeated_names_are_merged() {
+        let Command::Characterise { selection, .. } = parse(&["characterise", "--cells", "INVx3,NAND2xp5,INVx3", "--flavours", "R,L,R"]).unwrap().command
+        else {
+            panic!("not characterise")
+        };
+        let cells: Vec<String> = selection.requests().unwrap().iter().map(|request| request.cell()).collect();
+        assert_eq!(cells, ["INVx3_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "INVx3_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]);
+    }
+
+    #[test]
+    fn arc_comparison_points_are_chosen() {
+        let Command::Verify { what: Verify::Arcs { slews, loads, .. } } = parse(&["verify", "arcs", "--slews", "20", "--loads", "2.88,11.52"]).unwrap().command
+        else {
+            panic!("not verify arcs")
+        };
+        assert_eq!((slews, loads), (vec![20.0], vec![2.88, 11.52]));
+        let Command::Verify { what: Verify::Arcs { slews, loads, .. } } = parse(&["verify", "arcs"]).unwrap().command else { panic!("not verify arcs") };
+        assert_eq!((slews.as_slice(), loads.as_slice()), (&characterise::measure::SLEWS[..], &characterise::measure::LOADS[..]));
     }
 }

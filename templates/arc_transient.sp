@@ -2,6 +2,7 @@ zephrc arc transient {{cell}} {{arc}}
 * One arc of the kit netlist: a straight input ramp into the cell, a lumped load on its output.
 * The run starts from its DC operating point. Where ngspice finds none (BUFx4f_R driven low at
 * ff_0c), the run is made again from rest: the supply ramps up and the cell settles (uic).
+* VDD {{vdd}} V
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}

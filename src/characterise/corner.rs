@@ -22,6 +22,9 @@ struct Limits {
     corner: Vec<Corner>,
 }
 
+/// Temperatures (C) at which zephrc characterises and reads models
+pub const TEMPERATURES: std::ops::RangeInclusive<f64> = -40.0..=150.0;
+
 impl Corner {
     pub fn process(&self) -> Result<Process> {
         Process::parse(&self.process)
@@ -39,7 +42,7 @@ impl Corner {
 
     /// The same process and supply at another temperature, named PROCESS_TEMPc
     pub fn at_temperature(&self, temp: f64) -> Result<Corner> {
-        if !(temp.is_finite() && (-40.0..=150.0).contains(&temp)) {
+        if !(temp.is_finite() && TEMPERATURES.contains(&temp)) {
             bail!("{temp} C lies outside the -40 to 150 C that zephrc characterises");
         }
         Ok(Corner {

@@ -5,7 +5,7 @@ use crate::kit::{Flavour, Kit};
 use crate::model::driver::{CellModel, Stage};
 use crate::spice::{self, Job, Pool, output::measure};
 use crate::write::liberty::{Timing, arc_timing, bound};
-use anyhow::{Context, Result, ensure};
+use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeMap;
 
 /// Input slews (ps) and loads (fF) of the comparison, light loads included
@@ -58,8 +58,19 @@ impl ArcComparison {
     }
 }
 
-/// Compare every arc of the models with ngspice at `SLEWS` x `LOADS`.
-pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)], options: &Options) -> Result<Vec<ArcComparison>> {
+/// Compare every arc of the models with ngspice at each input slew (ps) and load (fF).
+pub fn compare_arcs(
+    kit: &Kit,
+    corner: &Corner,
+    models: &[(Flavour, CellModel)],
+    slews: &[f64],
+    loads: &[f64],
+    options: &Options,
+) -> Result<Vec<ArcComparison>> {
+    ensure!(!slews.is_empty() && !loads.is_empty(), "the comparison needs at least one input slew and one load");
+    if let Some(bad) = slews.iter().chain(loads).find(|value| !(value.is_finite() && **value > 0.0)) {
+        bail!("input slews and loads must be positive, found {bad}");
+    }
     let process = corner.process()?;
     let spice_models = kit.models(process)?;
     std::fs::create_dir_all(&options.build)?;
@@ -94,8 +105,8 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
             for input_rises in [true, false] {
                 let output_rises = expr.output_rises(&arc.pin, &arc.side)? == input_rises;
                 let mut points = Vec::new();
-                for slew in SLEWS {
-                    for load in LOADS {
+                for &slew in slews {
+                    for &load in loads {
                         let timing = arc_timing(arc, corner.vdd, input_rises, output_rises, slew, load)
                             .with_context(|| format!("{} {} {}", model.cell, arc.pin, arc.when()))?;
                         let ramp = slew / 0.8;
@@ -126,8 +137,8 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
                         let mut rest = fields.clone();
                         base.start_fields(&mut rest, Start::Rest);
                         base.start_fields(&mut fields, Start::OperatingPoint);
-                        from_rest.insert(name.clone(), spice::fill(spice::template("arc_transient")?, &rest)?);
-                        jobs.push(Job { name: name.clone(), deck: spice::fill(spice::template("arc_transient")?, &fields)? });
+                        from_rest.insert(name.clone(), spice::deck("arc_transient", &model.cell, &rest)?);
+                        jobs.push(Job { name: name.clone(), deck: spice::deck("arc_transient", &model.cell, &fields)? });
                         points.push((name, slew, load, timing));
                     }
                 }
@@ -141,7 +152,7 @@ pub fn compare_arcs(kit: &Kit, corner: &Corner, models: &[(Flavour, CellModel)],
     }
 
     // run and read back
-    eprintln!("compare arcs at {}: {} ngspice runs on {} workers", corner.name, jobs.len(), options.workers);
+    eprintln!("compare arcs at {}: {} on {}", corner.name, crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run_with_fallbacks(&format!("arcs_{}", corner.name), jobs, &from_rest)?;
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();

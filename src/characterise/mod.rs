@@ -220,11 +220,11 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
     }
 
     // run
-    eprintln!("characterise {}: {} ngspice runs on {} workers", corner.label(), jobs.len(), options.workers);
+    eprintln!("characterise {}: {} on {}", corner.label(), crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
     let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run_with_fallbacks(&format!("characterise_{}", corner.name), jobs, &from_rest)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
-    eprintln!("characterise {}: {} runs took {busy:.0} s of ngspice time in all", corner.label(), finished.len());
+    eprintln!("characterise {}: {} took {busy:.0} s of ngspice time in all", corner.label(), crate::count(finished.len(), "run"));
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
     let get = |name: &str| -> Result<&spice::Finished> {
         by_name.get(name).copied().with_context(|| format!("run {name} is missing"))
@@ -388,7 +388,7 @@ impl DeckBase<'_> {
         fields.insert("start", format!("{}", grid[0]));
         fields.insert("stop", format!("{}", grid[grid.len() - 1]));
         fields.insert("step", format!("{}", options.current_step));
-        spice::fill(spice::template("dc_current")?, &fields)
+        spice::deck("dc_current", self.cell, &fields)
     }
 
     fn ac_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], outputs: &[f64], options: &Options) -> Result<String> {
@@ -397,7 +397,7 @@ impl DeckBase<'_> {
         fields.insert("inputs", bracketed(inputs));
         fields.insert("outputs", bracketed(outputs));
         fields.insert("frequency", format!("{:e}", options.frequency));
-        spice::fill(spice::template("ac_capacitance")?, &fields)
+        spice::deck("ac_capacitance", self.cell, &fields)
     }
 
     /// DC node deck at `inputs`, sweeping the node and output axes of `axes`, each evenly spaced
@@ -412,7 +412,7 @@ impl DeckBase<'_> {
         fields.insert("start", format!("{}", outputs[0]));
         fields.insert("stop", format!("{}", outputs[outputs.len() - 1]));
         fields.insert("step", format!("{}", options.node_current_step));
-        spice::fill(spice::template("dc_node_current")?, &fields)
+        spice::deck("dc_node_current", self.cell, &fields)
     }
 
     fn ac_node_deck(&self, pin: &str, side: &[(String, bool)], inputs: &[f64], axes: &[Vec<f64>; 3], options: &Options) -> Result<String> {
@@ -423,7 +423,7 @@ impl DeckBase<'_> {
         fields.insert("nodes", bracketed(&axes[1]));
         fields.insert("outputs", bracketed(&axes[2]));
         fields.insert("frequency", format!("{:e}", options.frequency));
-        spice::fill(spice::template("ac_node_capacitance")?, &fields)
+        spice::deck("ac_node_capacitance", self.cell, &fields)
     }
 
     /// Fields of a transient's supply and start
@@ -452,7 +452,7 @@ impl DeckBase<'_> {
         fields.insert("step", "0.1".to_string());
         fields.insert("stop", format!("{}", fall_start + 400.0));
         fields.insert("run_stop", spice::run_stop(fall_start + 500.0));
-        spice::fill(spice::template("input_capacitance")?, &fields)
+        spice::deck("input_capacitance", self.cell, &fields)
     }
 
     /// C(V) run: the input ramps at the nominal slew's rate past both ends of `grid` and back.
@@ -470,7 +470,7 @@ impl DeckBase<'_> {
         fields.insert("run_stop", spice::run_stop(plan.stop + 100.0));
         fields.insert("max_step", "0.2".to_string());
         fields.insert("load", format!("{}", options.input_load));
-        spice::fill(spice::template("receiver_cv")?, &fields)
+        spice::deck("receiver_cv", self.cell, &fields)
     }
 }
 

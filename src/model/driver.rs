@@ -194,18 +194,21 @@ impl CellModel {
             match pin.require_simple("direction")? {
                 "input" => {
                     let cv = |kind: &str| -> Result<Table> {
-                        let table = pin
+                        let group = pin
                             .groups(kind)
                             .next()
-                            .with_context(|| format!("line {}: input pin {} has no {kind}", pin.line, pin.args[0]))?
-                            .table()?;
-                        ensure!(table.axes.len() == 1, "line {}: {kind} of pin {} needs 1 axis", pin.line, pin.args[0]);
+                            .with_context(|| format!("line {}: input pin {} has no {kind}", pin.line, pin.args[0]))?;
+                        let table = group.table()?;
+                        ensure!(table.axes.len() == 1, "line {}: {kind} of pin {} needs 1 axis", group.line, pin.args[0]);
+                        if let Some(negative) = table.values.iter().find(|value| **value < 0.0) {
+                            bail!("line {}: {kind} of pin {} holds {negative} fF, and a capacitance cannot be negative", group.line, pin.args[0]);
+                        }
                         Ok(table)
                     };
                     inputs.push(InputPin {
                         name: pin.args[0].clone(),
-                        rise_capacitance: pin.float("rise_capacitance")?,
-                        fall_capacitance: pin.float("fall_capacitance")?,
+                        rise_capacitance: pin.float_where("rise_capacitance", |value| value > 0.0, "and a pin capacitance must be positive")?,
+                        fall_capacitance: pin.float_where("fall_capacitance", |value| value > 0.0, "and a pin capacitance must be positive")?,
                         cv_rise: cv("receiver_cv_rise")?,
                         cv_fall: cv("receiver_cv_fall")?,
                     })
@@ -271,9 +274,13 @@ impl CellModel {
             cell: top.args[0].clone(),
             corner: top.require_simple("corner")?.to_string(),
             process: top.require_simple("process")?.to_string(),
-            voltage: top.float("voltage")?,
-            temperature: top.float("temperature")?,
-            area: top.float("area")?,
+            voltage: top.float_where("voltage", |value| value > 0.0, "and VDD must be positive")?,
+            temperature: top.float_where(
+                "temperature",
+                |value| crate::characterise::corner::TEMPERATURES.contains(&value),
+                "outside the -40 to 150 C of the models",
+            )?,
+            area: top.float_where("area", |value| value > 0.0, "and a cell area must be positive")?,
             inputs,
             output: output.args[0].clone(),
             function: output.require_simple("function")?.to_string(),
@@ -294,7 +301,7 @@ impl CellModel {
             .with_context(|| format!("cell model {} is missing", path.display()))?;
         let name = path.display().to_string();
         let group = syntax::parse(&text, &name)?;
-        CellModel::from_group(&group).with_context(|| format!("in {name}"))
+        CellModel::from_group(&group).map_err(|error| syntax::located(&name, &error))
     }
 
     pub fn input(&self, pin: &str) -> Result<&InputPin> {
@@ -526,6 +533,53 @@ mod tests {
         let missing = text.replace("output_capacitance", "other_capacitance");
         let group = syntax::parse(&missing, "missing.csm").unwrap();
         assert!(CellModel::from_group(&group).is_err());
+    }
+
+    /// Write the sample with one line edited, read it back, and return the error and the edited line's number
+    fn read_edited(name: &str, find: &str, replace: &str) -> (String, usize) {
+        let text = sample().to_group().write();
+        let line = text.lines().position(|line| line.contains(find)).expect("the line to edit") + 1;
+        let edited = text.replacen(find, replace, 1);
+        assert_ne!(edited, text);
+        let path = std::env::temp_dir().join(format!("zephrc-edited-{name}.csm"));
+        std::fs::write(&path, edited).unwrap();
+        let error = format!("{:#}", CellModel::read(&path).unwrap_err());
+        println!("{name}: {error}");
+        (error, line)
+    }
+
+    #[test]
+    fn impossible_values_fail_with_file_line_and_attribute() {
+        let folder = std::env::temp_dir().display().to_string();
+        for (name, find, replace, attribute) in [
+            ("negative_capacitance", "rise_capacitance : 0.61", "rise_capacitance : -0.61", "rise_capacitance"),
+            ("zero_capacitance", "fall_capacitance : 0.58", "fall_capacitance : 0", "fall_capacitance"),
+            ("hot", "temperature : 25", "temperature : 150.5", "temperature"),
+            ("cold", "temperature : 25", "temperature : -41", "temperature"),
+            ("no_supply", "voltage : 0.7", "voltage : 0", "voltage"),
+            ("negative_supply", "voltage : 0.7", "voltage : -0.7", "voltage"),
+            ("negative_area", "area : 0.0729", "area : -0.0729", "area"),
+            ("garbled_number", "rise_capacitance : 0.61", "rise_capacitance : 0.6x1", "rise_capacitance"),
+        ] {
+            let (error, line) = read_edited(name, find, replace);
+            assert!(error.starts_with(&format!("{folder}/zephrc-edited-{name}.csm:{line}: attribute {attribute} ")), "{error}");
+        }
+
+        // a table's line for a negative C(V) value and for an index that steps back or stands still
+        let (error, line) = read_edited("negative_cv", "values (\"0.61, 0.61\")", "values (\"0.61, -0.01\")");
+        assert!(error.starts_with(&format!("{folder}/zephrc-edited-negative_cv.csm:{}: receiver_cv_rise of pin A holds -0.01 fF", line - 2)), "{error}");
+        for (name, step) in [("step_back", "index_1 (\"-0.35, -0.4\")"), ("no_step", "index_1 (\"-0.35, -0.35\")")] {
+            let (error, line) = read_edited(name, "index_1 (\"-0.35, 1.05\")", step);
+            assert!(error.starts_with(&format!("{folder}/zephrc-edited-{name}.csm:{}: table receiver_cv_rise", line - 1)), "{error}");
+            assert!(error.contains("not strictly increasing"), "{error}");
+        }
+
+        // the sample reads, and so does it at either end of the temperature range
+        for temperature in ["25", "150", "-40"] {
+            let path = std::env::temp_dir().join("zephrc-edited-none.csm");
+            std::fs::write(&path, sample().to_group().write().replacen("temperature : 25", &format!("temperature : {temperature}"), 1)).unwrap();
+            assert_eq!(CellModel::read(&path).unwrap().temperature, temperature.parse::<f64>().unwrap());
+        }
     }
 
     fn node_sample() -> CellModel {

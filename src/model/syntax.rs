@@ -129,6 +129,16 @@ impl Group {
         }
     }
 
+    /// Simple attribute read as a finite number that `allowed` accepts; `rule` says why another cannot be.
+    pub fn float_where(&self, name: &str, allowed: impl Fn(f64) -> bool, rule: &str) -> Result<f64> {
+        let number = self.float(name)?;
+        if !allowed(number) {
+            let (_, line) = self.simple_with_line(name).expect("read above");
+            bail!("line {line}: attribute {name} of {} is {number}, {rule}", self.label());
+        }
+        Ok(number)
+    }
+
     /// First complex attribute of that name.
     pub fn complex(&self, name: &str) -> Option<&[String]> {
         self.complex_with_line(name).map(|(values, _)| values)
@@ -408,6 +418,20 @@ fn quote(value: &str, always: bool) -> String {
     format!("\"{escaped}\"")
 }
 
+/// An error of a group read from `source`, in the form `SOURCE:LINE: message`. Readers of groups
+/// begin their messages with `line N: `; a message without a line gets the source alone.
+pub fn located(source: &str, error: &anyhow::Error) -> anyhow::Error {
+    let text = format!("{error:#}");
+    if text.starts_with(&format!("{source}:")) {
+        return anyhow!(text);
+    }
+    let line = text.strip_prefix("line ").and_then(|rest| rest.split_once(": ")).filter(|(number, _)| number.parse::<usize>().is_ok());
+    match line {
+        Some((number, message)) => anyhow!("{source}:{number}: {message}"),
+        None => anyhow!("{source}: {text}"),
+    }
+}
+
 /// Parse Liberty text holding exactly one top-level group.
 ///
 /// Errors start with `source_name:line`.
@@ -658,8 +682,13 @@ impl Parser<'_> {
         match token.kind {
             TokenKind::Symbol(':') => {
                 let value = self.value(&name)?;
-                let end = self.next();
-                if end.kind != TokenKind::Symbol(';') {
+                let value_line = self.tokens[self.position - 1].line;
+
+                // Accept, as OpenSTA does, a value without its semicolon at the end of its
+                // line or of its group (the kit's libraries write `area : 0.20412` so)
+                let end = self.peek().clone();
+                let closed = end.kind == TokenKind::Symbol('}') || end.kind == TokenKind::End || end.line > value_line;
+                if !self.skip_symbol(';') && !closed {
                     return Err(self.error(
                         end.line,
                         format!(
@@ -790,6 +819,17 @@ mod tests {
                 })
                 .collect(),
         }
+    }
+
+    #[test]
+    fn located_errors_take_one_form() {
+        let at_line = anyhow!("line 12: group pin (A) has no attribute direction");
+        assert_eq!(located("a.csm", &at_line).to_string(), "a.csm:12: group pin (A) has no attribute direction");
+        let wrapped = anyhow!("bad sign").context("line 7");
+        assert_eq!(located("a.csm", &wrapped).to_string(), "a.csm:7: bad sign");
+        assert_eq!(located("a.csm", &anyhow!("no cell")).to_string(), "a.csm: no cell");
+        assert_eq!(located("a.csm", &anyhow!("lines 3 to 4 differ")).to_string(), "a.csm: lines 3 to 4 differ");
+        assert_eq!(located("a.csm", &anyhow!("a.csm:3: stray brace")).to_string(), "a.csm:3: stray brace");
     }
 
     fn parse_error(text: &str) -> String {
@@ -1068,7 +1108,20 @@ mod tests {
         assert_contains(&message, &["test.lib:4:", "cell (INV)", "line 2"]);
 
         let message = parse_error("library (demo) {\n  area : 1.0\n");
-        assert_contains(&message, &["test.lib:3:", "expected ';'", "end of file"]);
+        assert_contains(&message, &["test.lib:3:", "end of file", "library (demo)"]);
+    }
+
+    #[test]
+    fn semicolon_may_be_left_out_at_a_line_break() {
+        let text = "library (demo) {\n  area : 0.20412\n  cell_footprint : inv;\n  cell (X) { area : 1.5 }\n}\n";
+        let group = parse(text, SOURCE).unwrap();
+        assert_eq!(group.float("area").unwrap(), 0.20412);
+        assert_eq!(group.simple("cell_footprint"), Some("inv"));
+        assert_eq!(group.require_group("cell", "X").unwrap().float("area").unwrap(), 1.5);
+
+        // another attribute on the same line still needs it
+        let message = parse_error("library (demo) {\n  area : 1.0 dont_use : true;\n}\n");
+        assert_contains(&message, &["test.lib:2:", "expected ';' after the value of area", "'dont_use'"]);
     }
 
     #[test]

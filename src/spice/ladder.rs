@@ -3,7 +3,6 @@
 use anyhow::Result;
 use std::collections::BTreeMap;
 
-use super::{fill, template};
 use crate::case::rc::{Drive, RcCase, Run, Section};
 
 /// Largest ngspice step as a share of the stop time.
@@ -113,7 +112,7 @@ pub fn rc_deck(case: &RcCase, run: &Run) -> Result<RcDeck> {
     fields.insert("stop", format!("{:.6}", case.stop_ps));
     fields.insert("max_step", format!("{max_step:.6}"));
     fields.insert("vectors", vectors.join(" "));
-    let deck = fill(template("rc_ladder")?, &fields)?;
+    let deck = super::deck("rc_ladder", &format!("case {} run {}", case.name, run.name), &fields)?;
     Ok(RcDeck { deck, nodes })
 }
 

@@ -27,6 +27,11 @@ pub fn template(name: &str) -> Result<&'static str> {
     }
 }
 
+/// Deck from the named template for `subject` (a cell, a case); an error names both.
+pub fn deck(name: &str, subject: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
+    fill(template(name)?, fields).with_context(|| format!("deck template templates/{name}.sp for {subject}"))
+}
+
 /// Fill {{key}} fields of a template; an unknown or unused field is an error.
 pub fn fill(template: &str, fields: &BTreeMap<&str, String>) -> Result<String> {
     let mut output = String::with_capacity(template.len() * 2);
@@ -132,6 +137,12 @@ impl Pool {
     pub fn run_with_fallbacks(&self, batch: &str, jobs: Vec<Job>, from_rest: &BTreeMap<String, String>) -> Result<Vec<Finished>> {
         let folder = self.root.join(batch);
         std::fs::create_dir_all(&folder)?;
+
+        // one folder per job, since two runs in one folder would overwrite each other's output
+        let mut names = std::collections::BTreeSet::new();
+        if let Some(twice) = jobs.iter().find(|job| !names.insert(job.name.as_str())) {
+            bail!("batch {batch} holds two jobs named {}, which would share one run folder", twice.name);
+        }
 
         // write decks and the job list
         let mut list = String::new();
@@ -331,6 +342,12 @@ mod tests {
         std::fs::write(root.join("batch/good/stale.txt"), "old rows\n").unwrap();
         pool.run("batch", vec![good.clone()]).unwrap();
         assert!(!root.join("batch/good/stale.txt").exists());
+
+        // two jobs of one name would share a folder
+        let error = pool.run("twice", vec![good.clone(), good.clone()]).unwrap_err().to_string();
+        println!("repeated job: {error}");
+        assert!(error.contains("two jobs named good"), "{error}");
+        assert!(!root.join("twice.jobs").exists());
 
         // a simulator that exits cleanly but leaves no log also fails
         let mut silent = Pool::new(&root, &kit.osdi(), 1);

@@ -170,7 +170,7 @@ pub fn verify_rc(options: &RcOptions) -> Result<RcSummary> {
     }
 
     // Run ngspice on the same netlists
-    eprintln!("verify rc: {} ngspice runs on {} workers", jobs.len(), options.workers);
+    eprintln!("verify rc: {} on {}", crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
     let pool = Pool::linear(&options.output.join("runs"), options.workers);
     let finished = pool.run("rc", jobs)?;
 

@@ -333,6 +333,7 @@ pub fn bound(reference: f64) -> f64 {
 pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, passes: usize) -> Result<Refined> {
     let (mut slews, mut loads) = (slews.to_vec(), loads.to_vec());
     let mut solved = Solved::default();
+    let started = std::time::Instant::now();
     for pass in 0..=passes {
         let tables = tables_kept(model, &slews, &loads, &mut solved)?;
         let mut split_slew = vec![false; slews.len() - 1];
@@ -360,6 +361,14 @@ pub fn refine_grid(model: &CellModel, slews: &[f64], loads: &[f64], share: f64, 
             worst.load
         );
         if pass == passes || !(split_slew.contains(&true) || split_load.contains(&true)) {
+            let elapsed = started.elapsed().as_secs_f64();
+            let count = solved.points.len();
+            eprintln!(
+                "  {}: {} in {elapsed:.2} s on one thread, {:.2} ms each",
+                model.cell,
+                crate::count(count, "lumped-load solve"),
+                1e3 * elapsed / count.max(1) as f64
+            );
             return Ok(Refined { slews, loads, worst, tables });
         }
         slews = split(&slews, &split_slew);
@@ -427,42 +436,98 @@ fn errors_kept(model: &CellModel, tables: &[PinTables], slews: &[f64], loads: &[
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellDifference {
     pub cell: String,
-    /// Table kind and related pin of the worst entry, such as "cell_rise A"
+    /// Table kind and related pin of the worst entry, such as "cell_rise A", empty when no entry was compared
     pub table: String,
     pub worst: BetweenError,
+    /// Reference entries compared, and those outside the other table's slew and load range
+    pub compared: usize,
+    pub outside: usize,
 }
 
-/// Compare every timing table of `reference` with the same table of `other`, at the
-/// reference's grid points, as a share of the arc bound. A cell, pin or table that
-/// `other` lacks is an error.
-pub fn compare_libraries(reference: &str, other: &str) -> Result<Vec<CellDifference>> {
-    let reference = crate::model::syntax::parse(reference, "reference library")?;
-    let other = crate::model::syntax::parse(other, "compared library")?;
-    let mut result = Vec::new();
-    for cell in reference.groups("cell") {
-        let name = cell.args.first().context("cell without a name")?;
-        let twin = other.require_group("cell", name)?;
-        let mut worst = CellDifference { cell: name.clone(), table: String::new(), worst: BetweenError::default() };
+/// Cells of two libraries compared, and the cells that only one of them holds
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryComparison {
+    pub cells: Vec<CellDifference>,
+    pub only_reference: Vec<String>,
+    pub only_other: Vec<String>,
+}
+
+/// Compare every timing table of the cells that both libraries hold, at the reference's grid
+/// points that lie within the other table's range, as a share of the arc bound. Points outside
+/// it are counted, not extrapolated. Each library comes as its file name and text, and every
+/// error names the file it concerns. Within a cell that both hold, a pin or table that `other`
+/// lacks is an error, and so are unequal time or capacitance units.
+pub fn compare_libraries(reference: (&str, &str), other: (&str, &str)) -> Result<LibraryComparison> {
+    use crate::model::syntax::{Group, located, parse};
+    let (reference_name, other_name) = (reference.0, other.0);
+    let reference = parse(reference.1, reference_name)?;
+    let other = parse(other.1, other_name)?;
+    let in_reference = |error: anyhow::Error| located(reference_name, &error);
+    let in_other = |error: anyhow::Error| located(other_name, &error);
+
+    // both in the same units
+    let unit = |library: &Group, name: &str| -> String {
+        match (library.simple(name), library.complex(name)) {
+            (Some(value), _) => value.to_string(),
+            (None, Some(values)) => values.join(","),
+            (None, None) => "none given".to_string(),
+        }
+    };
+    for name in ["time_unit", "capacitive_load_unit"] {
+        let (mine, theirs) = (unit(&reference, name), unit(&other, name));
+        ensure!(mine == theirs, "{reference_name} has {name} {mine} and {other_name} has {name} {theirs}, so their tables cannot be compared");
+    }
+
+    // cells by name in each
+    let names = |library: &Group, source: &str| -> Result<Vec<String>> {
+        library
+            .groups("cell")
+            .map(|cell| cell.args.first().cloned().with_context(|| format!("{source}:{}: cell without a name", cell.line)))
+            .collect()
+    };
+    let (reference_cells, other_cells) = (names(&reference, reference_name)?, names(&other, other_name)?);
+    let only_reference: Vec<String> = reference_cells.iter().filter(|name| !other_cells.contains(name)).cloned().collect();
+    let only_other: Vec<String> = other_cells.iter().filter(|name| !reference_cells.contains(name)).cloned().collect();
+
+    let mut cells = Vec::new();
+    for cell in reference.groups("cell").filter(|cell| other_cells.contains(&cell.args[0])) {
+        let name = &cell.args[0];
+        let twin = other.require_group("cell", name).map_err(in_other)?;
+        let mut worst = CellDifference { cell: name.clone(), table: String::new(), worst: BetweenError::default(), compared: 0, outside: 0 };
         for pin in cell.groups("pin").filter(|pin| pin.simple("direction") == Some("output")) {
-            let twin_pin = twin.require_group("pin", &pin.args[0])?;
+            let twin_pin = twin.require_group("pin", &pin.args[0]).map_err(in_other)?;
             for timing in pin.groups("timing") {
-                let related = timing.require_simple("related_pin")?;
+                let related = timing.require_simple("related_pin").map_err(in_reference)?;
                 let twin_timing = twin_pin
                     .groups("timing")
                     .find(|candidate| candidate.simple("related_pin") == Some(related))
-                    .with_context(|| format!("{name}: no timing from {related} in the compared library"))?;
+                    .with_context(|| format!("{other_name}:{}: {name} has no timing from {related}", twin_pin.line))?;
                 for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
                     let Some(table) = timing.groups(kind).next() else { continue };
-                    let table = table.table()?;
+                    let table = table.table().map_err(in_reference)?;
                     let twin_table = twin_timing
                         .groups(kind)
                         .next()
-                        .with_context(|| format!("{name}: no {kind} from {related} in the compared library"))?
-                        .table()?;
+                        .with_context(|| format!("{other_name}:{}: {name} has no {kind} from {related}", twin_timing.line))?
+                        .table()
+                        .map_err(in_other)?;
+                    ensure!(
+                        table.axes.len() == 2 && twin_table.axes.len() == 2,
+                        "{name} {kind} from {related}: only tables over input slew and load are compared"
+                    );
+                    let within = |axis: usize, value: f64| {
+                        let points = &twin_table.axes[axis];
+                        value >= points[0] && value <= points[points.len() - 1]
+                    };
                     for (row, &slew) in table.axes[0].iter().enumerate() {
                         for (column, &load) in table.axes[1].iter().enumerate() {
+                            if !(within(0, slew) && within(1, load)) {
+                                worst.outside += 1;
+                                continue;
+                            }
+                            worst.compared += 1;
                             let table_ps = table.value(&[row, column]);
-                            let solver_ps = twin_table.at(&[slew, load])?;
+                            let solver_ps = twin_table.at(&[slew, load]).with_context(|| format!("{other_name}: {name} {kind} from {related}"))?;
                             let ratio = (solver_ps - table_ps).abs() / bound(table_ps);
                             if ratio > worst.worst.ratio || worst.table.is_empty() {
                                 worst.table = format!("{kind} {related}");
@@ -473,10 +538,11 @@ pub fn compare_libraries(reference: &str, other: &str) -> Result<Vec<CellDiffere
                 }
             }
         }
-        result.push(worst);
+        ensure!(worst.compared + worst.outside > 0, "{reference_name}: cell {name} has no timing table to compare");
+        cells.push(worst);
     }
-    ensure!(!result.is_empty(), "the reference library has no cell");
-    Ok(result)
+    ensure!(!cells.is_empty(), "{reference_name} and {other_name} hold no cell in common");
+    Ok(LibraryComparison { cells, only_reference, only_other })
 }
 
 #[cfg(test)]
@@ -668,8 +734,9 @@ pub(crate) mod tests {
         let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();
         let header = LibraryHeader { name: "test_lib", corner: "tt_25c", process: "tt", voltage: VDD, temperature: 25.0 };
         let text = library(&header, &[(model, tables)]).unwrap();
-        let same = compare_libraries(&text, &text).unwrap();
-        assert_eq!(same[0].worst.ratio, 0.0);
+        let same = compare_libraries(("a.lib", &text), ("b.lib", &text)).unwrap();
+        assert_eq!(same.cells[0].worst.ratio, 0.0);
+        assert!(same.only_reference.is_empty() && same.only_other.is_empty());
 
         // move one fall-transition entry up by 6 %, past the 5 % bound, and find it from either side
         let group = crate::model::syntax::parse(&text, "test").unwrap();
@@ -681,15 +748,46 @@ pub(crate) mod tests {
         let position = text.rfind(&entry).unwrap();
         let changed = format!("{}{}{}", &text[..position], crate::model::syntax::format_number(value * 1.06), &text[position + entry.len()..]);
         for (first, second, expected) in [(&text, &changed, 1.2), (&changed, &text, 1.2 / 1.06)] {
-            let found = compare_libraries(first, second).unwrap();
+            let found = compare_libraries(("a.lib", first), ("b.lib", second)).unwrap().cells;
             println!("{:?}", found[0]);
             assert_eq!(found[0].table, "fall_transition A");
             assert!((found[0].worst.ratio - expected).abs() < 1e-3, "{} against {expected}", found[0].worst.ratio);
             assert_eq!((found[0].worst.slew, found[0].worst.load), (40.0, 2.0));
         }
+    }
 
-        // a cell missing from the compared library fails
-        assert!(compare_libraries(&text, &text.replace("cell (RINV)", "cell (OTHER)")).is_err());
+    #[test]
+    fn libraries_with_other_cells_compare_those_in_common() {
+        let header = LibraryHeader { name: "test_lib", corner: "tt_25c", process: "tt", voltage: VDD, temperature: 25.0 };
+        let write = |names: &[&str]| {
+            let cells: Vec<_> = names
+                .iter()
+                .map(|name| {
+                    let mut model = resistive_inverter();
+                    model.cell = name.to_string();
+                    let tables = pin_tables(&model, &[5.0, 40.0], &[2.0, 10.0]).unwrap();
+                    (model, tables)
+                })
+                .collect();
+            library(&header, &cells).unwrap()
+        };
+        let (first, second) = (write(&["RINV", "RONLY"]), write(&["ROTHER", "RINV"]));
+        let found = compare_libraries(("first.lib", &first), ("second.lib", &second)).unwrap();
+        assert_eq!(found.cells.iter().map(|cell| cell.cell.as_str()).collect::<Vec<_>>(), ["RINV"]);
+        assert_eq!((found.only_reference, found.only_other), (vec!["RONLY".to_string()], vec!["ROTHER".to_string()]));
+
+        // no cell in common, unequal units, a missing timing table and a garbled one fail, naming the file
+        let error = compare_libraries(("first.lib", &write(&["RONLY"])), ("second.lib", &second)).unwrap_err().to_string();
+        assert!(error.contains("first.lib and second.lib hold no cell in common"), "{error}");
+        let error = compare_libraries(("first.lib", &first), ("second.lib", &second.replace("\"1ps\"", "\"1ns\""))).unwrap_err().to_string();
+        assert!(error.contains("second.lib has time_unit 1ns"), "{error}");
+        let error = compare_libraries(("first.lib", &first), ("second.lib", &second.replace("cell_rise", "cell_late"))).unwrap_err().to_string();
+        println!("missing table: {error}");
+        assert!(error.starts_with("second.lib:") && error.contains("RINV has no cell_rise from A"), "{error}");
+        let garbled = first.replacen("values (", "values (\"1, x\", ", 1);
+        let error = format!("{:#}", compare_libraries(("first.lib", &garbled), ("second.lib", &second)).unwrap_err());
+        println!("garbled table: {error}");
+        assert!(error.starts_with("first.lib:"), "{error}");
     }
 
     #[test]

@@ -8,6 +8,15 @@ This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
+Try one cell first. Each of these commands takes a few seconds:
+
+    cargo build --release
+    target/release/zephrc characterise --cells INVx3 --flavours R
+    target/release/zephrc liberty --cells INVx3 --flavours R
+    target/release/zephrc verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
+
+The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say).
+
 Run the main job on the shipped default, the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`):
 
     make models
@@ -34,14 +43,16 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 
 | command | reads | writes |
 |---|---|---|
-| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [--variant V] [--temperature T] [-j N] [--single-node]` | kit netlists and models, `templates/`, `variants.toml` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
-| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..] [--variant V] [-j N]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib` |
+| `zephrc characterise [--corner C] [--cells K,..] [--flavours R,L,SL] [--variant V] [--temperature T] [-j N] [--single-node]` | kit netlists and models, `variants.toml` | `build/models/C/CELL.csm`, run folders in `build/runs/` |
+| `zephrc liberty [--corner C] [--cells K,..] [--flavours ..] [--variant V] [-j N]` | `build/models/C/` | `build/lib/C/zephrc_FLAVOUR_C.lib`, holding the selected cells only |
 | `zephrc verify temperature [--cells K,..] [--at 37.5,87.5,137.5] [--limit X] [--report FILE]` | the models of every TT corner and those characterised with `--temperature` | the worst difference of each interpolated model from the direct one, as a share of the `[stages]` bound |
-| `zephrc library-report [--signoff DIR] [--report FILE]` | signoff's `report.json` and `reference.CORNER.csv` | the verdict, each check, the worst arc per corner and the kit median per flavour |
-| `zephrc verify arcs [--cells K,..] [--flavours ..] [--report FILE] [-j N]` | `build/models/C/`, kit netlists | a table of each arc's model against ngspice transients, side state by side state |
+| `zephrc library-report --built-by TEXT [--signoff DIR] [--report FILE]` | signoff's `report.json` and `reference.CORNER.csv` | the verdict, each check, the worst arc per corner and the kit median per flavour, with TEXT saying how the libraries were built |
+| `zephrc verify arcs [--cells K,..] [--flavours ..] [--slews PS,..] [--loads FF,..] [--report FILE] [-j N]` | `build/models/C/`, kit netlists | a table of each arc's model against ngspice transients, side state by side state, at 5, 20, 80 and 240 ps and 0.72, 2.88, 11.52 and 46.08 fF unless given |
 | `zephrc kit-error [--signoff DIR] [--corner C] [--pictures DIR] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables at one corner, as text and as PNG |
-| `zephrc compare-libraries REFERENCE OTHER` | two Liberty files | the worst difference of each cell's timing tables, as a share of the arc bound |
+| `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
+
+The deck templates in `templates/` are compiled into the binary, so an edited template takes effect only after `cargo build --release`. `-j N` sets the number of ngspice workers or solver threads, at least 1 and by default one per core. `compare-libraries` compares the reference's grid points that lie within the other table's slew and load range and says how many entries of each cell it compared. Like OpenSTA, it accepts a simple attribute whose semicolon is left out at the end of its line, as the kit's libraries write `area`.
 
 Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the cells of each corner from `variants.toml`, narrowed to one corner by `--corner` and to the flavours that `--flavours` names. An entry of `variants.toml` is a cell kind, built in R, L and SL, or a kind with one flavour such as `BUFx4f_R`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array. A transient with a twin deck that starts from rest carries it as `from_rest.sp` in its folder, and its line makes the run again from it when ngspice finds no operating point, as the pool does.
 

@@ -6,7 +6,7 @@ zephrc replaces each cell arc by a current-source model made from ngspice runs o
 
 `zephrc characterise` copies the subcircuits of each cell from the kit's `asap7sc7p5t_28_{R,L,SL}.sp` into `build/kit/`. Each transistor is renamed from M to N, because ngspice instantiates OSDI devices only under N, and loses its `W=` parameter, which BSIM-CMG does not know. A `dtemp` parameter is added so that later stages can run each instance at its own temperature. The kit's Calibre parasitics are kept.
 
-The cells and their arcs follow the architecture's cell table. Every arc is characterised in each of its sensitising side states, and the characteriser derives its input and output edges from the cell's logic function.
+The cells and their arcs are those of the table below. Every arc is characterised in each of its sensitising side states, and the characteriser derives its input and output edges from the cell's logic function.
 
 | cell | function | arcs (pin with side state) |
 |---|---|---|
@@ -17,7 +17,7 @@ The cells and their arcs follow the architecture's cell table. Every arc is char
 | XOR2xp5 | Y = A ^ B | A with !B and B, B with !A and A |
 | MAJIxp5 | Y = !(A&B \| B&C \| A&C) | each pin with the other two at 01 and 10 |
 
-For each arc and side state with a single-node model, three runs are made.
+Four kinds of run are made for a cell whose arcs have single-node models. The DC and AC runs are made for each arc and side state, and the two transients for each input pin.
 
 | run | template | result |
 |---|---|---|
@@ -30,7 +30,7 @@ All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches dri
 
 The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
 
-Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), which the architecture had warned of, and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
+Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
 
 ## Corners
 
@@ -93,7 +93,7 @@ A stage model may carry one internal node of the cell as a second port. The runt
 | MAJIxp5 | B with A & !C, C with A & !B | `N_M0_d`, the NMOS stack node below A's transistor | single-node model misses |
 | MAJIxp5 | B with !A & C, C with !A & B | `N_M5_d`, the PMOS stack node above A's transistor | single-node model misses |
 
-Every other arc has a single-node model. The choice was made by measurement with `zephrc verify arcs`, which solves each arc's model in each side state at input slews of 5, 20, 80 and 240 ps and loads of 0.72, 2.88, 11.52 and 46.08 fF, and compares delay and slew with an ngspice transient of the cell's runtime copy of the kit netlist (`templates/arc_transient.sp`) at the same point. An arc gets an internal node when its single-node model misses the arc bound (5 % or 2 ps, whichever is larger) at any of these points in any flavour.
+Every other arc has a single-node model. The choice was made by measurement with `zephrc verify arcs`, which solves each arc's model in each side state at input slews of 5, 20, 80 and 240 ps and loads of 0.72, 2.88, 11.52 and 46.08 fF (the defaults of its `--slews` and `--loads`), and compares delay and slew with an ngspice transient of the cell's runtime copy of the kit netlist (`templates/arc_transient.sp`) at the same point. An arc gets an internal node when its single-node model misses the arc bound (5 % or 2 ps, whichever is larger) at any of these points in any flavour.
 
 | arc | output | single-node model, worst share of the bound (R, L, SL) | with the internal node (R, L, SL) |
 |---|---|---|---|
