@@ -303,6 +303,12 @@ mod tests {
         assert!(fill("x {{b}} y", &fields).unwrap_err().to_string().contains("'b'"));
         assert!(fill("x y", &fields).unwrap_err().to_string().contains("'a'"));
         assert!(fill("x {{a y", &fields).is_err());
+
+        // a deck's error names its template and what it was for
+        let error = format!("{:#}", deck("arc_transient", "INVx3_ASAP7_75t_R", &fields).unwrap_err());
+        println!("{error}");
+        assert!(error.contains("templates/arc_transient.sp for INVx3_ASAP7_75t_R"), "{error}");
+        assert!(deck("no_such_template", "INVx3_ASAP7_75t_R", &fields).is_err());
     }
 
     #[test]

@@ -776,6 +776,16 @@ pub(crate) mod tests {
         assert_eq!(found.cells.iter().map(|cell| cell.cell.as_str()).collect::<Vec<_>>(), ["RINV"]);
         assert_eq!((found.only_reference, found.only_other), (vec!["RONLY".to_string()], vec!["ROTHER".to_string()]));
 
+        // entries past the other's grid are counted, not compared: slew 40 ps lies past a grid that ends at 20 ps
+        let mut model = resistive_inverter();
+        model.cell = "RINV".into();
+        let narrow = library(&header, &[(model.clone(), pin_tables(&model, &[5.0, 20.0], &[2.0, 10.0]).unwrap())]).unwrap();
+        let found = compare_libraries(("first.lib", &first), ("narrow.lib", &narrow)).unwrap();
+        assert_eq!((found.cells[0].compared, found.cells[0].outside), (8, 8));
+        assert_eq!(found.cells[0].worst.slew, 5.0);
+        let found = compare_libraries(("narrow.lib", &narrow), ("first.lib", &first)).unwrap();
+        assert_eq!((found.cells[0].compared, found.cells[0].outside), (16, 0));
+
         // no cell in common, unequal units, a missing timing table and a garbled one fail, naming the file
         let error = compare_libraries(("first.lib", &write(&["RONLY"])), ("second.lib", &second)).unwrap_err().to_string();
         assert!(error.contains("first.lib and second.lib hold no cell in common"), "{error}");

@@ -75,6 +75,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `src/verify/` | comparisons with fresh ngspice runs, and the corner rows of the pending list |
 | `src/write/` | the Liberty writer, the kit-error report, gnuplot pictures |
 | `templates/` | SPICE deck templates |
+| `tests/first_cell.rs` | the one-cell steps of the quick start through the command line, and a comparison with the kit's own library |
 | `tests/cases/` | case files that the project writes |
 | `tests/faults/` | planted-fault patches |
 | `signoff/` | sign-off configuration, locked limits and gates, the pending list |

@@ -1,6 +1,6 @@
 # zephrc user guide
 
-zephrc replaces each cell arc by a current-source model made from ngspice runs of the kit's own netlist, and replaces the wire and receivers by linear elements. Its transient solver then integrates a stage in microseconds of CPU where a transistor-level run takes a fraction of a second, so that long repeated lines, thermal profiles and crosstalk cases can be swept. Every number that leaves zephrc goes out in a standard format (Liberty today, and SDF, SPEF and a glitch report later) so that OpenSTA, Yosys, ngspice and `signoff` can check it.
+zephrc replaces each cell arc by a current-source model made from ngspice runs of the kit's own netlist, and replaces the wire and receivers by linear elements. Its transient solver then integrates an arc into a lumped load in about 1 ms on one core, where a transistor-level ngspice run of the same arc takes 0.1 to 0.4 s, so that long repeated lines, thermal profiles and crosstalk cases can be swept. For INVx3_R at `tt_25c`, `zephrc liberty --cells INVx3 --flavours R -j 1` made 1,038 such solves in 0.99 to 1.02 s over three runs, and the 32 runs of `zephrc verify arcs --cells INVx3 --flavours R -j 1` took 0.1 to 0.4 s each with ngspice's start-up, all under `taskset -c 0` on commit 213d472. `zephrc liberty` prints the count and time of each cell's solves. Every number that leaves zephrc goes out in a standard format (Liberty today, and SDF, SPEF and a glitch report later) so that OpenSTA, Yosys, ngspice and `signoff` can check it.
 
 ## Characterisation
 
