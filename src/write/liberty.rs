@@ -444,6 +444,21 @@ pub struct CellDifference {
     pub outside: usize,
 }
 
+/// Check that a timing table's template indexes input slew, then output load
+fn slew_by_load(library: &crate::model::syntax::Group, table: &crate::model::syntax::Group, source: &str) -> Result<()> {
+    let name = table.args.first().with_context(|| format!("{source}:{}: table {} names no template", table.line, table.kind))?;
+    let template = library
+        .group("lu_table_template", name)
+        .with_context(|| format!("{source}:{}: table {} uses template {name}, which the library does not define", table.line, table.kind))?;
+    let variables = [template.simple("variable_1"), template.simple("variable_2"), template.simple("variable_3")];
+    ensure!(
+        variables == [Some("input_net_transition"), Some("total_output_net_capacitance"), None],
+        "{source}:{}: template {name} is not indexed by input_net_transition and then total_output_net_capacitance, so its tables are not compared",
+        template.line
+    );
+    Ok(())
+}
+
 /// Cells of two libraries compared, and the cells that only one of them holds
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibraryComparison {
@@ -503,18 +518,15 @@ pub fn compare_libraries(reference: (&str, &str), other: (&str, &str)) -> Result
                     .find(|candidate| candidate.simple("related_pin") == Some(related))
                     .with_context(|| format!("{other_name}:{}: {name} has no timing from {related}", twin_pin.line))?;
                 for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
-                    let Some(table) = timing.groups(kind).next() else { continue };
-                    let table = table.table().map_err(in_reference)?;
-                    let twin_table = twin_timing
+                    let Some(group) = timing.groups(kind).next() else { continue };
+                    slew_by_load(&reference, group, reference_name)?;
+                    let table = group.table().map_err(in_reference)?;
+                    let twin_group = twin_timing
                         .groups(kind)
                         .next()
-                        .with_context(|| format!("{other_name}:{}: {name} has no {kind} from {related}", twin_timing.line))?
-                        .table()
-                        .map_err(in_other)?;
-                    ensure!(
-                        table.axes.len() == 2 && twin_table.axes.len() == 2,
-                        "{name} {kind} from {related}: only tables over input slew and load are compared"
-                    );
+                        .with_context(|| format!("{other_name}:{}: {name} has no {kind} from {related}", twin_timing.line))?;
+                    slew_by_load(&other, twin_group, other_name)?;
+                    let twin_table = twin_group.table().map_err(in_other)?;
                     let within = |axis: usize, value: f64| {
                         let points = &twin_table.axes[axis];
                         value >= points[0] && value <= points[points.len() - 1]
@@ -785,6 +797,15 @@ pub(crate) mod tests {
         assert_eq!(found.cells[0].worst.slew, 5.0);
         let found = compare_libraries(("narrow.lib", &narrow), ("first.lib", &first)).unwrap();
         assert_eq!((found.cells[0].compared, found.cells[0].outside), (16, 0));
+
+        // a table over load, then slew, is not compared
+        let swapped = second.replace("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;", "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;");
+        assert_ne!(swapped, second);
+        let error = compare_libraries(("first.lib", &first), ("second.lib", &swapped)).unwrap_err().to_string();
+        println!("swapped axes: {error}");
+        assert!(error.starts_with("second.lib:") && error.contains("is not indexed by input_net_transition"), "{error}");
+        let error = compare_libraries(("first.lib", &first.replace("lu_table_template", "other_template")), ("second.lib", &second)).unwrap_err().to_string();
+        assert!(error.starts_with("first.lib:") && error.contains("which the library does not define"), "{error}");
 
         // no cell in common, unequal units, a missing timing table and a garbled one fail, naming the file
         let error = compare_libraries(("first.lib", &write(&["RONLY"])), ("second.lib", &second)).unwrap_err().to_string();

@@ -8,7 +8,7 @@ This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
 
-Try one cell first. Each of these commands takes a few seconds:
+Try one cell first. After the build, each of these commands takes a few seconds:
 
     cargo build --release
     target/release/zephrc characterise --cells INVx3 --flavours R
@@ -52,7 +52,7 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 
-The deck templates in `templates/` are compiled into the binary, so an edited template takes effect only after `cargo build --release`. `-j N` sets the number of ngspice workers or solver threads, at least 1 and by default one per core. `compare-libraries` compares the reference's grid points that lie within the other table's slew and load range and says how many entries of each cell it compared. Like OpenSTA, it accepts a simple attribute whose semicolon is left out at the end of its line, as the kit's libraries write `area`.
+The deck templates in `templates/` are compiled into the binary, so an edited template takes effect only after `cargo build --release`. `-j N` sets the number of ngspice workers or solver threads, at least 1 and by default one per core. `compare-libraries` compares the reference's grid points that lie within the other table's slew and load range, says how many entries of each cell it compared, and refuses tables whose template is not indexed by input slew and then load. Like OpenSTA, it accepts a simple attribute whose semicolon is left out at the end of its line, as the kit's libraries write `area`.
 
 Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the cells of each corner from `variants.toml`, narrowed to one corner by `--corner` and to the flavours that `--flavours` names. An entry of `variants.toml` is a cell kind, built in R, L and SL, or a kind with one flavour such as `BUFx4f_R`. Every ngspice run has its own folder with its deck, a `.spiceinit` that loads `bsimcmg.osdi` with `set num_threads=1`, and its log. The job list of each batch is written to `build/runs/BATCH.jobs`, one shell command per line, so the same runs can be handed to GNU parallel or a Slurm array. A transient with a twin deck that starts from rest carries it as `from_rest.sp` in its folder, and its line makes the run again from it when ngspice finds no operating point, as the pool does.
 
