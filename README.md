@@ -15,7 +15,7 @@ Try one cell first. After the build, each of these commands takes a few seconds:
     target/release/zephrc liberty --cells INVx3 --flavours R
     target/release/zephrc verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
 
-The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say).
+The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). `abc -liberty` stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R, and it mapped a design onto the four-cell `lib/ci/zephrc_R_tt_25c.lib` (Yosys 0.69 on the libraries of commit c3ca7b8, with the design `y = !((a & b) | c)` after `synth`).
 
 Run the main job on the shipped default, the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`):
 
