@@ -20,7 +20,10 @@ define timed
 	exit $$status
 endef
 
-.PHONY: release models test signoff histograms temperature check phases-start phases-end library clean
+.PHONY: release models stage test signoff histograms temperature check phases-start phases-end library clean
+
+# the shipped default stage case of the main job
+CASE ?= tests/cases/stages/reversal_falling.toml
 
 release:
 	$(call timed,release build,$(CARGO) build --release)
@@ -29,6 +32,10 @@ release:
 models: release
 	$(call timed,characterise,$(ZEPHRC) characterise --variant $(VARIANT) -j $(JOBS))
 	$(call timed,liberty,$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS))
+
+# the main job: the variant's models, then one stage case solved on them
+stage: models
+	$(call timed,stage,$(ZEPHRC) run $(CASE))
 
 test: release
 	$(call timed,tests,$(CARGO) test --release)

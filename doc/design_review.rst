@@ -19,12 +19,12 @@ First review
      - The reversed-profile fault judged on a repeated line under the 10 % line bound. Each segment sits in one region, so reversing the profile only reorders the stages and the total barely moves.
      - high
      - Judge the fault on one unrepeated, wire-dominated stage (a strong driver on 1 mm of M4) under the 5 % stage bound, after a test shows that ngspice separates the two directions by more than 10 %.
-     - ``unbuilt:fault_profile_reversed`` and ``unbuilt:stages``
+     - The stage cases ``reversal_rising`` and ``reversal_falling``, the spec row ``reversal_separation`` (ngspice's own separation, at least 10 %), the test ``profile_reversal_separates_in_ngspice``, and the ``profile_reversed`` fault failing ``spec:stages``
    * - 2
      - Verify benches run at every signoff corner. At ``ss_100c`` a 25 to 150 C profile needs SS tables that do not exist, and at ``tt_50c`` a ``dtemp`` written against 25 C puts every device 25 C too hot.
      - high
      - Profile-driven rows run at ``tt_25c`` only, with that reason. Each device's ``dtemp`` is its temperature minus ``SIGNOFF_TEMP``. SS and FF get fixed-temperature cases.
-     - ``unbuilt:thermal_profile`` and ``unbuilt:stages``
+     - The ``stages`` spec row at ``tt_25c``, ``ss_100c`` and ``ff_0c`` in a clean ``signoff run``, where ``zephrc verify stages`` runs the cases of profile ``corner`` away from the typical process and every case at ``tt_25c``, each ``dtemp`` written against ``SIGNOFF_TEMP`` (``spice::stage::tests::sample_wire_sums_and_temperatures``)
    * - 3
      - A 10 mV grid with an AC solve at every point costs hours for the full library, and three-axis tables at that grid reach gigabytes.
      - high
@@ -54,7 +54,7 @@ First review
      - Segment boundaries cannot always fall on region boundaries (k_opt is 271 for 10 mm of M4).
      - medium
      - A straddling segment's sections are split exactly at the region boundary.
-     - ``unbuilt:thermal_profile``
+     - ``wire::profile::tests::segments_of_a_long_line_split_at_region_boundaries`` (271 segments over 10 mm); the repeated lines themselves stand as ``unbuilt:repeated_lines``
    * - 9
      - Currents stated in uA while fF, V and ps give mA, so tables would be off by 1000.
      - low
@@ -119,17 +119,17 @@ These cases were found by reading the stage, temperature and output sections of 
      - The signoff netlist (``$SIGNOFF_NETLIST``) has no ``dtemp`` parameter, so a reference deck that sets ``dtemp=125`` on a 150 C driver stops with "0 formal but 1 actual params". If zephrc's own copies in ``build/kit/`` are included first, ngspice ignores signoff's copy and the reference runs zephrc's rewrite.
      - high
      - The bench writes its own copy of each cell from the text of ``$SIGNOFF_NETLIST`` with ``dtemp`` added, and never includes ``build/kit/``. At ``.temp 25``, ``dtemp=125`` gives exactly the current of ``.temp 150`` (87.55 uA).
-     - ``unbuilt:stages`` and ``unbuilt:thermal_profile``
+     - ``zephrc verify stages`` through signoff, whose decks include only ``$SIGNOFF_HEADER`` and the bench's own copy (``spice::stage::tests::fixture_cells_get_dtemp``, ``spice::stage::tests::missing_and_broken_cells_fail``), and the reversal pair
    * - 16
      - Unless ``corners`` narrows a spec row, signoff runs it at every corner of the limits file, even where no library was written. A fixed-temperature stage row at ``ss_100c`` needs SS models that the CI sample did not hold, so a clean CI fails.
      - high
      - Every verify row names its corners. Profile rows run at ``tt_25c``, and fixed-temperature rows run at ``tt_25c``, ``ss_100c`` and ``ff_0c``. The CI sample holds their cells at those corners.
-     - ``unbuilt:stages`` and ``unbuilt:thermal_profile``
+     - The ``stages`` row names ``tt_25c``, ``ss_100c`` and ``ff_0c``, and ``reversal_separation`` names ``tt_25c``, each with its reason, and both pass in a clean ``signoff run`` in CI
    * - 17
      - ``setRC.tcl`` gives M1 1e-10 fF/um, a value that its own comment describes as patched up from a negative number. The file still parses, so an M1 wire would silently carry no capacitance.
      - low
      - A layer below 0.01 fF/um is refused, and the message quotes the file's comment.
-     - ``unbuilt:wire_rc``
+     - ``kit::rc::tests::placeholder_m1_is_refused_with_its_comment`` and ``kit::rc::tests::platform_file_reads``
 
 Review of the CI sample, the path reference and the noise playback
 ------------------------------------------------------------------
@@ -159,7 +159,7 @@ These cases were found by reading the CI sample and its budget, the path referen
      - The sample held stage drivers at ``tt_25c`` only, while TT profile cases put devices at 62 C or 150 C. The model's temperature range check then stops ``verify stages``, and the BUFx4f of the reversal case sits at 150 C.
      - high
      - The cells of a TT profile case are in the sample at every TT corner that its devices span. The reversal case is driven by three INVx3 in parallel.
-     - ``unbuilt:stages``, ``unbuilt:thermal_profile`` and ``unbuilt:fault_profile_reversed``
+     - The ``stages`` row in a clean ``signoff run`` in CI, with profile cases from 44.5 to 150 C interpolated between the TT corners
    * - 21
      - A fixed-temperature path row at ``ss_100c`` and ``ff_0c`` needs every cell of the mapped netlist at those corners, and characterising XOR2xp5 and MAJIxp5 there costs about 20 minutes on 2 cores.
      - medium

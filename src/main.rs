@@ -92,6 +92,21 @@ enum Command {
         /// Library interpolated at those points
         other: PathBuf,
     },
+    /// Solve one stage case and write its report under the build folder's cases/CASE/
+    Run {
+        /// Stage case file (tests/cases/stages/NAME.toml)
+        case: PathBuf,
+        /// Corner whose process and supply the stage runs at, and whose temperature a `corner` profile takes
+        #[arg(long, default_value = "tt_25c")]
+        corner: String,
+    },
+    /// Write the stage cases drawn with a fixed seed off every characterisation grid
+    DrawStages {
+        #[arg(long, default_value_t = zephrc::case::draw::SEED)]
+        seed: u64,
+        #[arg(long, default_value = "tests/cases/stages")]
+        folder: PathBuf,
+    },
     /// Compare zephrc with fresh ngspice runs and print figures for signoff
     Verify {
         #[command(subcommand)]
@@ -154,6 +169,24 @@ enum Verify {
         #[arg(long, default_value = "signoff/gates.toml")]
         gates: PathBuf,
         /// Run folder (default: $SIGNOFF_DIR/rc under signoff, else BUILD/verify/rc)
+        #[arg(long)]
+        output: Option<PathBuf>,
+        /// Also write the report here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// ngspice workers (default: one per core)
+        #[arg(short = 'j', long, value_parser = worker_count)]
+        jobs: Option<usize>,
+    },
+    /// Stage cases on the solver against transistor-level ngspice, as a signoff bench
+    Stages {
+        /// Folder of stage case files
+        #[arg(long, default_value = "tests/cases/stages")]
+        cases: PathBuf,
+        /// Locked accuracy bounds
+        #[arg(long, default_value = "signoff/gates.toml")]
+        gates: PathBuf,
+        /// Run folder (default: $SIGNOFF_DIR/stages under signoff, else BUILD/verify/stages)
         #[arg(long)]
         output: Option<PathBuf>,
         /// Also write the report here
@@ -443,6 +476,32 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
+        Command::Run { case, corner } => {
+            use zephrc::analysis::stage;
+            use zephrc::case::stage::StageCase;
+            let case = StageCase::read(&case)?;
+            let corners = corner::read_corners(&cli.limits)?;
+            let corner = corner::find_corner(&cli.limits, &corner)?;
+            let setup = zephrc::kit::rc::RcSetup::read(&Kit::open(&cli.kit)?.rc_setup()?)?;
+            let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}", case.name))?;
+            let mut models = stage::Models::new(&cli.build, &corners, &corner);
+            let result = stage::solve(&case, &corner, rc, &mut models)?;
+            let text = zephrc::write::stage_report::report(&case, &result, &provenance(&command_line()));
+            let folder = cli.build.join("cases").join(&case.name);
+            std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+            let path = folder.join(format!("{}.report.md", case.name));
+            emit(&text, Some(path))?;
+            Ok(())
+        }
+        Command::DrawStages { seed, folder } => {
+            std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+            for (name, text) in zephrc::case::draw::stage_cases(seed)? {
+                let path = folder.join(format!("{name}.toml"));
+                std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            Ok(())
+        }
         Command::Verify { what: Verify::Arcs { selection, slews, loads, report, jobs } } => {
             let kit = Kit::open(&cli.kit)?;
             let corner = corner::find_corner(&cli.limits, selection.corner_name())?;
@@ -522,6 +581,32 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
+        Command::Verify { what: Verify::Stages { cases, gates, output, report, jobs } } => {
+            use zephrc::verify::stages;
+            let signoff = stages::Signoff::from_env()?;
+            let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
+                Some(folder) => PathBuf::from(folder).join("stages"),
+                None => cli.build.join("verify").join("stages").join(&signoff.corner),
+            });
+            let options = stages::StagesOptions {
+                cases: cases.clone(),
+                gates,
+                limits: cli.limits.clone(),
+                build: cli.build.clone(),
+                output: output.clone(),
+                workers: workers(jobs),
+            };
+            let summary = stages::verify_stages(&options, &signoff, &Kit::open(&cli.kit)?)?;
+            stages::check_complete(&summary, &cases)?;
+            let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
+            let text = stages::report(&summary, &header)?;
+            for path in std::iter::once(output.join("report.md")).chain(report) {
+                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
+                eprintln!("wrote {}", path.display());
+            }
+            print!("{}", stages::figures(&summary)?);
+            Ok(())
+        }
         Command::Verify { what: Verify::Rc { cases, gates, output, report, jobs } } => {
             let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
                 Some(folder) => PathBuf::from(folder).join("rc"),
@@ -558,7 +643,7 @@ mod tests {
 
     #[test]
     fn worker_count_is_at_least_one() {
-        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"]] {
+        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"], &["verify", "stages"]] {
             let mut arguments = command.to_vec();
             arguments.extend(["-j", "0"]);
             let error = parse(&arguments).err().expect("-j 0 is refused").to_string();

@@ -1,6 +1,7 @@
 zephrc ac capacitance {{cell}} {{arc}}
 * Miller and total output capacitance at DC points from the output source's AC current.
 * Cm = Im(i(vout)) / w with AC on the input, Cm + Co = -Im(i(vout)) / w with AC on the output.
+* The input row is Im(i(vin)) / w with AC on the input and then on the output.
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
@@ -30,11 +31,15 @@ while i < length(inputs)
     ac lin 1 {{frequency}} {{frequency}}
     let cm = imag(vout#branch) / const.w
     echo "zcm $&const.vi $&const.vo $&cm"
+    let cii = imag(vin#branch) / const.w
+    echo "zii $&const.vi $&const.vo $&cii"
     alter vin ac = 0
     alter vout ac = 1
     ac lin 1 {{frequency}} {{frequency}}
     let ct = -imag(vout#branch) / const.w
     echo "zct $&const.vi $&const.vo $&ct"
+    let cio = imag(vin#branch) / const.w
+    echo "zio $&const.vi $&const.vo $&cio"
     destroy all
     let j = j + 1
   end

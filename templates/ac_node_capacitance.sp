@@ -1,6 +1,7 @@
 zephrc ac node capacitance {{cell}} {{arc}} node {{node}}
 * Coupling of the internal node and the output to the input, node and output at DC points.
 * With AC on one source, Im(i) / w of the node and output sources is their coupling to it.
+* Im(i(vin)) / w with AC on each source in turn is the input's own row.
 .include {{models}}
 .include {{netlist}}
 .temp {{temperature}}
@@ -39,6 +40,8 @@ while i < length(inputs)
       set ni = "$&part"
       let part = imag(vout#branch) / const.w
       set oi = "$&part"
+      let part = imag(vin#branch) / const.w
+      set ii = "$&part"
       destroy all
       alter vin ac = 0
       alter vnode ac = 1
@@ -47,6 +50,8 @@ while i < length(inputs)
       set nn = "$&part"
       let part = imag(vout#branch) / const.w
       set on = "$&part"
+      let part = imag(vin#branch) / const.w
+      set in = "$&part"
       destroy all
       alter vnode ac = 0
       alter vout ac = 1
@@ -55,8 +60,10 @@ while i < length(inputs)
       set no = "$&part"
       let part = imag(vout#branch) / const.w
       set oo = "$&part"
+      let part = imag(vin#branch) / const.w
+      set io = "$&part"
       destroy all
-      echo "zk $&vi $&vn $&vo $ni $nn $no $oi $on $oo"
+      echo "zk $&vi $&vn $&vo $ni $nn $no $oi $on $oo $ii $in $io"
       let k = k + 1
     end
     let j = j + 1

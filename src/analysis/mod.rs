@@ -1,3 +1,4 @@
 //! Analyses beside the solver
 
 pub mod sakurai;
+pub mod stage;

@@ -1,6 +1,8 @@
 //! Case files
 
 pub mod rc;
+pub mod draw;
+pub mod stage;
 
 use anyhow::{Result, ensure};
 

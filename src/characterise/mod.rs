@@ -242,13 +242,13 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
                 Some((_, _, node)) => {
                     let (node_current, output_current) =
                         read_node_currents(&chunks(&format!("{}_{tag}_dcnode", plan.cell)), &node_current_axes)?;
-                    let coupling = read_node_coupling(&chunks(&format!("{}_{tag}_acnode", plan.cell)), &node_capacitance_axes)?;
-                    Stage::Node(std::sync::Arc::new(NodeTables { node: node.clone(), node_current, output_current, coupling }))
+                    let (coupling, input) = read_node_coupling(&chunks(&format!("{}_{tag}_acnode", plan.cell)), &node_capacitance_axes)?;
+                    Stage::Node(std::sync::Arc::new(NodeTables { node: node.clone(), node_current, output_current, coupling, input }))
                 }
                 None => {
                     let current = read_current(get(&format!("{}_{tag}_dc", plan.cell))?, &current_grid)?;
-                    let (miller, output) = read_capacitances(&chunks(&format!("{}_{tag}_ac", plan.cell)), &capacitance_grid)?;
-                    Stage::Single(StageTables { current, miller, output })
+                    let (miller, output, input) = read_capacitances(&chunks(&format!("{}_{tag}_ac", plan.cell)), &capacitance_grid)?;
+                    Stage::Single(StageTables { current, miller, output, input })
                 }
             };
             arcs.push(ArcModel { pin: pin.clone(), side: side.clone(), stage });
@@ -513,18 +513,20 @@ pub fn read_current(run: &spice::Finished, grid: &[f64]) -> Result<Table> {
 }
 
 /// Miller and output capacitance tables (fF) from the echoed AC results
-pub fn read_capacitances(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Table, Table)> {
+pub fn read_capacitances(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Table, Table, [Table; 2])> {
     ensure!(!runs.is_empty(), "no AC runs");
     let count = grid.len();
     let mut miller = vec![f64::NAN; count * count];
     let mut total = vec![f64::NAN; count * count];
+    let mut own = vec![f64::NAN; count * count];
+    let mut from_output = vec![f64::NAN; count * count];
     let locate = |value: f64| -> Result<usize> {
         grid.iter()
             .position(|point| (point - value).abs() < 1e-6)
             .with_context(|| format!("AC point at {value} V is off the grid"))
     };
     for run in runs {
-        for (tag, target) in [("zcm", &mut miller), ("zct", &mut total)] {
+        for (tag, target) in [("zcm", &mut miller), ("zct", &mut total), ("zii", &mut own), ("zio", &mut from_output)] {
             for row in spice::echo_values(&run.log, tag, 3).with_context(|| format!("in {}", run.folder.display()))? {
                 let index = locate(row[0])? * count + locate(row[1])?;
                 ensure!(target[index].is_nan(), "{}: AC point {} {} appears twice", run.folder.display(), row[0], row[1]);
@@ -532,15 +534,14 @@ pub fn read_capacitances(runs: &[&spice::Finished], grid: &[f64]) -> Result<(Tab
             }
         }
     }
-    if let Some(index) = miller.iter().chain(total.iter()).position(|value| value.is_nan()) {
+    if let Some(index) = miller.iter().chain(&total).chain(&own).chain(&from_output).position(|value| value.is_nan()) {
         let index = index % (count * count);
         bail!("AC runs left the point {} {} without a value", grid[index / count], grid[index % count]);
     }
     let output: Vec<f64> = total.iter().zip(&miller).map(|(total, miller)| total - miller).collect();
-    Ok((
-        Table::new(vec![grid.to_vec(), grid.to_vec()], miller)?,
-        Table::new(vec![grid.to_vec(), grid.to_vec()], output)?,
-    ))
+    let axes = vec![grid.to_vec(), grid.to_vec()];
+    let input = [Table::new(axes.clone(), own)?, Table::new(axes.clone(), from_output)?];
+    Ok((Table::new(axes.clone(), miller)?, Table::new(axes, output)?, input))
 }
 
 /// Position of a value on a grid
@@ -573,12 +574,12 @@ pub fn read_node_currents(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Re
 }
 
 /// Coupling tables (fF) over (Vin, Vnode, Vout) from the AC runs of one arc
-pub fn read_node_coupling(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Result<[Table; 6]> {
+pub fn read_node_coupling(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Result<([Table; 6], [Table; 3])> {
     ensure!(!runs.is_empty(), "no AC node runs");
     let [inputs, nodes, outputs] = axes;
-    let mut values = vec![vec![f64::NAN; inputs.len() * nodes.len() * outputs.len()]; 6];
+    let mut values = vec![vec![f64::NAN; inputs.len() * nodes.len() * outputs.len()]; 9];
     for run in runs {
-        for row in spice::echo_values(&run.log, "zk", 9).with_context(|| format!("in {}", run.folder.display()))? {
+        for row in spice::echo_values(&run.log, "zk", 12).with_context(|| format!("in {}", run.folder.display()))? {
             let index = (locate(inputs, row[0])? * nodes.len() + locate(nodes, row[1])?) * outputs.len() + locate(outputs, row[2])?;
             ensure!(values[0][index].is_nan(), "{}: AC point {} {} {} appears twice", run.folder.display(), row[0], row[1], row[2]);
             for (table, value) in values.iter_mut().zip(&row[3..]) {
@@ -590,8 +591,9 @@ pub fn read_node_coupling(runs: &[&spice::Finished], axes: &[Vec<f64>; 3]) -> Re
         let [input, level, out] = unflatten(axes, index);
         bail!("AC node runs left the point {input} {level} {out} without a value");
     }
-    let tables: Vec<Table> = values.into_iter().map(|table| Table::new(axes.to_vec(), table)).collect::<Result<_>>()?;
-    Ok(tables.try_into().expect("six coupling tables"))
+    let mut tables: Vec<Table> = values.into_iter().map(|table| Table::new(axes.to_vec(), table)).collect::<Result<_>>()?;
+    let input: Vec<Table> = tables.split_off(6);
+    Ok((tables.try_into().expect("six coupling tables"), input.try_into().expect("three input tables")))
 }
 
 /// Voltages of a flat index into a table over `axes`
@@ -838,7 +840,7 @@ mod tests {
 
     #[test]
     fn capacitance_tables_recover_known_capacitors() {
-        let fake = Fake::new("FAKE_C", "r1 A Y 10k\ncm A Y 0.8f\nco Y VSS 0.3f");
+        let fake = Fake::new("FAKE_C", "r1 A Y 10k\ncm A Y 0.8f\nco Y VSS 0.3f\ncg A VSS 0.45f");
         let options = Options::new(Path::new("build"), 2);
         let grid = voltage_grid(0.7, 0.35).unwrap();
         let jobs: Vec<Job> = split_even(&grid, 2)
@@ -848,10 +850,12 @@ mod tests {
             .collect();
         let runs = fake.pool.run("ac", jobs).unwrap();
         let references: Vec<&spice::Finished> = runs.iter().collect();
-        let (miller, output) = read_capacitances(&references, &grid).unwrap();
-        println!("Cm {:?}\nCo {:?}", miller.values, output.values);
+        let (miller, output, input) = read_capacitances(&references, &grid).unwrap();
+        println!("Cm {:?}\nCo {:?}\ninput row {:?} {:?}", miller.values, output.values, input[0].values, input[1].values);
         assert!(miller.values.iter().all(|value| (value - 0.8).abs() < 1e-4));
         assert!(output.values.iter().all(|value| (value - 0.3).abs() < 1e-4));
+        assert!(input[0].values.iter().all(|value| (value + 1.25).abs() < 1e-4));
+        assert!(input[1].values.iter().all(|value| (value - 0.8).abs() < 1e-4));
 
         // a run that lost a point fails
         let short = spice::Finished { log: runs[0].log.clone(), ..runs[0].clone() };
@@ -860,7 +864,7 @@ mod tests {
 
     #[test]
     fn node_tables_recover_known_elements() {
-        let fake = Fake::new("FAKE_N", "r1 A n 10k\nr2 n Y 20k\ncx A n 0.2f\ncn n VSS 0.4f\nc2 n Y 0.3f\nco Y VSS 0.5f");
+        let fake = Fake::new("FAKE_N", "r1 A n 10k\nr2 n Y 20k\ncx A n 0.2f\ncn n VSS 0.4f\nc2 n Y 0.3f\nco Y VSS 0.5f\ncg A VSS 0.35f");
         let exposed = crate::kit::netlist::expose_node(&fake.netlist, "n").unwrap();
         let path = fake.path.with_extension("n.sp");
         std::fs::write(&path, &exposed.text).unwrap();
@@ -876,7 +880,7 @@ mod tests {
         let runs = fake.pool.run("node", jobs).unwrap();
         let pick = |prefix: &str| -> Vec<&spice::Finished> { runs.iter().filter(|run| run.name.starts_with(prefix)).collect() };
         let (node, output) = read_node_currents(&pick("dc"), &axes).unwrap();
-        let coupling = read_node_coupling(&pick("ac"), &axes).unwrap();
+        let (coupling, input) = read_node_coupling(&pick("ac"), &axes).unwrap();
         assert_eq!(node.axes, axes.to_vec());
 
         // currents by Ohm's law (mA), in the node and the output, off the grid in all three axes
@@ -893,6 +897,10 @@ mod tests {
         let expected = [0.2, -0.9, 0.3, 0.0, 0.3, -0.8];
         for (table, value) in coupling.iter().zip(expected) {
             println!("coupling {:?} against {value}", &table.values[..3]);
+            assert!(table.values.iter().all(|got| (got - value).abs() < 1e-4), "{value}");
+        }
+        for (table, value) in input.iter().zip([-0.55, 0.2, 0.0]) {
+            println!("input row {:?} against {value}", &table.values[..3]);
             assert!(table.values.iter().all(|got| (got - value).abs() < 1e-4), "{value}");
         }
 

@@ -5,6 +5,7 @@ use std::fmt;
 use std::path::{Path, PathBuf};
 
 pub mod netlist;
+pub mod rc;
 
 pub use netlist::runtime_netlist;
 

@@ -12,6 +12,8 @@ pub struct StageTables {
     pub current: Table,
     pub miller: Table,
     pub output: Table,
+    /// Input row in the order of `INPUT_NAMES[..2]`: the input's coupling to itself and to the output (fF)
+    pub input: [Table; 2],
 }
 
 impl StageModel for StageTables {
@@ -22,6 +24,10 @@ impl StageModel for StageTables {
 
     fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)> {
         Ok((self.miller.at(&[vin, vout])?, self.output.at(&[vin, vout])?))
+    }
+
+    fn input_row(&self, vin: f64, vout: f64) -> Result<Option<[f64; 2]>> {
+        Ok(Some([self.input[0].at(&[vin, vout])?, self.input[1].at(&[vin, vout])?]))
     }
 }
 
@@ -36,6 +42,10 @@ pub const COUPLING_NAMES: [&str; 6] = [
     "output_output_capacitance",
 ];
 
+/// Names of the input row of a stage, columns input and output, or input, node and output
+pub const INPUT_NAMES: [&str; 2] = ["input_input_capacitance", "input_output_capacitance"];
+pub const NODE_INPUT_NAMES: [&str; 3] = ["input_input_capacitance", "input_node_capacitance", "input_output_capacitance"];
+
 /// Tables of a stage with one internal node as a second port, over (Vin, Vnode, Vout)
 #[derive(Clone, Debug)]
 pub struct NodeTables {
@@ -45,6 +55,8 @@ pub struct NodeTables {
     pub output_current: Table,
     /// Coupling in the order of `COUPLING_NAMES` (fF)
     pub coupling: [Table; 6],
+    /// Input row in the order of `NODE_INPUT_NAMES` (fF)
+    pub input: [Table; 3],
 }
 
 impl NodeStageModel for NodeTables {
@@ -58,6 +70,10 @@ impl NodeStageModel for NodeTables {
             result[index / 3][index % 3] = table.at(&volts)?;
         }
         Ok(result)
+    }
+
+    fn input_row(&self, volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
+        Ok(Some([self.input[0].at(&volts)?, self.input[1].at(&volts)?, self.input[2].at(&volts)?]))
     }
 }
 
@@ -168,12 +184,18 @@ impl CellModel {
                     stage.push_group(Group::from_table("dc_current", vec![], &tables.current));
                     stage.push_group(Group::from_table("miller_capacitance", vec![], &tables.miller));
                     stage.push_group(Group::from_table("output_capacitance", vec![], &tables.output));
+                    for (name, table) in INPUT_NAMES.iter().zip(&tables.input) {
+                        stage.push_group(Group::from_table(*name, vec![], table));
+                    }
                 }
                 Stage::Node(tables) => {
                     stage.push_simple("internal_node", tables.node.clone());
                     stage.push_group(Group::from_table("dc_current", vec![], &tables.output_current));
                     stage.push_group(Group::from_table("node_current", vec![], &tables.node_current));
                     for (name, table) in COUPLING_NAMES.iter().zip(&tables.coupling) {
+                        stage.push_group(Group::from_table(*name, vec![], table));
+                    }
+                    for (name, table) in NODE_INPUT_NAMES.iter().zip(&tables.input) {
                         stage.push_group(Group::from_table(*name, vec![], table));
                     }
                 }
@@ -243,8 +265,15 @@ impl CellModel {
                         current: table("dc_current")?,
                         miller: table("miller_capacitance")?,
                         output: table("output_capacitance")?,
+                        input: [table(INPUT_NAMES[0])?, table(INPUT_NAMES[1])?],
                     };
-                    for (name, table) in [("dc_current", &tables.current), ("miller_capacitance", &tables.miller), ("output_capacitance", &tables.output)] {
+                    for (name, table) in [
+                        ("dc_current", &tables.current),
+                        ("miller_capacitance", &tables.miller),
+                        ("output_capacitance", &tables.output),
+                        (INPUT_NAMES[0], &tables.input[0]),
+                        (INPUT_NAMES[1], &tables.input[1]),
+                    ] {
                         axes(name, table, 2)?;
                     }
                     Stage::Single(tables)
@@ -261,8 +290,12 @@ impl CellModel {
                         node_current: table("node_current")?,
                         output_current: table("dc_current")?,
                         coupling: coupling.try_into().expect("six coupling tables"),
+                        input: [table(NODE_INPUT_NAMES[0])?, table(NODE_INPUT_NAMES[1])?, table(NODE_INPUT_NAMES[2])?],
                     };
                     axes("dc_current", &tables.output_current, 3)?;
+                    for (name, table) in NODE_INPUT_NAMES.iter().zip(&tables.input) {
+                        axes(name, table, 3)?;
+                    }
                     axes("node_current", &tables.node_current, 3)?;
                     Stage::Node(std::sync::Arc::new(tables))
                 }
@@ -428,6 +461,7 @@ impl CellModel {
                     current: table(&low.current, &high.current, "dc_current")?,
                     miller: table(&low.miller, &high.miller, "miller_capacitance")?,
                     output: table(&low.output, &high.output, "output_capacitance")?,
+                    input: [table(&low.input[0], &high.input[0], INPUT_NAMES[0])?, table(&low.input[1], &high.input[1], INPUT_NAMES[1])?],
                 }),
                 (Stage::Node(low), Stage::Node(high)) if low.node == high.node => {
                     let mut coupling = Vec::new();
@@ -439,6 +473,11 @@ impl CellModel {
                         node_current: table(&low.node_current, &high.node_current, "node_current")?,
                         output_current: table(&low.output_current, &high.output_current, "dc_current")?,
                         coupling: coupling.try_into().expect("six coupling tables"),
+                        input: [
+                            table(&low.input[0], &high.input[0], NODE_INPUT_NAMES[0])?,
+                            table(&low.input[1], &high.input[1], NODE_INPUT_NAMES[1])?,
+                            table(&low.input[2], &high.input[2], NODE_INPUT_NAMES[2])?,
+                        ],
                     }))
                 }
                 _ => bail!("{}: arc {} when '{}' has another stage kind or node at each temperature", lower.cell, low.pin, low.when()),
@@ -501,7 +540,7 @@ mod tests {
             arcs: vec![ArcModel {
                 pin: "A".into(),
                 side: vec![],
-                stage: Stage::Single(StageTables { current: table(0.0), miller: table(0.5), output: table(1.0) }),
+                stage: Stage::Single(StageTables { current: table(0.0), miller: table(0.5), output: table(1.0), input: [table(1.5), table(2.0)] }),
             }],
         }
     }
@@ -595,6 +634,7 @@ mod tests {
             node_current: table(0.5),
             output_current: table(-0.5),
             coupling,
+            input: [table(7.0), table(8.0), table(9.0)],
         }));
         model
     }
@@ -610,6 +650,10 @@ mod tests {
         for (index, table) in tables.coupling.iter().enumerate() {
             assert_eq!(table.values[0], index as f64, "{}", COUPLING_NAMES[index]);
         }
+        assert_eq!(tables.input.each_ref().map(|table| table.values[0]), [6.0, 7.0, 8.0]);
+        let row = tables.input_row([0.35, 0.55, 0.2]).unwrap().unwrap();
+        assert_eq!(row[2], tables.input[2].at(&[0.35, 0.55, 0.2]).unwrap());
+        assert_ne!(row[1], row[2]);
 
         // each row of the coupling comes from its own table, off the grid in all three axes
         let point = [0.35, 0.55, 0.2];
@@ -631,6 +675,7 @@ mod tests {
             node_current: single.current.clone(),
             output_current: single.current.clone(),
             coupling: std::array::from_fn(|_| single.current.clone()),
+            input: std::array::from_fn(|_| single.current.clone()),
         }));
         let text = flat.to_group().write();
         let error = format!("{:#}", CellModel::from_group(&syntax::parse(&text, "flat").unwrap()).unwrap_err());
@@ -660,7 +705,7 @@ mod tests {
         let mut model = sample();
         model.corner = name.into();
         model.temperature = temperature;
-        model.arcs[0].stage = Stage::Single(StageTables { current: surface(0.0), miller: surface(0.5), output: surface(1.0) });
+        model.arcs[0].stage = Stage::Single(StageTables { current: surface(0.0), miller: surface(0.5), output: surface(1.0), input: [surface(1.5), surface(2.0)] });
         let cv = |offset: f64| {
             let values = vin.iter().map(|&x| offset + x * x + 0.003 * temperature * (1.0 + x)).collect();
             Table::new(vec![vin.clone()], values).unwrap()

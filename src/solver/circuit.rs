@@ -13,6 +13,12 @@ pub trait StageModel: Send + Sync {
     fn current(&self, vin: f64, vout: f64) -> Result<(f64, f64, f64)>;
     /// Miller capacitance between input and output, and output capacitance to ground (fF).
     fn capacitances(&self, vin: f64, vout: f64) -> Result<(f64, f64)>;
+    /// Coupling (fF) of the input row, over the input and the output, where the input is a solved
+    /// node: the capacitive current into the input is their sum times dV/dt, so the first entry is
+    /// negative. None loads the input with the Miller capacitance alone, as a two-terminal capacitor.
+    fn input_row(&self, _vin: f64, _vout: f64) -> Result<Option<[f64; 2]>> {
+        Ok(None)
+    }
 }
 
 /// Current-source model of a stage with one internal node as a second port.
@@ -24,6 +30,11 @@ pub trait NodeStageModel: Send + Sync {
     /// Coupling (fF): the capacitive current into a row is the sum of coupling times dV/dt
     /// over the input, node and output, so the diagonal entries are negative.
     fn coupling(&self, volts: [f64; 3]) -> Result<[[f64; 3]; 2]>;
+    /// Coupling (fF) of the input row, over the input, node and output, where the input is a
+    /// solved node. None loads the input with the node's and output's coupling to it alone.
+    fn input_row(&self, _volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
+        Ok(None)
+    }
 }
 
 /// Handle to a node of one `Circuit`.

@@ -95,13 +95,16 @@ struct State {
     miller: Vec<f64>,
     /// Output capacitance current of each driver to ground (mA).
     output_cap: Vec<f64>,
+    /// Capacitive current into the input of each driver with a row of its own (mA).
+    input_cap: Vec<f64>,
     /// Capacitive currents of each driver with an internal node (mA).
     node_caps: Vec<NodeCaps>,
 }
 
 /// Capacitive current terms of one driver with an internal node: into the node and the
-/// output from each of the three voltages, then the input's share with the node and the output.
-type NodeCaps = [f64; 8];
+/// output from each of the three voltages, then the input's share with the node and the output,
+/// then the input's own row where the model has one.
+type NodeCaps = [f64; 9];
 
 /// Integration rule: capacitor current = coef C dv - history * previous current.
 #[derive(Clone, Copy)]
@@ -142,6 +145,7 @@ struct PortLoad {
     jacobian: DMatrix<f64>,
     miller: Vec<f64>,
     output_cap: Vec<f64>,
+    input_cap: Vec<f64>,
     node_caps: Vec<NodeCaps>,
 }
 
@@ -192,7 +196,8 @@ impl Engine<'_> {
             cap_current: DVector::zeros(self.network.solved.len()),
             miller: vec![0.0; self.circuit.drivers.len()],
             output_cap: vec![0.0; self.circuit.drivers.len()],
-            node_caps: vec![[0.0; 8]; self.circuit.node_drivers.len()],
+            input_cap: vec![0.0; self.circuit.drivers.len()],
+            node_caps: vec![[0.0; 9]; self.circuit.node_drivers.len()],
         };
         let mut state = match self
             .solve(&rest, 0.0, Method::DC, self.settings.dc_newton)
@@ -537,6 +542,7 @@ impl Engine<'_> {
             cap_current,
             miller: load.miller,
             output_cap: load.output_cap,
+            input_cap: load.input_cap,
             node_caps: load.node_caps,
         }))
     }
@@ -556,6 +562,7 @@ impl Engine<'_> {
             jacobian: DMatrix::identity(count, count) * PORT_SHUNT,
             miller: Vec::with_capacity(self.circuit.drivers.len()),
             output_cap: Vec::with_capacity(self.circuit.drivers.len()),
+            input_cap: Vec::with_capacity(self.circuit.drivers.len()),
             node_caps: Vec::with_capacity(self.circuit.node_drivers.len()),
         };
 
@@ -610,14 +617,36 @@ impl Engine<'_> {
             let miller_coef = method.coef * miller_cap;
             load.current[output] += current + miller - to_ground;
             load.jacobian[(output, output)] += by_output - miller_coef - method.coef * output_cap;
+            let mut input_term = 0.0;
             if let Some(port) = input {
                 load.jacobian[(output, port)] += by_input + miller_coef;
-                load.current[port] -= miller;
-                load.jacobian[(port, port)] -= miller_coef;
-                load.jacobian[(port, output)] += miller_coef;
+                let row = if method.coef > 0.0 {
+                    let vin_before = previous.volts[driver.input.0];
+                    let vout_before = previous.volts[driver.output.0];
+                    driver.model.input_row(0.5 * (vin + vin_before), 0.5 * (vout + vout_before)).with_context(label)?
+                } else {
+                    None
+                };
+                match row {
+                    // Load a solved input with its own row, as a receiver's pin
+                    Some([own, from_output]) => {
+                        ensure!(own.is_finite() && from_output.is_finite(), "{}: model input row ({own}, {from_output}) is not finite", label());
+                        let changes = [vin - previous.volts[driver.input.0], vout - previous.volts[driver.output.0]];
+                        input_term = method.coef * (own * changes[0] + from_output * changes[1]) - method.history * previous.input_cap[index];
+                        load.current[port] += input_term;
+                        load.jacobian[(port, port)] += method.coef * own;
+                        load.jacobian[(port, output)] += method.coef * from_output;
+                    }
+                    None => {
+                        load.current[port] -= miller;
+                        load.jacobian[(port, port)] -= miller_coef;
+                        load.jacobian[(port, output)] += miller_coef;
+                    }
+                }
             }
             load.miller.push(miller);
             load.output_cap.push(to_ground);
+            load.input_cap.push(input_term);
         }
 
         for (index, driver) in self.circuit.node_drivers.iter().enumerate() {
@@ -659,7 +688,7 @@ impl Engine<'_> {
             }
 
             // Integrate each capacitive term at the step midpoint
-            let mut terms = [0.0; 8];
+            let mut terms = [0.0; 9];
             if method.coef > 0.0 {
                 let before: Vec<f64> = nodes.iter().map(|node| previous.volts[node.0]).collect();
                 let middle = [
@@ -675,6 +704,10 @@ impl Engine<'_> {
                 );
                 let change: Vec<f64> = (0..3).map(|column| volts_now[column] - before[column]).collect();
                 let history = &previous.node_caps[index];
+                let own_row = match port[0] {
+                    Some(_) => driver.model.input_row(middle).with_context(label)?,
+                    None => None,
+                };
                 for row in 0..2 {
                     let target = port[row + 1].context("driver port is not solved")?;
                     for column in 0..3 {
@@ -687,14 +720,26 @@ impl Engine<'_> {
                         }
                     }
 
-                    // The input gives the charge that its coupling takes, as a two-terminal capacitor would
-                    if let Some(input) = port[0] {
+                    // Without a row of its own, the input gives the charge that its coupling takes, as a two-terminal capacitor would
+                    if let (Some(input), None) = (port[0], own_row) {
                         let value = coupling[row][0];
                         let term = 6 + row;
                         terms[term] = method.coef * value * (change[0] - change[row + 1]) - method.history * history[term];
                         load.current[input] -= terms[term];
                         load.jacobian[(input, input)] -= method.coef * value;
                         load.jacobian[(input, target)] += method.coef * value;
+                    }
+                }
+
+                // Load a solved input with its own row, as a receiver's pin
+                if let (Some(input), Some(own)) = (port[0], own_row) {
+                    ensure!(own.iter().all(|value| value.is_finite()), "{}: model input row {own:?} is not finite", label());
+                    terms[8] = method.coef * (0..3).map(|column| own[column] * change[column]).sum::<f64>() - method.history * history[8];
+                    load.current[input] += terms[8];
+                    for column in 0..3 {
+                        if let Some(source) = port[column] {
+                            load.jacobian[(input, source)] += method.coef * own[column];
+                        }
                     }
                 }
             }

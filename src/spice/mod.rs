@@ -9,6 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub mod ladder;
 pub mod output;
+pub mod stage;
 
 pub use output::{Raw, echo_values, read_raw, read_wrdata};
 
@@ -23,6 +24,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "arc_transient" => Ok(include_str!("../../templates/arc_transient.sp")),
         "dc_node_current" => Ok(include_str!("../../templates/dc_node_current.sp")),
         "ac_node_capacitance" => Ok(include_str!("../../templates/ac_node_capacitance.sp")),
+        "stage_transient" => Ok(include_str!("../../templates/stage_transient.sp")),
         _ => bail!("no deck template named '{name}'"),
     }
 }

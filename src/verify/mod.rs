@@ -4,4 +4,5 @@ pub mod compare;
 pub mod corners;
 pub mod gates;
 pub mod rc;
+pub mod stages;
 pub mod temperature;

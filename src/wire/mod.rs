@@ -1,3 +1,4 @@
 //! Wires
 
 pub mod ladder;
+pub mod profile;

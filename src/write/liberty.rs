@@ -595,7 +595,7 @@ pub(crate) mod tests {
             arcs: vec![ArcModel {
                 pin: "A".into(),
                 side: vec![],
-                stage: Stage::Single(StageTables { current: Table::new(axes, current).unwrap(), miller: zero.clone(), output: zero }),
+                stage: Stage::Single(StageTables { current: Table::new(axes, current).unwrap(), miller: zero.clone(), output: zero.clone(), input: [zero.clone(), zero] }),
             }],
         }
     }

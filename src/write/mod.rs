@@ -4,3 +4,4 @@ pub mod kit_error;
 pub mod liberty;
 pub mod library_report;
 pub mod plot;
+pub mod stage_report;

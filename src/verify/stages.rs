@@ -1,0 +1,463 @@
+//! Stages against transistor-level ngspice
+
+use anyhow::{Context, Result, bail, ensure};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use super::gates;
+use crate::analysis::stage::{self, Models, StageResult};
+use crate::case::stage::{StageCase, read_folder};
+use crate::characterise::corner::{Corner, read_corners};
+use crate::kit::Kit;
+use crate::kit::rc::RcSetup;
+use crate::spice::stage::{Measured, StageBench, cells_with_dtemp, read_stage, stage_deck};
+use crate::spice::{Job, Pool};
+use crate::write::plot;
+
+/// The two cases whose profiles are each other's reverse
+pub const REVERSAL: [&str; 2] = ["reversal_rising", "reversal_falling"];
+
+/// What signoff gives a bench through its environment
+#[derive(Clone, Debug)]
+pub struct Signoff {
+    pub corner: String,
+    pub temperature: f64,
+    pub vdd: f64,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+}
+
+impl Signoff {
+    pub fn from_env() -> Result<Signoff> {
+        let get = |name: &str| std::env::var(name).with_context(|| format!("{name} is not set; run this bench through signoff (signoff sim signoff/zephrc.toml stages)"));
+        let number = |name: &str| -> Result<f64> {
+            let text = get(name)?;
+            text.parse().with_context(|| format!("{name} '{text}' is not a number"))
+        };
+        Ok(Signoff {
+            corner: get("SIGNOFF_CORNER")?,
+            temperature: number("SIGNOFF_TEMP")?,
+            vdd: number("SIGNOFF_VDD")?,
+            header: PathBuf::from(get("SIGNOFF_HEADER")?),
+            netlist: PathBuf::from(get("SIGNOFF_NETLIST")?),
+        })
+    }
+}
+
+pub struct StagesOptions {
+    pub cases: PathBuf,
+    pub gates: PathBuf,
+    pub limits: PathBuf,
+    pub build: PathBuf,
+    pub output: PathBuf,
+    pub workers: usize,
+}
+
+/// A bound of `percent` of the reference or `floor` ps, whichever is larger
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub percent: f64,
+    pub floor: f64,
+}
+
+impl Bound {
+    pub fn ratio(&self, solver: f64, reference: f64) -> f64 {
+        (solver - reference).abs() / (self.percent / 100.0 * reference.abs()).max(self.floor)
+    }
+}
+
+/// One delay or slew of one point of one case
+#[derive(Clone, Debug, PartialEq)]
+pub struct PointError {
+    pub case: String,
+    pub point: String,
+    pub quantity: &'static str,
+    pub solver: f64,
+    pub ngspice: f64,
+    pub ratio: f64,
+}
+
+pub struct CaseResult {
+    pub solved: StageResult,
+    pub ngspice: Measured,
+    pub errors: Vec<PointError>,
+    /// Wall time of the ngspice process
+    pub ngspice_seconds: f64,
+}
+
+pub struct StagesSummary {
+    pub corner: String,
+    pub delay: Bound,
+    pub slew: Bound,
+    pub cases: Vec<CaseResult>,
+    /// Cases left out at this corner, because they set their own temperatures
+    pub skipped: Vec<String>,
+}
+
+/// The worst of `errors` by ratio, the first of equal ones
+pub fn worst<'a>(errors: impl IntoIterator<Item = &'a PointError>) -> Option<&'a PointError> {
+    errors.into_iter().fold(None, |worst: Option<&PointError>, error| match worst {
+        Some(known) if known.ratio >= error.ratio => Some(known),
+        _ => Some(error),
+    })
+}
+
+impl StagesSummary {
+    fn errors(&self) -> impl Iterator<Item = &PointError> {
+        self.cases.iter().flat_map(|case| case.errors.iter())
+    }
+
+    pub fn worst(&self, quantity: Option<&str>) -> Option<&PointError> {
+        worst(self.errors().filter(|error| quantity.is_none_or(|wanted| error.quantity == wanted)))
+    }
+
+    /// ngspice's far-end delays of the reversal pair and their difference as a share of the falling one
+    pub fn separation(&self) -> Option<(f64, f64, f64)> {
+        let far = |name: &str| {
+            let case = self.cases.iter().find(|case| case.solved.case == name)?;
+            case.ngspice.receivers.last().map(|(_, timing)| timing.delay_ps)
+        };
+        let (rising, falling) = (far(REVERSAL[0])?, far(REVERSAL[1])?);
+        Some((rising, falling, (falling - rising).abs() / falling.abs()))
+    }
+}
+
+/// Compares one solved case with the log of its ngspice run, point by point.
+pub fn compare(case: &StageCase, solved: StageResult, log: &str, delay: Bound, slew: Bound, ngspice_seconds: f64) -> Result<CaseResult> {
+    let ngspice = read_stage(log, case)?;
+    ensure!(
+        ngspice.receivers.len() == solved.receivers.len(),
+        "stage case {}: ngspice measured {} receivers, the solver {}",
+        case.name,
+        ngspice.receivers.len(),
+        solved.receivers.len()
+    );
+    let mut errors = Vec::new();
+    for (receiver, (name, timing)) in solved.receivers.iter().zip(&ngspice.receivers) {
+        ensure!(&receiver.name == name, "stage case {}: receiver {} faces ngspice's {name}", case.name, receiver.name);
+        for (quantity, bound, mine, theirs) in [("delay", delay, receiver.timing.delay, timing.delay_ps), ("slew", slew, receiver.timing.slew, timing.slew_ps)] {
+            ensure!(mine.is_finite() && theirs.is_finite(), "stage case {}: {name} {quantity} is not finite", case.name);
+            errors.push(PointError {
+                case: case.name.clone(),
+                point: name.clone(),
+                quantity,
+                solver: mine,
+                ngspice: theirs,
+                ratio: bound.ratio(mine, theirs),
+            });
+        }
+    }
+    Ok(CaseResult { solved, ngspice, errors, ngspice_seconds })
+}
+
+/// Solves every case that runs at the signoff corner, runs its ngspice deck, and compares them.
+pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> Result<StagesSummary> {
+    let bound = |quantity: &str| -> Result<Bound> {
+        Ok(Bound {
+            percent: gates::bound(&options.gates, "stages", &format!("{quantity}_pct"))?,
+            floor: gates::bound(&options.gates, "stages", &format!("{quantity}_ps"))?,
+        })
+    };
+    let (delay, slew) = (bound("delay")?, bound("slew")?);
+
+    // Check the corner against signoff's
+    let corners = read_corners(&options.limits)?;
+    let corner: Corner = corners
+        .iter()
+        .find(|corner| corner.name == signoff.corner)
+        .cloned()
+        .with_context(|| format!("signoff's corner {} is not in {}", signoff.corner, options.limits.display()))?;
+    ensure!(
+        corner.temp == signoff.temperature && corner.vdd == signoff.vdd,
+        "corner {} is {} C and {} V in {}, but signoff gives {} C and {} V",
+        corner.name,
+        corner.temp,
+        corner.vdd,
+        options.limits.display(),
+        signoff.temperature,
+        signoff.vdd
+    );
+
+    // Choose the cases: those that set their own temperatures use typical models
+    let mut cases = Vec::new();
+    let mut skipped = Vec::new();
+    for case in read_folder(&options.cases)? {
+        if case.profile.sets_temperatures() && corner.process != "tt" {
+            skipped.push(case.name.clone());
+        } else {
+            cases.push(case);
+        }
+    }
+    ensure!(!cases.is_empty(), "no stage case of {} runs at {}", options.cases.display(), corner.name);
+
+    // Copy the cells from signoff's netlist with dtemp
+    std::fs::create_dir_all(&options.output).with_context(|| format!("cannot make {}", options.output.display()))?;
+    let output = options.output.canonicalize()?;
+    let mut cells: Vec<String> = Vec::new();
+    for case in &cases {
+        cells.extend(case.cells()?);
+    }
+    cells.sort();
+    cells.dedup();
+    let netlist = std::fs::read_to_string(&signoff.netlist).with_context(|| format!("signoff's netlist {} is missing", signoff.netlist.display()))?;
+    let copies = cells_with_dtemp(&netlist, &cells).with_context(|| format!("copying cells from {}", signoff.netlist.display()))?;
+    let cells_path = output.join("cells_dtemp.sp");
+    std::fs::write(&cells_path, copies)?;
+    let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
+    let bench = StageBench { header: &header, cells: &cells_path, vdd: signoff.vdd, temperature: signoff.temperature };
+
+    // Solve each case and write its deck
+    let setup = RcSetup::read(&kit.rc_setup()?)?;
+    let mut models = Models::new(&options.build, &corners, &corner);
+    let mut solved = Vec::new();
+    let mut jobs = Vec::new();
+    for case in &cases {
+        let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}", case.name))?;
+        let result = stage::solve(case, &corner, rc, &mut models)?;
+        eprintln!("  solver {}: {} pieces, {} points, {:.1} ms", case.name, result.pieces, result.steps, result.seconds * 1e3);
+        jobs.push(Job { name: case.name.clone(), deck: stage_deck(case, rc, &bench)? });
+        solved.push(result);
+    }
+
+    // Run ngspice and compare
+    eprintln!("verify stages at {}: {} on {}", corner.name, crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
+    let pool = Pool::new(&output.join("runs"), &kit.osdi(), options.workers);
+    let finished = pool.run("stages", jobs)?;
+    let mut results = Vec::new();
+    for ((case, result), done) in cases.iter().zip(solved).zip(finished) {
+        ensure!(done.name == case.name, "ngspice run {} came back for {}", done.name, case.name);
+        let compared = compare(case, result, &done.log, delay, slew, done.elapsed.as_secs_f64())
+            .with_context(|| format!("in {}", done.folder.display()))?;
+        if let Some(worst) = worst(&compared.errors) {
+            eprintln!("  {}: worst {} {} {:.2} ps against {:.2} ps, {:.3} of the bound", case.name, worst.point, worst.quantity, worst.solver, worst.ngspice, worst.ratio);
+        }
+        results.push(compared);
+    }
+    let summary = StagesSummary { corner: corner.name.clone(), delay, slew, cases: results, skipped };
+    plot_errors(&output, &summary)?;
+    Ok(summary)
+}
+
+/// Draws every point's delay and slew error as a share of its bound.
+fn plot_errors(folder: &Path, summary: &StagesSummary) -> Result<()> {
+    let mut data = String::new();
+    for (index, error) in summary.errors().filter(|error| error.quantity == "delay").enumerate() {
+        let slew = summary.errors().find(|other| other.quantity == "slew" && other.case == error.case && other.point == error.point).context("slew of a point")?;
+        let signed = |error: &PointError| (error.solver - error.ngspice).signum() * error.ratio;
+        writeln!(data, "{index} {:.5} {:.5} \"{} {}\"", signed(error), signed(slew), error.case, error.point)?;
+    }
+    let stem = format!("stages_{}", summary.corner);
+    std::fs::write(folder.join(format!("{stem}.dat")), data)?;
+    let mut script = String::new();
+    writeln!(script, "set terminal pngcairo size 1000,600 font \"sans,9\" noenhanced")?;
+    writeln!(script, "set output {}", plot::quoted(&format!("{stem}.png")))?;
+    writeln!(script, "set title {}", plot::quoted(&format!("Stage errors at {}, solver less ngspice, as a share of the bound", summary.corner)))?;
+    writeln!(script, "set grid ytics\nset ylabel \"share of bound\"\nset yrange [-1.2:1.2]\nset xtics rotate by 60 right")?;
+    writeln!(script, "set style data histogram\nset style histogram clustered gap 1\nset style fill solid 0.7")?;
+    writeln!(script, "plot {} using 2:xtic(4) title \"delay\", '' using 3 title \"slew\", 1 with lines lc rgb \"red\" notitle, -1 with lines lc rgb \"red\" notitle", plot::quoted(&format!("{stem}.dat")))?;
+    plot::gnuplot(folder, &format!("{stem}.gp"), &script)
+}
+
+/// Figures for signoff, one `name = value` per line
+pub fn figures(summary: &StagesSummary) -> Result<String> {
+    let worst = summary.worst(None).context("no stage point was compared")?;
+    let mut text = String::new();
+    writeln!(text, "stages = {:.6}", worst.ratio)?;
+    for quantity in ["delay", "slew"] {
+        let worst = summary.worst(Some(quantity)).with_context(|| format!("no stage {quantity} was compared"))?;
+        writeln!(text, "stages_{quantity} = {:.6}", worst.ratio)?;
+    }
+    if let Some((_, _, separation)) = summary.separation() {
+        writeln!(text, "reversal_separation_pct = {:.3}", 100.0 * separation)?;
+    }
+    let (solver, ngspice) = totals(summary);
+    writeln!(text, "stages_solver_s = {solver:.4}")?;
+    writeln!(text, "stages_ngspice_s = {ngspice:.3}")?;
+    writeln!(text, "stages_ngspice_over_solver = {:.1}", ngspice / solver)?;
+    Ok(text)
+}
+
+fn totals(summary: &StagesSummary) -> (f64, f64) {
+    let solver = summary.cases.iter().map(|case| case.solved.seconds).sum();
+    let ngspice = summary.cases.iter().map(|case| case.ngspice_seconds).sum();
+    (solver, ngspice)
+}
+
+/// The run's report in Markdown
+pub fn report(summary: &StagesSummary, header: &str) -> Result<String> {
+    let mut text = format!("# Stages against ngspice at {}\n\n{header}\n\n", summary.corner);
+    writeln!(
+        text,
+        "Each case was solved by zephrc and simulated at the transistor level in ngspice from the same case file. Errors are the solver's value less ngspice's, and each ratio divides the error by {} % of ngspice's value or {} ps, whichever is larger.\n",
+        summary.delay.percent, summary.delay.floor
+    )?;
+    if !summary.skipped.is_empty() {
+        writeln!(text, "Cases that set their own temperatures run only at typical corners, so these were not run here: {}.\n", summary.skipped.join(", "))?;
+    }
+    text.push_str("| case | profile | TCR (1/K) | point | temperature (C) | delay solver / ngspice (ps) | ratio | slew solver / ngspice (ps) | ratio | solver (ms) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for case in &summary.cases {
+        let solved = &case.solved;
+        for receiver in &solved.receivers {
+            let find = |quantity: &str| case.errors.iter().find(|error| error.point == receiver.name && error.quantity == quantity).context("a compared point");
+            let (delay, slew) = (find("delay")?, find("slew")?);
+            writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {:.2} / {:.2} | {:.3} | {:.2} / {:.2} | {:.3} | {:.1} | {:.2} |",
+                solved.case,
+                solved.profile.describe(),
+                solved.tcr,
+                receiver.name,
+                receiver.temperature,
+                delay.solver,
+                delay.ngspice,
+                delay.ratio,
+                slew.solver,
+                slew.ngspice,
+                slew.ratio,
+                solved.seconds * 1e3,
+                case.ngspice_seconds
+            )?;
+        }
+    }
+    let (solver, ngspice) = totals(summary);
+    writeln!(text, "\nThe solver took {:.3} s over all cases and ngspice {:.1} s, {:.0} times as long.", solver, ngspice, ngspice / solver)?;
+    if let Some((rising, falling, separation)) = summary.separation() {
+        writeln!(
+            text,
+            "\nOn the reversal pair ngspice gives a far-end delay of {rising:.1} ps with the profile rising from the driver and {falling:.1} ps with it falling, {:.1} % of the falling value apart.",
+            100.0 * separation
+        )?;
+    }
+    for quantity in ["delay", "slew"] {
+        if let Some(worst) = summary.worst(Some(quantity)) {
+            writeln!(
+                text,
+                "\nThe worst {quantity} is at {} {}: {:.2} ps against {:.2} ps, {:.3} of the bound.",
+                worst.case, worst.point, worst.solver, worst.ngspice, worst.ratio
+            )?;
+        }
+    }
+    Ok(text)
+}
+
+/// Fails unless every case of the folder appears in exactly one of the summary's lists
+pub fn check_complete(summary: &StagesSummary, folder: &Path) -> Result<()> {
+    let names: Vec<String> = read_folder(folder)?.into_iter().map(|case| case.name).collect();
+    for name in &names {
+        let run = summary.cases.iter().any(|case| &case.solved.case == name);
+        let left = summary.skipped.contains(name);
+        if run == left {
+            bail!("stage case {name} was {} at {}", if run { "both run and skipped" } else { "neither run nor skipped" }, summary.corner);
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn error(case: &str, quantity: &'static str, ratio: f64) -> PointError {
+        PointError { case: case.into(), point: "far".into(), quantity, solver: 1.0, ngspice: 1.0, ratio }
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_share_and_floor() {
+        let bound = Bound { percent: 5.0, floor: 2.0 };
+        // 5 % of 100 ps is 5 ps
+        for (solver, expected) in [(104.9, 0.98), (105.1, 1.02), (94.9, 1.02), (95.1, 0.98)] {
+            let ratio = bound.ratio(solver, 100.0);
+            println!("{solver} ps against 100 ps: {ratio:.4} of the bound");
+            assert!((ratio - expected).abs() < 1e-9, "{ratio}");
+        }
+        // below 40 ps the 2 ps floor holds
+        assert!((bound.ratio(11.9, 10.0) - 0.95).abs() < 1e-9);
+        assert!((bound.ratio(12.1, 10.0) - 1.05).abs() < 1e-9);
+        assert!(bound.ratio(12.1, 10.0) > 1.0 && bound.ratio(11.9, 10.0) < 1.0);
+    }
+
+    const LOG: &str = "\
+t_in                =  2.706250e-11 at=  2.706250e-11
+d_low               =  5.500000e-11
+d_middle            =  4.206250e-11
+d_high              =  3.200000e-11
+r0_low              =  7.100000e-11
+r0_middle           =  5.706250e-11
+r0_high             =  4.600000e-11
+r1_low              =  1.300000e-10
+r1_middle           =  9.706250e-11
+r1_high             =  7.000000e-11
+";
+
+    fn solved(case: &StageCase, near: (f64, f64), far: (f64, f64)) -> StageResult {
+        let receiver = |name: &str, (delay, slew): (f64, f64)| stage::ReceiverResult {
+            name: name.into(),
+            cell: "INVx3_ASAP7_75t_R".into(),
+            pin: "A".into(),
+            position_um: 0.0,
+            temperature: 25.0,
+            timing: stage::Timing { delay, slew },
+        };
+        StageResult {
+            case: case.name.clone(),
+            title: case.title.clone(),
+            corner: "tt_25c".into(),
+            vdd: 0.7,
+            tcr: case.tcr_per_k,
+            profile: case.profile.at(25.0),
+            layer: "M4".into(),
+            rc: crate::kit::rc::LayerRc { r_kohm_per_um: 0.02, c_ff_per_um: 0.19 },
+            length_um: case.wire.length_um,
+            pieces: 11,
+            wire_kohm: 8.0,
+            wire_ff: 76.0,
+            driver: "NAND2xp5_ASAP7_75t_L".into(),
+            copies: 1,
+            driver_temperature: 25.0,
+            input_rises: true,
+            output_rises: false,
+            input_slew: case.driver.input_slew_ps,
+            driver_output: stage::Timing { delay: 15.0, slew: 23.0 },
+            receivers: vec![receiver("near", near), receiver("far", far)],
+            corners: vec!["tt_25c".into()],
+            seconds: 0.01,
+            steps: 100,
+        }
+    }
+
+    #[test]
+    fn cases_compare_with_their_ngspice_log() {
+        // ngspice gives near 30 / 25 ps and far 70 / 60 ps; the bounds are 2 ps for the near
+        // delay and slew, 3.5 ps for the far delay and 3 ps for the far slew
+        let case = StageCase::parse("stage", crate::case::stage::tests::STAGE).unwrap();
+        let bound = Bound { percent: 5.0, floor: 2.0 };
+        let result = compare(&case, solved(&case, (31.9, 24.0), (73.6, 58.5)), LOG, bound, bound, 1.0).unwrap();
+        for error in &result.errors {
+            println!("{} {}: {:.2} against {:.2} ps, {:.4}", error.point, error.quantity, error.solver, error.ngspice, error.ratio);
+        }
+        let ratios: Vec<f64> = result.errors.iter().map(|error| error.ratio).collect();
+        for (ratio, expected) in ratios.iter().zip([0.95, 0.5, 3.6 / 3.5, 0.5]) {
+            assert!((ratio - expected).abs() < 1e-9, "{ratios:?}");
+        }
+        let worst = worst(&result.errors).unwrap();
+        assert_eq!((worst.point.as_str(), worst.quantity), ("far", "delay"));
+
+        // A missing, failed or garbled measure fails the case
+        for (replace, by) in [("r1_high             =  7.000000e-11\n", ""), ("=  9.706250e-11", "=  9.7o6250e-11"), ("=  4.600000e-11", "=  failed")] {
+            assert!(LOG.contains(replace));
+            let error = compare(&case, solved(&case, (31.9, 24.0), (73.6, 58.5)), &LOG.replacen(replace, by, 1), bound, bound, 1.0).err().expect("a broken log fails");
+            println!("{by:?}: {error:#}");
+        }
+        assert!(compare(&case, solved(&case, (31.9, 24.0), (73.6, 58.5)), "", bound, bound, 1.0).is_err());
+    }
+
+    #[test]
+    fn worst_in_either_order() {
+        for (first, second, expected) in [(0.3, 0.7, "b"), (0.7, 0.3, "a")] {
+            let errors = [error("a", "delay", first), error("b", "slew", second)];
+            assert_eq!(worst(&errors).unwrap().case, expected);
+        }
+        assert_eq!(worst(&[error("a", "delay", 0.5), error("b", "delay", 0.5)]).unwrap().case, "a");
+        assert!(worst(&[]).is_none());
+    }
+}

@@ -2,7 +2,7 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
@@ -17,11 +17,11 @@ Try one cell first. After the build, each of these commands takes a few seconds:
 
 The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). `abc -liberty` stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R, and it mapped a design onto the four-cell `lib/ci/zephrc_R_tt_25c.lib` (Yosys 0.69 on the libraries of commit c3ca7b8, with the design `y = !((a & b) | c)` after `synth`).
 
-Run the main job on the shipped default, the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`):
+Run the main job on the shipped default stage case, three INVx3_R in parallel driving 1 mm of M4 whose temperature falls from 150 C at the driver to 25 C at the receiver:
 
-    make models
+    make stage
 
-This characterises the cells into `build/models/CORNER/` and writes `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`. The user guide gives its cost on 2 cores.
+This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.report.md`. `make stage CASE=FILE` solves another case. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`.
 
 Run the tests and the sign-off, as CI does:
 
@@ -51,6 +51,9 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc kit-error [--signoff DIR] [--corner C] [--pictures DIR] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables at one corner, as text and as PNG |
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
+| `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl` | `build/cases/NAME/NAME.report.md` and the same text on standard output |
+| `zephrc verify stages [--cases DIR] [--report FILE] [-j N]` | stage cases in `tests/cases/stages/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of every point's error and the ngspice runs in `$SIGNOFF_DIR/stages`; run it through signoff, as `signoff sim signoff/zephrc.toml stages --corner tt_25c` |
+| `zephrc draw-stages [--seed N] [--folder DIR]` | nothing | the stage cases drawn with a fixed seed, as committed in `tests/cases/stages/` |
 
 The deck templates in `templates/` are compiled into the binary, so an edited template takes effect only after `cargo build --release`. `-j N` sets the number of ngspice workers or solver threads, at least 1 and by default one per core. `compare-libraries` compares the reference's grid points that lie within the other table's slew and load range, says how many entries of each cell it compared, and refuses tables whose template is not indexed by input slew and then load. Like OpenSTA, it accepts a simple attribute whose semicolon is left out at the end of its line, as the kit's libraries write `area`.
 
@@ -58,25 +61,27 @@ Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the c
 
 ## Method
 
-The user guide in `doc/guide.md` describes the characterisation, the solver, the wires and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, the RC case format in `doc/case-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
+The user guide in `doc/guide.md` describes the characterisation, the solver, the wires and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, the RC and stage case formats in `doc/case-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/kit/` | kit paths, runtime netlist copies, LEF areas |
-| `src/spice/` | deck templates, the worker pool, ngspice output parsing |
+| `src/kit/` | kit paths, runtime netlist copies, LEF areas, the `setRC.tcl` reader |
+| `src/spice/` | deck templates, the worker pool, ngspice output parsing, the stage reference decks |
 | `src/characterise/` | cells, corners, logic functions, DC and AC characterisation, input capacitance |
 | `src/model/` | tables and interpolation, Liberty syntax, the cell model files |
 | `src/solver/` | the transient solver |
 | `src/case/` | case files |
-| `src/wire/` | RC ladders and coupling for the solver |
-| `src/analysis/` | Sakurai's closed forms |
+| `src/wire/` | RC ladders and coupling for the solver, thermal profiles |
+| `src/analysis/` | stages on the solver, Sakurai's closed forms |
 | `src/verify/` | comparisons with fresh ngspice runs, and the corner rows of the pending list |
-| `src/write/` | the Liberty writer, the kit-error report, gnuplot pictures |
+| `src/write/` | the Liberty writer, stage reports, the kit-error report, gnuplot pictures |
 | `templates/` | SPICE deck templates |
 | `tests/first_cell.rs` | the one-cell steps of the quick start through the command line, and a comparison with the kit's own library |
+| `tests/stage_reversal.rs` | ngspice's own separation of the two profile directions of the reversal case |
 | `tests/cases/` | case files that the project writes |
+| `tests/fixtures/` | files from elsewhere: signoff's netlist of INVx3_R and NAND2xp5_R at `tt_25c` |
 | `tests/faults/` | planted-fault patches |
 | `signoff/` | sign-off configuration, locked limits and gates, the pending list |
 | `variants.toml` | the cells of each build variant at each corner |

@@ -65,3 +65,68 @@ Every source level must lie between 0 and `vdd`, and every run must hold at leas
 ## Nodes
 
 Section nodes of a line are named `LINE_0` (near end) to `LINE_N` (far end), and the source node behind a source resistance is `LINE_in`. The solver and the ngspice deck use the same names, and the comparison fails if the two runs do not hold exactly the same nodes.
+
+# Stage case files
+
+A stage case describes one driver arc, the wire that it drives and the receivers along that wire, with the temperature of every part. `zephrc run CASE` solves it and writes `build/cases/CASE/CASE.report.md`, and `zephrc verify stages` runs every case of `tests/cases/stages/` through the solver and through a transistor-level ngspice deck written from the same file. Units are um, fF, ps and degrees C.
+
+## Example
+
+    title = "INVx3_R, three in parallel, into 1 mm of M4 falling from 150 to 25 C"
+    tcr_per_k = 0.0039
+
+    [driver]
+    cell = "INVx3"
+    flavour = "R"
+    pin = "A"
+    side = ""
+    copies = 3
+    input_edge = "rise"
+    input_slew_ps = 20
+
+    [wire]
+    layer = "M4"
+    length_um = 1000
+    sections = 20
+
+    [profile]
+    kind = "falling"
+    low_c = 25
+    high_c = 150
+
+    [[receiver]]
+    name = "far"
+    cell = "INVx3"
+    flavour = "R"
+    pin = "A"
+    side = ""
+    position_um = 1000
+
+## Keys
+
+| key | meaning |
+|---|---|
+| `title` | one line that describes the case |
+| `tcr_per_k` | temperature coefficient of the wire's resistance (1/K), from 0 to 0.01; it has no default |
+| `[driver] cell`, `flavour` | one of zephrc's cells (INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5) and R, L or SL |
+| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none); the state must be one that the cell's arcs characterise |
+| `copies` | copies of the cell in parallel, inputs and outputs joined, 1 to 16 (default 1) |
+| `input_edge`, `input_slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of a straight input ramp that starts at 10 ps |
+| `[wire] layer` | a routing layer of the platform's `setRC.tcl` |
+| `length_um`, `sections` | the wire is cut into this many equal pi sections, at least 5 |
+| `[profile] kind` | `uniform` with `temperature_c`, `rising` or `falling` with `low_c` and `high_c`, or `corner` |
+| `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter |
+| `cell`, `flavour`, `pin`, `side` | as for the driver; the side state must be the one in which the pin's C(V) was characterised, the first state of the pin in the cell table |
+| `position_um` | distance from the driver along the wire, from 0 to the length |
+
+## Temperatures
+
+A profile splits the wire into three regions of equal length. A `uniform` profile holds one temperature, a `rising` one runs from `low_c` at the driver through the mean to `high_c` at the far end, and a `falling` one runs the other way. Profile temperatures lie from 25 to 150 C, and every temperature above 125 C is printed as extrapolated. A `corner` profile puts every part at the temperature of the corner that the case runs at (`zephrc run --corner`), which is how a case is run at `ss_100c` or `ff_0c`.
+
+The driver takes the temperature of the first region, and each receiver that of the region at its position. A position exactly on a region boundary belongs to the region beyond it. The wire is cut at every section end, at both region boundaries and at every receiver, and each piece takes its region's temperature, so no piece straddles a boundary. The setRC.tcl values are taken as those at 25 C, and a piece's resistance at temperature T is R25 (1 + TCR (T - 25)). Capacitance does not change with temperature.
+
+The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it (`build/models/CORNER/`). A temperature beyond the coolest or hottest characterised corner is an error.
+
+## Receivers
+
+The solver loads the wire at each receiver with the pin's C(V) for the wire's edge. In the ngspice deck each receiver is its kit cell with its other inputs at the side state of the case and its output on a 5.76 fF load, the nominal load at which C(V) is characterised.

@@ -42,6 +42,8 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
           }
           miller_capacitance () { ... }
           output_capacitance () { ... }
+          input_input_capacitance () { ... }
+          input_output_capacitance () { ... }
         }
       }
     }
@@ -62,14 +64,15 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
 | | `dc_current` | current out of the cell into its output (mA); `index_1` is the input voltage and `index_2` the output voltage |
 | | `miller_capacitance` | capacitance between input and output (fF), same indices |
 | | `output_capacitance` | capacitance from output to ground (fF), same indices |
+| | `input_input_capacitance`, `input_output_capacitance` | the input's own row (fF), same indices: its coupling to itself, which is negative, and to the output |
 
 Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2` (for three indices, one row per pair of `index_1` and `index_2`, each over `index_3`). The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
 
-The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`.
+The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`. The capacitive current into the input is Cii dVin/dt + Cio dVout/dt, where Cii is `input_input_capacitance` and Cio is `input_output_capacitance`, each Im(i) / w of the input source with a 1 V AC drive on the input and then on the output. A transistor's capacitances are not reciprocal, so Cio differs from the Miller capacitance seen from the output. The solver uses the input row only where the input is a node of the network, as in a receiver on a wire, and never where an ideal source drives the input.
 
 ## Receiver C(V)
 
-The solver loads a wire with each receiver's C(V) rather than one capacitance. Both tables come from one ngspice run of the kit netlist in which the pin's own cell drives its nominal load (5.76 fF) and the input ramps at the rate of the nominal 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD and back. Each entry is the charge that the pin draws while its voltage crosses a window one grid step wide around the entry, divided by that step. The rising table thus carries the Miller charge of the falling output where the input is high, and the falling table where it is low.
+A receiver on a stage's wire is solved as its own stage model, the arc of its pin in the side state of the case, with its input row at the wire and the nominal 5.76 fF on its output, so the Miller charge flows when its output moves. The C(V) tables are kept as a record of the pin's charge against its input voltage and for the receiver check of the user guide. An earlier solver loaded the wire with C(V) alone, and its far-end slews came out up to 5 % short of ngspice's on short wires (the stage case `corner_sl` at `tt_25c`: 84.3 ps against 88.2 ps), for the reason given two paragraphs below. Both tables come from one ngspice run of the kit netlist in which the pin's own cell drives its nominal load (5.76 fF) and the input ramps at the rate of the nominal 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD and back. Each entry is the charge that the pin draws while its voltage crosses a window one grid step wide around the entry, divided by that step. The rising table thus carries the Miller charge of the falling output where the input is high, and the falling table where it is low.
 
 Over 0 to VDD, C(V) holds less charge than `rise_capacitance` and `fall_capacitance`, because the Miller charge that flows after the input has stopped at a rail lies past that rail in the C(V) run. Over the first half of each edge's swing, before the output moves, the two agree. The user guide gives both differences.
 
@@ -86,8 +89,9 @@ A stage whose arc needs a second port carries `internal_node`, the kit net that 
 | `node_current` | current out of the cell into the internal node (mA) |
 | `node_input_capacitance`, `node_node_capacitance`, `node_output_capacitance` | coupling of the node to the input, the node and the output (fF) |
 | `output_input_capacitance`, `output_node_capacitance`, `output_output_capacitance` | coupling of the output to the input, the node and the output (fF) |
+| `input_input_capacitance`, `input_node_capacitance`, `input_output_capacitance` | the input's own row: its coupling to the input, the node and the output (fF) |
 
-The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid. The output axis runs from -VDD/2 to 1.5 VDD. The input axis spans the same range, but beyond the rails it keeps only every third point of the current grid and every second of the coupling grid, with both ends. The node axis stops at the first grid point a quarter of VDD or more beyond each rail. A query past the node axis is an error, like any query outside a table.
+The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The input's row is Im(i) / w of the input source with the same three drives. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid. The output axis runs from -VDD/2 to 1.5 VDD. The input axis spans the same range, but beyond the rails it keeps only every third point of the current grid and every second of the coupling grid, with both ends. The node axis stops at the first grid point a quarter of VDD or more beyond each rail. A query past the node axis is an error, like any query outside a table.
 
 ## Errors
 
