@@ -4,7 +4,8 @@ pub mod rc;
 pub mod draw;
 pub mod stage;
 
-use anyhow::{Result, ensure};
+use anyhow::{Context, Result, ensure};
+use std::path::{Path, PathBuf};
 
 /// Checks a name used for lines and runs, which also becomes part of ngspice node names.
 pub fn check_name(what: &str, name: &str) -> Result<()> {
@@ -16,4 +17,27 @@ pub fn check_name(what: &str, name: &str) -> Result<()> {
         "{what} name '{name}' must start with a lowercase letter and hold only lowercase letters, digits and '_'"
     );
     Ok(())
+}
+
+/// A case file's name, its file stem, and its text
+pub fn read_named(path: &Path, what: &str) -> Result<(String, String)> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{what} {} is missing", path.display()))?;
+    let name = path
+        .file_stem()
+        .and_then(|stem| stem.to_str())
+        .with_context(|| format!("{what} {} has no usable name", path.display()))?;
+    Ok((name.to_string(), text))
+}
+
+/// The `.toml` files of a folder, sorted by name; an empty or missing folder is an error.
+pub fn case_paths(folder: &Path) -> Result<Vec<PathBuf>> {
+    let entries = std::fs::read_dir(folder).with_context(|| format!("case folder {} is missing", folder.display()))?;
+    let mut paths: Vec<PathBuf> = entries
+        .map(|entry| entry.map(|entry| entry.path()))
+        .collect::<std::io::Result<_>>()
+        .with_context(|| format!("cannot list {}", folder.display()))?;
+    paths.retain(|path| path.extension().is_some_and(|extension| extension == "toml"));
+    paths.sort();
+    ensure!(!paths.is_empty(), "case folder {} holds no .toml case", folder.display());
+    Ok(paths)
 }

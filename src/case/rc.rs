@@ -3,7 +3,7 @@
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use super::check_name;
 use crate::solver::Waveform;
@@ -123,12 +123,8 @@ pub struct RcCase {
 impl RcCase {
     /// Reads and checks a case; its name is the file stem.
     pub fn read(path: &Path) -> Result<RcCase> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("case file {} is missing", path.display()))?;
-        let name = path
-            .file_stem()
-            .and_then(|stem| stem.to_str())
-            .with_context(|| format!("case file {} has no usable name", path.display()))?;
-        RcCase::parse(name, &text).with_context(|| format!("in case file {}", path.display()))
+        let (name, text) = super::read_named(path, "case file")?;
+        RcCase::parse(&name, &text).with_context(|| format!("in case file {}", path.display()))
     }
 
     pub fn parse(name: &str, text: &str) -> Result<RcCase> {
@@ -232,15 +228,7 @@ impl RcCase {
 
 /// Case files of a folder, sorted by name; an empty or missing folder is an error.
 pub fn read_folder(folder: &Path) -> Result<Vec<RcCase>> {
-    let entries = std::fs::read_dir(folder).with_context(|| format!("case folder {} is missing", folder.display()))?;
-    let mut paths: Vec<PathBuf> = entries
-        .map(|entry| entry.map(|entry| entry.path()))
-        .collect::<std::io::Result<_>>()
-        .with_context(|| format!("cannot list {}", folder.display()))?;
-    paths.retain(|path| path.extension().is_some_and(|extension| extension == "toml"));
-    paths.sort();
-    ensure!(!paths.is_empty(), "case folder {} holds no .toml case", folder.display());
-    paths.iter().map(|path| RcCase::read(path)).collect()
+    super::case_paths(folder)?.iter().map(|path| RcCase::read(path)).collect()
 }
 
 #[cfg(test)]

@@ -3,7 +3,7 @@
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use super::check_name;
 use crate::characterise::cells;
@@ -195,12 +195,8 @@ pub struct StageCase {
 impl StageCase {
     /// Reads and checks a case; its name is the file stem.
     pub fn read(path: &Path) -> Result<StageCase> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("stage case {} is missing", path.display()))?;
-        let name = path
-            .file_stem()
-            .and_then(|stem| stem.to_str())
-            .with_context(|| format!("stage case {} has no usable name", path.display()))?;
-        StageCase::parse(name, &text).with_context(|| format!("in stage case {}", path.display()))
+        let (name, text) = super::read_named(path, "stage case")?;
+        StageCase::parse(&name, &text).with_context(|| format!("in stage case {}", path.display()))
     }
 
     pub fn parse(name: &str, text: &str) -> Result<StageCase> {
@@ -280,15 +276,7 @@ impl StageCase {
 
 /// Stage cases of a folder, sorted by name; an empty or missing folder is an error.
 pub fn read_folder(folder: &Path) -> Result<Vec<StageCase>> {
-    let entries = std::fs::read_dir(folder).with_context(|| format!("case folder {} is missing", folder.display()))?;
-    let mut paths: Vec<PathBuf> = entries
-        .map(|entry| entry.map(|entry| entry.path()))
-        .collect::<std::io::Result<_>>()
-        .with_context(|| format!("cannot list {}", folder.display()))?;
-    paths.retain(|path| path.extension().is_some_and(|extension| extension == "toml"));
-    paths.sort();
-    ensure!(!paths.is_empty(), "case folder {} holds no .toml case", folder.display());
-    paths.iter().map(|path| StageCase::read(path)).collect()
+    super::case_paths(folder)?.iter().map(|path| StageCase::read(path)).collect()
 }
 
 #[cfg(test)]

@@ -450,7 +450,7 @@ pub fn read_stage(log: &str, case: &StageCase) -> Result<Measured> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::case::stage::tests::STAGE;
     use crate::spice::{Job, Pool};
@@ -677,7 +677,7 @@ mod tests {
         StageCase::parse("stage", STAGE).unwrap()
     }
 
-    const LOG: &str = "\
+    pub(crate) const LOG: &str = "\
 Measurements for Transient Analysis
 
 t_in                =  2.706250e-11 at=  2.706250e-11

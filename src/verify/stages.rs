@@ -204,6 +204,7 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> R
     let cells_path = output.join("cells_dtemp.sp");
     std::fs::write(&cells_path, copies)?;
     let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
+    check_header_temperature(&std::fs::read_to_string(&header)?, signoff.temperature).with_context(|| format!("in {}", header.display()))?;
     let bench = StageBench { header: &header, cells: &cells_path, vdd: signoff.vdd, temperature: signoff.temperature };
 
     // Solve each case and write its deck
@@ -340,6 +341,17 @@ pub fn report(summary: &StagesSummary, header: &str) -> Result<String> {
     Ok(text)
 }
 
+/// Fails unless the header's `.temp` is the corner's, since every `dtemp` is written against it
+pub fn check_header_temperature(header: &str, temperature: f64) -> Result<()> {
+    let found: Vec<f64> = header
+        .lines()
+        .filter_map(|line| line.trim().strip_prefix(".temp"))
+        .map(|rest| rest.trim().parse::<f64>().with_context(|| format!("cannot read '.temp{rest}'")))
+        .collect::<Result<_>>()?;
+    ensure!(found == [temperature], "the header sets .temp {found:?}, where the corner's {temperature} C was expected once");
+    Ok(())
+}
+
 /// Fails unless every case of the folder appears in exactly one of the summary's lists
 pub fn check_complete(summary: &StagesSummary, folder: &Path) -> Result<()> {
     let names: Vec<String> = read_folder(folder)?.into_iter().map(|case| case.name).collect();
@@ -376,18 +388,7 @@ mod tests {
         assert!(bound.ratio(12.1, 10.0) > 1.0 && bound.ratio(11.9, 10.0) < 1.0);
     }
 
-    const LOG: &str = "\
-t_in                =  2.706250e-11 at=  2.706250e-11
-d_low               =  5.500000e-11
-d_middle            =  4.206250e-11
-d_high              =  3.200000e-11
-r0_low              =  7.100000e-11
-r0_middle           =  5.706250e-11
-r0_high             =  4.600000e-11
-r1_low              =  1.300000e-10
-r1_middle           =  9.706250e-11
-r1_high             =  7.000000e-11
-";
+    use crate::spice::stage::tests::LOG;
 
     fn solved(case: &StageCase, near: (f64, f64), far: (f64, f64)) -> StageResult {
         let receiver = |name: &str, (delay, slew): (f64, f64)| stage::ReceiverResult {
@@ -449,6 +450,16 @@ r1_high             =  7.000000e-11
             println!("{by:?}: {error:#}");
         }
         assert!(compare(&case, solved(&case, (31.9, 24.0), (73.6, 58.5)), "", bound, bound, 1.0).is_err());
+    }
+
+    #[test]
+    fn header_temperature_is_the_corners() {
+        let header = "* tt_25c\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n";
+        assert!(check_header_temperature(header, 25.0).is_ok());
+        for (text, temperature) in [(header, 100.0), ("* none\n", 25.0), (".temp 25\n.temp 25\n", 25.0), (".temp hot\n", 25.0)] {
+            let error = check_header_temperature(text, temperature).unwrap_err();
+            println!("{temperature} C: {error:#}");
+        }
     }
 
     #[test]

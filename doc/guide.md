@@ -59,7 +59,7 @@ Two more changes came with the corners. The solver's Newton iteration halves an 
 
 ## Receiver C(V)
 
-Each input pin also gets its capacitance over the input voltage, for a rising and a falling input, which the stage solver will load its wires with. `templates/receiver_cv.sp` drives the pin of its own cell, with the other inputs at the side state of the pin's first arc and the output on the nominal 5.76 fF load, by a ramp at the rate of a 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD, and back. Each table entry, on the 10 mV grid, is the charge that the pin draws while the input crosses a window one grid step wide around it, divided by that step. The rising table therefore holds the Miller charge of the falling output where the input is high (for INVx3_R at `tt_25c` it lies near 1.3 fF below VDD/2 and peaks at 2.1 fF near 0.83 V), and the falling table holds it where the input is low.
+Each input pin also gets its capacitance over the input voltage, for a rising and a falling input. `templates/receiver_cv.sp` drives the pin of its own cell, with the other inputs at the side state of the pin's first arc and the output on the nominal 5.76 fF load, by a ramp at the rate of a 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD, and back. Each table entry, on the 10 mV grid, is the charge that the pin draws while the input crosses a window one grid step wide around it, divided by that step. The rising table therefore holds the Miller charge of the falling output where the input is high (for INVx3_R at `tt_25c` it lies near 1.3 fF below VDD/2 and peaks at 2.1 fF near 0.83 V), and the falling table holds it where the input is low.
 
 The charge that C(V) gives is compared with the transient input-capacitance run of the same pin in two ways.
 
@@ -175,6 +175,41 @@ The report prints the estimate beside the 50 % delays of `sharma_pair_steps`, wh
 ### Run time
 
 The report times the solver's transient and ngspice's own transient analysis (from `rusage`) on the same netlists. Over the 13 runs the solver takes 129 ms and ngspice 851 ms, a ratio of 6.6 (`zephrc verify rc -j 2` under `taskset -c 0,1`, commit 48c6081). Per run the ratio lies between 2.3 and 25.6, and it is lowest on the 202-node line. The same command on commit 41fc89e gave 6.7 overall, but single runs moved by up to a factor of 2 between the two, so read these times as rough. Note that ngspice takes over 2,000 points per run because of the deck's largest step, and that its start-up and ASCII output add another 50 to 170 ms per run.
+
+## Stages
+
+A stage is one driver arc, the distributed wire that it drives, and the receivers along that wire, each part at its own temperature. `zephrc run CASE` solves one stage case and writes its report, and `zephrc verify stages` holds every case of `tests/cases/stages/` to transistor-level ngspice, which is the specification's second gate. The stage case format is described in `doc/case-format.md`.
+
+### Wires and temperature
+
+Each layer's resistance and capacitance per um come from the platform's `setRC.tcl`, taken as their values at 25 C, so 1 mm of M4 is 20.31 kOhm and 189.4 fF. A missing file, a missing layer and a line that does not parse stop the run with the file and line. The file gives M1 a capacitance of 1e-10 fF/um, which its own comment calls a value fixed up from a negative extraction, so a layer below 0.01 fF/um is refused and the message quotes that comment.
+
+The wire temperature coefficient (TCR) is an input of every case and has no default, and every report prints it. A wire piece at temperature T has the resistance R25 (1 + TCR (T - 25)), and its capacitance does not change with temperature. A profile splits the wire into three regions of equal length, at one temperature or stepping by an equal gradient, rising or falling from the driver, as in the current-sensed interconnects thesis (section 4.3). The wire's equal pi sections are also cut at both region boundaries and at every receiver, so each piece lies in one region. The driver takes the temperature of the first region and each receiver that of the region at its position. Temperatures above 125 C are flagged as extrapolated in every report.
+
+The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it, so a case whose devices lie between 25 and 150 C needs its cells at every TT corner. The CI sample holds INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner for that reason.
+
+### Receivers
+
+Each receiver is solved as its own stage model: the arc of its pin in the side state of the case, with its output on the nominal 5.76 fF load and its input on the wire. The input's own row of capacitances, Im(i) / w of the input source with a 1 V AC drive on the input and then on the output, comes from the same AC runs as the Miller and output tables, so it costs no extra run. The receiver then draws its gate charge and the Miller charge of its own switching output as its output actually moves.
+
+Two simpler receivers were tried first and missed on the same drawn cases.
+
+- C(V) tables over the input voltage alone (see Receiver C(V) above) put the Miller charge that flows after the input has stopped at a rail beyond that rail, where a real input never goes. Far-end slews came out short by up to 6 %, 1.19 of the bound at worst (`sl_rise_rising`, 135.7 ps against 144.2 ps, `signoff sim signoff/zephrc.toml stages` on commit 986d64c with the stage code not yet committed). Replacing the receiver of `corner_sl` in its ngspice deck by linear capacitors showed the real pin behaving like about 1.3 fF at mid-swing and 2.2 fF in the tail.
+- The receiver's stage model with the Miller capacitance measured from the output (AC on the input, current in the output source) stamped as a two-terminal capacitor made the slews long instead, by up to 4.3 % (0.86 of the bound on `r_fall_rising`). A transistor's capacitances are not reciprocal. For INVx3_R at `tt_25c` with input and output at 0.35 V, the output sees 0.555 fF from the input while the input sees 0.420 fF from the output. The input's own row removed the error.
+
+### The ngspice reference
+
+For each case, `zephrc verify stages` writes a deck through `templates/stage_transient.sp` from the case file, never from the solver's netlist. The deck includes signoff's header (`$SIGNOFF_HEADER`) and the bench's own copy of each cell, made from the text of `$SIGNOFF_NETLIST` with a `dtemp` parameter on the subcircuit and on each device, because signoff's netlist has none. It never includes zephrc's `build/kit/` copies, since ngspice would keep the first definition of each subcircuit. Each instance's `dtemp` is its temperature less the corner's (`SIGNOFF_TEMP`), and the bench refuses a header whose `.temp` is another. Each wire resistor carries its own `temp` through the model card `.model zwire r tnom=25 tc1=TCR`. An instance `tc1` alone would use ngspice's default nominal temperature of 27 C; the model card's `tnom=25` gives exactly R25 (1 + TCR (T - 25)), which a one-resistor deck confirmed. The receivers' other inputs sit on DC sources at their side state, and their outputs on 5.76 fF.
+
+The reference writes its own cuts and region temperatures from the case, so a fault in the solver's mapping of sections to regions cannot move it. The two paths share only the case parser. Delays are measured from the input's 50 % crossing to each receiver's, and slews from 10 to 90 % of VDD, by ngspice's own `.meas` with `cross=last`. Each error is divided by the `[stages]` bound of `signoff/gates.toml`, 5 % of ngspice's value or 2 ps, whichever is larger, and the worst is printed as `stages`. The spec row of that name holds it to at most 1 at `tt_25c`, `ss_100c` and `ff_0c`. Cases that set their own temperatures run at `tt_25c` only, because only the typical process is characterised at more than one temperature. The three cases of profile `corner` run at all three corners, at the corner's own temperature.
+
+### Cases
+
+The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 and committed, and a test fails if a committed case differs from its draw. For each flavour and input edge there is one uniform, one rising and one falling case, and each flavour has one case at the corner's temperature. The driver is INVx3, NAND2xp5 or AOI21xp5 with a random pin and side state, the input slew lies between 6 and 300 ps off the Liberty grid, the wire is 50 um to 2 mm of M2 to M7 in 5 to 30 sections, the TCR lies between 0.0025 and 0.0045 per K, and one to three receivers of random cell and flavour sit along the wire, the last at its far end. Profile temperatures lie between 25 and 150 C and never on a characterised corner. The reversal pair is written by hand.
+
+### Results
+
+RESULTS_PLACEHOLDER
 
 ## Liberty tables
 
