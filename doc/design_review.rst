@@ -159,7 +159,7 @@ These cases were found by reading the CI sample and its budget, the path referen
      - The sample held stage drivers at ``tt_25c`` only, while TT profile cases put devices at 62 C or 150 C. The model's temperature range check then stops ``verify stages``, and the BUFx4f of the reversal case sits at 150 C.
      - high
      - The cells of a TT profile case are in the sample at every TT corner that its devices span. The reversal case is driven by three INVx3 in parallel.
-     - The ``stages`` row in a clean ``signoff run`` in CI, with profile cases from 44.5 to 150 C interpolated between the TT corners
+     - The ``stages`` row in a clean ``signoff run`` in CI, with profile cases from 25 to 150 C interpolated between the TT corners (``reports/stages.md``)
    * - 21
      - A fixed-temperature path row at ``ss_100c`` and ``ff_0c`` needs every cell of the mapped netlist at those corners, and characterising XOR2xp5 and MAJIxp5 there costs about 20 minutes on 2 cores.
      - medium

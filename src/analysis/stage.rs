@@ -389,6 +389,12 @@ mod tests {
         assert!((value - expected).abs() < 1e-6);
         assert_eq!(store.used(), ["tt_25c", "tt_75c"]);
         assert!((at(&mut store, 150.0) - 0.7 / 1.5).abs() < 1e-6);
+
+        // Halfway through the last interval, 75 to 150 C
+        let expected = 0.5 * (0.7 / 1.2 + 0.7 / 1.5);
+        let value = at(&mut store, 112.5);
+        println!("current at 112.5 C: {value} mA, expected {expected}");
+        assert!((value - expected).abs() < 1e-6);
         for outside in [24.0, 151.0] {
             let error = store.at("INVx3_ASAP7_75t_R", outside).unwrap_err().to_string();
             println!("{outside} C: {error}");

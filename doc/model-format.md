@@ -95,7 +95,7 @@ The capacitive current into the node is the sum of its three coupling entries, e
 
 ## Errors
 
-A file that does not parse, a missing attribute or table, a table whose rows do not match its indices, and an unreadable number all stop every command that reads the model (`zephrc liberty`, `zephrc verify arcs`, `zephrc verify temperature`) with the file name and line number. So do values that no run can give: a `voltage`, `area`, `rise_capacitance` or `fall_capacitance` that is not positive, a `temperature` outside -40 to 150 C, a negative C(V) entry, and an index that does not rise from point to point. Every error takes the form `FILE:LINE: message`, as in
+A file that does not parse, a missing attribute or table, a table whose rows do not match its indices, and an unreadable number all stop every command that reads the model (`zephrc liberty`, `zephrc run`, `zephrc verify arcs`, `zephrc verify temperature`, `zephrc verify stages`) with the file name and line number. So do values that no run can give: a `voltage`, `area`, `rise_capacitance` or `fall_capacitance` that is not positive, a `temperature` outside -40 to 150 C, a negative C(V) entry, and an index that does not rise from point to point. Every error takes the form `FILE:LINE: message`, as in
 
     build/models/tt_25c/INVx3_ASAP7_75t_R.csm:11: attribute rise_capacitance of pin (A) is -0.61, and a pin capacitance must be positive
 
