@@ -905,3 +905,56 @@ fn newton_update_off_the_table_is_halved() {
     println!("  error: {message}");
     assert!(message.contains("outside table"));
 }
+
+/// A pin whose outputs are held at ground by 0.1 mS, and whose input row is a 3 fF capacitor to ground
+struct Pin;
+
+impl StageModel for Pin {
+    fn current(&self, _vin: f64, vout: f64) -> Result<(f64, f64, f64)> {
+        Ok((-0.1 * vout, 0.0, -0.1))
+    }
+
+    fn capacitances(&self, _vin: f64, _vout: f64) -> Result<(f64, f64)> {
+        Ok((0.0, 0.1))
+    }
+
+    fn input_row(&self, _vin: f64, _vout: f64) -> Result<Option<[f64; 2]>> {
+        Ok(Some([-3.0, 0.0]))
+    }
+}
+
+impl NodeStageModel for Pin {
+    fn currents(&self, volts: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]> {
+        Ok([(-0.1 * volts[1], [0.0, -0.1, 0.0]), (-0.1 * volts[2], [0.0, 0.0, -0.1])])
+    }
+
+    fn coupling(&self, _volts: [f64; 3]) -> Result<[[f64; 3]; 2]> {
+        Ok([[0.0, -0.1, 0.0], [0.0, 0.0, -0.1]])
+    }
+
+    fn input_row(&self, _volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
+        Ok(Some([-3.0, 0.0, 0.0]))
+    }
+}
+
+#[test]
+fn input_rows_load_a_solved_input() {
+    // 2 kOhm into the pin's 3 fF gives a 6 ps time constant, with either kind of model
+    for node in [false, true] {
+        let mut circuit = Circuit::new();
+        let (source, pin, output) = (circuit.node("in"), circuit.node("pin"), circuit.node("out"));
+        circuit.source(source, rising_input(0.0, 1e-4));
+        circuit.resistor(source, pin, 2.0);
+        if node {
+            let inner = circuit.node("inner");
+            circuit.node_driver(pin, inner, output, Arc::new(Pin));
+        } else {
+            circuit.driver(pin, output, Arc::new(Pin));
+        }
+        let waves = transient(&circuit, &settings(40.0)).unwrap();
+        let rise = waves.crossing(pin, 0.5 * VDD, true, 0.0).unwrap();
+        let expected = 6.0 * std::f64::consts::LN_2;
+        println!("  {} model: 50 % at {rise:.4} ps, expected {expected:.4} ps", if node { "node" } else { "single" });
+        assert!(close(rise, expected, 0.02), "{rise}");
+    }
+}
