@@ -234,7 +234,7 @@ Timing senses and edges are derived from the cell's logic function, never declar
 
 ## Measured accuracy
 
-The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. The verdict was SIGNOFF PASS: `liberty` 464 of 464 items, `logic` 144 of 144, `arcs` 2,592 of 2,592 and `reference` 3 of 3, with both planted faults caught. No cell, arc or corner was left out.
+The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. The verdict was SIGNOFF PASS: `liberty` 464 of 464 items, `logic` 144 of 144, `arcs` 2,592 of 2,592 and `reference` 3 of 3, with every planted fault caught. No cell, arc or corner was left out. The latest run, whose models carry the input rows of the stage receivers, gave the same verdict and the same figures below, with the stage bench and the `profile_reversed` fault added (`make library` started on commit 83aad16, as `reports/library_full.md` records).
 
 | corner | kit median (%) | R (%) | L (%) | SL (%) | worst arc item, share of the bound |
 |---|---|---|---|---|---|
@@ -266,7 +266,7 @@ The characterisation cost of a corner is its runs times their measured ngspice t
 
 The node sweeps are split once per worker, so the run count follows the workers. `ff_0c` still costs most, because its 0.77 V supply gives its axes more points and its DC sweeps converge more slowly.
 
-The full library run, `make library` with 7 workers on commit 53dd03c, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve.
+The full library run, `make library` with 7 workers on commit 53dd03c on an otherwise quiet machine, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve. The latest run, with 6 workers under `taskset -c 2-7` beside a CI run on the other two cores, took 2,979 s: 2,533 s to characterise, 232 s for the tables and 212 s for signoff with the stage bench and three planted faults.
 
 | corner | runs | ngspice time (s) | wall time (s) |
 |---|---|---|---|

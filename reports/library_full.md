@@ -1,6 +1,6 @@
 # Library sign-off
 
-Written by `zephrc library-report --signoff build/signoff/zephrc-full --report reports/library_full.md --built-by `make library` with 7 workers on commit 53dd03c (characterise 2,198 s, liberty 182 s, signoff 142 s of wall time)` on commit 43c7e3c. It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `build/signoff/zephrc-full`. The libraries were built by `make library` with 7 workers on commit 53dd03c (characterise 2,198 s, liberty 182 s, signoff 142 s of wall time).
+Written by `zephrc library-report --signoff build/signoff/zephrc-full --report reports/library_full.md --built-by `make library` with 6 workers under `taskset -c 2-7`, started on commit 83aad16 while CI ran on the other two cores, whose sign-off ran on the tree of commit d91d5ae with the binary built at the start (characterise 2,533 s, liberty 232 s, signoff 212 s of wall time)` on commit d91d5ae-dirty. It reads `report.json` and the `models/reference.CORNER.csv` files of the signoff run in `build/signoff/zephrc-full`. The libraries were built by `make library` with 6 workers under `taskset -c 2-7`, started on commit 83aad16 while CI ran on the other two cores, whose sign-off ran on the tree of commit d91d5ae with the binary built at the start (characterise 2,533 s, liberty 232 s, signoff 212 s of wall time).
 
 signoff's verdict: **PASS**.
 
@@ -9,14 +9,14 @@ signoff's verdict: **PASS**.
 | check | status | items passed |
 |---|---|---|
 | arcs | pass | 2592 of 2592 |
-| faults | pass | 2 of 2 |
+| faults | pass | 3 of 3 |
 | goals | n/a | 0 of 0 |
 | liberty | pass | 464 of 464 |
 | lock | pass | 3 of 3 |
 | logic | pass | 144 of 144 |
 | rebuilt | pass | 1 of 1 |
 | reference | pass | 3 of 3 |
-| spec | pass | 1 of 1 |
+| spec | pass | 3 of 3 |
 
 ## Worst arc per corner
 
