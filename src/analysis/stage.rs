@@ -102,6 +102,10 @@ impl NodeStageModel for Parallel<Arc<NodeTables>> {
     fn input_row(&self, volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
         Ok(self.tables.input_row(volts)?.map(|row| row.map(|value| self.copies * value)))
     }
+
+    fn node_range(&self) -> Option<(f64, f64)> {
+        self.tables.node_range()
+    }
 }
 
 /// Places `copies` of one arc's stage between `input` and `output`, with `name` for an internal node.

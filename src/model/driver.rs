@@ -75,6 +75,11 @@ impl NodeStageModel for NodeTables {
     fn input_row(&self, volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
         Ok(Some([self.input[0].at(&volts)?, self.input[1].at(&volts)?, self.input[2].at(&volts)?]))
     }
+
+    fn node_range(&self) -> Option<(f64, f64)> {
+        let axis = &self.node_current.axes[1];
+        Some((axis[0], axis[axis.len() - 1]))
+    }
 }
 
 /// Driver model of one arc

@@ -35,6 +35,10 @@ pub trait NodeStageModel: Send + Sync {
     fn input_row(&self, _volts: [f64; 3]) -> Result<Option<[f64; 3]>> {
         Ok(None)
     }
+    /// Lowest and highest internal node voltage that the model holds, if it is bounded
+    fn node_range(&self) -> Option<(f64, f64)> {
+        None
+    }
 }
 
 /// Handle to a node of one `Circuit`.

@@ -503,6 +503,14 @@ impl Engine<'_> {
                 // cannot hold back the others, as a stage behind another would
                 update.iter_mut().for_each(|value| *value = value.clamp(-NEWTON_LIMIT, NEWTON_LIMIT));
                 ports += update;
+
+                // Keep each internal node on its model's axis, since a Newton step that crosses
+                // it would otherwise halve every port back and stall the others with it
+                for driver in &self.circuit.node_drivers {
+                    if let (Some((low, high)), Some(port)) = (driver.model.node_range(), network.port_of[driver.node.0]) {
+                        ports[port] = ports[port].clamp(low, high);
+                    }
+                }
             }
             if load.is_none() {
                 return Ok(Outcome::Diverged(format!(

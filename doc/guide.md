@@ -124,7 +124,7 @@ The current tables of a stage with an internal node are on a 35 mV grid and its 
 
 The coupling step hardly matters there, and the current step does. The first row is from `make models` on commit 06694e8 and the others from the code of commit 7956c44, which characterises in the same way. On XOR2xp5_R the worst arc is 0.72 of the bound with the 50 mV grid, 0.61 with the 35 mV grid of `reports/arcs_tt_25c.md`, and 0.44 with 25 mV and 100 mV grids, and on BUFx4f_R the libraries of the two grids differ by at most 0.23 of the bound (`zephrc characterise --cells BUFx4f,XOR2xp5 --flavours R --node-current-step 0.025 --node-capacitance-step 0.1`, then `zephrc verify arcs`, `zephrc liberty` and `zephrc compare-libraries` against the libraries of `make models` on commit 06694e8). On MAJIxp5_R the 35 mV grid took 1.6 times the ngspice time of the 50 mV grid, and the 25 mV grid 3.1 times.
 
-A three-axis table costs the product of its axis lengths, so each axis of a node table holds only the points that a stage can need. The output axis runs from -VDD/2 to 1.5 VDD, like every single-node table, because a wire and its neighbour drive the output past the rails. The input axis spans the same range, but beyond the rails it keeps only every third point of the 35 mV grid and every second point of the 175 mV grid, with both ends. Inside the rails, where a stage's input spends its switching time, it keeps every point. The node axis stops at the first grid point a quarter of VDD or more beyond each rail, because an internal node is driven only by the cell's own devices and no wire couples into it. A node that leaves its axis stops the solver with an error that names the table range, as any query outside a table does.
+A three-axis table costs the product of its axis lengths, so each axis of a node table holds only the points that a stage can need. The output axis runs from -VDD/2 to 1.5 VDD, like every single-node table, because a wire and its neighbour drive the output past the rails. The input axis spans the same range, but beyond the rails it keeps only every third point of the 35 mV grid and every second point of the 175 mV grid, with both ends. Inside the rails, where a stage's input spends its switching time, it keeps every point. The node axis stops at the first grid point a quarter of VDD or more beyond each rail, because an internal node is driven only by the cell's own devices and no wire couples into it. Newton iterates of an internal node are held on its axis, because a step that crossed it would halve every port back towards the last readable point and stall the others with it. The DC operating point of a BUFx4f_R receiver on a falling wire stalled that way at the axis end before the clamp was added. A solution that lies past the axis still fails, as a Newton iteration that does not converge.
 
 | VDD (V) | current points (input x node x output) | on the whole grid | coupling points | on the whole grid | node axis of the current table (V) |
 |---|---|---|---|---|---|
@@ -205,7 +205,7 @@ The reference writes its own cuts and region temperatures from the case, so a fa
 
 ### Cases
 
-The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 and committed, and a test fails if a committed case differs from its draw. For each flavour and input edge there is one uniform, one rising and one falling case, and each flavour has one case at the corner's temperature. The driver is INVx3, NAND2xp5 or AOI21xp5 with a random pin and side state, the input slew lies between 6 and 300 ps off the Liberty grid, the wire is 50 um to 2 mm of M2 to M7 in 5 to 30 sections, the TCR lies between 0.0025 and 0.0045 per K, and one to three receivers of random cell and flavour sit along the wire, the last at its far end. Profile temperatures lie between 25 and 150 C and never on a characterised corner. The reversal pair is written by hand.
+The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 and committed, and a test fails if a committed case differs from its draw. For each flavour and input edge there is one uniform, one rising and one falling case, and each flavour has one case at the corner's temperature. The drawn cases use only the single-node cells, which the CI sample holds at every corner. The driver is INVx3, NAND2xp5 or AOI21xp5 with a random pin and side state, the input slew lies between 6 and 300 ps off the Liberty grid, the wire is 50 um to 2 mm of M2 to M7 in 5 to 30 sections, the TCR lies between 0.0025 and 0.0045 per K, and one to three receivers of random cell and flavour sit along the wire, the last at its far end. Profile temperatures lie between 25 and 150 C and never on a characterised corner. The reversal pair is written by hand, and so is `node_buffer`, a BUFx4f_R driver on 700 um of M3 with a BUFx4f_R receiver halfway and an INVx3_L at the far end, at 25 C, so that a stage model with an internal node is checked as a driver and as a receiver. The CI sample holds BUFx4f_R at `tt_25c` only, so that case runs at 25 C.
 
 ### Results
 

@@ -91,7 +91,7 @@ A stage whose arc needs a second port carries `internal_node`, the kit net that 
 | `output_input_capacitance`, `output_node_capacitance`, `output_output_capacitance` | coupling of the output to the input, the node and the output (fF) |
 | `input_input_capacitance`, `input_node_capacitance`, `input_output_capacitance` | the input's own row: its coupling to the input, the node and the output (fF) |
 
-The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The input's row is Im(i) / w of the input source with the same three drives. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid. The output axis runs from -VDD/2 to 1.5 VDD. The input axis spans the same range, but beyond the rails it keeps only every third point of the current grid and every second of the coupling grid, with both ends. The node axis stops at the first grid point a quarter of VDD or more beyond each rail. A query past the node axis is an error, like any query outside a table.
+The capacitive current into the node is the sum of its three coupling entries, each times the time derivative of its voltage, and likewise for the output, so the `node_node` and `output_output` entries are negative. Each entry is Im(i) / w of the node's or the output's source with a 1 V AC drive on one source at a time. The input's row is Im(i) / w of the input source with the same three drives. The current tables are on a 35 mV grid and the coupling tables on a 175 mV grid. The output axis runs from -VDD/2 to 1.5 VDD. The input axis spans the same range, but beyond the rails it keeps only every third point of the current grid and every second of the coupling grid, with both ends. The node axis stops at the first grid point a quarter of VDD or more beyond each rail. A query past the node axis is an error, like any query outside a table, and the solver holds its Newton iterates of the node on the axis.
 
 ## Errors
 
