@@ -20,7 +20,7 @@ impl Draw {
         Draw { state: seed }
     }
 
-    pub fn next(&mut self) -> u64 {
+    pub fn bits(&mut self) -> u64 {
         self.state = self.state.wrapping_add(0x9E37_79B9_7F4A_7C15);
         let mut value = self.state;
         value = (value ^ (value >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
@@ -30,7 +30,7 @@ impl Draw {
 
     /// Uniform in [0, 1)
     pub fn unit(&mut self) -> f64 {
-        (self.next() >> 11) as f64 / (1u64 << 53) as f64
+        (self.bits() >> 11) as f64 / (1u64 << 53) as f64
     }
 
     pub fn between(&mut self, low: f64, high: f64) -> f64 {
@@ -43,7 +43,7 @@ impl Draw {
     }
 
     pub fn pick<'a, T>(&mut self, items: &'a [T]) -> &'a T {
-        &items[(self.next() % items.len() as u64) as usize]
+        &items[(self.bits() % items.len() as u64) as usize]
     }
 }
 
@@ -91,7 +91,7 @@ fn case_text(draw: &mut Draw, flavour: &str, rise: bool, profile_kind: usize, fi
     let (cell, _, pin, side) = instance(draw, flavour, false);
     let input_slew = slew(draw);
     let length = round(draw.log_between(50.0, 2000.0), 1.0);
-    let sections = 5 + (draw.next() % 26) as usize;
+    let sections = 5 + (draw.bits() % 26) as usize;
     let layer = draw.pick(&LAYERS[..]).to_string();
     let tcr = format!("{:.4}", draw.between(0.0025, 0.0045));
     let profile = if fixed {
@@ -126,7 +126,7 @@ fn case_text(draw: &mut Draw, flavour: &str, rise: bool, profile_kind: usize, fi
     );
 
     // Place one to three receivers, the last at the far end
-    let count = 1 + (draw.next() % 3) as usize;
+    let count = 1 + (draw.bits() % 3) as usize;
     let mut positions: Vec<f64> = (1..count).map(|_| round(draw.between(0.02, 0.98) * length, 0.1)).collect();
     positions.iter_mut().for_each(|position| *position = format!("{position:.1}").parse().expect("a number"));
     positions.sort_by(f64::total_cmp);

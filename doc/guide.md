@@ -209,12 +209,12 @@ The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 a
 
 ### Results
 
-The figures below come from `reports/stages.md`, the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 83aad16, under `taskset -c 0,1` with 2 ngspice workers. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.009 of the bound (`sl_rise_rising`, 142.98 ps against 143.04 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound.
+The figures below come from `reports/stages.md`, the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 170b61e, under `taskset -c 0,1` with 2 ngspice workers. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.019 of the bound (the BUFx4f_R receiver of `node_buffer`, 2497.40 ps against 2495.03 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound.
 
 | flavour | input edge | worst delay error | worst slew error |
 |---|---|---|---|
 | R | rise | -0.05 ps (-0.10 %, 0.020 of the bound) | +0.25 ps (+0.02 %, 0.004) |
-| R | fall | -0.23 ps (-0.17 %, 0.035) | -0.37 ps (-0.03 %, 0.006) |
+| R | fall | -0.23 ps (-0.17 %, 0.035) | +2.37 ps (+0.09 %, 0.019) |
 | L | rise | -0.11 ps (-0.09 %, 0.017) | -0.18 ps (-0.03 %, 0.007) |
 | L | fall | -0.08 ps (-0.05 %, 0.010) | -0.22 ps (-0.02 %, 0.004) |
 | SL | rise | -0.05 ps (-0.07 %, 0.015) | -0.06 ps (-0.04 %, 0.009) |
@@ -224,7 +224,7 @@ On the reversal pair, three INVx3_R in parallel driving 1 mm of M4 at 150, 87.5 
 
 ### Run time
 
-The solver's integration time and the wall time of each ngspice run were taken in the same run. Over the 23 cases at `tt_25c` the solver took 1.81 s and ngspice 159.6 s, 88 times as long. Per case the ratio lies between 11 (`l_rise_uniform`, whose three receivers each add a Newton port) and 914 (`reversal_rising`, 15.9 ms against 14.5 s), with a median of 82. At `ss_100c` and `ff_0c` the three cases took 0.21 s and 0.29 s on the solver against 19.0 s and 17.3 s in ngspice. The solver's time leaves out reading the models, and ngspice's includes its start-up and the parsing of the kit's parasitics. Each ngspice run used one thread with a 1 ps step ceiling.
+The solver's integration time and the wall time of each ngspice run were taken in the same run. Over the 24 cases at `tt_25c` the solver took 2.20 s and ngspice 193.7 s, 88 times as long. Per case the ratio lies between 5 (`l_fall_uniform`, 194.5 ms against 0.99 s, whose three receivers each add Newton ports) and 1,695 (`reversal_rising`, 6.0 ms against 10.2 s), with a median of 95. At `ss_100c` and `ff_0c` the three cases took 0.22 s and 0.21 s on the solver against 15.1 s in ngspice at each. The same bench on commit 83aad16 gave 88 overall as well, but single cases moved by up to a factor of 3 between the two runs (`l_fall_uniform` took 73.0 ms there), so read the per-case figures as rough. The solver's time leaves out reading the models, and ngspice's includes its start-up and the parsing of the kit's parasitics. Each ngspice run used one thread with a 1 ps step ceiling.
 
 ## Liberty tables
 
@@ -279,24 +279,24 @@ The full library run, `make library` with 7 workers on commit 53dd03c on an othe
 | `ss_100c` | 609 | 1,460 | 217 |
 | `ff_0c` | 609 | 2,974 | 522 |
 
-The CI sample was timed by `.ci/run` on a clean clone of commit 83aad16 with an empty HOME, under `taskset -c 0,1`, while `make library` ran on the other six cores. Each line below is a phase time that `make check` printed, beside its line of the 2-core budget. The signoff phase also holds the benches and the planted faults, so their lines are quoted from the check times that signoff prints in the same output.
+The CI sample was timed by `.ci/run` on a clean clone of commit 170b61e with an empty HOME, under `taskset -c 0,1` on an otherwise quiet machine. Each line below is a phase time that `make check` printed, beside its line of the 2-core budget. The signoff phase also holds the benches and the planted faults, so their lines are quoted from the check times that signoff prints in the same output.
 
 | phase | wall time (s) | budget (min) |
 |---|---|---|
-| release build | 122 | 6 with the tests and installs |
-| tests | 109 | |
-| characterise `tt_25c` | 98 | 14 for all corners |
-| characterise each other corner | 69 to 114 | |
-| characterise, all eight corners | 657 | |
-| liberty | 143 | 4 with the temperature check |
-| temperature (INVx3 at three temperatures and the comparison) | 38 | |
-| signoff, in all | 370 | |
-| of which the `spec` check, running the RC and stage benches | 93 | 14 for the benches |
-| of which the `faults` check, with `coupling_to_ground`, `aoi21_sense` and `profile_reversed` | 241 | 6 for the library checks with the first two, 8 for the bench faults |
+| release build | 143 | 6 with the tests and installs |
+| tests | 103 | |
+| characterise `tt_25c` | 105 | 14 for all corners |
+| characterise each other corner | 79 to 115 | |
+| characterise, all eight corners | 758 | |
+| liberty | 106 | 4 with the temperature check |
+| temperature (INVx3 at three temperatures and the comparison) | 34 | |
+| signoff, in all | 392 | |
+| of which the `spec` check, running the RC and stage benches | 107 | 14 for the benches |
+| of which the `faults` check, with `coupling_to_ground`, `aoi21_sense` and `profile_reversed` | 261 | 6 for the library checks with the first two, 8 for the bench faults |
 | histograms | 1 | |
-| total | 1,440 | 60 |
+| total | 1,537 | 60 |
 
-`ff_0c` is again the dearest corner (114 s), and `tt_100c` the cheapest (69 s). The stage bench runs 23 ngspice decks at `tt_25c` (159.6 s of ngspice time on 2 workers) and 3 each at `ss_100c` and `ff_0c`, and the `profile_reversed` fault builds the patched copy and runs the bench again at all three corners.
+`ff_0c` is again the dearest corner (115 s), and `ss_100c` the cheapest (79 s). The stage bench runs 24 ngspice decks at `tt_25c` (193.7 s of ngspice time on 2 workers) and 3 each at `ss_100c` and `ff_0c`, and the `profile_reversed` fault builds the patched copy and runs the bench again at all three corners. The same run on commit 83aad16, beside `make library` on the other six cores, characterised in 657 s and took 1,440 s in all, so the characterisation time moves by about 15 % from run to run.
 
 ## Parts not built yet
 

@@ -72,7 +72,7 @@ The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/
 
 ## Receiver C(V)
 
-A receiver on a stage's wire is solved as its own stage model, the arc of its pin in the side state of the case, with its input row at the wire and the nominal 5.76 fF on its output, so the Miller charge flows when its output moves. The C(V) tables are kept as a record of the pin's charge against its input voltage and for the receiver check of the user guide. An earlier solver loaded the wire with C(V) alone, and its far-end slews came out up to 5 % short of ngspice's on short wires (the stage case `corner_sl` at `tt_25c`: 84.3 ps against 88.2 ps), for the reason given two paragraphs below. Both tables come from one ngspice run of the kit netlist in which the pin's own cell drives its nominal load (5.76 fF) and the input ramps at the rate of the nominal 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD and back. Each entry is the charge that the pin draws while its voltage crosses a window one grid step wide around the entry, divided by that step. The rising table thus carries the Miller charge of the falling output where the input is high, and the falling table where it is low.
+A receiver on a stage's wire is solved as its own stage model, the arc of its pin in the side state of the case, with its input row at the wire and the nominal 5.76 fF on its output, so the Miller charge flows when its output moves. The C(V) tables are kept as a record of the pin's charge against its input voltage and for the receiver check of the user guide. An earlier solver loaded the wire with C(V) alone, and its far-end slews came out up to 6 % short of ngspice's on short wires (the stage case `sl_rise_rising` at `tt_25c`: 135.7 ps against 144.2 ps, in a run on commit 986d64c with the stage code not yet committed), for the reason given two paragraphs below. Both tables come from one ngspice run of the kit netlist in which the pin's own cell drives its nominal load (5.76 fF) and the input ramps at the rate of the nominal 20 ps slew (0.8 VDD per 20 ps) from two grid steps below -VDD/2 to two above 1.5 VDD and back. Each entry is the charge that the pin draws while its voltage crosses a window one grid step wide around the entry, divided by that step. The rising table thus carries the Miller charge of the falling output where the input is high, and the falling table where it is low.
 
 Over 0 to VDD, C(V) holds less charge than `rise_capacitance` and `fall_capacitance`, because the Miller charge that flows after the input has stopped at a rail lies past that rail in the C(V) run. Over the first half of each edge's swing, before the output moves, the two agree. The user guide gives both differences.
 
