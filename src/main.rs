@@ -165,37 +165,34 @@ enum Verify {
         /// Folder of RC case files
         #[arg(long, default_value = "tests/cases/rc")]
         cases: PathBuf,
-        /// Locked accuracy bounds
-        #[arg(long, default_value = "signoff/gates.toml")]
-        gates: PathBuf,
-        /// Run folder (default: $SIGNOFF_DIR/rc under signoff, else BUILD/verify/rc)
-        #[arg(long)]
-        output: Option<PathBuf>,
-        /// Also write the report here
-        #[arg(long)]
-        report: Option<PathBuf>,
-        /// ngspice workers (default: one per core)
-        #[arg(short = 'j', long, value_parser = worker_count)]
-        jobs: Option<usize>,
+        #[command(flatten)]
+        bench: Bench,
     },
     /// Stage cases on the solver against transistor-level ngspice, as a signoff bench
     Stages {
         /// Folder of stage case files
         #[arg(long, default_value = "tests/cases/stages")]
         cases: PathBuf,
-        /// Locked accuracy bounds
-        #[arg(long, default_value = "signoff/gates.toml")]
-        gates: PathBuf,
-        /// Run folder (default: $SIGNOFF_DIR/stages under signoff, else BUILD/verify/stages)
-        #[arg(long)]
-        output: Option<PathBuf>,
-        /// Also write the report here
-        #[arg(long)]
-        report: Option<PathBuf>,
-        /// ngspice workers (default: one per core)
-        #[arg(short = 'j', long, value_parser = worker_count)]
-        jobs: Option<usize>,
+        #[command(flatten)]
+        bench: Bench,
     },
+}
+
+/// Options of a verify command that signoff runs as a bench
+#[derive(clap::Args)]
+struct Bench {
+    /// Locked accuracy bounds
+    #[arg(long, default_value = "signoff/gates.toml")]
+    gates: PathBuf,
+    /// Run folder (default: $SIGNOFF_DIR/BENCH under signoff, else BUILD/verify/BENCH)
+    #[arg(long)]
+    output: Option<PathBuf>,
+    /// Also write the report here
+    #[arg(long)]
+    report: Option<PathBuf>,
+    /// ngspice workers (default: one per core)
+    #[arg(short = 'j', long, value_parser = worker_count)]
+    jobs: Option<usize>,
 }
 
 /// Worker count of `-j`, at least one
@@ -581,7 +578,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Verify { what: Verify::Stages { cases, gates, output, report, jobs } } => {
+        Command::Verify { what: Verify::Stages { cases, bench: Bench { gates, output, report, jobs } } } => {
             use zephrc::verify::stages;
             let signoff = stages::Signoff::from_env()?;
             let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
@@ -607,7 +604,7 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", stages::figures(&summary)?);
             Ok(())
         }
-        Command::Verify { what: Verify::Rc { cases, gates, output, report, jobs } } => {
+        Command::Verify { what: Verify::Rc { cases, bench: Bench { gates, output, report, jobs } } } => {
             let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
                 Some(folder) => PathBuf::from(folder).join("rc"),
                 None => cli.build.join("verify").join("rc"),
