@@ -195,6 +195,25 @@ struct Bench {
     jobs: Option<usize>,
 }
 
+impl Bench {
+    /// Run folder: the option, else NAME under signoff's folder, else `fallback`
+    fn folder(&self, name: &str, fallback: PathBuf) -> PathBuf {
+        self.output.clone().unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
+            Some(folder) => PathBuf::from(folder).join(name),
+            None => fallback,
+        })
+    }
+
+    /// Writes the report into the run folder, and where `--report` asks
+    fn write(&self, folder: &std::path::Path, text: &str) -> Result<()> {
+        for path in std::iter::once(folder.join("report.md")).chain(self.report.clone()) {
+            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            eprintln!("wrote {}", path.display());
+        }
+        Ok(())
+    }
+}
+
 /// Worker count of `-j`, at least one
 fn worker_count(text: &str) -> Result<usize, String> {
     match text.parse::<usize>() {
@@ -578,38 +597,28 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Verify { what: Verify::Stages { cases, bench: Bench { gates, output, report, jobs } } } => {
+        Command::Verify { what: Verify::Stages { cases, bench } } => {
             use zephrc::verify::stages;
             let signoff = stages::Signoff::from_env()?;
-            let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
-                Some(folder) => PathBuf::from(folder).join("stages"),
-                None => cli.build.join("verify").join("stages").join(&signoff.corner),
-            });
+            let output = bench.folder("stages", cli.build.join("verify").join("stages").join(&signoff.corner));
             let options = stages::StagesOptions {
                 cases: cases.clone(),
-                gates,
+                gates: bench.gates.clone(),
                 limits: cli.limits.clone(),
                 build: cli.build.clone(),
                 output: output.clone(),
-                workers: workers(jobs),
+                workers: workers(bench.jobs),
             };
             let summary = stages::verify_stages(&options, &signoff, &Kit::open(&cli.kit)?)?;
             stages::check_complete(&summary, &cases)?;
             let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
-            let text = stages::report(&summary, &header)?;
-            for path in std::iter::once(output.join("report.md")).chain(report) {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            bench.write(&output, &stages::report(&summary, &header)?)?;
             print!("{}", stages::figures(&summary)?);
             Ok(())
         }
-        Command::Verify { what: Verify::Rc { cases, bench: Bench { gates, output, report, jobs } } } => {
-            let output = output.unwrap_or_else(|| match std::env::var_os("SIGNOFF_DIR") {
-                Some(folder) => PathBuf::from(folder).join("rc"),
-                None => cli.build.join("verify").join("rc"),
-            });
-            let options = rc::RcOptions { cases, gates, output: output.clone(), workers: workers(jobs) };
+        Command::Verify { what: Verify::Rc { cases, bench } } => {
+            let output = bench.folder("rc", cli.build.join("verify").join("rc"));
+            let options = rc::RcOptions { cases, gates: bench.gates.clone(), output: output.clone(), workers: workers(bench.jobs) };
             let summary = rc::verify_rc(&options)?;
             let command = command_line();
             let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
@@ -619,11 +628,7 @@ fn run(cli: Cli) -> Result<()> {
                 zephrc::count(options.workers, "worker"),
                 zephrc::count(cores, "core")
             );
-            let text = rc::report(&summary, &header)?;
-            for path in std::iter::once(output.join("report.md")).chain(report) {
-                std::fs::write(&path, &text).with_context(|| format!("cannot write {}", path.display()))?;
-                eprintln!("wrote {}", path.display());
-            }
+            bench.write(&output, &rc::report(&summary, &header)?)?;
             print!("{}", rc::figures(&summary)?);
             Ok(())
         }

@@ -168,6 +168,7 @@ pub struct StageResult {
     pub receivers: Vec<ReceiverResult>,
     /// Corners whose models were interpolated
     pub corners: Vec<String>,
+    /// Integration time, models and netlist already built
     pub seconds: f64,
     pub steps: usize,
 }
@@ -192,7 +193,6 @@ pub fn wire_node(index: usize) -> String {
 
 /// Solves one stage at `corner` with the driver model and receiver C(V) at their temperatures.
 pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<StageResult> {
-    let started = Instant::now();
     let profile = case.profile.at(corner.temp);
     let regions = profile.regions();
     let wire = &case.wire;
@@ -254,6 +254,7 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
     let driver_kohm = 12.0 / copies;
     let loads = wire_ff + 3.0 * case.receivers.len() as f64;
     let mut stop = INPUT_START_PS + ramp + 300.0 + 3.0 * (driver_kohm * loads + wire_kohm * (0.5 * wire_ff + 3.0));
+    let started = Instant::now();
     let measured = 'extend: {
         for _ in 0..6 {
             let waves = solver::transient(&circuit, &Settings::new(stop)).with_context(|| format!("stage case {}", case.name))?;
