@@ -194,12 +194,12 @@ Each receiver is solved as its own stage model: the arc of its pin in the side s
 
 Two simpler receivers were tried first and missed on the same drawn cases.
 
-- C(V) tables over the input voltage alone (see Receiver C(V) above) put the Miller charge that flows after the input has stopped at a rail beyond that rail, where a real input never goes. Far-end slews came out short by up to 6 %, 1.19 of the bound at worst (`sl_rise_rising`, 135.7 ps against 144.2 ps, `signoff sim signoff/zephrc.toml stages` on commit 986d64c with the stage code not yet committed). Replacing the receiver of `corner_sl` in its ngspice deck by linear capacitors showed the real pin behaving like about 1.3 fF at mid-swing and 2.2 fF in the tail.
-- The receiver's stage model with the Miller capacitance measured from the output (AC on the input, current in the output source) stamped as a two-terminal capacitor made the slews long instead, by up to 4.3 % (0.86 of the bound on `r_fall_rising`). A transistor's capacitances are not reciprocal. For INVx3_R at `tt_25c` with input and output at 0.35 V, the output sees 0.555 fF from the input while the input sees 0.420 fF from the output. The input's own row removed the error.
+- C(V) tables over the input voltage alone (see Receiver C(V) above) put the Miller charge that flows after the input has stopped at a rail beyond that rail, where a real input never goes. Far-end slews came out short by up to 6 %, 1.19 of the bound at worst (`sl_rise_rising`, 135.7 ps against 144.2 ps, `signoff sim signoff/zephrc.toml stages` on commit 986d64c with the stage code not yet committed). Replacing the receiver of `corner_sl` in that run's ngspice deck by linear capacitors showed the real pin behaving like about 1.3 fF at mid-swing and 2.2 fF in the tail.
+- The receiver's stage model with the Miller capacitance measured from the output (AC on the input, current in the output source) stamped as a two-terminal capacitor made the slews long instead, by up to 4.3 % (0.86 of the bound on `r_fall_rising`, the same command on the uncommitted tree between commits 986d64c and 7987021). A transistor's capacitances are not reciprocal. For INVx3_R at `tt_25c` with input and output at 0.35 V (the model that `zephrc characterise --variant ci` wrote with the code of commit 7987021), the output sees 0.555 fF from the input while the input sees 0.420 fF from the output. The input's own row removed the error.
 
 ### The ngspice reference
 
-For each case, `zephrc verify stages` writes a deck through `templates/stage_transient.sp` from the case file, never from the solver's netlist. The deck includes signoff's header (`$SIGNOFF_HEADER`) and the bench's own copy of each cell, made from the text of `$SIGNOFF_NETLIST` with a `dtemp` parameter on the subcircuit and on each device, because signoff's netlist has none. It never includes zephrc's `build/kit/` copies, since ngspice would keep the first definition of each subcircuit. Each instance's `dtemp` is its temperature less the corner's (`SIGNOFF_TEMP`), and the bench refuses a header whose `.temp` is another. Each wire resistor carries its own `temp` through the model card `.model zwire r tnom=25 tc1=TCR`. An instance `tc1` alone would use ngspice's default nominal temperature of 27 C; the model card's `tnom=25` gives exactly R25 (1 + TCR (T - 25)), which a one-resistor deck confirmed. The receivers' other inputs sit on DC sources at their side state, and their outputs on 5.76 fF.
+For each case, `zephrc verify stages` writes a deck through `templates/stage_transient.sp` from the case file, never from the solver's netlist. The deck includes signoff's header (`$SIGNOFF_HEADER`) and the bench's own copy of each cell, made from the text of `$SIGNOFF_NETLIST` with a `dtemp` parameter on the subcircuit and on each device, because signoff's netlist has none. It never includes zephrc's `build/kit/` copies, since ngspice would keep the first definition of each subcircuit. Each instance's `dtemp` is its temperature less the corner's (`SIGNOFF_TEMP`), and the bench refuses a header whose `.temp` is another. Each wire resistor carries its own `temp` through the model card `.model zwire r tnom=25 tc1=TCR`. An instance `tc1` alone would use ngspice's default nominal temperature of 27 C; the model card's `tnom=25` gives exactly R25 (1 + TCR (T - 25)). In a small ngspice 45 deck at `.temp 25`, a 1 kOhm resistor with `temp=150` drew the current of 1479.7 Ohm with an instance `tc1=0.0039` (TNOM 27 C) and of 1487.5 Ohm through the model card, as R25 (1 + TCR (T - 25)) gives. The receivers' other inputs sit on DC sources at their side state, and their outputs on 5.76 fF.
 
 The reference writes its own cuts and region temperatures from the case, so a fault in the solver's mapping of sections to regions cannot move it. The two paths share only the case parser. Delays are measured from the input's 50 % crossing to each receiver's, and slews from 10 to 90 % of VDD, by ngspice's own `.meas` with `cross=last`. Each error is divided by the `[stages]` bound of `signoff/gates.toml`, 5 % of ngspice's value or 2 ps, whichever is larger, and the worst is printed as `stages`. The spec row of that name holds it to at most 1 at `tt_25c`, `ss_100c` and `ff_0c`. Cases that set their own temperatures run at `tt_25c` only, because only the typical process is characterised at more than one temperature. The three cases of profile `corner` run at all three corners, at the corner's own temperature.
 
@@ -209,7 +209,7 @@ The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 a
 
 ### Results
 
-The figures below come from `reports/stages.md`, the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 170b61e, under `taskset -c 0,1` with 2 ngspice workers. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.019 of the bound (the BUFx4f_R receiver of `node_buffer`, 2497.40 ps against 2495.03 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound.
+The figures below come from the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 170b61e, under `taskset -c 0,1` with 2 ngspice workers. `reports/stages.md` holds a later run of the same bench on commit dfb50c0, which gave the same errors. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.019 of the bound (the BUFx4f_R receiver of `node_buffer`, 2497.40 ps against 2495.03 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound.
 
 | flavour | input edge | worst delay error | worst slew error |
 |---|---|---|---|
@@ -224,7 +224,7 @@ On the reversal pair, three INVx3_R in parallel driving 1 mm of M4 at 150, 87.5 
 
 ### Run time
 
-The solver's integration time and the wall time of each ngspice run were taken in the same run. Over the 24 cases at `tt_25c` the solver took 2.20 s and ngspice 193.7 s, 88 times as long. Per case the ratio lies between 5 (`l_fall_uniform`, 194.5 ms against 0.99 s, whose three receivers each add Newton ports) and 1,695 (`reversal_rising`, 6.0 ms against 10.2 s), with a median of 95. At `ss_100c` and `ff_0c` the three cases took 0.22 s and 0.21 s on the solver against 15.1 s in ngspice at each. The same bench on commit 83aad16 gave 88 overall as well, but single cases moved by up to a factor of 3 between the two runs (`l_fall_uniform` took 73.0 ms there), so read the per-case figures as rough. The solver's time leaves out reading the models, and ngspice's includes its start-up and the parsing of the kit's parasitics. Each ngspice run used one thread with a 1 ps step ceiling.
+The solver's integration time and the wall time of each ngspice run were taken in the same run, `signoff sim signoff/zephrc.toml stages --corner tt_25c` on commit dfb50c0 under `taskset -c 0,1` with 2 ngspice workers (`reports/stages.md`). Over the 24 cases the solver integrated for 0.163 s and ngspice took 76.1 s, 468 times as long, and a second run of the same command gave 442. Per case the ratio lies between 52 (`corner_sl`, 6.5 ms against 0.34 s) and 1,598 (`l_rise_rising`, 8.5 ms against 13.6 s), with a median of 195. At `ss_100c` and `ff_0c` the three cases took 10 ms and 14 ms on the solver against 5.6 s and 4.6 s in ngspice. The solver's time leaves out reading the models and building the netlist, and ngspice's includes its start-up and the parsing of the kit's parasitics. Each ngspice run used one thread with a 1 ps step ceiling. Before commit dfb50c0 the solver's time also counted the reading of the models, so the CI run of 170b61e printed 2.20 s against 193.7 s, 88 times; its ngspice time was also longer than in the two later runs, for reasons that were not measured.
 
 ## Liberty tables
 
