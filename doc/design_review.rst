@@ -49,7 +49,7 @@ First review
      - Flipping AOI21's sense in an arc description that the characteriser also reads makes it drive the wrong edge, so the build crashes instead of catching the fault.
      - medium
      - The characteriser derives every edge from the logic function. The fault goes into the Liberty writer's derivation of ``timing_sense``.
-     - ``characterise::logic::tests::edges_follow_the_function``, ``characterise::cells::tests::every_side_state_sensitises_its_arc``, and the ``aoi21_sense`` fault failing signoff ``liberty``
+     - ``catalogue::logic::tests::edges_follow_the_function``, ``catalogue::cells::tests::every_side_state_sensitises_its_arc``, and the ``aoi21_sense`` fault failing signoff ``liberty``
    * - 8
      - Segment boundaries cannot always fall on region boundaries (k_opt is 271 for 10 mm of M4).
      - medium

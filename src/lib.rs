@@ -2,6 +2,7 @@
 
 pub mod analysis;
 pub mod case;
+pub mod catalogue;
 pub mod characterise;
 pub mod kit;
 pub mod model;

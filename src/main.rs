@@ -3,7 +3,8 @@
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
-use zephrc::characterise::{self, Options, Request, cells, corner, variant};
+use zephrc::catalogue::{cells, corner};
+use zephrc::characterise::{self, Options, Request, variant};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
 use zephrc::verify::rc;

@@ -7,8 +7,8 @@ use std::sync::Arc;
 use std::time::Instant;
 
 use crate::case::stage::{CellPin, INPUT_START_PS, RECEIVER_LOAD_FF, StageCase};
-use crate::characterise::corner::Corner;
-use crate::characterise::logic::Expr;
+use crate::catalogue::corner::Corner;
+use crate::catalogue::logic::Expr;
 use crate::characterise::model_path;
 use crate::kit::rc::LayerRc;
 use crate::model::driver::{CellModel, NodeTables, Stage, StageTables};

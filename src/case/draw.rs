@@ -4,7 +4,7 @@ use anyhow::Result;
 use std::fmt::Write as _;
 
 use super::stage::StageCase;
-use crate::characterise::cells;
+use crate::catalogue::cells;
 use crate::write::liberty;
 
 /// Seed of the committed cases in tests/cases/stages

@@ -6,7 +6,7 @@ use std::collections::BTreeSet;
 use std::path::Path;
 
 use super::check_name;
-use crate::characterise::cells;
+use crate::catalogue::cells;
 use crate::kit::Flavour;
 use crate::model::driver::parse_when;
 use crate::wire::profile::Profile;

@@ -1,6 +1,7 @@
 //! Cell models against transient runs of the kit netlist
 
-use super::{DeckBase, Options, Start, corner::Corner, logic::Expr};
+use super::{DeckBase, Options, Start};
+use crate::catalogue::{corner::Corner, logic::Expr};
 use crate::kit::{Flavour, Kit};
 use crate::model::driver::{CellModel, Stage};
 use crate::spice::{self, Job, Pool, output::measure};

@@ -1,8 +1,5 @@
 //! Characterisation from ngspice runs
 
-pub mod cells;
-pub mod corner;
-pub mod logic;
 pub mod measure;
 pub mod variant;
 
@@ -10,6 +7,7 @@ use crate::kit::{Flavour, Kit, netlist::CellNetlist};
 use crate::model::driver::{ArcModel, CellModel, InputPin, NodeTables, Stage, StageTables, parse_when};
 use crate::model::table::Table;
 use crate::spice::{self, Job, Pool};
+use crate::catalogue::{cells, corner, logic};
 use anyhow::{Context, Result, bail, ensure};
 use cells::CellKind;
 use corner::Corner;

@@ -1,8 +1,8 @@
 //! Build variants: which cells each variant builds at each corner
 
-use super::cells;
+use crate::catalogue::cells;
 use crate::kit::Flavour;
-use super::corner::Corner;
+use crate::catalogue::corner::Corner;
 use anyhow::{Context, Result, bail, ensure};
 use std::path::Path;
 
@@ -103,7 +103,7 @@ pub fn read_variant(path: &Path, name: &str, corners: &[Corner]) -> Result<Varia
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::corner::read_corners;
+    use crate::catalogue::corner::read_corners;
 
     fn corners() -> Vec<Corner> {
         read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap()

@@ -315,7 +315,7 @@ impl CellModel {
             voltage: top.float_where("voltage", |value| value > 0.0, "and VDD must be positive")?,
             temperature: top.float_where(
                 "temperature",
-                |value| crate::characterise::corner::TEMPERATURES.contains(&value),
+                |value| crate::catalogue::corner::TEMPERATURES.contains(&value),
                 "outside the -40 to 150 C of the models",
             )?,
             area: top.float_where("area", |value| value > 0.0, "and a cell area must be positive")?,

@@ -7,7 +7,7 @@ use std::path::Path;
 use super::output::measure;
 use super::{number, run_stop};
 use crate::case::stage::{CellPin, INPUT_START_PS, ProfileSpec, RECEIVER_LOAD_FF, StageCase};
-use crate::characterise::cells;
+use crate::catalogue::cells;
 use crate::kit::rc::LayerRc;
 
 /// Resistance (kOhm) of one driver copy in the stop-time bound, taken high on purpose

@@ -143,7 +143,7 @@ mod tests {
         let (limits, config, pending) = (read("signoff/zephrc.limits.toml"), read("signoff/zephrc.toml"), read("signoff/pending"));
         check_rows(&limits, &config, &pending).unwrap();
         println!("every lib-less corner of signoff/zephrc.limits.toml stands in signoff/pending");
-        let corners = crate::characterise::corner::read_corners(std::path::Path::new("signoff/zephrc.limits.toml")).unwrap();
+        let corners = crate::catalogue::corner::read_corners(std::path::Path::new("signoff/zephrc.limits.toml")).unwrap();
         let ci = crate::characterise::variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners).unwrap();
         let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
         check_sample(&ci, &names, &config, &pending).unwrap();

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use super::gates;
 use crate::analysis::stage::{self, Models, StageResult};
 use crate::case::stage::{StageCase, read_folder};
-use crate::characterise::corner::{Corner, read_corners};
+use crate::catalogue::corner::{Corner, read_corners};
 use crate::kit::Kit;
 use crate::kit::rc::RcSetup;
 use crate::spice::stage::{Measured, StageBench, cells_with_dtemp, read_stage, stage_deck};

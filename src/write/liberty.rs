@@ -1,6 +1,6 @@
 //! Liberty writer
 
-use crate::characterise::logic::Expr;
+use crate::catalogue::logic::Expr;
 use crate::model::driver::{ArcModel, CellModel, Stage};
 use crate::model::syntax::{Group, format_number};
 use crate::model::table::Table;

@@ -78,7 +78,7 @@ pub fn names() -> Vec<&'static str> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::logic::Expr;
+    use crate::catalogue::logic::Expr;
     use crate::model::driver::parse_when;
 
     #[test]

@@ -1,0 +1,5 @@
+//! Cell catalogue: the specification's cells, their logic and the corners
+
+pub mod cells;
+pub mod corner;
+pub mod logic;
