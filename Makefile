@@ -20,7 +20,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: release models stage test signoff histograms temperature check phases-start phases-end library clean
+.PHONY: release models models-stale stage test signoff histograms temperature check phases-start phases-end library clean
 
 # the shipped default stage case of the main job
 CASE ?= tests/cases/stages/reversal_falling.toml
@@ -28,10 +28,22 @@ CASE ?= tests/cases/stages/reversal_falling.toml
 release:
 	$(call timed,release build,$(CARGO) build --release)
 
-# characterise the variant's cells at each of its corners and write their libraries
+# characterise the variant's cells at each of its corners and write their libraries, once the
+# release build is current, only when the models are missing or older than what they are made from
+MODELS_BUILT = build/models/$(VARIANT).built
+
 models: release
+	@$(MAKE) --no-print-directory $(MODELS_BUILT)
+
+$(MODELS_BUILT): $(ZEPHRC) $(wildcard templates/*) variants.toml signoff/zephrc.limits.toml
+	@rm -f $@
 	$(call timed,characterise,$(ZEPHRC) characterise --variant $(VARIANT) -j $(JOBS))
 	$(call timed,liberty,$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS))
+	@touch $@
+
+# forget the last build of the models, so that the next `models` characterises afresh
+models-stale:
+	@rm -f $(MODELS_BUILT)
 
 # the main job: the variant's models, then one stage case solved on them
 stage: models
@@ -63,9 +75,9 @@ phases-end:
 	@echo; echo "Phase times (wall clock):"; cat $(PHASES); \
 	echo "phase total: $$(( $$(date +%s) - $$(cat build/phases.started) )) s"
 
-# run the tests, rebuild the models, measure the interpolation in temperature, sign off, draw the
+# run the tests, build the models afresh, measure the interpolation in temperature, sign off, draw the
 # histograms, then print what is still open and the time of each phase
-check: phases-start test models temperature
+check: phases-start test models-stale models temperature
 	@status=0; \
 	$(MAKE) --no-print-directory signoff-run VARIANT=$(VARIANT) || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=$(VARIANT) || status=1; \
@@ -80,7 +92,7 @@ signoff-run:
 
 # the full library: every cell at every corner, signed off, with its report in reports/
 library: phases-start
-	$(MAKE) --no-print-directory models VARIANT=full
+	$(MAKE) --no-print-directory models-stale models VARIANT=full
 	@status=0; $(MAKE) --no-print-directory signoff-run VARIANT=full || status=$$?; \
 	$(MAKE) --no-print-directory histograms VARIANT=full || status=1; \
 	$(ZEPHRC) library-report --signoff build/signoff/zephrc-full --report reports/library_full.md \

@@ -97,9 +97,9 @@ enum Command {
     Run {
         /// Stage case file (tests/cases/stages/NAME.toml)
         case: PathBuf,
-        /// Corner whose process and supply the stage runs at, and whose temperature a `corner` profile takes
-        #[arg(long, default_value = "tt_25c")]
-        corner: String,
+        /// Corner of a `corner` profile (tt_25c by default); a profile that sets its own temperatures runs at tt_25c only
+        #[arg(long)]
+        corner: Option<String>,
     },
     /// Write the stage cases drawn with a fixed seed off every characterisation grid
     DrawStages {
@@ -493,21 +493,31 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Run { case, corner } => {
+        Command::Run { case: path, corner } => {
             use zephrc::analysis::stage;
             use zephrc::case::stage::StageCase;
-            let case = StageCase::read(&case)?;
+            let case = StageCase::read(&path)?;
+            let within = || format!("stage case {}", path.display());
             let corners = corner::read_corners(&cli.limits)?;
-            let corner = corner::find_corner(&cli.limits, &corner)?;
+            let corner = stage::case_corner(&case, corner.as_deref(), &corners).with_context(within)?;
             let setup = zephrc::kit::rc::RcSetup::read(&Kit::open(&cli.kit)?.rc_setup()?)?;
-            let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}", case.name))?;
+            let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}, [wire] layer", path.display()))?;
+
+            // Name every model the case lacks before solving
             let mut models = stage::Models::new(&cli.build, &corners, &corner);
-            let result = stage::solve(&case, &corner, rc, &mut models)?;
+            let placements = stage::placements(&case, &corner)?;
+            let missing = models.missing(&placements).with_context(within)?;
+            if !missing.is_empty() {
+                let ci = variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners)?;
+                anyhow::bail!("{}: {}", within(), stage::missing_models(&cli.build, &missing, &ci));
+            }
+
+            let result = stage::solve(&case, &corner, rc, &mut models).with_context(within)?;
             let text = zephrc::write::stage_report::report(&case, &result, &provenance(&command_line()));
             let folder = cli.build.join("cases").join(&case.name);
             std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-            let path = folder.join(format!("{}.report.md", case.name));
-            emit(&text, Some(path))?;
+            let report = folder.join(stage::report_name(&case.name, &corner.name));
+            emit(&text, Some(report))?;
             Ok(())
         }
         Command::DrawStages { seed, folder } => {

@@ -6,10 +6,12 @@ use std::path::{Path, PathBuf};
 use std::sync::Arc;
 use std::time::Instant;
 
-use crate::case::stage::{CellPin, INPUT_START_PS, RECEIVER_LOAD_FF, StageCase};
+use crate::case::stage::{CellPin, INPUT_START_PS, PROFILE_CORNER, RECEIVER_LOAD_FF, StageCase};
 use crate::catalogue::corner::Corner;
 use crate::catalogue::logic::Expr;
 use crate::characterise::model_path;
+use crate::characterise::variant::Variant;
+use crate::kit::Flavour;
 use crate::kit::rc::LayerRc;
 use crate::model::driver::{CellModel, NodeTables, Stage, StageTables};
 use crate::solver::{self, Circuit, NodeId, NodeStageModel, Settings, StageModel, Waveform};
@@ -42,21 +44,48 @@ impl Models {
         Ok(&self.loaded[&key])
     }
 
-    /// A cell's model at `temperature`, interpolated linearly between the two characterised
-    /// corners around it. A temperature beyond the coolest or hottest corner is an error.
-    pub fn at(&mut self, cell: &str, temperature: f64) -> Result<CellModel> {
-        let names = || self.corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", ");
+    /// Corners whose models give a cell at `temperature`: the one at it, or the two around it.
+    /// A temperature beyond the coolest or hottest corner is an error.
+    fn corners_for(&self, cell: &str, temperature: f64) -> Result<Vec<Corner>> {
         let upper = self.corners.partition_point(|corner| corner.temp < temperature);
-        if let Some(corner) = self.corners.get(upper).filter(|corner| corner.temp == temperature).cloned() {
-            return Ok(self.read(cell, &corner)?.clone());
+        if let Some(corner) = self.corners.get(upper).filter(|corner| corner.temp == temperature) {
+            return Ok(vec![corner.clone()]);
         }
         if upper == 0 || upper == self.corners.len() {
-            bail!("{cell} at {temperature} C lies outside the characterised corners ({})", names());
+            let names = self.corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", ");
+            bail!("{cell} at {temperature} C lies outside the characterised corners ({names})");
         }
-        let (low, high) = (self.corners[upper - 1].clone(), self.corners[upper].clone());
-        let lower = self.read(cell, &low)?.clone();
-        let higher = self.read(cell, &high)?;
-        CellModel::between(&lower, higher, temperature)
+        Ok(vec![self.corners[upper - 1].clone(), self.corners[upper].clone()])
+    }
+
+    /// A cell's model at `temperature`, interpolated linearly between the two characterised
+    /// corners around it
+    pub fn at(&mut self, cell: &str, temperature: f64) -> Result<CellModel> {
+        match self.corners_for(cell, temperature)?.as_slice() {
+            [corner] => Ok(self.read(cell, corner)?.clone()),
+            [low, high] => {
+                let lower = self.read(cell, low)?.clone();
+                let higher = self.read(cell, high)?;
+                CellModel::between(&lower, higher, temperature)
+            }
+            _ => unreachable!("one corner or two"),
+        }
+    }
+
+    /// Model files that `placements` need and that are not built, as (placement, corner, path),
+    /// each file once
+    pub fn missing<'a>(&self, placements: &'a [Placement]) -> Result<Vec<(&'a Placement, String, PathBuf)>> {
+        let mut result: Vec<(&Placement, String, PathBuf)> = Vec::new();
+        for placement in placements {
+            for corner in self.corners_for(&placement.cell, placement.temperature)? {
+                let path = model_path(&self.build, &corner.name, &placement.cell);
+                if !path.exists() && !result.iter().any(|(_, _, known)| *known == path) {
+                    result.push((placement, corner.name, path));
+                }
+            }
+        }
+        result.sort_by_key(|(_, corner, _)| self.corners.iter().position(|known| &known.name == corner));
+        Ok(result)
     }
 
     /// Corners whose models were read, coolest first
@@ -64,6 +93,105 @@ impl Models {
         let read: BTreeSet<&str> = self.loaded.keys().map(|(_, corner)| corner.as_str()).collect();
         self.corners.iter().filter(|corner| read.contains(corner.name.as_str())).map(|corner| corner.name.clone()).collect()
     }
+}
+
+/// One cell of a case at the temperature of its place on the wire
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub instance: CellPin,
+    /// Kit name, such as INVx3_ASAP7_75t_R
+    pub cell: String,
+    pub temperature: f64,
+}
+
+/// The case's driver, then each of its receivers, at `corner`
+pub fn placements(case: &StageCase, corner: &Corner) -> Result<Vec<Placement>> {
+    let regions = case.profile.at(corner.temp).regions();
+    let length = case.wire.length_um;
+    let place = |instance: CellPin, position: f64| -> Result<Placement> {
+        Ok(Placement { cell: instance.full_name()?, temperature: regions[profile::region_at(position, length)], instance })
+    };
+    let mut result = vec![place(case.driver.instance(), 0.0)?];
+    for receiver in &case.receivers {
+        result.push(place(receiver.instance(), receiver.position_um)?);
+    }
+    Ok(result)
+}
+
+/// The corner that a case runs at. A `corner` profile runs at the corner named, tt_25c when none
+/// is. A profile that sets its own temperatures runs on the TT models, with tt_25c's process and
+/// supply, and any other corner is refused, because its report would carry that corner's name
+/// over tt_25c's figures.
+pub fn case_corner(case: &StageCase, named: Option<&str>, corners: &[Corner]) -> Result<Corner> {
+    let name = named.unwrap_or(PROFILE_CORNER);
+    let find = |name: &str| corners.iter().find(|corner| corner.name == name).cloned();
+    let Some(corner) = find(name) else {
+        bail!("corner {name} is not in the limits file ({})", corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "));
+    };
+    if case.profile.sets_temperatures() && corner.name != PROFILE_CORNER {
+        let others: Vec<&str> = corners.iter().filter(|other| other.process != "tt").map(|other| other.name.as_str()).collect();
+        bail!(
+            "[profile]: the case's {} profile sets every temperature, so it runs on the TT models with the process and supply of {PROFILE_CORNER}, \
+             and --corner {name} is refused; a profile of kind \"corner\" runs at the corner named, such as {}",
+            case.profile.kind(),
+            others.join(" or ")
+        );
+    }
+    Ok(corner)
+}
+
+/// The error for models that a case needs and that are not built: each file, the corners at
+/// which the `ci` variant holds each cell, and the commands that build the files
+pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], ci: &Variant) -> String {
+    let mut text = format!("the case needs {} cell model{} that {} not built:\n", missing.len(), if missing.len() == 1 { "" } else { "s" }, if missing.len() == 1 { "is" } else { "are" });
+    for (placement, _, path) in missing {
+        text.push_str(&format!("  {} (for {} at {} C)\n", path.display(), placement.cell, placement.temperature));
+    }
+
+    // Say where the ci variant holds each cell
+    let mut cells: Vec<(&str, Flavour)> = Vec::new();
+    for (placement, _, _) in missing {
+        let flavour = placement.instance.flavour().unwrap_or(Flavour::R);
+        if !cells.contains(&(placement.instance.cell.as_str(), flavour)) {
+            cells.push((placement.instance.cell.as_str(), flavour));
+        }
+    }
+    for (kind, flavour) in &cells {
+        let held: Vec<&str> = ci.corners.iter().filter(|(corner, _)| ci.builds(corner, kind, *flavour)).map(|(corner, _)| corner.as_str()).collect();
+        let name = format!("{kind}_{}", flavour.name());
+        text.push_str(&match held.len() {
+            0 => format!("The ci variant, which `make models` builds, holds {name} at no corner.\n"),
+            1 => format!("The ci variant, which `make models` builds, holds {name} at {} only.\n", held[0]),
+            _ => format!("The ci variant, which `make models` builds, holds {name} at {}.\n", held.join(", ")),
+        });
+    }
+
+    // Give one command a corner and cell kind
+    let folder = if build == Path::new("build") { String::new() } else { format!(" --build {}", build.display()) };
+    text.push_str("Build the missing models with\n");
+    let mut commands: Vec<String> = Vec::new();
+    for (placement, corner, _) in missing {
+        let kind = placement.instance.cell.as_str();
+        let flavours: Vec<&str> = missing
+            .iter()
+            .filter(|(other, other_corner, _)| other.instance.cell == kind && other_corner == corner)
+            .map(|(other, _, _)| other.instance.flavour.as_str())
+            .collect::<BTreeSet<_>>()
+            .into_iter()
+            .collect();
+        let command = format!("  target/release/zephrc{folder} characterise --corner {corner} --cells {kind} --flavours {}\n", flavours.join(","));
+        if !commands.contains(&command) {
+            commands.push(command);
+        }
+    }
+    text.push_str(&commands.concat());
+    text.push_str("or every cell at every corner with `make models VARIANT=full`.");
+    text
+}
+
+/// File name of a case's report at one corner
+pub fn report_name(case: &str, corner: &str) -> String {
+    format!("{case}.{corner}.report.md")
 }
 
 /// Several copies of one stage in parallel
@@ -220,8 +348,9 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
     // Drive the near end
     let driver = &case.driver;
     let instance = driver.instance();
-    let driver_cell = instance.full_name()?;
-    let driver_temperature = regions[profile::region_at(0.0, wire.length_um)];
+    let placed_cells = placements(case, corner)?;
+    let driver_cell = placed_cells[0].cell.clone();
+    let driver_temperature = placed_cells[0].temperature;
     let model = models.at(&driver_cell, driver_temperature)?;
     let input_rises = driver.input_edge.rises();
     let output_rises = Expr::parse(&model.function)?.output_rises(&instance.pin, &instance.side_state()?)? == input_rises;
@@ -235,10 +364,8 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
 
     // Load the wire with each receiver's own stage, its output on the nominal load
     let mut placed = Vec::new();
-    for receiver in &case.receivers {
-        let instance = receiver.instance();
-        let cell = instance.full_name()?;
-        let temperature = regions[profile::region_at(receiver.position_um, wire.length_um)];
+    for (receiver, placement) in case.receivers.iter().zip(&placed_cells[1..]) {
+        let (instance, cell, temperature) = (&placement.instance, placement.cell.clone(), placement.temperature);
         let model = models.at(&cell, temperature)?;
         let (_, node) = *nodes
             .iter()
@@ -246,7 +373,7 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
             .expect("wire nodes");
         let output = circuit.node(&format!("{}_out", receiver.name));
         circuit.capacitor(output, NodeId::GROUND, RECEIVER_LOAD_FF);
-        place(&mut circuit, &model, &instance, node, output, 1.0, &format!("{}_node", receiver.name))?;
+        place(&mut circuit, &model, instance, node, output, 1.0, &format!("{}_node", receiver.name))?;
         placed.push((receiver, cell, temperature, node));
     }
 
@@ -318,7 +445,7 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
 mod tests {
     use super::*;
     use crate::case::stage::tests::STAGE;
-    use crate::model::driver::{ArcModel, InputPin};
+    use crate::model::driver::{ArcModel, InputPin, parse_when};
     use crate::model::table::Table;
 
     /// An inverter whose output current is a saturating conductance, so that its delay
@@ -406,6 +533,113 @@ mod tests {
             assert!(error.contains("outside the characterised corners"), "{error}");
         }
         assert!(store.at("INVx3_ASAP7_75t_L", 25.0).is_err());
+    }
+
+    #[test]
+    fn case_corner_follows_the_profile() {
+        let slow = Corner { name: "ss_100c".into(), process: "ss".into(), vdd: 0.63, temp: 100.0, unlike_kit: None };
+        let corners = [corner(25.0), corner(100.0), slow];
+        let rising = inverter_case("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", 100.0);
+        assert_eq!(case_corner(&rising, None, &corners).unwrap().name, "tt_25c");
+        assert_eq!(case_corner(&rising, Some("tt_25c"), &corners).unwrap().name, "tt_25c");
+        for refused in ["tt_100c", "ss_100c"] {
+            let error = case_corner(&rising, Some(refused), &corners).unwrap_err().to_string();
+            println!("{refused}: {error}");
+            assert!(error.contains("runs on the TT models"), "{error}");
+            assert!(error.contains(&format!("--corner {refused} is refused")), "{error}");
+            assert!(error.contains("such as ss_100c"), "{error}");
+        }
+        let at_corner = inverter_case("kind = \"corner\"", 100.0);
+        assert_eq!(case_corner(&at_corner, Some("ss_100c"), &corners).unwrap().name, "ss_100c");
+        assert_eq!(case_corner(&at_corner, None, &corners).unwrap().name, "tt_25c");
+        assert!(case_corner(&at_corner, Some("xx_1c"), &corners).unwrap_err().to_string().contains("not in the limits file"));
+    }
+
+    #[test]
+    fn missing_models_are_named_with_the_commands_that_build_them() {
+        let folder = std::env::temp_dir().join("zephrc-stage-missing");
+        let _ = std::fs::remove_dir_all(&folder);
+        let corners = models(&folder, &[25.0, 75.0, 150.0]);
+        std::fs::remove_file(model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R")).unwrap();
+        let store = Models::new(&folder, &corners, &corners[0]);
+
+        // The driver at 50 C needs tt_25c and tt_75c, the far receiver (L) at 150 C tt_150c
+        let mut case = inverter_case("kind = \"rising\"\nlow_c = 50\nhigh_c = 150", 100.0);
+        case.receivers[1].flavour = "L".into();
+        let placements = placements(&case, &corner(25.0)).unwrap();
+        let temperatures: Vec<f64> = placements.iter().map(|placement| placement.temperature).collect();
+        assert_eq!(temperatures, [50.0, 50.0, 150.0]);
+        let missing = store.missing(&placements).unwrap();
+        let files: Vec<(&str, &str)> = missing.iter().map(|(placement, corner, _)| (placement.cell.as_str(), corner.as_str())).collect();
+        assert_eq!(files, [("INVx3_ASAP7_75t_R", "tt_75c"), ("INVx3_ASAP7_75t_L", "tt_150c")]);
+
+        let ci = crate::characterise::variant::parse_variant("[ci]\ntt_25c = [\"INVx3\"]\ntt_150c = [\"INVx3_R\"]\n", "ci", &corners).unwrap();
+        let text = missing_models(Path::new("build"), &missing, &ci);
+        println!("{text}");
+        for expected in [
+            "needs 2 cell models that are not built",
+            "zephrc-stage-missing/models/tt_75c/INVx3_ASAP7_75t_R.csm (for INVx3_ASAP7_75t_R at 50 C)",
+            "holds INVx3_R at tt_25c, tt_150c.",
+            "holds INVx3_L at tt_25c only.",
+            "target/release/zephrc characterise --corner tt_75c --cells INVx3 --flavours R\n",
+            "target/release/zephrc characterise --corner tt_150c --cells INVx3 --flavours L\n",
+            "make models VARIANT=full",
+        ] {
+            assert!(text.contains(expected), "{expected}");
+        }
+
+        // Nothing is missing once the file is back
+        std::fs::copy(model_path(&folder, "tt_25c", "INVx3_ASAP7_75t_R"), model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R")).unwrap();
+        case.receivers[1].flavour = "R".into();
+        assert!(store.missing(&super::placements(&case, &corner(25.0)).unwrap()).unwrap().is_empty());
+    }
+
+    #[test]
+    fn receiver_takes_the_arc_of_its_side_state() {
+        // AOI21xp5 pin B, whose three side states differ only in their input's own coupling:
+        // 0.6, 3 and 6 fF, so the driver's delay grows in that order
+        let folder = std::env::temp_dir().join("zephrc-stage-receiver-state");
+        let _ = std::fs::remove_dir_all(&folder);
+        let corners = models(&folder, &[25.0, 150.0]);
+        let states = [("A1 & !A2", 3.0), ("!A1 & !A2", 0.6), ("!A1 & A2", 6.0)];
+        for corner in &corners {
+            let mut model = inverter("AOI21xp5_ASAP7_75t_R", corner.temp, 1.0);
+            let Stage::Single(tables) = model.arcs[0].stage.clone() else { panic!("single stage") };
+            let axes = tables.current.axes.clone();
+            let count = axes[0].len() * axes[1].len();
+            model.function = "!((A1 & A2) | B)".into();
+            model.inputs = ["A1", "A2", "B"].iter().map(|pin| InputPin::flat(pin, 0.6, 0.6, 0.7)).collect();
+            model.arcs = states
+                .iter()
+                .map(|(state, coupling)| {
+                    let mut own = tables.clone();
+                    own.input[0] = Table::new(axes.clone(), vec![-coupling; count]).unwrap();
+                    ArcModel { pin: "B".into(), side: parse_when(state).unwrap(), stage: Stage::Single(own) }
+                })
+                .collect();
+            model.write(&model_path(&folder, &corner.name, "AOI21xp5_ASAP7_75t_R")).unwrap();
+        }
+
+        let mut case = inverter_case("kind = \"uniform\"\ntemperature_c = 25", 10.0);
+        case.receivers.truncate(1);
+        let receiver = &mut case.receivers[0];
+        (receiver.cell, receiver.pin, receiver.position_um) = ("AOI21xp5".into(), "B".into(), 10.0);
+        let rc = LayerRc { r_kohm_per_um: 0.0203083, c_ff_per_um: 0.189434 };
+        let mut delays: Vec<(f64, f64)> = Vec::new();
+        for (state, coupling) in states {
+            case.receivers[0].side = state.into();
+            let mut store = Models::new(&folder, &corners, &corners[0]);
+            let result = solve(&case, &corner(25.0), rc, &mut store).unwrap();
+            println!("receiver side '{state}', {coupling} fF: driver delay {:.3} ps", result.driver_output.delay);
+            delays.push((coupling, result.driver_output.delay));
+        }
+        delays.sort_by(|left, right| left.0.total_cmp(&right.0));
+        assert!(delays[0].1 < delays[1].1 && delays[1].1 < delays[2].1, "{delays:?}");
+
+        // A state that the model does not hold is an error
+        case.receivers[0].side = "A1 & A2".into();
+        let error = format!("{:#}", solve(&case, &corner(25.0), rc, &mut Models::new(&folder, &corners, &corners[0])).unwrap_err());
+        assert!(error.contains("has no arc from B when 'A1 & A2'"), "{error}");
     }
 
     #[test]

@@ -20,6 +20,9 @@ pub const LEAST_SECTIONS: usize = 5;
 /// Largest wire temperature coefficient accepted (1/K), well above copper's 0.0039
 pub const LARGEST_TCR: f64 = 0.01;
 
+/// Corner whose process and supply a profile with its own temperatures runs at
+pub const PROFILE_CORNER: &str = "tt_25c";
+
 /// Start of the input ramp (ps)
 pub const INPUT_START_PS: f64 = 10.0;
 
@@ -67,9 +70,8 @@ impl CellPin {
         parse_when(&self.side)
     }
 
-    /// Checks the cell and pin, and that the side state is one that the cell's arcs characterise.
-    /// Returns the pin's characterised states.
-    fn check(&self, what: &str) -> Result<Vec<&'static str>> {
+    /// Checks the cell and pin, and that the side state is one that the cell's arcs characterise
+    fn check(&self, what: &str) -> Result<()> {
         let kind = cells::find(&self.cell).with_context(|| what.to_string())?;
         self.flavour().with_context(|| what.to_string())?;
         let Some((_, states)) = kind.arcs.iter().find(|(pin, _)| *pin == self.pin) else {
@@ -85,7 +87,7 @@ impl CellPin {
             self.pin,
             states.iter().map(|state| format!("'{state}'")).collect::<Vec<_>>().join(", ")
         );
-        Ok(states.to_vec())
+        Ok(())
     }
 }
 
@@ -156,6 +158,16 @@ impl ProfileSpec {
             ProfileSpec::Rising { low_c, high_c } => Profile::Rising { low: low_c, high: high_c },
             ProfileSpec::Falling { low_c, high_c } => Profile::Falling { low: low_c, high: high_c },
             ProfileSpec::Corner {} => Profile::Uniform(corner_temperature),
+        }
+    }
+
+    /// The profile's kind as a case file writes it
+    pub fn kind(&self) -> &'static str {
+        match self {
+            ProfileSpec::Uniform { .. } => "uniform",
+            ProfileSpec::Rising { .. } => "rising",
+            ProfileSpec::Falling { .. } => "falling",
+            ProfileSpec::Corner {} => "corner",
         }
     }
 
@@ -234,24 +246,14 @@ impl StageCase {
             self.profile.at(f64::NAN).check()?;
         }
 
-        // Check receivers, whose side state must be the one their C(V) was characterised in
+        // Check receivers, each in one of its pin's characterised side states
         ensure!(!self.receivers.is_empty(), "the case has no [[receiver]]");
         let mut names = BTreeSet::new();
         for receiver in &self.receivers {
             check_name("receiver", &receiver.name)?;
             ensure!(names.insert(receiver.name.as_str()), "receiver '{}' is defined twice", receiver.name);
             let what = format!("receiver '{}'", receiver.name);
-            let states = receiver.instance().check(&what)?;
-            let first: BTreeSet<_> = parse_when(states[0])?.into_iter().collect();
-            let side: BTreeSet<_> = receiver.instance().side_state()?.into_iter().collect();
-            ensure!(
-                side == first,
-                "{what}: C(V) of {} pin {} is characterised with its other inputs at '{}', not '{}'",
-                receiver.instance().cell,
-                receiver.instance().pin,
-                states[0],
-                receiver.instance().side
-            );
+            receiver.instance().check(&what)?;
             ensure!(
                 receiver.position_um.is_finite() && (0.0..=wire.length_um).contains(&receiver.position_um),
                 "{what}: position_um {} lies off the {} um wire",
@@ -338,6 +340,10 @@ position_um = 400
         let corner = with("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"corner\"").unwrap();
         assert_eq!(corner.profile.at(100.0), Profile::Uniform(100.0));
         assert!(!corner.profile.sets_temperatures());
+        for state in ["A1 & !A2", "!A1 & A2"] {
+            let other = with("side = \"!A1 & !A2\"", &format!("side = \"{state}\"")).unwrap();
+            assert_eq!(other.receivers[0].side, state);
+        }
         assert_eq!(RECEIVER_LOAD_FF, crate::characterise::Options::new(Path::new("build"), 1).input_load);
     }
 
@@ -351,7 +357,7 @@ position_um = 400
             ("flavour = \"L\"", "flavour = \"X\"", "flavour"),
             ("pin = \"A\"\nside = \"B\"", "pin = \"C\"\nside = \"B\"", "no input pin C"),
             ("side = \"B\"", "side = \"!B\"", "not characterised"),
-            ("side = \"!A1 & !A2\"", "side = \"A1 & !A2\"", "characterised with its other inputs at '!A1 & !A2'"),
+            ("side = \"!A1 & !A2\"", "side = \"A1 & A2\"", "side state 'A1 & A2' of AOI21xp5 pin B is not characterised"),
             ("input_edge = \"rise\"", "input_edge = \"up\"", "up"),
             ("input_slew_ps = 27.3", "input_slew_ps = 0", "input_slew_ps"),
             ("sections = 8", "sections = 4", "fewer than 5"),

@@ -83,6 +83,16 @@ impl Process {
     }
 }
 
+/// A folder named by an environment variable, or `default` where it is unset. An empty value is
+/// refused, because it would resolve the kit's files against the working folder.
+fn environment_folder(name: &str, value: Option<std::ffi::OsString>, default: &str) -> Result<PathBuf> {
+    match value {
+        None => Ok(PathBuf::from(default)),
+        Some(value) if value.is_empty() => bail!("{name} is set but empty; unset it to use {default}, or set it to the folder that holds the kit"),
+        Some(value) => Ok(PathBuf::from(value)),
+    }
+}
+
 /// Files of the one kit zephrc supports, ASAP7
 #[derive(Clone, Debug)]
 pub struct Kit {
@@ -96,12 +106,9 @@ impl Kit {
         if name != "asap7" {
             bail!("unknown kit '{name}': zephrc supports only asap7");
         }
-        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-        let flow_home = std::env::var("FLOW_HOME").unwrap_or_else(|_| "/opt/orfs/flow".into());
-        Kit::at(
-            Path::new(&pdk_root).join("asap7"),
-            Path::new(&flow_home).join("platforms/asap7"),
-        )
+        let pdk_root = environment_folder("PDK_ROOT", std::env::var_os("PDK_ROOT"), "/opt/pdk")?;
+        let flow_home = environment_folder("FLOW_HOME", std::env::var_os("FLOW_HOME"), "/opt/orfs/flow")?;
+        Kit::at(pdk_root.join("asap7"), flow_home.join("platforms/asap7"))
     }
 
     pub fn at(root: PathBuf, platform: PathBuf) -> Result<Kit> {
@@ -197,6 +204,15 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(error.contains("asap7sc7p5t_28_R.sp"), "{error}");
+    }
+
+    #[test]
+    fn empty_environment_folder_is_refused() {
+        assert_eq!(environment_folder("FLOW_HOME", None, "/opt/orfs/flow").unwrap(), Path::new("/opt/orfs/flow"));
+        assert_eq!(environment_folder("FLOW_HOME", Some("/elsewhere/flow".into()), "/opt/orfs/flow").unwrap(), Path::new("/elsewhere/flow"));
+        let error = environment_folder("FLOW_HOME", Some("".into()), "/opt/orfs/flow").unwrap_err().to_string();
+        println!("empty: {error}");
+        assert!(error.contains("FLOW_HOME is set but empty"), "{error}");
     }
 
     #[test]

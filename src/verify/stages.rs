@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use super::gates;
 use crate::analysis::stage::{self, Models, StageResult};
-use crate::case::stage::{StageCase, read_folder};
+use crate::case::stage::{PROFILE_CORNER, StageCase, read_folder};
 use crate::catalogue::corner::{Corner, read_corners};
 use crate::kit::Kit;
 use crate::kit::rc::RcSetup;
@@ -178,11 +178,11 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> R
         signoff.vdd
     );
 
-    // Choose the cases: those that set their own temperatures use typical models
+    // Choose the cases: those that set their own temperatures run at tt_25c only
     let mut cases = Vec::new();
     let mut skipped = Vec::new();
     for case in read_folder(&options.cases)? {
-        if case.profile.sets_temperatures() && corner.process != "tt" {
+        if case.profile.sets_temperatures() && corner.name != PROFILE_CORNER {
             skipped.push(case.name.clone());
         } else {
             cases.push(case);
@@ -293,7 +293,7 @@ pub fn report(summary: &StagesSummary, header: &str) -> Result<String> {
         summary.delay.percent, summary.delay.floor
     )?;
     if !summary.skipped.is_empty() {
-        writeln!(text, "Cases that set their own temperatures run only at typical corners, so these were not run here: {}.\n", summary.skipped.join(", "))?;
+        writeln!(text, "Cases that set their own temperatures run at {PROFILE_CORNER} only, so these were not run here: {}.\n", summary.skipped.join(", "))?;
     }
     text.push_str("| case | profile | TCR (1/K) | point | temperature (C) | delay solver / ngspice (ps) | ratio | slew solver / ngspice (ps) | ratio | solver (ms) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
     for case in &summary.cases {

@@ -1,6 +1,6 @@
 # The profile-reversal pair: one unrepeated, wire-dominated stage whose two profile directions
 # ngspice separates by more than twice the stage bound. Written by hand, not drawn.
-title = "INVx3_R, three in parallel, into 1 mm of M4, rising from 25 to 150 C"
+title = "INVx3_R, three in parallel, into 1 mm of M4, rising from 25 C at the driver to 150 C"
 tcr_per_k = 0.0039
 
 [driver]

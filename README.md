@@ -15,19 +15,19 @@ Try one cell first. After the build, each of these commands takes a few seconds:
     target/release/zephrc liberty --cells INVx3 --flavours R
     target/release/zephrc verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
 
-The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). `abc -liberty` stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R, and it mapped a design onto the four-cell `lib/ci/zephrc_R_tt_25c.lib` (Yosys 0.69 on the libraries of commit c3ca7b8, with the design `y = !((a & b) | c)` after `synth`).
+The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). Map with ABC's classic mapper, `abc -liberty LIB -script +strash;dch,-f;map,-a;topo`. ABC's default script maps onto a library that holds BUFx4f, but on one without it, which is 23 of the 24 libraries that CI writes, it stops with "ABC failed with status B". In runs of Yosys 0.69 on the design `y = !((a & b) | c)` after `synth`, with libraries written by zephrc at commit RUNCOMMIT, both scripts stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R. On `zephrc_R_tt_50c.lib` of the CI variant (INVx3, NAND2xp5 and AOI21xp5) the default script stopped with "ABC failed with status B" and the classic mapper mapped the design onto one AOI21xp5_ASAP7_75t_R. On `zephrc_R_tt_25c.lib`, which also holds BUFx4f_R, both scripts mapped it onto one AOI21xp5_ASAP7_75t_R.
 
 Run the main job on the shipped default stage case, three INVx3_R in parallel driving 1 mm of M4 whose temperature falls from 150 C at the driver to 25 C at the receiver:
 
     make stage
 
-This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.report.md`. `make stage CASE=FILE` solves another case. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`.
+This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`. `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds (SECONDTIME). The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
 
 Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` runs `cargo test`, rebuilds the models and libraries, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project. Each phase prints its wall time as it ends, as a line `phase NAME: SECONDS s`, with one line per corner for the characterisation, and `make check` ends with all of them and the total, which are also kept in `build/phases.log`.
+`make check` runs `cargo test`, builds the models and libraries afresh, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project. Each phase prints its wall time as it ends, as a line `phase NAME: SECONDS s`, with one line per corner for the characterisation, and `make check` ends with all of them and the total, which are also kept in `build/phases.log`.
 
 XOR2xp5 and MAJIxp5, BUFx4f in L and SL, and BUFx4f away from `tt_25c` are left out of the CI sample, because their node tables do not fit CI's budget on 2 cores. The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 37 minutes, its Liberty step 3 minutes and its sign-off 2.5 minutes on 7 workers here (`make library` on commit 53dd03c; the user guide gives the runs).
 
@@ -51,7 +51,7 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc kit-error [--signoff DIR] [--corner C] [--pictures DIR] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables at one corner, as text and as PNG |
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
-| `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl` | `build/cases/NAME/NAME.report.md` and the same text on standard output |
+| `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl`, `variants.toml` where a model is missing | `build/cases/NAME/NAME.C.report.md` and the same text on standard output; C is `tt_25c` unless given, and only a case whose profile is `corner` takes another |
 | `zephrc verify stages [--cases DIR] [--report FILE] [-j N]` | stage cases in `tests/cases/stages/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of every point's error and the ngspice runs in `$SIGNOFF_DIR/stages`; run it through signoff, as `signoff sim signoff/zephrc.toml stages --corner tt_25c` |
 | `zephrc draw-stages [--seed N] [--folder DIR]` | nothing | the stage cases drawn with a fixed seed, as committed in `tests/cases/stages/` |
 

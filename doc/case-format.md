@@ -68,7 +68,9 @@ Section nodes of a line are named `LINE_0` (near end) to `LINE_N` (far end), and
 
 # Stage case files
 
-A stage case describes one driver arc, the wire that it drives and the receivers along that wire, with the temperature of every part. `zephrc run CASE` solves it and writes `build/cases/CASE/CASE.report.md`, and `zephrc verify stages` runs every case of `tests/cases/stages/` through the solver and through a transistor-level ngspice deck written from the same file. Units are um, fF, ps and degrees C.
+A stage case describes one driver arc, the wire that it drives and the receivers along that wire, with the temperature of every part. `zephrc run CASE` solves it at one corner and writes `build/cases/NAME/NAME.CORNER.report.md`, and `zephrc verify stages` runs every case of `tests/cases/stages/` through the solver and through a transistor-level ngspice deck written from the same file. Units are um, fF, ps and degrees C.
+
+The case's name is its file name without `.toml`. It must start with a lowercase letter and hold only lowercase letters, digits and `_`, because it becomes part of the report's path and of the ngspice run folders. Run zephrc from the project's root folder, because the limits file, `variants.toml` and the models are found by paths relative to it (`--limits` and `--build` move the first and the last).
 
 ## Example
 
@@ -109,24 +111,24 @@ A stage case describes one driver arc, the wire that it drives and the receivers
 | `title` | one line that describes the case |
 | `tcr_per_k` | temperature coefficient of the wire's resistance (1/K), from 0 to 0.01; it has no default |
 | `[driver] cell`, `flavour` | one of zephrc's cells (INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5) and R, L or SL |
-| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none); the state must be one that the cell's arcs characterise |
+| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none); the state must be one that the cell's arcs characterise, each pin named once |
 | `copies` | copies of the cell in parallel, inputs and outputs joined, 1 to 16 (default 1) |
 | `input_edge`, `input_slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of a straight input ramp that starts at 10 ps |
-| `[wire] layer` | a routing layer of the platform's `setRC.tcl` |
+| `[wire] layer` | a layer of the platform's `setRC.tcl`, M2 to M7; M1 is refused, because the file gives it a placeholder capacitance of 1e-10 fF/um |
 | `length_um`, `sections` | the wire is cut into this many equal pi sections, at least 5 |
 | `[profile] kind` | `uniform` with `temperature_c`, `rising` or `falling` with `low_c` and `high_c`, or `corner` |
 | `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter |
-| `cell`, `flavour`, `pin`, `side` | as for the driver; the side state must be the one in which the pin's C(V) was characterised, the first state of the pin in the cell table |
+| `cell`, `flavour`, `pin`, `side` | as for the driver, in any side state that the cell's arcs characterise |
 | `position_um` | distance from the driver along the wire, from 0 to the length |
 
 ## Temperatures
 
-A profile splits the wire into three regions of equal length. A `uniform` profile holds one temperature, a `rising` one runs from `low_c` at the driver through the mean to `high_c` at the far end, and a `falling` one runs the other way. Profile temperatures lie from 25 to 150 C, and every temperature above 125 C is printed as extrapolated. A `corner` profile puts every part at the temperature of the corner that the case runs at (`zephrc run --corner`), which is how a case is run at `ss_100c` or `ff_0c`.
+A profile splits the wire into three regions of equal length. A `uniform` profile holds one temperature, a `rising` one runs from `low_c` at the driver through the mean to `high_c` at the far end, and a `falling` one runs the other way. Profile temperatures lie from 25 to 150 C, and every temperature above 125 C is printed as extrapolated. A `corner` profile puts every part at the temperature of the corner that the case runs at (`zephrc run --corner`, `tt_25c` when none is given), which is how a case is run at `ss_100c` or `ff_0c`. A profile that sets its own temperatures runs on the TT models with the process and supply of `tt_25c`, and `zephrc run` refuses any other `--corner` for it, because the report would carry that corner's name over figures that do not depend on it.
 
 The driver takes the temperature of the first region, and each receiver that of the region at its position. A position exactly on a region boundary belongs to the region beyond it. The wire is cut at every section end, at both region boundaries and at every receiver, and each piece takes its region's temperature, so no piece straddles a boundary. The setRC.tcl values are taken as those at 25 C, and a piece's resistance at temperature T is R25 (1 + TCR (T - 25)). Capacitance does not change with temperature.
 
-The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it (`build/models/CORNER/`). A temperature beyond the coolest or hottest characterised corner is an error.
+The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it (`build/models/CORNER/`). A temperature beyond the coolest or hottest characterised corner is an error. Before it solves, `zephrc run` lists every model file that the case needs and that is not built, with the corners at which the CI variant holds each cell and the commands that build the missing ones. The CI variant holds BUFx4f_R at `tt_25c` only, and XOR2xp5 and MAJIxp5 at no corner.
 
 ## Receivers
 
-The solver loads the wire at each receiver with the pin's C(V) for the wire's edge. In the ngspice deck each receiver is its kit cell with its other inputs at the side state of the case and its output on a 5.76 fF load, the nominal load at which C(V) is characterised.
+The solver places each receiver as its own stage model: the arc of its pin in the side state of the case, with the pin's own input coupling at the wire and its output on 5.76 fF, the nominal load of the characterisation. In the ngspice deck each receiver is its kit cell with its other inputs at the same side state and its output on the same load.

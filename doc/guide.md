@@ -190,7 +190,7 @@ The driver and receiver models at a temperature are interpolated linearly betwee
 
 ### Receivers
 
-Each receiver is solved as its own stage model: the arc of its pin in the side state of the case, with its output on the nominal 5.76 fF load and its input on the wire. The input's own row of capacitances, Im(i) / w of the input source with a 1 V AC drive on the input and then on the output, comes from the same AC runs as the Miller and output tables, so it costs no extra run. The receiver then draws its gate charge and the Miller charge of its own switching output as its output actually moves.
+Each receiver is solved as its own stage model: the arc of its pin in the side state of the case, which may be any state that the cell's arcs characterise, with its output on the nominal 5.76 fF load and its input on the wire. The input's own row of capacitances, Im(i) / w of the input source with a 1 V AC drive on the input and then on the output, comes from the same AC runs as the Miller and output tables, so it costs no extra run. The receiver then draws its gate charge and the Miller charge of its own switching output as its output actually moves.
 
 Two simpler receivers were tried first and missed on the same drawn cases.
 
@@ -205,7 +205,7 @@ The reference writes its own cuts and region temperatures from the case, so a fa
 
 ### Cases
 
-The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 and committed, and a test fails if a committed case differs from its draw. For each flavour and input edge there is one uniform, one rising and one falling case, and each flavour has one case at the corner's temperature. The drawn cases use only the single-node cells, which the CI sample holds at every corner. The driver is INVx3, NAND2xp5 or AOI21xp5 with a random pin and side state, the input slew lies between 6 and 300 ps off the Liberty grid, the wire is 50 um to 2 mm of M2 to M7 in 5 to 30 sections, the TCR lies between 0.0025 and 0.0045 per K, and one to three receivers of random cell and flavour sit along the wire, the last at its far end. Profile temperatures lie between 25 and 150 C and never on a characterised corner. The reversal pair is written by hand, and so is `node_buffer`, a BUFx4f_R driver on 700 um of M3 with a BUFx4f_R receiver halfway and an INVx3_L at the far end, at 25 C, so that a stage model with an internal node is checked as a driver and as a receiver. The CI sample holds BUFx4f_R at `tt_25c` only, so that case runs at 25 C.
+The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 and committed, and a test fails if a committed case differs from its draw. For each flavour and input edge there is one uniform, one rising and one falling case, and each flavour has one case at the corner's temperature. The drawn cases use only the single-node cells, which the CI sample holds at every corner. The driver is INVx3, NAND2xp5 or AOI21xp5 with a random pin and side state, the input slew lies between 6 and 300 ps off the Liberty grid, the wire is 50 um to 2 mm of M2 to M7 in 5 to 30 sections, the TCR lies between 0.0025 and 0.0045 per K, and one to three receivers of random cell and flavour sit along the wire, the last at its far end. Profile temperatures lie between 25 and 150 C and never on a characterised corner. The reversal pair is written by hand, and so is `node_buffer`, a BUFx4f_R driver on 700 um of M3 with a BUFx4f_R receiver halfway and an INVx3_L at the far end, at 25 C, so that a stage model with an internal node is checked as a driver and as a receiver. The CI sample holds BUFx4f_R at `tt_25c` only, so that case runs at 25 C. `receiver_states`, also written by hand, has a NAND2xp5_R driver on 300 um of M3 rising from 25 to 100 C, with AOI21xp5 receivers on pin B in the side states `A1 & !A2` (R, halfway) and `!A1 & A2` (SL, far end), so that receivers are checked in states other than their pin's first.
 
 ### Results
 
