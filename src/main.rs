@@ -530,18 +530,14 @@ fn run(cli: Cli) -> Result<()> {
             let options = Options::new(&cli.build, workers(jobs));
             let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &slews, &loads, &options)?;
             let command = command_line();
-            let mut text = format!(
-                "{} Each arc's model was solved at input slews of {} ps and loads of {} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
+            let text = format!(
+                "{} Each arc's model was solved at input slews of {} ps and loads of {} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}",
                 provenance(&command),
                 slews.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
                 loads.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
                 corner.label(),
-                characterise::measure::HEADER
+                characterise::measure::table(&comparisons)
             );
-            for comparison in &comparisons {
-                text.push_str(&characterise::measure::row(comparison));
-                text.push('\n');
-            }
             emit(&text, report)?;
             Ok(())
         }

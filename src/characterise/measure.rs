@@ -165,9 +165,7 @@ pub fn compare_arcs(
             let ngspice = read_timing(&run.log, output_rises).with_context(|| format!("in {}", run.folder.display()))?;
             compared.push(ArcPoint { slew, load, model: timing, ngspice });
         }
-        let comparison = ArcComparison { cell, pin, when, output_rises, node, points: compared };
-        eprintln!("  {}", row(&comparison));
-        result.push(comparison);
+        result.push(ArcComparison { cell, pin, when, output_rises, node, points: compared });
     }
     Ok(result)
 }
@@ -208,6 +206,16 @@ pub fn row(comparison: &ArcComparison) -> String {
 /// Header of the table that `row` fills
 pub const HEADER: &str = "| cell | pin | side state | output | internal node | worst at slew (ps) / load (fF) | delay error (ps) | slew error (ps) | delay errors over all points (ps) | share of bound |\n|---|---|---|---|---|---|---|---|---|---|";
 
+/// Markdown table of the comparisons, one row each under `HEADER`
+pub fn table(comparisons: &[ArcComparison]) -> String {
+    let mut text = format!("{HEADER}\n");
+    for comparison in comparisons {
+        text.push_str(&row(comparison));
+        text.push('\n');
+    }
+    text
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -244,6 +252,30 @@ mod tests {
             };
             assert_eq!(comparison.worst().unwrap().model.delay, 7.0);
             assert_eq!(comparison.delay_range(), (-3.0, 1.0));
+        }
+    }
+
+    #[test]
+    fn table_holds_each_comparison_once() {
+        let arcs = [("INVx3_ASAP7_75t_R", "A", "", true), ("NAND2xp5_ASAP7_75t_R", "A", "B", false), ("NAND2xp5_ASAP7_75t_R", "B", "A", false)];
+        let comparisons: Vec<ArcComparison> = arcs
+            .into_iter()
+            .map(|(cell, pin, when, output_rises)| ArcComparison {
+                cell: cell.into(),
+                pin: pin.into(),
+                when: when.into(),
+                output_rises,
+                node: String::new(),
+                points: vec![point(11.0, 10.0, 0.5)],
+            })
+            .collect();
+        let text = table(&comparisons);
+        print!("{text}");
+        assert!(text.starts_with(HEADER));
+        assert_eq!(text.lines().count(), 2 + comparisons.len());
+        for comparison in &comparisons {
+            let line = row(comparison);
+            assert_eq!(text.lines().filter(|known| *known == line).count(), 1, "{line}");
         }
     }
 
