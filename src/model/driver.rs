@@ -520,6 +520,7 @@ pub fn parse_when(text: &str) -> Result<Vec<(String, bool)>> {
             !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_'),
             "cannot read side state '{text}'"
         );
+        ensure!(!side.iter().any(|(known, _)| known == name), "side state '{text}' names pin {name} twice");
         side.push((name.to_string(), level));
     }
     Ok(side)
@@ -693,6 +694,17 @@ mod tests {
         assert_eq!(parse_when("A1 & !B").unwrap(), vec![("A1".to_string(), true), ("B".to_string(), false)]);
         assert!(parse_when("").unwrap().is_empty());
         assert!(parse_when("A1 | B").is_err());
+    }
+
+    #[test]
+    fn when_refuses_a_repeated_pin() {
+        assert_eq!(parse_when("A2 & !B").unwrap(), vec![("A2".to_string(), true), ("B".to_string(), false)]);
+        for text in ["A2 & !B & A2", "A2 & !A2", "!B & A2 & !B"] {
+            let error = parse_when(text).unwrap_err().to_string();
+            println!("{text}: {error}");
+            let pin = if text.starts_with("!B") { "B" } else { "A2" };
+            assert!(error.contains(&format!("pin {pin} twice")), "{error}");
+        }
     }
 
     /// A model whose every value follows f(vin, vout, T) with a cross term, so that no two

@@ -109,7 +109,7 @@ A stage case describes one driver arc, the wire that it drives and the receivers
 | `title` | one line that describes the case |
 | `tcr_per_k` | temperature coefficient of the wire's resistance (1/K), from 0 to 0.01; it has no default |
 | `[driver] cell`, `flavour` | one of zephrc's cells (INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5) and R, L or SL |
-| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none); the state must be one that the cell's arcs characterise |
+| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none) that names each pin at most once; the state must be one that the cell's arcs characterise |
 | `copies` | copies of the cell in parallel, inputs and outputs joined, 1 to 16 (default 1) |
 | `input_edge`, `input_slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of a straight input ramp that starts at 10 ps |
 | `[wire] layer` | a routing layer of the platform's `setRC.tcl` |
