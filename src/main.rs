@@ -678,6 +678,31 @@ mod tests {
     }
 
     #[test]
+    fn repeated_names_share_no_run_folder() {
+        let build = std::env::temp_dir().join("zephrc-repeated-names");
+        let build = build.to_str().unwrap();
+        let mut counts = Vec::new();
+        for (cells, flavours) in [("INVx3,MAJIxp5,INVx3", "R,R,L"), ("INVx3,MAJIxp5", "R,L")] {
+            let cli = parse(&["--build", build, "characterise", "--cells", cells, "--flavours", flavours, "-j", "3"]).unwrap();
+            let Command::Characterise { selection, jobs, .. } = cli.command else { panic!("not characterise") };
+            let kit = Kit::open(&cli.kit).unwrap();
+            let options = Options::new(&cli.build, workers(jobs));
+
+            // gather every run folder of every corner of the plan
+            let mut folders = std::collections::BTreeSet::new();
+            for (corner, requests) in selection.plan(&cli.limits).unwrap() {
+                let runs = characterise::plan_runs(&kit, &corner, &requests, &options).unwrap();
+                for folder in runs.folders() {
+                    assert!(folders.insert(folder.clone()), "two jobs run in {}", folder.display());
+                }
+            }
+            println!("--cells {cells} --flavours {flavours}: {} run folders", folders.len());
+            counts.push(folders.len());
+        }
+        assert_eq!(counts[0], counts[1]);
+    }
+
+    #[test]
     fn arc_comparison_points_are_chosen() {
         let Command::Verify { what: Verify::Arcs { slews, loads, .. } } = parse(&["verify", "arcs", "--slews", "20", "--loads", "2.88,11.52"]).unwrap().command
         else {

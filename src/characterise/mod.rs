@@ -126,8 +126,29 @@ struct Plan {
     nodes: BTreeMap<String, (CellNetlist, PathBuf, String)>,
 }
 
-/// Characterise cells at one corner and write their model files.
-pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Vec<PathBuf>> {
+/// The ngspice runs of one characterisation, planned and not yet made
+pub struct Runs {
+    pub pool: Pool,
+    pub batch: String,
+    pub jobs: Vec<Job>,
+    from_rest: BTreeMap<String, String>,
+    plans: Vec<Plan>,
+    current_grid: Vec<f64>,
+    capacitance_grid: Vec<f64>,
+    node_current_axes: [Vec<f64>; 3],
+    node_capacitance_axes: [Vec<f64>; 3],
+}
+
+impl Runs {
+    /// Run folder of each job, in job order
+    pub fn folders(&self) -> Vec<PathBuf> {
+        self.jobs.iter().map(|job| self.pool.run_folder(&self.batch, &job.name)).collect()
+    }
+}
+
+/// Plan the runs that characterise the requested cells at one corner. The runtime netlists
+/// are written under the build folder, and no ngspice run is made.
+pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Runs> {
     let process = corner.process()?;
     let models = kit.models(process)?;
     std::fs::create_dir_all(&options.build)?;
@@ -216,11 +237,27 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
         }
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
+    Ok(Runs {
+        pool: Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers),
+        batch: format!("characterise_{}", corner.name),
+        jobs,
+        from_rest,
+        plans,
+        current_grid,
+        capacitance_grid,
+        node_current_axes,
+        node_capacitance_axes,
+    })
+}
+
+/// Characterise cells at one corner and write their model files.
+pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Vec<PathBuf>> {
+    let Runs { pool, batch, jobs, from_rest, plans, current_grid, capacitance_grid, node_current_axes, node_capacitance_axes } =
+        plan_runs(kit, corner, requests, options)?;
 
     // run
     eprintln!("characterise {}: {} on {}", corner.label(), crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
-    let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
-    let finished = pool.run_with_fallbacks(&format!("characterise_{}", corner.name), jobs, &from_rest)?;
+    let finished = pool.run_with_fallbacks(&batch, jobs, &from_rest)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
     eprintln!("characterise {}: {} took {busy:.0} s of ngspice time in all", corner.label(), crate::count(finished.len(), "run"));
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();

@@ -128,6 +128,11 @@ impl Pool {
         Pool { workers: workers.max(1), root: root.to_path_buf(), osdi: None, program: "ngspice".into() }
     }
 
+    /// Folder in which the job `name` of `batch` runs
+    pub fn run_folder(&self, batch: &str, name: &str) -> PathBuf {
+        self.root.join(batch).join(name)
+    }
+
     /// Run a batch; every run must finish cleanly or the batch fails naming the deck.
     pub fn run(&self, batch: &str, jobs: Vec<Job>) -> Result<Vec<Finished>> {
         self.run_with_fallbacks(batch, jobs, &BTreeMap::new())
@@ -150,7 +155,7 @@ impl Pool {
         let mut list = String::new();
         let mut prepared = Vec::new();
         for job in &jobs {
-            let run_folder = folder.join(&job.name);
+            let run_folder = self.run_folder(batch, &job.name);
             // Start from an empty folder, because decks that append to their output
             // would otherwise read the rows of an earlier run too
             if run_folder.exists() {
