@@ -958,3 +958,76 @@ fn input_rows_load_a_solved_input() {
         assert!(close(rise, expected, 0.02), "{rise}");
     }
 }
+
+/// A stage whose internal node settles at 0.65 V through a current that flattens below that
+/// level, so a Newton step from 0.6 V lands near 0.686 V, past the top of an axis that ends at 0.68 V
+struct Overshoot {
+    axis: Option<(f64, f64)>,
+    queried: std::sync::Mutex<Vec<f64>>,
+}
+
+impl Overshoot {
+    const LEVEL: f64 = 0.65;
+    const KNEE: f64 = 0.05;
+
+    fn new(axis: Option<(f64, f64)>) -> Self {
+        Overshoot { axis, queried: std::sync::Mutex::new(Vec::new()) }
+    }
+}
+
+impl NodeStageModel for Overshoot {
+    fn currents(&self, [_, node, output]: [f64; 3]) -> Result<[(f64, [f64; 3]); 2]> {
+        self.queried.lock().unwrap().push(node);
+        if let Some((low, high)) = self.axis
+            && !(low..=high).contains(&node)
+        {
+            bail!("current query outside table: node = {node} V");
+        }
+        let shape = ((node - Self::LEVEL) / Self::KNEE).exp();
+        Ok([(0.1 * (1.0 - shape), [0.0, -0.1 * shape / Self::KNEE, 0.0]), (0.1 * (node - output), [0.0, 0.1, -0.1])])
+    }
+
+    fn coupling(&self, _volts: [f64; 3]) -> Result<[[f64; 3]; 2]> {
+        Ok([[0.0, -0.1, 0.0], [0.0, 0.0, -0.1]])
+    }
+
+    fn node_range(&self) -> Option<(f64, f64)> {
+        self.axis
+    }
+}
+
+fn overshoot_run(model: Arc<Overshoot>) -> (Result<Waveforms>, NodeId, NodeId) {
+    let mut circuit = Circuit::new();
+    let (input, node, output) = (circuit.node("a"), circuit.node("x"), circuit.node("y"));
+    circuit.source(input, Waveform::Dc(0.0));
+    circuit.capacitor(output, NodeId::GROUND, 1.0);
+    circuit.node_driver(input, node, output, model);
+    (transient(&circuit, &settings(2.0)), node, output)
+}
+
+#[test]
+fn newton_holds_the_internal_node_on_its_axis() {
+    let top = 0.68;
+
+    println!("Without an axis, the operating point's Newton steps the node past {top} V");
+    let free = Arc::new(Overshoot::new(None));
+    let (waves, _, _) = overshoot_run(free.clone());
+    waves.unwrap();
+    let highest = free.queried.lock().unwrap().iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    println!("  highest node iterate {highest:.4} V");
+    assert!(highest > top, "{highest}");
+
+    println!("With the axis -0.175 to {top} V, the iterate is clamped onto its top and the solve converges");
+    let held = Arc::new(Overshoot::new(Some((-0.175, top))));
+    let (waves, node, output) = overshoot_run(held.clone());
+    let waves = waves.unwrap_or_else(|error| panic!("{error:#}"));
+    let queried = held.queried.lock().unwrap().clone();
+    let highest = queried.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let level = (waves.voltage(node)[0], waves.voltage(output)[0]);
+    println!("  highest node iterate {highest:.4} V, {} queries, operating point node {:.6} V, output {:.6} V", queried.len(), level.0, level.1);
+    assert_eq!(highest, top);
+    assert!(queried.iter().all(|&volts| (-0.175..=top).contains(&volts)));
+    assert!((level.0 - Overshoot::LEVEL).abs() < 1e-6 && (level.1 - Overshoot::LEVEL).abs() < 1e-6, "{level:?}");
+    let last = waves.voltage(node).last().copied().unwrap();
+    assert!((last - Overshoot::LEVEL).abs() < 1e-6, "{last}");
+}
