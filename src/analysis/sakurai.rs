@@ -88,8 +88,8 @@ mod tests {
         let square = fit_line(|x| Ok(x * x), 0.0, 2.0).unwrap();
         assert!((square.slope - 2.0).abs() < 1e-9, "{square:?}");
         assert!((square.intercept + 2.0 / 3.0).abs() < 1e-9, "{square:?}");
-        assert!(fit_line(|x| Ok(x), 1.0, 1.0).is_err());
-        assert!(fit_line(|x| coupled_delay(x), -1.0, 1.0).is_err());
+        assert!(fit_line(Ok, 1.0, 1.0).is_err());
+        assert!(fit_line(coupled_delay, -1.0, 1.0).is_err());
     }
 
     #[test]

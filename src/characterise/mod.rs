@@ -91,7 +91,7 @@ pub fn coarse_outside(grid: &[f64], low: f64, high: f64, stride: usize) -> Resul
     let first = grid.iter().position(|&point| point == inside[0]).expect("a span lies on its grid");
     let last = first + inside.len() - 1;
     let keep = |index: usize| {
-        index == 0 || index == grid.len() - 1 || (first..=last).contains(&index) || (index < first && (first - index) % stride == 0) || (index > last && (index - last) % stride == 0)
+        index == 0 || index == grid.len() - 1 || (first..=last).contains(&index) || (index < first && (first - index).is_multiple_of(stride)) || (index > last && (index - last).is_multiple_of(stride))
     };
     Ok(grid.iter().enumerate().filter(|&(index, _)| keep(index)).map(|(_, &point)| point).collect())
 }
@@ -117,11 +117,14 @@ impl Request<'_> {
     }
 }
 
+/// Pin, side state and run tag of one planned arc
+type ArcPlan = (String, Vec<(String, bool)>, String);
+
 struct Plan {
     cell: String,
     netlist: CellNetlist,
     netlist_path: PathBuf,
-    arcs: Vec<(String, Vec<(String, bool)>, String)>,
+    arcs: Vec<ArcPlan>,
     /// Runtime netlist with the internal node as a port, and that node, by arc tag
     nodes: BTreeMap<String, (CellNetlist, PathBuf, String)>,
 }
@@ -1023,8 +1026,8 @@ mod tests {
     fn checked(rise_scale: f64, fall_scale: f64, swap: bool) -> Result<ReceiverCheck> {
         // C(V) that is 1.0 fF below VDD/2 and 1.3 fF above on a rising input, mirrored on a falling one
         let grid = vec![-0.35, 0.0, 0.35, 0.7, 1.05];
-        let rise = Table::new(vec![grid.clone()], vec![1.0, 1.0, 1.0, 1.6, 1.6].iter().map(|value| value * rise_scale).collect())?;
-        let fall = Table::new(vec![grid], vec![1.6, 1.6, 1.0, 1.0, 1.0].iter().map(|value| value * fall_scale).collect())?;
+        let rise = Table::new(vec![grid.clone()], [1.0, 1.0, 1.0, 1.6, 1.6].iter().map(|value| value * rise_scale).collect())?;
+        let fall = Table::new(vec![grid], [1.6, 1.6, 1.0, 1.0, 1.0].iter().map(|value| value * fall_scale).collect())?;
         let (cv_rise, cv_fall) = if swap { (fall, rise) } else { (rise, fall) };
         let pin = InputPin { name: "A".into(), rise_capacitance: 1.15, fall_capacitance: 1.15, cv_rise, cv_fall };
         // first halves of the tables: 1.0 fF; whole swing: 1.15 fF

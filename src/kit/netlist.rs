@@ -47,16 +47,16 @@ pub fn extract(text: &str, cell: &str) -> Result<CellNetlist> {
     }
     for line in &logical {
         let words: Vec<&str> = line.split_whitespace().collect();
-        if let Some(first) = words.first() {
-            if first.to_ascii_lowercase().starts_with('x') {
-                let called = words
-                    .iter()
-                    .skip(1)
-                    .rev()
-                    .find(|word| !word.contains('='))
-                    .context("subcircuit call with no name")?;
-                wanted.insert(called.to_string());
-            }
+        if let Some(first) = words.first()
+            && first.to_ascii_lowercase().starts_with('x')
+        {
+            let called = words
+                .iter()
+                .skip(1)
+                .rev()
+                .find(|word| !word.contains('='))
+                .context("subcircuit call with no name")?;
+            wanted.insert(called.to_string());
         }
     }
 

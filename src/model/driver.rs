@@ -84,6 +84,7 @@ impl NodeStageModel for NodeTables {
 
 /// Driver model of one arc
 #[derive(Clone, Debug)]
+#[allow(clippy::large_enum_variant)]
 pub enum Stage {
     /// One channel-connected stage from the input to the output
     Single(StageTables),

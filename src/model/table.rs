@@ -217,14 +217,14 @@ impl Table {
     fn corner(&self, cells: &Cells, corner: usize) -> (usize, [f64; 3]) {
         let mut flat = 0;
         let mut weights = [0.0; 3];
-        for axis in 0..cells.count {
+        for (axis, slot) in weights.iter_mut().enumerate().take(cells.count) {
             let (position, weight) = if (corner >> axis) & 1 == 1 {
                 (cells.lower[axis] + 1, cells.fraction[axis])
             } else {
                 (cells.lower[axis], 1.0 - cells.fraction[axis])
             };
             flat = flat * self.axes[axis].len() + position;
-            weights[axis] = weight;
+            *slot = weight;
         }
         (flat, weights)
     }

@@ -161,7 +161,7 @@ mod tests {
         for piece in &pieces {
             lengths[piece.region] += piece.length();
             let [first, second] = boundaries(length);
-            assert!(!(piece.start < first && piece.end > first) && !(piece.start < second && piece.end > second), "{piece:?}");
+            assert!(!((piece.start < first && piece.end > first) || (piece.start < second && piece.end > second)), "{piece:?}");
         }
         for share in lengths {
             assert!((share - length / 3.0).abs() < 1e-6, "{lengths:?}");
