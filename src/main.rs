@@ -540,18 +540,14 @@ fn run(cli: Cli) -> Result<()> {
             let options = Options::new(&cli.build, workers(jobs));
             let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &slews, &loads, &options)?;
             let command = command_line();
-            let mut text = format!(
-                "{} Each arc's model was solved at input slews of {} ps and loads of {} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}\n",
+            let text = format!(
+                "{} Each arc's model was solved at input slews of {} ps and loads of {} fF and compared with an ngspice transient of the kit netlist at {}.\n\n{}",
                 provenance(&command),
                 slews.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
                 loads.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
                 corner.label(),
-                characterise::measure::HEADER
+                characterise::measure::table(&comparisons)
             );
-            for comparison in &comparisons {
-                text.push_str(&characterise::measure::row(comparison));
-                text.push('\n');
-            }
             emit(&text, report)?;
             Ok(())
         }
@@ -689,6 +685,31 @@ mod tests {
         };
         let cells: Vec<String> = selection.requests().unwrap().iter().map(|request| request.cell()).collect();
         assert_eq!(cells, ["INVx3_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "INVx3_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]);
+    }
+
+    #[test]
+    fn repeated_names_share_no_run_folder() {
+        let build = std::env::temp_dir().join("zephrc-repeated-names");
+        let build = build.to_str().unwrap();
+        let mut counts = Vec::new();
+        for (cells, flavours) in [("INVx3,MAJIxp5,INVx3", "R,R,L"), ("INVx3,MAJIxp5", "R,L")] {
+            let cli = parse(&["--build", build, "characterise", "--cells", cells, "--flavours", flavours, "-j", "3"]).unwrap();
+            let Command::Characterise { selection, jobs, .. } = cli.command else { panic!("not characterise") };
+            let kit = Kit::open(&cli.kit).unwrap();
+            let options = Options::new(&cli.build, workers(jobs));
+
+            // gather every run folder of every corner of the plan
+            let mut folders = std::collections::BTreeSet::new();
+            for (corner, requests) in selection.plan(&cli.limits).unwrap() {
+                let runs = characterise::plan_runs(&kit, &corner, &requests, &options).unwrap();
+                for folder in runs.folders() {
+                    assert!(folders.insert(folder.clone()), "two jobs run in {}", folder.display());
+                }
+            }
+            println!("--cells {cells} --flavours {flavours}: {} run folders", folders.len());
+            counts.push(folders.len());
+        }
+        assert_eq!(counts[0], counts[1]);
     }
 
     #[test]

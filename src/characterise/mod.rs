@@ -91,7 +91,7 @@ pub fn coarse_outside(grid: &[f64], low: f64, high: f64, stride: usize) -> Resul
     let first = grid.iter().position(|&point| point == inside[0]).expect("a span lies on its grid");
     let last = first + inside.len() - 1;
     let keep = |index: usize| {
-        index == 0 || index == grid.len() - 1 || (first..=last).contains(&index) || (index < first && (first - index) % stride == 0) || (index > last && (index - last) % stride == 0)
+        index == 0 || index == grid.len() - 1 || (first..=last).contains(&index) || (index < first && (first - index).is_multiple_of(stride)) || (index > last && (index - last).is_multiple_of(stride))
     };
     Ok(grid.iter().enumerate().filter(|&(index, _)| keep(index)).map(|(_, &point)| point).collect())
 }
@@ -117,17 +117,41 @@ impl Request<'_> {
     }
 }
 
+/// Pin, side state and run tag of one planned arc
+type ArcPlan = (String, Vec<(String, bool)>, String);
+
 struct Plan {
     cell: String,
     netlist: CellNetlist,
     netlist_path: PathBuf,
-    arcs: Vec<(String, Vec<(String, bool)>, String)>,
+    arcs: Vec<ArcPlan>,
     /// Runtime netlist with the internal node as a port, and that node, by arc tag
     nodes: BTreeMap<String, (CellNetlist, PathBuf, String)>,
 }
 
-/// Characterise cells at one corner and write their model files.
-pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Vec<PathBuf>> {
+/// The ngspice runs of one characterisation, planned and not yet made
+pub struct Runs {
+    pub pool: Pool,
+    pub batch: String,
+    pub jobs: Vec<Job>,
+    from_rest: BTreeMap<String, String>,
+    plans: Vec<Plan>,
+    current_grid: Vec<f64>,
+    capacitance_grid: Vec<f64>,
+    node_current_axes: [Vec<f64>; 3],
+    node_capacitance_axes: [Vec<f64>; 3],
+}
+
+impl Runs {
+    /// Run folder of each job, in job order
+    pub fn folders(&self) -> Vec<PathBuf> {
+        self.jobs.iter().map(|job| self.pool.run_folder(&self.batch, &job.name)).collect()
+    }
+}
+
+/// Plan the runs that characterise the requested cells at one corner. The runtime netlists
+/// are written under the build folder, and no ngspice run is made.
+pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Runs> {
     let process = corner.process()?;
     let models = kit.models(process)?;
     std::fs::create_dir_all(&options.build)?;
@@ -216,11 +240,27 @@ pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &
         }
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
+    Ok(Runs {
+        pool: Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers),
+        batch: format!("characterise_{}", corner.name),
+        jobs,
+        from_rest,
+        plans,
+        current_grid,
+        capacitance_grid,
+        node_current_axes,
+        node_capacitance_axes,
+    })
+}
+
+/// Characterise cells at one corner and write their model files.
+pub fn characterise(kit: &Kit, corner: &Corner, requests: &[Request], options: &Options) -> Result<Vec<PathBuf>> {
+    let Runs { pool, batch, jobs, from_rest, plans, current_grid, capacitance_grid, node_current_axes, node_capacitance_axes } =
+        plan_runs(kit, corner, requests, options)?;
 
     // run
     eprintln!("characterise {}: {} on {}", corner.label(), crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
-    let pool = Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers);
-    let finished = pool.run_with_fallbacks(&format!("characterise_{}", corner.name), jobs, &from_rest)?;
+    let finished = pool.run_with_fallbacks(&batch, jobs, &from_rest)?;
     let busy: f64 = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
     eprintln!("characterise {}: {} took {busy:.0} s of ngspice time in all", corner.label(), crate::count(finished.len(), "run"));
     let by_name: BTreeMap<&str, &spice::Finished> = finished.iter().map(|run| (run.name.as_str(), run)).collect();
@@ -986,8 +1026,8 @@ mod tests {
     fn checked(rise_scale: f64, fall_scale: f64, swap: bool) -> Result<ReceiverCheck> {
         // C(V) that is 1.0 fF below VDD/2 and 1.3 fF above on a rising input, mirrored on a falling one
         let grid = vec![-0.35, 0.0, 0.35, 0.7, 1.05];
-        let rise = Table::new(vec![grid.clone()], vec![1.0, 1.0, 1.0, 1.6, 1.6].iter().map(|value| value * rise_scale).collect())?;
-        let fall = Table::new(vec![grid], vec![1.6, 1.6, 1.0, 1.0, 1.0].iter().map(|value| value * fall_scale).collect())?;
+        let rise = Table::new(vec![grid.clone()], [1.0, 1.0, 1.0, 1.6, 1.6].iter().map(|value| value * rise_scale).collect())?;
+        let fall = Table::new(vec![grid], [1.6, 1.6, 1.0, 1.0, 1.0].iter().map(|value| value * fall_scale).collect())?;
         let (cv_rise, cv_fall) = if swap { (fall, rise) } else { (rise, fall) };
         let pin = InputPin { name: "A".into(), rise_capacitance: 1.15, fall_capacitance: 1.15, cv_rise, cv_fall };
         // first halves of the tables: 1.0 fF; whole swing: 1.15 fF
