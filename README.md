@@ -15,13 +15,13 @@ Try one cell first. After the build, each of these commands takes a few seconds:
     target/release/zephrc liberty --cells INVx3 --flavours R
     target/release/zephrc verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
 
-The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). Map with ABC's classic mapper, `abc -liberty LIB -script +strash;dch,-f;map,-a;topo`. ABC's default script maps onto a library that holds BUFx4f, but on one without it, which is 23 of the 24 libraries that CI writes, it stops with "ABC failed with status B". In runs of Yosys 0.69 on the design `y = !((a & b) | c)` after `synth`, with libraries written by zephrc at commit RUNCOMMIT, both scripts stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R. On `zephrc_R_tt_50c.lib` of the CI variant (INVx3, NAND2xp5 and AOI21xp5) the default script stopped with "ABC failed with status B" and the classic mapper mapped the design onto one AOI21xp5_ASAP7_75t_R. On `zephrc_R_tt_25c.lib`, which also holds BUFx4f_R, both scripts mapped it onto one AOI21xp5_ASAP7_75t_R.
+The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). Map with ABC's classic mapper, `abc -liberty LIB -script +strash;dch,-f;map,-a;topo`, because ABC's default script stops with "ABC failed with status B" on a library without BUFx4f, which is 23 of the 24 libraries that CI writes. These statements come from runs of Yosys 0.69 on the design `y = !((a & b) | c)` after `synth`. On the 24 libraries that `make stage` wrote from the tree of commit 0286d8c, the default script stopped with that message on the 23 without BUFx4f_R and mapped the design onto `zephrc_R_tt_25c.lib`, and the classic mapper mapped it onto one AOI21xp5 of the library's flavour with each of the 24. On libraries that `zephrc liberty` wrote at commit ae5585a, both scripts stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R.
 
 Run the main job on the shipped default stage case, three INVx3_R in parallel driving 1 mm of M4 whose temperature falls from 150 C at the driver to 25 C at the receiver:
 
     make stage
 
-This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`. `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds (SECONDTIME). The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
+This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`. `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
 
 Run the tests and the sign-off, as CI does:
 

@@ -209,7 +209,7 @@ The cases were drawn once by `zephrc draw-stages` with the fixed seed 20261220 a
 
 ### Results
 
-The figures below come from the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 170b61e, under `taskset -c 0,1` with 2 ngspice workers. `reports/stages.md` holds a later run of the same bench on commit dfb50c0, which gave the same errors. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.019 of the bound (the BUFx4f_R receiver of `node_buffer`, 2497.40 ps against 2495.03 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound.
+The figures below come from the reports of `zephrc verify stages` that `signoff run signoff/zephrc.toml` wrote in `.ci/run` on a clean clone of commit 170b61e, under `taskset -c 0,1` with 2 ngspice workers. `reports/stages.md` holds a later run of the same bench on commit dfb50c0, which gave the same errors. The worst error over every receiver is 0.035 of the bound: the delay at the first receiver of `r_fall_rising` at `tt_25c`, 131.33 ps against 131.56 ps. The worst slew error is 0.019 of the bound (the BUFx4f_R receiver of `node_buffer`, 2497.40 ps against 2495.03 ps). At `ss_100c` and `ff_0c` the three cases at the corner's temperature stay within 0.010 of the bound. The case `receiver_states` came later. In `signoff sim signoff/zephrc.toml stages --corner tt_25c` on commit ae5585a it was within 0.003 of the bound in delay and 0.002 in slew at both receivers (far end 456.16 ps against 456.23 ps), and the worst figures of the other cases were unchanged.
 
 | flavour | input edge | worst delay error | worst slew error |
 |---|---|---|---|
