@@ -101,6 +101,7 @@ pub struct Placement {
     pub instance: CellPin,
     /// Kit name, such as INVx3_ASAP7_75t_R
     pub cell: String,
+    pub flavour: Flavour,
     pub temperature: f64,
 }
 
@@ -109,7 +110,7 @@ pub fn placements(case: &StageCase, corner: &Corner) -> Result<Vec<Placement>> {
     let regions = case.profile.at(corner.temp).regions();
     let length = case.wire.length_um;
     let place = |instance: CellPin, position: f64| -> Result<Placement> {
-        Ok(Placement { cell: instance.full_name()?, temperature: regions[profile::region_at(position, length)], instance })
+        Ok(Placement { cell: instance.full_name()?, flavour: instance.flavour()?, temperature: regions[profile::region_at(position, length)], instance })
     };
     let mut result = vec![place(case.driver.instance(), 0.0)?];
     for receiver in &case.receivers {
@@ -124,8 +125,7 @@ pub fn placements(case: &StageCase, corner: &Corner) -> Result<Vec<Placement>> {
 /// over tt_25c's figures.
 pub fn case_corner(case: &StageCase, named: Option<&str>, corners: &[Corner]) -> Result<Corner> {
     let name = named.unwrap_or(PROFILE_CORNER);
-    let find = |name: &str| corners.iter().find(|corner| corner.name == name).cloned();
-    let Some(corner) = find(name) else {
+    let Some(corner) = corners.iter().find(|corner| corner.name == name).cloned() else {
         bail!("corner {name} is not in the limits file ({})", corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "));
     };
     if case.profile.sets_temperatures() && corner.name != PROFILE_CORNER {
@@ -151,9 +151,8 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
     // Say where the ci variant holds each cell
     let mut cells: Vec<(&str, Flavour)> = Vec::new();
     for (placement, _, _) in missing {
-        let flavour = placement.instance.flavour().unwrap_or(Flavour::R);
-        if !cells.contains(&(placement.instance.cell.as_str(), flavour)) {
-            cells.push((placement.instance.cell.as_str(), flavour));
+        if !cells.contains(&(placement.instance.cell.as_str(), placement.flavour)) {
+            cells.push((placement.instance.cell.as_str(), placement.flavour));
         }
     }
     for (kind, flavour) in &cells {
@@ -175,7 +174,7 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
         let flavours: Vec<&str> = missing
             .iter()
             .filter(|(other, other_corner, _)| other.instance.cell == kind && other_corner == corner)
-            .map(|(other, _, _)| other.instance.flavour.as_str())
+            .map(|(other, _, _)| other.flavour.name())
             .collect::<BTreeSet<_>>()
             .into_iter()
             .collect();
