@@ -279,24 +279,24 @@ The full library run, `make library` with 7 workers on commit 53dd03c on an othe
 | `ss_100c` | 609 | 1,460 | 217 |
 | `ff_0c` | 609 | 2,974 | 522 |
 
-The CI sample was timed by `.ci/run` on a clean clone of commit 170b61e with an empty HOME, under `taskset -c 0,1` on an otherwise quiet machine. Each line below is a phase time that `make check` printed, beside its line of the 2-core budget. The signoff phase also holds the benches and the planted faults, so their lines are quoted from the check times that signoff prints in the same output.
+The CI sample was timed by `.ci/run` on a clean clone of commit e56135e with an empty HOME, under `taskset -c 0,1`, on a machine that was otherwise quiet but for about two minutes of cargo builds and tests, not pinned to other cores, during the release build and the tests. Each line below is a phase time that `make check` printed, beside its line of the 2-core budget. The signoff phase also holds the benches and the planted faults, so their lines are quoted from the check times that signoff prints in the same output.
 
 | phase | wall time (s) | budget (min) |
 |---|---|---|
-| release build | 143 | 6 with the tests and installs |
-| tests | 103 | |
-| characterise `tt_25c` | 105 | 14 for all corners |
-| characterise each other corner | 79 to 115 | |
-| characterise, all eight corners | 758 | |
-| liberty | 106 | 4 with the temperature check |
-| temperature (INVx3 at three temperatures and the comparison) | 34 | |
-| signoff, in all | 392 | |
-| of which the `spec` check, running the RC and stage benches | 107 | 14 for the benches |
-| of which the `faults` check, with `coupling_to_ground`, `aoi21_sense` and `profile_reversed` | 261 | 6 for the library checks with the first two, 8 for the bench faults |
+| release build | 128 | 6 with the tests and installs |
+| tests | 97 | |
+| characterise `tt_25c` | 126 | 14 for all corners |
+| characterise each other corner | 84 to 108 | |
+| characterise, all eight corners | 785 | |
+| liberty | 98 | 4 with the temperature check |
+| temperature (INVx3 at three temperatures and the comparison) | 31 | |
+| signoff, in all | 395 | |
+| of which the `spec` check, running the RC and stage benches | 104 | 14 for the benches |
+| of which the `faults` check, with `coupling_to_ground`, `aoi21_sense` and `profile_reversed` | 264 | 6 for the library checks with the first two, 8 for the bench faults |
 | histograms | 1 | |
-| total | 1,537 | 60 |
+| total | 1,535 | 60 |
 
-`ff_0c` is again the dearest corner (115 s), and `ss_100c` the cheapest (79 s). The stage bench runs 24 ngspice decks at `tt_25c` (193.7 s of ngspice time on 2 workers) and 3 each at `ss_100c` and `ff_0c`, and the `profile_reversed` fault builds the patched copy and runs the bench again at all three corners. The same run on commit 83aad16, beside `make library` on the other six cores, characterised in 657 s and took 1,440 s in all, so the characterisation time moves by about 15 % from run to run.
+`tt_25c`, the one corner that also holds BUFx4f_R, is the dearest (126 s), and `tt_75c` the cheapest (84 s). The stage bench runs 25 ngspice decks at `tt_25c` (190.3 s of ngspice time on 2 workers) and 3 each at `ss_100c` and `ff_0c`, and the `profile_reversed` fault builds the patched copy and runs the bench again at all three corners. The characterisation time moves from run to run with no change to what is characterised: the same CI on commit 83aad16, beside `make library` on the other six cores, characterised in 657 s, and on commit 170b61e in 758 s.
 
 ## Parts not built yet
 
