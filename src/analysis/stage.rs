@@ -128,7 +128,7 @@ pub fn case_corner(case: &StageCase, named: Option<&str>, corners: &[Corner]) ->
     let Some(corner) = corners.iter().find(|corner| corner.name == name).cloned() else {
         bail!("corner {name} is not in the limits file ({})", corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "));
     };
-    if case.profile.sets_temperatures() && corner.name != PROFILE_CORNER {
+    if !case.profile.runs_at(&corner.name) {
         let others: Vec<&str> = corners.iter().filter(|other| other.process != "tt").map(|other| other.name.as_str()).collect();
         bail!(
             "[profile]: the case's {} profile sets every temperature, so it runs on the TT models with the process and supply of {PROFILE_CORNER}, \

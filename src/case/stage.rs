@@ -175,6 +175,12 @@ impl ProfileSpec {
     pub fn sets_temperatures(&self) -> bool {
         !matches!(self, ProfileSpec::Corner {})
     }
+
+    /// Whether a case with this profile runs at the corner `name`: a `corner` profile at any,
+    /// one that sets its own temperatures at `PROFILE_CORNER` only
+    pub fn runs_at(&self, name: &str) -> bool {
+        !self.sets_temperatures() || name == PROFILE_CORNER
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -340,6 +346,8 @@ position_um = 400
         let corner = with("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"corner\"").unwrap();
         assert_eq!(corner.profile.at(100.0), Profile::Uniform(100.0));
         assert!(!corner.profile.sets_temperatures());
+        assert!(corner.profile.runs_at("ss_100c") && corner.profile.runs_at(PROFILE_CORNER));
+        assert!(case.profile.runs_at(PROFILE_CORNER) && !case.profile.runs_at("tt_100c") && !case.profile.runs_at("ss_100c"));
         for state in ["A1 & !A2", "!A1 & A2"] {
             let other = with("side = \"!A1 & !A2\"", &format!("side = \"{state}\"")).unwrap();
             assert_eq!(other.receivers[0].side, state);

@@ -88,7 +88,7 @@ impl Process {
 fn environment_folder(name: &str, value: Option<std::ffi::OsString>, default: &str) -> Result<PathBuf> {
     match value {
         None => Ok(PathBuf::from(default)),
-        Some(value) if value.is_empty() => bail!("{name} is set but empty; unset it to use {default}, or set it to the folder that holds the kit"),
+        Some(value) if value.is_empty() => bail!("{name} is set but empty; unset it to use {default}, or set it to another folder"),
         Some(value) => Ok(PathBuf::from(value)),
     }
 }

@@ -182,7 +182,7 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> R
     let mut cases = Vec::new();
     let mut skipped = Vec::new();
     for case in read_folder(&options.cases)? {
-        if case.profile.sets_temperatures() && corner.name != PROFILE_CORNER {
+        if !case.profile.runs_at(&corner.name) {
             skipped.push(case.name.clone());
         } else {
             cases.push(case);
