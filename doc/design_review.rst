@@ -114,7 +114,7 @@ These cases were found by reading the stage, temperature and output sections of 
      - The STA readback held the wire delay of OpenSTA's ``dmp_ceff_elmore`` calculator to a hand Elmore delay within 10 %. That calculator passes the driver waveform through a single pole. On M4 into an INVx3_R pin it gives 73.8 ps against 84.1 ps Elmore at 200 um (-12 %) and 1453 ps against 1959 ps at 1 mm (-26 %), so a correct build would fail.
      - high
      - ``sta::find_elmore`` is held within 1 % of a hand Elmore delay that counts the pin capacitance (1959.39 ps against 1959.42 ps by hand at 1 mm). ``dmp_ceff_elmore`` is reported without a gate.
-     - ``unbuilt:sta_read`` and ``unbuilt:spef``
+     - The ``sta`` spec row, run by ``zephrc verify sta``, which holds ``sta::find_elmore`` on every receiver of every stage case at ``tt_25c``, ``ss_100c`` and ``ff_0c`` to the hand calculation of ``verify::sta::hand_elmore`` (``verify::sta::tests::elmore_by_hand``, ``verify::sta::tests::elmore_matches_the_solver_ladder``, and ``verify::sta::tests::opensta_reads_back_what_was_written`` with a SPEF resistance unit off by 1000). ``dmp_ceff_elmore`` stands beside ngspice, ungated, in the report of ``zephrc verify stages`` and in ``reports/opensta_peer.md``
    * - 15
      - The signoff netlist (``$SIGNOFF_NETLIST``) has no ``dtemp`` parameter, so a reference deck that sets ``dtemp=125`` on a 150 C driver stops with "0 formal but 1 actual params". If zephrc's own copies in ``build/kit/`` are included first, ngspice ignores signoff's copy and the reference runs zephrc's rewrite.
      - high

@@ -6,6 +6,7 @@ pub mod catalogue;
 pub mod characterise;
 pub mod kit;
 pub mod model;
+pub mod opensta;
 pub mod solver;
 pub mod spice;
 pub mod threads;

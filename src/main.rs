@@ -169,6 +169,28 @@ enum Verify {
         #[command(flatten)]
         bench: Bench,
     },
+    /// Every stage's SPEF and SDF read by OpenSTA, its annotated values and Elmore delays read back, as a signoff bench
+    Sta {
+        /// Folder of stage case files
+        #[arg(long, default_value = "tests/cases/stages")]
+        cases: PathBuf,
+        /// Corners to run the cases at, comma separated
+        #[arg(long, value_delimiter = ',', default_value = "tt_25c,ss_100c,ff_0c")]
+        corners: Vec<String>,
+        #[command(flatten)]
+        bench: Bench,
+    },
+    /// Every stage's SPEF capacitance as OpenSTA reads it against the wire model, as a signoff bench
+    Spef {
+        /// Folder of stage case files
+        #[arg(long, default_value = "tests/cases/stages")]
+        cases: PathBuf,
+        /// Corners to run the cases at, comma separated
+        #[arg(long, value_delimiter = ',', default_value = "tt_25c,ss_100c,ff_0c")]
+        corners: Vec<String>,
+        #[command(flatten)]
+        bench: Bench,
+    },
     /// Stage cases on the solver against transistor-level ngspice, as a signoff bench
     Stages {
         /// Folder of stage case files
@@ -496,6 +518,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Run { case: path, corner } => {
             use zephrc::analysis::stage;
             use zephrc::case::stage::StageCase;
+            use zephrc::write::stage_files;
             let case = StageCase::read(&path)?;
             let within = || format!("stage case {}", path.display());
             let corners = corner::read_corners(&cli.limits)?;
@@ -512,12 +535,24 @@ fn run(cli: Cli) -> Result<()> {
                 anyhow::bail!("{}: {}", within(), stage::missing_models(&cli.build, &missing, &ci));
             }
 
-            let result = stage::solve(&case, &corner, rc, &mut models).with_context(within)?;
-            let text = zephrc::write::stage_report::report(&case, &result, &provenance(&command_line()));
+            let results = stage::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
+            let made = provenance(&command_line());
+            let mut text = zephrc::write::stage_report::report(&case, &results, &made);
+
+            // Write the stage's files and time them in OpenSTA
             let folder = cli.build.join("cases").join(&case.name);
-            std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+            let libraries = stage::libraries(&cli.build, &case, &corner.name)?;
+            let date = zephrc::write::utc_date();
+            let version = format!("zephrc {}", env!("CARGO_PKG_VERSION"));
+            let files_provenance = stage_files::Provenance { text: &made, date: &date, version: &version };
+            let files = stage_files::write_all(&folder, &case, &results, &corner, &libraries, &files_provenance)?;
+            let timed = zephrc::opensta::run(&files.sta, std::path::Path::new("."))?;
+            text.push_str(&zephrc::write::stage_report::opensta_section(&case, &results, &timed)?);
             let report = folder.join(stage::report_name(&case.name, &corner.name));
             emit(&text, Some(report))?;
+            for path in [&files.verilog, &files.spef, &files.sdf, &files.slews, &files.sta] {
+                eprintln!("wrote {}", path.display());
+            }
             Ok(())
         }
         Command::DrawStages { seed, folder } => {
@@ -616,11 +651,47 @@ fn run(cli: Cli) -> Result<()> {
                 output: output.clone(),
                 workers: workers(bench.jobs),
             };
-            let summary = stages::verify_stages(&options, &signoff, &Kit::open(&cli.kit)?)?;
+            let summary = stages::verify_stages(&options, &signoff, &Kit::open(&cli.kit)?, &provenance(&command_line()))?;
             stages::check_complete(&summary, &cases)?;
             let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
             bench.write(&output, &stages::report(&summary, &header)?)?;
             print!("{}", stages::figures(&summary)?);
+            Ok(())
+        }
+        Command::Verify { what: Verify::Sta { cases, corners, bench } } => {
+            use zephrc::verify::sta;
+            let output = bench.folder("sta", cli.build.join("verify").join("sta"));
+            let options = sta::StaOptions {
+                cases,
+                gates: bench.gates.clone(),
+                limits: cli.limits.clone(),
+                build: cli.build.clone(),
+                output: output.clone(),
+                workers: workers(bench.jobs),
+                corners,
+            };
+            let made = provenance(&command_line());
+            let summary = sta::verify_sta(&options, &Kit::open(&cli.kit)?, &made)?;
+            bench.write(&output, &sta::sta_report(&summary, &made)?)?;
+            print!("{}", sta::sta_figures(&summary)?);
+            Ok(())
+        }
+        Command::Verify { what: Verify::Spef { cases, corners, bench } } => {
+            use zephrc::verify::sta;
+            let output = bench.folder("spef", cli.build.join("verify").join("spef"));
+            let options = sta::StaOptions {
+                cases,
+                gates: bench.gates.clone(),
+                limits: cli.limits.clone(),
+                build: cli.build.clone(),
+                output: output.clone(),
+                workers: workers(bench.jobs),
+                corners: corners.clone(),
+            };
+            let made = provenance(&command_line());
+            let checks = sta::verify_spef(&options, &Kit::open(&cli.kit)?, &made)?;
+            bench.write(&output, &sta::spef_report(&corners, &checks, &made)?)?;
+            print!("{}", sta::spef_figures(&checks)?);
             Ok(())
         }
         Command::Verify { what: Verify::Rc { cases, bench } } => {

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Arc;
 use std::time::Instant;
 
-use crate::case::stage::{CellPin, INPUT_START_PS, PROFILE_CORNER, RECEIVER_LOAD_FF, StageCase};
+use crate::case::stage::{CellPin, Edge, INPUT_START_PS, PROFILE_CORNER, RECEIVER_LOAD_FF, StageCase};
 use crate::catalogue::corner::Corner;
 use crate::catalogue::logic::Expr;
 use crate::characterise::model_path;
@@ -188,6 +188,32 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
     text
 }
 
+/// The Liberty files of `corner` that hold the case's cells, one a flavour; a missing one is an
+/// error that names the command which writes it
+pub fn libraries(build: &Path, case: &StageCase, corner: &str) -> Result<Vec<PathBuf>> {
+    let mut flavours: Vec<Flavour> = Vec::new();
+    for instance in std::iter::once(case.driver.instance()).chain(case.receivers.iter().map(|receiver| receiver.instance())) {
+        let flavour = instance.flavour()?;
+        if !flavours.contains(&flavour) {
+            flavours.push(flavour);
+        }
+    }
+    flavours.sort_by_key(|flavour| flavour.name());
+    let mut paths = Vec::new();
+    for flavour in flavours {
+        let path = build.join("lib").join(corner).join(format!("zephrc_{}_{corner}.lib", flavour.name()));
+        ensure!(
+            path.exists(),
+            "{} is not written; OpenSTA needs it to time stage {} (`zephrc liberty --corner {corner} --flavours {}`)",
+            path.display(),
+            case.name,
+            flavour.name()
+        );
+        paths.push(path);
+    }
+    Ok(paths)
+}
+
 /// File name of a case's report at one corner
 pub fn report_name(case: &str, corner: &str) -> String {
     format!("{case}.{corner}.report.md")
@@ -276,12 +302,15 @@ pub struct StageResult {
     pub title: String,
     pub corner: String,
     pub vdd: f64,
+    /// The corner's own temperature
+    pub corner_temperature: f64,
     pub tcr: f64,
     pub profile: Profile,
     pub layer: String,
     pub rc: LayerRc,
     pub length_um: f64,
     pub pieces: usize,
+    pub network: WireNetwork,
     /// Wire resistance at its temperatures, and capacitance (kOhm, fF)
     pub wire_kohm: f64,
     pub wire_ff: f64,
@@ -301,6 +330,11 @@ pub struct StageResult {
 }
 
 impl StageResult {
+    /// Whether every device and wire of the stage sits at the corner's own temperature
+    pub fn at_corner_temperature(&self) -> bool {
+        self.profile.regions().iter().all(|&temperature| temperature == self.corner_temperature)
+    }
+
     /// Every temperature of the stage above the kit's modelled range
     pub fn extrapolated(&self) -> Vec<f64> {
         let mut temperatures: Vec<f64> = self.profile.regions().to_vec();
@@ -318,31 +352,101 @@ pub fn wire_node(index: usize) -> String {
     format!("w{index}")
 }
 
-/// Solves one stage at `corner` with the driver model and receiver C(V) at their temperatures.
+/// One stretch of the stage's wire between two nodes, as one pi section
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct WirePiece {
+    /// Resistance at the piece's temperature, and capacitance (kOhm, fF)
+    pub kohm: f64,
+    pub ff: f64,
+    pub temperature: f64,
+}
+
+/// The stage's wire as the solver and the SPEF see it: piece `k` joins node `k` to node `k + 1`
+#[derive(Clone, Debug, PartialEq)]
+pub struct WireNetwork {
+    /// Position of each node (um), the driver's first
+    pub positions: Vec<f64>,
+    pub pieces: Vec<WirePiece>,
+    /// Node of each receiver, in the case's order
+    pub receivers: Vec<usize>,
+}
+
+impl WireNetwork {
+    /// Ground capacitance at each node (fF): half of each piece at either end
+    pub fn node_capacitances(&self) -> Vec<f64> {
+        let mut values = vec![0.0; self.positions.len()];
+        for (index, piece) in self.pieces.iter().enumerate() {
+            values[index] += 0.5 * piece.ff;
+            values[index + 1] += 0.5 * piece.ff;
+        }
+        values
+    }
+
+    pub fn total_kohm(&self) -> f64 {
+        self.pieces.iter().map(|piece| piece.kohm).sum()
+    }
+
+    pub fn total_ff(&self) -> f64 {
+        self.pieces.iter().map(|piece| piece.ff).sum()
+    }
+}
+
+/// Cuts the case's wire at section ends, region boundaries and receivers, each piece at the
+/// temperature of its region at `corner`.
+pub fn network(case: &StageCase, corner: &Corner, rc: LayerRc) -> Result<WireNetwork> {
+    let regions = case.profile.at(corner.temp).regions();
+    let wire = &case.wire;
+    let mut cuts = wire.section_ends();
+    cuts.extend(case.receivers.iter().map(|receiver| receiver.position_um));
+    let cut = profile::pieces(wire.length_um, &cuts)?;
+    let mut positions = vec![0.0];
+    let mut pieces = Vec::new();
+    for piece in &cut {
+        let (r25, ff) = rc.of(piece.length());
+        let temperature = regions[piece.region];
+        pieces.push(WirePiece { kohm: profile::resistance_at(r25, case.tcr_per_k, temperature), ff, temperature });
+        positions.push(piece.end);
+    }
+    let receivers = case
+        .receivers
+        .iter()
+        .map(|receiver| {
+            let distance = |index: &usize| (positions[*index] - receiver.position_um).abs();
+            (0..positions.len()).min_by(|left, right| distance(left).total_cmp(&distance(right))).expect("wire nodes")
+        })
+        .collect();
+    Ok(WireNetwork { positions, pieces, receivers })
+}
+
+/// Solves one stage at `corner` for the case's input edge.
 pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<StageResult> {
+    solve_edge(case, case.driver.input_edge, corner, rc, models)
+}
+
+/// Solves one stage at `corner` for both input edges, the case's own first.
+pub fn solve_both(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<[StageResult; 2]> {
+    let own = case.driver.input_edge;
+    let other = if own.rises() { Edge::Fall } else { Edge::Rise };
+    Ok([solve_edge(case, own, corner, rc, models)?, solve_edge(case, other, corner, rc, models)?])
+}
+
+/// Solves one stage at `corner` for `input_edge`, with the driver model and receiver C(V) at
+/// their temperatures.
+pub fn solve_edge(case: &StageCase, input_edge: Edge, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<StageResult> {
     let profile = case.profile.at(corner.temp);
-    let regions = profile.regions();
     let wire = &case.wire;
     let vdd = corner.vdd;
 
-    // Cut the wire at section ends, region boundaries and receivers
-    let mut cuts = wire.section_ends();
-    cuts.extend(case.receivers.iter().map(|receiver| receiver.position_um));
-    let pieces = profile::pieces(wire.length_um, &cuts)?;
+    // Build the wire's ladder
+    let network = network(case, corner, rc)?;
     let mut circuit = Circuit::new();
-    let mut nodes = vec![(0.0, circuit.node(&wire_node(0)))];
-    let (mut wire_kohm, mut wire_ff) = (0.0, 0.0);
-    for (index, piece) in pieces.iter().enumerate() {
-        let node = circuit.node(&wire_node(index + 1));
-        let (r25, ff) = rc.of(piece.length());
-        let kohm = profile::resistance_at(r25, case.tcr_per_k, regions[piece.region]);
-        circuit.resistor(nodes[index].1, node, kohm);
-        circuit.capacitor(nodes[index].1, NodeId::GROUND, 0.5 * ff);
-        circuit.capacitor(node, NodeId::GROUND, 0.5 * ff);
-        nodes.push((piece.end, node));
-        wire_kohm += kohm;
-        wire_ff += ff;
+    let nodes: Vec<NodeId> = (0..network.positions.len()).map(|index| circuit.node(&wire_node(index))).collect();
+    for (index, piece) in network.pieces.iter().enumerate() {
+        circuit.resistor(nodes[index], nodes[index + 1], piece.kohm);
+        circuit.capacitor(nodes[index], NodeId::GROUND, 0.5 * piece.ff);
+        circuit.capacitor(nodes[index + 1], NodeId::GROUND, 0.5 * piece.ff);
     }
+    let (wire_kohm, wire_ff) = (network.total_kohm(), network.total_ff());
 
     // Drive the near end
     let driver = &case.driver;
@@ -351,25 +455,22 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
     let driver_cell = placed_cells[0].cell.clone();
     let driver_temperature = placed_cells[0].temperature;
     let model = models.at(&driver_cell, driver_temperature)?;
-    let input_rises = driver.input_edge.rises();
+    let input_rises = input_edge.rises();
     let output_rises = Expr::parse(&model.function)?.output_rises(&instance.pin, &instance.side_state()?)? == input_rises;
     let input = circuit.node("in");
     let ramp = driver.input_slew_ps / 0.8;
     let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
     circuit.source(input, Waveform::Ramp { start: INPUT_START_PS, duration: ramp, from, to });
     let copies = driver.copies as f64;
-    let near = nodes[0].1;
+    let near = nodes[0];
     place(&mut circuit, &model, &instance, input, near, copies, "driver_node")?;
 
     // Load the wire with each receiver's own stage, its output on the nominal load
     let mut placed = Vec::new();
-    for (receiver, placement) in case.receivers.iter().zip(&placed_cells[1..]) {
+    for ((receiver, placement), &index) in case.receivers.iter().zip(&placed_cells[1..]).zip(&network.receivers) {
         let (instance, cell, temperature) = (&placement.instance, placement.cell.clone(), placement.temperature);
         let model = models.at(&cell, temperature)?;
-        let (_, node) = *nodes
-            .iter()
-            .min_by(|left, right| (left.0 - receiver.position_um).abs().total_cmp(&(right.0 - receiver.position_um).abs()))
-            .expect("wire nodes");
+        let node = nodes[index];
         let output = circuit.node(&format!("{}_out", receiver.name));
         circuit.capacitor(output, NodeId::GROUND, RECEIVER_LOAD_FF);
         place(&mut circuit, &model, instance, node, output, 1.0, &format!("{}_node", receiver.name))?;
@@ -418,12 +519,14 @@ pub fn solve(case: &StageCase, corner: &Corner, rc: LayerRc, models: &mut Models
         title: case.title.clone(),
         corner: corner.name.clone(),
         vdd,
+        corner_temperature: corner.temp,
         tcr: case.tcr_per_k,
         profile,
         layer: wire.layer.clone(),
         rc,
         length_um: wire.length_um,
-        pieces: pieces.len(),
+        pieces: network.pieces.len(),
+        network: network.clone(),
         wire_kohm,
         wire_ff,
         driver: driver_cell,

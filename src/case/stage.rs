@@ -267,6 +267,9 @@ impl StageCase {
                 wire.length_um
             );
         }
+
+        // Check that the names make a Verilog netlist
+        crate::write::stage_files::verilog(self, "").context("the case's names cannot be written as Verilog")?;
         Ok(())
     }
 
@@ -379,6 +382,10 @@ position_um = 400
             ("name = \"far\"", "name = \"Far\"", "lowercase"),
             ("position_um = 130", "position_um = 130\nload_ff = 3", "load_ff"),
             ("layer = \"M4\"", "layer = \"\"", "no layer"),
+            ("name = \"far\"", "name = \"wire\"", "Verilog keyword"),
+            ("name = \"far\"", "name = \"driver\"", "used twice"),
+            ("name = \"far\"", "name = \"near_out\"", "used twice"),
+            ("name = \"far\"", "name = \"line\"", "used twice"),
         ];
         for (replace, by, expected) in cases {
             let error = format!("{:#}", with(replace, by).unwrap_err());

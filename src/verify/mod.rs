@@ -4,5 +4,6 @@ pub mod compare;
 pub mod corners;
 pub mod gates;
 pub mod rc;
+pub mod sta;
 pub mod stages;
 pub mod temperature;

@@ -12,7 +12,10 @@ use crate::kit::Kit;
 use crate::kit::rc::RcSetup;
 use crate::spice::stage::{Measured, StageBench, cells_with_dtemp, read_stage, stage_deck};
 use crate::spice::{Job, Pool};
+use crate::opensta::{self, CALCULATORS, StaReport};
 use crate::write::plot;
+use crate::write::stage_files::{self, Provenance};
+use crate::write::stage_report::sta_arrival;
 
 /// The two cases whose profiles are each other's reverse
 pub const REVERSAL: [&str; 2] = ["reversal_rising", "reversal_falling"];
@@ -42,6 +45,27 @@ impl Signoff {
             netlist: PathBuf::from(get("SIGNOFF_NETLIST")?),
         })
     }
+}
+
+/// Every corner of the limits file, and signoff's, which must match it in temperature and supply
+pub fn signoff_corner(limits: &Path, signoff: &Signoff) -> Result<(Vec<Corner>, Corner)> {
+    let corners = read_corners(limits)?;
+    let corner: Corner = corners
+        .iter()
+        .find(|corner| corner.name == signoff.corner)
+        .cloned()
+        .with_context(|| format!("signoff's corner {} is not in {}", signoff.corner, limits.display()))?;
+    ensure!(
+        corner.temp == signoff.temperature && corner.vdd == signoff.vdd,
+        "corner {} is {} C and {} V in {}, but signoff gives {} C and {} V",
+        corner.name,
+        corner.temp,
+        corner.vdd,
+        limits.display(),
+        signoff.temperature,
+        signoff.vdd
+    );
+    Ok((corners, corner))
 }
 
 pub struct StagesOptions {
@@ -83,6 +107,28 @@ pub struct CaseResult {
     pub errors: Vec<PointError>,
     /// Wall time of the ngspice process
     pub ngspice_seconds: f64,
+    /// OpenSTA's delay to each receiver by each of its calculators, for the case's input edge
+    pub peer: Vec<PeerDelay>,
+}
+
+/// OpenSTA's delay from the input to one receiver pin (ps)
+#[derive(Clone, Debug, PartialEq)]
+pub struct PeerDelay {
+    pub calculator: &'static str,
+    pub point: String,
+    pub delay: f64,
+}
+
+/// OpenSTA's delays to each receiver of a case by each calculator, for `input_rises`
+pub fn peer_delays(case: &StageCase, report: &StaReport, input_rises: bool) -> Result<Vec<PeerDelay>> {
+    let mut delays = Vec::new();
+    for calculator in CALCULATORS {
+        for (index, receiver) in case.receivers.iter().enumerate() {
+            let path = report.path(calculator, &format!("{}/{}", receiver.name, receiver.pin), input_rises)?;
+            delays.push(PeerDelay { calculator, point: receiver.name.clone(), delay: sta_arrival(path, case, Some(index))? });
+        }
+    }
+    Ok(delays)
 }
 
 pub struct StagesSummary {
@@ -147,11 +193,11 @@ pub fn compare(case: &StageCase, solved: StageResult, log: &str, delay: Bound, s
             });
         }
     }
-    Ok(CaseResult { solved, ngspice, errors, ngspice_seconds })
+    Ok(CaseResult { solved, ngspice, errors, ngspice_seconds, peer: Vec::new() })
 }
 
 /// Solves every case that runs at the signoff corner, runs its ngspice deck, and compares them.
-pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> Result<StagesSummary> {
+pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit, provenance: &str) -> Result<StagesSummary> {
     let bound = |quantity: &str| -> Result<Bound> {
         Ok(Bound {
             percent: gates::bound(&options.gates, "stages", &format!("{quantity}_pct"))?,
@@ -160,23 +206,7 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> R
     };
     let (delay, slew) = (bound("delay")?, bound("slew")?);
 
-    // Check the corner against signoff's
-    let corners = read_corners(&options.limits)?;
-    let corner: Corner = corners
-        .iter()
-        .find(|corner| corner.name == signoff.corner)
-        .cloned()
-        .with_context(|| format!("signoff's corner {} is not in {}", signoff.corner, options.limits.display()))?;
-    ensure!(
-        corner.temp == signoff.temperature && corner.vdd == signoff.vdd,
-        "corner {} is {} C and {} V in {}, but signoff gives {} C and {} V",
-        corner.name,
-        corner.temp,
-        corner.vdd,
-        options.limits.display(),
-        signoff.temperature,
-        signoff.vdd
-    );
+    let (corners, corner) = signoff_corner(&options.limits, signoff)?;
 
     // Choose the cases: those that set their own temperatures run at tt_25c only
     let mut cases = Vec::new();
@@ -210,25 +240,41 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit) -> R
     // Solve each case and write its deck
     let setup = RcSetup::read(&kit.rc_setup()?)?;
     let mut models = Models::new(&options.build, &corners, &corner);
+    let date = crate::write::utc_date();
+    let version = format!("zephrc {}", env!("CARGO_PKG_VERSION"));
+    let stamp = Provenance { text: provenance, date: &date, version: &version };
     let mut solved = Vec::new();
+    let mut scripts = Vec::new();
     let mut jobs = Vec::new();
     for case in &cases {
         let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}", case.name))?;
-        let result = stage::solve(case, &corner, rc, &mut models)?;
+        let [result, other] = stage::solve_both(case, &corner, rc, &mut models)?;
         eprintln!("  solver {}: {} pieces, {} points, {:.1} ms", case.name, result.pieces, result.steps, result.seconds * 1e3);
         jobs.push(Job { name: case.name.clone(), deck: stage_deck(case, rc, &bench)? });
+
+        // Write the stage's files for OpenSTA
+        let libraries = stage::libraries(&options.build, case, &corner.name)?;
+        let both = [result, other];
+        let files = stage_files::write_all(&output.join("cases").join(&case.name), case, &both, &corner, &libraries, &stamp)?;
+        scripts.push(files.sta);
+        let [result, _] = both;
         solved.push(result);
     }
+
+    // Time each stage with OpenSTA's own calculators
+    let timed = crate::threads::map(&scripts, options.workers, |_, script| opensta::run(script, Path::new(".")));
 
     // Run ngspice and compare
     eprintln!("verify stages at {}: {} on {}", corner.name, crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
     let pool = Pool::new(&output.join("runs"), &kit.osdi(), options.workers);
     let finished = pool.run("stages", jobs)?;
     let mut results = Vec::new();
-    for ((case, result), done) in cases.iter().zip(solved).zip(finished) {
+    for (((case, result), done), report) in cases.iter().zip(solved).zip(finished).zip(timed) {
         ensure!(done.name == case.name, "ngspice run {} came back for {}", done.name, case.name);
-        let compared = compare(case, result, &done.log, delay, slew, done.elapsed.as_secs_f64())
+        let input_rises = result.input_rises;
+        let mut compared = compare(case, result, &done.log, delay, slew, done.elapsed.as_secs_f64())
             .with_context(|| format!("in {}", done.folder.display()))?;
+        compared.peer = peer_delays(case, &report.with_context(|| format!("stage case {}", case.name))?, input_rises)?;
         if let Some(worst) = worst(&compared.errors) {
             eprintln!("  {}: worst {} {} {:.2} ps against {:.2} ps, {:.3} of the bound", case.name, worst.point, worst.quantity, worst.solver, worst.ngspice, worst.ratio);
         }
@@ -338,6 +384,70 @@ pub fn report(summary: &StagesSummary, header: &str) -> Result<String> {
             )?;
         }
     }
+    text.push_str(&peer_section(summary)?);
+    Ok(text)
+}
+
+/// The median of `values` and the one of largest magnitude, the first of equal ones
+pub fn spread(values: &[f64]) -> Option<(f64, f64)> {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    let median = match sorted.len() {
+        0 => return None,
+        count if count % 2 == 1 => sorted[middle],
+        _ => 0.5 * (sorted[middle - 1] + sorted[middle]),
+    };
+    let worst = values.iter().copied().fold(values[0], |worst, value| if value.abs() > worst.abs() { value } else { worst });
+    Some((median, worst))
+}
+
+/// OpenSTA's delays beside zephrc's and ngspice's at every receiver, and the spread of each
+/// one's difference from ngspice
+pub fn peer_section(summary: &StagesSummary) -> Result<String> {
+    let mut text = format!(
+        "\n## OpenSTA's delay calculators at {}\n\nOpenSTA read the corner's Liberty, each case's Verilog and SPEF, and timed the case's input edge with each of its delay calculators. \
+         Each difference is that delay less ngspice's. OpenSTA takes every cell at the corner's temperature, so on cases that set their own temperatures it differs from ngspice for that reason too.\n\n",
+        summary.corner
+    );
+    text.push_str("| case | point | ngspice (ps) | zephrc (ps) | difference |");
+    for calculator in CALCULATORS {
+        write!(text, " {calculator} (ps) | difference |")?;
+    }
+    text.push_str("\n|---|---|---|---|---|");
+    text.push_str(&"---|---|".repeat(CALCULATORS.len()));
+    text.push('\n');
+    let difference = |theirs: f64, reference: f64| format!("{:+.2} ps ({:+.2} %)", theirs - reference, 100.0 * (theirs - reference) / reference);
+    let mut shares: Vec<(&str, bool, f64)> = Vec::new();
+    for case in &summary.cases {
+        let own = case.solved.at_corner_temperature();
+        for (receiver, (_, timing)) in case.solved.receivers.iter().zip(&case.ngspice.receivers) {
+            let reference = timing.delay_ps;
+            write!(text, "| {} | {} | {reference:.2} | {:.2} | {} |", case.solved.case, receiver.name, receiver.timing.delay, difference(receiver.timing.delay, reference))?;
+            shares.push(("zephrc", own, 100.0 * (receiver.timing.delay - reference) / reference));
+            for calculator in CALCULATORS {
+                let peer = case
+                    .peer
+                    .iter()
+                    .find(|peer| peer.calculator == calculator && peer.point == receiver.name)
+                    .with_context(|| format!("stage {}: OpenSTA's {calculator} gave no delay to {}", case.solved.case, receiver.name))?;
+                write!(text, " {:.2} | {} |", peer.delay, difference(peer.delay, reference))?;
+                shares.push((calculator, own, 100.0 * (peer.delay - reference) / reference));
+            }
+            text.push('\n');
+        }
+    }
+
+    // Spread of each source's differences
+    text.push_str("\n| source | cases | points | median difference (%) | worst difference (%) |\n|---|---|---|---|---|\n");
+    for source in std::iter::once("zephrc").chain(CALCULATORS) {
+        for (own, label) in [(true, "at the corner's temperature"), (false, "setting their own temperatures")] {
+            let values: Vec<f64> = shares.iter().filter(|(name, kind, _)| *name == source && *kind == own).map(|(_, _, value)| *value).collect();
+            if let Some((median, worst)) = spread(&values) {
+                writeln!(text, "| {source} | {label} | {} | {median:+.2} | {worst:+.2} |", values.len())?;
+            }
+        }
+    }
     Ok(text)
 }
 
@@ -366,7 +476,7 @@ pub fn check_complete(summary: &StagesSummary, folder: &Path) -> Result<()> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn error(case: &str, quantity: &'static str, ratio: f64) -> PointError {
@@ -390,7 +500,8 @@ mod tests {
 
     use crate::spice::stage::tests::LOG;
 
-    fn solved(case: &StageCase, near: (f64, f64), far: (f64, f64)) -> StageResult {
+    /// A result of the test stage with a two-piece wire, the near and far receivers' timings given
+    pub(crate) fn solved(case: &StageCase, near: (f64, f64), far: (f64, f64)) -> StageResult {
         let receiver = |name: &str, (delay, slew): (f64, f64)| stage::ReceiverResult {
             name: name.into(),
             cell: "INVx3_ASAP7_75t_R".into(),
@@ -404,12 +515,18 @@ mod tests {
             title: case.title.clone(),
             corner: "tt_25c".into(),
             vdd: 0.7,
+            corner_temperature: 25.0,
             tcr: case.tcr_per_k,
             profile: case.profile.at(25.0),
             layer: "M4".into(),
             rc: crate::kit::rc::LayerRc { r_kohm_per_um: 0.02, c_ff_per_um: 0.19 },
             length_um: case.wire.length_um,
-            pieces: 11,
+            pieces: 2,
+            network: stage::WireNetwork {
+                positions: vec![0.0, 130.0, 400.0],
+                pieces: vec![stage::WirePiece { kohm: 2.6, ff: 24.7, temperature: 25.0 }, stage::WirePiece { kohm: 5.4, ff: 51.3, temperature: 25.0 }],
+                receivers: vec![1, 2],
+            },
             wire_kohm: 8.0,
             wire_ff: 76.0,
             driver: "NAND2xp5_ASAP7_75t_L".into(),
@@ -424,6 +541,33 @@ mod tests {
             seconds: 0.01,
             steps: 100,
         }
+    }
+
+    #[test]
+    fn spread_takes_the_median_and_the_largest_magnitude() {
+        assert_eq!(spread(&[3.0, -1.0, 2.0]), Some((2.0, 3.0)));
+        assert_eq!(spread(&[-4.0, 1.0, 2.0, 3.0]), Some((1.5, -4.0)));
+        assert_eq!(spread(&[3.0, -4.0]), Some((-0.5, -4.0)));
+        assert_eq!(spread(&[-4.0, 3.0]), Some((-0.5, -4.0)));
+        assert_eq!(spread(&[4.0, -4.0]), Some((0.0, 4.0)));
+        assert_eq!(spread(&[]), None);
+    }
+
+    #[test]
+    fn peer_delays_are_read_for_the_case_edge() {
+        let case = StageCase::parse("stage", crate::case::stage::tests::STAGE).unwrap();
+        let far_only = StageCase { receivers: vec![case.receivers[1].clone()], ..case };
+        let mut log = String::new();
+        for calculator in CALCULATORS {
+            let path = crate::opensta::tests::LOG.split("zephrc: path").nth(1).unwrap().split("zephrc: done").next().unwrap();
+            log.push_str(&format!("zephrc: path{}", path.replacen(" annotated ", &format!(" {calculator} "), 1)));
+        }
+        let text = crate::opensta::tests::LOG.replacen("zephrc: done\n", &format!("{log}zephrc: done\n"), 1);
+        let report = crate::opensta::parse(&text).unwrap();
+        let delays = peer_delays(&far_only, &report, true).unwrap();
+        assert_eq!(delays.len(), 3);
+        assert!(delays.iter().all(|peer| peer.delay == 262.75 && peer.point == "far"));
+        assert!(peer_delays(&far_only, &report, false).is_err());
     }
 
     #[test]

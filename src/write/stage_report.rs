@@ -10,8 +10,10 @@ fn edge(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }
 }
 
-/// The report of one solved stage, `header` naming the command and commit
-pub fn report(case: &StageCase, result: &StageResult, header: &str) -> String {
+/// The report of one stage solved for both input edges, the case's own first, `header` naming
+/// the command and commit
+pub fn report(case: &StageCase, results: &[StageResult; 2], header: &str) -> String {
+    let result = &results[0];
     let mut text = format!("# Stage {}\n\n{}. {}\n\n", result.case, result.title.trim_end_matches('.'), header);
     let driver = &case.driver;
     let side = if driver.side.is_empty() { "no side input".to_string() } else { format!("side state {}", driver.side) };
@@ -70,5 +72,69 @@ pub fn report(case: &StageCase, result: &StageResult, header: &str) -> String {
             receiver.timing.slew
         );
     }
+
+    // The opposite edge, which the SDF and slews carry too
+    let other = &results[1];
+    let _ = writeln!(
+        text,
+        "\nThe SDF and slews also carry the stage for a {} input, solved the same way. Each point's edge is then a {}.\n",
+        edge(other.input_rises),
+        edge(other.output_rises)
+    );
+    text.push_str("| point | delay (ps) | slew (ps) |\n|---|---|---|\n");
+    let _ = writeln!(text, "| driver output | {:.3} | {:.3} |", other.driver_output.delay, other.driver_output.slew);
+    for receiver in &other.receivers {
+        let _ = writeln!(text, "| {} | {:.3} | {:.3} |", receiver.name, receiver.timing.delay, receiver.timing.slew);
+    }
     text
+}
+
+/// OpenSTA's arrival at a point of the stage, the driver output's row being that of any copy
+pub fn sta_arrival(path: &crate::opensta::TimedPath, case: &StageCase, point: Option<usize>) -> anyhow::Result<f64> {
+    match point {
+        Some(index) => {
+            let receiver = &case.receivers[index];
+            Ok(path.row(&format!("{}/{}", receiver.name, receiver.pin))?.arrival)
+        }
+        None => {
+            let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
+            let pins: Vec<String> = crate::write::stage_files::driver_instances(case).iter().map(|copy| format!("{copy}/{output}")).collect();
+            match path.rows.iter().find(|row| pins.contains(&row.pin)) {
+                Some(row) => Ok(row.arrival),
+                None => anyhow::bail!("OpenSTA's {} path to {} passes no driver output", path.tag, path.receiver),
+            }
+        }
+    }
+}
+
+/// OpenSTA's own delays of the stage beside zephrc's, for both input edges
+pub fn opensta_section(case: &StageCase, results: &[StageResult; 2], report: &crate::opensta::StaReport) -> anyhow::Result<String> {
+    use crate::opensta::CALCULATORS;
+    let mut text = format!(
+        "\n## OpenSTA's delay calculators\n\nOpenSTA read the Liberty of {}, the Verilog and the SPEF that this run wrote, and timed the stage with each of its delay calculators before the SDF was read. \
+         Each difference is OpenSTA's delay less zephrc's. OpenSTA takes every cell at the temperature of the corner's Liberty, while the SPEF carries the wire at its own temperatures.\n\n",
+        results[0].corner
+    );
+    text.push_str("| input | point | zephrc (ps) |");
+    for calculator in CALCULATORS {
+        let _ = write!(text, " {calculator} (ps) | difference |");
+    }
+    text.push_str("\n|---|---|---|");
+    text.push_str(&"---|---|".repeat(CALCULATORS.len()));
+    text.push('\n');
+    for result in results {
+        let points = std::iter::once((None, "driver output".to_string(), result.driver_output.delay))
+            .chain(result.receivers.iter().enumerate().map(|(index, receiver)| (Some(index), receiver.name.clone(), receiver.timing.delay)));
+        for (point, name, mine) in points {
+            let _ = write!(text, "| {} | {name} | {mine:.3} |", edge(result.input_rises));
+            let receiver = case.receivers[point.unwrap_or(case.receivers.len() - 1)].clone();
+            for calculator in CALCULATORS {
+                let path = report.path(calculator, &format!("{}/{}", receiver.name, receiver.pin), result.input_rises)?;
+                let theirs = sta_arrival(path, case, point)?;
+                let _ = write!(text, " {theirs:.3} | {:+.3} ps ({:+.2} %) |", theirs - mine, 100.0 * (theirs - mine) / mine);
+            }
+            text.push('\n');
+        }
+    }
+    Ok(text)
 }

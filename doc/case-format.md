@@ -68,7 +68,7 @@ Section nodes of a line are named `LINE_0` (near end) to `LINE_N` (far end), and
 
 # Stage case files
 
-A stage case describes one driver arc, the wire that it drives and the receivers along that wire, with the temperature of every part. `zephrc run CASE` solves it at one corner and writes `build/cases/NAME/NAME.CORNER.report.md`, and `zephrc verify stages` runs every case of `tests/cases/stages/` through the solver and through a transistor-level ngspice deck written from the same file. Units are um, fF, ps and degrees C.
+A stage case describes one driver arc, the wire that it drives and the receivers along that wire, with the temperature of every part. `zephrc run CASE` solves it at one corner for both input edges, writes `build/cases/NAME/NAME.CORNER.report.md` with the Verilog, SPEF, SDF and slews of the stage beside it (see Files for OpenSTA below), and `zephrc verify stages` runs every case of `tests/cases/stages/` through the solver and through a transistor-level ngspice deck written from the same file. Units are um, fF, ps and degrees C.
 
 The case's name is its file name without `.toml`. It must start with a lowercase letter and hold only lowercase letters, digits and `_`, because it becomes part of the report's path and of the ngspice run folders. Run zephrc from the project's root folder, because the limits file, `variants.toml` and the models are found by paths relative to it (`--limits` and `--build` move the first and the last).
 
@@ -117,7 +117,7 @@ The case's name is its file name without `.toml`. It must start with a lowercase
 | `[wire] layer` | a layer of the platform's `setRC.tcl`, M2 to M7; M1 is refused, because the file gives it a placeholder capacitance of 1e-10 fF/um |
 | `length_um`, `sections` | the wire is cut into this many equal pi sections, at least 5 |
 | `[profile] kind` | `uniform` with `temperature_c`, `rising` or `falling` with `low_c` and `high_c`, or `corner` |
-| `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter |
+| `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter; it names the receiver's instance in the Verilog, so a Verilog keyword, `driver`, `in`, `line` or another receiver's name with `_out` is refused |
 | `cell`, `flavour`, `pin`, `side` | as for the driver, in any side state that the cell's arcs characterise |
 | `position_um` | distance from the driver along the wire, from 0 to the length |
 
@@ -132,3 +132,18 @@ The driver and receiver models at a temperature are interpolated linearly betwee
 ## Receivers
 
 The solver places each receiver as its own stage model: the arc of its pin in the side state of the case, with the pin's own input coupling at the wire and its output on 5.76 fF, the nominal load of the characterisation. In the ngspice deck each receiver is its kit cell with its other inputs at the same side state and its output on the same load.
+
+## Files for OpenSTA
+
+`zephrc run` writes these files beside the report, so that the stage can be read into OpenSTA with the Liberty of its corner. Every delay and slew is in ps, and every slew is taken from 10 to 90 % of VDD, as in zephrc's Liberty.
+
+| file | contents |
+|---|---|
+| `NAME.v` | the module `NAME`: the input port `in`, the driver (instance `driver`, or `driver_1` to `driver_N` for N copies) with its side inputs tied to `1'b0` and `1'b1`, the net `line`, and each receiver as an instance named after it, with its side inputs tied and its output on the port `RECEIVER_out` |
+| `NAME.CORNER.spef` | the net `line` as the solver builds it, each piece's resistance at its temperature (kOhm) and half of its capacitance at each end (fF); the driver pins sit at the near end, joined by 0 kOhm where there are copies, and each receiver pin at its node |
+| `NAME.CORNER.sdf` | SDF 3.0 in ps with the corner's process, voltage and temperature: an IOPATH of each driver copy and an INTERCONNECT from each copy to each receiver pin, with rising and falling outputs as the solver found them for the two input edges; the receivers' own arcs are left to the Liberty |
+| `NAME.CORNER.slews.tcl` | `set_assigned_transition` of both edges on the driver's input and output pins and on every receiver pin, after `set_units -time ps` |
+| `NAME.CORNER.sta.tcl` | the stage's settings followed by `sta/stage.tcl`, to run from the project's root with `sta -no_init -no_splash -exit FILE` |
+
+An INTERCONNECT delay is the receiver pin's delay less the driver output's, both measured from the input's 50 % crossing. The Verilog does not depend on the corner, and each of the other files does.
+
