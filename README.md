@@ -1,12 +1,12 @@
 # zephrc
 
-zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read.
+zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read, and the Verilog, SPEF, SDF and slews of each stage that OpenSTA reads.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
-You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, and the `signoff` command.
+You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, OpenSTA as `sta` on `PATH`, and the `signoff` command.
 
 Try one cell first. After the build, each of these commands takes a few seconds:
 
@@ -21,7 +21,7 @@ Run the main job on the shipped default stage case, three INVx3_R in parallel dr
 
     make stage
 
-This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`. `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
+This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`, with OpenSTA's delays of the same stage, and beside it `reversal_falling.v`, `reversal_falling.tt_25c.spef`, `.sdf`, `.slews.tcl` and `.sta.tcl`, the last of which runs the others in OpenSTA (`sta -no_init -no_splash -exit FILE`). `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
 
 Run the tests and the sign-off, as CI does:
 
@@ -51,7 +51,9 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc kit-error [--signoff DIR] [--corner C] [--pictures DIR] [--report FILE]` | signoff's `report.json` and `reference.C.csv` | histograms of the error against the kit's tables at one corner, as text and as PNG |
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
-| `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl`, `variants.toml` where a model is missing | `build/cases/NAME/NAME.C.report.md` and the same text on standard output; C is `tt_25c` unless given, and only a case whose profile is `corner` takes another |
+| `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl`, the Liberty of C, `variants.toml` where a model is missing | `build/cases/NAME/NAME.C.report.md` and the same text on standard output, with the stage's Verilog, SPEF, SDF, slews and OpenSTA script beside it; C is `tt_25c` unless given, and only a case whose profile is `corner` takes another |
+| `zephrc verify sta [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | stage cases, the models and the Liberty of each corner | figures on standard output, `report.md` and each case's files in `build/verify/sta/` (in `$SIGNOFF_DIR/sta` under signoff); the corners are `tt_25c`, `ss_100c` and `ff_0c` unless given |
+| `zephrc verify spef [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | the same | the same, in `build/verify/spef/` |
 | `zephrc verify stages [--cases DIR] [--report FILE] [-j N]` | stage cases in `tests/cases/stages/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of every point's error and the ngspice runs in `$SIGNOFF_DIR/stages`; run it through signoff, as `signoff sim signoff/zephrc.toml stages --corner tt_25c` |
 | `zephrc draw-stages [--seed N] [--folder DIR]` | nothing | the stage cases drawn with a fixed seed, as committed in `tests/cases/stages/` |
 
@@ -75,8 +77,10 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `src/case/` | case files |
 | `src/wire/` | RC ladders and coupling for the solver, thermal profiles |
 | `src/analysis/` | stages on the solver, Sakurai's closed forms |
-| `src/verify/` | comparisons with fresh ngspice runs, and the corner rows of the pending list |
-| `src/write/` | the Liberty writer, stage reports, the kit-error report, gnuplot pictures |
+| `src/verify/` | comparisons with fresh ngspice runs and with OpenSTA's readings, and the corner rows of the pending list |
+| `src/write/` | the Liberty, Verilog, SPEF and SDF writers, stage reports, the kit-error report, gnuplot pictures |
+| `src/opensta.rs` | running OpenSTA on a stage's files and reading its report |
+| `sta/` | the OpenSTA script of a stage |
 | `templates/` | SPICE deck templates |
 | `tests/first_cell.rs` | the one-cell steps of the quick start through the command line, and a comparison with the kit's own library |
 | `tests/stage_reversal.rs` | ngspice's own separation of the two profile directions of the reversal case |

@@ -178,7 +178,7 @@ The report times the solver's transient and ngspice's own transient analysis (fr
 
 ## Stages
 
-A stage is one driver arc, the distributed wire that it drives, and the receivers along that wire, each part at its own temperature. `zephrc run CASE` solves one stage case and writes its report, and `zephrc verify stages` holds every case of `tests/cases/stages/` to transistor-level ngspice, which is the specification's second gate. The stage case format is described in `doc/case-format.md`.
+A stage is one driver arc, the distributed wire that it drives, and the receivers along that wire, each part at its own temperature. `zephrc run CASE` solves one stage case and writes its report and its files for OpenSTA (see Files for OpenSTA below), and `zephrc verify stages` holds every case of `tests/cases/stages/` to transistor-level ngspice, which is the specification's second gate. The stage case format is described in `doc/case-format.md`.
 
 ### Wires and temperature
 
@@ -225,6 +225,24 @@ On the reversal pair, three INVx3_R in parallel driving 1 mm of M4 at 150, 87.5 
 ### Run time
 
 The solver's integration time and the wall time of each ngspice run were taken in the same run, `signoff sim signoff/zephrc.toml stages --corner tt_25c` on commit dfb50c0 under `taskset -c 0,1` with 2 ngspice workers (`reports/stages.md`). Over the 24 cases the solver integrated for 0.163 s and ngspice took 76.1 s, 468 times as long, and a second run of the same command gave 442. Per case the ratio lies between 52 (`corner_sl`, 6.5 ms against 0.34 s) and 1,598 (`l_rise_rising`, 8.5 ms against 13.6 s), with a median of 195. At `ss_100c` and `ff_0c` the three cases took 10 ms and 14 ms on the solver against 5.6 s and 4.6 s in ngspice. The solver's time leaves out reading the models and building the netlist, and ngspice's includes its start-up and the parsing of the kit's parasitics. Each ngspice run used one thread with a 1 ps step ceiling. Before commit dfb50c0 the solver's time also counted the reading of the models, so the CI run of 170b61e printed 2.20 s against 193.7 s, 88 times; its ngspice time was also longer than in the two later runs, for reasons that were not measured.
+
+## Files for OpenSTA
+
+`zephrc run` solves each stage for both input edges and writes, beside its report, the stage's structural Verilog, the SPEF of its wire, an SDF of its delays and a Tcl file of its slews, so that you can drop the stage into an OpenSTA script with the Liberty of its corner. `doc/case-format.md` lists the files and their names. The SPEF holds the wire exactly as the solver built it: each piece's resistance at its own temperature and half of its capacitance at either end, in kOhm and fF as its header declares. The SDF is SDF 3.0 in ps, with an IOPATH for the driver's arc and an INTERCONNECT from the driver to each receiver pin, each with the delays of the rising and the falling output kept apart. SDF has no slew, so `set_assigned_transition` sets the 10 to 90 % slew of both edges on the driver's pins and on every receiver pin. The receivers' own arcs are left to the Liberty.
+
+The file `CASE.CORNER.sta.tcl` holds the stage's settings followed by the script `sta/stage.tcl`, which reads the Liberty files of the case's flavours, the Verilog and the SPEF, sets the input slew and the 5.76 fF output loads, and reports the net's capacitance, `sta::find_elmore` to every receiver, and every path with OpenSTA's delay calculators `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`. It then reads the SDF and the slews and reports every path again. Run it from the project's root with `sta -no_init -no_splash -exit FILE`. `zephrc run` runs it, fails on any line of OpenSTA that starts with `Warning` or `Error`, and adds OpenSTA's delays to the report beside its own.
+
+### Reading the values back
+
+`zephrc verify sta` solves every stage case at `tt_25c`, `ss_100c` and `ff_0c` (those that set their own temperatures at `tt_25c` only), writes its files and runs OpenSTA on them. Any warning or error while OpenSTA reads a SPEF or SDF file fails the command and is printed with the step it came in. With the SDF and slews read, every delay and slew that OpenSTA reports at the driver output and at each receiver, for both input edges, is held to the solver's figure within the `[stages]` bound. The stage `corner_r` must have rise and fall delays more than twice that bound apart at every point, so that swapped edges cannot pass. OpenSTA's `sta::find_elmore` to each receiver is held within 1 % of a hand calculation over the case's distributed wire, which integrates r (c (L - s) + P) over the wire from the driver to the receiver, where P is the pin capacitance (from the Liberty, rise or fall) of every receiver beyond s. A SPEF resistance unit off by 1000 therefore fails, as does a wrong SDF timescale. `dmp_ceff_elmore` is not held to Elmore, because it passes the driver waveform through one pole (review finding 14). The command prints the larger of its worst readback ratio and its worst Elmore difference over 1 % as `sta`, which a spec row holds to at most 1.
+
+`zephrc verify spef` holds the wire capacitance that OpenSTA reports after `read_spef` (`report_net`) to the wire model's total, the layer's capacitance per um times the length, within the `[spef]` bound of 1 %, for every case, and prints the worst as `spef`. The planted fault `tests/faults/spef_scale.patch` writes every capacitance 1000 times too large under a header that still declares fF, and must fail `spec:spef`.
+
+Both commands are signoff benches with `no_corners`, because signoff expects a bench that runs at its corners to read signoff's netlist, and OpenSTA reads zephrc's own files instead. Each command runs the three corners itself. In `signoff sim signoff/zephrc.toml sta` on commit 028fcff, OpenSTA read 62 SPEF and SDF files of 31 stage runs with no warning, every readback delay and slew was within 0.000031 of the bound, and `sta::find_elmore` was within 0.000034 of 1 % of the hand calculation (11,374.7251 ps against 11,374.7269 ps on the far receiver of `l_rise_rising`). `signoff sim signoff/zephrc.toml spef` on the same commit gave 0.000031 of the bound.
+
+### OpenSTA beside ngspice
+
+`zephrc verify stages` also writes each case's files and runs OpenSTA on them, and its report sets each calculator's delay to every receiver beside zephrc's and ngspice's. These are reported and gate nothing. `reports/opensta_peer.md` holds the sections of the three corners from commit 028fcff. On the six points of cases at the corner's own temperature at `tt_25c`, `dmp_ceff_elmore` lies from -7.64 % to +12.25 % off ngspice with a median of -0.26 %, `arnoldi` from +1.48 % to +14.28 % with a median of +6.20 %, and zephrc within 0.07 %. `dmp_ceff_two_pole` puts no delay on the wire at all in OpenSTA 3.1.0, so its receivers arrive with the driver output. On cases that set their own temperatures, OpenSTA takes every cell at the corner's temperature, and its differences reach +108 % (`dmp_ceff_elmore` at the near receiver of `r_rise_uniform`).
 
 ## Liberty tables
 
@@ -304,4 +322,3 @@ Every part of the specification that is not built stands in `signoff/pending`. T
 
 - Noise models are stored per pin, side state and output quiet level. A case that names no side state uses the least immune one, and `verify noise` plays back every state.
 - A propagated glitch is computed by the solver through the next driver model, its distributed wire and its receivers. The propagation tables remain an exported model, and near-end and far-end heights are gated on one two-stage case.
-- The SDF, slew and SPEF values are checked after OpenSTA has read them. On one stage with clearly unequal edges, the annotated delays and slews and the SPEF-based wire delay are read back from OpenSTA and held to the solver's figures and to a hand-calculated Elmore delay, which also catches a SPEF resistance unit off by 1000.
