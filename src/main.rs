@@ -36,7 +36,7 @@ enum Command {
         #[arg(short = 'j', long, value_parser = worker_count)]
         jobs: Option<usize>,
         /// Grid step of the capacitance tables (V)
-        #[arg(long, default_value_t = 0.1)]
+        #[arg(long, default_value_t = 0.175)]
         capacitance_step: f64,
         /// Grid step of the current tables of stages with an internal node (V)
         #[arg(long, default_value_t = 0.035)]
@@ -781,6 +781,26 @@ mod tests {
             counts.push(folders.len());
         }
         assert_eq!(counts[0], counts[1]);
+    }
+
+    #[test]
+    fn dc_sweeps_start_first() {
+        let build = std::env::temp_dir().join("zephrc-job-order");
+        let cli = parse(&["--build", build.to_str().unwrap(), "characterise", "--cells", "INVx3,BUFx4f", "--flavours", "R", "-j", "2"]).unwrap();
+        let Command::Characterise { selection, jobs, .. } = cli.command else { panic!("not characterise") };
+        let kit = Kit::open(&cli.kit).unwrap();
+        let (corner, requests) = selection.plan(&cli.limits).unwrap().remove(0);
+        let runs = characterise::plan_runs(&kit, &corner, &requests, &Options::new(&cli.build, workers(jobs))).unwrap();
+        let rank = |name: &str| match name.rsplit('_').next().unwrap().trim_end_matches(char::is_numeric) {
+            "dc" | "dcnode" => 0,
+            "ac" | "acnode" => 1,
+            "cin" | "cv" => 2,
+            other => panic!("unknown run {other}"),
+        };
+        let ranks: Vec<usize> = runs.jobs.iter().map(|job| rank(&job.name)).collect();
+        println!("{:?}", runs.jobs.iter().map(|job| job.name.as_str()).collect::<Vec<_>>());
+        assert!(ranks.windows(2).all(|pair| pair[0] <= pair[1]), "{ranks:?}");
+        assert!(ranks.contains(&0) && ranks.contains(&1) && ranks.contains(&2));
     }
 
     #[test]

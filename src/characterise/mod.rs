@@ -49,7 +49,7 @@ impl Options {
             build: build.to_path_buf(),
             workers,
             current_step: 0.01,
-            capacitance_step: 0.1,
+            capacitance_step: 0.175,
             node_current_step: 0.035,
             node_capacitance_step: 0.175,
             node_margin: 0.25,
@@ -169,7 +169,7 @@ pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Opt
 
     // plan jobs, with decks that start from rest for transients whose operating point ngspice cannot find
     let mut plans = Vec::new();
-    let mut jobs = Vec::new();
+    let (mut sweeps, mut small_signal, mut transients) = (Vec::new(), Vec::new(), Vec::new());
     let mut from_rest = BTreeMap::new();
     for request in requests {
         let cell = request.cell();
@@ -205,22 +205,22 @@ pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Opt
             if let Some((exposed, path, node)) = nodes.get(tag) {
                 let with_node = DeckBase { netlist: exposed, netlist_path: path, node: Some(node), ..base };
                 for (chunk, inputs) in split_even(&node_current_axes[0], options.workers).iter().enumerate() {
-                    jobs.push(Job {
+                    sweeps.push(Job {
                         name: format!("{cell}_{tag}_dcnode{chunk}"),
                         deck: with_node.dc_node_deck(pin, side, inputs, &node_current_axes, options)?,
                     });
                 }
                 for (chunk, inputs) in split_even(&node_capacitance_axes[0], options.workers).iter().enumerate() {
-                    jobs.push(Job {
+                    small_signal.push(Job {
                         name: format!("{cell}_{tag}_acnode{chunk}"),
                         deck: with_node.ac_node_deck(pin, side, inputs, &node_capacitance_axes, options)?,
                     });
                 }
                 continue;
             }
-            jobs.push(Job { name: format!("{cell}_{tag}_dc"), deck: base.dc_deck(pin, side, &current_grid, options)? });
+            sweeps.push(Job { name: format!("{cell}_{tag}_dc"), deck: base.dc_deck(pin, side, &current_grid, options)? });
             for (chunk, inputs) in split_even(&capacitance_grid, options.workers).iter().enumerate() {
-                jobs.push(Job {
+                small_signal.push(Job {
                     name: format!("{cell}_{tag}_ac{chunk}"),
                     deck: base.ac_deck(pin, side, inputs, &capacitance_grid, options)?,
                 });
@@ -233,13 +233,16 @@ pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Opt
                 .map(|(_, side, _)| side.clone())
                 .with_context(|| format!("{cell} pin {pin} has no arc"))?;
             let (cin, cv) = (format!("{cell}_{pin}_cin"), format!("{cell}_{pin}_cv"));
-            jobs.push(Job { name: cin.clone(), deck: base.input_deck(&pin, &side, options, Start::OperatingPoint)? });
-            jobs.push(Job { name: cv.clone(), deck: base.cv_deck(&pin, &side, &current_grid, options, Start::OperatingPoint)? });
+            transients.push(Job { name: cin.clone(), deck: base.input_deck(&pin, &side, options, Start::OperatingPoint)? });
+            transients.push(Job { name: cv.clone(), deck: base.cv_deck(&pin, &side, &current_grid, options, Start::OperatingPoint)? });
             from_rest.insert(cin, base.input_deck(&pin, &side, options, Start::Rest)?);
             from_rest.insert(cv, base.cv_deck(&pin, &side, &current_grid, options, Start::Rest)?);
         }
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
+
+    // Start the DC sweeps, the longest runs, first, so that no worker is left with one at the end
+    let jobs: Vec<Job> = sweeps.into_iter().chain(small_signal).chain(transients).collect();
     Ok(Runs {
         pool: Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers),
         batch: format!("characterise_{}", corner.name),

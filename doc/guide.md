@@ -22,15 +22,15 @@ Four kinds of run are made for a cell whose arcs have single-node models. The DC
 | run | template | result |
 |---|---|---|
 | nested DC sweep of input and output sources | `templates/dc_current.sp` | I(Vin, Vout) on a 10 mV grid, in mA |
-| small-signal AC at 1 GHz at every DC point | `templates/ac_capacitance.sp` | Miller capacitance Cm and output capacitance Co on a 100 mV grid, in fF |
+| small-signal AC at 1 GHz at every DC point | `templates/ac_capacitance.sp` | Miller capacitance Cm and output capacitance Co on a 175 mV grid, in fF |
 | transient with a 20 ps input edge and a 5.76 fF load | `templates/input_capacitance.sp` | rise and fall input capacitance as charge over swing |
 | transient with the input ramping past both rails at the same rate, the same load | `templates/receiver_cv.sp` | the pin's C(V) for a rising and a falling input, per input pin |
 
 All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches drive nodes past the rails. The AC points of one arc are split over the workers.
 
-The 100 mV step of the capacitance tables is the coarsest that was tried. Libraries written from 100 mV tables differ from those written from 25 mV tables by at most 0.024 of the arc bound (0.06 ps on a 50.3 ps fall transition of INVx3_ASAP7_75t_R), over every table entry of the three INVx3 libraries at `tt_25c` (measured with `zephrc characterise --capacitance-step 0.1` and `0.025`, each followed by `zephrc liberty`, on commit 9c596f4).
+The capacitance tables are on a 175 mV grid, the step of the coupling tables of stages with an internal node. The step was 100 mV until CI's characterisation had to fit 9 minutes on 2 cores, and the AC runs were a quarter of its ngspice time. With 175 mV, `zephrc verify arcs` at 5, 20, 80 and 240 ps and 0.72, 2.88, 11.52 and 46.08 fF finds a worst share of the bound of 0.56 over the 48 arcs of INVx3, NAND2xp5 and AOI21xp5 in R, L and SL at `tt_25c`, against 0.59 with 100 mV. The arc that moved most is AOI21xp5_R pin A2 rising, from 0.43 to 0.54. The libraries of the two steps differ by at most 0.126 of the bound (AOI21xp5_R `cell_fall` B at 240 ps and 0.72 fF), and the AC runs of `tt_75c` took 17 s of ngspice time on 2 workers against 42 s (`zephrc characterise --capacitance-step 0.175`, `zephrc liberty`, `zephrc verify arcs` and `zephrc compare-libraries` on commit 4879855). An earlier comparison found libraries from 100 mV and 25 mV tables within 0.024 of the bound over the three INVx3 libraries at `tt_25c` (commit 9c596f4).
 
-Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %.
+Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.3 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %. A 0.2 ps ceiling followed, and 0.3 ps keeps every charge within 0.02 % of a run with a 0.05 ps ceiling and each half-swing charge within 0.07 %, in a third to a half of the time (INVx3_R, NAND2xp5_L and AOI21xp5_SL at `tt_75c`, ngspice on the decks of commit 4879855 with the ceiling changed). A 0.4 ps ceiling read an ideal 1.5 fF capacitor's half-swing charge as 1.4976 fF, past the test's 0.002 fF.
 
 ## Corners
 
@@ -112,7 +112,7 @@ The single-node figures are from `reports/arcs_single_node_tt_25c.md` (`zephrc c
 
 Single-node models of the two-stage cells could not be built. The nested DC sweep of BUFx4f_R with only its input and output forced fell back to ngspice's transient operating point and had written no row after 23 minutes, when it was stopped. The single-node model of XOR2xp5_R pin A with !B drove the solver's output to 1.098 V, past the 1.05 V top of its table, at a 5 ps slew into 0.72 fF. Both were seen while this method was being built, before commit 06694e8.
 
-The current tables of a stage with an internal node are on a 35 mV grid and its coupling tables on a 175 mV grid, against 10 mV and 100 mV for single-node tables, because a three-axis table costs the cube of its points. The steps were chosen on MAJIxp5_R, whose arcs with a node come closest to the bound. The table gives the worst share of the bound over its arcs with a node, from `zephrc characterise --cells MAJIxp5 --flavours R` with the two steps and then `zephrc verify arcs`, and the ngspice time of the characterisation. The runs shared the machine with other work, so the times are rough.
+The current tables of a stage with an internal node are on a 35 mV grid and its coupling tables on a 175 mV grid, against 10 mV and 175 mV for single-node tables, because a three-axis table costs the cube of its points. The steps were chosen on MAJIxp5_R, whose arcs with a node come closest to the bound. The table gives the worst share of the bound over its arcs with a node, from `zephrc characterise --cells MAJIxp5 --flavours R` with the two steps and then `zephrc verify arcs`, and the ngspice time of the characterisation. The runs shared the machine with other work, so the times are rough.
 
 | current step (mV) | coupling step (mV) | worst share of the bound | ngspice time (s) |
 |---|---|---|---|

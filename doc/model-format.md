@@ -66,7 +66,7 @@ Units are those of the kit's Liberty: V, mA, fF, ps, um2 and degrees C.
 | | `output_capacitance` | capacitance from output to ground (fF), same indices |
 | | `input_input_capacitance`, `input_output_capacitance` | the input's own row (fF), same indices: its coupling to itself, which is negative, and to the output |
 
-Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2` (for three indices, one row per pair of `index_1` and `index_2`, each over `index_3`). The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 100 mV grid (see the user guide for the measurement behind that step).
+Every table carries its own indices. Values run row by row over `index_1`, each row over `index_2` (for three indices, one row per pair of `index_1` and `index_2`, each over `index_3`). The tables reach VDD/2 beyond each rail. The current table is on a 10 mV grid. The capacitance tables are on a 175 mV grid (see the user guide for the measurement behind that step).
 
 The output current into the load is I(Vin, Vout) + Cm dVin/dt - (Cm + Co) dVout/dt, where I is `dc_current`, Cm is `miller_capacitance` and Co is `output_capacitance`. The capacitive current into the input is Cii dVin/dt + Cio dVout/dt, where Cii is `input_input_capacitance` and Cio is `input_output_capacitance`, each Im(i) / w of the input source with a 1 V AC drive on the input and then on the output. A transistor's capacitances are not reciprocal, so Cio differs from the Miller capacitance seen from the output. The solver uses the input row only where the input is a node of the network, as in a receiver on a wire, and never where an ideal source drives the input.
 
