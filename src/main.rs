@@ -238,6 +238,19 @@ impl Bench {
 }
 
 /// Worker count of `-j`, at least one
+/// Options of the OpenSTA bench `name`, whose run folder is NAME under signoff's or the build folder's
+fn sta_options(build: &std::path::Path, limits: &std::path::Path, name: &str, cases: PathBuf, corners: Vec<String>, bench: &Bench) -> zephrc::verify::sta::StaOptions {
+    zephrc::verify::sta::StaOptions {
+        cases,
+        gates: bench.gates.clone(),
+        limits: limits.to_path_buf(),
+        build: build.to_path_buf(),
+        output: bench.folder(name, build.join("verify").join(name)),
+        workers: workers(bench.jobs),
+        corners,
+    }
+}
+
 fn worker_count(text: &str) -> Result<usize, String> {
     match text.parse::<usize>() {
         Ok(0) => Err("the worker count must be at least 1".into()),
@@ -660,16 +673,8 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Verify { what: Verify::Sta { cases, corners, bench } } => {
             use zephrc::verify::sta;
-            let output = bench.folder("sta", cli.build.join("verify").join("sta"));
-            let options = sta::StaOptions {
-                cases,
-                gates: bench.gates.clone(),
-                limits: cli.limits.clone(),
-                build: cli.build.clone(),
-                output: output.clone(),
-                workers: workers(bench.jobs),
-                corners,
-            };
+            let options = sta_options(&cli.build, &cli.limits, "sta", cases, corners, &bench);
+            let output = options.output.clone();
             let made = provenance(&command_line());
             let summary = sta::verify_sta(&options, &Kit::open(&cli.kit)?, &made)?;
             bench.write(&output, &sta::sta_report(&summary, &made)?)?;
@@ -678,16 +683,8 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Verify { what: Verify::Spef { cases, corners, bench } } => {
             use zephrc::verify::sta;
-            let output = bench.folder("spef", cli.build.join("verify").join("spef"));
-            let options = sta::StaOptions {
-                cases,
-                gates: bench.gates.clone(),
-                limits: cli.limits.clone(),
-                build: cli.build.clone(),
-                output: output.clone(),
-                workers: workers(bench.jobs),
-                corners: corners.clone(),
-            };
+            let options = sta_options(&cli.build, &cli.limits, "spef", cases, corners.clone(), &bench);
+            let output = options.output.clone();
             let made = provenance(&command_line());
             let checks = sta::verify_spef(&options, &Kit::open(&cli.kit)?, &made)?;
             bench.write(&output, &sta::spef_report(&corners, &checks, &made)?)?;

@@ -658,6 +658,45 @@ mod tests {
     }
 
     #[test]
+    fn libraries_of_each_flavour_are_found_or_named() {
+        // The test stage holds cells in L, R and SL
+        let case = StageCase::parse("stage", STAGE).unwrap();
+        let build = std::env::temp_dir().join("zephrc-stage-libraries");
+        let _ = std::fs::remove_dir_all(&build);
+        let folder = build.join("lib").join("tt_25c");
+        std::fs::create_dir_all(&folder).unwrap();
+        for flavour in ["L", "R"] {
+            std::fs::write(folder.join(format!("zephrc_{flavour}_tt_25c.lib")), "").unwrap();
+        }
+        let error = libraries(&build, &case, "tt_25c").unwrap_err().to_string();
+        assert!(error.contains("zephrc_SL_tt_25c.lib is not written") && error.contains("--flavours SL"), "{error}");
+        std::fs::write(folder.join("zephrc_SL_tt_25c.lib"), "").unwrap();
+        let found = libraries(&build, &case, "tt_25c").unwrap();
+        let names: Vec<String> = found.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert_eq!(names, ["zephrc_L_tt_25c.lib", "zephrc_R_tt_25c.lib", "zephrc_SL_tt_25c.lib"]);
+    }
+
+    #[test]
+    fn network_cuts_at_regions_and_receivers() {
+        // 400 um in 8 sections with receivers at 130 and 400 um and boundaries at 133.3 and 266.7 um
+        let case = StageCase::parse("stage", STAGE).unwrap();
+        let rc = LayerRc { r_kohm_per_um: 0.02, c_ff_per_um: 0.2 };
+        let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
+        let network = network(&case, &corner, rc).unwrap();
+        assert_eq!(network.positions.len(), network.pieces.len() + 1);
+        assert_eq!(network.positions[network.receivers[0]], 130.0);
+        assert_eq!(network.positions[network.receivers[1]], 400.0);
+        assert!((network.total_ff() - 80.0).abs() < 1e-9);
+        assert!((network.node_capacitances().iter().sum::<f64>() - 80.0).abs() < 1e-9);
+
+        // 133.3 um at 25 C, 133.3 um at 87.5 C and 133.3 um at 150 C with a TCR of 0.0039
+        let expected = 0.02 * 400.0 / 3.0 * (1.0 + (1.0 + 0.0039 * 62.5) + (1.0 + 0.0039 * 125.0));
+        assert!((network.total_kohm() - expected).abs() < 1e-9, "{} {expected}", network.total_kohm());
+        let last = network.pieces.last().unwrap();
+        assert_eq!(last.temperature, 150.0);
+    }
+
+    #[test]
     fn missing_models_are_named_with_the_commands_that_build_them() {
         let folder = std::env::temp_dir().join("zephrc-stage-missing");
         let _ = std::fs::remove_dir_all(&folder);
