@@ -583,6 +583,15 @@ mod tests {
         }
         assert!((timed.report.wire_ff - 400.0 * 0.2).abs() < 1e-4, "{}", timed.report.wire_ff);
 
+        // An Elmore delay 1.01 % off the hand calculation is past the bound, and 0.99 % is inside it
+        let hand = elmore_checks(&timed, &corner()).unwrap()[0].hand;
+        for (share, past) in [(1.0101, true), (0.9901, false)] {
+            let mut shifted = timed_in_opensta(&folder, None).unwrap();
+            shifted.report.elmore.iter_mut().filter(|elmore| elmore.rises).take(1).for_each(|elmore| elmore.ps = share * hand);
+            let ratio = elmore_checks(&shifted, &corner()).unwrap()[0].ratio;
+            assert_eq!(ratio > 1.0, past, "{share}: {ratio}");
+        }
+
         // A wrong timescale and swapped edges fail the readback
         let _ = std::fs::remove_dir_all(&folder);
         let slow = timed_in_opensta(&folder, Some(("sdf", "(TIMESCALE 1ps)", "(TIMESCALE 1ns)"))).unwrap();
