@@ -16,8 +16,8 @@ cload out 0 {{load}}f
 {{side_sources}}
 x1 {{ports}} {{cell}}
 
-* A 0.3 ps step ceiling keeps each charge within 0.02 % of a run with a 0.05 ps ceiling.
-.tran {{step}}p {{run_stop}}p 0 0.3p{{uic}}
+* A 0.3 ps ceiling sent BUFx4f_R at ss_100c into 14,301 rejected steps and 203 s, against 8 s at 0.2 ps.
+.tran {{step}}p {{run_stop}}p 0 0.2p{{uic}}
 .meas tran qrise integ i(vin) from={{settle}}p to={{fall_start}}p
 .meas tran qfall integ i(vin) from={{fall_start}}p to={{stop}}p
 * the first half of each edge's swing, before the output moves: 0 to VDD/2 rising, VDD to VDD/2 falling

@@ -30,7 +30,7 @@ All tables run from -VDD/2 to 1.5 VDD in both axes, because coupled glitches dri
 
 The capacitance tables are on a 175 mV grid, the step of the coupling tables of stages with an internal node. The step was 100 mV until CI's characterisation had to fit 9 minutes on 2 cores, and the AC runs were a quarter of its ngspice time. With 175 mV, `zephrc verify arcs` at 5, 20, 80 and 240 ps and 0.72, 2.88, 11.52 and 46.08 fF finds a worst share of the bound of 0.56 over the 48 arcs of INVx3, NAND2xp5 and AOI21xp5 in R, L and SL at `tt_25c`, against 0.59 with 100 mV. The arc that moved most is AOI21xp5_R pin A2 rising, from 0.43 to 0.54. The libraries of the two steps differ by at most 0.126 of the bound (AOI21xp5_R `cell_fall` B at 240 ps and 0.72 fF), and the AC runs of `tt_75c` took 17 s of ngspice time on 2 workers against 42 s (`zephrc characterise --capacitance-step 0.175`, `zephrc liberty`, `zephrc verify arcs` and `zephrc compare-libraries` on commit 4879855). An earlier comparison found libraries from 100 mV and 25 mV tables within 0.024 of the bound over the three INVx3 libraries at `tt_25c` (commit 9c596f4).
 
-Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.3 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %. A 0.2 ps ceiling followed, and 0.3 ps keeps every charge within 0.02 % of a run with a 0.05 ps ceiling and each half-swing charge within 0.07 %, in a third to a half of the time (INVx3_R, NAND2xp5_L and AOI21xp5_SL at `tt_75c`, ngspice on the decks of commit 4879855 with the ceiling changed). A 0.4 ps ceiling read an ideal 1.5 fF capacitor's half-swing charge as 1.4976 fF, past the test's 0.002 fF.
+Every transient deck starts from its DC operating point. At `ff_0c`, ngspice finds none for BUFx4f_R with its input low ("Timestep too small; initial timepoint: trouble with node out" on the input-capacitance run), and `.nodeset`, gmin stepping and source stepping do not help. `.options rshunt` found it there at 1e10 and 1e12 Ohm, but lost it at 1e12 Ohm for the same cell at `tt_25c`, so it was dropped. Each transient deck therefore has a twin that starts from rest, with the supply ramped up over 10 ps and `uic`, and a run whose log says that no operating point was found is made again, once, from its twin. The progress line says "from rest", and the first log stays in the run folder as `first_attempt.log`. A start from rest is kept for that failure only, because a stack node settles slowly from rest: NAND2xp5_R pin A at `tt_25c` draws 0.342 fC on its rising edge from the operating point, and 0.328, 0.337, 0.339 and 0.341 fC after 0.1, 1, 5 and 20 ns from rest. A test runs BUFx4f_R at `ff_0c`, where its input-capacitance run starts from rest, and shows that the batch fails without the twin. Each transient also runs past its last measure, to a stop time off its step grid, because the input-capacitance runs of BUFx4f_SL at `ff_0c` and BUFx4f_L at `tt_75c` aborted exactly at stop times of 900 and 1000 ps with `.tran 0.1p STOP 0 0.2p`. The input-capacitance run's largest step is 0.2 ps. Its first deck forced 0.1 ps steps over the whole run, which cost 40 to 85 s for BUFx4f and moved the charge by less than 0.02 %. A 0.3 ps ceiling was tried to save CI time. It kept the charges of INVx3_R, NAND2xp5_L and AOI21xp5_SL at `tt_75c` within 0.02 % of a run with a 0.05 ps ceiling in half the time, but BUFx4f_R at `ss_100c` then took 203 s, with 44,959 accepted and 14,301 rejected time points, against 8.3 s with 6,002 and 413 at 0.2 ps, so the ceiling stayed at 0.2 ps (ngspice on the decks of commit fa8c4de with the ceiling changed). A 0.4 ps ceiling also read an ideal 1.5 fF capacitor's half-swing charge as 1.4976 fF, past the test's 0.002 fF.
 
 ## Corners
 
@@ -265,7 +265,7 @@ The full library, every cell in every flavour at all eight corners (144 cells), 
 | `ss_100c` | 3.13 | 3.83 | 2.97 | 2.49 | 0.46, AOI21xp5_R delay A1 to Y rising, between grid points |
 | `ff_0c` | 1.64 | 1.88 | 1.56 | 1.49 | 0.25, AOI21xp5_R slew B to Y falling |
 
-The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs. The CI sample holds fewer cells, so its medians are taken over fewer entries, and `zephrc kit-error` prints the count beside each: 2.18 % over 10,400 entries at `tt_25c`, 2.91 % over 9,828 at `ss_100c` and 1.70 % over 9,828 at `ff_0c` (the timed CI run on commit 386e543 below).
+The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs. The CI sample holds fewer cells, so its medians are taken over fewer entries, and `zephrc kit-error` prints the count beside each: 2.19 % over 10,400 entries at `tt_25c`, 2.91 % over 9,828 at `ss_100c` and 1.71 % over 9,828 at `ff_0c` (the timed CI run on commit f4e98b4 below, with the 175 mV capacitance grid).
 
 ## Cost
 
@@ -315,7 +315,7 @@ The CI sample was timed by `.ci/run` on a clean clone of commit f4e98b4 with an 
 | histograms | 1 | |
 | total | 1,543 | 60 |
 
-The characterisation misses its 9-minute line on this machine by 75 s, and the library checks with their two faults take about 4.8 minutes against 4. The characterisation made 1,203 s of ngspice time, and 862 s of it were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes (AOI21xp5 alone took 797 s, of which its five arcs' DC sweeps in three flavours at eight corners are most). An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid and the 0.3 ps input-capacitance ceiling cut the AC runs of a corner from about 42 s to 17 s of ngspice time and the input-capacitance runs by about a third. The same work took different times from corner to corner in this run (112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`), and two earlier CI runs with the same characterisation code (commits e56135e and 3cd6a2d) characterised in 785 and 652 s, so the machine's own speed moves these lines too. Each fault's copy is built afresh with `cargo build --release`, which took 114 s of each pair's time.
+The characterisation misses its 9-minute line on this machine by 75 s, and the library checks with their two faults take about 4.8 minutes against 4. The characterisation made 1,203 s of ngspice time, and 862 s of it were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes (AOI21xp5 alone took 797 s, 620 s of it in the DC sweeps of its five arcs in three flavours at eight corners). An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work took different times from corner to corner in this run (112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`), and two earlier CI runs with the same characterisation code (commits e56135e and 3cd6a2d) characterised in 785 and 652 s, so the machine's own speed moves these lines too. Each fault's copy is built afresh with `cargo build --release`, which took 114 s of each pair's time.
 
 ## Parts not built yet
 
