@@ -781,7 +781,7 @@ mod tests {
     }
 
     #[test]
-    fn dc_sweeps_start_first() {
+    fn transients_start_first_and_ac_runs_end() {
         let build = std::env::temp_dir().join("zephrc-job-order");
         let cli = parse(&["--build", build.to_str().unwrap(), "characterise", "--cells", "INVx3,BUFx4f", "--flavours", "R", "-j", "2"]).unwrap();
         let Command::Characterise { selection, jobs, .. } = cli.command else { panic!("not characterise") };
@@ -789,9 +789,9 @@ mod tests {
         let (corner, requests) = selection.plan(&cli.limits).unwrap().remove(0);
         let runs = characterise::plan_runs(&kit, &corner, &requests, &Options::new(&cli.build, workers(jobs))).unwrap();
         let rank = |name: &str| match name.rsplit('_').next().unwrap().trim_end_matches(char::is_numeric) {
-            "dc" | "dcnode" => 0,
-            "ac" | "acnode" => 1,
-            "cin" | "cv" => 2,
+            "cin" | "cv" => 0,
+            "dc" | "dcnode" => 1,
+            "ac" | "acnode" => 2,
             other => panic!("unknown run {other}"),
         };
         let ranks: Vec<usize> = runs.jobs.iter().map(|job| rank(&job.name)).collect();

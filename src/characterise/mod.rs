@@ -241,8 +241,10 @@ pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Opt
         plans.push(Plan { cell, netlist, netlist_path, arcs, nodes });
     }
 
-    // Start the DC sweeps, the longest runs, first, so that no worker is left with one at the end
-    let jobs: Vec<Job> = sweeps.into_iter().chain(small_signal).chain(transients).collect();
+    // Start the transients, whose step control can run away on a cell (BUFx4f_L's input run at
+    // ff_0c took 359 s), then the DC sweeps, and end on the short AC runs, so that no worker is
+    // left alone with a long run at the end
+    let jobs: Vec<Job> = transients.into_iter().chain(sweeps).chain(small_signal).collect();
     Ok(Runs {
         pool: Pool::new(&options.build.join("runs"), &kit.osdi(), options.workers),
         batch: format!("characterise_{}", corner.name),

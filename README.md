@@ -29,7 +29,7 @@ Run the tests and the sign-off, as CI does:
 
 `make check` runs `cargo test`, builds the models and libraries afresh, runs `signoff run signoff/zephrc.toml` whole, draws the error against the kit's tables at `tt_25c`, `ss_100c` and `ff_0c` from signoff's report into `build/kit_error_ci_CORNER.md` and `build/histograms/ci/`, measures the interpolation in temperature of INVx3, and prints `signoff/pending`. It fails when the tests, the sign-off or the interpolation limit fail. The sign-off runs `zephrc verify rc` as one of its benches and plants the faults under `tests/faults/` in copies of the project. Each phase prints its wall time as it ends, as a line `phase NAME: SECONDS s`, with one line per corner for the characterisation, and `make check` ends with all of them and the total, which are also kept in `build/phases.log`.
 
-XOR2xp5 and MAJIxp5, BUFx4f in L and SL, and BUFx4f away from `tt_25c` are left out of the CI sample, because their node tables do not fit CI's budget on 2 cores. The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 37 minutes, its Liberty step 3 minutes and its sign-off 2.5 minutes on 7 workers here (`make library` on commit 53dd03c; the user guide gives the runs).
+XOR2xp5 and MAJIxp5, BUFx4f in L and SL, and BUFx4f away from `tt_25c` are left out of the CI sample, because their node tables do not fit CI's budget on 2 cores. The full library, every cell at every corner, is its own run, `make library`, which signs off with `-D variant=full` and writes `reports/library_full.md`. Its characterisation took 39 minutes, its Liberty step 3 minutes and its sign-off 5 minutes on 7 workers here (the steps of `make library` on commit 7232106; the user guide gives the runs).
 
 ## Sign-off
 

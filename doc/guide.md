@@ -252,18 +252,18 @@ Timing senses and edges are derived from the cell's logic function, never declar
 
 ## Measured accuracy
 
-The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. The verdict was SIGNOFF PASS: `liberty` 464 of 464 items, `logic` 144 of 144, `arcs` 2,592 of 2,592 and `reference` 3 of 3, with every planted fault caught. No cell, arc or corner was left out. The latest run, whose models carry the input rows of the stage receivers, gave the same verdict and the same figures below, with the stage bench and the `profile_reversed` fault added (`make library` started on commit 83aad16, as `reports/library_full.md` records).
+The full library, every cell in every flavour at all eight corners (144 cells), was signed off with `signoff run signoff/zephrc.toml -D variant=full`, and `zephrc library-report` read the run into `reports/library_full.md`, which names the commits. signoff re-simulates each table at one grid point and one point between grid points, with the kit's netlist and a straight ramp, and it compares each delay with the slowest side state. The verdict was SIGNOFF PASS: `liberty` 464 of 464 items, `logic` 144 of 144, `arcs` 2,592 of 2,592 and `reference` 3 of 3, with every planted fault caught. No cell, arc or corner was left out. The latest run, with the capacitance tables on the 175 mV grid, the STA and SPEF benches and the `spef_scale` fault, gave the same verdict with every one of the four faults caught, and the figures below (the steps of `make library` on commit 7232106, as `reports/library_full.md` records). Against the run before it on the 100 mV grid, the worst arc item moved by at most 0.01 of the bound at any corner and the medians by at most 0.01 %.
 
 | corner | kit median (%) | R (%) | L (%) | SL (%) | worst arc item, share of the bound |
 |---|---|---|---|---|---|
 | `tt_25c` | 2.18 | 2.57 | 2.02 | 1.85 | 0.26, MAJIxp5_R slew B to Y rising, between grid points |
-| `tt_50c` | | | | | 0.41, MAJIxp5_R slew A to Y falling, between grid points |
+| `tt_50c` | | | | | 0.42, MAJIxp5_R slew A to Y falling, between grid points |
 | `tt_75c` | | | | | 0.32, XOR2xp5_R slew A to Y rising |
 | `tt_100c` | | | | | 0.31, XOR2xp5_R delay A to Y falling, between grid points |
 | `tt_125c` | | | | | 0.30, INVx3_L slew A to Y falling, between grid points |
 | `tt_150c` (extrapolated) | | | | | 0.27, XOR2xp5_R delay A to Y falling, between grid points |
-| `ss_100c` | 3.13 | 3.83 | 2.97 | 2.49 | 0.46, AOI21xp5_R delay A1 to Y rising, between grid points |
-| `ff_0c` | 1.64 | 1.88 | 1.56 | 1.49 | 0.25, AOI21xp5_R slew B to Y falling |
+| `ss_100c` | 3.13 | 3.82 | 2.97 | 2.48 | 0.47, AOI21xp5_R delay A1 to Y rising, between grid points |
+| `ff_0c` | 1.64 | 1.88 | 1.57 | 1.50 | 0.26, AOI21xp5_R slew B to Y falling |
 
 The kit ships tables at `tt_25c`, `ss_100c` and `ff_0c` only, so the medians stand at those three. `make library` draws the histograms of each corner and flavour into `build/histograms/full/`, and `make check` those of the CI sample into `build/histograms/ci/`. The earlier sign-off of the 18 cells at `tt_25c` alone (commit ba65c17, `reports/kit_error_tt_25c.md`) gave a median of 2.18 % over 20,832 entries. The delay and slew tables of that corner are the same today; only the input capacitances moved with the new start of the transient runs. The CI sample holds fewer cells, so its medians are taken over fewer entries, and `zephrc kit-error` prints the count beside each: 2.19 % over 10,400 entries at `tt_25c`, 2.91 % over 9,828 at `ss_100c` and 1.71 % over 9,828 at `ff_0c` (the timed CI run on commit f4e98b4 below, with the 175 mV capacitance grid).
 
@@ -284,7 +284,7 @@ The characterisation cost of a corner is its runs times their measured ngspice t
 
 The node sweeps are split once per worker, so the run count follows the workers. `ff_0c` still costs most, because its 0.77 V supply gives its axes more points and its DC sweeps converge more slowly.
 
-The full library run, `make library` with 7 workers on commit 53dd03c on an otherwise quiet machine, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve. The latest run, with 6 workers under `taskset -c 2-7` beside a CI run on the other two cores, took 2,979 s: 2,533 s to characterise, 232 s for the tables and 212 s for signoff with the stage bench and three planted faults.
+The full library run, `make library` with 7 workers on commit 53dd03c on an otherwise quiet machine, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve. A run with 6 workers under `taskset -c 2-7` beside a CI run on the other two cores took 2,979 s: 2,533 s to characterise, 232 s for the tables and 212 s for signoff with the stage bench and three planted faults. The latest, with 7 workers on commit 7232106 and the 175 mV capacitance grid, took 2,364 s to characterise (13,869 s of ngspice time), 162 s for the tables and 298 s for signoff with the STA and SPEF benches and four planted faults. Its input-capacitance run of BUFx4f_L at `ff_0c` took 359 s alone at the end of that corner's batch, so the transients now start first.
 
 | corner | runs | ngspice time (s) | wall time (s) |
 |---|---|---|---|
