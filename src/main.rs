@@ -171,23 +171,15 @@ enum Verify {
     },
     /// Every stage's SPEF and SDF read by OpenSTA, its annotated values and Elmore delays read back, as a signoff bench
     Sta {
-        /// Folder of stage case files
-        #[arg(long, default_value = "tests/cases/stages")]
-        cases: PathBuf,
-        /// Corners to run the cases at, comma separated
-        #[arg(long, value_delimiter = ',', default_value = "tt_25c,ss_100c,ff_0c")]
-        corners: Vec<String>,
+        #[command(flatten)]
+        stages: StageCorners,
         #[command(flatten)]
         bench: Bench,
     },
     /// Every stage's SPEF capacitance as OpenSTA reads it against the wire model, as a signoff bench
     Spef {
-        /// Folder of stage case files
-        #[arg(long, default_value = "tests/cases/stages")]
-        cases: PathBuf,
-        /// Corners to run the cases at, comma separated
-        #[arg(long, value_delimiter = ',', default_value = "tt_25c,ss_100c,ff_0c")]
-        corners: Vec<String>,
+        #[command(flatten)]
+        stages: StageCorners,
         #[command(flatten)]
         bench: Bench,
     },
@@ -199,6 +191,17 @@ enum Verify {
         #[command(flatten)]
         bench: Bench,
     },
+}
+
+/// The stage cases of an OpenSTA bench and the corners it runs them at
+#[derive(clap::Args)]
+struct StageCorners {
+    /// Folder of stage case files
+    #[arg(long, default_value = "tests/cases/stages")]
+    cases: PathBuf,
+    /// Corners to run the cases at, comma separated
+    #[arg(long, value_delimiter = ',', default_value = "tt_25c,ss_100c,ff_0c")]
+    corners: Vec<String>,
 }
 
 /// Options of a verify command that signoff runs as a bench
@@ -239,7 +242,8 @@ impl Bench {
 
 /// Worker count of `-j`, at least one
 /// Options of the OpenSTA bench `name`, whose run folder is NAME under signoff's or the build folder's
-fn sta_options(build: &std::path::Path, limits: &std::path::Path, name: &str, cases: PathBuf, corners: Vec<String>, bench: &Bench) -> zephrc::verify::sta::StaOptions {
+fn sta_options(build: &std::path::Path, limits: &std::path::Path, name: &str, stages: StageCorners, bench: &Bench) -> zephrc::verify::sta::StaOptions {
+    let StageCorners { cases, corners } = stages;
     zephrc::verify::sta::StaOptions {
         cases,
         gates: bench.gates.clone(),
@@ -671,9 +675,9 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", stages::figures(&summary)?);
             Ok(())
         }
-        Command::Verify { what: Verify::Sta { cases, corners, bench } } => {
+        Command::Verify { what: Verify::Sta { stages, bench } } => {
             use zephrc::verify::sta;
-            let options = sta_options(&cli.build, &cli.limits, "sta", cases, corners, &bench);
+            let options = sta_options(&cli.build, &cli.limits, "sta", stages, &bench);
             let output = options.output.clone();
             let made = provenance(&command_line());
             let summary = sta::verify_sta(&options, &Kit::open(&cli.kit)?, &made)?;
@@ -681,13 +685,13 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", sta::sta_figures(&summary)?);
             Ok(())
         }
-        Command::Verify { what: Verify::Spef { cases, corners, bench } } => {
+        Command::Verify { what: Verify::Spef { stages, bench } } => {
             use zephrc::verify::sta;
-            let options = sta_options(&cli.build, &cli.limits, "spef", cases, corners.clone(), &bench);
+            let options = sta_options(&cli.build, &cli.limits, "spef", stages, &bench);
             let output = options.output.clone();
             let made = provenance(&command_line());
             let checks = sta::verify_spef(&options, &Kit::open(&cli.kit)?, &made)?;
-            bench.write(&output, &sta::spef_report(&corners, &checks, &made)?)?;
+            bench.write(&output, &sta::spef_report(&options.corners, &checks, &made)?)?;
             print!("{}", sta::spef_figures(&checks)?);
             Ok(())
         }

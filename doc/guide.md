@@ -297,25 +297,25 @@ The full library run, `make library` with 7 workers on commit 53dd03c on an othe
 | `ss_100c` | 609 | 1,460 | 217 |
 | `ff_0c` | 609 | 2,974 | 522 |
 
-The CI sample was timed by `.ci/run` on a clean clone of commit f4e98b4 with an empty HOME, under `taskset -c 0,1`, on an otherwise quiet machine. Each line below is a phase time that `make check` printed, beside its line of the architecture's 2-core budget. signoff runs its library checks and the `spec` check side by side and then the planted faults two at a time, so the lines inside the signoff phase are quoted from the check times that signoff printed and from the times of the files in each fault's folder.
+The CI sample was timed by `.ci/run` on a clean clone of commit 32e5445 with an empty HOME, under `taskset -c 0,1`, on an otherwise quiet machine. Each line below is a phase time that `make check` printed, beside its line of the architecture's 2-core budget. signoff runs its library checks and the `spec` check side by side and then the planted faults two at a time, so the lines inside the signoff phase are quoted from the check times that signoff printed and from the times of the files in each fault's folder.
 
 | phase | wall time (s) | budget (min) |
 |---|---|---|
-| install, release build and tests | 0, 139 and 115 | 5 |
-| characterise `tt_25c` (114 runs, 195 s of ngspice time) | 100 | |
-| characterise each other corner (108 runs, 112 to 178 s of ngspice time) | 58 to 91 | |
-| characterise, all eight corners | 615 | 9, exceeded |
-| liberty | 120 | 3 with the temperature check |
-| temperature (INVx3 at three temperatures and the comparison) | 35 | |
-| signoff, in all | 518 | |
-| of which the library checks (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) beside the `spec` check | 160 | 4 with the next line |
-| of which the faults `aoi21_sense` and `coupling_to_ground`, side by side | 129 | |
-| of which the `spec` check, running the RC, stage, STA and SPEF benches | 142, beside the library checks | 16 for the benches |
-| of which the faults `profile_reversed` and `spef_scale`, side by side | 205 | 9 for the bench faults |
+| install, release build and tests | 0, 130 and 112 | 5 |
+| characterise `tt_25c` | 88 | |
+| characterise each other corner | 55 to 81 | |
+| characterise, all eight corners (1,069 s of ngspice time) | 546 | 9, exceeded by 6 s |
+| liberty | 96 | 3 with the temperature check |
+| temperature (INVx3 at three temperatures and the comparison) | 27 | |
+| signoff, in all | 425 | |
+| of which the library checks (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) beside the `spec` check | 126 | 4 with the next line |
+| of which the faults `aoi21_sense` and `coupling_to_ground`, side by side | 116 | |
+| of which the `spec` check, running the RC, stage, STA and SPEF benches | 108, beside the library checks | 16 for the benches |
+| of which the faults `profile_reversed` and `spef_scale`, side by side | 170 | 9 for the bench faults |
 | histograms | 1 | |
-| total | 1,543 | 60 |
+| total | 1,337 | 60 |
 
-The characterisation misses its 9-minute line on this machine by 75 s, and the library checks with their two faults take about 4.8 minutes against 4. The characterisation made 1,203 s of ngspice time, and 862 s of it were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes (AOI21xp5 alone took 797 s, 620 s of it in the DC sweeps of its five arcs in three flavours at eight corners). An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work took different times from corner to corner in this run (112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`), and two earlier CI runs with the same characterisation code (commits e56135e and 3cd6a2d) characterised in 785 and 652 s, so the machine's own speed moves these lines too. Each fault's copy is built afresh with `cargo build --release`, which took 114 s of each pair's time.
+The characterisation missed its 9-minute line on this machine by 6 s in that run, and by 75 s in the run of commit f4e98b4 before it, with the same ngspice work but for the input-capacitance ceiling (615 s, 1,203 s of ngspice time). The library checks with their two faults took 242 s against 4 minutes. Of the characterisation's 1,069 s of ngspice time, 737 s were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes, and AOI21xp5's five arcs in three flavours at eight corners hold most of them. An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work takes different times from corner to corner and from run to run on this machine (in the run of f4e98b4, 112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`, and two earlier CI runs with the same characterisation code, on commits e56135e and 3cd6a2d, characterised in 785 and 652 s), so the machine's own speed moves these lines by as much as they are missed. Each fault's copy is built afresh with `cargo build --release`, which takes most of the first pair's time.
 
 ## Parts not built yet
 
