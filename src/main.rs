@@ -559,9 +559,7 @@ fn run(cli: Cli) -> Result<()> {
             // Write the stage's files and time them in OpenSTA
             let folder = cli.build.join("cases").join(&case.name);
             let libraries = stage::libraries(&cli.build, &case, &corner.name)?;
-            let date = zephrc::write::utc_date();
-            let version = format!("zephrc {}", env!("CARGO_PKG_VERSION"));
-            let files_provenance = stage_files::Provenance { text: &made, date: &date, version: &version };
+            let files_provenance = stage_files::Provenance::new(&made);
             let files = stage_files::write_all(&folder, &case, &results, &corner, &libraries, &files_provenance)?;
             let timed = zephrc::opensta::run(&files.sta, std::path::Path::new("."))?;
             text.push_str(&zephrc::write::stage_report::opensta_section(&case, &results, &timed)?);

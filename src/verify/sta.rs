@@ -15,7 +15,7 @@ use crate::model::syntax;
 use crate::opensta::{self, ANNOTATED, StaReport};
 use crate::wire::profile;
 use crate::write::stage_files::{self, Provenance, StageFiles};
-use crate::write::stage_report::sta_arrival;
+use crate::write::stage_report::driver_row;
 
 /// The stage whose rise and fall delays differ clearly, so that swapped edges show in its readback
 pub const READBACK_CASE: &str = "corner_r";
@@ -69,9 +69,7 @@ pub fn time_cases(options: &StaOptions, corners: &[Corner], corner: &Corner, kit
     // Solve each case and write its files
     let setup = RcSetup::read(&kit.rc_setup()?)?;
     let mut models = Models::new(&options.build, corners, corner);
-    let date = crate::write::utc_date();
-    let version = format!("zephrc {}", env!("CARGO_PKG_VERSION"));
-    let stamp = Provenance { text: provenance, date: &date, version: &version };
+    let stamp = Provenance::new(provenance);
     let mut prepared = Vec::new();
     for case in cases {
         let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}", case.name))?;
@@ -122,17 +120,12 @@ fn worst<T>(items: &[T], ratio: impl Fn(&T) -> f64) -> Option<&T> {
 pub fn readback(timed: &TimedCase, delay: Bound, slew: Bound) -> Result<Vec<Readback>> {
     let corner = &timed.results[0].corner;
     let case = &timed.case;
-    let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
     let mut values = Vec::new();
     for result in &timed.results {
         for (index, receiver) in case.receivers.iter().enumerate() {
             let pin = format!("{}/{}", receiver.name, receiver.pin);
             let path = timed.report.path(ANNOTATED, &pin, result.input_rises)?;
-            let driver_row = path
-                .rows
-                .iter()
-                .find(|row| row.pin.ends_with(&format!("/{output}")) && row.pin.starts_with("driver"))
-                .with_context(|| format!("OpenSTA's path to {pin} passes no driver output"))?;
+            let driver_row = driver_row(path, case)?;
             let receiver_row = path.row(&pin)?;
             for row in [driver_row, receiver_row] {
                 ensure!(
@@ -159,7 +152,7 @@ pub fn readback(timed: &TimedCase, delay: Bound, slew: Bound) -> Result<Vec<Read
                 })
             };
             if index == 0 {
-                compare(&driver_row.pin, "delay", delay, result.driver_output.delay, sta_arrival(path, case, None)?);
+                compare(&driver_row.pin, "delay", delay, result.driver_output.delay, driver_row.arrival);
                 compare(&driver_row.pin, "slew", slew, result.driver_output.slew, driver_row.slew);
             }
             compare(&pin, "delay", delay, timing.delay, receiver_row.arrival);
@@ -553,7 +546,7 @@ mod tests {
             result.network = network.clone();
         }
         let libraries = vec![std::fs::canonicalize("lib/ci/zephrc_R_tt_25c.lib")?];
-        let made = Provenance { text: "test", date: "2026-12-21", version: "zephrc" };
+        let made = Provenance { text: "test".into(), date: "2026-12-21".into(), version: "zephrc".into() };
         let files = stage_files::write_all(folder, &case, &results, &corner(), &libraries, &made)?;
         if let Some((kind, from, to)) = edit {
             let path = if kind == "sdf" { &files.sdf } else { &files.spef };

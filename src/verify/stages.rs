@@ -240,9 +240,7 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit, prov
     // Solve each case and write its deck
     let setup = RcSetup::read(&kit.rc_setup()?)?;
     let mut models = Models::new(&options.build, &corners, &corner);
-    let date = crate::write::utc_date();
-    let version = format!("zephrc {}", env!("CARGO_PKG_VERSION"));
-    let stamp = Provenance { text: provenance, date: &date, version: &version };
+    let stamp = Provenance::new(provenance);
     let mut solved = Vec::new();
     let mut scripts = Vec::new();
     let mut jobs = Vec::new();

@@ -112,15 +112,22 @@ pub fn spef_net(case: &StageCase, result: &StageResult) -> Result<SpefNet> {
 }
 
 /// What every file of a stage shares
-pub struct Provenance<'a> {
+pub struct Provenance {
     /// A sentence that names the command and commit
-    pub text: &'a str,
-    pub date: &'a str,
-    pub version: &'a str,
+    pub text: String,
+    pub date: String,
+    pub version: String,
+}
+
+impl Provenance {
+    /// Today's date and zephrc's version beside `text`
+    pub fn new(text: &str) -> Provenance {
+        Provenance { text: text.to_string(), date: super::utc_date(), version: format!("zephrc {}", env!("CARGO_PKG_VERSION")) }
+    }
 }
 
 pub fn spef(case: &StageCase, result: &StageResult, provenance: &Provenance) -> Result<String> {
-    let header = SpefHeader { design: &case.name, date: provenance.date, version: provenance.version, provenance: provenance.text };
+    let header = SpefHeader { design: &case.name, date: &provenance.date, version: &provenance.version, provenance: &provenance.text };
     spef::write(&header, &[spef_net(case, result)?])
 }
 
@@ -147,8 +154,8 @@ pub fn sdf(case: &StageCase, both: &BothEdges, corner: &Corner, provenance: &Pro
         .collect();
     let file = SdfFile {
         design: &case.name,
-        date: provenance.date,
-        version: provenance.version,
+        date: &provenance.date,
+        version: &provenance.version,
         process: &corner.process,
         voltage: corner.vdd,
         temperature: corner.temp,
@@ -169,7 +176,7 @@ pub fn slews(case: &StageCase, both: &BothEdges, provenance: &Provenance) -> Res
     for (index, receiver) in case.receivers.iter().enumerate() {
         pins.push((format!("{}/{}", receiver.name, receiver.pin), both.edges(|result| result.receivers[index].timing.slew)));
     }
-    sdf::slews(&pins, provenance.text)
+    sdf::slews(&pins, &provenance.text)
 }
 
 /// Paths of a stage's files in its folder at one corner
@@ -238,7 +245,7 @@ pub fn write_all(
     let both = BothEdges::new(results)?;
     let files = StageFiles::new(folder, &case.name, &corner.name);
     let texts = [
-        (&files.verilog, verilog(case, provenance.text)?),
+        (&files.verilog, verilog(case, &provenance.text)?),
         (&files.spef, spef(case, &results[0], provenance)?),
         (&files.sdf, sdf(case, &both, corner, provenance)?),
         (&files.slews, slews(case, &both, provenance)?),
@@ -275,7 +282,9 @@ pub(crate) mod tests {
         StageCase::parse("stage", crate::case::stage::tests::STAGE).unwrap()
     }
 
-    const MADE: Provenance = Provenance { text: "test", date: "2026-12-21", version: "zephrc 0.1.0" };
+    fn made() -> Provenance {
+        Provenance { text: "test".into(), date: "2026-12-21".into(), version: "zephrc 0.1.0".into() }
+    }
 
     #[test]
     fn verilog_ties_each_side_input() {
@@ -299,7 +308,7 @@ endmodule
     fn spef_holds_the_solver_wire() {
         // Pieces of 2.6 kOhm and 24.7 fF, and 5.4 kOhm and 51.3 fF, half of each at either end
         let results = both(&case());
-        let text = spef(&case(), &results[0], &MADE).unwrap();
+        let text = spef(&case(), &results[0], &made()).unwrap();
         let body = text.split_once("*L_UNIT 1 HENRY\n").unwrap().1;
         let expected = "
 *D_NET line 76
@@ -327,12 +336,12 @@ endmodule
         for order in [[0, 1], [1, 0]] {
             let pair = [results[order[0]].clone(), results[order[1]].clone()];
             let edges = BothEdges::new(&pair).unwrap();
-            let text = sdf(&case, &edges, &corner(), &MADE).unwrap();
+            let text = sdf(&case, &edges, &corner(), &made()).unwrap();
             assert!(text.contains("(INTERCONNECT driver/Y near/B (17.0000:17.0000:17.0000) (16.9000:16.9000:16.9000))"), "{text}");
             assert!(text.contains("(INTERCONNECT driver/Y far/A (62.0000:62.0000:62.0000) (58.6000:58.6000:58.6000))"), "{text}");
             assert!(text.contains("(CELLTYPE \"NAND2xp5_ASAP7_75t_L\")\n    (INSTANCE driver)"), "{text}");
             assert!(text.contains("(IOPATH A Y (18.0000:18.0000:18.0000) (15.0000:15.0000:15.0000))"), "{text}");
-            let slews = slews(&case, &edges, &MADE).unwrap();
+            let slews = slews(&case, &edges, &made()).unwrap();
             let expected = "# test
 set_units -time ps
 set_assigned_transition -rise 27.3000 [get_pins {driver/A}]
@@ -356,10 +365,10 @@ set_assigned_transition -fall 58.5000 [get_pins {far/A}]
         let results = both(&case);
         let text = verilog(&case, "test").unwrap();
         assert!(text.contains("driver_1 (.A(in), .B(1'b1), .Y(line));\n  NAND2xp5_ASAP7_75t_L driver_2 (.A(in)"), "{text}");
-        let text = spef(&case, &results[0], &MADE).unwrap();
+        let text = spef(&case, &results[0], &made()).unwrap();
         assert!(text.contains("*I driver_1:Y O\n*I driver_2:Y O\n"), "{text}");
         assert!(text.contains("3 driver_1:Y driver_2:Y 0\n*END"), "{text}");
-        let text = sdf(&case, &BothEdges::new(&results).unwrap(), &corner(), &MADE).unwrap();
+        let text = sdf(&case, &BothEdges::new(&results).unwrap(), &corner(), &made()).unwrap();
         assert!(text.contains("(INTERCONNECT driver_2/Y far/A (62.0000:62.0000:62.0000) (58.6000:58.6000:58.6000))"), "{text}");
         assert!(text.contains("(INSTANCE driver_2)"), "{text}");
     }

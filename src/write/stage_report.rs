@@ -89,21 +89,24 @@ pub fn report(case: &StageCase, results: &[StageResult; 2], header: &str) -> Str
     text
 }
 
-/// OpenSTA's arrival at a point of the stage, the driver output's row being that of any copy
+/// The row of a path at the driver's output, that of whichever copy the path passes
+pub fn driver_row<'a>(path: &'a crate::opensta::TimedPath, case: &StageCase) -> anyhow::Result<&'a crate::opensta::Row> {
+    let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
+    let pins: Vec<String> = crate::write::stage_files::driver_instances(case).iter().map(|copy| format!("{copy}/{output}")).collect();
+    match path.rows.iter().find(|row| pins.contains(&row.pin)) {
+        Some(row) => Ok(row),
+        None => anyhow::bail!("OpenSTA's {} path to {} passes no driver output", path.tag, path.receiver),
+    }
+}
+
+/// OpenSTA's arrival at a point of the stage: receiver `point`, or the driver output for None
 pub fn sta_arrival(path: &crate::opensta::TimedPath, case: &StageCase, point: Option<usize>) -> anyhow::Result<f64> {
     match point {
         Some(index) => {
             let receiver = &case.receivers[index];
             Ok(path.row(&format!("{}/{}", receiver.name, receiver.pin))?.arrival)
         }
-        None => {
-            let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
-            let pins: Vec<String> = crate::write::stage_files::driver_instances(case).iter().map(|copy| format!("{copy}/{output}")).collect();
-            match path.rows.iter().find(|row| pins.contains(&row.pin)) {
-                Some(row) => Ok(row.arrival),
-                None => anyhow::bail!("OpenSTA's {} path to {} passes no driver output", path.tag, path.receiver),
-            }
-        }
+        None => Ok(driver_row(path, case)?.arrival),
     }
 }
 
