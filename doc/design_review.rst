@@ -28,7 +28,7 @@ First review
    * - 3
      - A 10 mV grid with an AC solve at every point costs hours for the full library, and three-axis tables at that grid reach gigabytes.
      - high
-     - The current table stays on 10 mV. The capacitance tables use 175 mV, at which ``zephrc verify arcs`` finds a worst share of the bound of 0.56 over the 48 single-node arcs of the CI sample at ``tt_25c``, against 0.59 with 100 mV. CI builds a fixed sample.
+     - The current table stays on 10 mV. The capacitance tables use 175 mV, at which ``zephrc verify arcs`` on commit 4879855 found a worst share of the bound of 0.56 over the 48 single-node arcs of the CI sample at ``tt_25c``, against 0.59 with 100 mV (the user guide gives the runs). CI builds a fixed sample.
      - ``.ci/run``; the cost and grid measurements in the user guide; ``unbuilt:full_library``
    * - 4
      - The immunity bisection called a bracket that never flips an error, although a full-VDD glitch on an INVx3_R receiver at 92 fF and 40 ps reaches only 0.635 V. The bracket top was also fixed at 0.7 V.

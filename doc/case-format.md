@@ -117,7 +117,7 @@ The case's name is its file name without `.toml`. It must start with a lowercase
 | `[wire] layer` | a layer of the platform's `setRC.tcl`, M2 to M7; M1 is refused, because the file gives it a placeholder capacitance of 1e-10 fF/um |
 | `length_um`, `sections` | the wire is cut into this many equal pi sections, at least 5 |
 | `[profile] kind` | `uniform` with `temperature_c`, `rising` or `falling` with `low_c` and `high_c`, or `corner` |
-| `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter; it names the receiver's instance in the Verilog, so a Verilog keyword, `driver`, `in`, `line` or another receiver's name with `_out` is refused |
+| `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter; it names the receiver's instance in the Verilog, so a Verilog keyword, `driver`, `driver_N` where the driver has copies, `in`, `line` or another receiver's name with `_out` is refused |
 | `cell`, `flavour`, `pin`, `side` | as for the driver, in any side state that the cell's arcs characterise |
 | `position_um` | distance from the driver along the wire, from 0 to the length |
 
