@@ -20,7 +20,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: release models models-stale stage test signoff histograms temperature check phases-start phases-end library clean
+.PHONY: release models models-stale stage test signoff histograms temperature check phases-start phases-end library line-study bench clean
 
 # the shipped default stage case of the main job
 CASE ?= tests/cases/stages/reversal_falling.toml
@@ -99,6 +99,16 @@ library: phases-start
 	    --built-by "\`make library\` with $(JOBS) workers" || status=1; \
 	$(MAKE) --no-print-directory phases-end; \
 	exit $$status
+
+# the thermal study of repeated lines, outside CI: 1 to 10 mm of M4 with INVx3_R at four profiles,
+# solved and run in ngspice, its report in reports/line_study.md; it takes about an hour on 8 cores
+line-study: models
+	$(call timed,line study,signoff sim signoff/line_study.toml line_study --corner tt_25c)
+
+# the solver's speed on one core: a 10 mm repeated line of M4, then RC ladders of 200 to 2000 sections
+bench: models
+	$(call timed,line bench,taskset -c 0 $(ZEPHRC) run tests/cases/line_study/m4_10mm_uniform_25c.toml > /dev/null)
+	$(call timed,ladder bench,taskset -c 0 $(CARGO) bench --bench ladder)
 
 clean:
 	rm -rf build

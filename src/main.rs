@@ -93,9 +93,9 @@ enum Command {
         /// Library interpolated at those points
         other: PathBuf,
     },
-    /// Solve one stage case and write its report under the build folder's cases/CASE/
+    /// Solve one stage or line case and write its report under the build folder's cases/CASE/
     Run {
-        /// Stage case file (tests/cases/stages/NAME.toml)
+        /// Stage or line case file (tests/cases/stages/NAME.toml, tests/cases/lines/NAME.toml)
         case: PathBuf,
         /// Corner of a `corner` profile (tt_25c by default); a profile that sets its own temperatures runs at tt_25c only
         #[arg(long)]
@@ -180,6 +180,14 @@ enum Verify {
     Spef {
         #[command(flatten)]
         stages: StageCorners,
+        #[command(flatten)]
+        bench: Bench,
+    },
+    /// Repeated line cases on the solver against transistor-level ngspice, as a signoff bench
+    Lines {
+        /// Folder of line case files
+        #[arg(long, default_value = "tests/cases/lines")]
+        cases: PathBuf,
         #[command(flatten)]
         bench: Bench,
     },
@@ -377,6 +385,44 @@ fn phase(build: &std::path::Path, name: &str, elapsed: std::time::Duration) -> R
 }
 
 /// This run's command line, starting with "zephrc"
+/// Solves a line case for both input edges and writes its report
+fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path::Path, corner: Option<&str>) -> Result<()> {
+    let (build, limits, kit) = paths;
+    use zephrc::analysis::{line, stage};
+    use zephrc::case::line::LineCase;
+    let case = LineCase::read(path)?;
+    let within = || format!("line case {}", path.display());
+    let corners = corner::read_corners(limits)?;
+    let corner = stage::case_corner(&case.profile, corner, &corners).with_context(within)?;
+    let setup = zephrc::kit::rc::RcSetup::read(&Kit::open(kit)?.rc_setup()?)?;
+    let rc = setup.layer(&case.wire.layer).with_context(|| format!("line case {}, [wire] layer", path.display()))?;
+
+    // Name every model the case lacks before solving
+    let mut models = stage::Models::new(build, &corners, &corner);
+    let placements = line::placements(&case, &corner)?;
+    let missing = models.missing(&placements).with_context(within)?;
+    if !missing.is_empty() {
+        let ci = variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners)?;
+        anyhow::bail!("{}: {}", within(), stage::missing_models(build, &missing, &ci));
+    }
+
+    let results = line::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
+    for result in &results {
+        eprintln!(
+            "  {} input: {} stages, {:.2} ps to the far end, {} time points in {:.3} s",
+            if result.input_rises { "rise" } else { "fall" },
+            result.stages.len(),
+            result.delay,
+            result.steps,
+            result.seconds
+        );
+    }
+    let text = zephrc::write::line_report::report(&case, &results, &provenance(&command_line()));
+    let folder = build.join("cases").join(&case.name);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    emit(&text, Some(folder.join(stage::report_name(&case.name, &corner.name))))
+}
+
 fn command_line() -> String {
     std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
 }
@@ -536,10 +582,14 @@ fn run(cli: Cli) -> Result<()> {
             use zephrc::analysis::stage;
             use zephrc::case::stage::StageCase;
             use zephrc::write::stage_files;
+            let (_, text) = zephrc::case::read_named(&path, "case")?;
+            if zephrc::case::line::is_line(&text).with_context(|| format!("case {}", path.display()))? {
+                return run_line((&cli.build, &cli.limits, &cli.kit), &path, corner.as_deref());
+            }
             let case = StageCase::read(&path)?;
             let within = || format!("stage case {}", path.display());
             let corners = corner::read_corners(&cli.limits)?;
-            let corner = stage::case_corner(&case, corner.as_deref(), &corners).with_context(within)?;
+            let corner = stage::case_corner(&case.profile, corner.as_deref(), &corners).with_context(within)?;
             let setup = zephrc::kit::rc::RcSetup::read(&Kit::open(&cli.kit)?.rc_setup()?)?;
             let rc = setup.layer(&case.wire.layer).with_context(|| format!("stage case {}, [wire] layer", path.display()))?;
 
@@ -671,6 +721,25 @@ fn run(cli: Cli) -> Result<()> {
             let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
             bench.write(&output, &stages::report(&summary, &header)?)?;
             print!("{}", stages::figures(&summary)?);
+            Ok(())
+        }
+        Command::Verify { what: Verify::Lines { cases, bench } } => {
+            use zephrc::verify::{lines, stages};
+            let signoff = stages::Signoff::from_env()?;
+            let output = bench.folder("lines", cli.build.join("verify").join("lines").join(&signoff.corner));
+            let options = lines::LinesOptions {
+                cases: cases.clone(),
+                gates: bench.gates.clone(),
+                limits: cli.limits.clone(),
+                build: cli.build.clone(),
+                output: output.clone(),
+                workers: workers(bench.jobs),
+            };
+            let summary = lines::verify_lines(&options, &signoff, &Kit::open(&cli.kit)?)?;
+            lines::check_complete(&summary, &cases)?;
+            let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
+            bench.write(&output, &lines::report(&summary, &header)?)?;
+            print!("{}", lines::figures(&summary)?);
             Ok(())
         }
         Command::Verify { what: Verify::Sta { stages, bench } } => {

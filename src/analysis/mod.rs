@@ -1,4 +1,5 @@
 //! Analyses beside the solver
 
+pub mod line;
 pub mod sakurai;
 pub mod stage;

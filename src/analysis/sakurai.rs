@@ -67,6 +67,41 @@ pub fn coupled_delay_fit() -> Result<LinearFit> {
     fit_line(coupled_delay, FIT_RANGE.0, FIT_RANGE.1)
 }
 
+/// Sakurai's repeater constants (Interconnection from Design Perspective, the repeater slide)
+pub const P1: f64 = 0.377;
+pub const P2: f64 = 0.693;
+
+/// Sakurai's optimal repeaters for one line, and the whole numbers a line is built with
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sizing {
+    /// Repeater output resistance (kOhm) and input capacitance (fF) of one cell
+    pub r0: f64,
+    pub c0: f64,
+    /// Whole wire at 25 C (kOhm, fF)
+    pub r_int: f64,
+    pub c_int: f64,
+    pub h_opt: f64,
+    pub k_opt: f64,
+    /// Delay of the optimally repeated line (ps)
+    pub delay_opt: f64,
+    /// Cells in parallel in each repeater, round(h_opt) and at least one
+    pub copies: usize,
+    /// Repeaters along the line, round(k_opt) and at least one
+    pub repeaters: usize,
+}
+
+/// Sakurai's h_opt, k_opt and Delay_opt, and the rounded copies and repeater count
+pub fn sizing(r0: f64, c0: f64, r_int: f64, c_int: f64) -> Result<Sizing> {
+    for (name, value) in [("R0", r0), ("C0", c0), ("R_int", r_int), ("C_int", c_int)] {
+        ensure!(value.is_finite() && value > 0.0, "{name} {value} is not positive and finite");
+    }
+    let h_opt = (r0 * c_int / (r_int * c0)).sqrt();
+    let k_opt = (P1 / P2).sqrt() * (r_int * c_int / (r0 * c0)).sqrt();
+    let delay_opt = 2.0 * ((P1 * P2).sqrt() + P2) * (r_int * c_int * r0 * c0).sqrt();
+    let whole = |value: f64| (value.round() as usize).max(1);
+    Ok(Sizing { r0, c0, r_int, c_int, h_opt, k_opt, delay_opt, copies: whole(h_opt), repeaters: whole(k_opt) })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -100,5 +135,26 @@ mod tests {
         assert!((fit.slope - 1.67859).abs() < 2e-4, "{fit:?}");
         assert!((fit.intercept - 0.18757).abs() < 2e-4, "{fit:?}");
         assert!((SLIDE_FIT.at(2.0) - 3.63).abs() < 1e-12);
+    }
+
+    #[test]
+    fn repeater_formulas_at_one_point() {
+        // By hand: h = sqrt(1.66 * 189.4 / (20.31 * 1.72)) = 3.00002,
+        // k = sqrt(0.377 / 0.693) sqrt(20.31 * 189.4 / (1.66 * 1.72)) = 27.0726,
+        // Delay = 2 (sqrt(0.377 * 0.693) + 0.693) sqrt(20.31 * 189.4 * 1.66 * 1.72) = 252.388 ps
+        let sized = sizing(1.66, 1.72, 20.31, 189.4).unwrap();
+        println!("{sized:?}");
+        assert!((sized.h_opt - 3.00002).abs() < 1e-5);
+        assert!((sized.k_opt - 27.0726).abs() < 1e-4);
+        assert!((sized.delay_opt - 252.388).abs() < 1e-3);
+        assert_eq!((sized.copies, sized.repeaters), (3, 27));
+
+        // A line too short for one repeater still gets one, of one cell
+        let short = sizing(1.0, 100.0, 0.01, 0.1).unwrap();
+        assert!(short.k_opt < 0.5 && short.h_opt < 0.5, "{short:?}");
+        assert_eq!((short.copies, short.repeaters), (1, 1));
+        assert!(sizing(0.0, 1.0, 1.0, 1.0).is_err());
+        assert!(sizing(1.0, f64::NAN, 1.0, 1.0).is_err());
+        assert!(sizing(1.0, 1.0, -1.0, 1.0).is_err());
     }
 }

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Arc;
 use std::time::Instant;
 
-use crate::case::stage::{CellPin, Edge, INPUT_START_PS, PROFILE_CORNER, RECEIVER_LOAD_FF, StageCase};
+use crate::case::stage::{CellPin, Edge, INPUT_START_PS, PROFILE_CORNER, ProfileSpec, RECEIVER_LOAD_FF, StageCase};
 use crate::catalogue::corner::Corner;
 use crate::catalogue::logic::Expr;
 use crate::characterise::model_path;
@@ -123,17 +123,17 @@ pub fn placements(case: &StageCase, corner: &Corner) -> Result<Vec<Placement>> {
 /// is. A profile that sets its own temperatures runs on the TT models, with tt_25c's process and
 /// supply, and any other corner is refused, because its report would carry that corner's name
 /// over tt_25c's figures.
-pub fn case_corner(case: &StageCase, named: Option<&str>, corners: &[Corner]) -> Result<Corner> {
+pub fn case_corner(profile: &ProfileSpec, named: Option<&str>, corners: &[Corner]) -> Result<Corner> {
     let name = named.unwrap_or(PROFILE_CORNER);
     let Some(corner) = corners.iter().find(|corner| corner.name == name).cloned() else {
         bail!("corner {name} is not in the limits file ({})", corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "));
     };
-    if !case.profile.runs_at(&corner.name) {
+    if !profile.runs_at(&corner.name) {
         let others: Vec<&str> = corners.iter().filter(|other| other.process != "tt").map(|other| other.name.as_str()).collect();
         bail!(
             "[profile]: the case's {} profile sets every temperature, so it runs on the TT models with the process and supply of {PROFILE_CORNER}, \
              and --corner {name} is refused; a profile of kind \"corner\" runs at the corner named, such as {}",
-            case.profile.kind(),
+            profile.kind(),
             others.join(" or ")
         );
     }
@@ -262,7 +262,7 @@ impl NodeStageModel for Parallel<Arc<NodeTables>> {
 }
 
 /// Places `copies` of one arc's stage between `input` and `output`, with `name` for an internal node.
-fn place(circuit: &mut Circuit, model: &CellModel, pin: &CellPin, input: NodeId, output: NodeId, copies: f64, name: &str) -> Result<()> {
+pub(crate) fn place(circuit: &mut Circuit, model: &CellModel, pin: &CellPin, input: NodeId, output: NodeId, copies: f64, name: &str) -> Result<()> {
     let wanted: BTreeSet<_> = pin.side_state()?.into_iter().collect();
     let arc = model
         .arcs
@@ -642,19 +642,19 @@ mod tests {
         let slow = Corner { name: "ss_100c".into(), process: "ss".into(), vdd: 0.63, temp: 100.0, unlike_kit: None };
         let corners = [corner(25.0), corner(100.0), slow];
         let rising = inverter_case("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", 100.0);
-        assert_eq!(case_corner(&rising, None, &corners).unwrap().name, "tt_25c");
-        assert_eq!(case_corner(&rising, Some("tt_25c"), &corners).unwrap().name, "tt_25c");
+        assert_eq!(case_corner(&rising.profile, None, &corners).unwrap().name, "tt_25c");
+        assert_eq!(case_corner(&rising.profile, Some("tt_25c"), &corners).unwrap().name, "tt_25c");
         for refused in ["tt_100c", "ss_100c"] {
-            let error = case_corner(&rising, Some(refused), &corners).unwrap_err().to_string();
+            let error = case_corner(&rising.profile, Some(refused), &corners).unwrap_err().to_string();
             println!("{refused}: {error}");
             assert!(error.contains("runs on the TT models"), "{error}");
             assert!(error.contains(&format!("--corner {refused} is refused")), "{error}");
             assert!(error.contains("such as ss_100c"), "{error}");
         }
         let at_corner = inverter_case("kind = \"corner\"", 100.0);
-        assert_eq!(case_corner(&at_corner, Some("ss_100c"), &corners).unwrap().name, "ss_100c");
-        assert_eq!(case_corner(&at_corner, None, &corners).unwrap().name, "tt_25c");
-        assert!(case_corner(&at_corner, Some("xx_1c"), &corners).unwrap_err().to_string().contains("not in the limits file"));
+        assert_eq!(case_corner(&at_corner.profile, Some("ss_100c"), &corners).unwrap().name, "ss_100c");
+        assert_eq!(case_corner(&at_corner.profile, None, &corners).unwrap().name, "tt_25c");
+        assert!(case_corner(&at_corner.profile, Some("xx_1c"), &corners).unwrap_err().to_string().contains("not in the limits file"));
     }
 
     #[test]

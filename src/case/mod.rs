@@ -2,6 +2,7 @@
 
 pub mod rc;
 pub mod draw;
+pub mod line;
 pub mod stage;
 
 use anyhow::{Context, Result, ensure};

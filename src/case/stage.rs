@@ -71,7 +71,7 @@ impl CellPin {
     }
 
     /// Checks the cell and pin, and that the side state is one that the cell's arcs characterise
-    fn check(&self, what: &str) -> Result<()> {
+    pub(crate) fn check(&self, what: &str) -> Result<()> {
         let kind = cells::find(&self.cell).with_context(|| what.to_string())?;
         self.flavour().with_context(|| what.to_string())?;
         let Some((_, states)) = kind.arcs.iter().find(|(pin, _)| *pin == self.pin) else {

@@ -16,6 +16,10 @@ pub enum Waveform {
     },
     /// Piecewise-linear corners in strictly increasing time, held flat outside.
     Pwl(Vec<(f64, f64)>),
+    /// Samples of a waveform that an earlier run solved, interpolated as `Pwl` is. Only its two
+    /// ends are breakpoints, because a backward-Euler restart at every sample would damp and
+    /// slow the run that it drives.
+    Sampled(Vec<(f64, f64)>),
     /// Symmetric pulse rising from `base` at `start` to `base + height` and back.
     Triangle {
         start: f64,
@@ -44,7 +48,7 @@ impl Waveform {
                     from + (to - from) * (t - start) / duration
                 }
             }
-            Waveform::Pwl(points) => {
+            Waveform::Pwl(points) | Waveform::Sampled(points) => {
                 let after = points.partition_point(|point| point.0 <= t);
                 if after == 0 {
                     return points[0].1;
@@ -81,6 +85,11 @@ impl Waveform {
                 start, duration, ..
             } => vec![*start, start + duration],
             Waveform::Pwl(points) => points.iter().map(|point| point.0).collect(),
+            Waveform::Sampled(points) => match (points.first(), points.last()) {
+                (Some(first), Some(last)) if last.0 > first.0 => vec![first.0, last.0],
+                (Some(first), _) => vec![first.0],
+                _ => Vec::new(),
+            },
             Waveform::Triangle {
                 start,
                 width_at_base,
@@ -108,7 +117,7 @@ impl Waveform {
                     "ramp duration {duration} ps is not positive"
                 );
             }
-            Waveform::Pwl(points) => {
+            Waveform::Pwl(points) | Waveform::Sampled(points) => {
                 ensure!(!points.is_empty(), "PWL waveform has no points");
                 if let Some(point) = points
                     .iter()
@@ -143,5 +152,25 @@ impl Waveform {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sampled_interpolates_as_pwl_and_breaks_only_at_its_ends() {
+        let points = vec![(1.0, 0.2), (3.0, 0.9), (4.0, 0.3)];
+        let (pwl, sampled) = (Waveform::Pwl(points.clone()), Waveform::Sampled(points));
+        for time in [0.0, 1.0, 2.5, 3.0, 3.5, 9.0] {
+            assert_eq!(pwl.value(time), sampled.value(time), "{time} ps");
+        }
+        assert!((sampled.value(3.5) - 0.6).abs() < 1e-12);
+        assert_eq!(sampled.breakpoints(), [1.0, 4.0]);
+        assert_eq!(Waveform::Sampled(vec![(2.0, 0.1)]).breakpoints(), [2.0]);
+        assert!(Waveform::Sampled(vec![]).check().is_err());
+        assert!(Waveform::Sampled(vec![(2.0, 0.1), (2.0, 0.2)]).check().is_err());
+        assert!(Waveform::Sampled(vec![(2.0, f64::NAN)]).check().is_err());
     }
 }

@@ -8,6 +8,7 @@ use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub mod ladder;
+pub mod line;
 pub mod output;
 pub mod stage;
 
@@ -25,6 +26,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "dc_node_current" => Ok(include_str!("../../templates/dc_node_current.sp")),
         "ac_node_capacitance" => Ok(include_str!("../../templates/ac_node_capacitance.sp")),
         "stage_transient" => Ok(include_str!("../../templates/stage_transient.sp")),
+        "line_transient" => Ok(include_str!("../../templates/line_transient.sp")),
         _ => bail!("no deck template named '{name}'"),
     }
 }

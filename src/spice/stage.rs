@@ -185,7 +185,7 @@ pub fn cells_with_dtemp(netlist: &str, cells: &[String]) -> Result<String> {
 }
 
 /// Ports of a top subcircuit in the bench's cells text, which must declare dtemp
-fn ports(cells_text: &str, cell: &str, source: &Path) -> Result<Vec<String>> {
+pub(crate) fn ports(cells_text: &str, cell: &str, source: &Path) -> Result<Vec<String>> {
     let line = cells_text
         .lines()
         .find(|line| {
@@ -208,7 +208,7 @@ fn ports(cells_text: &str, cell: &str, source: &Path) -> Result<Vec<String>> {
 }
 
 /// Side inputs of one instance as (pin, node, source line)
-fn side_inputs(prefix: &str, instance: &CellPin, vdd: f64) -> Result<Vec<(String, String, String)>> {
+pub(crate) fn side_inputs(prefix: &str, instance: &CellPin, vdd: f64) -> Result<Vec<(String, String, String)>> {
     let mut inputs = Vec::new();
     for (pin, high) in instance.side_state()? {
         let node = format!("{prefix}_{pin}");
@@ -220,7 +220,7 @@ fn side_inputs(prefix: &str, instance: &CellPin, vdd: f64) -> Result<Vec<(String
 }
 
 /// Nodes of an instance in the order of its ports
-fn connect(cell: &str, ports: &[String], instance: &CellPin, input: &str, output: &str, side: &[(String, String, String)]) -> Result<Vec<String>> {
+pub(crate) fn connect(cell: &str, ports: &[String], instance: &CellPin, input: &str, output: &str, side: &[(String, String, String)]) -> Result<Vec<String>> {
     let kind = cells::find(&instance.cell)?;
     let mut nodes = Vec::new();
     for port in ports {
@@ -292,7 +292,7 @@ fn cuts(case: &StageCase) -> Vec<f64> {
 }
 
 /// `.meas` lines of the 10, 50 and 90 % points of one node
-fn measures(prefix: &str, node: &str, vdd: f64) -> Vec<String> {
+pub(crate) fn measures(prefix: &str, node: &str, vdd: f64) -> Vec<String> {
     [("low", 0.1), ("middle", 0.5), ("high", 0.9)]
         .iter()
         .map(|(level, share)| format!(".meas tran {prefix}_{level} when v({node})={} cross=last", number(share * vdd)))

@@ -3,6 +3,7 @@
 pub mod kit_error;
 pub mod liberty;
 pub mod library_report;
+pub mod line_report;
 pub mod plot;
 pub mod stage_report;
 pub mod sdf;

@@ -1,0 +1,569 @@
+//! Repeated lines against transistor-level ngspice
+
+use anyhow::{Context, Result, bail, ensure};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use super::gates;
+use super::stages::{Signoff, check_header_temperature, signoff_corner};
+use crate::analysis::line::{self, LineResult};
+use crate::analysis::stage::Models;
+use crate::case::line::{LineCase, read_folder};
+use crate::kit::Kit;
+use crate::kit::rc::RcSetup;
+use crate::spice::line::{LineTiming, Repeaters, line_deck, read_line};
+use crate::spice::stage::{StageBench, cells_with_dtemp};
+use crate::spice::{Job, Pool};
+use crate::wire::profile::Profile;
+use crate::write::plot;
+
+pub struct LinesOptions {
+    pub cases: PathBuf,
+    pub gates: PathBuf,
+    pub limits: PathBuf,
+    pub build: PathBuf,
+    pub output: PathBuf,
+    pub workers: usize,
+}
+
+/// Whole-line delay of one input edge of one case
+#[derive(Clone, Debug, PartialEq)]
+pub struct LineError {
+    pub case: String,
+    pub input_rises: bool,
+    pub solver: f64,
+    pub ngspice: f64,
+    /// Error over the bound
+    pub ratio: f64,
+    /// Largest difference (ps) between the solver's and ngspice's arrival at a stage input
+    pub worst_arrival: f64,
+}
+
+pub struct CaseResult {
+    pub solved: [LineResult; 2],
+    /// One timing for each edge that the reference ran
+    pub ngspice: Vec<LineTiming>,
+    pub errors: Vec<LineError>,
+    pub ngspice_seconds: f64,
+}
+
+pub struct LinesSummary {
+    pub corner: String,
+    /// Run folder, which holds the pictures
+    pub folder: PathBuf,
+    pub percent: f64,
+    pub cases: Vec<CaseResult>,
+    pub skipped: Vec<String>,
+}
+
+impl LinesSummary {
+    pub fn errors(&self) -> impl Iterator<Item = &LineError> {
+        self.cases.iter().flat_map(|case| &case.errors)
+    }
+}
+
+/// Error over a bound of `percent` of the reference
+pub fn ratio(solver: f64, reference: f64, percent: f64) -> f64 {
+    (solver - reference).abs() / (percent / 100.0 * reference.abs())
+}
+
+/// The error of largest ratio, the first of equal ones
+pub fn worst<'a>(errors: impl IntoIterator<Item = &'a LineError>) -> Option<&'a LineError> {
+    errors.into_iter().fold(None, |worst: Option<&LineError>, error| match worst {
+        Some(known) if known.ratio >= error.ratio => Some(known),
+        _ => Some(error),
+    })
+}
+
+/// Compares both input edges of one case with its ngspice log
+pub fn compare(case: &LineCase, solved: [LineResult; 2], log: &str, percent: f64, ngspice_seconds: f64) -> Result<CaseResult> {
+    let repeaters = Repeaters { count: solved[0].sizing.repeaters, copies: solved[0].sizing.copies };
+    ensure!(
+        solved.iter().all(|result| result.stages.len() == repeaters.count),
+        "line case {}: the solver's two edges hold different repeater counts",
+        case.name
+    );
+    let ngspice = read_line(log, case, repeaters)?;
+    let mut errors = Vec::new();
+    for timing in &ngspice {
+        let result = solved
+            .iter()
+            .find(|result| result.input_rises == timing.input_rises)
+            .with_context(|| format!("line case {}: the solver has no {} input", case.name, if timing.input_rises { "rising" } else { "falling" }))?;
+        let mut arrival = 0.0;
+        let mut worst_arrival: f64 = 0.0;
+        for (stage, reference) in result.stages.iter().zip(&timing.stage_arrivals) {
+            arrival += stage.delay;
+            worst_arrival = if (arrival - reference).abs() > worst_arrival.abs() { arrival - reference } else { worst_arrival };
+        }
+        errors.push(LineError {
+            case: case.name.clone(),
+            input_rises: timing.input_rises,
+            solver: result.delay,
+            ngspice: timing.delay_ps,
+            ratio: ratio(result.delay, timing.delay_ps, percent),
+            worst_arrival,
+        });
+    }
+    Ok(CaseResult { solved, ngspice, errors, ngspice_seconds })
+}
+
+pub fn verify_lines(options: &LinesOptions, signoff: &Signoff, kit: &Kit) -> Result<LinesSummary> {
+    let percent = gates::bound(&options.gates, "lines", "delay_pct")?;
+    let (corners, corner) = signoff_corner(&options.limits, signoff)?;
+
+    // Choose the cases: those that set their own temperatures run at tt_25c only
+    let mut cases = Vec::new();
+    let mut skipped = Vec::new();
+    for case in read_folder(&options.cases)? {
+        if case.profile.runs_at(&corner.name) {
+            cases.push(case);
+        } else {
+            skipped.push(case.name.clone());
+        }
+    }
+    ensure!(!cases.is_empty(), "no line case of {} runs at {}", options.cases.display(), corner.name);
+
+    // Copy the cells from signoff's netlist with dtemp
+    std::fs::create_dir_all(&options.output).with_context(|| format!("cannot make {}", options.output.display()))?;
+    let output = options.output.canonicalize()?;
+    let mut cells: Vec<String> = Vec::new();
+    for case in &cases {
+        cells.extend(case.cells()?);
+    }
+    cells.sort();
+    cells.dedup();
+    let netlist = std::fs::read_to_string(&signoff.netlist).with_context(|| format!("signoff's netlist {} is missing", signoff.netlist.display()))?;
+    let copies = cells_with_dtemp(&netlist, &cells).with_context(|| format!("copying cells from {}", signoff.netlist.display()))?;
+    let cells_path = output.join("cells_dtemp.sp");
+    std::fs::write(&cells_path, copies)?;
+    let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
+    check_header_temperature(&std::fs::read_to_string(&header)?, signoff.temperature).with_context(|| format!("in {}", header.display()))?;
+    let bench = StageBench { header: &header, cells: &cells_path, vdd: signoff.vdd, temperature: signoff.temperature };
+
+    // Solve each case and write its deck at the solver's sizing
+    let setup = RcSetup::read(&kit.rc_setup()?)?;
+    let mut models = Models::new(&options.build, &corners, &corner);
+    let mut solved = Vec::new();
+    let mut jobs = Vec::new();
+    let mut costs = Vec::new();
+    for case in &cases {
+        let rc = setup.layer(&case.wire.layer).with_context(|| format!("line case {}", case.name))?;
+        let both = line::solve_both(case, &corner, rc, &mut models)?;
+        let sizing = both[0].sizing;
+        eprintln!(
+            "  solver {}: {} repeaters of {} copies, {:.2} and {:.2} ps, {:.3} s",
+            case.name,
+            sizing.repeaters,
+            sizing.copies,
+            both[0].delay,
+            both[1].delay,
+            both[0].seconds + both[1].seconds
+        );
+        let repeaters = Repeaters { count: sizing.repeaters, copies: sizing.copies };
+        costs.push(crate::spice::line::deck_lines(case).len() * repeaters.count * repeaters.count * repeaters.copies);
+        jobs.push(Job { name: case.name.clone(), deck: line_deck(case, rc, &bench, repeaters)? });
+        solved.push(both);
+    }
+
+    // Run ngspice and compare
+    eprintln!("verify lines at {}: {} on {}", corner.name, crate::count(jobs.len(), "ngspice run"), crate::count(options.workers, "worker"));
+    let pool = Pool::new(&output.join("runs"), &kit.osdi(), options.workers);
+    let finished = run_longest_first(&pool, jobs, &costs)?;
+    let mut results = Vec::new();
+    for ((case, both), done) in cases.iter().zip(solved).zip(finished) {
+        ensure!(done.name == case.name, "ngspice run {} came back for {}", done.name, case.name);
+        let compared = compare(case, both, &done.log, percent, done.elapsed.as_secs_f64()).with_context(|| format!("in {}", done.folder.display()))?;
+        for error in &compared.errors {
+            eprintln!(
+                "  {} {} input: {:.2} ps against {:.2} ps, {:.3} of the bound",
+                case.name,
+                if error.input_rises { "rising" } else { "falling" },
+                error.solver,
+                error.ngspice,
+                error.ratio
+            );
+        }
+        results.push(compared);
+    }
+    let summary = LinesSummary { corner: corner.name.clone(), folder: output.clone(), percent, cases: results, skipped };
+    plot_errors(&output, &summary)?;
+    Ok(summary)
+}
+
+/// Runs the decks dearest first, so that the longest lines do not start last, and returns the
+/// runs in the order of `jobs`. A deck's cost grows with its devices times its stop time, so with
+/// its lines times its repeater count squared times the copies.
+fn run_longest_first(pool: &Pool, jobs: Vec<Job>, costs: &[usize]) -> Result<Vec<crate::spice::Finished>> {
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by_key(|&index| std::cmp::Reverse(costs[index]));
+    let names: Vec<String> = jobs.iter().map(|job| job.name.clone()).collect();
+    let mut slots: Vec<Option<Job>> = jobs.into_iter().map(Some).collect();
+    let sorted: Vec<Job> = order.iter().map(|&index| slots[index].take().expect("each job once")).collect();
+    let mut finished: Vec<Option<crate::spice::Finished>> = (0..names.len()).map(|_| None).collect();
+    for done in pool.run("lines", sorted)? {
+        let index = names.iter().position(|name| *name == done.name).with_context(|| format!("ngspice run {} was not asked for", done.name))?;
+        finished[index] = Some(done);
+    }
+    finished.into_iter().zip(&names).map(|(done, name)| done.with_context(|| format!("ngspice run {name} did not come back"))).collect()
+}
+
+/// Draws each line's delay error as a share of its bound, both input edges.
+fn plot_errors(folder: &Path, summary: &LinesSummary) -> Result<()> {
+    let mut data = String::new();
+    for case in &summary.cases {
+        // A line whose reference ran one edge shows the other as missing
+        let ratio = |rises: bool| -> String {
+            case.errors
+                .iter()
+                .find(|error| error.input_rises == rises)
+                .map_or("?".to_string(), |error| format!("{:.6}", (error.solver - error.ngspice).signum() * error.ratio))
+        };
+        writeln!(data, "{} {} {}", case.solved[0].case, ratio(true), ratio(false))?;
+    }
+    let stem = format!("lines_{}", summary.corner);
+    std::fs::write(folder.join(format!("{stem}.dat")), data)?;
+    let mut script = String::new();
+    writeln!(script, "set terminal pngcairo size 900,480\nset output {}", plot::quoted(&format!("{stem}.png")))?;
+    writeln!(script, "set title {}", plot::quoted(&format!("Whole-line delay, solver less ngspice, as a share of {} % at {}", summary.percent, summary.corner)))?;
+    writeln!(script, "set datafile missing '?'\nset grid ytics\nset ylabel \"share of bound\"\nset yrange [-1.2:1.2]\nset xtics rotate by 30 right")?;
+    writeln!(script, "set style data histogram\nset style histogram clustered gap 1\nset style fill solid 0.7")?;
+    writeln!(script, "plot {} using 2:xtic(1) title \"rising input\", '' using 3 title \"falling input\", 1 with lines lc rgb \"red\" notitle, -1 with lines lc rgb \"red\" notitle", plot::quoted(&format!("{stem}.dat")))?;
+    plot::gnuplot(folder, &format!("{stem}.gp"), &script)
+}
+
+/// Figures for signoff, one `name = value` per line
+pub fn figures(summary: &LinesSummary) -> Result<String> {
+    let worst = worst(summary.errors()).context("no line was compared")?;
+    let mut text = String::new();
+    writeln!(text, "lines = {:.6}", worst.ratio)?;
+    let (solver, ngspice) = totals(summary);
+    writeln!(text, "lines_solver_s = {solver:.4}")?;
+    writeln!(text, "lines_ngspice_s = {ngspice:.3}")?;
+    Ok(text)
+}
+
+fn totals(summary: &LinesSummary) -> (f64, f64) {
+    let solver = summary.cases.iter().flat_map(|case| &case.solved).map(|result| result.seconds).sum();
+    let ngspice = summary.cases.iter().map(|case| case.ngspice_seconds).sum();
+    (solver, ngspice)
+}
+
+fn edge(rises: bool) -> &'static str {
+    if rises { "rise" } else { "fall" }
+}
+
+/// The run's report in Markdown
+pub fn report(summary: &LinesSummary, header: &str) -> Result<String> {
+    let mut text = format!("# Repeated lines against ngspice at {}\n\n{header}\n\n", summary.corner);
+    writeln!(
+        text,
+        "Each line was solved stage by stage by zephrc and simulated whole at the transistor level in ngspice, both input edges in one deck, from the same case file and the same repeater count and size. \
+         Errors are the solver's whole-line delay less ngspice's, and each ratio divides the error by {} % of ngspice's delay. \
+         Sakurai's Delay_opt is printed beside them and is not gated.\n",
+        summary.percent
+    )?;
+    if !summary.skipped.is_empty() {
+        writeln!(text, "Cases that set their own temperatures run at tt_25c only, so these were not run here: {}.\n", summary.skipped.join(", "))?;
+    }
+    text.push_str("| case | repeater | profile | h_opt / k_opt | copies x repeaters | input | solver (ps) | ngspice (ps) | error (%) | ratio | worst stage arrival (ps) | Delay_opt (ps) | solver (s) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for case in &summary.cases {
+        for error in &case.errors {
+            let result = case.solved.iter().find(|result| result.input_rises == error.input_rises).context("a solved edge")?;
+            let sizing = &result.sizing;
+            writeln!(
+                text,
+                "| {} | {} | {} | {:.3} / {:.3} | {} x {} | {} | {:.2} | {:.2} | {:+.2} | {:.3} | {:+.2} | {:.1} | {:.3} | {:.1} |",
+                error.case,
+                result.repeater,
+                result.profile.describe(),
+                sizing.h_opt,
+                sizing.k_opt,
+                sizing.copies,
+                sizing.repeaters,
+                edge(error.input_rises),
+                error.solver,
+                error.ngspice,
+                100.0 * (error.solver - error.ngspice) / error.ngspice,
+                error.ratio,
+                error.worst_arrival,
+                sizing.delay_opt,
+                result.seconds,
+                case.ngspice_seconds
+            )?;
+        }
+    }
+    let (solver, ngspice) = totals(summary);
+    writeln!(text, "\nThe solver took {solver:.3} s over all lines and both edges, and ngspice {ngspice:.1} s for the decks.")?;
+    if let Some(worst) = worst(summary.errors()) {
+        writeln!(
+            text,
+            "\nThe worst line is {} with a {} input: {:.2} ps against {:.2} ps, {:.3} of the bound.",
+            worst.case,
+            if worst.input_rises { "rising" } else { "falling" },
+            worst.solver,
+            worst.ngspice,
+            worst.ratio
+        )?;
+    }
+    if lengths(summary).len() > 1 {
+        text.push_str(&length_section(summary)?);
+    }
+    Ok(text)
+}
+
+/// A profile as a short label
+pub fn profile_label(profile: &Profile) -> String {
+    match *profile {
+        Profile::Uniform(temperature) => format!("uniform {temperature} C"),
+        Profile::Rising { low, high } => format!("rising {low} to {high} C"),
+        Profile::Falling { low, high } => format!("falling {high} to {low} C"),
+    }
+}
+
+/// Line lengths of the summary, shortest first
+fn lengths(summary: &LinesSummary) -> Vec<f64> {
+    let mut lengths: Vec<f64> = summary.cases.iter().map(|case| case.solved[0].length_um).collect();
+    lengths.sort_by(f64::total_cmp);
+    lengths.dedup();
+    lengths
+}
+
+/// Labels of the summary's profiles in the order first met
+fn labels(summary: &LinesSummary) -> Vec<String> {
+    let mut labels: Vec<String> = Vec::new();
+    for case in &summary.cases {
+        let label = profile_label(&case.solved[0].profile);
+        if !labels.contains(&label) {
+            labels.push(label);
+        }
+    }
+    labels
+}
+
+/// The case's own input edge at one length and profile: the solver's delay, ngspice's where it
+/// ran that edge, and the solve time
+fn own_edge<'a>(summary: &'a LinesSummary, length: f64, label: &str) -> Option<(&'a LineResult, Option<f64>)> {
+    let case = summary.cases.iter().find(|case| case.solved[0].length_um == length && profile_label(&case.solved[0].profile) == label)?;
+    let result = &case.solved[0];
+    let reference = case.ngspice.iter().find(|timing| timing.input_rises == result.input_rises).map(|timing| timing.delay_ps);
+    Some((result, reference))
+}
+
+/// Delays by length and profile beside Sakurai's figures, and the same as a picture
+fn length_section(summary: &LinesSummary) -> Result<String> {
+    let labels = labels(summary);
+    let mut text = String::from(
+        "\n## Delay by length and profile\n\nEach entry is the whole-line delay of the case's own input edge, zephrc's first and ngspice's after the slash where ngspice ran that line. \
+         Every line of one length has the same repeaters, sized at 25 C, so the profiles differ in temperature alone.\n\n| length (um) | copies x repeaters | h_opt / k_opt | Delay_opt (ps) |",
+    );
+    for label in &labels {
+        write!(text, " {label} (ps) |")?;
+    }
+    text.push_str("\n|---|---|---|---|");
+    text.push_str(&"---|".repeat(labels.len()));
+    text.push('\n');
+    let mut data = String::new();
+    for length in lengths(summary) {
+        let first = labels.iter().find_map(|label| own_edge(summary, length, label)).context("a line of this length")?.0;
+        let sizing = &first.sizing;
+        write!(text, "| {length} | {} x {} | {:.3} / {:.3} | {:.1} |", sizing.copies, sizing.repeaters, sizing.h_opt, sizing.k_opt, sizing.delay_opt)?;
+        write!(data, "{:.4} {:.4}", length / 1000.0, sizing.delay_opt)?;
+        for label in &labels {
+            match own_edge(summary, length, label) {
+                Some((result, Some(reference))) => {
+                    write!(text, " {:.1} / {reference:.1} |", result.delay)?;
+                    write!(data, " {:.4} {reference:.4}", result.delay)?;
+                }
+                Some((result, None)) => {
+                    write!(text, " {:.1} / not run |", result.delay)?;
+                    write!(data, " {:.4} ?", result.delay)?;
+                }
+                None => {
+                    text.push_str(" |");
+                    data.push_str(" ? ?");
+                }
+            }
+        }
+        text.push('\n');
+        data.push('\n');
+    }
+
+    // Solve time of each line
+    text.push_str("\n| length (um) | profile | stages | solver time points | solver (s) | ngspice (s) | ngspice edges |\n|---|---|---|---|---|---|---|\n");
+    for case in &summary.cases {
+        let result = &case.solved[0];
+        let edges = match case.ngspice.len() {
+            0 => "none".to_string(),
+            1 => "own".to_string(),
+            _ => "both".to_string(),
+        };
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.3} | {:.1} | {edges} |",
+            result.length_um,
+            profile_label(&result.profile),
+            result.stages.len(),
+            result.steps,
+            result.seconds,
+            case.ngspice_seconds
+        )?;
+    }
+
+    // Draw delay against length
+    let stem = format!("line_delays_{}", summary.corner);
+    std::fs::write(summary.folder.join(format!("{stem}.dat")), data)?;
+    let mut script = String::new();
+    writeln!(script, "set terminal pngcairo size 900,600\nset output {}", plot::quoted(&format!("{stem}.png")))?;
+    writeln!(script, "set title {}", plot::quoted("Repeated lines: whole-line delay against length"))?;
+    writeln!(script, "set datafile missing '?'\nset grid\nset key left top\nset xlabel \"length (mm)\"\nset ylabel \"delay (ps)\"")?;
+    let mut plots = vec![format!("{} using 1:2 with linespoints dashtype 2 lc rgb \"black\" title \"Sakurai Delay_opt\"", plot::quoted(&format!("{stem}.dat")))];
+    for (index, label) in labels.iter().enumerate() {
+        let column = 3 + 2 * index;
+        plots.push(format!("'' using 1:{column} with linespoints lc {} title {}", index + 1, plot::quoted(&format!("zephrc, {label}"))));
+        plots.push(format!("'' using 1:{} with points pt 6 ps 2 lc {} title {}", column + 1, index + 1, plot::quoted(&format!("ngspice, {label}"))));
+    }
+    writeln!(script, "plot {}", plots.join(", "))?;
+    plot::gnuplot(&summary.folder, &format!("{stem}.gp"), &script)?;
+    writeln!(text, "\nThe run drew these delays against length as `{}`.", summary.folder.join(format!("{stem}.png")).display())?;
+    Ok(text)
+}
+
+/// Fails unless every case of the folder appears in exactly one of the summary's lists
+pub fn check_complete(summary: &LinesSummary, folder: &Path) -> Result<()> {
+    for case in read_folder(folder)? {
+        let run = summary.cases.iter().any(|result| result.solved[0].case == case.name);
+        let left = summary.skipped.contains(&case.name);
+        if run == left {
+            bail!("line case {} was {} at {}", case.name, if run { "both run and skipped" } else { "neither run nor skipped" }, summary.corner);
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::analysis::line::{Drive, StageTiming, layout};
+    use crate::analysis::sakurai::sizing;
+    use crate::case::line::tests::LINE;
+    use crate::kit::rc::LayerRc;
+    use crate::spice::line::tests::LOG;
+
+    /// A solved two-repeater line of the test case, its stages given as delays
+    fn solved(case: &LineCase, input_rises: bool, delays: [f64; 2]) -> LineResult {
+        let rc = LayerRc { r_kohm_per_um: 0.0203083, c_ff_per_um: 0.189434 };
+        let stage = |index: usize, delay: f64| StageTiming { position: 500.0 * index as f64, temperature: 25.0, input_rises: input_rises == (index == 0), delay, slew: 20.0, steps: 100 };
+        LineResult {
+            case: case.name.clone(),
+            title: case.title.clone(),
+            corner: "tt_25c".into(),
+            vdd: 0.7,
+            tcr: case.tcr_per_k,
+            profile: case.profile.at(25.0),
+            layer: "M4".into(),
+            rc,
+            length_um: 1000.0,
+            repeater: "INVx3_ASAP7_75t_R".into(),
+            receiver: "INVx3_ASAP7_75t_R".into(),
+            sizing: crate::analysis::sakurai::Sizing { repeaters: 2, copies: 1, ..sizing(1.8, 1.7, 20.3, 189.4).unwrap() },
+            sizing_temperature: 25.0,
+            drive: Drive { rise_kohm: 1.7, fall_kohm: 1.9 },
+            layout: layout(1000.0, 2, 5, [25.0, 87.5, 150.0], rc, 0.0039).unwrap(),
+            input_rises,
+            input_slew: case.input.slew_ps,
+            far_rises: input_rises,
+            stages: vec![stage(0, delays[0]), stage(1, delays[1])],
+            delay: delays[0] + delays[1],
+            far_slew: 40.0,
+            seconds: 0.01,
+            steps: 200,
+        }
+    }
+
+    fn error(case: &str, ratio: f64) -> LineError {
+        LineError { case: case.into(), input_rises: true, solver: 1.0, ngspice: 1.0, ratio, worst_arrival: 0.0 }
+    }
+
+    #[test]
+    fn bound_is_ten_percent_of_ngspice() {
+        // 10 % of 100 ps is 10 ps, on either side
+        for (solver, expected) in [(109.9, 0.99), (110.1, 1.01), (89.9, 1.01), (90.1, 0.99)] {
+            let value = ratio(solver, 100.0, 10.0);
+            println!("{solver} ps against 100 ps: {value:.4} of the bound");
+            assert!((value - expected).abs() < 1e-9, "{value}");
+        }
+        assert!(ratio(110.1, 100.0, 10.0) > 1.0 && ratio(109.9, 100.0, 10.0) < 1.0);
+    }
+
+    #[test]
+    fn worst_in_either_order() {
+        for (first, second, expected) in [(0.3, 0.7, "b"), (0.7, 0.3, "a")] {
+            assert_eq!(worst(&[error("a", first), error("b", second)]).unwrap().case, expected);
+        }
+        assert_eq!(worst(&[error("a", 0.5), error("b", 0.5)]).unwrap().case, "a");
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn lines_compare_with_their_ngspice_log() {
+        // ngspice: rising input 60 ps with the middle input at 30 ps, falling 55 ps with it at 25 ps
+        let case = LineCase::parse("line", LINE).unwrap();
+        let both = || [solved(&case, true, [31.0, 34.0]), solved(&case, false, [24.0, 30.5])];
+        let result = compare(&case, both(), LOG, 10.0, 1.0).unwrap();
+        for error in &result.errors {
+            println!("{error:?}");
+        }
+        let [rising, falling] = result.errors.as_slice() else { panic!("two edges") };
+        assert!(rising.input_rises && (rising.solver - 65.0).abs() < 1e-9 && (rising.ratio - 5.0 / 6.0).abs() < 1e-9);
+        assert!((rising.worst_arrival - 5.0).abs() < 1e-9);
+        assert!(!falling.input_rises && (falling.ratio - 0.5 / 5.5).abs() < 1e-9 && (falling.worst_arrival + 1.0).abs() < 1e-9);
+        assert!(worst(&result.errors).unwrap().input_rises);
+
+        // The solver's edges may come in either order
+        let swapped = compare(&case, [solved(&case, false, [24.0, 30.5]), solved(&case, true, [31.0, 34.0])], LOG, 10.0, 1.0).unwrap();
+        assert_eq!(swapped.errors, result.errors);
+
+        // A missing or garbled log fails, and so do solver edges that disagree in repeaters
+        for log in [LOG.replacen("a_far_high          =  1.000000e-10\n", "", 1), LOG.replacen("e-11\nb_far_low", "e-1l\nb_far_low", 1), String::new()] {
+            let error = compare(&case, both(), &log, 10.0, 1.0).err().expect("a broken log fails");
+            println!("{error:#}");
+        }
+        let mut uneven = both();
+        uneven[1].stages.pop();
+        assert!(compare(&case, uneven, LOG, 10.0, 1.0).is_err());
+    }
+}
+
+#[cfg(test)]
+mod project {
+    use super::*;
+    use crate::analysis::line::placements;
+    use crate::catalogue::corner::read_corners;
+    use crate::characterise::variant::read_variant;
+
+    /// The CI sample must hold every cell of the line cases at each TT corner that its
+    /// temperatures span, and the lines bench must name each cell, so that signoff's netlist has it.
+    #[test]
+    fn ci_sample_and_bench_hold_the_line_cells() {
+        let corners = read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
+        let ci = read_variant(Path::new("variants.toml"), "ci", &corners).unwrap();
+        let config: toml::Table = toml::from_str(&std::fs::read_to_string("signoff/zephrc.toml").unwrap()).unwrap();
+        let bench = config["bench"].as_array().unwrap().iter().find(|bench| bench["name"].as_str() == Some("lines")).expect("a lines bench");
+        let named: Vec<&str> = bench["cell"].as_array().unwrap().iter().map(|cell| cell.as_str().unwrap()).collect();
+        let typical: Vec<&crate::catalogue::corner::Corner> = corners.iter().filter(|corner| corner.process == "tt").collect();
+        let tt_25c = corners.iter().find(|corner| corner.name == "tt_25c").unwrap();
+        for case in read_folder(Path::new("tests/cases/lines")).unwrap() {
+            for placement in placements(&case, tt_25c).unwrap() {
+                let temperature = placement.temperature;
+                let below = typical.iter().filter(|corner| corner.temp <= temperature).max_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
+                let above = typical.iter().filter(|corner| corner.temp >= temperature).min_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
+                for corner in [below, above] {
+                    println!("{}: {} at {temperature} C needs {}", case.name, placement.cell, corner.name);
+                    assert!(ci.builds(&corner.name, &placement.instance.cell, placement.flavour), "{}: {} at {}", case.name, placement.cell, corner.name);
+                }
+                assert!(named.contains(&placement.cell.as_str()), "{}: the lines bench does not name {}", case.name, placement.cell);
+            }
+        }
+    }
+}

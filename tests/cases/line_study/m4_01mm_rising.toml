@@ -1,0 +1,25 @@
+title = "1 mm of M4 repeated with INVx3_R, rising from 25 to 150 C"
+tcr_per_k = 0.0039
+
+[repeater]
+cell = "INVx3"
+flavour = "R"
+
+[wire]
+layer = "M4"
+length_um = 1000
+
+[input]
+edge = "rise"
+slew_ps = 20
+
+[profile]
+kind = "rising"
+low_c = 25
+high_c = 150
+
+[receiver]
+cell = "INVx3"
+flavour = "R"
+pin = "A"
+side = ""

@@ -1,0 +1,25 @@
+title = "10 mm of M4 repeated with INVx3_R, uniform at 25 C"
+tcr_per_k = 0.0039
+reference_edges = "case"
+
+[repeater]
+cell = "INVx3"
+flavour = "R"
+
+[wire]
+layer = "M4"
+length_um = 10000
+
+[input]
+edge = "rise"
+slew_ps = 20
+
+[profile]
+kind = "uniform"
+temperature_c = 25
+
+[receiver]
+cell = "INVx3"
+flavour = "R"
+pin = "A"
+side = ""

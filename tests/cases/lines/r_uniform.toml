@@ -1,0 +1,24 @@
+title = "1 mm of M4 repeated with INVx3_R, uniform at 62.5 C"
+tcr_per_k = 0.0039
+
+[repeater]
+cell = "INVx3"
+flavour = "R"
+
+[wire]
+layer = "M4"
+length_um = 1000
+
+[input]
+edge = "rise"
+slew_ps = 23.7
+
+[profile]
+kind = "uniform"
+temperature_c = 62.5
+
+[receiver]
+cell = "INVx3"
+flavour = "R"
+pin = "A"
+side = ""

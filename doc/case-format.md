@@ -147,3 +147,53 @@ The solver places each receiver as its own stage model: the arc of its pin in th
 
 An INTERCONNECT delay is the receiver pin's delay less the driver output's, both measured from the input's 50 % crossing. The Verilog does not depend on the corner, and each of the other files does.
 
+
+# Line case files
+
+A line case describes a bus of one repeater cell along one layer, repeated at Sakurai's optimal count and size, with a far-end receiver and a thermal profile. `zephrc run CASE` recognises it by its `[repeater]` table, solves it at one corner for both input edges, and writes `build/cases/NAME/NAME.CORNER.report.md`. `zephrc verify lines` runs every case of `tests/cases/lines/` through the solver and through one transistor-level ngspice deck that holds the line twice, once for each input edge. Names and units follow the stage cases above.
+
+## Example
+
+    title = "1 mm of M4 repeated with INVx3_R, falling from 150 to 25 C"
+    tcr_per_k = 0.0039
+
+    [repeater]
+    cell = "INVx3"
+    flavour = "R"
+
+    [wire]
+    layer = "M4"
+    length_um = 1000
+
+    [input]
+    edge = "fall"
+    slew_ps = 31.2
+
+    [profile]
+    kind = "falling"
+    low_c = 25
+    high_c = 150
+
+    [receiver]
+    cell = "INVx3"
+    flavour = "R"
+    pin = "A"
+    side = ""
+
+## Keys
+
+| key | meaning |
+|---|---|
+| `title`, `tcr_per_k` | as for a stage case |
+| `[repeater] cell`, `flavour` | a one-input cell (INVx3 or BUFx4f) and R, L or SL |
+| `[wire] layer`, `length_um` | a layer of the platform's `setRC.tcl` and the line's length, up to 20 mm |
+| `sections_per_segment` | equal pi sections of each repeater segment, at least 5 (default 5) |
+| `[input] edge`, `slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of the straight ramp into the first repeater, which starts at 10 ps |
+| `[profile]` | as for a stage case |
+| `[receiver] cell`, `flavour`, `pin`, `side` | the far-end receiver, in any side state that the cell's arcs characterise; its output sits on 5.76 fF |
+
+## Repeaters and temperatures
+
+The line is sized from the repeater's own models at the corner's temperature and the whole wire's resistance at that temperature (the user guide's Repeated lines section gives R0 and C0). It holds round(k_opt) repeaters, at least one, each of round(h_opt) copies of the cell in parallel, at least one. The first repeater sits at the near end and the others every length / k along the line, so the last segment ends at the far-end receiver. The sizing does not depend on the profile, so the uniform, rising and falling lines of one length are the same bus at different temperatures.
+
+The profile's regions are those of a stage case, over the whole line. Each repeater takes the temperature of the region at its position, a position on a boundary belonging to the region beyond it, and the far-end receiver that of the last region. A segment that straddles a region boundary is cut exactly at it, so that it holds one more piece, and each piece takes its region's temperature. With k = 271 on 10 mm, segments 91 and 181 (counted from 1) straddle the two boundaries.

@@ -244,6 +244,30 @@ Both commands are signoff benches with `no_corners`, because signoff expects a b
 
 `zephrc verify stages` also writes each case's files and runs OpenSTA on them, and its report sets each calculator's delay to every receiver beside zephrc's and ngspice's. These are reported and gate nothing. `reports/opensta_peer.md` holds the sections of the three corners from commit 028fcff. On the six points of cases at the corner's own temperature at `tt_25c`, `dmp_ceff_elmore` lies from -7.64 % to +12.25 % off ngspice with a median of -0.26 %, `arnoldi` from +1.48 % to +14.28 % with a median of +6.20 %, and zephrc within 0.07 %. `dmp_ceff_two_pole` puts no delay on the wire at all in OpenSTA 3.1.0, so its receivers arrive with the driver output. On cases that set their own temperatures, OpenSTA takes every cell at the corner's temperature, and its differences reach +108 % (`dmp_ceff_elmore` at the near receiver of `r_rise_uniform`).
 
+## Repeated lines
+
+A repeated line is a bus of one repeater cell along one layer, with a far-end receiver, each repeater and each piece of wire at the temperature of its region. `zephrc run CASE` solves a line case for both input edges and writes its report, and `zephrc verify lines` holds every case of `tests/cases/lines/` to transistor-level ngspice, which is the specification's third gate. The line case format is described in `doc/case-format.md`.
+
+### Sizing
+
+The line is sized by Sakurai's closed forms (Interconnection from Design Perspective, the repeater slide): h_opt = sqrt(R0 C_int / (R_int C0)), k_opt = sqrt(p1 / p2) sqrt(R_int C_int / (R0 C0)) and Delay_opt = 2 (sqrt(p1 p2) + p2) sqrt(R_int C_int R0 C0), with p1 = 0.377 and p2 = 0.693. R_int and C_int are the whole wire's resistance and capacitance at the corner's temperature. The line holds round(k_opt) repeaters, each of round(h_opt) copies of the cell in parallel, at least one of each.
+
+R0 and C0 come from the repeater's own models at the corner's temperature. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps. The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
+
+Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, so the solved delays of INVx3 lines are 1.6 to 1.9 times Delay_opt. It is printed beside the solver's and ngspice's delays and gates nothing.
+
+### Solving a line
+
+The line is a chain of stages. Stage k is repeater k driving its segment, loaded at the segment's end by the next repeater's own stage model, whose output in turn drives the next segment's ladder and the input capacitance after it. The last stage ends on the far-end receiver with its output on 5.76 fF. The first stage is driven by the case's ramp, and each later one by the waveform that the stage before it solved at its input, from 10 ps before it leaves its rail by 0.5 % of VDD. A stage is integrated until its next input has settled within 0.2 % of VDD of its rail, because the waveform that is handed on holds its last sample, and the run's stop time is doubled up to eight times until it has. A handed-on waveform is a source whose only breakpoints are its ends, so that its samples do not each restart the integration with backward-Euler steps.
+
+The report gives every stage's repeater temperature, delay and slew, the whole-line delay from the input's 50 % crossing to the far-end receiver's, the TCR, the extrapolated temperatures and Sakurai's figures beside the solver's delays.
+
+### The ngspice reference
+
+`zephrc verify lines` writes one deck per case through `templates/line_transient.sp`, which holds the whole line at the transistor level twice, once driven by a rising input and once by a falling one, with every copy of every repeater as its own instance of the bench's copy of signoff's netlist with `dtemp`, as the stage bench does. The deck places the repeaters and cuts the sections at the region boundaries with its own code, and takes from the solver only the repeater count and copies. Its `.nodeset` gives every repeater input and wire node the logic level that it holds at rest. Without it the L lines needed dynamic gmin stepping and 480 Newton iterations for the operating point, 60 of their 140 s, and with it 18. The stop time is the ramp and 100 ps past it plus, for each segment, 2.5 kOhm per repeater copy times the segment's and the next input's capacitance and the hottest wire resistance times half the segment's capacitance and that input. The step ceiling is 1 ps, as for every reference deck, and at this ceiling the run's cost grows with its stop time.
+
+Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
+
 ## Liberty tables
 
 `zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. Every point that a cell's rounds solve is kept, so a midpoint that becomes a grid point is not solved again. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
