@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use std::time::Instant;
 
 use super::sakurai::{self, Sizing};
-use super::stage::{Models, Placement, WirePiece, place};
+use super::stage::{Models, Placed, Placement, WirePiece, attach, scaled};
 use crate::case::line::LineCase;
 use crate::case::stage::{CellPin, Edge, INPUT_START_PS, RECEIVER_LOAD_FF};
 use crate::catalogue::corner::Corner;
@@ -255,10 +255,12 @@ impl LineResult {
     }
 }
 
-/// Models of the line's cells by temperature, each interpolated once
+/// Models of the line's cells by temperature, each interpolated once, and their stages scaled
+/// to their copies, each built once, since a line places the same few hundreds of times
 struct LineModels<'a> {
     models: &'a mut Models,
     cache: BTreeMap<(String, u64), CellModel>,
+    stages: BTreeMap<(String, u64, u64), Placed>,
 }
 
 impl LineModels<'_> {
@@ -269,6 +271,16 @@ impl LineModels<'_> {
             self.cache.insert(key.clone(), model);
         }
         Ok(&self.cache[&key])
+    }
+
+    fn stage(&mut self, pin: &CellPin, temperature: f64, copies: f64) -> Result<Placed> {
+        let cell = pin.full_name()?;
+        let key = (cell.clone(), temperature.to_bits(), copies.to_bits());
+        if !self.stages.contains_key(&key) {
+            let placed = scaled(self.at(&cell, temperature)?, pin, copies)?;
+            self.stages.insert(key.clone(), placed);
+        }
+        Ok(self.stages[&key].clone())
     }
 }
 
@@ -324,7 +336,7 @@ pub fn solve_edge(case: &LineCase, input_edge: Edge, corner: &Corner, rc: LayerR
     let receiver_cell = receiver.full_name()?;
     let copies = sizing.copies as f64;
     let count = layout.segments.len();
-    let mut cells = LineModels { models, cache: BTreeMap::new() };
+    let mut cells = LineModels { models, cache: BTreeMap::new(), stages: BTreeMap::new() };
 
     // Read each cell's sense once
     let repeater_positive = {
@@ -355,19 +367,16 @@ pub fn solve_edge(case: &LineCase, input_edge: Edge, corner: &Corner, rc: LayerR
         let input = circuit.node("in");
         circuit.source(input, source.clone());
         let near = circuit.node("w0");
-        let model = cells.at(&repeater_cell, temperature)?;
-        place(&mut circuit, model, &repeater, input, near, copies, "driver_node")?;
+        attach(&mut circuit, &cells.stage(&repeater, temperature, copies)?, input, near, "driver_node");
         let far = ladder(&mut circuit, near, &segment.pieces, "w");
         let output = circuit.node("next_out");
         if last {
-            let model = cells.at(&receiver_cell, layout.receiver_temperature)?;
             circuit.capacitor(output, NodeId::GROUND, RECEIVER_LOAD_FF);
-            place(&mut circuit, model, &receiver, far, output, 1.0, "next_node")?;
+            attach(&mut circuit, &cells.stage(&receiver, layout.receiver_temperature, 1.0)?, far, output, "next_node");
         } else {
             // the next repeater drives its own segment into the input after it
             let (_, next_temperature) = layout.repeaters[index + 1];
-            let model = cells.at(&repeater_cell, next_temperature)?;
-            place(&mut circuit, model, &repeater, far, output, copies, "next_node")?;
+            attach(&mut circuit, &cells.stage(&repeater, next_temperature, copies)?, far, output, "next_node");
             let end = ladder(&mut circuit, output, &layout.segments[index + 1].pieces, "v");
             let load = if index + 2 < count {
                 copies * pin_capacitance(cells.at(&repeater_cell, layout.repeaters[index + 2].1)?, &repeater.pin)?

@@ -261,21 +261,41 @@ impl NodeStageModel for Parallel<Arc<NodeTables>> {
     }
 }
 
-/// Places `copies` of one arc's stage between `input` and `output`, with `name` for an internal node.
-pub(crate) fn place(circuit: &mut Circuit, model: &CellModel, pin: &CellPin, input: NodeId, output: NodeId, copies: f64, name: &str) -> Result<()> {
+/// One arc's stage scaled to its copies, ready to be placed in any number of circuits
+#[derive(Clone)]
+pub(crate) enum Placed {
+    Single(Arc<dyn StageModel>),
+    Node(Arc<dyn NodeStageModel>),
+}
+
+/// The stage of `pin`'s arc in its side state, scaled to `copies`
+pub(crate) fn scaled(model: &CellModel, pin: &CellPin, copies: f64) -> Result<Placed> {
     let wanted: BTreeSet<_> = pin.side_state()?.into_iter().collect();
     let arc = model
         .arcs
         .iter()
         .find(|arc| arc.pin == pin.pin && arc.side.iter().cloned().collect::<BTreeSet<_>>() == wanted)
         .with_context(|| format!("{} has no arc from {} when '{}'", model.cell, pin.pin, pin.side))?;
-    match &arc.stage {
-        Stage::Single(tables) => circuit.driver(input, output, Arc::new(Parallel { tables: tables.clone(), copies })),
-        Stage::Node(tables) => {
+    Ok(match &arc.stage {
+        Stage::Single(tables) => Placed::Single(Arc::new(Parallel { tables: tables.clone(), copies })),
+        Stage::Node(tables) => Placed::Node(Arc::new(Parallel { tables: tables.clone(), copies })),
+    })
+}
+
+/// Places a scaled stage between `input` and `output`, with `name` for an internal node.
+pub(crate) fn attach(circuit: &mut Circuit, placed: &Placed, input: NodeId, output: NodeId, name: &str) {
+    match placed {
+        Placed::Single(model) => circuit.driver(input, output, model.clone()),
+        Placed::Node(model) => {
             let inner = circuit.node(name);
-            circuit.node_driver(input, inner, output, Arc::new(Parallel { tables: tables.clone(), copies }));
+            circuit.node_driver(input, inner, output, model.clone());
         }
     }
+}
+
+/// Places `copies` of one arc's stage between `input` and `output`, with `name` for an internal node.
+pub(crate) fn place(circuit: &mut Circuit, model: &CellModel, pin: &CellPin, input: NodeId, output: NodeId, copies: f64, name: &str) -> Result<()> {
+    attach(circuit, &scaled(model, pin, copies)?, input, output, name);
     Ok(())
 }
 
