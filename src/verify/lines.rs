@@ -260,20 +260,21 @@ pub fn report(summary: &LinesSummary, header: &str) -> Result<String> {
         text,
         "Each line was solved stage by stage by zephrc and simulated whole at the transistor level in ngspice, both input edges in one deck, from the same case file and the same repeater count and size. \
          Errors are the solver's whole-line delay less ngspice's, and each ratio divides the error by {} % of ngspice's delay. \
-         Sakurai's Delay_opt is printed beside them and is not gated.\n",
+         Far-end slews are printed beside them and are not gated, and neither is Sakurai's Delay_opt.\n",
         summary.percent
     )?;
     if !summary.skipped.is_empty() {
         writeln!(text, "Cases that set their own temperatures run at tt_25c only, so these were not run here: {}.\n", summary.skipped.join(", "))?;
     }
-    text.push_str("| case | repeater | profile | h_opt / k_opt | copies x repeaters | input | solver (ps) | ngspice (ps) | error (%) | ratio | worst stage arrival (ps) | Delay_opt (ps) | solver (s) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| case | repeater | profile | h_opt / k_opt | copies x repeaters | input | solver (ps) | ngspice (ps) | error (%) | ratio | worst stage arrival (ps) | far-end slew solver / ngspice (ps) | Delay_opt (ps) | solver (s) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for case in &summary.cases {
         for error in &case.errors {
             let result = case.solved.iter().find(|result| result.input_rises == error.input_rises).context("a solved edge")?;
             let sizing = &result.sizing;
+            let reference = case.ngspice.iter().find(|timing| timing.input_rises == error.input_rises).context("a reference edge")?;
             writeln!(
                 text,
-                "| {} | {} | {} | {:.3} / {:.3} | {} x {} | {} | {:.2} | {:.2} | {:+.2} | {:.3} | {:+.2} | {:.1} | {:.3} | {:.1} |",
+                "| {} | {} | {} | {:.3} / {:.3} | {} x {} | {} | {:.2} | {:.2} | {:+.2} | {:.3} | {:+.2} | {:.2} / {:.2} | {:.1} | {:.3} | {:.1} |",
                 error.case,
                 result.repeater,
                 result.profile.describe(),
@@ -287,6 +288,8 @@ pub fn report(summary: &LinesSummary, header: &str) -> Result<String> {
                 100.0 * (error.solver - error.ngspice) / error.ngspice,
                 error.ratio,
                 error.worst_arrival,
+                result.far_slew,
+                reference.slew_ps,
                 sizing.delay_opt,
                 result.seconds,
                 case.ngspice_seconds
@@ -532,6 +535,17 @@ mod tests {
         let mut uneven = both();
         uneven[1].stages.pop();
         assert!(compare(&case, uneven, LOG, 10.0, 1.0).is_err());
+
+        // The report and figures carry the worst line
+        let summary = LinesSummary { corner: "tt_25c".into(), folder: std::env::temp_dir(), percent: 10.0, cases: vec![result], skipped: vec![] };
+        let text = report(&summary, "header").unwrap();
+        println!("{text}");
+        assert!(text.contains("| line | INVx3_ASAP7_75t_R | rising, regions at 25 C, 87.5 C and 150 C (extrapolated) |"));
+        assert!(text.contains("| rise | 65.00 | 60.00 | +8.33 | 0.833 | +5.00 | 40.00 / 40.00 |"));
+        assert!(text.contains("The worst line is line with a rising input: 65.00 ps against 60.00 ps, 0.833 of the bound."));
+        assert!(figures(&summary).unwrap().starts_with("lines = 0.833333\n"));
+        let empty = LinesSummary { cases: vec![], ..summary };
+        assert!(figures(&empty).is_err());
     }
 }
 

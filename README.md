@@ -2,7 +2,7 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra), and writes Liberty that OpenSTA, Yosys and `signoff` read, and the Verilog, SPEF, SDF and slews of each stage that OpenSTA reads.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. It solves repeated lines of 1 to 10 mm, sized by Sakurai's closed forms from the repeater's own models, stage by stage with each repeater and piece of wire at its own temperature, and `zephrc verify lines` holds them whole to transistor-level ngspice (`reports/lines.md`, and the thermal study in `reports/line_study.md`). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
@@ -22,6 +22,8 @@ Run the main job on the shipped default stage case, three INVx3_R in parallel dr
     make stage
 
 This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`, with OpenSTA's delays of the same stage, and beside it `reversal_falling.v`, `reversal_falling.tt_25c.spef`, `.sdf`, `.slews.tcl` and `.sta.tcl`, the last of which runs the others in OpenSTA (`sta -no_init -no_splash -exit FILE`). `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
+
+Solve a repeated line, 1 mm of M4 whose temperature rises from 25 to 150 C, sized by Sakurai's formulas with INVx3_L repeaters, with `target/release/zephrc run tests/cases/lines/l_rising.toml`. `make line-study` runs the thermal study of 1 to 10 mm lines outside CI, and `make bench` times the solver on a 10 mm line and on long RC ladders (the user guide's Repeated lines section gives both).
 
 Run the tests and the sign-off, as CI does:
 
@@ -52,6 +54,8 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 | `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl`, the Liberty of C, `variants.toml` where a model is missing | `build/cases/NAME/NAME.C.report.md` and the same text on standard output, with the stage's Verilog, SPEF, SDF, slews and OpenSTA script beside it; C is `tt_25c` unless given, and only a case whose profile is `corner` takes another |
+| `zephrc run LINE [--corner C]` | a line case (one with a `[repeater]` table), the models and `setRC.tcl` as above | `build/cases/NAME/NAME.C.report.md` and the same text on standard output: Sakurai's sizing, each stage's delay and slew, and the whole line's delay for both input edges |
+| `zephrc verify lines [--cases DIR] [--report FILE] [-j N]` | line cases in `tests/cases/lines/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of each line's error (and of delay against length where the cases hold several lengths) and the ngspice runs in `$SIGNOFF_DIR/lines`; run it through signoff, as `signoff sim signoff/zephrc.toml lines --corner tt_25c` |
 | `zephrc verify sta [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | stage cases, the models and the Liberty of each corner | figures on standard output, `report.md` and each case's files in `build/verify/sta/` (in `$SIGNOFF_DIR/sta` under signoff); the corners are `tt_25c`, `ss_100c` and `ff_0c` unless given |
 | `zephrc verify spef [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | the same | the same, in `build/verify/spef/` |
 | `zephrc verify stages [--cases DIR] [--report FILE] [-j N]` | stage cases in `tests/cases/stages/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of every point's error and the ngspice runs in `$SIGNOFF_DIR/stages`; run it through signoff, as `signoff sim signoff/zephrc.toml stages --corner tt_25c` |
@@ -63,20 +67,20 @@ Corners are taken from `signoff/zephrc.limits.toml`, and `--variant` takes the c
 
 ## Method
 
-The user guide in `doc/guide.md` describes the characterisation, the solver, the wires and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, the RC and stage case formats in `doc/case-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
+The user guide in `doc/guide.md` describes the characterisation, the solver, the wires, stages, repeated lines and the Liberty tables, with the measured accuracy of each. The model file format is described in `doc/model-format.md`, the RC, stage and line case formats in `doc/case-format.md`, and the results of the design review are kept in `doc/design_review.rst`.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `src/kit/` | kit paths, runtime netlist copies, LEF areas, the `setRC.tcl` reader |
-| `src/spice/` | deck templates, the worker pool, ngspice output parsing, the stage reference decks |
+| `src/spice/` | deck templates, the worker pool, ngspice output parsing, the stage and line reference decks |
 | `src/characterise/` | cells, corners, logic functions, DC and AC characterisation, input capacitance |
 | `src/model/` | tables and interpolation, Liberty syntax, the cell model files |
 | `src/solver/` | the transient solver |
 | `src/case/` | case files |
 | `src/wire/` | RC ladders and coupling for the solver, thermal profiles |
-| `src/analysis/` | stages on the solver, Sakurai's closed forms |
+| `src/analysis/` | stages and repeated lines on the solver, Sakurai's closed forms and sizing |
 | `src/verify/` | comparisons with fresh ngspice runs and with OpenSTA's readings, and the corner rows of the pending list |
 | `src/write/` | the Liberty, Verilog, SPEF and SDF writers, stage reports, the kit-error report, gnuplot pictures |
 | `src/opensta.rs` | running OpenSTA on a stage's files and reading its report |
