@@ -353,6 +353,46 @@ fn own_edge<'a>(summary: &'a LinesSummary, length: f64, label: &str) -> Option<(
     Some((result, reference))
 }
 
+/// The rising and falling lines of each length against each other and against the uniform lines
+/// at their two end temperatures, from ngspice where it ran all four and from the solver otherwise
+fn direction_table(summary: &LinesSummary) -> Result<String> {
+    let mut rows = String::new();
+    for length in lengths(summary) {
+        let at_length: Vec<&CaseResult> = summary.cases.iter().filter(|case| case.solved[0].length_um == length).collect();
+        let find = |wanted: &dyn Fn(&Profile) -> bool| at_length.iter().find(|case| wanted(&case.solved[0].profile)).copied();
+        let Some(rising) = find(&|profile| matches!(profile, Profile::Rising { .. })) else { continue };
+        let Profile::Rising { low, high } = rising.solved[0].profile else { continue };
+        let falling = find(&|profile| *profile == Profile::Falling { low, high });
+        let cool = find(&|profile| *profile == Profile::Uniform(low));
+        let hot = find(&|profile| *profile == Profile::Uniform(high));
+        let (Some(falling), Some(cool), Some(hot)) = (falling, cool, hot) else { continue };
+
+        // Take every delay from one simulator
+        let own = |case: &CaseResult| case.ngspice.iter().find(|timing| timing.input_rises == case.solved[0].input_rises).map(|timing| timing.delay_ps);
+        let four = [rising, falling, cool, hot];
+        let (source, delays) = match four.map(own) {
+            [Some(a), Some(b), Some(c), Some(d)] => ("ngspice", [a, b, c, d]),
+            _ => ("zephrc", four.map(|case| case.solved[0].delay)),
+        };
+        let [up, down, cold, warm] = delays;
+        let place = |delay: f64| 100.0 * (delay - cold) / (warm - cold);
+        writeln!(
+            rows,
+            "| {length} | {source} | {up:.1} | {down:.1} | {:+.2} | {cold:.1} | {warm:.1} | {:.1} | {:.1} |",
+            100.0 * (up - down) / down,
+            place(up),
+            place(down)
+        )?;
+    }
+    if rows.is_empty() {
+        return Ok(String::new());
+    }
+    Ok(format!(
+        "\nThe rising and falling lines against each other and against the uniform lines at their end temperatures. A place of 0 % is the cool uniform line's delay and 100 % the hot one's.\n\n\
+         | length (um) | delays from | rising (ps) | falling (ps) | rising less falling (%) | uniform cool (ps) | uniform hot (ps) | rising's place (%) | falling's place (%) |\n|---|---|---|---|---|---|---|---|---|\n{rows}"
+    ))
+}
+
 /// Delays by length and profile beside Sakurai's figures, and the same as a picture
 fn length_section(summary: &LinesSummary) -> Result<String> {
     let labels = labels(summary);
@@ -392,6 +432,8 @@ fn length_section(summary: &LinesSummary) -> Result<String> {
         data.push('\n');
     }
 
+    text.push_str(&direction_table(summary)?);
+
     // Solve time of each line
     text.push_str("\n| length (um) | profile | stages | solver time points | solver (s) | ngspice (s) | ngspice edges |\n|---|---|---|---|---|---|---|\n");
     for case in &summary.cases {
@@ -417,7 +459,7 @@ fn length_section(summary: &LinesSummary) -> Result<String> {
     let stem = format!("line_delays_{}", summary.corner);
     std::fs::write(summary.folder.join(format!("{stem}.dat")), data)?;
     let mut script = String::new();
-    writeln!(script, "set terminal pngcairo size 900,600\nset output {}", plot::quoted(&format!("{stem}.png")))?;
+    writeln!(script, "set terminal pngcairo size 900,600 noenhanced\nset output {}", plot::quoted(&format!("{stem}.png")))?;
     writeln!(script, "set title {}", plot::quoted("Repeated lines: whole-line delay against length"))?;
     writeln!(script, "set datafile missing '?'\nset grid\nset key left top\nset xlabel \"length (mm)\"\nset ylabel \"delay (ps)\"")?;
     let mut plots = vec![format!("{} using 1:2 with linespoints dashtype 2 lc rgb \"black\" title \"Sakurai Delay_opt\"", plot::quoted(&format!("{stem}.dat")))];
@@ -482,6 +524,42 @@ mod tests {
             seconds: 0.01,
             steps: 200,
         }
+    }
+
+    #[test]
+    fn study_tables_compare_direction_and_gradient() {
+        // Two lengths at four profiles; at 1 mm ngspice ran every line, at 2 mm only the uniform ones
+        let case = LineCase::parse("line", LINE).unwrap();
+        let profiles = [Profile::Uniform(25.0), Profile::Uniform(150.0), Profile::Rising { low: 25.0, high: 150.0 }, Profile::Falling { low: 25.0, high: 150.0 }];
+        let mut cases = Vec::new();
+        for (length, delays) in [(1000.0, [400.0, 500.0, 440.0, 460.0]), (2000.0, [800.0, 1000.0, 890.0, 910.0])] {
+            for (profile, delay) in profiles.iter().zip(delays) {
+                let mut result = solved(&case, true, [0.5 * delay, 0.5 * delay]);
+                result.profile = *profile;
+                result.length_um = length;
+                let ngspice = if length == 1000.0 || matches!(profile, Profile::Uniform(_)) {
+                    vec![LineTiming { input_rises: true, delay_ps: delay + 2.0, slew_ps: 40.0, stage_arrivals: vec![0.5 * delay, delay + 2.0] }]
+                } else {
+                    vec![]
+                };
+                let other = solved(&case, false, [0.5 * delay, 0.5 * delay]);
+                cases.push(CaseResult { solved: [result, other], ngspice, errors: vec![], ngspice_seconds: 1.0 });
+            }
+        }
+        let folder = std::env::temp_dir().join("zephrc-line-study-test");
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let summary = LinesSummary { corner: "tt_25c".into(), folder: folder.clone(), percent: 10.0, cases, skipped: vec![] };
+        let text = length_section(&summary).unwrap();
+        println!("{text}");
+
+        // By hand at 1 mm from ngspice: 442 against 462 ps is -4.33 %, and 442 lies 40 % of the way
+        // from 402 to 502 ps; at 2 mm from the solver: 890 against 910 is -2.20 %, at 45 % of 800 to 1000
+        assert!(text.contains("| 1000 | ngspice | 442.0 | 462.0 | -4.33 | 402.0 | 502.0 | 40.0 | 60.0 |"), "{text}");
+        assert!(text.contains("| 2000 | zephrc | 890.0 | 910.0 | -2.20 | 800.0 | 1000.0 | 45.0 | 55.0 |"), "{text}");
+        assert!(text.contains("| 2000 | 3 x 52 |") || text.contains("| 2000 | 1 x 2 |"), "{text}");
+        assert!(text.contains(" 890.0 / not run |"), "{text}");
+        assert!(folder.join("line_delays_tt_25c.png").is_file());
     }
 
     fn error(case: &str, ratio: f64) -> LineError {

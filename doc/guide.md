@@ -266,6 +266,10 @@ The report gives every stage's repeater temperature, delay and slew, the whole-l
 
 `zephrc verify lines` writes one deck per case through `templates/line_transient.sp`, which holds the whole line at the transistor level twice, once driven by a rising input and once by a falling one, with every copy of every repeater as its own instance of the bench's copy of signoff's netlist with `dtemp`, as the stage bench does. The deck places the repeaters and cuts the sections at the region boundaries with its own code, and takes from the solver only the repeater count and copies. Its `.nodeset` gives every repeater input and wire node the logic level that it holds at rest. Without it the L lines needed dynamic gmin stepping and 480 Newton iterations for the operating point, 60 of their 140 s, and with it 18. The stop time is the ramp and 100 ps past it plus, for each segment, 2.5 kOhm per repeater copy times the segment's and the next input's capacitance and the hottest wire resistance times half the segment's capacitance and that input. The step ceiling is 1 ps, as for every reference deck, and at this ceiling the run's cost grows with its stop time.
 
+### Cases
+
+The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck runs for 70 to 90 s on one core, so the three run within the bench's 3 minutes on 2 cores, and a fourth, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
+
 Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
 
 ## Liberty tables
