@@ -5,7 +5,7 @@ use serde::Deserialize;
 use std::path::Path;
 
 use super::check_name;
-use super::stage::{CellPin, Edge, LARGEST_TCR, LEAST_SECTIONS, ProfileSpec};
+use super::stage::{CellPin, Edge, LEAST_SECTIONS, ProfileSpec};
 use crate::catalogue::cells;
 use crate::kit::Flavour;
 
@@ -116,12 +116,7 @@ impl LineCase {
 
     fn check(&self) -> Result<()> {
         check_name("case", &self.name)?;
-        ensure!(!self.title.trim().is_empty(), "the title is empty");
-        ensure!(
-            self.tcr_per_k.is_finite() && (0.0..=LARGEST_TCR).contains(&self.tcr_per_k),
-            "tcr_per_k {} lies outside 0 to {LARGEST_TCR} per K",
-            self.tcr_per_k
-        );
+        super::check_title_and_tcr(&self.title, self.tcr_per_k)?;
 
         // Check the repeater and the far-end receiver
         self.repeater.instance().context("[repeater]")?.check("[repeater]")?;

@@ -20,6 +20,13 @@ pub fn check_name(what: &str, name: &str) -> Result<()> {
     Ok(())
 }
 
+/// Checks the title and wire temperature coefficient that every stage and line case carries
+pub fn check_title_and_tcr(title: &str, tcr: f64) -> Result<()> {
+    ensure!(!title.trim().is_empty(), "the title is empty");
+    ensure!(tcr.is_finite() && (0.0..=stage::LARGEST_TCR).contains(&tcr), "tcr_per_k {tcr} lies outside 0 to {} per K", stage::LARGEST_TCR);
+    Ok(())
+}
+
 /// A case file's name, its file stem, and its text
 pub fn read_named(path: &Path, what: &str) -> Result<(String, String)> {
     let text = std::fs::read_to_string(path).with_context(|| format!("{what} {} is missing", path.display()))?;

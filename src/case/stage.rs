@@ -226,12 +226,7 @@ impl StageCase {
 
     fn check(&self) -> Result<()> {
         check_name("case", &self.name)?;
-        ensure!(!self.title.trim().is_empty(), "the title is empty");
-        ensure!(
-            self.tcr_per_k.is_finite() && (0.0..=LARGEST_TCR).contains(&self.tcr_per_k),
-            "tcr_per_k {} lies outside 0 to {LARGEST_TCR} per K",
-            self.tcr_per_k
-        );
+        super::check_title_and_tcr(&self.title, self.tcr_per_k)?;
 
         // Check the driver
         let driver = &self.driver;

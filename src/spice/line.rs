@@ -1,10 +1,9 @@
 //! Transistor-level line decks
 
-use anyhow::{Context, Result, anyhow, bail, ensure};
+use anyhow::{Context, Result, ensure};
 use std::collections::BTreeMap;
 
-use super::output::measure;
-use super::stage::{StageBench, connect, measures, ports, side_inputs};
+use super::stage::{StageBench, connect, measured_ps, measures, ports, side_inputs};
 use super::{number, run_stop};
 use crate::case::line::{LineCase, Reference};
 use crate::catalogue::cells;
@@ -249,19 +248,8 @@ fn write_deck(case: &LineCase, rc: LayerRc, bench: &StageBench, repeaters: Repea
 
 /// Timing of each line of a `line_deck` run, in the order of `deck_lines`
 pub fn read_line(log: &str, case: &LineCase, repeaters: Repeaters) -> Result<Vec<LineTiming>> {
-    let picoseconds = |name: &str| -> Result<f64> {
-        // Name a failed measure, since ngspice then prints only the .meas line and no value
-        let failed = log.lines().find(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            words.len() > 2 && words[0].eq_ignore_ascii_case(".meas") && words[2].eq_ignore_ascii_case(name) && line.contains("failed")
-        });
-        if let Some(line) = failed {
-            bail!("line case {}: measure {name} failed: '{}'", case.name, line.trim());
-        }
-        let seconds = measure(log, name).map_err(|error| anyhow!("line case {}: {error:#}", case.name))?;
-        ensure!(seconds.is_finite(), "line case {}: measure {name} is {seconds}", case.name);
-        Ok(seconds * 1e12)
-    };
+    let subject = format!("line case {}", case.name);
+    let picoseconds = |name: &str| measured_ps(log, name, &subject);
     let timing = |line: &str, input_rises: bool| -> Result<LineTiming> {
         let input = picoseconds(&format!("{line}_t_in"))?;
         let far = format!("{line}_far");

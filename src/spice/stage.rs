@@ -418,21 +418,25 @@ fn write_deck(case: &StageCase, rc: LayerRc, bench: &StageBench) -> Result<Strin
     super::deck("stage_transient", &format!("stage case {}", case.name), &fields)
 }
 
+/// A time measure (ps) of a reference log. A failed measure is named, since ngspice then prints
+/// only the .meas line and no value, and `subject` names the case in every error.
+pub(crate) fn measured_ps(log: &str, name: &str, subject: &str) -> Result<f64> {
+    let failed = log.lines().find(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.len() > 2 && words[0].eq_ignore_ascii_case(".meas") && words[2].eq_ignore_ascii_case(name) && line.contains("failed")
+    });
+    if let Some(line) = failed {
+        bail!("{subject}: measure {name} failed: '{}'", line.trim());
+    }
+    let seconds = measure(log, name).map_err(|error| anyhow!("{subject}: {error:#}"))?;
+    ensure!(seconds.is_finite(), "{subject}: measure {name} is {seconds}");
+    Ok(seconds * 1e12)
+}
+
 /// Timing of the driver and receivers from the log of a `stage_deck` run
 pub fn read_stage(log: &str, case: &StageCase) -> Result<Measured> {
-    let picoseconds = |name: &str| -> Result<f64> {
-        // Name a failed measure, since ngspice then prints only the .meas line and no value
-        let failed = log.lines().find(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            words.len() > 2 && words[0].eq_ignore_ascii_case(".meas") && words[2].eq_ignore_ascii_case(name) && line.contains("failed")
-        });
-        if let Some(line) = failed {
-            bail!("stage case {}: measure {name} failed: '{}'", case.name, line.trim());
-        }
-        let seconds = measure(log, name).map_err(|error| anyhow!("stage case {}: {error:#}", case.name))?;
-        ensure!(seconds.is_finite(), "stage case {}: measure {name} is {seconds}", case.name);
-        Ok(seconds * 1e12)
-    };
+    let subject = format!("stage case {}", case.name);
+    let picoseconds = |name: &str| measured_ps(log, name, &subject);
     let input = picoseconds("t_in")?;
     let timing = |prefix: &str| -> Result<Timing> {
         let low = picoseconds(&format!("{prefix}_low"))?;

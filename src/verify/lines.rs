@@ -5,14 +5,13 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::gates;
-use super::stages::{Signoff, check_header_temperature, signoff_corner};
+use super::stages::{BenchFiles, Signoff, signoff_corner};
 use crate::analysis::line::{self, LineResult};
 use crate::analysis::stage::Models;
 use crate::case::line::{LineCase, read_folder};
 use crate::kit::Kit;
 use crate::kit::rc::RcSetup;
 use crate::spice::line::{LineTiming, Repeaters, line_deck, read_line};
-use crate::spice::stage::{StageBench, cells_with_dtemp};
 use crate::spice::{Job, Pool};
 use crate::wire::profile::Profile;
 use crate::write::plot;
@@ -125,21 +124,13 @@ pub fn verify_lines(options: &LinesOptions, signoff: &Signoff, kit: &Kit) -> Res
     ensure!(!cases.is_empty(), "no line case of {} runs at {}", options.cases.display(), corner.name);
 
     // Copy the cells from signoff's netlist with dtemp
-    std::fs::create_dir_all(&options.output).with_context(|| format!("cannot make {}", options.output.display()))?;
-    let output = options.output.canonicalize()?;
     let mut cells: Vec<String> = Vec::new();
     for case in &cases {
         cells.extend(case.cells()?);
     }
-    cells.sort();
-    cells.dedup();
-    let netlist = std::fs::read_to_string(&signoff.netlist).with_context(|| format!("signoff's netlist {} is missing", signoff.netlist.display()))?;
-    let copies = cells_with_dtemp(&netlist, &cells).with_context(|| format!("copying cells from {}", signoff.netlist.display()))?;
-    let cells_path = output.join("cells_dtemp.sp");
-    std::fs::write(&cells_path, copies)?;
-    let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
-    check_header_temperature(&std::fs::read_to_string(&header)?, signoff.temperature).with_context(|| format!("in {}", header.display()))?;
-    let bench = StageBench { header: &header, cells: &cells_path, vdd: signoff.vdd, temperature: signoff.temperature };
+    let files = BenchFiles::write(&options.output, signoff, cells)?;
+    let output = files.output.clone();
+    let bench = files.bench(signoff);
 
     // Solve each case and write its deck at the solver's sizing
     let setup = RcSetup::read(&kit.rc_setup()?)?;

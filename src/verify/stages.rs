@@ -68,6 +68,35 @@ pub fn signoff_corner(limits: &Path, signoff: &Signoff) -> Result<(Vec<Corner>, 
     Ok((corners, corner))
 }
 
+/// The folder of a bench that copies cells from signoff's netlist, the copies and signoff's
+/// header, checked against the corner
+pub struct BenchFiles {
+    pub output: PathBuf,
+    pub header: PathBuf,
+    pub cells: PathBuf,
+}
+
+impl BenchFiles {
+    /// Writes `cells` from signoff's netlist with `dtemp` into `folder`, and checks the header's `.temp`
+    pub fn write(folder: &Path, signoff: &Signoff, mut cells: Vec<String>) -> Result<BenchFiles> {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        let output = folder.canonicalize()?;
+        cells.sort();
+        cells.dedup();
+        let netlist = std::fs::read_to_string(&signoff.netlist).with_context(|| format!("signoff's netlist {} is missing", signoff.netlist.display()))?;
+        let copies = cells_with_dtemp(&netlist, &cells).with_context(|| format!("copying cells from {}", signoff.netlist.display()))?;
+        let cells_path = output.join("cells_dtemp.sp");
+        std::fs::write(&cells_path, copies)?;
+        let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
+        check_header_temperature(&std::fs::read_to_string(&header)?, signoff.temperature).with_context(|| format!("in {}", header.display()))?;
+        Ok(BenchFiles { output, header, cells: cells_path })
+    }
+
+    pub fn bench(&self, signoff: &Signoff) -> StageBench<'_> {
+        StageBench { header: &self.header, cells: &self.cells, vdd: signoff.vdd, temperature: signoff.temperature }
+    }
+}
+
 pub struct StagesOptions {
     pub cases: PathBuf,
     pub gates: PathBuf,
@@ -221,21 +250,13 @@ pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit, prov
     ensure!(!cases.is_empty(), "no stage case of {} runs at {}", options.cases.display(), corner.name);
 
     // Copy the cells from signoff's netlist with dtemp
-    std::fs::create_dir_all(&options.output).with_context(|| format!("cannot make {}", options.output.display()))?;
-    let output = options.output.canonicalize()?;
     let mut cells: Vec<String> = Vec::new();
     for case in &cases {
         cells.extend(case.cells()?);
     }
-    cells.sort();
-    cells.dedup();
-    let netlist = std::fs::read_to_string(&signoff.netlist).with_context(|| format!("signoff's netlist {} is missing", signoff.netlist.display()))?;
-    let copies = cells_with_dtemp(&netlist, &cells).with_context(|| format!("copying cells from {}", signoff.netlist.display()))?;
-    let cells_path = output.join("cells_dtemp.sp");
-    std::fs::write(&cells_path, copies)?;
-    let header = signoff.header.canonicalize().with_context(|| format!("signoff's header {} is missing", signoff.header.display()))?;
-    check_header_temperature(&std::fs::read_to_string(&header)?, signoff.temperature).with_context(|| format!("in {}", header.display()))?;
-    let bench = StageBench { header: &header, cells: &cells_path, vdd: signoff.vdd, temperature: signoff.temperature };
+    let files = BenchFiles::write(&options.output, signoff, cells)?;
+    let output = files.output.clone();
+    let bench = files.bench(signoff);
 
     // Solve each case and write its deck
     let setup = RcSetup::read(&kit.rc_setup()?)?;
