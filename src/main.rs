@@ -423,6 +423,27 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
     emit(&text, Some(folder.join(stage::report_name(&case.name, &corner.name))))
 }
 
+/// signoff's corner and the options of a bench that runs a folder of cases against its netlist
+fn case_bench(paths: (&std::path::Path, &std::path::Path), name: &str, cases: &std::path::Path, bench: &Bench) -> Result<(zephrc::verify::stages::Signoff, zephrc::verify::stages::CaseBenchOptions)> {
+    let (build, limits) = paths;
+    let signoff = zephrc::verify::stages::Signoff::from_env()?;
+    let output = bench.folder(name, build.join("verify").join(name).join(&signoff.corner));
+    let options = zephrc::verify::stages::CaseBenchOptions {
+        cases: cases.to_path_buf(),
+        gates: bench.gates.clone(),
+        limits: limits.to_path_buf(),
+        build: build.to_path_buf(),
+        output,
+        workers: workers(bench.jobs),
+    };
+    Ok((signoff, options))
+}
+
+/// The first line of a bench report: the command, the commit and the ngspice workers
+fn bench_header(workers: usize) -> String {
+    format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(workers, "worker"))
+}
+
 fn command_line() -> String {
     std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
 }
@@ -706,39 +727,19 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Verify { what: Verify::Stages { cases, bench } } => {
             use zephrc::verify::stages;
-            let signoff = stages::Signoff::from_env()?;
-            let output = bench.folder("stages", cli.build.join("verify").join("stages").join(&signoff.corner));
-            let options = stages::StagesOptions {
-                cases: cases.clone(),
-                gates: bench.gates.clone(),
-                limits: cli.limits.clone(),
-                build: cli.build.clone(),
-                output: output.clone(),
-                workers: workers(bench.jobs),
-            };
+            let (signoff, options) = case_bench((&cli.build, &cli.limits), "stages", &cases, &bench)?;
             let summary = stages::verify_stages(&options, &signoff, &Kit::open(&cli.kit)?, &provenance(&command_line()))?;
             stages::check_complete(&summary, &cases)?;
-            let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
-            bench.write(&output, &stages::report(&summary, &header)?)?;
+            bench.write(&options.output, &stages::report(&summary, &bench_header(options.workers))?)?;
             print!("{}", stages::figures(&summary)?);
             Ok(())
         }
         Command::Verify { what: Verify::Lines { cases, bench } } => {
-            use zephrc::verify::{lines, stages};
-            let signoff = stages::Signoff::from_env()?;
-            let output = bench.folder("lines", cli.build.join("verify").join("lines").join(&signoff.corner));
-            let options = lines::LinesOptions {
-                cases: cases.clone(),
-                gates: bench.gates.clone(),
-                limits: cli.limits.clone(),
-                build: cli.build.clone(),
-                output: output.clone(),
-                workers: workers(bench.jobs),
-            };
+            use zephrc::verify::lines;
+            let (signoff, options) = case_bench((&cli.build, &cli.limits), "lines", &cases, &bench)?;
             let summary = lines::verify_lines(&options, &signoff, &Kit::open(&cli.kit)?)?;
             lines::check_complete(&summary, &cases)?;
-            let header = format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(options.workers, "worker"));
-            bench.write(&output, &lines::report(&summary, &header)?)?;
+            bench.write(&options.output, &lines::report(&summary, &bench_header(options.workers))?)?;
             print!("{}", lines::figures(&summary)?);
             Ok(())
         }
@@ -787,6 +788,16 @@ mod tests {
 
     fn parse(arguments: &[&str]) -> Result<Cli, clap::Error> {
         Cli::try_parse_from(std::iter::once("zephrc").chain(arguments.iter().copied()))
+    }
+
+    #[test]
+    fn line_bench_takes_its_folder_and_workers() {
+        let Command::Verify { what: Verify::Lines { cases, bench } } = parse(&["verify", "lines"]).unwrap().command else { panic!("not verify lines") };
+        assert_eq!(cases, PathBuf::from("tests/cases/lines"));
+        assert_eq!(bench.gates, PathBuf::from("signoff/gates.toml"));
+        let Command::Verify { what: Verify::Lines { cases, bench } } = parse(&["verify", "lines", "--cases", "tests/cases/line_study", "-j", "4"]).unwrap().command else { panic!("not verify lines") };
+        assert_eq!((cases, bench.jobs), (PathBuf::from("tests/cases/line_study"), Some(4)));
+        assert!(parse(&["verify", "lines", "-j", "0"]).is_err());
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::gates;
-use super::stages::{BenchFiles, Signoff, signoff_corner};
+use super::stages::{BenchFiles, CaseBenchOptions, Signoff, signoff_corner};
 use crate::analysis::line::{self, LineResult};
 use crate::analysis::stage::Models;
 use crate::case::line::{LineCase, read_folder};
@@ -15,15 +15,6 @@ use crate::spice::line::{LineTiming, Repeaters, line_deck, read_line};
 use crate::spice::{Job, Pool};
 use crate::wire::profile::Profile;
 use crate::write::plot;
-
-pub struct LinesOptions {
-    pub cases: PathBuf,
-    pub gates: PathBuf,
-    pub limits: PathBuf,
-    pub build: PathBuf,
-    pub output: PathBuf,
-    pub workers: usize,
-}
 
 /// Whole-line delay of one input edge of one case
 #[derive(Clone, Debug, PartialEq)]
@@ -107,7 +98,7 @@ pub fn compare(case: &LineCase, solved: [LineResult; 2], log: &str, percent: f64
     Ok(CaseResult { solved, ngspice, errors, ngspice_seconds })
 }
 
-pub fn verify_lines(options: &LinesOptions, signoff: &Signoff, kit: &Kit) -> Result<LinesSummary> {
+pub fn verify_lines(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit) -> Result<LinesSummary> {
     let percent = gates::bound(&options.gates, "lines", "delay_pct")?;
     let (corners, corner) = signoff_corner(&options.limits, signoff)?;
 

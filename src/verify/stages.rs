@@ -97,7 +97,8 @@ impl BenchFiles {
     }
 }
 
-pub struct StagesOptions {
+/// Options of a bench that runs a folder of cases against signoff's netlist
+pub struct CaseBenchOptions {
     pub cases: PathBuf,
     pub gates: PathBuf,
     pub limits: PathBuf,
@@ -226,7 +227,7 @@ pub fn compare(case: &StageCase, solved: StageResult, log: &str, delay: Bound, s
 }
 
 /// Solves every case that runs at the signoff corner, runs its ngspice deck, and compares them.
-pub fn verify_stages(options: &StagesOptions, signoff: &Signoff, kit: &Kit, provenance: &str) -> Result<StagesSummary> {
+pub fn verify_stages(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit, provenance: &str) -> Result<StagesSummary> {
     let bound = |quantity: &str| -> Result<Bound> {
         Ok(Bound {
             percent: gates::bound(&options.gates, "stages", &format!("{quantity}_pct"))?,
