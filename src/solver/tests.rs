@@ -4,6 +4,7 @@ use std::sync::Arc;
 
 use anyhow::{Result, bail};
 
+use super::mna::{FactorCache, Matrices, Network};
 use super::*;
 
 const VDD: f64 = 0.7;
@@ -1030,4 +1031,108 @@ fn newton_holds_the_internal_node_on_its_axis() {
     assert!((level.0 - Overshoot::LEVEL).abs() < 1e-6 && (level.1 - Overshoot::LEVEL).abs() < 1e-6, "{level:?}");
     let last = waves.voltage(node).last().copied().unwrap();
     assert!((last - Overshoot::LEVEL).abs() < 1e-6, "{last}");
+}
+
+/// Inverter into a ladder coupled to a quiet line, with a two-inverter receiver at the far end.
+fn coupled_ladder(sections: usize) -> (Circuit, Vec<NodeId>) {
+    let mut circuit = Circuit::new();
+    let input = circuit.node("a");
+    circuit.source(input, rising_input(5.0, 5.0));
+    let aggressor: Vec<NodeId> = (0..=sections).map(|index| circuit.node(&format!("w{index}"))).collect();
+    let victim: Vec<NodeId> = (0..=sections).map(|index| circuit.node(&format!("v{index}"))).collect();
+    circuit.driver(input, aggressor[0], Arc::new(Inverter::new()));
+    circuit.resistor(victim[0], NodeId::GROUND, 2.0);
+    for line in [&aggressor, &victim] {
+        for pair in line.windows(2) {
+            circuit.resistor(pair[0], pair[1], 0.01);
+            circuit.capacitor(pair[1], NodeId::GROUND, 0.03);
+        }
+    }
+    for (&near, &far) in aggressor.iter().zip(&victim).skip(1) {
+        circuit.capacitor(near, far, 0.02);
+    }
+
+    // Load the far end with a stage of its own
+    let (middle, output) = (circuit.node("x"), circuit.node("y"));
+    circuit.capacitor(output, NodeId::GROUND, 1.0);
+    let cascade = Cascade { first: Inverter { gain: 1.0, threshold: 0.2, knee: 0.6 }, second: Inverter { gain: 2.0, threshold: 0.25, knee: 0.8 } };
+    circuit.node_driver(aggressor[sections], middle, output, Arc::new(cascade));
+    let probes = [aggressor.clone(), victim, vec![middle, output]].concat();
+    (circuit, probes)
+}
+
+#[test]
+fn dense_and_sparse_storage_agree() {
+    println!("Inverter into 120 coupled sections with a receiver, solved dense and sparse");
+    let (circuit, probes) = coupled_ladder(120);
+    let solve = |sparse_nodes: usize| {
+        let mut settings = settings(80.0);
+        settings.sparse_nodes = sparse_nodes;
+        transient(&circuit, &settings).unwrap_or_else(|error| panic!("sparse from {sparse_nodes} nodes: {error:#}"))
+    };
+    let (dense, sparse) = (solve(usize::MAX), solve(0));
+    println!("  dense {:?}", dense.stats());
+    println!("  sparse {:?}", sparse.stats());
+    assert_eq!(dense.time(), sparse.time());
+
+    let mut largest: f64 = 0.0;
+    for &node in &probes {
+        for (a, b) in dense.voltage(node).iter().zip(sparse.voltage(node)) {
+            largest = largest.max((a - b).abs());
+        }
+    }
+    let output = probes[probes.len() - 1];
+    let fall = sparse.crossing(output, VDD / 2.0, false, 0.0).unwrap();
+    println!("  receiver output falls through 50 % at {fall:.3} ps, largest difference {largest:.2e} V over {} nodes", probes.len());
+    assert!(largest < 1e-9, "{largest} V apart");
+}
+
+#[test]
+fn sparse_ordering_keeps_the_factor_narrow() {
+    println!("Coupled lines of 400 sections factor with little fill");
+    let (circuit, _) = coupled_ladder(400);
+    let network = Network::build(&circuit, 0);
+    let Matrices::Sparse(sparse) = &network.matrices else { panic!("storage is dense") };
+    let (size, entries) = (network.solved.len(), sparse.symbolic.l_pattern().nnz());
+    println!("  {size} solved nodes, {entries} entries in the factor");
+    assert!(entries < 4 * size, "{entries} entries");
+}
+
+#[test]
+fn singular_sparse_matrix_fails() {
+    let rc = || {
+        let mut circuit = Circuit::new();
+        let (a, b) = (circuit.node("a"), circuit.node("b"));
+        circuit.source(a, Waveform::Dc(VDD));
+        circuit.resistor(a, b, 1.0);
+        circuit.capacitor(b, NodeId::GROUND, 1.0);
+        circuit
+    };
+    let mut sparse = settings(10.0);
+    sparse.sparse_nodes = 0;
+
+    println!("A node held only by a capacitor fails the check on the sparse path too");
+    let mut circuit = rc();
+    let (b, c) = (circuit.node("b"), circuit.node("c"));
+    circuit.capacitor(b, c, 1.0);
+    let message = format!("{:#}", transient(&circuit, &sparse).unwrap_err());
+    println!("  {message}");
+    assert!(message.contains("no DC path") && message.contains(": c"));
+
+    println!("Past the check, its matrix fails to factor at DC, and a node without elements at every step");
+    let network = Network::build(&circuit, 0);
+    assert!(matches!(network.matrices, Matrices::Sparse(_)));
+    let mut cache = FactorCache::default();
+    let message = format!("{:#}", cache.get(&network, 0.0).err().unwrap());
+    println!("  DC: {message}");
+    assert!(message.contains("singular"));
+    cache.get(&network, 1.0).unwrap();
+
+    let mut circuit = rc();
+    circuit.node("d");
+    let network = Network::build(&circuit, 0);
+    let message = format!("{:#}", FactorCache::default().get(&network, 1.0).err().unwrap());
+    println!("  empty node: {message}");
+    assert!(message.contains("singular"));
+    assert_eq!(cache.factorisations, 1);
 }

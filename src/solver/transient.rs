@@ -5,7 +5,7 @@ use nalgebra::{DMatrix, DVector};
 
 use super::circuit::Circuit;
 use super::measure::Waveforms;
-use super::mna::{FactorCache, Network, PORT_SHUNT};
+use super::mna::{FactorCache, Network, PORT_SHUNT, SPARSE_NODES};
 
 /// Largest change (V) of a port voltage in one Newton iteration.
 const NEWTON_LIMIT: f64 = 0.1;
@@ -35,6 +35,9 @@ pub struct Settings {
     pub abstol: f64,
     /// Relative tolerance on the local truncation error of every node.
     pub reltol: f64,
+    /// Solved node count from which the linear network is stored and factored as sparse
+    /// matrices. Either storage gives the same waveforms to rounding.
+    pub sparse_nodes: usize,
 }
 
 impl Settings {
@@ -52,6 +55,7 @@ impl Settings {
             dc_newton: 300,
             abstol: 1e-5,
             reltol: 1e-5,
+            sparse_nodes: SPARSE_NODES,
         }
     }
 
@@ -153,7 +157,7 @@ struct PortLoad {
 pub fn transient(circuit: &Circuit, settings: &Settings) -> Result<Waveforms> {
     settings.check()?;
     circuit.check()?;
-    let network = Network::build(circuit);
+    let network = Network::build(circuit, settings.sparse_nodes);
     let largest = settings.stop / settings.min_steps as f64;
     let mut engine = Engine {
         circuit,
@@ -443,10 +447,10 @@ impl Engine<'_> {
                 let change = volts[coupling.node.0] - previous.volts[coupling.node.0];
                 rhs[coupling.row] -= method.coef * coupling.value * change;
             }
-            rhs += (&network.capacitance * &before) * method.coef
+            rhs += network.capacitance_product(&before) * method.coef
                 + &previous.cap_current * method.history;
         }
-        let open = factor.cholesky.solve(&rhs);
+        let open = factor.solve(&rhs);
 
         // Iterate on the port voltages
         let mut ports = DVector::from_iterator(
@@ -533,7 +537,7 @@ impl Engine<'_> {
             volts[node.0] = after[row];
         }
         let cap_current = if method.coef > 0.0 {
-            let mut current = (&network.capacitance * (&after - &before)) * method.coef
+            let mut current = network.capacitance_product(&(&after - &before)) * method.coef
                 - &previous.cap_current * method.history;
             for coupling in &network.capacitance_coupling {
                 let change = volts[coupling.node.0] - previous.volts[coupling.node.0];
