@@ -140,6 +140,19 @@ A run that exits with an error, leaves a measure undefined, prints an ngspice er
 
 The solver builds a modified nodal analysis system, factors its linear part once per step size, and solves the driver models by Newton iteration on their port nodes through the reduced linear network. Integration is trapezoidal, with backward-Euler steps at the start and after every source breakpoint. The step is controlled by the local truncation error (10 uV absolute, 1e-5 relative), with limits that are counts: at least 100 steps per run, at most 200,000 attempted steps, 30 halvings of the largest step, and 30 Newton iterations per point. A run that exceeds a limit fails with a message that names it.
 
+A network of fewer than 16 solved nodes is stored and factored as dense matrices. From 16 solved nodes on, G and C are stored as sparse matrices on one pattern, whose rows are ordered by minimum degree so that a ladder, an RC tree or a coupled pair factors with little fill, and G + kC, with k the integration coefficient of the step, is factored by the sparse Cholesky decomposition of nalgebra-sparse. The threshold lies where the two storages ran even when their runs were alternated (about 10 solved nodes on an inverter stage and 13 to 17 on the ladders below), and the `sparse_nodes` field of the solver's `Settings` moves it. Both storages give the same waveforms to rounding. On the ladders below they took the same time points, and no node differed by more than 1e-12 V.
+
+`cargo bench --bench ladder` solves the square-law inverter of the solver tests into 10 mm of M4 (0.0203083 kOhm/um and 0.189434 fF/um) in 200 to 2,000 pi sections on both storages, and prints one row per ladder. Section counts given after `--` replace the default ones. The figures below come from commit a0de649 under `taskset -c 4,5`, on a machine that other runs shared. The 200-section times are medians of 15 alternated runs, and the others are single runs.
+
+| sections | solved nodes | accepted steps | rejected steps | factorisations | dense (s) | sparse (s) |
+|---|---|---|---|---|---|---|
+| 200 | 201 | 420 | 14 | 24 | 0.111 | 0.019 |
+| 500 | 501 | 426 | 14 | 25 | 1.01 | 0.045 |
+| 1,000 | 1,001 | 430 | 15 | 25 | 5.27 | 0.081 |
+| 2,000 | 2,001 | 435 | 16 | 26 | 34.5 | 0.150 |
+
+Before the triangular solves were written out in `src/solver/mna.rs`, faer 0.24 was tried in place of nalgebra-sparse. Its sparse Cholesky, which orders the rows itself, ran the 1,000 and 2,000-section ladders in 0.10 to 0.11 s and 0.18 to 0.23 s over three runs, against 0.07 to 0.11 s and 0.20 to 0.22 s, so nalgebra-sparse, which shares nalgebra's matrices, was kept.
+
 ## Wires and the RC check
 
 A wire is a ladder of equal sections between its source and its far-end load. A gamma section places its whole capacitance at its far node, and a pi section places half at each end. Two coupled lines must have the same length, section count and section shape, and each coupling capacitor joins matching nodes of the two lines in the way the section shape places ground capacitance. The RC case format is described in `doc/case-format.md`.
