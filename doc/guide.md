@@ -285,6 +285,10 @@ The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 
 
 Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
 
+### Run time
+
+Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s a edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line.
+
 ## Liberty tables
 
 `zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. Every point that a cell's rounds solve is kept, so a midpoint that becomes a grid point is not solved again. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
