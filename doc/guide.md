@@ -287,7 +287,7 @@ Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.
 
 ### Run time
 
-Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s a edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line.
+Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s per edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line.
 
 ## Liberty tables
 
