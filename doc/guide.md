@@ -281,7 +281,7 @@ The report gives every stage's repeater temperature, delay and slew, the whole-l
 
 ### Cases
 
-The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck runs for 70 to 90 s on one core, so the three run within the bench's 3 minutes on 2 cores, and a fourth, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
+The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores, and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
 
 Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
 
@@ -342,25 +342,28 @@ The full library run, `make library` with 7 workers on commit 53dd03c on an othe
 | `ss_100c` | 609 | 1,460 | 217 |
 | `ff_0c` | 609 | 2,974 | 522 |
 
-The CI sample was timed by `.ci/run` on a clean clone of commit 32e5445 with an empty HOME, under `taskset -c 0,1`, on an otherwise quiet machine. Each line below is a phase time that `make check` printed, beside its line of the architecture's 2-core budget. signoff runs its library checks and the `spec` check side by side and then the planted faults two at a time, so the lines inside the signoff phase are quoted from the check times that signoff printed and from the times of the files in each fault's folder.
+The CI sample was timed by `.ci/run` on a clean clone of commit 6f6345c with an empty HOME, under `taskset -c 0,1`, while the thermal study of repeated lines ran on four other cores of the machine. Each line below is a phase time that `make check` printed, beside its line of the architecture's 2-core budget. signoff runs its library checks and the `spec` check side by side and then the planted faults two at a time, so the lines inside the signoff phase are quoted from the check times that signoff printed and from the times of the files in each bench's and each fault's folder.
 
 | phase | wall time (s) | budget (min) |
 |---|---|---|
-| install, release build and tests | 0, 130 and 112 | 5 |
-| characterise `tt_25c` | 88 | |
-| characterise each other corner | 55 to 81 | |
-| characterise, all eight corners (1,069 s of ngspice time) | 546 | 9, exceeded by 6 s |
-| liberty | 96 | 3 with the temperature check |
-| temperature (INVx3 at three temperatures and the comparison) | 27 | |
-| signoff, in all | 425 | |
-| of which the library checks (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) beside the `spec` check | 126 | 4 with the next line |
-| of which the faults `aoi21_sense` and `coupling_to_ground`, side by side | 116 | |
-| of which the `spec` check, running the RC, stage, STA and SPEF benches | 108, beside the library checks | 16 for the benches |
-| of which the faults `profile_reversed` and `spef_scale`, side by side | 170 | 9 for the bench faults |
+| install, release build and tests | 18, 127 and 106 | 5 |
+| characterise `tt_25c` | 71 | |
+| characterise each other corner | 42 to 61 | |
+| characterise, all eight corners (787 s of ngspice time) | 402 | 9 |
+| liberty | 69 | 3 with the temperature check |
+| temperature (INVx3 at three temperatures and the comparison) | 21 | |
+| signoff, in all | 489 | |
+| of which the library checks (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) beside the `spec` check | 174 | 4 with the next line |
+| of which the faults `aoi21_sense` and `coupling_to_ground`, side by side | 104 | |
+| of which the `spec` check, running the RC, stage, line, STA and SPEF benches | 200, beside the library checks | 16 for the benches |
+| of which the `lines` bench (three 1 mm lines, 302 s of ngspice time on 2 workers) | 174, beside the stage bench and the library checks | 3, from the issue that added it |
+| of which the faults `profile_reversed` and `spef_scale`, side by side | 167 | 9 for the bench faults |
 | histograms | 1 | |
-| total | 1,337 | 60 |
+| total | 1,215 | 60 |
 
-The characterisation missed its 9-minute line on this machine by 6 s in that run, and by 75 s in the run of commit f4e98b4 before it, with the same ngspice work but for the input-capacitance ceiling (615 s, 1,203 s of ngspice time). The library checks with their two faults took 242 s against 4 minutes. Of the characterisation's 1,069 s of ngspice time, 737 s were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes, and AOI21xp5's five arcs in three flavours at eight corners hold most of them. An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work takes different times from corner to corner and from run to run on this machine (in the run of f4e98b4, 112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`, and two earlier CI runs with the same characterisation code, on commits e56135e and 3cd6a2d, characterised in 785 and 652 s), so the machine's own speed moves these lines by as much as they are missed. Each fault's copy is built afresh with `cargo build --release`, which takes most of the first pair's time.
+The `lines` bench ran its decks in 47 to 132 s each beside the other checks, against 62 to 96 s when it ran alone on 2 cores, so it holds its 3 minutes with 6 s to spare when it shares the cores, and a fourth line would not fit.
+
+The characterisation held its 9-minute line in this run. In the run of commit 32e5445 before it, with the same characterisation code, it missed the line by 6 s (546 s, 1,069 s of ngspice time), and in the run of commit f4e98b4 by 75 s, with the same ngspice work but for the input-capacitance ceiling (615 s, 1,203 s of ngspice time). The library checks with their two faults took 278 s of wall time against 4 minutes, 38 s over their line, because the `spec` check ran the line bench's ngspice decks on the same two cores beside them; in the run of 32e5445, before the line bench, they took 242 s. signoff as a whole took 489 s against the 29 minutes of its three lines. Of the characterisation's 1,069 s of ngspice time in the run of 32e5445, 737 s were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes, and AOI21xp5's five arcs in three flavours at eight corners hold most of them. An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work takes different times from corner to corner and from run to run on this machine (in the run of f4e98b4, 112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`, and two earlier CI runs with the same characterisation code, on commits e56135e and 3cd6a2d, characterised in 785 and 652 s), so the machine's own speed moves these lines by as much as they are missed. Each fault's copy is built afresh with `cargo build --release`, which takes most of the first pair's time.
 
 ## Parts not built yet
 
