@@ -287,7 +287,20 @@ Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.
 
 ### Run time
 
-Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s per edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line.
+Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s per edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line. In the thermal study below, within one run and on a machine that other runs shared, the solver took 0.447 s for the rising input of that line and ngspice 3,055.9 s for the same edge, 6,840 times as long.
+
+### Thermal study
+
+`make line-study` runs `zephrc verify lines` through `signoff sim` on the 16 cases of `tests/cases/line_study/`: 1, 2, 5 and 10 mm of M4 with INVx3_R repeaters at a TCR of 0.0039 per K, uniform at 25 C, uniform at 150 C, and rising and falling between 25 and 150 C, each into an INVx3_R. Every line of one length has the same repeaters, sized at `tt_25c`. The lines up to 5 mm run both input edges in ngspice, and the 10 mm lines their case's own edge only, so that each runs within about an hour on one core. The run on commit c51387e with 4 workers took 6,049 s, and its report is `reports/line_study.md`, which draws the delays against length as `line_delays_tt_25c.png` in the run folder under `build/signoff/`.
+
+| length | copies x repeaters | Delay_opt (ps) | uniform 25 C (ps) | rising (ps) | falling (ps) | uniform 150 C (ps) |
+|---|---|---|---|---|---|---|
+| 1 mm | 3 x 26 | 264.1 | 449.5 / 448.6 | 490.3 / 489.7 | 494.3 / 493.8 | 533.3 / 532.9 |
+| 2 mm | 3 x 52 | 528.2 | 904.0 / 902.3 | 988.6 / 987.5 | 992.7 / 991.6 | 1074.2 / 1073.4 |
+| 5 mm | 3 x 129 | 1320.6 | 2264.3 / 2260.1 | 2481.7 / 2478.9 | 2484.9 / 2482.0 | 2694.1 / 2692.3 |
+| 10 mm | 3 x 259 | 2641.1 | 4537.1 / 4528.2 | 4973.8 / 4968.8 | 4977.7 / 4972.7 | 5398.5 / 5396.4 |
+
+Each entry is zephrc's delay and ngspice's for the rising input. Heating the whole line from 25 C to 150 C made it 18.8 to 19.2 % slower in ngspice. A rising or falling line lay at 48.7 to 53.6 % of the way from the cool uniform line to the hot one, and the rising line was the faster by 3.1 to 4.1 ps at every length, 0.83 % at 1 mm and 0.08 % at 10 mm. So a gradient along a repeated bus costs about half of what heating the whole bus to its hot end costs, and its direction matters by a few picoseconds that do not grow with the length. zephrc gave the same order and the same difference within 0.1 ps, and its worst error on the study's lines was 0.020 of the bound (+0.20 %, the 10 mm line at uniform 25 C). Sakurai's Delay_opt was 0.49 to 0.59 times ngspice's delays.
 
 ## Liberty tables
 
