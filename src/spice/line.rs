@@ -8,7 +8,7 @@ use super::{number, run_stop};
 use crate::case::line::{LineCase, Reference};
 use crate::catalogue::cells;
 use crate::catalogue::logic::Expr;
-use crate::case::stage::{INPUT_START_PS, ProfileSpec, RECEIVER_LOAD_FF};
+use crate::case::stage::{INPUT_START_PS, RECEIVER_LOAD_FF};
 use crate::kit::rc::LayerRc;
 
 /// Resistance (kOhm) of one repeater copy in the stop-time bound, 1.4 times the R0 of INVx3_R at
@@ -54,16 +54,6 @@ pub struct LineTiming {
     pub slew_ps: f64,
     /// To each repeater's input after the first, then the far-end receiver's
     pub stage_arrivals: Vec<f64>,
-}
-
-/// Temperatures (C) of the line's three regions of equal length, near end first
-fn region_temperatures(profile: &ProfileSpec, corner: f64) -> [f64; 3] {
-    match *profile {
-        ProfileSpec::Uniform { temperature_c } => [temperature_c; 3],
-        ProfileSpec::Rising { low_c, high_c } => [low_c, 0.5 * (low_c + high_c), high_c],
-        ProfileSpec::Falling { low_c, high_c } => [high_c, 0.5 * (low_c + high_c), low_c],
-        ProfileSpec::Corner {} => [corner; 3],
-    }
 }
 
 /// Region of a point; a point within a hair of a boundary belongs to the region beyond it
@@ -201,7 +191,7 @@ fn write_deck(case: &LineCase, rc: LayerRc, bench: &StageBench, repeaters: Repea
         ensure!(!path.display().to_string().contains(char::is_whitespace), "bench {what} path '{}' holds a space", path.display());
     }
     let cells_text = std::fs::read_to_string(bench.cells).with_context(|| format!("cannot read bench cells {}", bench.cells.display()))?;
-    let regions = region_temperatures(&case.profile, bench.temperature);
+    let regions = super::stage::region_temperatures(&case.profile, bench.temperature);
 
     // Write each line with its input
     let mut inputs = Vec::new();

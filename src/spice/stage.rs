@@ -249,8 +249,9 @@ pub(crate) fn connect(cell: &str, ports: &[String], instance: &CellPin, input: &
     Ok(nodes)
 }
 
-/// Temperatures (C) of the wire's three regions of equal length, near end first
-fn region_temperatures(profile: &ProfileSpec, corner: f64) -> [f64; 3] {
+/// Temperatures (C) of the wire's three regions of equal length, near end first; a line's regions
+/// are the same three
+pub(super) fn region_temperatures(profile: &ProfileSpec, corner: f64) -> [f64; 3] {
     match *profile {
         ProfileSpec::Uniform { temperature_c } => [temperature_c; 3],
         ProfileSpec::Rising { low_c, high_c } => [low_c, 0.5 * (low_c + high_c), high_c],
