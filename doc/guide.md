@@ -279,6 +279,8 @@ The report gives every stage's repeater temperature, delay and slew, the whole-l
 
 `zephrc verify lines` writes one deck per case through `templates/line_transient.sp`, which holds the whole line at the transistor level twice, once driven by a rising input and once by a falling one, with every copy of every repeater as its own instance of the bench's copy of signoff's netlist with `dtemp`, as the stage bench does. The deck places the repeaters and cuts the sections at the region boundaries with its own code, and takes from the solver only the repeater count and copies. Its `.nodeset` gives every repeater input and wire node the logic level that it holds at rest. Without it the L lines needed dynamic gmin stepping and 480 Newton iterations for the operating point, 60 of their 140 s, and with it 18. The stop time is the ramp and 100 ps past it plus, for each segment, 2.5 kOhm per repeater copy times the segment's and the next input's capacitance and the hottest wire resistance times half the segment's capacitance and that input. The step ceiling is 1 ps, as for every reference deck, and at this ceiling the run's cost grows with its stop time.
 
+Lines of BUFx4f repeaters are solved like any other, but their ngspice reference is not in hand, and no line case of the fixed list uses them. Two probes outside the list were run with the release build of commit 6f6345c at `tt_25c`, with signoff's netlist copies. A 100 um line of M4 (4 repeaters of 4 BUFx4f_R into an INVx3_R, uniform 25 C) agreed within 0.055 and 0.066 of the bound for the rising and the falling input (84.47 against 84.01 ps and 89.14 against 88.55 ps), but its deck took 1,005 s of ngspice time for a 211 ps run: its transient averaged about 25 Newton iterations a time point, where one BUFx4f_R into 2 fF took 2.4. Neither Gear integration nor a 1 TOhm shunt on every node (`rshunt`) shortened it. The 1 mm line (39 repeaters of 4 BUFx4f_R) was still in dynamic gmin stepping for its operating point after 35 minutes and was stopped, and its stop time of 844 ps, which counts one driving stage per repeater, lies before the solver's 863 ps delay for the falling input, so its far-end measures would have failed. Two BUFx4f_R in series into 2 fF with a low input have no operating point in ngspice at all (dynamic and true gmin stepping and source stepping fail). A BUFx4f line deck therefore needs its own start, such as the ramped supply of the arc decks, and a stop time that counts both stages of the cell, before it can be checked.
+
 ### Cases
 
 The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores, and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
