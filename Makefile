@@ -101,7 +101,7 @@ library: phases-start
 	exit $$status
 
 # the thermal study of repeated lines, outside CI: 1 to 10 mm of M4 with INVx3_R at four profiles,
-# solved and run in ngspice, its report in reports/line_study.md; it takes about an hour on 8 cores
+# solved and run in ngspice, its report in reports/line_study.md; with its 4 workers it took 6,049 s on commit c51387e
 line-study: models
 	$(call timed,line study,signoff sim signoff/line_study.toml line_study --corner tt_25c)
 
