@@ -185,12 +185,7 @@ fn write_deck(case: &LineCase, rc: LayerRc, bench: &StageBench, repeaters: Repea
         rc.c_ff_per_um
     );
 
-    // Read the bench files
-    for (what, path) in [("header", bench.header), ("cells", bench.cells)] {
-        ensure!(path.is_file(), "bench {what} {} is missing", path.display());
-        ensure!(!path.display().to_string().contains(char::is_whitespace), "bench {what} path '{}' holds a space", path.display());
-    }
-    let cells_text = std::fs::read_to_string(bench.cells).with_context(|| format!("cannot read bench cells {}", bench.cells.display()))?;
+    let cells_text = bench.cells_text()?;
     let regions = super::stage::region_temperatures(&case.profile, bench.temperature);
 
     // Write each line with its input

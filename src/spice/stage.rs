@@ -36,6 +36,17 @@ pub struct StageBench<'a> {
     pub temperature: f64,
 }
 
+impl StageBench<'_> {
+    /// Checks that the header and the cells are files whose paths a deck can include, and reads the cells
+    pub fn cells_text(&self) -> Result<String> {
+        for (what, path) in [("header", self.header), ("cells", self.cells)] {
+            ensure!(path.is_file(), "bench {what} {} is missing", path.display());
+            ensure!(!path.display().to_string().contains(char::is_whitespace), "bench {what} path '{}' holds a space", path.display());
+        }
+        std::fs::read_to_string(self.cells).with_context(|| format!("cannot read bench cells {}", self.cells.display()))
+    }
+}
+
 /// Delay from the input's 50 % point and 10 to 90 % slew, both in ps
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Timing {
@@ -329,12 +340,7 @@ fn write_deck(case: &StageCase, rc: LayerRc, bench: &StageBench) -> Result<Strin
         );
     }
 
-    // Read the bench files
-    for (what, path) in [("header", bench.header), ("cells", bench.cells)] {
-        ensure!(path.is_file(), "bench {what} {} is missing", path.display());
-        ensure!(!path.display().to_string().contains(char::is_whitespace), "bench {what} path '{}' holds a space", path.display());
-    }
-    let cells_text = std::fs::read_to_string(bench.cells).with_context(|| format!("cannot read bench cells {}", bench.cells.display()))?;
+    let cells_text = bench.cells_text()?;
     let regions = region_temperatures(&case.profile, bench.temperature);
     let dtemp = |region: usize| format!("{}", regions[region] - bench.temperature);
 
