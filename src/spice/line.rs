@@ -246,6 +246,7 @@ pub fn read_line(log: &str, case: &LineCase, repeaters: Repeaters) -> Result<Vec
             stage_arrivals.push(picoseconds(&format!("{line}_s{index}"))? - input);
         }
         stage_arrivals.push(middle - input);
+        ensure!(middle > input, "{subject}: line {line}'s far end crosses VDD/2 at {middle} ps, not after its input at {input} ps");
         Ok(LineTiming { input_rises, delay_ps: middle - input, slew_ps: (high - low).abs(), stage_arrivals })
     };
     deck_lines(case).into_iter().map(|(line, rises)| timing(line, rises)).collect()
@@ -372,6 +373,7 @@ b_far_high          =  8.500000e-11
             ("a_far_middle        =  8.000000e-11\n", "", "a_far_middle is not in the log"),
             ("=  4.500000e-11", "=  4.5oo000e-11", "b_s1"),
             ("b_far_high          =  8.500000e-11", ".meas tran b_far_high when v(b_far)=6.3e-1 cross=last failed", "b_far_high failed"),
+            ("b_far_middle        =  7.500000e-11", "b_far_middle        =  2.000000e-11", "line b's far end crosses VDD/2 at 20 ps, not after its input at 20 ps"),
         ] {
             assert!(LOG.contains(replace), "{replace}");
             let error = format!("{:#}", read_line(&LOG.replacen(replace, by, 1), &case, Repeaters { count: 2, copies: 1 }).unwrap_err());
