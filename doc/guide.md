@@ -265,9 +265,9 @@ A repeated line is a bus of one repeater cell along one layer, with a far-end re
 
 The line is sized by Sakurai's closed forms (Interconnection from Design Perspective, the repeater slide): h_opt = sqrt(R0 C_int / (R_int C0)), k_opt = sqrt(p1 / p2) sqrt(R_int C_int / (R0 C0)) and Delay_opt = 2 (sqrt(p1 p2) + p2) sqrt(R_int C_int R0 C0), with p1 = 0.377 and p2 = 0.693. R_int and C_int are the whole wire's resistance and capacitance at the corner's temperature. The line holds round(k_opt) repeaters, each of round(h_opt) copies of the cell in parallel, at least one of each.
 
-R0 and C0 come from the repeater's own models at the corner's temperature. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps. The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
+R0 and C0 come from the repeater's own models at the corner's temperature. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps (the thermal study's run on commit c51387e, `reports/line_study.md`). The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
 
-Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, so the solved delays of INVx3 lines are 1.6 to 1.9 times Delay_opt. It is printed beside the solver's and ngspice's delays and gates nothing.
+Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, and the solved delays of INVx3 lines were 1.64 to 1.81 times Delay_opt on the three CI lines (`reports/lines.md`) and 1.70 to 2.04 times on the thermal study's lines (`reports/line_study.md`). It is printed beside the solver's and ngspice's delays and gates nothing.
 
 ### Solving a line
 
@@ -277,19 +277,19 @@ The report gives every stage's repeater temperature, delay and slew, the whole-l
 
 ### The ngspice reference
 
-`zephrc verify lines` writes one deck per case through `templates/line_transient.sp`, which holds the whole line at the transistor level twice, once driven by a rising input and once by a falling one, with every copy of every repeater as its own instance of the bench's copy of signoff's netlist with `dtemp`, as the stage bench does. The deck places the repeaters and cuts the sections at the region boundaries with its own code, and takes from the solver only the repeater count and copies. Its `.nodeset` gives every repeater input and wire node the logic level that it holds at rest. Without it the L lines needed dynamic gmin stepping and 480 Newton iterations for the operating point, 60 of their 140 s, and with it 18. The stop time is the ramp and 100 ps past it plus, for each segment, 2.5 kOhm per repeater copy times the segment's and the next input's capacitance and the hottest wire resistance times half the segment's capacitance and that input. The step ceiling is 1 ps, as for every reference deck, and at this ceiling the run's cost grows with its stop time.
+`zephrc verify lines` writes one deck per case through `templates/line_transient.sp`, which holds the whole line at the transistor level twice, once driven by a rising input and once by a falling one, with every copy of every repeater as its own instance of the bench's copy of signoff's netlist with `dtemp`, as the stage bench does. The deck places the repeaters and cuts the sections at the region boundaries with its own code, and takes from the solver only the repeater count and copies. Its `.nodeset` gives every repeater input and wire node the logic level that it holds at rest. Without it the L lines needed dynamic gmin stepping and 480 Newton iterations for the operating point, 60 of their 140 s, and with it 18 (the `l_rising` deck run by hand before and after the `.nodeset` was added; those logs were not kept). The stop time is the ramp and 100 ps past it plus, for each segment, 2.5 kOhm per repeater copy times the segment's and the next input's capacitance and the hottest wire resistance times half the segment's capacitance and that input. The step ceiling is 1 ps, as for every reference deck, and at this ceiling the run's cost grows with its stop time.
 
 Lines of BUFx4f repeaters are solved like any other, but their ngspice reference is not in hand, and no line case of the fixed list uses them. Two probes outside the list were run with the release build of commit 6f6345c at `tt_25c`, with signoff's netlist copies. A 100 um line of M4 (4 repeaters of 4 BUFx4f_R into an INVx3_R, uniform 25 C) agreed within 0.055 and 0.066 of the bound for the rising and the falling input (84.47 against 84.01 ps and 89.14 against 88.55 ps), but its deck took 1,005 s of ngspice time for a 211 ps run: its transient averaged about 25 Newton iterations a time point, where one BUFx4f_R into 2 fF took 2.4. Neither Gear integration nor a 1 TOhm shunt on every node (`rshunt`) shortened it. The 1 mm line (39 repeaters of 4 BUFx4f_R) was still in dynamic gmin stepping for its operating point after 35 minutes and was stopped, and its stop time of 844 ps, which counts one driving stage per repeater, lies before the solver's 863 ps delay for the falling input, so its far-end measures would have failed. Two BUFx4f_R in series into 2 fF with a low input have no operating point in ngspice at all (dynamic and true gmin stepping and source stepping fail). A BUFx4f line deck therefore needs its own start, such as the ramped supply of the arc decks, and a stop time that counts both stages of the cell, before it can be checked.
 
 ### Cases
 
-The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores, and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
+The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores (the lines bench run with the release build of commit b1b7f8b), and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
 
 Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
 
 ### Run time
 
-Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage. `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s per edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line. In the thermal study below, within one run and on a machine that other runs shared, the solver took 0.447 s for the rising input of that line and ngspice 3,055.9 s for the same edge, 6,840 times as long.
+Each stage of a line is a network of 15 to 25 solved nodes, which the solver stores sparse (see Solver above), and a line costs about 260 time points a stage (260 to 269 on every line of the thermal study's run, `reports/line_study.md`). `make bench` solves the 10 mm line `m4_10mm_uniform_25c` (259 repeaters of 3 INVx3_R) on one core: `zephrc run` under `taskset -c 0` on the merge commit cb874c7 took 0.565 and 0.599 s for the rising input and 0.623 and 0.825 s for the falling one over two runs, with 68,316 and 68,545 time points. The same line solved in 0.76 s per edge before the sparse storage, and in 0.92 to 0.97 s before each repeater's scaled stage was built once for the whole line. In the thermal study below, within one run and on a machine that other runs shared, the solver took 0.447 s for the rising input of that line and ngspice 3,055.9 s for the same edge, 6,840 times as long.
 
 ### Thermal study
 
