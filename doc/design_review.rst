@@ -170,3 +170,23 @@ These cases were found by reading the CI sample and its budget, the path referen
      - low
      - Every library written in CI holds at least three cell functions, and Yosys maps with each of them.
      - Every library that the ci variant writes holds INVx3, NAND2xp5 and AOI21xp5 (``characterise::variant::tests::every_ci_library_holds_three_functions``). The Yosys mapping itself stands as ``unbuilt:yosys``.
+
+Review of the bus sizing, the single-temperature study and characterisation across machines
+-------------------------------------------------------------------------------------------
+
+These cases were found by reading the changed Runs, sizing and thermal sections of the plan with the project's job lists, run folders and line code. Only the finding that the line sizing carries is entered here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A line sized from ``tt_25c`` models but timed at ``ss_100c`` reads its repeater at 25 C from a model store that holds only ``ss_100c``, and fails with "INVx3_ASAP7_75t_R at 25 C lies outside the characterised corners (ss_100c)". Its Delay_opt from ``tt_25c`` beside ``ss_100c`` delays puts the delay ratio about 1.4 times too high, and the lines row ran at ``tt_25c`` only, so the corner timing got no ngspice check.
+     - medium
+     - Every line is sized once, from the typical models at 25 C and the wire at 25 C, or placed by the case's ``repeaters`` and ``copies``. A line keeps a typical store for its sizing, and the missing-model message and the CI sample rule name the repeater at ``tt_25c``. The report labels h_opt, k_opt and Delay_opt as ``tt_25c`` figures and gives the delay over Delay_opt at ``tt_25c`` only. The 1 mm INVx3_R line ``corner_r`` of profile ``corner`` joins the lines row, which runs its corner cases at ``tt_25c``, ``ss_100c`` and ``ff_0c``.
+     - ``analysis::line::tests::one_bus_at_every_corner``, ``a_case_places_its_own_bus`` and ``the_sizing_model_is_named_at_tt_25c``, ``verify::lines::project::ci_sample_and_bench_hold_the_line_cells``, and the ``lines`` row at its three corners in a clean ``signoff run``

@@ -397,16 +397,26 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
     let setup = zephrc::kit::rc::RcSetup::read(&Kit::open(kit)?.rc_setup()?)?;
     let rc = setup.layer(&case.wire.layer).with_context(|| format!("line case {}, [wire] layer", path.display()))?;
 
-    // Name every model the case lacks before solving
+    // Name every model the case lacks before solving, the repeater at the sizing corner too
     let mut models = stage::Models::new(build, &corners, &corner);
+    let sizing_corner = line::sizing_corner(&corners)?;
+    let mut typical = stage::Models::new(build, &corners, &sizing_corner);
     let placements = line::placements(&case, &corner)?;
-    let missing = models.missing(&placements).with_context(within)?;
+    let sizing = [line::sizing_placement(&case, &sizing_corner)?];
+    let mut missing = models.missing(&placements).with_context(within)?;
+    for lacking in typical.missing(&sizing).with_context(within)? {
+        if !missing.iter().any(|(_, _, path)| *path == lacking.2) {
+            missing.push(lacking);
+        }
+    }
     if !missing.is_empty() {
         let ci = variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners)?;
         anyhow::bail!("{}: {}", within(), stage::missing_models(build, &missing, &ci));
     }
 
-    let results = line::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
+    let bus = line::size(&case, &mut typical, &sizing_corner, rc).with_context(within)?;
+    eprintln!("  bus: {} repeaters of {} copies, {}", bus.repeaters, bus.copies, bus.describe());
+    let results = line::solve_both(&case, &bus, &corner, rc, &mut models).with_context(within)?;
     for result in &results {
         eprintln!(
             "  {} input: {} stages, {:.2} ps to the far end, {} time points in {:.3} s",

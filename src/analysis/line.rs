@@ -7,7 +7,7 @@ use std::time::Instant;
 use super::sakurai::{self, Sizing};
 use super::stage::{Models, Placed, Placement, WirePiece, attach, scaled};
 use crate::case::line::LineCase;
-use crate::case::stage::{CellPin, Edge, INPUT_START_PS, RECEIVER_LOAD_FF};
+use crate::case::stage::{CellPin, Edge, INPUT_START_PS, PROFILE_CORNER, RECEIVER_LOAD_FF};
 use crate::catalogue::corner::Corner;
 use crate::catalogue::logic::Expr;
 use crate::kit::rc::LayerRc;
@@ -119,16 +119,62 @@ pub fn pin_capacitance(model: &CellModel, pin: &str) -> Result<f64> {
     Ok(0.5 * (input.rise_capacitance + input.fall_capacitance))
 }
 
-/// Sakurai's sizing of a line from the repeater at the corner's temperature and the whole wire's
-/// resistance at that temperature
-pub fn size(case: &LineCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<(Sizing, Drive)> {
+/// Where a placed bus's repeater count or size comes from
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Chosen {
+    /// Sakurai's k_opt or h_opt, rounded
+    Sakurai,
+    /// The case's own `repeaters` or `copies`
+    Case,
+}
+
+/// The repeaters of a line, placed once for every corner and profile it is timed at
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bus {
+    /// Sakurai's figures at `SIZING_CORNER`
+    pub sizing: Sizing,
+    pub drive: Drive,
+    pub repeaters: usize,
+    pub copies: usize,
+    pub repeaters_from: Chosen,
+    pub copies_from: Chosen,
+}
+
+impl Bus {
+    /// The rule that placed the bus, as a phrase
+    pub fn describe(&self) -> String {
+        match (self.repeaters_from, self.copies_from) {
+            (Chosen::Sakurai, Chosen::Sakurai) => format!("sized by Sakurai's closed forms at {SIZING_CORNER}"),
+            (Chosen::Case, Chosen::Case) => "placed by the case's `repeaters` and `copies`".to_string(),
+            (Chosen::Case, Chosen::Sakurai) => format!("count from the case's `repeaters`, size by Sakurai's h_opt at {SIZING_CORNER}"),
+            (Chosen::Sakurai, Chosen::Case) => format!("count by Sakurai's k_opt at {SIZING_CORNER}, size from the case's `copies`"),
+        }
+    }
+}
+
+/// Corner of every line's sizing. A bus is placed once, so it is sized from the typical models
+/// at 25 C and the wire at 25 C whatever corner or profile it is timed at.
+pub const SIZING_CORNER: &str = PROFILE_CORNER;
+
+/// The sizing corner of the limits file
+pub fn sizing_corner(corners: &[Corner]) -> Result<Corner> {
+    corners.iter().find(|corner| corner.name == SIZING_CORNER).cloned().with_context(|| format!("the limits file has no corner {SIZING_CORNER}, at which lines are sized"))
+}
+
+/// Places a line's bus: Sakurai's closed forms from the repeater's models at the sizing corner,
+/// which `typical` must hold, and the whole wire at 25 C, unless the case fixes the count or size
+pub fn size(case: &LineCase, typical: &mut Models, sizing_corner: &Corner, rc: LayerRc) -> Result<Bus> {
+    ensure!(sizing_corner.name == SIZING_CORNER, "line case {} must be sized at {SIZING_CORNER}, not {}", case.name, sizing_corner.name);
     let repeater = case.repeater.instance()?;
-    let model = models.at(&repeater.full_name()?, corner.temp)?;
+    let model = typical.at(&repeater.full_name()?, sizing_corner.temp)?;
     let drive = drive_resistance(&model)?;
     let c0 = pin_capacitance(&model, &repeater.pin)?;
     let (r25, c_int) = rc.of(case.wire.length_um);
-    let r_int = profile::resistance_at(r25, case.tcr_per_k, corner.temp);
-    Ok((sakurai::sizing(drive.r0(), c0, r_int, c_int)?, drive))
+    let sizing = sakurai::sizing(drive.r0(), c0, r25, c_int)?;
+    let pick = |own: Option<usize>, sakurai: usize| own.map_or((sakurai, Chosen::Sakurai), |count| (count, Chosen::Case));
+    let (repeaters, repeaters_from) = pick(case.repeater.repeaters, sizing.repeaters);
+    let (copies, copies_from) = pick(case.repeater.copies, sizing.copies);
+    Ok(Bus { sizing, drive, repeaters, copies, repeaters_from, copies_from })
 }
 
 /// One repeater segment of the line, cut at section ends and region boundaries
@@ -226,10 +272,7 @@ pub struct LineResult {
     pub length_um: f64,
     pub repeater: String,
     pub receiver: String,
-    pub sizing: Sizing,
-    /// Temperature (C) of the repeater and wire that the sizing takes
-    pub sizing_temperature: f64,
-    pub drive: Drive,
+    pub bus: Bus,
     pub layout: Layout,
     pub input_rises: bool,
     pub input_slew: f64,
@@ -314,27 +357,26 @@ fn window(samples: &[(f64, f64)], start: f64) -> Vec<(f64, f64)> {
 
 /// Solves a line for its input edge, stage by stage, each driven by the waveform that the stage
 /// before found at its input
-pub fn solve(case: &LineCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<LineResult> {
-    solve_edge(case, case.input.edge, corner, rc, models)
+pub fn solve(case: &LineCase, bus: &Bus, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<LineResult> {
+    solve_edge(case, bus, case.input.edge, corner, rc, models)
 }
 
 /// Solves a line for both input edges, the case's own first
-pub fn solve_both(case: &LineCase, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<[LineResult; 2]> {
+pub fn solve_both(case: &LineCase, bus: &Bus, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<[LineResult; 2]> {
     let own = case.input.edge;
     let other = if own.rises() { Edge::Fall } else { Edge::Rise };
-    Ok([solve_edge(case, own, corner, rc, models)?, solve_edge(case, other, corner, rc, models)?])
+    Ok([solve_edge(case, bus, own, corner, rc, models)?, solve_edge(case, bus, other, corner, rc, models)?])
 }
 
-pub fn solve_edge(case: &LineCase, input_edge: Edge, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<LineResult> {
+pub fn solve_edge(case: &LineCase, bus: &Bus, input_edge: Edge, corner: &Corner, rc: LayerRc, models: &mut Models) -> Result<LineResult> {
     let vdd = corner.vdd;
     let profile = case.profile.at(corner.temp);
-    let (sizing, drive) = size(case, corner, rc, models)?;
-    let layout = layout(case.wire.length_um, sizing.repeaters, case.wire.sections_per_segment, profile.regions(), rc, case.tcr_per_k)?;
+    let layout = layout(case.wire.length_um, bus.repeaters, case.wire.sections_per_segment, profile.regions(), rc, case.tcr_per_k)?;
     let repeater = case.repeater.instance()?;
     let repeater_cell = repeater.full_name()?;
     let receiver = case.receiver.instance();
     let receiver_cell = receiver.full_name()?;
-    let copies = sizing.copies as f64;
+    let copies = bus.copies as f64;
     let count = layout.segments.len();
     let mut cells = LineModels { models, cache: BTreeMap::new(), stages: BTreeMap::new() };
 
@@ -439,9 +481,7 @@ pub fn solve_edge(case: &LineCase, input_edge: Edge, corner: &Corner, rc: LayerR
         length_um: case.wire.length_um,
         repeater: repeater_cell,
         receiver: receiver_cell,
-        sizing,
-        sizing_temperature: corner.temp,
-        drive,
+        bus: *bus,
         layout,
         input_rises,
         input_slew: case.input.slew_ps,
@@ -454,19 +494,24 @@ pub fn solve_edge(case: &LineCase, input_edge: Edge, corner: &Corner, rc: LayerR
     })
 }
 
-/// The line's cells at every temperature its devices sit at, and the repeater at the corner's
-/// own temperature, at which the line is sized
+/// The line's cells at every temperature its devices sit at on `corner`'s models
 pub fn placements(case: &LineCase, corner: &Corner) -> Result<Vec<Placement>> {
     let regions = case.profile.at(corner.temp).regions();
-    let place = |instance: CellPin, temperature: f64| -> Result<Placement> {
-        Ok(Placement { cell: instance.full_name()?, flavour: instance.flavour()?, temperature, instance })
-    };
     let mut placed = Vec::new();
-    for temperature in regions.into_iter().chain([corner.temp]) {
+    for temperature in regions {
         placed.push(place(case.repeater.instance()?, temperature)?);
     }
     placed.push(place(case.receiver.instance(), regions[2])?);
     Ok(placed)
+}
+
+/// The repeater on the typical models at 25 C, from which the bus is sized
+pub fn sizing_placement(case: &LineCase, sizing_corner: &Corner) -> Result<Placement> {
+    place(case.repeater.instance()?, sizing_corner.temp)
+}
+
+fn place(instance: CellPin, temperature: f64) -> Result<Placement> {
+    Ok(Placement { cell: instance.full_name()?, flavour: instance.flavour()?, temperature, instance })
 }
 
 #[cfg(test)]
@@ -572,6 +617,160 @@ mod tests {
         assert_eq!((even.repeaters[8].1, even.repeaters[9].1, even.repeaters[18].1), (150.0, 87.5, 25.0));
         assert!(layout(0.0, 27, 5, regions, M4, 0.0039).is_err());
         assert!(layout(900.0, 0, 5, regions, M4, 0.0039).is_err());
+    }
+
+    /// Removes its folder when dropped, so that a failing test leaves nothing behind
+    struct Scratch(std::path::PathBuf);
+
+    impl Scratch {
+        fn new(name: &str) -> Scratch {
+            let path = std::env::temp_dir().join(format!("zephrc-{name}-{}", std::process::id()));
+            let _ = std::fs::remove_dir_all(&path);
+            std::fs::create_dir_all(&path).unwrap();
+            Scratch(path)
+        }
+    }
+
+    impl Drop for Scratch {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+
+    /// An inverter at `corner` whose output current is a saturating conductance of `strength`
+    /// mA/V, so that its drive resistance is 1 / `strength` kOhm on both edges
+    fn conductance_inverter(corner: &Corner, strength: f64) -> CellModel {
+        let vdd = corner.vdd;
+        let axis: Vec<f64> = (0..=40).map(|index| -0.5 * vdd + 2.0 * vdd * index as f64 / 40.0).collect();
+        let mut values = Vec::new();
+        for &vin in &axis {
+            for &vout in &axis {
+                let target = if vin > 0.5 * vdd { 0.0 } else { vdd };
+                values.push(strength * (target - vout));
+            }
+        }
+        let current = Table::new(vec![axis.clone(), axis.clone()], values).unwrap();
+        let flat = |value: f64| Table::new(vec![axis.clone(), axis.clone()], vec![value; axis.len() * axis.len()]).unwrap();
+        CellModel {
+            cell: "INVx3_ASAP7_75t_R".into(),
+            corner: corner.name.clone(),
+            process: corner.process.clone(),
+            voltage: vdd,
+            temperature: corner.temp,
+            area: 0.1,
+            inputs: vec![InputPin::flat("A", 0.6, 0.6, vdd)],
+            output: "Y".into(),
+            function: "!A".into(),
+            arcs: vec![ArcModel { pin: "A".into(), side: vec![], stage: Stage::Single(StageTables { current, miller: flat(0.0), output: flat(0.01), input: [flat(-0.6), flat(0.0)] }) }],
+        }
+    }
+
+    /// tt_25c, ss_100c and ff_0c, whose inverters differ in strength as the kit's corners do
+    fn three_corners(folder: &std::path::Path) -> Vec<Corner> {
+        let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner { name: name.into(), process: process.into(), vdd, temp, unlike_kit: None };
+        let corners = vec![corner("tt_25c", "tt", 0.7, 25.0), corner("ss_100c", "ss", 0.63, 100.0), corner("ff_0c", "ff", 0.77, 0.0)];
+        for (corner, strength) in corners.iter().zip([1.0, 0.45, 1.7]) {
+            let path = crate::characterise::model_path(folder, &corner.name, "INVx3_ASAP7_75t_R");
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            conductance_inverter(corner, strength).write(&path).unwrap();
+        }
+        corners
+    }
+
+    fn corner_line(extra: &str) -> LineCase {
+        let text = crate::case::line::tests::LINE
+            .replace("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"corner\"")
+            .replace("length_um = 1000", "length_um = 300")
+            .replacen("flavour = \"R\"\n\n[wire]", &format!("flavour = \"R\"\n{extra}\n[wire]"), 1);
+        LineCase::parse("corner_line", &text).unwrap()
+    }
+
+    #[test]
+    fn one_bus_at_every_corner() {
+        let scratch = Scratch::new("one-bus");
+        let corners = three_corners(&scratch.0);
+        let case = corner_line("");
+        let typical_corner = sizing_corner(&corners).unwrap();
+        assert_eq!(typical_corner.name, "tt_25c");
+
+        // Place the bus once and time it at each corner
+        let mut seen = Vec::new();
+        for corner in &corners {
+            let mut typical = Models::new(&scratch.0, &corners, &typical_corner);
+            let bus = size(&case, &mut typical, &typical_corner, M4).unwrap();
+            let mut models = Models::new(&scratch.0, &corners, corner);
+            let both = solve_both(&case, &bus, corner, M4, &mut models).unwrap();
+            let far: Vec<bool> = both.iter().map(|result| result.far_rises).collect();
+            let report = crate::write::line_report::report(&case, &both, "header");
+            let row = report.lines().find(|line| line.starts_with("| repeaters |")).unwrap().to_string();
+            println!("{}: {} x {}, far ends {far:?}, delays {:.2} and {:.2} ps\n  {row}", corner.name, bus.copies, bus.repeaters, both[0].delay, both[1].delay);
+            assert!(both.iter().all(|result| result.stages.len() == bus.repeaters && result.bus == bus));
+            assert!(report.contains("| bus | sized by Sakurai's closed forms at tt_25c |"), "{report}");
+            assert!(report.contains("| h_opt (tt_25c) | k_opt (tt_25c) | Delay_opt at tt_25c (ps) |"), "{report}");
+            assert_eq!(report.contains("delay / Delay_opt"), corner.name == "tt_25c", "{report}");
+            seen.push((bus.repeaters, bus.copies, far, row));
+        }
+        assert!(seen.iter().all(|each| *each == seen[0]), "the corners place different buses: {seen:?}");
+
+        // Sized from each corner's own models, the buses would differ
+        let own: Vec<(usize, usize)> = corners
+            .iter()
+            .map(|corner| {
+                let model = Models::new(&scratch.0, &corners, corner).at("INVx3_ASAP7_75t_R", corner.temp).unwrap();
+                let own = crate::analysis::sakurai::sizing(drive_resistance(&model).unwrap().r0(), 0.6, M4.r_kohm_per_um * 300.0, M4.c_ff_per_um * 300.0).unwrap();
+                (own.repeaters, own.copies)
+            })
+            .collect();
+        println!("sized at each corner instead: {own:?}");
+        assert!(own[1] != own[0] && own[2] != own[0], "{own:?}");
+
+        // Sizing refuses any corner but tt_25c
+        let mut slow = Models::new(&scratch.0, &corners, &corners[1]);
+        assert!(size(&case, &mut slow, &corners[1], M4).unwrap_err().to_string().contains("must be sized at tt_25c"));
+    }
+
+    #[test]
+    fn a_case_places_its_own_bus() {
+        let scratch = Scratch::new("placed-bus");
+        let corners = three_corners(&scratch.0);
+        let typical_corner = sizing_corner(&corners).unwrap();
+        let mut typical = Models::new(&scratch.0, &corners, &typical_corner);
+        let sakurai = size(&corner_line(""), &mut typical, &typical_corner, M4).unwrap();
+        let cases = [
+            ("repeaters = 3\ncopies = 2\n", (3, 2), (Chosen::Case, Chosen::Case), "placed by the case's `repeaters` and `copies`"),
+            ("repeaters = 3\n", (3, sakurai.copies), (Chosen::Case, Chosen::Sakurai), "count from the case's `repeaters`, size by Sakurai's h_opt at tt_25c"),
+            ("copies = 2\n", (sakurai.repeaters, 2), (Chosen::Sakurai, Chosen::Case), "count by Sakurai's k_opt at tt_25c, size from the case's `copies`"),
+        ];
+        for (keys, counts, from, words) in cases {
+            let case = corner_line(keys);
+            let bus = size(&case, &mut typical, &typical_corner, M4).unwrap();
+            println!("{keys:?}: {} x {}, {}", bus.copies, bus.repeaters, bus.describe());
+            assert_eq!(((bus.repeaters, bus.copies), (bus.repeaters_from, bus.copies_from)), (counts, from));
+            assert_eq!(bus.describe(), words);
+            assert_eq!(bus.sizing, sakurai.sizing);
+            let result = solve(&case, &bus, &corners[1], M4, &mut Models::new(&scratch.0, &corners, &corners[1])).unwrap();
+            assert_eq!((result.stages.len(), result.bus.copies), counts);
+            assert!(crate::write::line_report::report(&case, &[result.clone(), result], "header").contains(&format!("| bus | {words} |")));
+        }
+    }
+
+    #[test]
+    fn the_sizing_model_is_named_at_tt_25c() {
+        // Only ss_100c is built, so a corner line at ss_100c lacks the typical repeater alone
+        let scratch = Scratch::new("sizing-model");
+        let corners = three_corners(&scratch.0);
+        std::fs::remove_dir_all(scratch.0.join("models").join("tt_25c")).unwrap();
+        let case = corner_line("");
+        let typical_corner = sizing_corner(&corners).unwrap();
+        let slow = Models::new(&scratch.0, &corners, &corners[1]);
+        assert!(slow.missing(&placements(&case, &corners[1]).unwrap()).unwrap().is_empty());
+        let sizing = [sizing_placement(&case, &typical_corner).unwrap()];
+        let missing = Models::new(&scratch.0, &corners, &typical_corner).missing(&sizing).unwrap();
+        println!("{:?}", missing.iter().map(|(_, corner, path)| (corner.clone(), path.clone())).collect::<Vec<_>>());
+        assert_eq!(missing.len(), 1);
+        assert_eq!((missing[0].1.as_str(), missing[0].0.temperature), ("tt_25c", 25.0));
+        assert!(missing[0].2.ends_with("models/tt_25c/INVx3_ASAP7_75t_R.csm"));
+        assert!(sizing_corner(&corners[1..]).unwrap_err().to_string().contains("no corner tt_25c"));
     }
 
     #[test]

@@ -12,11 +12,18 @@ use crate::kit::Flavour;
 /// Longest line accepted (um)
 pub const LONGEST_UM: f64 = 20_000.0;
 
+/// Most cells in parallel in one repeater of a placed bus
+pub const MOST_COPIES: usize = 64;
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct RepeaterCell {
     pub cell: String,
     pub flavour: String,
+    /// Repeaters of a placed bus, in place of Sakurai's k_opt
+    pub repeaters: Option<usize>,
+    /// Cells in parallel in each repeater of a placed bus, in place of Sakurai's h_opt
+    pub copies: Option<usize>,
 }
 
 impl RepeaterCell {
@@ -122,6 +129,19 @@ impl LineCase {
         self.repeater.instance().context("[repeater]")?.check("[repeater]")?;
         self.receiver.instance().check("[receiver]")?;
 
+        // Check a placed bus
+        if let Some(copies) = self.repeater.copies {
+            ensure!((1..=MOST_COPIES).contains(&copies), "[repeater] copies {copies} must lie between 1 and {MOST_COPIES}");
+        }
+        if let Some(repeaters) = self.repeater.repeaters {
+            let most = self.wire.length_um.floor().max(1.0) as usize;
+            ensure!(
+                (1..=most).contains(&repeaters),
+                "[repeater] repeaters {repeaters} must lie between 1 and {most}, one a micrometre of the {} um wire",
+                self.wire.length_um
+            );
+        }
+
         // Check the wire, input and profile
         let wire = &self.wire;
         ensure!(!wire.layer.is_empty(), "the wire names no layer");
@@ -214,6 +234,11 @@ side = ""
         assert_eq!(case.reference, Reference::Both);
         let own = with("tcr_per_k = 0.0039", "tcr_per_k = 0.0039\nreference_edges = \"case\"").unwrap();
         assert_eq!(own.reference, Reference::Case);
+        assert_eq!((case.repeater.repeaters, case.repeater.copies), (None, None));
+        let placed = with("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\nrepeaters = 19\ncopies = 2\n\n[wire]").unwrap();
+        assert_eq!((placed.repeater.repeaters, placed.repeater.copies), (Some(19), Some(2)));
+        let ends = with("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\nrepeaters = 1000\ncopies = 64\n\n[wire]").unwrap();
+        assert_eq!((ends.repeater.repeaters, ends.repeater.copies), (Some(1000), Some(64)));
     }
 
     #[test]
@@ -236,6 +261,12 @@ side = ""
             ("side = \"\"", "side = \"B\"", "not characterised"),
             ("side = \"\"", "side = \"\"\nposition_um = 3", "position_um"),
             ("tcr_per_k = 0.0039", "tcr_per_k = 0.0039\nreference_edges = \"one\"", "one"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\nrepeaters = 0\n\n[wire]", "[repeater] repeaters 0 must lie between 1 and 1000"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\nrepeaters = 1001\n\n[wire]", "[repeater] repeaters 1001 must lie between 1 and 1000"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\ncopies = 0\n\n[wire]", "[repeater] copies 0 must lie between 1 and 64"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\ncopies = 65\n\n[wire]", "[repeater] copies 65 must lie between 1 and 64"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\ncopies = -2\n\n[wire]", "copies"),
+            ("flavour = \"R\"\n\n[wire]", "flavour = \"R\"\nrepeaters = \"many\"\n\n[wire]", "repeaters"),
         ];
         for (replace, by, expected) in cases {
             let error = format!("{:#}", with(replace, by).unwrap_err());

@@ -67,7 +67,7 @@ pub fn worst<'a>(errors: impl IntoIterator<Item = &'a LineError>) -> Option<&'a 
 
 /// Compares both input edges of one case with its ngspice log
 pub fn compare(case: &LineCase, solved: [LineResult; 2], log: &str, percent: f64, ngspice_seconds: f64) -> Result<CaseResult> {
-    let repeaters = Repeaters { count: solved[0].sizing.repeaters, copies: solved[0].sizing.copies };
+    let repeaters = Repeaters { count: solved[0].bus.repeaters, copies: solved[0].bus.copies };
     ensure!(
         solved.iter().all(|result| result.stages.len() == repeaters.count),
         "line case {}: the solver's two edges hold different repeater counts",
@@ -123,26 +123,28 @@ pub fn verify_lines(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit) ->
     let output = files.output.clone();
     let bench = files.bench(signoff);
 
-    // Solve each case and write its deck at the solver's sizing
+    // Solve each case and write its deck for the bus placed at the sizing corner
     let setup = RcSetup::read(&kit.rc_setup()?)?;
     let mut models = Models::new(&options.build, &corners, &corner);
+    let sizing_corner = line::sizing_corner(&corners)?;
+    let mut typical = Models::new(&options.build, &corners, &sizing_corner);
     let mut solved = Vec::new();
     let mut jobs = Vec::new();
     let mut costs = Vec::new();
     for case in &cases {
         let rc = setup.layer(&case.wire.layer).with_context(|| format!("line case {}", case.name))?;
-        let both = line::solve_both(case, &corner, rc, &mut models)?;
-        let sizing = both[0].sizing;
+        let bus = line::size(case, &mut typical, &sizing_corner, rc).with_context(|| format!("line case {}", case.name))?;
+        let both = line::solve_both(case, &bus, &corner, rc, &mut models)?;
         eprintln!(
             "  solver {}: {} repeaters of {} copies, {:.2} and {:.2} ps, {:.3} s",
             case.name,
-            sizing.repeaters,
-            sizing.copies,
+            bus.repeaters,
+            bus.copies,
             both[0].delay,
             both[1].delay,
             both[0].seconds + both[1].seconds
         );
-        let repeaters = Repeaters { count: sizing.repeaters, copies: sizing.copies };
+        let repeaters = Repeaters { count: bus.repeaters, copies: bus.copies };
         costs.push(crate::spice::line::deck_lines(case).len() * repeaters.count * repeaters.count * repeaters.copies);
         jobs.push(Job { name: case.name.clone(), deck: line_deck(case, rc, &bench, repeaters)? });
         solved.push(both);
@@ -248,11 +250,11 @@ pub fn report(summary: &LinesSummary, header: &str) -> Result<String> {
     if !summary.skipped.is_empty() {
         writeln!(text, "Cases that set their own temperatures run at tt_25c only, so these were not run here: {}.\n", summary.skipped.join(", "))?;
     }
-    text.push_str("| case | repeater | profile | h_opt / k_opt | copies x repeaters | input | solver (ps) | ngspice (ps) | error (%) | ratio | worst stage arrival (ps) | far-end slew solver / ngspice (ps) | Delay_opt (ps) | solver (s) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| case | repeater | profile | h_opt / k_opt | copies x repeaters | input | solver (ps) | ngspice (ps) | error (%) | ratio | worst stage arrival (ps) | far-end slew solver / ngspice (ps) | Delay_opt at tt_25c (ps) | solver (s) | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for case in &summary.cases {
         for error in &case.errors {
             let result = case.solved.iter().find(|result| result.input_rises == error.input_rises).context("a solved edge")?;
-            let sizing = &result.sizing;
+            let (bus, sizing) = (&result.bus, &result.bus.sizing);
             let reference = case.ngspice.iter().find(|timing| timing.input_rises == error.input_rises).context("a reference edge")?;
             writeln!(
                 text,
@@ -262,8 +264,8 @@ pub fn report(summary: &LinesSummary, header: &str) -> Result<String> {
                 result.profile.describe(),
                 sizing.h_opt,
                 sizing.k_opt,
-                sizing.copies,
-                sizing.repeaters,
+                bus.copies,
+                bus.repeaters,
                 edge(error.input_rises),
                 error.solver,
                 error.ngspice,
@@ -391,8 +393,8 @@ fn length_section(summary: &LinesSummary) -> Result<String> {
     let mut data = String::new();
     for length in lengths(summary) {
         let first = labels.iter().find_map(|label| own_edge(summary, length, label)).context("a line of this length")?.0;
-        let sizing = &first.sizing;
-        write!(text, "| {length} | {} x {} | {:.3} / {:.3} | {:.1} |", sizing.copies, sizing.repeaters, sizing.h_opt, sizing.k_opt, sizing.delay_opt)?;
+        let (bus, sizing) = (&first.bus, &first.bus.sizing);
+        write!(text, "| {length} | {} x {} | {:.3} / {:.3} | {:.1} |", bus.copies, bus.repeaters, sizing.h_opt, sizing.k_opt, sizing.delay_opt)?;
         write!(data, "{:.4} {:.4}", length / 1000.0, sizing.delay_opt)?;
         for label in &labels {
             match own_edge(summary, length, label) {
@@ -471,7 +473,7 @@ pub fn check_complete(summary: &LinesSummary, folder: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::analysis::line::{Drive, StageTiming, layout};
+    use crate::analysis::line::{Bus, Chosen, Drive, StageTiming, layout};
     use crate::analysis::sakurai::sizing;
     use crate::case::line::tests::LINE;
     use crate::kit::rc::LayerRc;
@@ -493,9 +495,14 @@ mod tests {
             length_um: 1000.0,
             repeater: "INVx3_ASAP7_75t_R".into(),
             receiver: "INVx3_ASAP7_75t_R".into(),
-            sizing: crate::analysis::sakurai::Sizing { repeaters: 2, copies: 1, ..sizing(1.8, 1.7, 20.3, 189.4).unwrap() },
-            sizing_temperature: 25.0,
-            drive: Drive { rise_kohm: 1.7, fall_kohm: 1.9 },
+            bus: Bus {
+                sizing: sizing(1.8, 1.7, 20.3, 189.4).unwrap(),
+                drive: Drive { rise_kohm: 1.7, fall_kohm: 1.9 },
+                repeaters: 2,
+                copies: 1,
+                repeaters_from: Chosen::Case,
+                copies_from: Chosen::Case,
+            },
             layout: layout(1000.0, 2, 5, [25.0, 87.5, 150.0], rc, 0.0039).unwrap(),
             input_rises,
             input_slew: case.input.slew_ps,
@@ -612,12 +619,15 @@ mod tests {
 #[cfg(test)]
 mod project {
     use super::*;
-    use crate::analysis::line::placements;
-    use crate::catalogue::corner::read_corners;
+    use crate::analysis::line::{placements, sizing_corner, sizing_placement};
+    use crate::catalogue::corner::{Corner, read_corners};
     use crate::characterise::variant::read_variant;
+    use std::collections::BTreeSet;
 
-    /// The CI sample must hold every cell of the line cases at each TT corner that its
-    /// temperatures span, and the lines bench must name each cell, so that signoff's netlist has it.
+    /// The CI sample must hold every cell of the line cases at each corner of its process that
+    /// its temperatures span, at every corner where the lines row runs the case, and the repeater
+    /// at tt_25c, where every line is sized. The lines bench must name each cell, so that
+    /// signoff's netlist has it.
     #[test]
     fn ci_sample_and_bench_hold_the_line_cells() {
         let corners = read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
@@ -625,19 +635,34 @@ mod project {
         let config: toml::Table = toml::from_str(&std::fs::read_to_string("signoff/zephrc.toml").unwrap()).unwrap();
         let bench = config["bench"].as_array().unwrap().iter().find(|bench| bench["name"].as_str() == Some("lines")).expect("a lines bench");
         let named: Vec<&str> = bench["cell"].as_array().unwrap().iter().map(|cell| cell.as_str().unwrap()).collect();
-        let typical: Vec<&crate::catalogue::corner::Corner> = corners.iter().filter(|corner| corner.process == "tt").collect();
-        let tt_25c = corners.iter().find(|corner| corner.name == "tt_25c").unwrap();
+        let row = config["spec"].as_array().unwrap().iter().find(|row| row["name"].as_str() == Some("lines")).expect("a lines row");
+        let row_corners: Vec<&str> = row["corners"].as_array().unwrap().iter().map(|corner| corner.as_str().unwrap()).collect();
+        let typical = sizing_corner(&corners).unwrap();
+        let mut run_at = BTreeSet::new();
         for case in read_folder(Path::new("tests/cases/lines")).unwrap() {
-            for placement in placements(&case, tt_25c).unwrap() {
-                let temperature = placement.temperature;
-                let below = typical.iter().filter(|corner| corner.temp <= temperature).max_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
-                let above = typical.iter().filter(|corner| corner.temp >= temperature).min_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
-                for corner in [below, above] {
-                    println!("{}: {} at {temperature} C needs {}", case.name, placement.cell, corner.name);
-                    assert!(ci.builds(&corner.name, &placement.instance.cell, placement.flavour), "{}: {} at {}", case.name, placement.cell, corner.name);
+            for corner in corners.iter().filter(|corner| row_corners.contains(&corner.name.as_str()) && case.profile.runs_at(&corner.name)) {
+                run_at.insert(corner.name.clone());
+                let same: Vec<&Corner> = corners.iter().filter(|other| other.process == corner.process && other.vdd == corner.vdd).collect();
+                let mut needs = placements(&case, corner).unwrap().into_iter().map(|placement| (placement, corner)).collect::<Vec<_>>();
+                needs.push((sizing_placement(&case, &typical).unwrap(), &typical));
+                for (placement, at) in needs {
+                    let temperature = placement.temperature;
+                    let same: Vec<&Corner> = if at.name == typical.name { corners.iter().filter(|other| other.process == typical.process && other.vdd == typical.vdd).collect() } else { same.clone() };
+                    let below = same.iter().filter(|other| other.temp <= temperature).max_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
+                    let above = same.iter().filter(|other| other.temp >= temperature).min_by(|left, right| left.temp.total_cmp(&right.temp)).unwrap();
+                    for needed in [below, above] {
+                        println!("{} at {}: {} at {temperature} C needs {}", case.name, corner.name, placement.cell, needed.name);
+                        assert!(ci.builds(&needed.name, &placement.instance.cell, placement.flavour), "{}: {} at {}", case.name, placement.cell, needed.name);
+                    }
+                    assert!(named.contains(&placement.cell.as_str()), "{}: the lines bench does not name {}", case.name, placement.cell);
                 }
-                assert!(named.contains(&placement.cell.as_str()), "{}: the lines bench does not name {}", case.name, placement.cell);
             }
+        }
+
+        // Every corner of the row runs at least one case
+        for corner in &row_corners {
+            println!("the lines row runs a case at {corner}: {}", run_at.contains(*corner));
+            assert!(run_at.contains(*corner), "no line case runs at {corner}");
         }
     }
 }

@@ -150,7 +150,7 @@ An INTERCONNECT delay is the receiver pin's delay less the driver output's, both
 
 # Line case files
 
-A line case describes a bus of one repeater cell along one layer, repeated at Sakurai's optimal count and size, with a far-end receiver and a thermal profile. `zephrc run CASE` recognises it by its `[repeater]` table, solves it at one corner for both input edges, and writes `build/cases/NAME/NAME.CORNER.report.md`. `zephrc verify lines` runs every case of `tests/cases/lines/` through the solver and through one transistor-level ngspice deck that holds the line twice, once for each input edge. Names and units follow the stage cases above.
+A line case describes a bus of one repeater cell along one layer, repeated at Sakurai's optimal count and size or at a count and size that the case fixes, with a far-end receiver and a thermal profile. `zephrc run CASE` recognises it by its `[repeater]` table, solves it at one corner for both input edges, and writes `build/cases/NAME/NAME.CORNER.report.md`. `zephrc verify lines` runs every case of `tests/cases/lines/` through the solver and through one transistor-level ngspice deck that holds the line twice, once for each input edge. Names and units follow the stage cases above.
 
 ## Example
 
@@ -186,6 +186,7 @@ A line case describes a bus of one repeater cell along one layer, repeated at Sa
 |---|---|
 | `title`, `tcr_per_k` | as for a stage case |
 | `[repeater] cell`, `flavour` | a one-input cell (INVx3 or BUFx4f) and R, L or SL |
+| `[repeater] repeaters`, `copies` | optional: the repeater count (1 to one a micrometre of wire) and the cells in parallel in each repeater (1 to 64) of a bus already placed, each in place of Sakurai's figure |
 | `[wire] layer`, `length_um` | a layer of the platform's `setRC.tcl` and the line's length, up to 20 mm |
 | `sections_per_segment` | equal pi sections of each repeater segment, at least 5 (default 5) |
 | `[input] edge`, `slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of the straight ramp into the first repeater, which starts at 10 ps |
@@ -194,6 +195,6 @@ A line case describes a bus of one repeater cell along one layer, repeated at Sa
 
 ## Repeaters and temperatures
 
-The line is sized from the repeater's own models at the corner's temperature and the whole wire's resistance at that temperature (the user guide's Repeated lines section gives R0 and C0). It holds round(k_opt) repeaters, at least one, each of round(h_opt) copies of the cell in parallel, at least one. The first repeater sits at the near end and the others every length / k along the line, so the last segment ends at the far-end receiver. The sizing does not depend on the profile, so the uniform, rising and falling lines of one length are the same bus at different temperatures.
+A bus is placed once, so every line is sized from the repeater's typical models at 25 C (`tt_25c`) and the whole wire's resistance at 25 C, whatever corner or profile it is timed at (the user guide's Repeated lines section gives R0 and C0). It holds round(k_opt) repeaters, at least one, each of round(h_opt) copies of the cell in parallel, at least one. A case that gives `repeaters` or `copies` takes that figure instead, and the report says which of the two placed the bus. The first repeater sits at the near end and the others every length / k along the line, so the last segment ends at the far-end receiver. The uniform, rising and falling lines of one length, and the corner reports of one case, are therefore the same bus at different temperatures and supplies. A line timed away from `tt_25c` still needs the repeater's `tt_25c` model for its sizing, and a run that lacks it names that file. The report labels h_opt, k_opt and Delay_opt as `tt_25c` figures and gives the delay over Delay_opt in the `tt_25c` report only.
 
 The profile's regions are those of a stage case, over the whole line. Each repeater takes the temperature of the region at its position, a position on a boundary belonging to the region beyond it, and the far-end receiver that of the last region. A segment that straddles a region boundary is cut exactly at it, so that it holds one more piece, and each piece takes its region's temperature. With k = 271 on 10 mm, segments 91 and 181 (counted from 1) straddle the two boundaries.

@@ -263,9 +263,9 @@ A repeated line is a bus of one repeater cell along one layer, with a far-end re
 
 ### Sizing
 
-The line is sized by Sakurai's closed forms (Interconnection from Design Perspective, the repeater slide): h_opt = sqrt(R0 C_int / (R_int C0)), k_opt = sqrt(p1 / p2) sqrt(R_int C_int / (R0 C0)) and Delay_opt = 2 (sqrt(p1 p2) + p2) sqrt(R_int C_int R0 C0), with p1 = 0.377 and p2 = 0.693. R_int and C_int are the whole wire's resistance and capacitance at the corner's temperature. The line holds round(k_opt) repeaters, each of round(h_opt) copies of the cell in parallel, at least one of each.
+The line is sized by Sakurai's closed forms (Interconnection from Design Perspective, the repeater slide): h_opt = sqrt(R0 C_int / (R_int C0)), k_opt = sqrt(p1 / p2) sqrt(R_int C_int / (R0 C0)) and Delay_opt = 2 (sqrt(p1 p2) + p2) sqrt(R_int C_int R0 C0), with p1 = 0.377 and p2 = 0.693. R_int and C_int are the whole wire's resistance and capacitance at 25 C. The line holds round(k_opt) repeaters, each of round(h_opt) copies of the cell in parallel, at least one of each, unless the case fixes either figure with `repeaters` or `copies`.
 
-R0 and C0 come from the repeater's own models at the corner's temperature. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps (the thermal study's run on commit c51387e, `reports/line_study.md`). The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
+A bus is placed once, so R0 and C0 come from the repeater's typical models at 25 C (`tt_25c`) whatever corner or profile the line is timed at, and every corner report of one case describes the same bus. Sakurai's figures are therefore `tt_25c` figures, and the delay over Delay_opt is given at `tt_25c` only. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps (the thermal study's run on commit c51387e, `reports/line_study.md`). The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
 
 Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, and the solved delays of INVx3 lines were 1.64 to 1.81 times Delay_opt on the three CI lines (`reports/lines.md`) and 1.70 to 2.04 times on the thermal study's lines (`reports/line_study.md`). It is printed beside the solver's and ngspice's delays and gates nothing.
 
@@ -283,9 +283,9 @@ Lines of BUFx4f repeaters are solved like any other, but their ngspice reference
 
 ### Cases
 
-The fixed list in `tests/cases/lines/` holds three 1 mm lines of M4 at a TCR of 0.0039 per K, so that each flavour and each profile is met once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores (the lines bench run with the release build of commit b1b7f8b), and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound.
+The fixed list in `tests/cases/lines/` holds four 1 mm lines of M4 at a TCR of 0.0039 per K. Three of them meet each flavour and each profile once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores (the lines bench run with the release build of commit b1b7f8b), and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound. The fourth line of the list is now `corner_r`, 1 mm of M4 with INVx3_R repeaters at the corner's own temperature into an INVx3_R, with a 23.7 ps input, because a line timed away from `tt_25c` needs a check of its own. It is the same bus of 26 repeaters of 3 INVx3_R at every corner. Run alone through `signoff sim` with 8 workers on the tree that added it (the lines bench of `tt_25c`, `ss_100c` and `ff_0c` in turn), its deck took 37.3, 29.9 and 21.6 s, and it agreed within 0.019, 0.013 and 0.006 of the bound.
 
-Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, because every line case sets its own temperatures. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_tt_25c.png` in the run folder.
+Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, `ss_100c` and `ff_0c`. The cases whose profile sets every temperature run at `tt_25c` only, and `corner_r` runs at all three. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_CORNER.png` in the run folder.
 
 ### Run time
 
