@@ -384,7 +384,6 @@ fn phase(build: &std::path::Path, name: &str, elapsed: std::time::Duration) -> R
     Ok(())
 }
 
-/// This run's command line, starting with "zephrc"
 /// Solves a line case for both input edges and writes its report
 fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path::Path, corner: Option<&str>) -> Result<()> {
     let (build, limits, kit) = paths;
@@ -419,8 +418,17 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
     }
     let text = zephrc::write::line_report::report(&case, &results, &provenance(&command_line()));
     let folder = build.join("cases").join(&case.name);
-    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    claim_folder(&folder, path, zephrc::write::case_folder::Kind::Line)?;
     emit(&text, Some(folder.join(stage::report_name(&case.name, &corner.name))))
+}
+
+/// Empties a case's output folder when another case file's run wrote it, and says so
+fn claim_folder(folder: &std::path::Path, case: &std::path::Path, kind: zephrc::write::case_folder::Kind) -> Result<()> {
+    use zephrc::write::case_folder::{Claim, claim};
+    if let Claim::Emptied { previous } = claim(folder, case, kind)? {
+        eprintln!("emptied {}, which held {previous}", folder.display());
+    }
+    Ok(())
 }
 
 /// signoff's corner and the options of a bench that runs a folder of cases against its netlist
@@ -444,6 +452,7 @@ fn bench_header(workers: usize) -> String {
     format!("{} The ngspice runs used {}.", provenance(&command_line()), zephrc::count(workers, "worker"))
 }
 
+/// This run's command line, starting with "zephrc"
 fn command_line() -> String {
     std::iter::once("zephrc".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
 }
@@ -630,6 +639,7 @@ fn run(cli: Cli) -> Result<()> {
             // Write the stage's files and time them in OpenSTA
             let folder = cli.build.join("cases").join(&case.name);
             let libraries = stage::libraries(&cli.build, &case, &corner.name)?;
+            claim_folder(&folder, &path, zephrc::write::case_folder::Kind::Stage)?;
             let files_provenance = stage_files::Provenance::new(&made);
             let files = stage_files::write_all(&folder, &case, &results, &corner, &libraries, &files_provenance)?;
             let timed = zephrc::opensta::run(&files.sta, std::path::Path::new("."))?;

@@ -1,5 +1,6 @@
 //! Output writers
 
+pub mod case_folder;
 pub mod kit_error;
 pub mod liberty;
 pub mod library_report;

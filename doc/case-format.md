@@ -147,10 +147,14 @@ The solver places each receiver as its own stage model: the arc of its pin in th
 
 An INTERCONNECT delay is the receiver pin's delay less the driver output's, both measured from the input's 50 % crossing. The Verilog does not depend on the corner, and each of the other files does.
 
+## Output folder
+
+The folder `build/cases/NAME/` belongs to one case file. Beside the files above it holds `owner.toml`, which records the case file's canonical path and whether it was read as a stage or a line case. A run of the same file at a corner rewrites that corner's files and `NAME.v`, and leaves the files of its other corners in place, so the reports of one case at several corners can be compared. A run of any other case file with the same name, or of the same file read as the other kind, empties the folder before it writes and prints `emptied FOLDER, which held ...`. A folder whose `owner.toml` is missing or cannot be read is emptied in the same way. A case file that lies inside its own output folder is refused, because emptying the folder would delete it.
+
 
 # Line case files
 
-A line case describes a bus of one repeater cell along one layer, repeated at Sakurai's optimal count and size, with a far-end receiver and a thermal profile. `zephrc run CASE` recognises it by its `[repeater]` table, solves it at one corner for both input edges, and writes `build/cases/NAME/NAME.CORNER.report.md`. `zephrc verify lines` runs every case of `tests/cases/lines/` through the solver and through one transistor-level ngspice deck that holds the line twice, once for each input edge. Names and units follow the stage cases above.
+A line case describes a bus of one repeater cell along one layer, repeated at Sakurai's optimal count and size, with a far-end receiver and a thermal profile. `zephrc run CASE` recognises it by its `[repeater]` table, solves it at one corner for both input edges, and writes `build/cases/NAME/NAME.CORNER.report.md` into a folder that is kept as described under Output folder above. `zephrc verify lines` runs every case of `tests/cases/lines/` through the solver and through one transistor-level ngspice deck that holds the line twice, once for each input edge. Names and units follow the stage cases above.
 
 ## Example
 
