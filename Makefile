@@ -31,19 +31,26 @@ release:
 # characterise the variant's cells at each of its corners and write their libraries, once the
 # release build is current, only when the models are missing or older than what they are made from
 MODELS_BUILT = build/models/$(VARIANT).built
+LIBRARIES_BUILT = build/lib/$(VARIANT).built
 
 models: release
-	@$(MAKE) --no-print-directory $(MODELS_BUILT)
+	@$(MAKE) --no-print-directory $(LIBRARIES_BUILT)
 
 $(MODELS_BUILT): $(ZEPHRC) $(wildcard templates/*) variants.toml signoff/zephrc.limits.toml
 	@rm -f $@
 	$(call timed,characterise,$(ZEPHRC) characterise --variant $(VARIANT) -j $(JOBS))
+	@touch $@
+
+# write the libraries again when one is newer than their last build, because `zephrc liberty`
+# with a cell selection rewrites a corner's library with fewer cells
+$(LIBRARIES_BUILT): $(MODELS_BUILT) $(wildcard build/lib/*/zephrc_*.lib)
+	@rm -f $@
 	$(call timed,liberty,$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS))
 	@touch $@
 
 # forget the last build of the models, so that the next `models` characterises afresh
 models-stale:
-	@rm -f $(MODELS_BUILT)
+	@rm -f $(MODELS_BUILT) $(LIBRARIES_BUILT)
 
 # the main job: the variant's models, then one stage case solved on them
 stage: models
@@ -106,9 +113,10 @@ line-study: models
 	$(call timed,line study,signoff sim signoff/line_study.toml line_study --corner tt_25c)
 
 # the solver's speed on one core: a 10 mm repeated line of M4, then RC ladders of 200 to 2000 sections
+BENCH_CORES ?= 0
 bench: models
-	$(call timed,line bench,taskset -c 0 $(ZEPHRC) run tests/cases/line_study/m4_10mm_uniform_25c.toml > /dev/null)
-	$(call timed,ladder bench,taskset -c 0 $(CARGO) bench --bench ladder)
+	$(call timed,line bench,taskset -c $(BENCH_CORES) $(ZEPHRC) run tests/cases/line_study/m4_10mm_uniform_25c.toml > /dev/null)
+	$(call timed,ladder bench,taskset -c $(BENCH_CORES) $(CARGO) bench --bench ladder)
 
 clean:
 	rm -rf build

@@ -1,37 +1,82 @@
 //! First steps of the guide on one cell, through the command line
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Run zephrc with a build folder of its own, failing the test on a non-zero exit
-fn zephrc(build: &Path, arguments: &[&str]) -> String {
+/// A working folder under the system's temporary folder, removed when dropped
+struct Scratch(PathBuf);
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
+/// Run zephrc in `folder`, failing the test on a non-zero exit
+fn zephrc(folder: &Path, arguments: &[&str]) -> String {
     println!("zephrc {}", arguments.join(" "));
-    let output = Command::new(env!("CARGO_BIN_EXE_zephrc"))
-        .arg("--build")
-        .arg(build)
-        .args(arguments)
-        .output()
-        .expect("zephrc starts");
+    let output = Command::new(env!("CARGO_BIN_EXE_zephrc")).current_dir(folder).args(arguments).output().expect("zephrc starts");
     let stderr = String::from_utf8_lossy(&output.stderr);
     println!("{stderr}");
     assert!(output.status.success(), "zephrc {} failed: {stderr}", arguments.join(" "));
     String::from_utf8_lossy(&output.stdout).to_string()
 }
 
+/// The zephrc commands of the README's quick start, each split into its arguments
+fn quick_start() -> Vec<Vec<String>> {
+    let readme = std::fs::read_to_string("README.md").unwrap();
+    readme
+        .lines()
+        .filter_map(|line| line.strip_prefix("    target/release/zephrc "))
+        .map(|command| command.split_whitespace().map(str::to_string).collect())
+        .collect()
+}
+
 #[test]
 fn one_cell_is_characterised_compared_and_written() {
-    let build = std::env::temp_dir().join("zephrc-first-cell");
-    let _ = std::fs::remove_dir_all(&build);
+    let scratch = Scratch(std::env::temp_dir().join(format!("zephrc-first-cell-{}", std::process::id())));
+    let _ = std::fs::remove_dir_all(&scratch.0);
+    let work = scratch.0.clone();
+    std::fs::create_dir_all(work.join("signoff")).unwrap();
+    for file in ["signoff/zephrc.limits.toml", "variants.toml"] {
+        std::fs::copy(file, work.join(file)).unwrap();
+    }
 
-    // characterise INVx3_R, then compare its model with ngspice at one point
-    zephrc(&build, &["characterise", "--cells", "INVx3", "--flavours", "R", "-j", "2"]);
-    let report = build.join("arcs.md");
-    let table = zephrc(
-        &build,
-        &["verify", "arcs", "--cells", "INVx3", "--flavours", "R", "--slews", "20", "--loads", "2.88", "-j", "2", "--report", report.to_str().unwrap()],
-    );
+    // the README's commands name their own build folder
+    let commands = quick_start();
+    let steps: Vec<&str> = commands.iter().map(|command| command[2].as_str()).collect();
+    println!("quick start: {steps:?}");
+    assert_eq!(steps, ["characterise", "liberty", "verify"], "{commands:?}");
+    for command in &commands {
+        assert_eq!(command[..2], ["--build", "build/first_cell"], "{command:?}");
+    }
+    let readme = std::fs::read_to_string("README.md").unwrap();
+    let model = "build/first_cell/models/tt_25c/INVx3_ASAP7_75t_R.csm";
+    let library_path = "build/first_cell/lib/tt_25c/zephrc_R_tt_25c.lib";
+    assert!(readme.contains(&format!("`{model}`")) && readme.contains(&format!("`{library_path}`")));
+
+    // run them as written, on 2 ngspice workers, in a copy of the project's corner and variant files
+    let report = work.join("arcs.md");
+    let mut outputs = Vec::new();
+    for command in &commands {
+        let mut arguments: Vec<&str> = command.iter().map(String::as_str).collect();
+        arguments.extend(["-j", "2"]);
+        if command[2] == "verify" {
+            arguments.extend(["--report", report.to_str().unwrap()]);
+        }
+        outputs.push(zephrc(&work, &arguments));
+    }
+    assert!(work.join(model).exists() && work.join(library_path).exists());
+    for main_job in ["build/lib", "build/models"] {
+        println!("{main_job} is left alone");
+        assert!(!work.join(main_job).exists(), "the quick start wrote {main_job}");
+    }
+    let build = work.join("build/first_cell");
+
+    // the model against ngspice at one point, with the table written as printed
+    let table = &outputs[2];
     print!("{table}");
-    assert_eq!(std::fs::read_to_string(&report).unwrap(), table);
+    assert_eq!(&std::fs::read_to_string(&report).unwrap(), table);
 
     // one row per output edge, the input rising first, each at the one point with a finite share of the bound
     let rows: Vec<&str> = table.lines().filter(|line| line.starts_with("| INVx3_ASAP7_75t_R |")).collect();
@@ -45,8 +90,7 @@ fn one_cell_is_characterised_compared_and_written() {
     }
 
     // its Liberty library holds the cell
-    zephrc(&build, &["liberty", "--cells", "INVx3", "--flavours", "R", "-j", "2"]);
-    let library = build.join("lib/tt_25c/zephrc_R_tt_25c.lib");
+    let library = work.join(library_path);
     assert!(std::fs::read_to_string(&library).unwrap().contains("cell (INVx3_ASAP7_75t_R)"));
 
     // the kit's own library, read as it is shipped, compares on the cell that both hold
@@ -64,7 +108,7 @@ fn one_cell_is_characterised_compared_and_written() {
     assert!(unpacked.status.success());
     let kit_library = build.join("kit_invbuf_rvt_tt.lib");
     std::fs::write(&kit_library, &unpacked.stdout).unwrap();
-    let table = zephrc(&build, &["compare-libraries", kit_library.to_str().unwrap(), library.to_str().unwrap()]);
+    let table = zephrc(&work, &["compare-libraries", kit_library.to_str().unwrap(), library.to_str().unwrap()]);
     print!("{table}");
     let rows: Vec<&str> = table.lines().filter(|line| line.starts_with("| INVx3_ASAP7_75t_R |")).collect();
     assert_eq!(rows.len(), 1, "{table}");

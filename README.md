@@ -8,22 +8,22 @@ This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and
 
 You need the machine's EDA set-up: ngspice 45 on `PATH`, the ASAP7 kit under `$PDK_ROOT/asap7` (default `/opt/pdk/asap7`), the ORFS platform under `$FLOW_HOME/platforms/asap7` (default `/opt/orfs/flow`), Rust, gnuplot for the pictures, OpenSTA as `sta` on `PATH`, and the `signoff` command.
 
-Try one cell first. After the build, each of these commands takes a few seconds:
+Try one cell first, in a build folder of its own. After the build, each of these commands takes a few seconds:
 
     cargo build --release
-    target/release/zephrc characterise --cells INVx3 --flavours R
-    target/release/zephrc liberty --cells INVx3 --flavours R
-    target/release/zephrc verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
+    target/release/zephrc --build build/first_cell characterise --cells INVx3 --flavours R
+    target/release/zephrc --build build/first_cell liberty --cells INVx3 --flavours R
+    target/release/zephrc --build build/first_cell verify arcs --cells INVx3 --flavours R --slews 20 --loads 2.88
 
-The first writes the model `build/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. Note that `liberty` with a cell selection rewrites the corner's library with the selected cells only, and that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). Map with ABC's classic mapper, `abc -liberty LIB -script +strash;dch,-f;map,-a;topo`, because ABC's default script stops with "ABC failed with status B" on a library without BUFx4f, which is 23 of the 24 libraries that CI writes. These statements come from runs of Yosys 0.69 on the design `y = !((a & b) | c)` after `synth`. On the 24 libraries that `make stage` wrote from the tree of commit 0286d8c, the default script stopped with that message on the 23 without BUFx4f_R and mapped the design onto `zephrc_R_tt_25c.lib`, and the classic mapper mapped it onto one AOI21xp5 of the library's flavour with each of the 24. On libraries that `zephrc liberty` wrote at commit ae5585a, both scripts stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R.
+The first writes the model `build/first_cell/models/tt_25c/INVx3_ASAP7_75t_R.csm`, the second the library `build/first_cell/lib/tt_25c/zephrc_R_tt_25c.lib`, and the third compares the model with an ngspice transient of the kit netlist at one input slew and load. The folder is kept apart from the main job's `build/models` and `build/lib` because `liberty` with a cell selection rewrites the corner's library with the selected cells only, and OpenSTA cannot time a stage of the main job on a library that lacks its cells. Note that Yosys's ABC refuses a library with fewer than three cell functions, so give Yosys a library of at least three kinds (INVx3, NAND2xp5 and AOI21xp5, say). Map with ABC's classic mapper, `abc -liberty LIB -script +strash;dch,-f;map,-a;topo`, because ABC's default script stops with "ABC failed with status B" on a library without BUFx4f, which is 23 of the 24 libraries that CI writes. These statements come from runs of Yosys 0.69 on the design `y = !((a & b) | c)` after `synth`. On the 24 libraries that `make stage` wrote from the tree of commit 0286d8c, the default script stopped with that message on the 23 without BUFx4f_R and mapped the design onto `zephrc_R_tt_25c.lib`, and the classic mapper mapped it onto one AOI21xp5 of the library's flavour with each of the 24. On libraries that `zephrc liberty` wrote at commit ae5585a, both scripts stopped with "Library with only 1 cell classes cannot be used" on a library of INVx3_R alone, and with "only 2 cell classes" on one of INVx3_R and NAND2xp5_R.
 
 Run the main job on the shipped default stage case, three INVx3_R in parallel driving 1 mm of M4 whose temperature falls from 150 C at the driver to 25 C at the receiver:
 
     make stage
 
-This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`, with OpenSTA's delays of the same stage, and beside it `reversal_falling.v`, `reversal_falling.tt_25c.spef`, `.sdf`, `.slews.tcl` and `.sta.tcl`, the last of which runs the others in OpenSTA (`sta -no_init -no_splash -exit FILE`). `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, so a second `make stage` takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
+This first builds the CI sample of `variants.toml` (INVx3, NAND2xp5 and AOI21xp5 in every flavour at every corner, and BUFx4f_R at `tt_25c`) into `build/models/CORNER/` and `build/lib/CORNER/zephrc_{R,L,SL}_CORNER.lib`, as `make models` does alone, and then runs `zephrc run tests/cases/stages/reversal_falling.toml`, which writes the stage's delays, slews, temperatures and wire coefficient to `build/cases/reversal_falling/reversal_falling.tt_25c.report.md`, with OpenSTA's delays of the same stage, and beside it `reversal_falling.v`, `reversal_falling.tt_25c.spef`, `.sdf`, `.slews.tcl` and `.sta.tcl`, the last of which runs the others in OpenSTA (`sta -no_init -no_splash -exit FILE`). `make stage CASE=FILE` solves another case. The models are built again only when they are missing or when the release binary, a deck template, `variants.toml` or the limits file is newer than their last build, and the libraries are written again when the models were rebuilt or a library is newer than their last writing (after a `zephrc liberty` with a cell selection in `build`, say). A second `make stage` therefore takes seconds. On the tree of commit 0286d8c, `make stage CASE=tests/cases/stages/receiver_states.toml` took 0.5 s of wall time once the models were built. The user guide gives the cost of the models on 2 cores. The stage case format is described in `doc/case-format.md`. Where a case needs a model that the CI sample does not hold, such as BUFx4f_R away from `tt_25c`, `zephrc run` names every missing file and the commands that build it.
 
-Solve a repeated line, 1 mm of M4 whose temperature rises from 25 to 150 C, sized by Sakurai's formulas with INVx3_L repeaters, with `target/release/zephrc run tests/cases/lines/l_rising.toml`. `make line-study` runs the thermal study of 1 to 10 mm lines outside CI, and `make bench` times the solver on a 10 mm line and on long RC ladders (the user guide's Repeated lines section gives both).
+Solve a repeated line, 1 mm of M4 whose temperature rises from 25 to 150 C, sized by Sakurai's formulas with INVx3_L repeaters, with `target/release/zephrc run tests/cases/lines/l_rising.toml`. `make line-study` runs the thermal study of 1 to 10 mm lines outside CI, and `make bench` times the solver on a 10 mm line and on long RC ladders (the user guide's Repeated lines section gives both). The bench pins itself to core 0 with `taskset`. Under your own `taskset`, or beside other work, give it another core with `BENCH_CORES` (`make bench BENCH_CORES=3`).
 
 Run the tests and the sign-off, as CI does:
 
@@ -86,7 +86,8 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `src/opensta.rs` | running OpenSTA on a stage's files and reading its report |
 | `sta/` | the OpenSTA script of a stage |
 | `templates/` | SPICE deck templates |
-| `tests/first_cell.rs` | the one-cell steps of the quick start through the command line, and a comparison with the kit's own library |
+| `tests/first_cell.rs` | the quick start's commands as this file gives them, run in a folder of their own, and a comparison with the kit's own library |
+| `tests/case_folders.rs` | stage and line cases of one file name run one after the other into one build folder |
 | `tests/stage_reversal.rs` | ngspice's own separation of the two profile directions of the reversal case |
 | `tests/cases/` | case files that the project writes |
 | `tests/fixtures/` | files from elsewhere: signoff's netlist of INVx3_R and NAND2xp5_R at `tt_25c` |
