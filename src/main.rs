@@ -11,7 +11,7 @@ use zephrc::verify::rc;
 use zephrc::write::{kit_error, liberty};
 
 #[derive(Parser)]
-#[command(name = "zephrc", about = "Delay and noise calculator for driver-wire-receiver stages on ASAP7")]
+#[command(name = "zephrc", version, about = "Delay and noise calculator for driver-wire-receiver stages on ASAP7")]
 struct Cli {
     /// Build folder
     #[arg(long, default_value = "build", global = true)]
@@ -103,8 +103,10 @@ enum Command {
     },
     /// Write the stage cases drawn with a fixed seed off every characterisation grid
     DrawStages {
+        /// Seed of the draw; the committed cases are drawn with the default
         #[arg(long, default_value_t = zephrc::case::draw::SEED)]
         seed: u64,
+        /// Folder that the case files are written into
         #[arg(long, default_value = "tests/cases/stages")]
         folder: PathBuf,
     },
@@ -122,10 +124,10 @@ enum Verify {
         #[command(flatten)]
         selection: Selection,
         /// Input slews (ps), comma separated
-        #[arg(long, value_delimiter = ',', default_values_t = characterise::measure::SLEWS)]
+        #[arg(long, value_delimiter = ',', default_value = "5,20,80,240")]
         slews: Vec<f64>,
         /// Output loads (fF), comma separated
-        #[arg(long, value_delimiter = ',', default_values_t = characterise::measure::LOADS)]
+        #[arg(long, value_delimiter = ',', default_value = "0.72,2.88,11.52,46.08")]
         loads: Vec<f64>,
         /// Also write the table here
         #[arg(long)]
@@ -891,5 +893,40 @@ mod tests {
         assert_eq!((slews, loads), (vec![20.0], vec![2.88, 11.52]));
         let Command::Verify { what: Verify::Arcs { slews, loads, .. } } = parse(&["verify", "arcs"]).unwrap().command else { panic!("not verify arcs") };
         assert_eq!((slews.as_slice(), loads.as_slice()), (&characterise::measure::SLEWS[..], &characterise::measure::LOADS[..]));
+    }
+
+    /// Help text of one subcommand, such as ["verify", "arcs"]
+    fn help(path: &[&str]) -> String {
+        use clap::CommandFactory;
+        let mut command = Cli::command();
+        for name in path {
+            command = command.find_subcommand(name).unwrap_or_else(|| panic!("no subcommand {name}")).clone();
+        }
+        command.render_help().to_string()
+    }
+
+    #[test]
+    fn version_is_printed() {
+        let error = parse(&["--version"]).err().expect("--version stops the parse");
+        println!("--version: {error}");
+        assert_eq!(error.kind(), clap::error::ErrorKind::DisplayVersion);
+        assert_eq!(error.to_string().trim(), format!("zephrc {}", env!("CARGO_PKG_VERSION")));
+    }
+
+    #[test]
+    fn help_shows_defaults_as_the_options_take_them() {
+        let arcs = help(&["verify", "arcs"]);
+        println!("{arcs}");
+        assert!(arcs.contains("[default: 5,20,80,240]"), "{arcs}");
+        assert!(arcs.contains("[default: 0.72,2.88,11.52,46.08]"), "{arcs}");
+
+        // Describe every option of draw-stages
+        let draw = help(&["draw-stages"]);
+        println!("{draw}");
+        for line in draw.lines().filter(|line| line.trim_start().starts_with("--")) {
+            let described = line.split_once('>').map_or(line, |(_, rest)| rest).trim();
+            assert!(!described.starts_with("[default") && !described.is_empty(), "{line}");
+        }
+        assert!(draw.contains("Seed of the draw") && draw.contains("Folder that the case files are written into"), "{draw}");
     }
 }

@@ -58,7 +58,21 @@ fn run_errors_name_the_case_file_and_what_to_do() {
     }
     assert!(error.contains("holds INVx3_R at tt_25c, tt_50c, tt_75c, tt_100c, tt_125c, tt_150c, ss_100c, ff_0c."), "{error}");
 
+    // make builds into build/ only, so another build folder is given its own command
+    assert!(error.contains(&format!("zephrc --build {} characterise --variant full", build.display())), "{error}");
+    assert!(!error.contains("make models"), "{error}");
+
+    // a folder given as the case asks for one case file
+    let error = failing_run(&build, Path::new("tests/cases/lines"), &[], None);
+    assert!(error.contains("case tests/cases/lines is a folder; give one case file (NAME.toml) in it"), "{error}");
+
+    // a wrong FLOW_HOME is named with its value
+    let error = failing_run(&build, falling, &[], Some("/nonexistent"));
+    assert!(error.contains("kit file /nonexistent/platforms/asap7/"), "{error}");
+    assert!(error.contains("the platform is read from $FLOW_HOME/platforms/asap7, and FLOW_HOME is /nonexistent"), "{error}");
+
     // an empty FLOW_HOME is refused rather than read as the working folder
     let error = failing_run(&build, falling, &[], Some(""));
     assert!(error.contains("FLOW_HOME is set but empty"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
 }

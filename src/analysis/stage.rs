@@ -148,7 +148,10 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
         text.push_str(&format!("  {} (for {} at {} C)\n", path.display(), placement.cell, placement.temperature));
     }
 
-    // Say where the ci variant holds each cell
+    // Say where the ci variant holds each cell. `make` builds into build/ only, so another
+    // build folder is given its own characterise command.
+    let own_folder = build == Path::new("build");
+    let variant = if own_folder { "The ci variant, which `make models` builds," } else { "The ci variant" };
     let mut cells: Vec<(&str, Flavour)> = Vec::new();
     for (placement, _, _) in missing {
         if !cells.contains(&(placement.instance.cell.as_str(), placement.flavour)) {
@@ -159,14 +162,14 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
         let held: Vec<&str> = ci.corners.iter().filter(|(corner, _)| ci.builds(corner, kind, *flavour)).map(|(corner, _)| corner.as_str()).collect();
         let name = format!("{kind}_{}", flavour.name());
         text.push_str(&match held.len() {
-            0 => format!("The ci variant, which `make models` builds, holds {name} at no corner.\n"),
-            1 => format!("The ci variant, which `make models` builds, holds {name} at {} only.\n", held[0]),
-            _ => format!("The ci variant, which `make models` builds, holds {name} at {}.\n", held.join(", ")),
+            0 => format!("{variant} holds {name} at no corner.\n"),
+            1 => format!("{variant} holds {name} at {} only.\n", held[0]),
+            _ => format!("{variant} holds {name} at {}.\n", held.join(", ")),
         });
     }
 
     // Give one command a corner and cell kind
-    let folder = if build == Path::new("build") { String::new() } else { format!(" --build {}", build.display()) };
+    let folder = if own_folder { String::new() } else { format!(" --build {}", build.display()) };
     text.push_str("Build the missing models with\n");
     let mut commands: Vec<String> = Vec::new();
     for (placement, corner, _) in missing {
@@ -184,7 +187,11 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
         }
     }
     text.push_str(&commands.concat());
-    text.push_str("or every cell at every corner with `make models VARIANT=full`.");
+    if own_folder {
+        text.push_str("or every cell at every corner with `make models VARIANT=full`.");
+    } else {
+        text.push_str(&format!("or every cell at every corner with `target/release/zephrc{folder} characterise --variant full`."));
+    }
     text
 }
 
@@ -749,10 +756,23 @@ mod tests {
             assert!(text.contains(expected), "{expected}");
         }
 
+        // Keep make, which builds into build/, out of another folder's commands
+        let elsewhere = missing_models(Path::new("other_build"), &missing, &ci);
+        println!("{elsewhere}");
+        for expected in [
+            "The ci variant holds INVx3_R at tt_25c, tt_150c.",
+            "target/release/zephrc --build other_build characterise --corner tt_75c --cells INVx3 --flavours R\n",
+            "or every cell at every corner with `target/release/zephrc --build other_build characterise --variant full`.",
+        ] {
+            assert!(elsewhere.contains(expected), "{expected}");
+        }
+        assert!(!elsewhere.contains("make"), "{elsewhere}");
+
         // Nothing is missing once the file is back
         std::fs::copy(model_path(&folder, "tt_25c", "INVx3_ASAP7_75t_R"), model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R")).unwrap();
         case.receivers[1].flavour = "R".into();
         assert!(store.missing(&super::placements(&case, &corner(25.0)).unwrap()).unwrap().is_empty());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

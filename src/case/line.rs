@@ -9,7 +9,7 @@ use super::stage::{CellPin, Edge, LEAST_SECTIONS, ProfileSpec};
 use crate::catalogue::cells;
 use crate::kit::Flavour;
 
-/// Longest line accepted (um)
+/// Longest wire of a line or stage case (um)
 pub const LONGEST_UM: f64 = 20_000.0;
 
 #[derive(Clone, Debug, Deserialize)]
@@ -125,20 +125,14 @@ impl LineCase {
         // Check the wire, input and profile
         let wire = &self.wire;
         ensure!(!wire.layer.is_empty(), "the wire names no layer");
-        ensure!(
-            wire.length_um.is_finite() && wire.length_um > 0.0 && wire.length_um <= LONGEST_UM,
-            "wire length_um {} lies outside 0 to {LONGEST_UM} um",
-            wire.length_um
-        );
+        super::check_wire_length(wire.length_um)?;
         ensure!(
             wire.sections_per_segment >= LEAST_SECTIONS,
-            "the wire has {} sections per segment, fewer than {LEAST_SECTIONS}",
+            "[wire] sections_per_segment {} must be at least {LEAST_SECTIONS}",
             wire.sections_per_segment
         );
         ensure!(self.input.slew_ps.is_finite() && self.input.slew_ps > 0.0, "input slew_ps {} is not positive", self.input.slew_ps);
-        if self.profile.sets_temperatures() {
-            self.profile.at(f64::NAN).check()?;
-        }
+        self.profile.check()?;
         Ok(())
     }
 
@@ -211,6 +205,8 @@ side = ""
         assert_eq!(buffer.cells().unwrap(), ["BUFx4f_ASAP7_75t_L", "INVx3_ASAP7_75t_R"]);
         let sections = with("length_um = 1000", "length_um = 1000\nsections_per_segment = 8").unwrap();
         assert_eq!(sections.wire.sections_per_segment, 8);
+        let longest = with("length_um = 1000", "length_um = 20000\nsections_per_segment = 5").unwrap();
+        assert_eq!((longest.wire.length_um, longest.wire.sections_per_segment), (LONGEST_UM, LEAST_SECTIONS));
         assert_eq!(case.reference, Reference::Both);
         let own = with("tcr_per_k = 0.0039", "tcr_per_k = 0.0039\nreference_edges = \"case\"").unwrap();
         assert_eq!(own.reference, Reference::Case);
@@ -224,14 +220,15 @@ side = ""
             ("cell = \"INVx3\"\nflavour = \"R\"\n\n[wire]", "cell = \"NAND2xp5\"\nflavour = \"R\"\n\n[wire]", "one-input cell"),
             ("cell = \"INVx3\"\nflavour = \"R\"\n\n[wire]", "cell = \"nokit\"\nflavour = \"R\"\n\n[wire]", "not one of zephrc's cells"),
             ("flavour = \"R\"\n\n[wire]", "flavour = \"Q\"\n\n[wire]", "flavour"),
-            ("length_um = 1000", "length_um = 0", "length_um"),
-            ("length_um = 1000", "length_um = 20001", "length_um"),
-            ("length_um = 1000", "length_um = 1000\nsections_per_segment = 4", "fewer than 5"),
+            ("length_um = 1000", "length_um = 0", "[wire] length_um 0 must be above 0 um and at most 20000 um"),
+            ("length_um = 1000", "length_um = 20001", "[wire] length_um 20001 must be above 0 um and at most 20000 um"),
+            ("length_um = 1000", "length_um = 1000\nsections_per_segment = 4", "[wire] sections_per_segment 4 must be at least 5"),
             ("layer = \"M4\"", "layer = \"\"", "no layer"),
             ("edge = \"rise\"", "edge = \"up\"", "up"),
             ("slew_ps = 23.7", "slew_ps = -1", "slew_ps"),
-            ("high_c = 150", "high_c = 151", "outside 25 to 150"),
-            ("low_c = 25\nhigh_c = 150", "low_c = 150\nhigh_c = 25", "below its high one"),
+            ("high_c = 150", "high_c = 151", "[profile] high_c 151 C must lie between 25 and 150 C"),
+            ("low_c = 25\nhigh_c = 150", "low_c = 120\nhigh_c = 60", "[profile] low_c 120 C must be below high_c 60 C"),
+            ("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 20", "[profile] temperature_c 20 C must lie between 25 and 150 C"),
             ("pin = \"A\"", "pin = \"B\"", "no input pin B"),
             ("side = \"\"", "side = \"B\"", "not characterised"),
             ("side = \"\"", "side = \"\"\nposition_um = 3", "position_um"),

@@ -27,8 +27,19 @@ pub fn check_title_and_tcr(title: &str, tcr: f64) -> Result<()> {
     Ok(())
 }
 
+/// Checks a stage or line wire's length, which must be above 0 and at most `line::LONGEST_UM`
+pub fn check_wire_length(length_um: f64) -> Result<()> {
+    ensure!(
+        length_um.is_finite() && length_um > 0.0 && length_um <= line::LONGEST_UM,
+        "[wire] length_um {length_um} must be above 0 um and at most {} um",
+        line::LONGEST_UM
+    );
+    Ok(())
+}
+
 /// A case file's name, its file stem, and its text
 pub fn read_named(path: &Path, what: &str) -> Result<(String, String)> {
+    ensure!(!path.is_dir(), "{what} {} is a folder; give one case file (NAME.toml) in it", path.display());
     let text = std::fs::read_to_string(path).with_context(|| format!("{what} {} is missing", path.display()))?;
     let name = path
         .file_stem()

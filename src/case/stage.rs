@@ -9,7 +9,7 @@ use super::check_name;
 use crate::catalogue::cells;
 use crate::kit::Flavour;
 use crate::model::driver::parse_when;
-use crate::wire::profile::Profile;
+use crate::wire::profile::{PROFILE_RANGE, Profile};
 
 /// Load (fF) on each receiver's output, the nominal load at which receiver C(V) is characterised
 pub const RECEIVER_LOAD_FF: f64 = 5.76;
@@ -161,6 +161,20 @@ impl ProfileSpec {
         }
     }
 
+    /// Checks the temperatures that the profile sets, naming the key at fault
+    pub fn check(&self) -> Result<()> {
+        match *self {
+            ProfileSpec::Uniform { temperature_c } => check_temperature("temperature_c", temperature_c),
+            ProfileSpec::Rising { low_c, high_c } | ProfileSpec::Falling { low_c, high_c } => {
+                check_temperature("low_c", low_c)?;
+                check_temperature("high_c", high_c)?;
+                ensure!(low_c < high_c, "[profile] low_c {low_c} C must be below high_c {high_c} C");
+                Ok(())
+            }
+            ProfileSpec::Corner {} => Ok(()),
+        }
+    }
+
     /// The profile's kind as a case file writes it
     pub fn kind(&self) -> &'static str {
         match self {
@@ -181,6 +195,16 @@ impl ProfileSpec {
     pub fn runs_at(&self, name: &str) -> bool {
         !self.sets_temperatures() || name == PROFILE_CORNER
     }
+}
+
+fn check_temperature(key: &str, value: f64) -> Result<()> {
+    ensure!(
+        value.is_finite() && PROFILE_RANGE.contains(&value),
+        "[profile] {key} {value} C must lie between {} and {} C",
+        PROFILE_RANGE.start(),
+        PROFILE_RANGE.end()
+    );
+    Ok(())
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -241,11 +265,9 @@ impl StageCase {
         // Check the wire and profile
         let wire = &self.wire;
         ensure!(!wire.layer.is_empty(), "the wire names no layer");
-        ensure!(wire.length_um.is_finite() && wire.length_um > 0.0, "wire length_um {} is not positive", wire.length_um);
-        ensure!(wire.sections >= LEAST_SECTIONS, "the wire has {} sections, fewer than {LEAST_SECTIONS}", wire.sections);
-        if self.profile.sets_temperatures() {
-            self.profile.at(f64::NAN).check()?;
-        }
+        super::check_wire_length(wire.length_um)?;
+        ensure!(wire.sections >= LEAST_SECTIONS, "[wire] sections {} must be at least {LEAST_SECTIONS}", wire.sections);
+        self.profile.check()?;
 
         // Check receivers, each in one of its pin's characterised side states
         ensure!(!self.receivers.is_empty(), "the case has no [[receiver]]");
@@ -351,6 +373,18 @@ position_um = 400
             assert_eq!(other.receivers[0].side, state);
         }
         assert_eq!(RECEIVER_LOAD_FF, crate::characterise::Options::new(Path::new("build"), 1).input_load);
+
+        // Take values just inside each limit
+        for (replace, by) in [
+            ("length_um = 400", "length_um = 20000"),
+            ("sections = 8", "sections = 5"),
+            ("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 25"),
+            ("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 150"),
+            ("low_c = 25\nhigh_c = 150", "low_c = 99.9\nhigh_c = 100"),
+        ] {
+            println!("inside: {by}");
+            with(replace, by).unwrap();
+        }
     }
 
     #[test]
@@ -366,11 +400,17 @@ position_um = 400
             ("side = \"!A1 & !A2\"", "side = \"A1 & A2\"", "side state 'A1 & A2' of AOI21xp5 pin B is not characterised"),
             ("input_edge = \"rise\"", "input_edge = \"up\"", "up"),
             ("input_slew_ps = 27.3", "input_slew_ps = 0", "input_slew_ps"),
-            ("sections = 8", "sections = 4", "fewer than 5"),
-            ("length_um = 400", "length_um = -400", "length_um"),
-            ("high_c = 150", "high_c = 151", "outside 25 to 150"),
-            ("low_c = 25", "low_c = 24", "outside 25 to 150"),
-            ("low_c = 25\nhigh_c = 150", "low_c = 150\nhigh_c = 25", "below its high one"),
+            ("sections = 8", "sections = 4", "[wire] sections 4 must be at least 5"),
+            ("length_um = 400", "length_um = -400", "[wire] length_um -400 must be above 0 um and at most 20000 um"),
+            ("length_um = 400", "length_um = 0", "[wire] length_um 0 must be above 0 um"),
+            ("length_um = 400", "length_um = 20001", "[wire] length_um 20001 must be above 0 um and at most 20000 um"),
+            ("high_c = 150", "high_c = 151", "[profile] high_c 151 C must lie between 25 and 150 C"),
+            ("low_c = 25", "low_c = 24", "[profile] low_c 24 C must lie between 25 and 150 C"),
+            ("low_c = 25\nhigh_c = 150", "low_c = 150\nhigh_c = 25", "[profile] low_c 150 C must be below high_c 25 C"),
+            ("low_c = 25\nhigh_c = 150", "low_c = 120\nhigh_c = 60", "[profile] low_c 120 C must be below high_c 60 C"),
+            ("low_c = 25\nhigh_c = 150", "low_c = 100\nhigh_c = 100", "[profile] low_c 100 C must be below high_c 100 C"),
+            ("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 20", "[profile] temperature_c 20 C must lie between 25 and 150 C"),
+            ("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"falling\"\nlow_c = 25\nhigh_c = 150.5", "[profile] high_c 150.5 C"),
             ("kind = \"rising\"", "kind = \"wavy\"", "wavy"),
             ("position_um = 400", "position_um = 400.5", "off the 400 um wire"),
             ("name = \"far\"", "name = \"near\"", "defined twice"),
@@ -403,5 +443,11 @@ position_um = 400
         assert_eq!(read_folder(&folder).unwrap()[0].name, "stage");
         std::fs::write(folder.join("broken.toml"), "title = ").unwrap();
         assert!(format!("{:#}", read_folder(&folder).unwrap_err()).contains("broken.toml"));
+
+        // Refuse a folder given as one case
+        let error = format!("{:#}", StageCase::read(&folder).unwrap_err());
+        println!("folder as a case: {error}");
+        assert!(error.contains(&format!("stage case {} is a folder; give one case file (NAME.toml) in it", folder.display())), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

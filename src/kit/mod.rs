@@ -93,32 +93,63 @@ fn environment_folder(name: &str, value: Option<std::ffi::OsString>, default: &s
     }
 }
 
+/// How a kit folder was found from its environment variable, for errors about its files
+fn origin(what: &str, name: &str, value: Option<&std::ffi::OsStr>, default: &str, below: &str) -> String {
+    let set = match value {
+        None => format!("{name} is unset, so {default} is used"),
+        Some(value) => format!("{name} is {}", value.to_string_lossy()),
+    };
+    format!("{what} is read from ${name}/{below}, and {set}")
+}
+
 /// Files of the one kit zephrc supports, ASAP7
 #[derive(Clone, Debug)]
 pub struct Kit {
     pub root: PathBuf,
     pub platform: PathBuf,
+    /// How `root` and `platform` were found, for errors about their files
+    origins: [String; 2],
 }
 
 impl Kit {
     /// Open a kit by name under $PDK_ROOT and $FLOW_HOME, checking that its files exist.
     pub fn open(name: &str) -> Result<Kit> {
+        Kit::from_environment(name, std::env::var_os("PDK_ROOT"), std::env::var_os("FLOW_HOME"))
+    }
+
+    fn from_environment(name: &str, pdk_root: Option<std::ffi::OsString>, flow_home: Option<std::ffi::OsString>) -> Result<Kit> {
         if name != "asap7" {
             bail!("unknown kit '{name}': zephrc supports only asap7");
         }
-        let pdk_root = environment_folder("PDK_ROOT", std::env::var_os("PDK_ROOT"), "/opt/pdk")?;
-        let flow_home = environment_folder("FLOW_HOME", std::env::var_os("FLOW_HOME"), "/opt/orfs/flow")?;
-        Kit::at(pdk_root.join("asap7"), flow_home.join("platforms/asap7"))
+        let origins = [
+            origin("the kit", "PDK_ROOT", pdk_root.as_deref(), "/opt/pdk", "asap7"),
+            origin("the platform", "FLOW_HOME", flow_home.as_deref(), "/opt/orfs/flow", "platforms/asap7"),
+        ];
+        let root = environment_folder("PDK_ROOT", pdk_root, "/opt/pdk")?.join("asap7");
+        let platform = environment_folder("FLOW_HOME", flow_home, "/opt/orfs/flow")?.join("platforms/asap7");
+        Kit { root, platform, origins }.checked()
     }
 
     pub fn at(root: PathBuf, platform: PathBuf) -> Result<Kit> {
-        let kit = Kit { root, platform };
+        let origins = [format!("the kit folder given is {}", root.display()), format!("the platform folder given is {}", platform.display())];
+        Kit { root, platform, origins }.checked()
+    }
+
+    fn checked(self) -> Result<Kit> {
         for flavour in Flavour::ALL {
-            require(&kit.netlist(flavour))?;
-            require(&kit.lef(flavour))?;
+            self.require_in_kit(&self.netlist(flavour))?;
+            self.require_in_platform(&self.lef(flavour))?;
         }
-        require(&kit.osdi())?;
-        Ok(kit)
+        self.require_in_kit(&self.osdi())?;
+        Ok(self)
+    }
+
+    fn require_in_kit(&self, path: &Path) -> Result<()> {
+        require(path, &self.origins[0])
+    }
+
+    fn require_in_platform(&self, path: &Path) -> Result<()> {
+        require(path, &self.origins[1])
     }
 
     pub fn netlist(&self, flavour: Flavour) -> PathBuf {
@@ -137,13 +168,13 @@ impl Kit {
 
     pub fn models(&self, process: Process) -> Result<PathBuf> {
         let path = self.root.join("models/ngspice").join(process.model_file());
-        require(&path)?;
+        self.require_in_kit(&path)?;
         Ok(path)
     }
 
     pub fn rc_setup(&self) -> Result<PathBuf> {
         let path = self.platform.join("setRC.tcl");
-        require(&path)?;
+        self.require_in_platform(&path)?;
         Ok(path)
     }
 
@@ -156,9 +187,9 @@ impl Kit {
     }
 }
 
-fn require(path: &Path) -> Result<()> {
+fn require(path: &Path, origin: &str) -> Result<()> {
     if !path.is_file() {
-        bail!("kit file {} is missing", path.display());
+        bail!("kit file {} is missing; {origin}", path.display());
     }
     Ok(())
 }
@@ -204,6 +235,26 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(error.contains("asap7sc7p5t_28_R.sp"), "{error}");
+    }
+
+    #[test]
+    fn missing_kit_file_names_its_variable() {
+        let flow_home = Kit::from_environment("asap7", None, Some("/nonexistent".into())).unwrap_err().to_string();
+        println!("FLOW_HOME=/nonexistent: {flow_home}");
+        assert!(flow_home.starts_with("kit file /nonexistent/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef is missing"), "{flow_home}");
+        assert!(flow_home.ends_with("; the platform is read from $FLOW_HOME/platforms/asap7, and FLOW_HOME is /nonexistent"), "{flow_home}");
+
+        // Name the default where the variable is unset
+        let pdk_root = Kit::from_environment("asap7", Some("/nonexistent".into()), None).unwrap_err().to_string();
+        println!("PDK_ROOT=/nonexistent: {pdk_root}");
+        assert!(pdk_root.starts_with("kit file /nonexistent/asap7/netlist/asap7sc7p5t_28_R.sp is missing"), "{pdk_root}");
+        assert!(pdk_root.ends_with("; the kit is read from $PDK_ROOT/asap7, and PDK_ROOT is /nonexistent"), "{pdk_root}");
+        let unset = origin("the platform", "FLOW_HOME", None, "/opt/orfs/flow", "platforms/asap7");
+        assert_eq!(unset, "the platform is read from $FLOW_HOME/platforms/asap7, and FLOW_HOME is unset, so /opt/orfs/flow is used");
+
+        // Open the machine's kit from its defaults
+        let kit = Kit::from_environment("asap7", None, None).unwrap();
+        assert_eq!((kit.root.as_path(), kit.platform.as_path()), (Path::new("/opt/pdk/asap7"), Path::new("/opt/orfs/flow/platforms/asap7")));
     }
 
     #[test]

@@ -147,6 +147,42 @@ drive.w = { kind = "ramp", from = 0.0, to = 0.7, start_ps = 0, duration_ps = 0.0
     }
 
     #[test]
+    fn ten_sections_of_m2_hold_a_hundred() {
+        // M2 of the platform's setRC.tcl (kOhm/um, fF/um), 20 mm long, the longest wire that a
+        // stage or line case takes, so that the wire's own RC dominates the 1 kOhm source
+        let length = 20_000.0;
+        let (r_per_um, c_per_um) = (4.62311e-2, 1.84542e-1);
+        let rc = r_per_um * c_per_um * length * length;
+        let solve = |sections: usize| -> (f64, f64) {
+            let text = format!(
+                "title = \"20 mm of M2\"\nvdd = 0.7\nstop_ps = {stop}\n\n\
+                 [[line]]\nname = \"w\"\nlength_um = {length}\nsections = {sections}\nsection = \"pi\"\n\
+                 r_kohm_per_um = {r_per_um}\nc_ff_per_um = {c_per_um}\nsource_kohm = 1\nload_ff = 1\n\n\
+                 [[run]]\nname = \"rise\"\n\
+                 drive.w = {{ kind = \"ramp\", from = 0.0, to = 0.7, start_ps = 10, duration_ps = 25 }}\n",
+                stop = 3.0 * rc
+            );
+            let case = RcCase::parse("m2", &text).unwrap();
+            let ladders = build(&case, &case.runs[0]).unwrap();
+            let waves = transient(&ladders.circuit, &Settings::new(case.stop_ps)).unwrap();
+            let far = ladders.ends["w"].far;
+            let at = |share: f64| waves.crossing(far, share * 0.7, true, 0.0).expect("far end crosses");
+            (at(0.5) - 22.5, at(0.9) - at(0.1))
+        };
+
+        // Compare the delay and 10-90 % slew at the far end
+        let (delay, slew) = solve(10);
+        let (fine_delay, fine_slew) = solve(100);
+        let delay_share = (delay / fine_delay - 1.0).abs();
+        let slew_share = (slew / fine_slew - 1.0).abs();
+        println!("20 mm of M2, 10 sections: delay {delay:.0} ps, slew {slew:.0} ps");
+        println!("20 mm of M2, 100 sections: delay {fine_delay:.0} ps, slew {fine_slew:.0} ps");
+        println!("differences: delay {:.4} %, slew {:.4} %", 100.0 * delay_share, 100.0 * slew_share);
+        assert!(delay_share < 0.001, "delay differs by {:.4} %", 100.0 * delay_share);
+        assert!(slew_share < 0.005, "slew differs by {:.4} %", 100.0 * slew_share);
+    }
+
+    #[test]
     fn coupling_ties_matching_nodes() {
         let case = RcCase::parse("pair", crate::case::rc::tests::PAIR).unwrap();
         let ladders = build(&case, &case.runs[0]).unwrap();

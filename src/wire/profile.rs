@@ -28,20 +28,6 @@ impl Profile {
         }
     }
 
-    pub fn check(&self) -> Result<()> {
-        let regions = self.regions();
-        for temperature in regions {
-            ensure!(
-                temperature.is_finite() && PROFILE_RANGE.contains(&temperature),
-                "profile temperature {temperature} C lies outside 25 to 150 C"
-            );
-        }
-        if let Profile::Rising { low, high } | Profile::Falling { low, high } = *self {
-            ensure!(low < high, "a rising or falling profile needs its low temperature {low} C below its high one {high} C");
-        }
-        Ok(())
-    }
-
     pub fn describe(&self) -> String {
         let [near, middle, far] = self.regions();
         match self {
@@ -131,10 +117,6 @@ mod tests {
         assert_eq!(Profile::Rising { low: 25.0, high: 150.0 }.regions(), [25.0, 87.5, 150.0]);
         assert_eq!(Profile::Falling { low: 25.0, high: 150.0 }.regions(), [150.0, 87.5, 25.0]);
         assert_eq!(Profile::Uniform(62.0).regions(), [62.0; 3]);
-        assert!(Profile::Rising { low: 150.0, high: 25.0 }.check().is_err());
-        assert!(Profile::Uniform(24.9).check().is_err());
-        assert!(Profile::Uniform(150.1).check().is_err());
-        assert!(Profile::Falling { low: 25.0, high: 150.0 }.check().is_ok());
         assert_eq!(Profile::Falling { low: 25.0, high: 150.0 }.describe(), "falling, regions at 150 C (extrapolated), 87.5 C and 25 C");
     }
 
@@ -182,6 +164,23 @@ mod tests {
         let falling = Profile::Falling { low: 25.0, high: 150.0 }.regions();
         assert_eq!((rising[pieces[0].region], rising[pieces[272].region]), (25.0, 150.0));
         assert_eq!((falling[pieces[0].region], falling[pieces[272].region]), (150.0, 25.0));
+    }
+
+    #[test]
+    fn study_line_of_ten_millimetres_straddles_at_segments_87_and_173() {
+        // 259 segments, as the thermal study sizes its 10 mm M4 lines
+        let length = 10_000.0;
+        let count = 259;
+        let segment = length / count as f64;
+        let straddling: Vec<usize> = (1..=count)
+            .filter(|&index| boundaries(length).iter().any(|&boundary| (index - 1) as f64 * segment < boundary && boundary < index as f64 * segment))
+            .collect();
+        println!("{count} segments over {length} um: segments {straddling:?} straddle a boundary");
+        assert_eq!(straddling, [87, 173]);
+
+        // Cut each straddling segment once
+        let cuts: Vec<f64> = (0..=count).map(|index| length * index as f64 / count as f64).collect();
+        assert_eq!(pieces(length, &cuts).unwrap().len(), count + 2);
     }
 
     #[test]
