@@ -2,7 +2,7 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra, sparse from 16 solved nodes on), and writes Liberty that OpenSTA, Yosys and `signoff` read, and the Verilog, SPEF, SDF and slews of each stage that OpenSTA reads.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. It solves repeated lines of 1 to 10 mm, sized by Sakurai's closed forms from the repeater's own models, stage by stage with each repeater and piece of wire at its own temperature, and `zephrc verify lines` holds them whole to transistor-level ngspice (`reports/lines.md`, and the thermal study in `reports/line_study.md`). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. It solves repeated lines, sized by Sakurai's closed forms from the repeater's own models, stage by stage with each repeater and piece of wire at its own temperature, and `zephrc verify lines` holds them whole to transistor-level ngspice (`reports/lines.md`, and the thermal study in `reports/line_study.md`). The specification asks for lines of 1 to 10 mm. The thermal study runs 1, 2, 5 and 10 mm and CI runs three lines of 1 mm, while a case file may give any length up to 20 mm. Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 

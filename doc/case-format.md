@@ -115,11 +115,13 @@ The case's name is its file name without `.toml`. It must start with a lowercase
 | `copies` | copies of the cell in parallel, inputs and outputs joined, 1 to 16 (default 1) |
 | `input_edge`, `input_slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of a straight input ramp that starts at 10 ps |
 | `[wire] layer` | a layer of the platform's `setRC.tcl`, M2 to M7; M1 is refused, because the file gives it a placeholder capacitance of 1e-10 fF/um |
-| `length_um`, `sections` | the wire is cut into this many equal pi sections, at least 5 |
+| `length_um`, `sections` | the wire's length, above 0 and at most 20 mm, cut into this many equal pi sections, at least 5 |
 | `[profile] kind` | `uniform` with `temperature_c`, `rising` or `falling` with `low_c` and `high_c`, or `corner` |
 | `[[receiver]] name` | lowercase letters, digits and `_`, starting with a letter; it names the receiver's instance in the Verilog, so a Verilog keyword, `driver`, `driver_N` where the driver has copies, `in`, `line` or another receiver's name with `_out` is refused |
 | `cell`, `flavour`, `pin`, `side` | as for the driver, in any side state that the cell's arcs characterise |
 | `position_um` | distance from the driver along the wire, from 0 to the length |
+
+A stage wire is held to the 20 mm of a line case, because a longer wire is what a repeated line is for. The section count is not tied to the length. On 20 mm of M2 driven through 1 kOhm into 1 fF, 10 sections put the far end's 50 % delay within 0.012 % and its 10 to 90 % slew within 0.26 % of those of 100 sections, which were 1.296 us and 3.08 us (`cargo test --release --lib ten_sections_of_m2 -- --nocapture` on commit 0c16d14).
 
 ## Temperatures
 
@@ -185,8 +187,9 @@ A line case describes a bus of one repeater cell along one layer, repeated at Sa
 | key | meaning |
 |---|---|
 | `title`, `tcr_per_k` | as for a stage case |
+| `reference_edges` | the input edges that `zephrc verify lines` runs in ngspice: `both` (the default), each on its own copy of the line in one deck, or `case`, the case's own `[input] edge` alone, for lines too long to run twice |
 | `[repeater] cell`, `flavour` | a one-input cell (INVx3 or BUFx4f) and R, L or SL |
-| `[wire] layer`, `length_um` | a layer of the platform's `setRC.tcl` and the line's length, up to 20 mm |
+| `[wire] layer`, `length_um` | a layer of the platform's `setRC.tcl` and the line's length, above 0 and at most 20 mm (the specification asks for 1 to 10 mm, which the thermal study runs) |
 | `sections_per_segment` | equal pi sections of each repeater segment, at least 5 (default 5) |
 | `[input] edge`, `slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of the straight ramp into the first repeater, which starts at 10 ps |
 | `[profile]` | as for a stage case |
@@ -196,4 +199,4 @@ A line case describes a bus of one repeater cell along one layer, repeated at Sa
 
 The line is sized from the repeater's own models at the corner's temperature and the whole wire's resistance at that temperature (the user guide's Repeated lines section gives R0 and C0). It holds round(k_opt) repeaters, at least one, each of round(h_opt) copies of the cell in parallel, at least one. The first repeater sits at the near end and the others every length / k along the line, so the last segment ends at the far-end receiver. The sizing does not depend on the profile, so the uniform, rising and falling lines of one length are the same bus at different temperatures.
 
-The profile's regions are those of a stage case, over the whole line. Each repeater takes the temperature of the region at its position, a position on a boundary belonging to the region beyond it, and the far-end receiver that of the last region. A segment that straddles a region boundary is cut exactly at it, so that it holds one more piece, and each piece takes its region's temperature. With k = 271 on 10 mm, segments 91 and 181 (counted from 1) straddle the two boundaries.
+The profile's regions are those of a stage case, over the whole line. Each repeater takes the temperature of the region at its position, a position on a boundary belonging to the region beyond it, and the far-end receiver that of the last region. A segment that straddles a region boundary is cut exactly at it, so that it holds one more piece, and each piece takes its region's temperature. The 10 mm M4 lines of the thermal study hold 259 repeaters (`reports/line_study.md`), so segments 87 and 173 (counted from 1) straddle the two boundaries.

@@ -344,7 +344,7 @@ The characterisation cost of a corner is its runs times their measured ngspice t
 
 The node sweeps are split once per worker, so the run count follows the workers. `ff_0c` still costs most, because its 0.77 V supply gives its axes more points and its DC sweeps converge more slowly.
 
-The full library run, `make library` with 7 workers on commit 53dd03c on an otherwise quiet machine, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve. A run with 6 workers under `taskset -c 2-7` beside a CI run on the other two cores took 2,979 s: 2,533 s to characterise, 232 s for the tables and 212 s for signoff with the stage bench and three planted faults. The latest, with 7 workers on commit 7232106 and the 175 mV capacitance grid, took 2,364 s to characterise (13,869 s of ngspice time), 162 s for the tables and 298 s for signoff with the STA and SPEF benches and four planted faults. Its input-capacitance run of BUFx4f_L at `ff_0c` took 359 s alone at the end of that corner's batch, so the transients now start first.
+The full library run, `make library` with 7 workers on commit 53dd03c on an otherwise quiet machine, took 2,524 s in all: 2,198 s to characterise (14,339 s of ngspice time), 182 s to write the 144 cells' tables and 142 s for signoff with its two planted faults. The table splits the characterisation of that run of 53dd03c by corner, and its ngspice times add up to those 14,339 s.
 
 | corner | runs | ngspice time (s) | wall time (s) |
 |---|---|---|---|
@@ -356,6 +356,8 @@ The full library run, `make library` with 7 workers on commit 53dd03c on an othe
 | `tt_150c` | 582 | 1,276 | 188 |
 | `ss_100c` | 609 | 1,460 | 217 |
 | `ff_0c` | 609 | 2,974 | 522 |
+
+The earlier full run on commit c9c3ce1, on 6 to 8 workers, took 3,980 s to characterise and 1,406 s to write. The Liberty step is faster for two reasons, whose shares were not measured apart, and it ran on 7 threads against 6. Table look-ups no longer allocate, which halved the time of AOI21xp5_R's tables on one thread (11.75 s against 5.88 s, with the same library byte for byte), and a cell's refinement rounds keep every point they solve. A run with 6 workers under `taskset -c 2-7` beside a CI run on the other two cores took 2,979 s: 2,533 s to characterise, 232 s for the tables and 212 s for signoff with the stage bench and three planted faults. The latest, with 7 workers on commit 7232106 and the 175 mV capacitance grid, took 2,364 s to characterise (13,869 s of ngspice time), 162 s for the tables and 298 s for signoff with the STA and SPEF benches and four planted faults. Its input-capacitance run of BUFx4f_L at `ff_0c` took 359 s alone at the end of that corner's batch, so the transients now start first.
 
 The CI sample was timed by `.ci/run` on a clean clone of commit 6f6345c with an empty HOME, under `taskset -c 0,1`, while the thermal study of repeated lines ran on four other cores of the machine. Each line below is a phase time that `make check` printed, beside its line of the architecture's 2-core budget. signoff runs its library checks and the `spec` check side by side and then the planted faults two at a time, so the lines inside the signoff phase are quoted from the check times that signoff printed and from the times of the files in each bench's and each fault's folder.
 
