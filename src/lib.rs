@@ -7,6 +7,7 @@ pub mod characterise;
 pub mod kit;
 pub mod model;
 pub mod opensta;
+pub mod scratch;
 pub mod solver;
 pub mod spice;
 pub mod threads;

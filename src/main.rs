@@ -403,7 +403,7 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
     let missing = models.missing(&placements).with_context(within)?;
     if !missing.is_empty() {
         let ci = variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners)?;
-        anyhow::bail!("{}: {}", within(), stage::missing_models(build, &missing, &ci));
+        anyhow::bail!("{}: {}", within(), stage::missing_models(build, &missing, &ci, "the case needs"));
     }
 
     let results = line::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
@@ -620,7 +620,7 @@ fn run(cli: Cli) -> Result<()> {
             let missing = models.missing(&placements).with_context(within)?;
             if !missing.is_empty() {
                 let ci = variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners)?;
-                anyhow::bail!("{}: {}", within(), stage::missing_models(&cli.build, &missing, &ci));
+                anyhow::bail!("{}: {}", within(), stage::missing_models(&cli.build, &missing, &ci, "the case needs"));
             }
 
             let results = stage::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
@@ -839,8 +839,8 @@ mod tests {
 
     #[test]
     fn repeated_names_share_no_run_folder() {
-        let build = std::env::temp_dir().join("zephrc-repeated-names");
-        let build = build.to_str().unwrap();
+        let scratch = zephrc::scratch::Scratch::new("repeated-names").unwrap();
+        let build = scratch.to_str().unwrap();
         let mut counts = Vec::new();
         for (cells, flavours) in [("INVx3,MAJIxp5,INVx3", "R,R,L"), ("INVx3,MAJIxp5", "R,L")] {
             let cli = parse(&["--build", build, "characterise", "--cells", cells, "--flavours", flavours, "-j", "3"]).unwrap();
@@ -864,7 +864,7 @@ mod tests {
 
     #[test]
     fn transients_start_first_and_ac_runs_end() {
-        let build = std::env::temp_dir().join("zephrc-job-order");
+        let build = zephrc::scratch::Scratch::new("job-order").unwrap();
         let cli = parse(&["--build", build.to_str().unwrap(), "characterise", "--cells", "INVx3,BUFx4f", "--flavours", "R", "-j", "2"]).unwrap();
         let Command::Characterise { selection, jobs, .. } = cli.command else { panic!("not characterise") };
         let kit = Kit::open(&cli.kit).unwrap();

@@ -20,8 +20,7 @@ fn zephrc(build: &Path, arguments: &[&str]) -> String {
 
 #[test]
 fn one_cell_is_characterised_compared_and_written() {
-    let build = std::env::temp_dir().join("zephrc-first-cell");
-    let _ = std::fs::remove_dir_all(&build);
+    let build = zephrc::scratch::Scratch::new("first-cell").unwrap();
 
     // characterise INVx3_R, then compare its model with ngspice at one point
     zephrc(&build, &["characterise", "--cells", "INVx3", "--flavours", "R", "-j", "2"]);

@@ -28,9 +28,7 @@ fn case_with(folder: &Path, name: &str, replace: &str, by: &str) -> PathBuf {
 
 #[test]
 fn run_errors_name_the_case_file_and_what_to_do() {
-    let folder = std::env::temp_dir().join("zephrc-run-errors");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = zephrc::scratch::Scratch::new("run-errors").unwrap();
     let build = folder.join("build");
 
     // a layer that setRC.tcl lacks names the file and the key
@@ -61,4 +59,35 @@ fn run_errors_name_the_case_file_and_what_to_do() {
     // an empty FLOW_HOME is refused rather than read as the working folder
     let error = failing_run(&build, falling, &[], Some(""));
     assert!(error.contains("FLOW_HOME is set but empty"), "{error}");
+}
+
+#[test]
+fn verify_stages_names_every_missing_model() {
+    let folder = zephrc::scratch::Scratch::new("verify-stages-errors").unwrap();
+    let build = folder.join("build");
+
+    // an empty build folder, with signoff's settings of tt_25c given by hand
+    let output = Command::new(env!("CARGO_BIN_EXE_zephrc"))
+        .arg("--build")
+        .arg(&build)
+        .args(["verify", "stages", "-j", "1", "--output"])
+        .arg(folder.join("run"))
+        .env("SIGNOFF_CORNER", "tt_25c")
+        .env("SIGNOFF_TEMP", "25")
+        .env("SIGNOFF_VDD", "0.7")
+        .env("SIGNOFF_HEADER", folder.join("header.sp"))
+        .env("SIGNOFF_NETLIST", folder.join("cells.sp"))
+        .output()
+        .expect("zephrc starts");
+    let error = String::from_utf8_lossy(&output.stderr).to_string();
+    println!("zephrc verify stages: {error}");
+    assert!(!output.status.success(), "verify stages passed on an empty build folder");
+    assert!(error.contains("zephrc: error: stage cases ") && error.contains(" at tt_25c: the cases need "), "{error}");
+    assert!(error.contains("reversal_falling") && error.contains("corner_sl"), "{error}");
+    for corner in ["tt_25c", "tt_150c"] {
+        assert!(error.contains(&format!("models/{corner}/INVx3_ASAP7_75t_R.csm")), "{corner}: {error}");
+        assert!(error.contains(&format!("characterise --corner {corner} --cells INVx3 --flavours L,R,SL\n")), "{corner}: {error}");
+    }
+    assert!(error.contains("make models VARIANT=full"), "{error}");
+    assert!(!folder.join("run").join("cells_dtemp.sp").exists(), "the bench went on to copy cells");
 }

@@ -12,9 +12,7 @@ use zephrc::spice::{Job, Pool};
 fn profile_reversal_separates_in_ngspice() {
     // Write the reversal pair's decks on signoff's netlist of INVx3_R, at tt_25c
     let kit = Kit::open("asap7").unwrap();
-    let root = std::env::temp_dir().join("zephrc-stage-reversal");
-    let _ = std::fs::remove_dir_all(&root);
-    std::fs::create_dir_all(&root).unwrap();
+    let root = zephrc::scratch::Scratch::new("stage-reversal").unwrap();
     let netlist = std::fs::read_to_string("tests/fixtures/signoff_cells_tt_25c.sp").unwrap();
     let cells = root.join("cells.sp");
     std::fs::write(&cells, cells_with_dtemp(&netlist, &["INVx3_ASAP7_75t_R".to_string()]).unwrap()).unwrap();

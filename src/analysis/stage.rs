@@ -140,10 +140,11 @@ pub fn case_corner(profile: &ProfileSpec, named: Option<&str>, corners: &[Corner
     Ok(corner)
 }
 
-/// The error for models that a case needs and that are not built: each file, the corners at
-/// which the `ci` variant holds each cell, and the commands that build the files
-pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], ci: &Variant) -> String {
-    let mut text = format!("the case needs {} cell model{} that {} not built:\n", missing.len(), if missing.len() == 1 { "" } else { "s" }, if missing.len() == 1 { "is" } else { "are" });
+/// The error for models that are needed and not built: each file, the corners at which the `ci`
+/// variant holds each cell, and the commands that build the files. `needs` starts the message
+/// ("the case needs").
+pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], ci: &Variant, needs: &str) -> String {
+    let mut text = format!("{needs} {} cell model{} that {} not built:\n", missing.len(), if missing.len() == 1 { "" } else { "s" }, if missing.len() == 1 { "is" } else { "are" });
     for (placement, _, path) in missing {
         text.push_str(&format!("  {} (for {} at {} C)\n", path.display(), placement.cell, placement.temperature));
     }
@@ -627,8 +628,7 @@ mod tests {
 
     #[test]
     fn models_interpolate_between_corners_and_refuse_beyond() {
-        let folder = std::env::temp_dir().join("zephrc-stage-models");
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = crate::scratch::Scratch::new("stage-models").unwrap();
         let corners = models(&folder, &[25.0, 75.0, 150.0]);
         let mut store = Models::new(&folder, &corners, &corners[0]);
         let at = |store: &mut Models, temperature: f64| {
@@ -681,8 +681,7 @@ mod tests {
     fn libraries_of_each_flavour_are_found_or_named() {
         // The test stage holds cells in L, R and SL
         let case = StageCase::parse("stage", STAGE).unwrap();
-        let build = std::env::temp_dir().join("zephrc-stage-libraries");
-        let _ = std::fs::remove_dir_all(&build);
+        let build = crate::scratch::Scratch::new("stage-libraries").unwrap();
         let folder = build.join("lib").join("tt_25c");
         std::fs::create_dir_all(&folder).unwrap();
         for flavour in ["L", "R"] {
@@ -718,8 +717,7 @@ mod tests {
 
     #[test]
     fn missing_models_are_named_with_the_commands_that_build_them() {
-        let folder = std::env::temp_dir().join("zephrc-stage-missing");
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = crate::scratch::Scratch::new("stage-missing").unwrap();
         let corners = models(&folder, &[25.0, 75.0, 150.0]);
         std::fs::remove_file(model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R")).unwrap();
         let store = Models::new(&folder, &corners, &corners[0]);
@@ -735,11 +733,12 @@ mod tests {
         assert_eq!(files, [("INVx3_ASAP7_75t_R", "tt_75c"), ("INVx3_ASAP7_75t_L", "tt_150c")]);
 
         let ci = crate::characterise::variant::parse_variant("[ci]\ntt_25c = [\"INVx3\"]\ntt_150c = [\"INVx3_R\"]\n", "ci", &corners).unwrap();
-        let text = missing_models(Path::new("build"), &missing, &ci);
+        let text = missing_models(Path::new("build"), &missing, &ci, "the case needs");
         println!("{text}");
+        let file = format!("{} (for INVx3_ASAP7_75t_R at 50 C)", model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R").display());
         for expected in [
-            "needs 2 cell models that are not built",
-            "zephrc-stage-missing/models/tt_75c/INVx3_ASAP7_75t_R.csm (for INVx3_ASAP7_75t_R at 50 C)",
+            "the case needs 2 cell models that are not built:\n",
+            file.as_str(),
             "holds INVx3_R at tt_25c, tt_150c.",
             "holds INVx3_L at tt_25c only.",
             "target/release/zephrc characterise --corner tt_75c --cells INVx3 --flavours R\n",
@@ -759,8 +758,7 @@ mod tests {
     fn receiver_takes_the_arc_of_its_side_state() {
         // AOI21xp5 pin B, whose three side states differ only in their input's own coupling:
         // 0.6, 3 and 6 fF, so the driver's delay grows in that order
-        let folder = std::env::temp_dir().join("zephrc-stage-receiver-state");
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = crate::scratch::Scratch::new("stage-receiver-state").unwrap();
         let corners = models(&folder, &[25.0, 150.0]);
         let states = [("A1 & !A2", 3.0), ("!A1 & !A2", 0.6), ("!A1 & A2", 6.0)];
         for corner in &corners {
@@ -775,7 +773,7 @@ mod tests {
                 .map(|(state, coupling)| {
                     let mut own = tables.clone();
                     own.input[0] = Table::new(axes.clone(), vec![-coupling; count]).unwrap();
-                    ArcModel { pin: "B".into(), side: parse_when(state).unwrap(), stage: Stage::Single(own) }
+                    ArcModel { pin: "B".into(), side: parse_when(state, "B").unwrap(), stage: Stage::Single(own) }
                 })
                 .collect();
             model.write(&model_path(&folder, &corner.name, "AOI21xp5_ASAP7_75t_R")).unwrap();
@@ -808,8 +806,7 @@ mod tests {
         // 1 um of M4 is nearly lumped: 0.19 fF of wire and two 0.6 fF pins, driven through
         // 1 kOhm, so the output falls with a time constant of 1.4 ps (with 0.01 fF of output
         // capacitance) and crosses 50 % ln 2 of it after a step
-        let folder = std::env::temp_dir().join("zephrc-stage-lumped");
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = crate::scratch::Scratch::new("stage-lumped").unwrap();
         let corners = models(&folder, &[25.0, 150.0]);
         let mut store = Models::new(&folder, &corners, &corners[0]);
         let mut case = inverter_case("kind = \"uniform\"\ntemperature_c = 25", 1.0);
@@ -830,8 +827,7 @@ mod tests {
     fn gradient_direction_moves_a_wire_dominated_stage() {
         // On a long wire the hot end nearer the driver costs more delay, because its resistance
         // drives the whole wire's capacitance
-        let folder = std::env::temp_dir().join("zephrc-stage-gradient");
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = crate::scratch::Scratch::new("stage-gradient").unwrap();
         let corners = models(&folder, &[25.0, 87.5, 150.0]);
         let rc = LayerRc { r_kohm_per_um: 0.0203083, c_ff_per_um: 0.189434 };
         let solve_profile = |profile: &str| {

@@ -326,8 +326,8 @@ drive.b = { kind = "dc", level = 0.0 }
 
     #[test]
     fn files_and_folders() {
-        let folder = std::env::temp_dir().join("zephrc-rc-case-test");
-        let _ = std::fs::remove_dir_all(&folder);
+        let scratch = crate::scratch::Scratch::new("rc-case-test").unwrap();
+        let folder = scratch.join("cases");
         assert!(read_folder(&folder).is_err());
         std::fs::create_dir_all(&folder).unwrap();
         assert!(format!("{:#}", read_folder(&folder).unwrap_err()).contains("holds no"));

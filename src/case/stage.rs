@@ -67,7 +67,7 @@ impl CellPin {
     }
 
     pub fn side_state(&self) -> Result<Vec<(String, bool)>> {
-        parse_when(&self.side)
+        parse_when(&self.side, &self.pin)
     }
 
     /// Checks the cell and pin, and that the side state is one that the cell's arcs characterise
@@ -78,7 +78,7 @@ impl CellPin {
             bail!("{what}: {} has no input pin {}", self.cell, self.pin);
         };
         let side: BTreeSet<(String, bool)> = self.side_state().with_context(|| what.to_string())?.into_iter().collect();
-        let known = states.iter().any(|state| parse_when(state).is_ok_and(|known| known.into_iter().collect::<BTreeSet<_>>() == side));
+        let known = states.iter().any(|state| parse_when(state, &self.pin).is_ok_and(|known| known.into_iter().collect::<BTreeSet<_>>() == side));
         ensure!(
             known,
             "{what}: side state '{}' of {} pin {} is not characterised ({})",
@@ -394,8 +394,8 @@ position_um = 400
 
     #[test]
     fn stage_files_and_folders() {
-        let folder = std::env::temp_dir().join("zephrc-stage-case-test");
-        let _ = std::fs::remove_dir_all(&folder);
+        let scratch = crate::scratch::Scratch::new("stage-case-test").unwrap();
+        let folder = scratch.join("cases");
         assert!(read_folder(&folder).is_err());
         std::fs::create_dir_all(&folder).unwrap();
         assert!(format!("{:#}", read_folder(&folder).unwrap_err()).contains("holds no"));

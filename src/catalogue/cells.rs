@@ -87,7 +87,7 @@ mod tests {
             let expr = Expr::parse(kind.function).unwrap();
             for (pin, states) in kind.arcs {
                 for state in *states {
-                    let side = parse_when(state).unwrap();
+                    let side = parse_when(state, pin).unwrap();
                     assert_eq!(side.len() + 1, expr.pins().len(), "{} {pin} {state}", kind.base);
                     expr.output_rises(pin, &side).unwrap();
                 }

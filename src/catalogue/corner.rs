@@ -101,8 +101,7 @@ mod tests {
         assert_eq!((between.name.as_str(), between.temp, between.vdd), ("tt_37.5c", 37.5, 0.7));
         assert!(corners[0].at_temperature(151.0).is_err() && corners[0].at_temperature(f64::NAN).is_err());
         assert!(read_corners(Path::new("signoff/none.toml")).is_err());
-        let folder = std::env::temp_dir().join("zephrc-corner-test");
-        std::fs::create_dir_all(&folder).unwrap();
+        let folder = crate::scratch::Scratch::new("corner-test").unwrap();
         let garbled = folder.join("garbled.toml");
         std::fs::write(&garbled, "[[corner]]\nname = \"x\"\nprocess = \"zz\"\nvdd = 0.7\ntemp = 25\n").unwrap();
         assert!(read_corners(&garbled).is_err());

@@ -179,7 +179,7 @@ pub fn plan_runs(kit: &Kit, corner: &Corner, requests: &[Request], options: &Opt
         let mut nodes = BTreeMap::new();
         for (pin, states) in request.kind.arcs {
             for (index, state) in states.iter().enumerate() {
-                let side = parse_when(state)?;
+                let side = parse_when(state, pin)?;
                 expr.output_rises(pin, &side)
                     .with_context(|| format!("{cell} arc {pin} when '{state}'"))?;
                 let tag = format!("{pin}{index}");
@@ -805,6 +805,7 @@ impl ReceiverCheck {
 mod tests {
     use super::*;
     use crate::kit::netlist;
+    use crate::scratch::Scratch;
 
     /// Run decks of a made-up cell whose currents and charges follow from its R and C values.
     struct Fake {
@@ -813,14 +814,13 @@ mod tests {
         models: PathBuf,
         corner: Corner,
         pool: Pool,
+        _folder: Scratch,
     }
 
     impl Fake {
         fn new(name: &str, body: &str) -> Fake {
             let kit = Kit::open("asap7").unwrap();
-            let folder = std::env::temp_dir().join(format!("zephrc-fake-{name}"));
-            let _ = std::fs::remove_dir_all(&folder);
-            std::fs::create_dir_all(&folder).unwrap();
+            let folder = Scratch::new(&format!("fake-{name}")).unwrap();
             let text = format!(".subckt {name} VSS VDD A Y params: dtemp=0\n{body}\n.ends\n");
             let path = folder.join(format!("{name}.sp"));
             std::fs::write(&path, &text).unwrap();
@@ -831,7 +831,7 @@ mod tests {
             };
             let corner = Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None };
             let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
-            Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool }
+            Fake { netlist, path, models: kit.models(crate::kit::Process::Tt).unwrap(), corner, pool, _folder: folder }
         }
 
         /// INVx3_R of the kit itself at tt_25c, in a fresh folder
@@ -842,12 +842,11 @@ mod tests {
         /// A cell of the kit itself at a corner of the limits file, in a fresh folder
         fn kit(name: &str, flavour: Flavour, cell: &str, corner: &str) -> Fake {
             let kit = Kit::open("asap7").unwrap();
-            let folder = std::env::temp_dir().join(name);
-            let _ = std::fs::remove_dir_all(&folder);
+            let folder = Scratch::new(name).unwrap();
             let (netlist, path) = crate::kit::runtime_netlist(&kit, flavour, cell, &folder).unwrap();
             let corner = corner::find_corner(Path::new("signoff/zephrc.limits.toml"), corner).unwrap();
             let pool = Pool::new(&folder.join("runs"), &kit.osdi(), 2);
-            Fake { netlist, path, models: kit.models(corner.process().unwrap()).unwrap(), corner, pool }
+            Fake { netlist, path, models: kit.models(corner.process().unwrap()).unwrap(), corner, pool, _folder: folder }
         }
 
         fn base(&self) -> DeckBase<'_> {
@@ -1016,11 +1015,9 @@ mod tests {
         let text = std::fs::read_to_string(runs[1].folder.join("receiver_cv.txt")).unwrap();
         let lines: Vec<&str> = text.lines().collect();
         let broken = |body: String| {
-            let folder = std::env::temp_dir().join("zephrc-fake-cv-broken");
-            let _ = std::fs::remove_dir_all(&folder);
-            std::fs::create_dir_all(&folder).unwrap();
+            let folder = Scratch::new("fake-cv-broken").unwrap();
             std::fs::write(folder.join("receiver_cv.txt"), body).unwrap();
-            read_receiver_cv(&spice::Finished { folder, ..runs[1].clone() }, &grid, 0.7, &options)
+            read_receiver_cv(&spice::Finished { folder: folder.to_path_buf(), ..runs[1].clone() }, &grid, 0.7, &options)
         };
         assert!(broken(lines[..lines.len() / 2].join("\n")).is_err());
         assert!(broken(text.replacen("e-", "x-", 1)).is_err());
@@ -1066,7 +1063,7 @@ mod tests {
     /// or doubled, do not.
     #[test]
     fn invx3_receiver_cv_against_its_transient_run() {
-        let cell = Fake::invx3("zephrc-invx3-cv");
+        let cell = Fake::invx3("invx3-cv");
         let base = cell.base();
         let options = Options::new(Path::new("build"), 2);
         let grid = voltage_grid(0.7, options.current_step).unwrap();
@@ -1097,8 +1094,8 @@ mod tests {
     #[test]
     fn bufx4f_transients_run_through() {
         for (name, flavour, cell, corner) in [
-            ("zephrc-bufx4f-75c", Flavour::L, "BUFx4f_ASAP7_75t_L", "tt_75c"),
-            ("zephrc-bufx4f-0c", Flavour::R, "BUFx4f_ASAP7_75t_R", "ff_0c"),
+            ("bufx4f-75c", Flavour::L, "BUFx4f_ASAP7_75t_L", "tt_75c"),
+            ("bufx4f-0c", Flavour::R, "BUFx4f_ASAP7_75t_R", "ff_0c"),
         ] {
             let cell = Fake::kit(name, flavour, cell, corner);
             let vdd = cell.corner.vdd;
@@ -1146,7 +1143,7 @@ mod tests {
 
     #[test]
     fn invx3_current_entry_against_ngspice_amperes() {
-        let cell = Fake::invx3("zephrc-invx3-amperes");
+        let cell = Fake::invx3("invx3-amperes");
         let (base, models, path) = (cell.base(), &cell.models, &cell.path);
         let options = Options { current_step: 0.05, ..Options::new(Path::new("build"), 2) };
         let grid = voltage_grid(0.7, options.current_step).unwrap();

@@ -227,7 +227,7 @@ x_PM_X%Y vss Y N_M0_g
     #[test]
     fn kit_invx3_copy() {
         let kit = Kit::open("asap7").unwrap();
-        let folder = std::env::temp_dir().join("zephrc-kit-test");
+        let folder = crate::scratch::Scratch::new("kit-test").unwrap();
         let (netlist, path) = runtime_netlist(&kit, Flavour::L, "INVx3_ASAP7_75t_L", &folder).unwrap();
         println!("wrote {}", path.display());
         assert_eq!(netlist.ports, ["VSS", "VDD", "A", "Y"]);

@@ -252,7 +252,7 @@ impl CellModel {
         let mut arcs = Vec::new();
         for stage in output.groups("stage") {
             let pin = stage.require_simple("related_pin")?.to_string();
-            let side = parse_when(stage.simple("when").unwrap_or(""))
+            let side = parse_when(stage.simple("when").unwrap_or(""), &pin)
                 .with_context(|| format!("line {}", stage.line))?;
             let table = |kind: &str| -> Result<Table> {
                 stage
@@ -505,8 +505,8 @@ impl CellModel {
     }
 }
 
-/// Side state from a `when` such as "A1 & !B"
-pub fn parse_when(text: &str) -> Result<Vec<(String, bool)>> {
+/// Side state of switching pin `pin` from a `when` such as "A1 & !B"
+pub fn parse_when(text: &str, pin: &str) -> Result<Vec<(String, bool)>> {
     let mut side = Vec::new();
     if text.trim().is_empty() {
         return Ok(side);
@@ -522,6 +522,7 @@ pub fn parse_when(text: &str) -> Result<Vec<(String, bool)>> {
             "cannot read side state '{text}'"
         );
         ensure!(!side.iter().any(|(known, _)| known == name), "side state '{text}' names pin {name} twice");
+        ensure!(name != pin, "side state '{text}' names pin {pin}, which is the switching pin of its arc");
         side.push((name.to_string(), level));
     }
     Ok(side)
@@ -582,12 +583,12 @@ mod tests {
     }
 
     /// Write the sample with one line edited, read it back, and return the error and the edited line's number
-    fn read_edited(name: &str, find: &str, replace: &str) -> (String, usize) {
+    fn read_edited(folder: &Path, name: &str, find: &str, replace: &str) -> (String, usize) {
         let text = sample().to_group().write();
         let line = text.lines().position(|line| line.contains(find)).expect("the line to edit") + 1;
         let edited = text.replacen(find, replace, 1);
         assert_ne!(edited, text);
-        let path = std::env::temp_dir().join(format!("zephrc-edited-{name}.csm"));
+        let path = folder.join(format!("zephrc-edited-{name}.csm"));
         std::fs::write(&path, edited).unwrap();
         let error = format!("{:#}", CellModel::read(&path).unwrap_err());
         println!("{name}: {error}");
@@ -596,7 +597,8 @@ mod tests {
 
     #[test]
     fn impossible_values_fail_with_file_line_and_attribute() {
-        let folder = std::env::temp_dir().display().to_string();
+        let scratch = crate::scratch::Scratch::new("edited-models").unwrap();
+        let folder = scratch.display().to_string();
         for (name, find, replace, attribute) in [
             ("negative_capacitance", "rise_capacitance : 0.61", "rise_capacitance : -0.61", "rise_capacitance"),
             ("zero_capacitance", "fall_capacitance : 0.58", "fall_capacitance : 0", "fall_capacitance"),
@@ -607,22 +609,22 @@ mod tests {
             ("negative_area", "area : 0.0729", "area : -0.0729", "area"),
             ("garbled_number", "rise_capacitance : 0.61", "rise_capacitance : 0.6x1", "rise_capacitance"),
         ] {
-            let (error, line) = read_edited(name, find, replace);
+            let (error, line) = read_edited(&scratch, name, find, replace);
             assert!(error.starts_with(&format!("{folder}/zephrc-edited-{name}.csm:{line}: attribute {attribute} ")), "{error}");
         }
 
         // a table's line for a negative C(V) value and for an index that steps back or stands still
-        let (error, line) = read_edited("negative_cv", "values (\"0.61, 0.61\")", "values (\"0.61, -0.01\")");
+        let (error, line) = read_edited(&scratch, "negative_cv", "values (\"0.61, 0.61\")", "values (\"0.61, -0.01\")");
         assert!(error.starts_with(&format!("{folder}/zephrc-edited-negative_cv.csm:{}: receiver_cv_rise of pin A holds -0.01 fF", line - 2)), "{error}");
         for (name, step) in [("step_back", "index_1 (\"-0.35, -0.4\")"), ("no_step", "index_1 (\"-0.35, -0.35\")")] {
-            let (error, line) = read_edited(name, "index_1 (\"-0.35, 1.05\")", step);
+            let (error, line) = read_edited(&scratch, name, "index_1 (\"-0.35, 1.05\")", step);
             assert!(error.starts_with(&format!("{folder}/zephrc-edited-{name}.csm:{}: table receiver_cv_rise", line - 1)), "{error}");
             assert!(error.contains("not strictly increasing"), "{error}");
         }
 
         // the sample reads, and so does it at either end of the temperature range
         for temperature in ["25", "150", "-40"] {
-            let path = std::env::temp_dir().join("zephrc-edited-none.csm");
+            let path = scratch.join("zephrc-edited-none.csm");
             std::fs::write(&path, sample().to_group().write().replacen("temperature : 25", &format!("temperature : {temperature}"), 1)).unwrap();
             assert_eq!(CellModel::read(&path).unwrap().temperature, temperature.parse::<f64>().unwrap());
         }
@@ -692,16 +694,26 @@ mod tests {
 
     #[test]
     fn when_parses() {
-        assert_eq!(parse_when("A1 & !B").unwrap(), vec![("A1".to_string(), true), ("B".to_string(), false)]);
-        assert!(parse_when("").unwrap().is_empty());
-        assert!(parse_when("A1 | B").is_err());
+        assert_eq!(parse_when("A1 & !B", "A2").unwrap(), vec![("A1".to_string(), true), ("B".to_string(), false)]);
+        assert!(parse_when("", "A").unwrap().is_empty());
+        assert!(parse_when("A1 | B", "A2").is_err());
+    }
+
+    #[test]
+    fn when_refuses_the_switching_pin() {
+        assert_eq!(parse_when("A2 & !B", "A1").unwrap(), vec![("A2".to_string(), true), ("B".to_string(), false)]);
+        for (text, pin) in [("A1 & !B", "A1"), ("!A1 & B", "A1"), ("A2 & !B", "B")] {
+            let error = parse_when(text, pin).unwrap_err().to_string();
+            println!("{text} on pin {pin}: {error}");
+            assert!(error.contains(&format!("names pin {pin}, which is the switching pin")), "{error}");
+        }
     }
 
     #[test]
     fn when_refuses_a_repeated_pin() {
-        assert_eq!(parse_when("A2 & !B").unwrap(), vec![("A2".to_string(), true), ("B".to_string(), false)]);
+        assert_eq!(parse_when("A2 & !B", "A1").unwrap(), vec![("A2".to_string(), true), ("B".to_string(), false)]);
         for text in ["A2 & !B & A2", "A2 & !A2", "!B & A2 & !B"] {
-            let error = parse_when(text).unwrap_err().to_string();
+            let error = parse_when(text, "A1").unwrap_err().to_string();
             println!("{text}: {error}");
             let pin = if text.starts_with("!B") { "B" } else { "A2" };
             assert!(error.contains(&format!("pin {pin} twice")), "{error}");

@@ -257,6 +257,7 @@ pub(crate) mod tests {
     use super::*;
     use crate::case::line::tests::LINE;
     use crate::spice::stage::cells_with_dtemp;
+    use crate::scratch::Scratch;
     use crate::spice::{Job, Pool};
     use std::path::{Path, PathBuf};
 
@@ -264,10 +265,8 @@ pub(crate) mod tests {
     const INVERTER: &str = "INVx3_ASAP7_75t_R";
 
     /// A header of the typical corner at `temperature` and the fixture's inverter with dtemp
-    fn bench_files(folder: &str, temperature: f64) -> (PathBuf, PathBuf, PathBuf) {
-        let root = std::env::temp_dir().join(folder);
-        let _ = std::fs::remove_dir_all(&root);
-        std::fs::create_dir_all(&root).unwrap();
+    fn bench_files(folder: &str, temperature: f64) -> (Scratch, PathBuf, PathBuf) {
+        let root = Scratch::new(folder).unwrap();
         let fixture = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/fixtures/signoff_cells_tt_25c.sp")).unwrap();
         let cells = root.join("cells.sp");
         let header = root.join("header.sp");
@@ -282,7 +281,7 @@ pub(crate) mod tests {
 
     #[test]
     fn deck_places_repeaters_and_splits_sections_at_boundaries() {
-        let (_, header, cells) = bench_files("zephrc-line-deck", 25.0);
+        let (_root, header, cells) = bench_files("line-deck", 25.0);
         let case = LineCase::parse("line", LINE).unwrap();
         let bench = StageBench { header: &header, cells: &cells, vdd: 0.7, temperature: 25.0 };
         let repeaters = Repeaters { count: 4, copies: 3 };
@@ -386,7 +385,7 @@ b_far_high          =  8.500000e-11
 
     #[test]
     fn short_line_runs_in_ngspice() {
-        let (root, header, cells) = bench_files("zephrc-line-deck-run", 25.0);
+        let (root, header, cells) = bench_files("line-deck-run", 25.0);
         let short = LINE.replace("length_um = 1000", "length_um = 60").replace("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 25");
         let case = LineCase::parse("short", &short).unwrap();
         let bench = StageBench { header: &header, cells: &cells, vdd: 0.7, temperature: 25.0 };

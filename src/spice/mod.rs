@@ -341,8 +341,7 @@ mod tests {
 
     #[test]
     fn failing_deck_is_named() {
-        let root = std::env::temp_dir().join("zephrc-pool-test");
-        let _ = std::fs::remove_dir_all(&root);
+        let root = crate::scratch::Scratch::new("pool-test").unwrap();
         let kit = crate::kit::Kit::open("asap7").unwrap();
         let pool = Pool::new(&root, &kit.osdi(), 2);
         let good = Job { name: "good".into(), deck: "good deck\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n".into() };

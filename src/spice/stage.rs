@@ -465,6 +465,7 @@ pub(crate) mod tests {
     use super::*;
     use crate::case::stage::tests::STAGE;
     use crate::spice::{Job, Pool};
+    use crate::scratch::Scratch;
     use std::path::PathBuf;
 
     const LAYER: LayerRc = LayerRc { r_kohm_per_um: 0.0203083, c_ff_per_um: 0.189434 };
@@ -490,10 +491,8 @@ pub(crate) mod tests {
     }
 
     /// A folder with a header and stub cells that have the kit's port orders
-    fn sample_bench(folder: &str) -> (PathBuf, PathBuf, PathBuf) {
-        let root = std::env::temp_dir().join(folder);
-        let _ = std::fs::remove_dir_all(&root);
-        std::fs::create_dir_all(&root).unwrap();
+    fn sample_bench(folder: &str) -> (Scratch, PathBuf, PathBuf) {
+        let root = Scratch::new(folder).unwrap();
         let stubs: String = [
             ("AOI21xp5_ASAP7_75t_R", "VSS VDD A2 A1 B Y"),
             ("INVx3_ASAP7_75t_SL", "VSS VDD A Y"),
@@ -511,7 +510,7 @@ pub(crate) mod tests {
     }
 
     fn sample_deck(case: &StageCase, folder: &str) -> String {
-        let (_, header, cells) = sample_bench(folder);
+        let (_root, header, cells) = sample_bench(folder);
         let bench = StageBench { header: &header, cells: &cells, vdd: 0.7, temperature: 100.0 };
         stage_deck(case, LAYER, &bench).unwrap()
     }
@@ -587,7 +586,7 @@ pub(crate) mod tests {
     #[test]
     fn sample_wire_sums_and_temperatures() {
         let case = StageCase::parse("stage", STAGE).unwrap();
-        let deck = sample_deck(&case, "zephrc-stage-deck-sample");
+        let deck = sample_deck(&case, "stage-deck-sample");
         println!("{deck}");
         assert!(deck.starts_with("zephrc stage stage\n"));
         assert!(deck.contains("\n.model zwire r tnom=25 tc1=0.0039\n"));
@@ -633,7 +632,7 @@ pub(crate) mod tests {
         let boundary = format!("{}", 400.0 / 3.0);
         let text = STAGE.replacen("position_um = 130", &format!("position_um = {boundary}"), 1);
         let case = StageCase::parse("stage", &text).unwrap();
-        let deck = sample_deck(&case, "zephrc-stage-deck-boundary");
+        let deck = sample_deck(&case, "stage-deck-boundary");
         let near = deck.lines().find(|line| line.starts_with("xr0 ")).unwrap();
         println!("receiver at {boundary} um: {near}");
         assert!(near.ends_with("AOI21xp5_ASAP7_75t_R dtemp=-12.5"), "{near}");
@@ -650,7 +649,7 @@ pub(crate) mod tests {
 
         // a corner case runs every instance at the header's temperature
         let corner = STAGE.replacen("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"corner\"", 1);
-        let deck = sample_deck(&StageCase::parse("stage", &corner).unwrap(), "zephrc-stage-deck-corner");
+        let deck = sample_deck(&StageCase::parse("stage", &corner).unwrap(), "stage-deck-corner");
         let dtemps: Vec<&str> = deck.lines().filter(|line| line.starts_with('x')).map(|line| line.rsplit(' ').next().unwrap()).collect();
         println!("corner dtemps {dtemps:?}, piece {:?}", word(&deck, "rw_1 ", 5));
         assert!(dtemps.iter().all(|dtemp| *dtemp == "dtemp=0"));
@@ -660,7 +659,7 @@ pub(crate) mod tests {
     #[test]
     fn decks_need_bench_files() {
         let case = StageCase::parse("stage", STAGE).unwrap();
-        let (root, header, cells) = sample_bench("zephrc-stage-deck-files");
+        let (root, header, cells) = sample_bench("stage-deck-files");
 
         // a missing header or cell, and cells without dtemp
         let missing = root.join("no_header.sp");
@@ -739,9 +738,7 @@ r1_high             =  7.000000e-11
 
     #[test]
     fn stage_runs_in_ngspice() {
-        let root = std::env::temp_dir().join("zephrc-stage-deck-run");
-        let _ = std::fs::remove_dir_all(&root);
-        std::fs::create_dir_all(&root).unwrap();
+        let root = Scratch::new("stage-deck-run").unwrap();
 
         // Write the fixture cells with dtemp and a header of the typical corner
         let cells = root.join("cells.sp");

@@ -29,8 +29,7 @@ mod tests {
         assert_eq!(bound(Path::new("signoff/gates.toml"), "stages", "delay_ps").unwrap(), 2.0);
         assert!(bound(Path::new("signoff/gates.toml"), "rc_linear", "delay_pct").is_err());
         assert!(bound(Path::new("signoff/none.toml"), "rc_linear", "waveform_pct_vdd").is_err());
-        let folder = std::env::temp_dir().join("zephrc-gates-test");
-        std::fs::create_dir_all(&folder).unwrap();
+        let folder = crate::scratch::Scratch::new("gates-test").unwrap();
         for text in ["[rc_linear]\nwaveform_pct_vdd = \"one\"\n", "[rc_linear]\nwaveform_pct_vdd = -1\n", "[rc_linear\n"] {
             let path = folder.join("gates.toml");
             std::fs::write(&path, text).unwrap();

@@ -528,10 +528,8 @@ mod tests {
                 cases.push(CaseResult { solved: [result, other], ngspice, errors: vec![], ngspice_seconds: 1.0 });
             }
         }
-        let folder = std::env::temp_dir().join("zephrc-line-study-test");
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        let summary = LinesSummary { corner: "tt_25c".into(), folder: folder.clone(), percent: 10.0, cases, skipped: vec![] };
+        let folder = crate::scratch::Scratch::new("line-study-test").unwrap();
+        let summary = LinesSummary { corner: "tt_25c".into(), folder: folder.to_path_buf(), percent: 10.0, cases, skipped: vec![] };
         let text = length_section(&summary).unwrap();
         println!("{text}");
 
@@ -597,7 +595,8 @@ mod tests {
         assert!(compare(&case, uneven, LOG, 10.0, 1.0).is_err());
 
         // The report and figures carry the worst line
-        let summary = LinesSummary { corner: "tt_25c".into(), folder: std::env::temp_dir(), percent: 10.0, cases: vec![result], skipped: vec![] };
+        let folder = crate::scratch::Scratch::new("lines-report-test").unwrap();
+        let summary = LinesSummary { corner: "tt_25c".into(), folder: folder.to_path_buf(), percent: 10.0, cases: vec![result], skipped: vec![] };
         let text = report(&summary, "header").unwrap();
         println!("{text}");
         assert!(text.contains("| line | INVx3_ASAP7_75t_R | rising, regions at 25 C, 87.5 C and 150 C (extrapolated) |"));

@@ -463,9 +463,7 @@ mod tests {
 
     #[test]
     fn ngspice_output_must_hold_every_node() {
-        let folder = std::env::temp_dir().join("zephrc-rc-raw-test");
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
+        let folder = crate::scratch::Scratch::new("rc-raw-test").unwrap();
         let nodes = vec!["a_0".to_string(), "a_1".to_string()];
         assert!(format!("{:#}", ngspice_trace(&folder, &nodes).unwrap_err()).contains("missing"));
         let raw = "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a_0)\tvoltage\nValues:\n 0\t0\n\t0.1\n 1\t2e-12\n\t0.2\n";

@@ -529,8 +529,7 @@ mod tests {
         assert!(pin_capacitance(std::slice::from_ref(&sample), "INVx3_ASAP7_75t_L", "A", true).unwrap_err().to_string().contains("no library"));
         assert!(pin_capacitance(std::slice::from_ref(&sample), "INVx3_ASAP7_75t_R", "B", true).is_err());
         assert!(pin_capacitance(&[PathBuf::from("lib/ci/none.lib")], "INVx3_ASAP7_75t_R", "A", true).is_err());
-        let folder = std::env::temp_dir().join("zephrc-pin-capacitance-test");
-        std::fs::create_dir_all(&folder).unwrap();
+        let folder = crate::scratch::Scratch::new("pin-capacitance-test").unwrap();
         let garbled = folder.join("garbled.lib");
         let text = std::fs::read_to_string(&sample).unwrap();
         std::fs::write(&garbled, text.replacen("rise_capacitance : ", "rise_capacitance : x", 1)).unwrap();
@@ -561,8 +560,8 @@ mod tests {
     #[test]
     fn opensta_reads_back_what_was_written() {
         let bound = Bound { percent: 5.0, floor: 2.0 };
-        let folder = std::env::temp_dir().join("zephrc-opensta-readback-test");
-        let _ = std::fs::remove_dir_all(&folder);
+        let scratch = crate::scratch::Scratch::new("opensta-readback-test").unwrap();
+        let folder = scratch.join("stage");
         let timed = timed_in_opensta(&folder, None).unwrap();
         let values = readback(&timed, bound, bound).unwrap();
         assert_eq!(values.len(), 2 * (2 + 2 * 2));

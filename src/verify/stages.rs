@@ -8,6 +8,7 @@ use super::gates;
 use crate::analysis::stage::{self, Models, StageResult};
 use crate::case::stage::{PROFILE_CORNER, StageCase, read_folder};
 use crate::catalogue::corner::{Corner, read_corners};
+use crate::characterise::variant::read_variant;
 use crate::kit::Kit;
 use crate::kit::rc::RcSetup;
 use crate::spice::stage::{Measured, StageBench, cells_with_dtemp, read_stage, stage_deck};
@@ -250,6 +251,10 @@ pub fn verify_stages(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit, p
     }
     ensure!(!cases.is_empty(), "no stage case of {} runs at {}", options.cases.display(), corner.name);
 
+    // Name every model the cases lack before solving any
+    let mut models = Models::new(&options.build, &corners, &corner);
+    check_models(&cases, &corner, &models, &options.build, Path::new("variants.toml"), &corners)?;
+
     // Copy the cells from signoff's netlist with dtemp
     let mut cells: Vec<String> = Vec::new();
     for case in &cases {
@@ -261,7 +266,6 @@ pub fn verify_stages(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit, p
 
     // Solve each case and write its deck
     let setup = RcSetup::read(&kit.rc_setup()?)?;
-    let mut models = Models::new(&options.build, &corners, &corner);
     let stamp = Provenance::new(provenance);
     let mut solved = Vec::new();
     let mut scripts = Vec::new();
@@ -303,6 +307,27 @@ pub fn verify_stages(options: &CaseBenchOptions, signoff: &Signoff, kit: &Kit, p
     let summary = StagesSummary { corner: corner.name.clone(), delay, slew, cases: results, skipped };
     plot_errors(&output, &summary)?;
     Ok(summary)
+}
+
+/// Fails if the cases need models that are not built, naming each file, the cases that need
+/// them and the commands that build them, as `zephrc run` does for one case
+pub fn check_models(cases: &[StageCase], corner: &Corner, models: &Models, build: &Path, variants: &Path, corners: &[Corner]) -> Result<()> {
+    let mut placements = Vec::new();
+    let mut needing = Vec::new();
+    for case in cases {
+        let placed = stage::placements(case, corner).with_context(|| format!("stage case {}", case.name))?;
+        if !models.missing(&placed).with_context(|| format!("stage case {}", case.name))?.is_empty() {
+            needing.push(case.name.as_str());
+        }
+        placements.extend(placed);
+    }
+    let missing = models.missing(&placements)?;
+    if missing.is_empty() {
+        return Ok(());
+    }
+    let ci = read_variant(variants, "ci", corners)?;
+    let needs = if needing.len() == 1 { "the case needs" } else { "the cases need" };
+    bail!("stage {} {} at {}: {}", if needing.len() == 1 { "case" } else { "cases" }, needing.join(", "), corner.name, stage::missing_models(build, &missing, &ci, needs))
 }
 
 /// Draws every point's delay and slew error as a share of its bound.
@@ -614,6 +639,50 @@ pub(crate) mod tests {
             println!("{by:?}: {error:#}");
         }
         assert!(compare(&case, solved(&case, (31.9, 24.0), (73.6, 58.5)), "", bound, bound, 1.0).is_err());
+    }
+
+    #[test]
+    fn missing_models_are_named_before_any_case_runs() {
+        let build = crate::scratch::Scratch::new("stages-missing-models").unwrap();
+        let corners = read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
+        let corner = corners.iter().find(|corner| corner.name == "tt_25c").unwrap().clone();
+        let models = Models::new(&build, &corners, &corner);
+        let stage = StageCase::parse("stage", crate::case::stage::tests::STAGE).unwrap();
+        let uniform = StageCase::parse("uniform", &crate::case::stage::tests::STAGE.replace("kind = \"rising\"\nlow_c = 25\nhigh_c = 150", "kind = \"uniform\"\ntemperature_c = 25")).unwrap();
+
+        // One case, then two, on an empty build folder
+        let error = check_models(std::slice::from_ref(&stage), &corner, &models, &build, Path::new("variants.toml"), &corners).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.starts_with("stage case stage at tt_25c: the case needs "), "{error}");
+        let error = check_models(&[stage.clone(), uniform.clone()], &corner, &models, &build, Path::new("variants.toml"), &corners).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.starts_with("stage cases stage, uniform at tt_25c: the cases need "), "{error}");
+        for expected in [
+            format!("{} (for NAND2xp5_ASAP7_75t_L at 25 C)", crate::characterise::model_path(&build, "tt_25c", "NAND2xp5_ASAP7_75t_L").display()),
+            format!("{} (for INVx3_ASAP7_75t_SL at 150 C)", crate::characterise::model_path(&build, "tt_150c", "INVx3_ASAP7_75t_SL").display()),
+            "holds NAND2xp5_L at tt_25c, tt_50c, tt_75c, tt_100c, tt_125c, tt_150c, ss_100c, ff_0c.".to_string(),
+            format!("target/release/zephrc --build {} characterise --corner tt_25c --cells NAND2xp5 --flavours L\n", build.display()),
+            "make models VARIANT=full".to_string(),
+        ] {
+            assert!(error.contains(&expected), "{expected}");
+        }
+
+        // A missing variants file fails too
+        let error = check_models(&[stage.clone()], &corner, &models, &build, &build.join("none.toml"), &corners).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("none.toml is missing"), "{error}");
+
+        // Nothing is missing once every file is there
+        let cases = [stage, uniform];
+        let mut placements = Vec::new();
+        for case in &cases {
+            placements.extend(stage::placements(case, &corner).unwrap());
+        }
+        for (_, _, path) in models.missing(&placements).unwrap() {
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(&path, "").unwrap();
+        }
+        check_models(&cases, &corner, &models, &build, Path::new("variants.toml"), &corners).unwrap();
     }
 
     #[test]

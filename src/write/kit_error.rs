@@ -250,8 +250,8 @@ mod tests {
         for cell in ["INVx3_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_SL"] {
             arcs.insert(cell.to_string(), ArcItem { name: format!("{cell}/tt_25c/delay/A-Y/rise"), table_ps: 1.0, ngspice_ps: 1.0, ratio: 0.0 });
         }
-        let folder = std::env::temp_dir().join("zephrc-kit-error-test");
-        let _ = std::fs::remove_dir_all(&folder);
+        let scratch = crate::scratch::Scratch::new("kit-error-test").unwrap();
+        let folder = scratch.join("pictures");
         let text = report("tt_25c", &entries, &arcs, 2.5, "header", &folder).unwrap();
         println!("{text}");
         assert!(text.contains("| L | 2 | 6.25 |"));

@@ -665,7 +665,7 @@ pub(crate) mod tests {
             .map(|(strength, state)| {
                 let mut arc = base.arcs[0].clone();
                 arc.pin = "B".into();
-                arc.side = crate::model::driver::parse_when(state).unwrap();
+                arc.side = crate::model::driver::parse_when(state, &arc.pin).unwrap();
                 let Stage::Single(tables) = &mut arc.stage else { unreachable!("the test inverter has one stage") };
                 tables.current.values.iter_mut().for_each(|value| *value *= strength);
                 arc

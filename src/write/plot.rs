@@ -32,9 +32,7 @@ mod tests {
 
     #[test]
     fn picture_is_drawn_and_failures_reported() {
-        let folder = std::env::temp_dir().join("zephrc-plot-test");
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
+        let folder = crate::scratch::Scratch::new("plot-test").unwrap();
         std::fs::write(folder.join("line.dat"), "0 0\n1 1\n").unwrap();
         let script = "set terminal pngcairo size 320,240\nset output 'line.png'\nplot 'line.dat' using 1:2 with lines\n";
         gnuplot(&folder, "line.gp", script).unwrap();
