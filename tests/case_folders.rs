@@ -1,16 +1,7 @@
 //! Output folders of zephrc run, through the command line
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
-
-/// A working folder under the system's temporary folder, removed when dropped
-struct Scratch(PathBuf);
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
-}
 
 /// Run zephrc with a build folder of its own, failing the test on a non-zero exit, and return
 /// its standard error
@@ -83,9 +74,8 @@ side = ""
 
 #[test]
 fn a_case_folder_holds_one_case_file_at_every_corner() {
-    let scratch = Scratch(std::env::temp_dir().join(format!("zephrc-case-folders-{}", std::process::id())));
-    let _ = std::fs::remove_dir_all(&scratch.0);
-    let build = scratch.0.join("build");
+    let scratch = zephrc::scratch::Scratch::new("case-folders").unwrap();
+    let build = scratch.path().join("build");
 
     // INVx3_R and its library at two corners
     for corner in ["tt_25c", "ff_0c"] {
@@ -96,7 +86,7 @@ fn a_case_folder_holds_one_case_file_at_every_corner() {
     // a stage case and a line case, both in files named same.toml
     let mut cases = Vec::new();
     for (kind, text) in [("stages", STAGE), ("lines", LINE)] {
-        let folder = scratch.0.join(kind);
+        let folder = scratch.path().join(kind);
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("same.toml");
         std::fs::write(&path, text).unwrap();

@@ -1,16 +1,7 @@
 //! First steps of the guide on one cell, through the command line
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
-
-/// A working folder under the system's temporary folder, removed when dropped
-struct Scratch(PathBuf);
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
-}
 
 /// Run zephrc in `folder`, failing the test on a non-zero exit
 fn zephrc(folder: &Path, arguments: &[&str]) -> String {
@@ -34,9 +25,8 @@ fn quick_start() -> Vec<Vec<String>> {
 
 #[test]
 fn one_cell_is_characterised_compared_and_written() {
-    let scratch = Scratch(std::env::temp_dir().join(format!("zephrc-first-cell-{}", std::process::id())));
-    let _ = std::fs::remove_dir_all(&scratch.0);
-    let work = scratch.0.clone();
+    let scratch = zephrc::scratch::Scratch::new("first-cell").unwrap();
+    let work = scratch.path().to_path_buf();
     std::fs::create_dir_all(work.join("signoff")).unwrap();
     for file in ["signoff/zephrc.limits.toml", "variants.toml"] {
         std::fs::copy(file, work.join(file)).unwrap();

@@ -619,24 +619,6 @@ mod tests {
         assert!(layout(900.0, 0, 5, regions, M4, 0.0039).is_err());
     }
 
-    /// Removes its folder when dropped, so that a failing test leaves nothing behind
-    struct Scratch(std::path::PathBuf);
-
-    impl Scratch {
-        fn new(name: &str) -> Scratch {
-            let path = std::env::temp_dir().join(format!("zephrc-{name}-{}", std::process::id()));
-            let _ = std::fs::remove_dir_all(&path);
-            std::fs::create_dir_all(&path).unwrap();
-            Scratch(path)
-        }
-    }
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = std::fs::remove_dir_all(&self.0);
-        }
-    }
-
     /// An inverter at `corner` whose output current is a saturating conductance of `strength`
     /// mA/V, so that its drive resistance is 1 / `strength` kOhm on both edges
     fn conductance_inverter(corner: &Corner, strength: f64) -> CellModel {
@@ -687,8 +669,8 @@ mod tests {
 
     #[test]
     fn one_bus_at_every_corner() {
-        let scratch = Scratch::new("one-bus");
-        let corners = three_corners(&scratch.0);
+        let scratch = crate::scratch::Scratch::new("one-bus").unwrap();
+        let corners = three_corners(&scratch.path());
         let case = corner_line("");
         let typical_corner = sizing_corner(&corners).unwrap();
         assert_eq!(typical_corner.name, "tt_25c");
@@ -696,9 +678,9 @@ mod tests {
         // Place the bus once and time it at each corner
         let mut seen = Vec::new();
         for corner in &corners {
-            let mut typical = Models::new(&scratch.0, &corners, &typical_corner);
+            let mut typical = Models::new(&scratch.path(), &corners, &typical_corner);
             let bus = size(&case, &mut typical, &typical_corner, M4).unwrap();
-            let mut models = Models::new(&scratch.0, &corners, corner);
+            let mut models = Models::new(&scratch.path(), &corners, corner);
             let both = solve_both(&case, &bus, corner, M4, &mut models).unwrap();
             let far: Vec<bool> = both.iter().map(|result| result.far_rises).collect();
             let report = crate::write::line_report::report(&case, &both, "header");
@@ -716,7 +698,7 @@ mod tests {
         let own: Vec<(usize, usize)> = corners
             .iter()
             .map(|corner| {
-                let model = Models::new(&scratch.0, &corners, corner).at("INVx3_ASAP7_75t_R", corner.temp).unwrap();
+                let model = Models::new(&scratch.path(), &corners, corner).at("INVx3_ASAP7_75t_R", corner.temp).unwrap();
                 let own = crate::analysis::sakurai::sizing(drive_resistance(&model).unwrap().r0(), 0.6, M4.r_kohm_per_um * 300.0, M4.c_ff_per_um * 300.0).unwrap();
                 (own.repeaters, own.copies)
             })
@@ -725,16 +707,16 @@ mod tests {
         assert!(own[1] != own[0] && own[2] != own[0], "{own:?}");
 
         // Sizing refuses any corner but tt_25c
-        let mut slow = Models::new(&scratch.0, &corners, &corners[1]);
+        let mut slow = Models::new(&scratch.path(), &corners, &corners[1]);
         assert!(size(&case, &mut slow, &corners[1], M4).unwrap_err().to_string().contains("must be sized at tt_25c"));
     }
 
     #[test]
     fn a_case_places_its_own_bus() {
-        let scratch = Scratch::new("placed-bus");
-        let corners = three_corners(&scratch.0);
+        let scratch = crate::scratch::Scratch::new("placed-bus").unwrap();
+        let corners = three_corners(&scratch.path());
         let typical_corner = sizing_corner(&corners).unwrap();
-        let mut typical = Models::new(&scratch.0, &corners, &typical_corner);
+        let mut typical = Models::new(&scratch.path(), &corners, &typical_corner);
         let sakurai = size(&corner_line(""), &mut typical, &typical_corner, M4).unwrap();
         let cases = [
             ("repeaters = 3\ncopies = 2\n", (3, 2), (Chosen::Case, Chosen::Case), "placed by the case's `repeaters` and `copies`"),
@@ -748,7 +730,7 @@ mod tests {
             assert_eq!(((bus.repeaters, bus.copies), (bus.repeaters_from, bus.copies_from)), (counts, from));
             assert_eq!(bus.describe(), words);
             assert_eq!(bus.sizing, sakurai.sizing);
-            let result = solve(&case, &bus, &corners[1], M4, &mut Models::new(&scratch.0, &corners, &corners[1])).unwrap();
+            let result = solve(&case, &bus, &corners[1], M4, &mut Models::new(&scratch.path(), &corners, &corners[1])).unwrap();
             assert_eq!((result.stages.len(), result.bus.copies), counts);
             assert!(crate::write::line_report::report(&case, &[result.clone(), result], "header").contains(&format!("| bus | {words} |")));
         }
@@ -757,15 +739,15 @@ mod tests {
     #[test]
     fn the_sizing_model_is_named_at_tt_25c() {
         // Only ss_100c is built, so a corner line at ss_100c lacks the typical repeater alone
-        let scratch = Scratch::new("sizing-model");
-        let corners = three_corners(&scratch.0);
-        std::fs::remove_dir_all(scratch.0.join("models").join("tt_25c")).unwrap();
+        let scratch = crate::scratch::Scratch::new("sizing-model").unwrap();
+        let corners = three_corners(&scratch.path());
+        std::fs::remove_dir_all(scratch.path().join("models").join("tt_25c")).unwrap();
         let case = corner_line("");
         let typical_corner = sizing_corner(&corners).unwrap();
-        let slow = Models::new(&scratch.0, &corners, &corners[1]);
+        let slow = Models::new(&scratch.path(), &corners, &corners[1]);
         assert!(slow.missing(&placements(&case, &corners[1]).unwrap()).unwrap().is_empty());
         let sizing = [sizing_placement(&case, &typical_corner).unwrap()];
-        let missing = Models::new(&scratch.0, &corners, &typical_corner).missing(&sizing).unwrap();
+        let missing = Models::new(&scratch.path(), &corners, &typical_corner).missing(&sizing).unwrap();
         println!("{:?}", missing.iter().map(|(_, corner, path)| (corner.clone(), path.clone())).collect::<Vec<_>>());
         assert_eq!(missing.len(), 1);
         assert_eq!((missing[0].1.as_str(), missing[0].0.temperature), ("tt_25c", 25.0));

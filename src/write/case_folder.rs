@@ -93,35 +93,19 @@ pub fn claim(folder: &Path, case: &Path, kind: Kind) -> Result<Claim> {
 mod tests {
     use super::*;
 
-    /// A folder of its own under the system's temporary folder, removed when dropped
-    struct Scratch(PathBuf);
-
-    impl Scratch {
-        fn new(name: &str) -> Scratch {
-            let path = std::env::temp_dir().join(format!("zephrc-case-folder-{name}-{}", std::process::id()));
-            let _ = std::fs::remove_dir_all(&path);
-            std::fs::create_dir_all(&path).unwrap();
-            Scratch(path)
-        }
-    }
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = std::fs::remove_dir_all(&self.0);
-        }
-    }
+    use crate::scratch::Scratch;
 
     /// Two case files named `same.toml` in their own folders, and the output folder of both
     fn two_cases(scratch: &Scratch) -> (PathBuf, PathBuf, PathBuf) {
         let mut cases = Vec::new();
         for kind in ["stages", "lines"] {
-            let folder = scratch.0.join(kind);
+            let folder = scratch.path().join(kind);
             std::fs::create_dir_all(&folder).unwrap();
             let path = folder.join("same.toml");
             std::fs::write(&path, "title = \"test\"\n").unwrap();
             cases.push(path);
         }
-        (cases[0].clone(), cases[1].clone(), scratch.0.join("build/cases/same"))
+        (cases[0].clone(), cases[1].clone(), scratch.path().join("build/cases/same"))
     }
 
     fn names(folder: &Path) -> Vec<String> {
@@ -138,7 +122,7 @@ mod tests {
 
     #[test]
     fn another_case_file_or_kind_empties_the_folder() {
-        let scratch = Scratch::new("other");
+        let scratch = Scratch::new("case-folder-other").unwrap();
         let (stage, line, folder) = two_cases(&scratch);
 
         // a stage run, then a line case of the same file name
@@ -159,7 +143,7 @@ mod tests {
 
     #[test]
     fn the_same_case_keeps_its_other_corners() {
-        let scratch = Scratch::new("same");
+        let scratch = Scratch::new("case-folder-same").unwrap();
         let (stage, _, folder) = two_cases(&scratch);
         claim(&folder, &stage, Kind::Stage).unwrap();
         write(&folder, &["same.v", "same.tt_25c.spef", "same.tt_25c.report.md"]);
@@ -173,7 +157,7 @@ mod tests {
 
     #[test]
     fn a_missing_or_garbled_record_empties_the_folder() {
-        let scratch = Scratch::new("record");
+        let scratch = Scratch::new("case-folder-record").unwrap();
         let (stage, _, folder) = two_cases(&scratch);
         std::fs::create_dir_all(folder.join("runs")).unwrap();
         write(&folder, &["same.tt_25c.report.md"]);
@@ -194,7 +178,7 @@ mod tests {
 
     #[test]
     fn a_case_inside_its_folder_or_missing_is_refused() {
-        let scratch = Scratch::new("refused");
+        let scratch = Scratch::new("case-folder-refused").unwrap();
         let (_, _, folder) = two_cases(&scratch);
         std::fs::create_dir_all(&folder).unwrap();
         let inside = folder.join("same.toml");
@@ -204,7 +188,7 @@ mod tests {
         assert!(error.contains("lies in its own output folder"), "{error}");
         assert!(inside.exists());
 
-        let error = claim(&folder, &scratch.0.join("nothing.toml"), Kind::Stage).unwrap_err().to_string();
+        let error = claim(&folder, &scratch.path().join("nothing.toml"), Kind::Stage).unwrap_err().to_string();
         println!("{error}");
         assert!(error.contains("nothing.toml is missing"), "{error}");
     }
