@@ -619,34 +619,6 @@ mod tests {
         assert!(layout(900.0, 0, 5, regions, M4, 0.0039).is_err());
     }
 
-    /// An inverter at `corner` whose output current is a saturating conductance of `strength`
-    /// mA/V, so that its drive resistance is 1 / `strength` kOhm on both edges
-    fn conductance_inverter(corner: &Corner, strength: f64) -> CellModel {
-        let vdd = corner.vdd;
-        let axis: Vec<f64> = (0..=40).map(|index| -0.5 * vdd + 2.0 * vdd * index as f64 / 40.0).collect();
-        let mut values = Vec::new();
-        for &vin in &axis {
-            for &vout in &axis {
-                let target = if vin > 0.5 * vdd { 0.0 } else { vdd };
-                values.push(strength * (target - vout));
-            }
-        }
-        let current = Table::new(vec![axis.clone(), axis.clone()], values).unwrap();
-        let flat = |value: f64| Table::new(vec![axis.clone(), axis.clone()], vec![value; axis.len() * axis.len()]).unwrap();
-        CellModel {
-            cell: "INVx3_ASAP7_75t_R".into(),
-            corner: corner.name.clone(),
-            process: corner.process.clone(),
-            voltage: vdd,
-            temperature: corner.temp,
-            area: 0.1,
-            inputs: vec![InputPin::flat("A", 0.6, 0.6, vdd)],
-            output: "Y".into(),
-            function: "!A".into(),
-            arcs: vec![ArcModel { pin: "A".into(), side: vec![], stage: Stage::Single(StageTables { current, miller: flat(0.0), output: flat(0.01), input: [flat(-0.6), flat(0.0)] }) }],
-        }
-    }
-
     /// tt_25c, ss_100c and ff_0c, whose inverters differ in strength as the kit's corners do
     fn three_corners(folder: &std::path::Path) -> Vec<Corner> {
         let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner { name: name.into(), process: process.into(), vdd, temp, unlike_kit: None };
@@ -654,7 +626,7 @@ mod tests {
         for (corner, strength) in corners.iter().zip([1.0, 0.45, 1.7]) {
             let path = crate::characterise::model_path(folder, &corner.name, "INVx3_ASAP7_75t_R");
             std::fs::create_dir_all(path.parent().unwrap()).unwrap();
-            conductance_inverter(corner, strength).write(&path).unwrap();
+            crate::analysis::stage::tests::conductance_inverter("INVx3_ASAP7_75t_R", corner, strength).write(&path).unwrap();
         }
         corners
     }

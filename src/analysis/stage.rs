@@ -572,7 +572,7 @@ pub fn solve_edge(case: &StageCase, input_edge: Edge, corner: &Corner, rc: Layer
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::case::stage::tests::STAGE;
     use crate::model::driver::{ArcModel, InputPin, parse_when};
@@ -581,8 +581,14 @@ mod tests {
     /// An inverter whose output current is a saturating conductance, so that its delay
     /// into a lumped load can be worked out
     fn inverter(cell: &str, temperature: f64, strength: f64) -> CellModel {
-        let vdd = 0.7;
-        let axis: Vec<f64> = (0..=28).map(|index| -0.35 + 0.05 * index as f64).collect();
+        conductance_inverter(cell, &corner(temperature), strength)
+    }
+
+    /// An inverter at `corner` whose output current is `strength` mA/V times its distance from
+    /// the rail it drives to, so that its drive resistance is 1 / `strength` kOhm on both edges
+    pub(crate) fn conductance_inverter(cell: &str, corner: &Corner, strength: f64) -> CellModel {
+        let vdd = corner.vdd;
+        let axis: Vec<f64> = (0..=28).map(|index| -0.5 * vdd + vdd * index as f64 / 14.0).collect();
         let mut values = Vec::new();
         for &vin in &axis {
             for &vout in &axis {
@@ -594,10 +600,10 @@ mod tests {
         let flat = |value: f64| Table::new(vec![axis.clone(), axis.clone()], vec![value; axis.len() * axis.len()]).unwrap();
         CellModel {
             cell: cell.into(),
-            corner: format!("tt_{temperature}c"),
-            process: "tt".into(),
+            corner: corner.name.clone(),
+            process: corner.process.clone(),
             voltage: vdd,
-            temperature,
+            temperature: corner.temp,
             area: 0.1,
             inputs: vec![InputPin::flat("A", 0.6, 0.6, vdd)],
             output: "Y".into(),
