@@ -8,6 +8,7 @@ use zephrc::characterise::{self, Options, Request, variant};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
 use zephrc::verify::rc;
+use zephrc::write::design_rules::SlewLimits;
 use zephrc::write::{kit_error, liberty};
 
 #[derive(Parser)]
@@ -406,6 +407,9 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
         anyhow::bail!("{}: {}", within(), stage::missing_models(build, &missing, &ci, "the case needs"));
     }
 
+    let instances = [case.repeater.instance()?, case.receiver.instance()];
+    let libraries = stage::library_files(build, &instances, &corner.name, &format!("the report of line {} takes its slew limits from it", case.name))?;
+
     let results = line::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
     for result in &results {
         eprintln!(
@@ -417,7 +421,8 @@ fn run_line(paths: (&std::path::Path, &std::path::Path, &str), path: &std::path:
             result.seconds
         );
     }
-    let text = zephrc::write::line_report::report(&case, &results, &provenance(&command_line()));
+    let mut text = zephrc::write::line_report::report(&case, &results, &provenance(&command_line()));
+    text.push_str(&zephrc::write::line_report::design_rules(&case, &results, &SlewLimits::read(&libraries)?)?);
     let folder = build.join("cases").join(&case.name);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     emit(&text, Some(folder.join(stage::report_name(&case.name, &corner.name))))
@@ -602,7 +607,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Run { case: path, corner } => {
             use zephrc::analysis::stage;
             use zephrc::case::stage::StageCase;
-            use zephrc::write::stage_files;
+            use zephrc::write::{stage_files, stage_report};
             let (_, text) = zephrc::case::read_named(&path, "case")?;
             if zephrc::case::line::is_line(&text).with_context(|| format!("case {}", path.display()))? {
                 return run_line((&cli.build, &cli.limits, &cli.kit), &path, corner.as_deref());
@@ -625,15 +630,16 @@ fn run(cli: Cli) -> Result<()> {
 
             let results = stage::solve_both(&case, &corner, rc, &mut models).with_context(within)?;
             let made = provenance(&command_line());
-            let mut text = zephrc::write::stage_report::report(&case, &results, &made);
+            let mut text = stage_report::report(&case, &results, &made);
 
             // Write the stage's files and time them in OpenSTA
             let folder = cli.build.join("cases").join(&case.name);
             let libraries = stage::libraries(&cli.build, &case, &corner.name)?;
+            text.push_str(&stage_report::design_rules(&case, &results, &SlewLimits::read(&libraries)?)?);
             let files_provenance = stage_files::Provenance::new(&made);
             let files = stage_files::write_all(&folder, &case, &results, &corner, &libraries, &files_provenance)?;
             let timed = zephrc::opensta::run(&files.sta, std::path::Path::new("."))?;
-            text.push_str(&zephrc::write::stage_report::opensta_section(&case, &results, &timed)?);
+            text.push_str(&stage_report::opensta_section(&case, &results, &timed)?);
             let report = folder.join(stage::report_name(&case.name, &corner.name));
             emit(&text, Some(report))?;
             for path in [&files.verilog, &files.spef, &files.sdf, &files.slews, &files.sta] {

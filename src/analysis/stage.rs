@@ -192,8 +192,15 @@ pub fn missing_models(build: &Path, missing: &[(&Placement, String, PathBuf)], c
 /// The Liberty files of `corner` that hold the case's cells, one a flavour; a missing one is an
 /// error that names the command which writes it
 pub fn libraries(build: &Path, case: &StageCase, corner: &str) -> Result<Vec<PathBuf>> {
+    let instances: Vec<CellPin> = std::iter::once(case.driver.instance()).chain(case.receivers.iter().map(|receiver| receiver.instance())).collect();
+    library_files(build, &instances, corner, &format!("OpenSTA needs it to time stage {}", case.name))
+}
+
+/// The Liberty files of `corner` that hold `instances`, one a flavour; a missing one is an error
+/// that says what `needs` it and names the command which writes it
+pub fn library_files(build: &Path, instances: &[CellPin], corner: &str, needs: &str) -> Result<Vec<PathBuf>> {
     let mut flavours: Vec<Flavour> = Vec::new();
-    for instance in std::iter::once(case.driver.instance()).chain(case.receivers.iter().map(|receiver| receiver.instance())) {
+    for instance in instances {
         let flavour = instance.flavour()?;
         if !flavours.contains(&flavour) {
             flavours.push(flavour);
@@ -203,13 +210,7 @@ pub fn libraries(build: &Path, case: &StageCase, corner: &str) -> Result<Vec<Pat
     let mut paths = Vec::new();
     for flavour in flavours {
         let path = build.join("lib").join(corner).join(format!("zephrc_{}_{corner}.lib", flavour.name()));
-        ensure!(
-            path.exists(),
-            "{} is not written; OpenSTA needs it to time stage {} (`zephrc liberty --corner {corner} --flavours {}`)",
-            path.display(),
-            case.name,
-            flavour.name()
-        );
+        ensure!(path.exists(), "{} is not written; {needs} (`zephrc liberty --corner {corner} --flavours {}`)", path.display(), flavour.name());
         paths.push(path);
     }
     Ok(paths)

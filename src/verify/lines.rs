@@ -469,7 +469,7 @@ pub fn check_complete(summary: &LinesSummary, folder: &Path) -> Result<()> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::analysis::line::{Drive, StageTiming, layout};
     use crate::analysis::sakurai::sizing;
@@ -478,7 +478,7 @@ mod tests {
     use crate::spice::line::tests::LOG;
 
     /// A solved two-repeater line of the test case, its stages given as delays
-    fn solved(case: &LineCase, input_rises: bool, delays: [f64; 2]) -> LineResult {
+    pub(crate) fn solved(case: &LineCase, input_rises: bool, delays: [f64; 2]) -> LineResult {
         let rc = LayerRc { r_kohm_per_um: 0.0203083, c_ff_per_um: 0.189434 };
         let stage = |index: usize, delay: f64| StageTiming { position: 500.0 * index as f64, temperature: 25.0, input_rises: input_rises == (index == 0), delay, slew: 20.0, steps: 100 };
         LineResult {

@@ -4,6 +4,7 @@ use std::fmt::Write as _;
 
 use crate::analysis::line::LineResult;
 use crate::case::line::LineCase;
+use crate::write::design_rules::{InputSlew, SlewLimits, slew_section};
 use crate::wire::profile::celsius;
 
 fn edge(rises: bool) -> &'static str {
@@ -117,4 +118,69 @@ pub fn report(case: &LineCase, results: &[LineResult; 2], header: &str) -> Strin
         }
     }
     text
+}
+
+/// Every repeater input and the far-end receiver's with its slew, for both input edges
+pub fn input_slews(case: &LineCase, results: &[LineResult; 2]) -> anyhow::Result<Vec<InputSlew>> {
+    let repeater_pin = case.repeater.instance()?.pin;
+    let mut slews = Vec::new();
+    for result in results {
+        anyhow::ensure!(!result.stages.is_empty(), "line {} has no stage for the {} input", result.case, edge(result.input_rises));
+        let input = |point: String, cell: &str, pin: &str, slew: f64| InputSlew { input_rises: result.input_rises, point, cell: cell.into(), pin: pin.into(), slew };
+
+        // Each stage ends at the next repeater's input, the last at the far-end receiver's
+        slews.push(input("repeater 1".into(), &result.repeater, &repeater_pin, result.input_slew));
+        let (last, inner) = result.stages.split_last().expect("a stage");
+        for (index, stage) in inner.iter().enumerate() {
+            slews.push(input(format!("repeater {}", index + 2), &result.repeater, &repeater_pin, stage.slew));
+        }
+        slews.push(input("far-end receiver".into(), &result.receiver, &case.receiver.pin, last.slew));
+    }
+    Ok(slews)
+}
+
+/// The line's input slews against the max_transition of the corner's Liberty, for both input edges
+pub fn design_rules(case: &LineCase, results: &[LineResult; 2], limits: &SlewLimits) -> anyhow::Result<String> {
+    slew_section(&input_slews(case, results)?, limits)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::verify::lines::tests::solved;
+    use crate::write::design_rules::tests::limits;
+
+    #[test]
+    fn repeaters_and_receiver_past_their_max_transition_are_flagged() {
+        // Rising input: the second repeater's input just past 320 ps and the far end just inside;
+        // falling input: the far end just past
+        let case = LineCase::parse("line", crate::case::line::tests::LINE).unwrap();
+        let mut rising = solved(&case, true, [200.0, 210.0]);
+        (rising.stages[0].slew, rising.stages[1].slew) = (320.002, 319.997);
+        let mut falling = solved(&case, false, [190.0, 200.0]);
+        falling.stages[1].slew = 320.5;
+        let results = [rising, falling];
+        let slews = input_slews(&case, &results).unwrap();
+        let points: Vec<&str> = slews.iter().take(3).map(|slew| slew.point.as_str()).collect();
+        assert_eq!(points, ["repeater 1", "repeater 2", "far-end receiver"]);
+        assert_eq!(slews[0].slew, 23.7);
+        let text = design_rules(&case, &results, &limits()).unwrap();
+        println!("{text}");
+        assert!(text.contains("2 of 6 input slews exceed their limit."), "{text}");
+        assert!(text.contains("| rise | repeater 2 | INVx3_ASAP7_75t_R A | 320.002 | 320 | 0.002 |"), "{text}");
+        assert!(text.contains("| fall | far-end receiver | INVx3_ASAP7_75t_R A | 320.500 | 320 | 0.500 |"), "{text}");
+        assert!(!text.contains("| rise | far-end receiver |"), "{text}");
+
+        // Inside the limit everywhere, one line says so
+        let mut inside = results.clone();
+        inside[0].stages[0].slew = 319.999;
+        inside[1].stages[1].slew = 40.0;
+        let text = design_rules(&case, &inside, &limits()).unwrap();
+        println!("{text}");
+        assert!(text.contains("No input slew exceeds its limit. The closest is at repeater 2 (INVx3_ASAP7_75t_R A) for a rise input, 319.999 ps against 320 ps."), "{text}");
+
+        // A line without stages fails
+        inside[1].stages.clear();
+        assert!(design_rules(&case, &inside, &limits()).is_err());
+    }
 }

@@ -1,5 +1,6 @@
 //! Output writers
 
+pub mod design_rules;
 pub mod kit_error;
 pub mod liberty;
 pub mod library_report;

@@ -4,6 +4,7 @@ use std::fmt::Write as _;
 
 use crate::analysis::stage::StageResult;
 use crate::case::stage::StageCase;
+use crate::write::design_rules::{InputSlew, SlewLimits, slew_section};
 use crate::wire::profile::celsius;
 
 fn edge(rises: bool) -> &'static str {
@@ -89,6 +90,22 @@ pub fn report(case: &StageCase, results: &[StageResult; 2], header: &str) -> Str
     text
 }
 
+/// Every input pin of the stage and its slew, for both input edges: the driver's, then each receiver's
+pub fn input_slews(case: &StageCase, results: &[StageResult; 2]) -> Vec<InputSlew> {
+    let mut slews = Vec::new();
+    for result in results {
+        let input = |point: &str, cell: &str, pin: &str, slew: f64| InputSlew { input_rises: result.input_rises, point: point.into(), cell: cell.into(), pin: pin.into(), slew };
+        slews.push(input("driver input", &result.driver, &case.driver.pin, result.input_slew));
+        slews.extend(result.receivers.iter().map(|receiver| input(&receiver.name, &receiver.cell, &receiver.pin, receiver.timing.slew)));
+    }
+    slews
+}
+
+/// The stage's input slews against the max_transition of the corner's Liberty, for both input edges
+pub fn design_rules(case: &StageCase, results: &[StageResult; 2], limits: &SlewLimits) -> anyhow::Result<String> {
+    slew_section(&input_slews(case, results), limits)
+}
+
 /// The row of a path at the driver's output, that of whichever copy the path passes
 pub fn driver_row<'a>(path: &'a crate::opensta::TimedPath, case: &StageCase) -> anyhow::Result<&'a crate::opensta::Row> {
     let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
@@ -140,4 +157,43 @@ pub fn opensta_section(case: &StageCase, results: &[StageResult; 2], report: &cr
         }
     }
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::verify::stages::tests::solved;
+    use crate::write::design_rules::tests::limits;
+
+    #[test]
+    fn receivers_past_their_max_transition_are_flagged() {
+        // The far receiver's slew lies just past the library's 320 ps on the rising input and the
+        // near one's just inside it on the falling input
+        let case = StageCase::parse("stage", crate::case::stage::tests::STAGE).unwrap();
+        let rising = solved(&case, (30.0, 319.0), (70.0, 320.004));
+        let mut falling = solved(&case, (28.0, 319.996), (66.0, 300.0));
+        falling.input_rises = false;
+        falling.output_rises = true;
+        let results = [rising, falling];
+        let slews = input_slews(&case, &results);
+        assert_eq!(slews.len(), 6);
+        assert_eq!((slews[0].point.as_str(), slews[0].cell.as_str(), slews[0].pin.as_str()), ("driver input", "NAND2xp5_ASAP7_75t_L", "A"));
+        let text = design_rules(&case, &results, &limits()).unwrap();
+        println!("{text}");
+        assert!(text.starts_with("\n## Design rules\n"), "{text}");
+        assert!(text.contains("1 of 6 input slews exceed their limit."), "{text}");
+        assert!(text.contains("| rise | far | INVx3_ASAP7_75t_R A | 320.004 | 320 | 0.004 |"), "{text}");
+        assert!(!text.contains("| near |") && !text.contains("| fall |"), "{text}");
+
+        // With the far slew just inside too, one line says so
+        let mut inside = results.clone();
+        inside[0].receivers[1].timing.slew = 319.998;
+        let text = design_rules(&case, &inside, &limits()).unwrap();
+        println!("{text}");
+        assert!(text.contains("No input slew exceeds its limit. The closest is at far (INVx3_ASAP7_75t_R A) for a rise input, 319.998 ps against 320 ps."), "{text}");
+
+        // A library without the receiver's cell fails
+        let other = crate::write::design_rules::SlewLimits::parse(&[("other.lib".into(), "library (other) {\n  time_unit : \"1ps\";\n  default_max_transition : 320;\n}\n".into())]).unwrap();
+        assert!(design_rules(&case, &results, &other).is_err());
+    }
 }
