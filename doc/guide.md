@@ -245,6 +245,10 @@ The solver's integration time and the wall time of each ngspice run were taken i
 
 The file `CASE.CORNER.sta.tcl` holds the stage's settings followed by the script `sta/stage.tcl`, which reads the Liberty files of the case's flavours, the Verilog and the SPEF, sets the input slew and the 5.76 fF output loads, and reports the net's capacitance, `sta::find_elmore` to every receiver, and every path with OpenSTA's delay calculators `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`. It then reads the SDF and the slews and reports every path again. Run it from the project's root with `sta -no_init -no_splash -exit FILE`. `zephrc run` runs it, fails on any line of OpenSTA that starts with `Warning` or `Error`, and adds OpenSTA's delays to the report beside its own.
 
+### Slew limits
+
+A slew that the wire stretches past the Liberty's tables is a design rule that you should check before you trust OpenSTA's timing of the receivers' own arcs. OpenSTA extrapolates those arcs outside their tables and flags the pin only under `report_check_types -max_slew`. The Design rules section of every stage report therefore holds each input slew, the driver's and every receiver's for both input edges, to the `max_transition` of that pin in the corner's Liberty, or to the library's `default_max_transition` where the pin has none. zephrc's libraries give the largest slew of their tables, 320 ps, as the default. Each pin past its limit is listed with its slew, the limit and the excess, and when none is past, one line names the closest. A library that gives neither limit fails the run. In `zephrc run` on each case of `tests/cases/stages/` at `tt_25c` with the CI sample's models on commit 40d8c4e, 18 of the 25 cases had at least one receiver past 320 ps, up to 20,942 ps at `r2` of `l_rise_rising` for a falling input.
+
 ### Reading the values back
 
 `zephrc verify sta` solves every stage case at `tt_25c`, `ss_100c` and `ff_0c` (those that set their own temperatures at `tt_25c` only), writes its files and runs OpenSTA on them. Any warning or error while OpenSTA reads a SPEF or SDF file fails the command and is printed with the step it came in. With the SDF and slews read, every delay and slew that OpenSTA reports at the driver output and at each receiver, for both input edges, is held to the solver's figure within the `[stages]` bound. The stage `corner_r` must have rise and fall delays more than twice that bound apart at every point, so that swapped edges cannot pass. OpenSTA's `sta::find_elmore` to each receiver is held within 1 % of a hand calculation over the case's distributed wire, which integrates r (c (L - s) + P) over the wire from the driver to the receiver, where P is the pin capacitance (from the Liberty, rise or fall) of every receiver beyond s. A SPEF resistance unit off by 1000 therefore fails, as does a wrong SDF timescale. `dmp_ceff_elmore` is not held to Elmore, because it passes the driver waveform through one pole (review finding 14). The command prints the larger of its worst readback ratio and its worst Elmore difference over 1 % as `sta`, which a spec row holds to at most 1.
@@ -273,7 +277,7 @@ Sakurai's Delay_opt leaves out the repeater's own output capacitance and its inp
 
 The line is a chain of stages. Stage k is repeater k driving its segment, loaded at the segment's end by the next repeater's own stage model, whose output in turn drives the next segment's ladder and the input capacitance after it. The last stage ends on the far-end receiver with its output on 5.76 fF. The first stage is driven by the case's ramp, and each later one by the waveform that the stage before it solved at its input, from 10 ps before it leaves its rail by 0.5 % of VDD. A stage is integrated until its next input has settled within 0.2 % of VDD of its rail, because the waveform that is handed on holds its last sample, and the run's stop time is doubled up to eight times until it has. A handed-on waveform is a source whose only breakpoints are its ends, so that its samples do not each restart the integration with backward-Euler steps.
 
-The report gives every stage's repeater temperature, delay and slew, the whole-line delay from the input's 50 % crossing to the far-end receiver's, the TCR, the extrapolated temperatures and Sakurai's figures beside the solver's delays.
+The report gives every stage's repeater temperature, delay and slew, the whole-line delay from the input's 50 % crossing to the far-end receiver's, the TCR, the extrapolated temperatures and Sakurai's figures beside the solver's delays. Its Design rules section holds every repeater input and the far-end receiver's input, for both edges, to the Liberty's `max_transition` as the stage report does (see Slew limits), so `zephrc run` on a line needs the corner's Liberty of the repeater's and the receiver's flavours (`zephrc liberty`).
 
 ### The ngspice reference
 

@@ -1,4 +1,4 @@
-Written by `zephrc --build /tmp/single2/build verify arcs --cells NAND2xp5,AOI21xp5,MAJIxp5 --flavours R,L,SL -j 4 --report reports/arcs_single_node_tt_25c.md` on commit 5e61709-dirty. Each arc's model was solved at input slews [5.0, 20.0, 80.0, 240.0] ps and loads [0.72, 2.88, 11.52, 46.08] fF and compared with an ngspice transient of the kit netlist at tt_25c.
+Written by `zephrc --build /tmp/single2/build verify arcs --cells NAND2xp5,AOI21xp5,MAJIxp5 --flavours R,L,SL -j 4 --report reports/arcs_single_node_tt_25c.md` on commit 5e61709-dirty. Each arc's model was solved at input slews of 5, 20, 80, 240 ps and loads of 0.72, 2.88, 11.52, 46.08 fF and compared with an ngspice transient of the kit netlist at tt_25c. This line was rewritten later in the current form of the slew and load lists, and the table below is from the run on commit 5e61709-dirty.
 
 | cell | pin | side state | output | internal node | worst at slew (ps) / load (fF) | delay error (ps) | slew error (ps) | delay errors over all points (ps) | share of bound |
 |---|---|---|---|---|---|---|---|---|---|
