@@ -111,7 +111,7 @@ The case's name is its file name without `.toml`. It must start with a lowercase
 | `title` | one line that describes the case |
 | `tcr_per_k` | temperature coefficient of the wire's resistance (1/K), from 0 to 0.01; it has no default |
 | `[driver] cell`, `flavour` | one of zephrc's cells (INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5) and R, L or SL |
-| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none) that names each pin at most once; the state must be one that the cell's arcs characterise |
+| `pin`, `side` | the switching input and the other inputs as a Liberty `when` expression (`"A2 & !B"`, empty for none) that names each pin at most once and never the switching pin; the state must be one that the cell's arcs characterise |
 | `copies` | copies of the cell in parallel, inputs and outputs joined, 1 to 16 (default 1) |
 | `input_edge`, `input_slew_ps` | `rise` or `fall`, and the 10 to 90 % slew of a straight input ramp that starts at 10 ps |
 | `[wire] layer` | a layer of the platform's `setRC.tcl`, M2 to M7; M1 is refused, because the file gives it a placeholder capacitance of 1e-10 fF/um |
@@ -127,7 +127,7 @@ A profile splits the wire into three regions of equal length. A `uniform` profil
 
 The driver takes the temperature of the first region, and each receiver that of the region at its position. A position exactly on a region boundary belongs to the region beyond it. The wire is cut at every section end, at both region boundaries and at every receiver, and each piece takes its region's temperature, so no piece straddles a boundary. The setRC.tcl values are taken as those at 25 C, and a piece's resistance at temperature T is R25 (1 + TCR (T - 25)). Capacitance does not change with temperature.
 
-The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it (`build/models/CORNER/`). A temperature beyond the coolest or hottest characterised corner is an error. Before it solves, `zephrc run` lists every model file that the case needs and that is not built, with the corners at which the CI variant holds each cell and the commands that build the missing ones. The CI variant holds BUFx4f_R at `tt_25c` only, and XOR2xp5 and MAJIxp5 at no corner.
+The driver and receiver models at a temperature are interpolated linearly between the two characterised corners of the same process and supply around it (`build/models/CORNER/`). A temperature beyond the coolest or hottest characterised corner is an error. Before it solves, `zephrc run` lists every model file that the case needs and that is not built, with the corners at which the CI variant holds each cell and the commands that build the missing ones. `zephrc verify stages` does the same for every case of its folder before it solves any. The CI variant holds BUFx4f_R at `tt_25c` only, and XOR2xp5 and MAJIxp5 at no corner.
 
 ## Receivers
 
