@@ -668,7 +668,7 @@ pub(crate) mod tests {
         }
 
         // A missing variants file fails too
-        let error = check_models(&[stage.clone()], &corner, &models, &build, &build.join("none.toml"), &corners).unwrap_err().to_string();
+        let error = check_models(std::slice::from_ref(&stage), &corner, &models, &build, &build.join("none.toml"), &corners).unwrap_err().to_string();
         println!("{error}");
         assert!(error.contains("none.toml is missing"), "{error}");
 
