@@ -247,7 +247,7 @@ The file `CASE.CORNER.sta.tcl` holds the stage's settings followed by the script
 
 ### Slew limits
 
-A slew that the wire stretches past the Liberty's tables is a design rule that you should check before you trust OpenSTA's timing of the receivers' own arcs. OpenSTA extrapolates those arcs outside their tables and flags the pin only under `report_check_types -max_slew`. The Design rules section of every stage report therefore holds each input slew, the driver's and every receiver's for both input edges, to the `max_transition` of that pin in the corner's Liberty, or to the library's `default_max_transition` where the pin has none. zephrc's libraries give the largest slew of their tables, 320 ps, as the default. Each pin past its limit is listed with its slew, the limit and the excess, and when none is past, one line names the closest. A library that gives neither limit fails the run. In `zephrc run` on each case of `tests/cases/stages/` at `tt_25c` with the CI sample's models on commit 40d8c4e, 18 of the 25 cases had at least one receiver past 320 ps, up to 20,942 ps at `r2` of `l_rise_rising` for a falling input.
+When the wire stretches a receiver's input slew past the Liberty's tables, OpenSTA times the receiver's own arcs outside those tables and flags the pin only under `report_check_types -max_slew`, so check this design rule before you trust that timing. The Design rules section of every stage report therefore holds each input slew, the driver's and every receiver's for both input edges, to the `max_transition` of that pin in the corner's Liberty, or to the library's `default_max_transition` where the pin has none. zephrc's libraries give the largest slew of their tables, 320 ps, as the default. Each pin past its limit is listed with its slew, the limit and the excess, and when none is past, one line names the closest. A library that gives neither limit fails the run. In `zephrc run` on each case of `tests/cases/stages/` at `tt_25c` with the CI sample's models on commit 40d8c4e, 18 of the 25 cases had at least one receiver past 320 ps, up to 20,942 ps at `r2` of `l_rise_rising` for a falling input.
 
 ### Reading the values back
 
