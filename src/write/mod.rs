@@ -1,6 +1,7 @@
 //! Output writers
 
 pub mod case_folder;
+pub mod design_rules;
 pub mod kit_error;
 pub mod liberty;
 pub mod library_report;
