@@ -54,7 +54,7 @@ First review
      - Segment boundaries cannot always fall on region boundaries (k_opt is 271 for 10 mm of M4).
      - medium
      - A straddling segment's sections are split exactly at the region boundary.
-     - ``wire::profile::tests::segments_of_a_long_line_split_at_region_boundaries`` (271 segments over 10 mm); the repeated lines themselves stand as ``unbuilt:repeated_lines``
+     - ``wire::profile::tests::segments_of_a_long_line_split_at_region_boundaries`` and ``analysis::line::tests::straddling_segments_split_at_region_boundaries`` (271 segments over 10 mm), ``wire::profile::tests::study_line_of_ten_millimetres_straddles_at_segments_87_and_173`` (the thermal study's 259 segments), and the ``lines`` spec row
    * - 9
      - Currents stated in uA while fF, V and ps give mA, so tables would be off by 1000.
      - low
@@ -89,7 +89,7 @@ These cases were found by reading the plan. Cases 10 and 11 were checked with on
      - SDF, slew and SPEF values that read cleanly but are wrong. A SPEF written in kOhm under ``*R_UNIT 1 OHM`` or an SDF with rise and fall swapped passes a capacitance check and a clean read.
      - high
      - On one stage with clearly unequal edges, annotated delays and slews and the SPEF-based wire delay are read back from OpenSTA and held to the solver's figures and a hand-calculated Elmore delay.
-     - ``unbuilt:sdf``, ``unbuilt:spef``, ``unbuilt:sta_read``
+     - The ``sta`` spec row (``zephrc verify sta``) on every stage case at ``tt_25c``, ``ss_100c`` and ``ff_0c``, and the ``spef_scale`` fault failing ``spec:spef``
    * - 13
      - The kit median held to the 25 % bar of plain netlists, although the kit's ``.sp`` netlists that zephrc characterises carry Calibre parasitics, for which the bar is 10 %.
      - high
