@@ -54,7 +54,7 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc compare-libraries REFERENCE OTHER` | two Liberty files, such as the kit's own (unpacked) and one of zephrc's | the worst difference of each cell that both hold, as a share of the arc bound, and the cells that only one holds |
 | `zephrc verify rc [--cases DIR] [--report FILE] [-j N]` | RC case files in `tests/cases/rc/`, `signoff/gates.toml` | figures on standard output, `report.md`, one PNG per run and the ngspice runs in `build/verify/rc/` (in `$SIGNOFF_DIR/rc` under signoff) |
 | `zephrc run CASE [--corner C]` | a stage case, the models of C's process and supply at every corner, `setRC.tcl`, the Liberty of C, `variants.toml` where a model is missing | `build/cases/NAME/NAME.C.report.md` and the same text on standard output, with the stage's Verilog, SPEF, SDF, slews and OpenSTA script beside it; C is `tt_25c` unless given, and only a case whose profile is `corner` takes another |
-| `zephrc run LINE [--corner C]` | a line case (one with a `[repeater]` table), the models and `setRC.tcl` as above | `build/cases/NAME/NAME.C.report.md` and the same text on standard output: Sakurai's sizing, each stage's delay and slew, and the whole line's delay for both input edges |
+| `zephrc run LINE [--corner C]` | a line case (one with a `[repeater]` table), the models and `setRC.tcl` as above, the repeater's `tt_25c` model, from which every line is sized, and the Liberty of C for its slew limits | `build/cases/NAME/NAME.C.report.md` and the same text on standard output: the bus and Sakurai's `tt_25c` sizing, each stage's delay and slew, the whole line's delay for both input edges, and the inputs past their slew limit |
 | `zephrc verify lines [--cases DIR] [--report FILE] [-j N]` | line cases in `tests/cases/lines/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of each line's error (and of delay against length where the cases hold several lengths) and the ngspice runs in `$SIGNOFF_DIR/lines`; run it through signoff, as `signoff sim signoff/zephrc.toml lines --corner tt_25c` |
 | `zephrc verify sta [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | stage cases, the models and the Liberty of each corner | figures on standard output, `report.md` and each case's files in `build/verify/sta/` (in `$SIGNOFF_DIR/sta` under signoff); the corners are `tt_25c`, `ss_100c` and `ff_0c` unless given |
 | `zephrc verify spef [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | the same | the same, in `build/verify/spef/` |
