@@ -271,7 +271,7 @@ The line is sized by Sakurai's closed forms (Interconnection from Design Perspec
 
 A bus is placed once, so R0 and C0 come from the repeater's typical models at 25 C (`tt_25c`) whatever corner or profile the line is timed at, and every corner report of one case describes the same bus. Sakurai's figures are therefore `tt_25c` figures, and the delay over Delay_opt is given at `tt_25c` only. R0 is the resistance whose step response into a lumped capacitor reaches VDD/2 in the time that the cell's current table takes, (1 / ln 2) times the integral of dV / |I(Vin, V)| from the rail to VDD/2 with the input held at the level that drives that edge, averaged over the rising and the falling output because a line of inverters drives both. For a cell with an internal node (BUFx4f), the node is settled where its own current vanishes at each output voltage. The integral runs over 400 Simpson intervals of the interpolated table, and a test holds it to the closed form on a table that is linear between three points. C0 is the mean of the input pin's rise and fall capacitance. For INVx3_R at `tt_25c` this gives R0 = 1.80 kOhm and C0 = 1.74 fF, so 1 mm of M4 takes 26 repeaters of 3 INVx3 (h_opt 3.11, k_opt 25.87) and Delay_opt is 264.1 ps (the thermal study's run on commit c51387e, `reports/line_study.md`). The line is sized once for all profiles, so a uniform, a rising and a falling line of one length are the same bus.
 
-Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, and the solved delays of INVx3 lines were 1.64 to 1.81 times Delay_opt on the three CI lines (`reports/lines.md`) and 1.70 to 2.04 times on the thermal study's lines (`reports/line_study.md`). It is printed beside the solver's and ngspice's delays and gates nothing.
+Sakurai's Delay_opt leaves out the repeater's own output capacitance and its input slew, and the solved delays of INVx3 lines were 1.64 to 1.81 times Delay_opt on the four CI lines at `tt_25c` (`reports/lines.md`, from the CI run of 6ddb4b2) and 1.70 to 2.04 times on the thermal study's lines (`reports/line_study.md`). It is printed beside the solver's and ngspice's delays and gates nothing.
 
 ### Solving a line
 
@@ -287,7 +287,7 @@ Lines of BUFx4f repeaters are solved like any other, but their ngspice reference
 
 ### Cases
 
-The fixed list in `tests/cases/lines/` holds four 1 mm lines of M4 at a TCR of 0.0039 per K. Three of them meet each flavour and each profile once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores (the lines bench run with the release build of commit b1b7f8b), and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound. The fourth line of the list is now `corner_r`, 1 mm of M4 with INVx3_R repeaters at the corner's own temperature into an INVx3_R, with a 23.7 ps input, because a line timed away from `tt_25c` needs a check of its own. It is the same bus of 26 repeaters of 3 INVx3_R at every corner. Run alone through `signoff sim` with 8 workers on the tree that added it (the lines bench of `tt_25c`, `ss_100c` and `ff_0c` in turn), its deck took 37.3, 29.9 and 21.6 s, and it agreed within 0.019, 0.013 and 0.006 of the bound.
+The fixed list in `tests/cases/lines/` holds four 1 mm lines of M4 at a TCR of 0.0039 per K. Three of them meet each flavour and each profile once: `r_uniform` (INVx3_R at 62.5 C into an INVx3_R), `l_rising` (INVx3_L from 25 to 150 C into AOI21xp5_L pin B with A1 and A2 low) and `sl_falling` (INVx3_SL from 150 to 25 C into NAND2xp5_SL pin A with B high), with input slews of 23.7, 17.9 and 41.5 ps. The CI sample holds their cells at every TT corner. Each deck ran for 62 to 96 s on one core when the bench ran alone on 2 cores (the lines bench run with the release build of commit b1b7f8b), and for 47 to 132 s in the timed CI run below, beside the other benches, where the bench took 174 s of its 3 minutes. A fourth line, `r_falling`, was dropped from the list for that reason after it had passed at 0.011 of the bound. The fourth line of the list is now `corner_r`, 1 mm of M4 with INVx3_R repeaters at the corner's own temperature into an INVx3_R, with a 23.7 ps input, because a line timed away from `tt_25c` needs a check of its own. It is the same bus of 26 repeaters of 3 INVx3_R at every corner. Run alone through `signoff sim` with 8 workers on the tree that added it (the lines bench of `tt_25c`, `ss_100c` and `ff_0c` in turn), its deck took 37.3, 29.9 and 21.6 s, and it agreed within 0.019, 0.013 and 0.006 of the bound. In the timed `.ci/run` on a clean clone of commit 6ddb4b2 under `taskset -c 0,1` (`reports/lines.md`), the four decks of `tt_25c` took 34.8 to 65.6 s, 207.5 s in all, and the `corner_r` decks of `ss_100c` and `ff_0c` 34.2 and 36.2 s, with the same errors.
 
 Each whole-line delay error is divided by the `[lines]` bound of `signoff/gates.toml`, 10 % of ngspice's delay, and the worst is printed as `lines`. The spec row of that name holds it to at most 1 at `tt_25c`, `ss_100c` and `ff_0c`. The cases whose profile sets every temperature run at `tt_25c` only, and `corner_r` runs at all three. The report also gives, for each line, the largest difference between the solver's and ngspice's arrival at any repeater input, and draws each line's error as `lines_CORNER.png` in the run folder.
 
