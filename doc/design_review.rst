@@ -169,7 +169,7 @@ These cases were found by reading the CI sample and its budget, the path referen
      - A sample whose L and SL libraries hold only INVx3 and BUFx4f cannot be mapped. ABC stops with "Library with only 2 cell classes cannot be used", which breaks the requirement that Yosys maps a small design with any library written.
      - low
      - Every library written in CI holds at least three cell functions, and Yosys maps with each of them.
-     - Every library that the ci variant writes holds INVx3, NAND2xp5 and AOI21xp5 (``characterise::variant::tests::every_ci_library_holds_three_functions``). The Yosys mapping itself stands as ``unbuilt:yosys``.
+     - Every library that the ci variant writes holds INVx3, NAND2xp5 and AOI21xp5 (``catalogue::variant::tests::every_ci_library_holds_three_functions``). The Yosys mapping itself stands as ``unbuilt:yosys``.
 
 Review of the bus sizing, the single-temperature study and characterisation across machines
 -------------------------------------------------------------------------------------------

@@ -3,10 +3,11 @@
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
-use zephrc::catalogue::{cells, corner};
-use zephrc::characterise::{self, Options, Request, variant};
+use zephrc::catalogue::{cells, corner, grid, variant};
+use zephrc::characterise::{self, Options, Request};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
+use zephrc::model::model_path;
 use zephrc::verify::rc;
 use zephrc::write::{kit_error, liberty};
 
@@ -444,11 +445,11 @@ fn claim_folder(folder: &std::path::Path, case: &std::path::Path, kind: zephrc::
 }
 
 /// signoff's corner and the options of a bench that runs a folder of cases against its netlist
-fn case_bench(paths: (&std::path::Path, &std::path::Path), name: &str, cases: &std::path::Path, bench: &Bench) -> Result<(zephrc::verify::stages::Signoff, zephrc::verify::stages::CaseBenchOptions)> {
+fn case_bench(paths: (&std::path::Path, &std::path::Path), name: &str, cases: &std::path::Path, bench: &Bench) -> Result<(zephrc::verify::bench::Signoff, zephrc::verify::bench::CaseBenchOptions)> {
     let (build, limits) = paths;
-    let signoff = zephrc::verify::stages::Signoff::from_env()?;
+    let signoff = zephrc::verify::bench::Signoff::from_env()?;
     let output = bench.folder(name, build.join("verify").join(name).join(&signoff.corner));
-    let options = zephrc::verify::stages::CaseBenchOptions {
+    let options = zephrc::verify::bench::CaseBenchOptions {
         cases: cases.to_path_buf(),
         gates: bench.gates.clone(),
         limits: limits.to_path_buf(),
@@ -584,7 +585,7 @@ fn run(cli: Cli) -> Result<()> {
             for (corner, requests) in &plan {
                 for request in requests {
                     let cell = request.cell();
-                    let model = CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?;
+                    let model = CellModel::read(&model_path(&cli.build, &corner.name, &cell))?;
                     if model.corner != corner.name {
                         anyhow::bail!("model of {cell} is for corner {}, not {}", model.corner, corner.name);
                     }
@@ -678,7 +679,7 @@ fn run(cli: Cli) -> Result<()> {
             let mut models = Vec::new();
             for request in selection.requests()? {
                 let cell = request.cell();
-                models.push((request.flavour, CellModel::read(&characterise::model_path(&cli.build, &corner.name, &cell))?));
+                models.push((request.flavour, CellModel::read(&model_path(&cli.build, &corner.name, &cell))?));
             }
             let options = Options::new(&cli.build, workers(jobs));
             let comparisons = characterise::measure::compare_arcs(&kit, &corner, &models, &slews, &loads, &options)?;
@@ -716,12 +717,12 @@ fn run(cli: Cli) -> Result<()> {
                 let cell = request.cell();
                 let mut models = Vec::new();
                 for known in &corners {
-                    models.push(CellModel::read(&characterise::model_path(&cli.build, &known.name, &cell))?);
+                    models.push(CellModel::read(&model_path(&cli.build, &known.name, &cell))?);
                 }
                 let set = TemperatureSet::new(models)?;
                 for &temperature in &at {
                     let direct_corner = base.at_temperature(temperature)?;
-                    let direct = CellModel::read(&characterise::model_path(&cli.build, &direct_corner.name, &cell))?;
+                    let direct = CellModel::read(&model_path(&cli.build, &direct_corner.name, &cell))?;
                     anyhow::ensure!(direct.temperature == temperature, "{cell} at {} holds {} C", direct_corner.name, direct.temperature);
                     tasks.push((set.clone(), direct));
                 }
@@ -733,8 +734,8 @@ fn run(cli: Cli) -> Result<()> {
                 "{} Each model was interpolated linearly in temperature between the characterised corners {} and compared with the model characterised directly at that temperature, over the Liberty grid of {} input slews and {} loads, every arc and edge, delays and slews, as a share of the [stages] bound ({} % or {} ps).",
                 provenance(&command),
                 corners.iter().map(|known| known.name.as_str()).collect::<Vec<_>>().join(", "),
-                liberty::SLEWS.len(),
-                liberty::LOADS.len(),
+                grid::liberty::SLEWS.len(),
+                grid::liberty::LOADS.len(),
                 delay.percent,
                 delay.floor_ps
             );
@@ -912,7 +913,7 @@ mod tests {
         };
         assert_eq!((slews, loads), (vec![20.0], vec![2.88, 11.52]));
         let Command::Verify { what: Verify::Arcs { slews, loads, .. } } = parse(&["verify", "arcs"]).unwrap().command else { panic!("not verify arcs") };
-        assert_eq!((slews.as_slice(), loads.as_slice()), (&characterise::measure::SLEWS[..], &characterise::measure::LOADS[..]));
+        assert_eq!((slews.as_slice(), loads.as_slice()), (&grid::comparison::SLEWS[..], &grid::comparison::LOADS[..]));
     }
 
     /// Help text of one subcommand, such as ["verify", "arcs"]

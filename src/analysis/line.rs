@@ -652,7 +652,7 @@ mod tests {
         let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner { name: name.into(), process: process.into(), vdd, temp, unlike_kit: None };
         let corners = vec![corner("tt_25c", "tt", 0.7, 25.0), corner("ss_100c", "ss", 0.63, 100.0), corner("ff_0c", "ff", 0.77, 0.0)];
         for (corner, strength) in corners.iter().zip([1.0, 0.45, 1.7]) {
-            let path = crate::characterise::model_path(folder, &corner.name, "INVx3_ASAP7_75t_R");
+            let path = crate::model::model_path(folder, &corner.name, "INVx3_ASAP7_75t_R");
             std::fs::create_dir_all(path.parent().unwrap()).unwrap();
             conductance_inverter(corner, strength).write(&path).unwrap();
         }

@@ -9,11 +9,11 @@ use std::time::Instant;
 use crate::case::stage::{CellPin, Edge, INPUT_START_PS, PROFILE_CORNER, ProfileSpec, RECEIVER_LOAD_FF, StageCase};
 use crate::catalogue::corner::Corner;
 use crate::catalogue::logic::Expr;
-use crate::characterise::model_path;
-use crate::characterise::variant::Variant;
+use crate::catalogue::variant::Variant;
 use crate::kit::Flavour;
 use crate::kit::rc::LayerRc;
 use crate::model::driver::{CellModel, NodeTables, Stage, StageTables};
+use crate::model::model_path;
 use crate::solver::{self, Circuit, NodeId, NodeStageModel, Settings, StageModel, Waveform};
 use crate::wire::profile::{self, Profile};
 
@@ -739,7 +739,7 @@ mod tests {
         let files: Vec<(&str, &str)> = missing.iter().map(|(placement, corner, _)| (placement.cell.as_str(), corner.as_str())).collect();
         assert_eq!(files, [("INVx3_ASAP7_75t_R", "tt_75c"), ("INVx3_ASAP7_75t_L", "tt_150c")]);
 
-        let ci = crate::characterise::variant::parse_variant("[ci]\ntt_25c = [\"INVx3\"]\ntt_150c = [\"INVx3_R\"]\n", "ci", &corners).unwrap();
+        let ci = crate::catalogue::variant::parse_variant("[ci]\ntt_25c = [\"INVx3\"]\ntt_150c = [\"INVx3_R\"]\n", "ci", &corners).unwrap();
         let text = missing_models(Path::new("build"), &missing, &ci, "the case needs");
         println!("{text}");
         let file = format!("{} (for INVx3_ASAP7_75t_R at 50 C)", model_path(&folder, "tt_75c", "INVx3_ASAP7_75t_R").display());

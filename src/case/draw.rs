@@ -5,7 +5,7 @@ use std::fmt::Write as _;
 
 use super::stage::StageCase;
 use crate::catalogue::cells;
-use crate::write::liberty;
+use crate::catalogue::grid::{comparison, liberty};
 
 /// Seed of the committed cases in tests/cases/stages
 pub const SEED: u64 = 20_261_220;
@@ -72,7 +72,7 @@ fn temperature(draw: &mut Draw, low: f64, high: f64) -> f64 {
 fn slew(draw: &mut Draw) -> f64 {
     loop {
         let value = round(draw.log_between(6.0, 300.0), 0.1);
-        if !liberty::SLEWS.contains(&value) && !crate::characterise::measure::SLEWS.contains(&value) {
+        if !liberty::SLEWS.contains(&value) && !comparison::SLEWS.contains(&value) {
             return value;
         }
     }

@@ -4,6 +4,7 @@ pub mod rc;
 pub mod draw;
 pub mod line;
 pub mod stage;
+pub mod verilog_names;
 
 use anyhow::{Context, Result, ensure};
 use std::path::{Path, PathBuf};

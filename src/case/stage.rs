@@ -6,6 +6,7 @@ use std::collections::BTreeSet;
 use std::path::Path;
 
 use super::check_name;
+use super::verilog_names::check_identifier;
 use crate::catalogue::cells;
 use crate::kit::Flavour;
 use crate::model::driver::parse_when;
@@ -286,7 +287,23 @@ impl StageCase {
         }
 
         // Check that the names make a Verilog netlist
-        crate::write::stage_files::verilog(self, "").context("the case's names cannot be written as Verilog")?;
+        self.check_netlist_names()
+            .with_context(|| format!("stage {}", self.name))
+            .context("the case's names cannot be written as Verilog")?;
+        Ok(())
+    }
+
+    /// Checks the names that the stage's Verilog takes from the case. The case names the module,
+    /// and each receiver names an instance, which may not repeat a driver copy, a net or a port.
+    fn check_netlist_names(&self) -> Result<()> {
+        check_identifier("module", &self.name)?;
+        let mut taken = driver_instances(self);
+        taken.extend([INPUT, NET].map(String::from));
+        taken.extend(self.receivers.iter().map(|receiver| output_port(&receiver.name)));
+        for receiver in &self.receivers {
+            check_identifier("instance", &receiver.name)?;
+            ensure!(!taken.contains(&receiver.name), "instance name '{}' is used twice", receiver.name);
+        }
         Ok(())
     }
 
@@ -305,6 +322,23 @@ impl StageCase {
 /// Stage cases of a folder, sorted by name; an empty or missing folder is an error.
 pub fn read_folder(folder: &Path) -> Result<Vec<StageCase>> {
     super::case_paths(folder)?.iter().map(|path| StageCase::read(path)).collect()
+}
+
+/// The net of the stage's wire and the stage's input port
+pub const NET: &str = "line";
+pub const INPUT: &str = "in";
+
+/// Instance names of the driver's copies
+pub fn driver_instances(case: &StageCase) -> Vec<String> {
+    match case.driver.copies {
+        1 => vec!["driver".to_string()],
+        copies => (1..=copies).map(|copy| format!("driver_{copy}")).collect(),
+    }
+}
+
+/// Output port of a receiver
+pub fn output_port(receiver: &str) -> String {
+    format!("{receiver}_out")
 }
 
 #[cfg(test)]

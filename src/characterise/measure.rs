@@ -3,15 +3,11 @@
 use super::{DeckBase, Options, Start};
 use crate::catalogue::{corner::Corner, logic::Expr};
 use crate::kit::{Flavour, Kit};
+use crate::model::arc::{Timing, arc_timing, bound};
 use crate::model::driver::{CellModel, Stage};
 use crate::spice::{self, Job, Pool, output::measure};
-use crate::write::liberty::{Timing, arc_timing, bound};
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeMap;
-
-/// Input slews (ps) and loads (fF) of the comparison, light loads included
-pub const SLEWS: [f64; 4] = [5.0, 20.0, 80.0, 240.0];
-pub const LOADS: [f64; 4] = [0.72, 2.88, 11.52, 46.08];
 
 /// Model and ngspice at one point of one arc
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -1,10 +1,10 @@
 //! Characterisation from ngspice runs
 
 pub mod measure;
-pub mod variant;
 
 use crate::kit::{Flavour, Kit, netlist::CellNetlist};
 use crate::model::driver::{ArcModel, CellModel, InputPin, NodeTables, Stage, StageTables, parse_when};
+use crate::model::model_path;
 use crate::model::table::Table;
 use crate::spice::{self, Job, Pool};
 use crate::catalogue::{cells, corner, logic};
@@ -339,10 +339,6 @@ pub fn split_even(values: &[f64], parts: usize) -> Vec<Vec<f64>> {
         start += length;
     }
     result
-}
-
-pub fn model_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("models").join(corner).join(format!("{cell}.csm"))
 }
 
 fn input_pins(kind: &CellKind) -> Vec<String> {

@@ -1,6 +1,6 @@
 //! Corners without a library, and cells that the CI variant leaves out
 
-use crate::characterise::variant::Variant;
+use crate::catalogue::variant::Variant;
 use crate::kit::Flavour;
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeSet;
@@ -132,7 +132,7 @@ pub fn check_sample(variant: &Variant, corners: &[String], config: &str, pending
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::variant::Entry;
+    use crate::catalogue::variant::Entry;
 
     const LIMITS: &str = "[[corner]]\nname = \"hot\"\n[[corner]]\nname = \"cold\"\n";
     const CONFIG: &str = "name = \"x\"\n[[corner]]\nname = \"hot\"\nlib = [\"a.lib\"]\n";
@@ -144,7 +144,7 @@ mod tests {
         check_rows(&limits, &config, &pending).unwrap();
         println!("every lib-less corner of signoff/zephrc.limits.toml stands in signoff/pending");
         let corners = crate::catalogue::corner::read_corners(std::path::Path::new("signoff/zephrc.limits.toml")).unwrap();
-        let ci = crate::characterise::variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners).unwrap();
+        let ci = crate::catalogue::variant::read_variant(std::path::Path::new("variants.toml"), "ci", &corners).unwrap();
         let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
         check_sample(&ci, &names, &config, &pending).unwrap();
         println!("every cell and corner that the ci variant leaves out stands in signoff/pending");

@@ -5,7 +5,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::gates;
-use super::stages::{BenchFiles, CaseBenchOptions, Signoff, signoff_corner};
+use super::bench::{BenchFiles, CaseBenchOptions, Signoff, signoff_corner};
 use crate::analysis::line::{self, LineResult};
 use crate::analysis::stage::Models;
 use crate::case::line::{LineCase, read_folder};
@@ -620,7 +620,7 @@ mod project {
     use super::*;
     use crate::analysis::line::{placements, sizing_corner, sizing_placement};
     use crate::catalogue::corner::{Corner, read_corners};
-    use crate::characterise::variant::read_variant;
+    use crate::catalogue::variant::read_variant;
     use std::collections::BTreeSet;
 
     /// The CI sample must hold every cell of the line cases at each corner of its process that

@@ -1,5 +1,6 @@
 //! Checks against fresh ngspice runs
 
+pub mod bench;
 pub mod compare;
 pub mod corners;
 pub mod gates;

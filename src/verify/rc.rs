@@ -7,11 +7,11 @@ use std::time::Instant;
 
 use super::compare::{Difference, Trace, bound_ratio, common_grid, interpolate, worst_difference};
 use super::gates;
+use crate::analysis::ladder;
 use crate::analysis::sakurai::{self, LinearFit};
 use crate::case::rc::{RcCase, Run, read_folder};
 use crate::solver::{Settings, crossing, transient};
 use crate::spice::{Job, Pool, ladder::rc_deck, output::measure, read_raw};
-use crate::wire::ladder;
 use crate::write::plot;
 
 pub struct RcOptions {

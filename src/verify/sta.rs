@@ -5,7 +5,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::gates;
-use super::stages::Bound;
+use super::bench::Bound;
 use crate::analysis::stage::{self, Models, StageResult};
 use crate::case::stage::{StageCase, read_folder};
 use crate::catalogue::corner::{Corner, read_corners};

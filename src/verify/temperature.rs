@@ -1,7 +1,8 @@
 //! Interpolation in temperature against direct characterisation
 
 use crate::model::driver::{CellModel, TemperatureSet};
-use crate::write::liberty::{LOADS, SLEWS, pin_values};
+use crate::catalogue::grid::liberty::{LOADS, SLEWS};
+use crate::write::liberty::pin_values;
 use anyhow::{Context, Result, ensure};
 
 /// The stage bound: a percentage of the reference or a floor in ps, whichever is larger
@@ -167,7 +168,7 @@ pub fn worst_difference(differences: &[Difference]) -> Result<&Difference> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::write::liberty::arc_timing;
+    use crate::model::arc::arc_timing;
 
     fn point(direct: f64, interpolated: f64) -> Point<'static> {
         Point { pin: "A", quantity: "delay", output_rises: true, index: 0, direct, interpolated }

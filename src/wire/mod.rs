@@ -1,4 +1,3 @@
 //! Wires
 
-pub mod ladder;
 pub mod profile;

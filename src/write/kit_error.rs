@@ -1,7 +1,7 @@
 //! Error against the kit's tables, from signoff's report
 
-use super::liberty::bound;
 use super::plot;
+use crate::model::arc::bound;
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;

@@ -7,29 +7,12 @@ use super::sdf::{self, Edges, Interconnect, IoPath, SdfCell, SdfFile};
 use super::spef::{self, SpefHeader, SpefNet, SpefPin};
 use super::verilog::{self, Connection, Instance, Module};
 use crate::analysis::stage::StageResult;
-use crate::case::stage::{CellPin, RECEIVER_LOAD_FF, StageCase};
+use crate::case::stage::{CellPin, INPUT, NET, RECEIVER_LOAD_FF, StageCase, driver_instances, output_port};
 use crate::catalogue::cells;
 use crate::catalogue::corner::Corner;
 
 /// OpenSTA's script, written below each case's settings
 pub const STA_SCRIPT: &str = include_str!("../../sta/stage.tcl");
-
-/// The net of the stage's wire and the stage's input port
-pub const NET: &str = "line";
-pub const INPUT: &str = "in";
-
-/// Instance names of the driver's copies
-pub fn driver_instances(case: &StageCase) -> Vec<String> {
-    match case.driver.copies {
-        1 => vec!["driver".to_string()],
-        copies => (1..=copies).map(|copy| format!("driver_{copy}")).collect(),
-    }
-}
-
-/// Output port of a receiver
-pub fn output_port(receiver: &str) -> String {
-    format!("{receiver}_out")
-}
 
 /// A stage solved for both input edges, the result whose driver output rises first
 pub struct BothEdges<'a> {

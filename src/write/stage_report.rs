@@ -92,7 +92,7 @@ pub fn report(case: &StageCase, results: &[StageResult; 2], header: &str) -> Str
 /// The row of a path at the driver's output, that of whichever copy the path passes
 pub fn driver_row<'a>(path: &'a crate::opensta::TimedPath, case: &StageCase) -> anyhow::Result<&'a crate::opensta::Row> {
     let output = crate::catalogue::cells::find(&case.driver.cell)?.output;
-    let pins: Vec<String> = crate::write::stage_files::driver_instances(case).iter().map(|copy| format!("{copy}/{output}")).collect();
+    let pins: Vec<String> = crate::case::stage::driver_instances(case).iter().map(|copy| format!("{copy}/{output}")).collect();
     match path.rows.iter().find(|row| pins.contains(&row.pin)) {
         Some(row) => Ok(row),
         None => anyhow::bail!("OpenSTA's {} path to {} passes no driver output", path.tag, path.receiver),

@@ -73,15 +73,16 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 
 | path | contents |
 |---|---|
+| `src/catalogue/` | the specification's cells and their logic functions, the corners, the build variants, the Liberty grid and the arc comparison's points |
 | `src/kit/` | kit paths, runtime netlist copies, LEF areas, the `setRC.tcl` reader |
 | `src/spice/` | deck templates, the worker pool, ngspice output parsing, the stage and line reference decks |
-| `src/characterise/` | cells, corners, logic functions, DC and AC characterisation, input capacitance |
-| `src/model/` | tables and interpolation, Liberty syntax, the cell model files |
+| `src/characterise/` | DC and AC characterisation, input capacitance |
+| `src/model/` | tables and interpolation, Liberty syntax, the cell model files and their paths, one arc's timing on the solver |
 | `src/solver/` | the transient solver |
 | `src/case/` | case files |
-| `src/wire/` | RC ladders and coupling for the solver, thermal profiles |
-| `src/analysis/` | stages and repeated lines on the solver, Sakurai's closed forms and sizing |
-| `src/verify/` | comparisons with fresh ngspice runs and with OpenSTA's readings, and the corner rows of the pending list |
+| `src/wire/` | thermal profiles |
+| `src/analysis/` | RC ladders and coupling, stages and repeated lines on the solver, Sakurai's closed forms and sizing |
+| `src/verify/` | comparisons with fresh ngspice runs and with OpenSTA's readings, the benches' shared setup, and the corner rows of the pending list |
 | `src/write/` | the Liberty, Verilog, SPEF and SDF writers, stage reports, the kit-error report, gnuplot pictures |
 | `src/opensta.rs` | running OpenSTA on a stage's files and reading its report |
 | `sta/` | the OpenSTA script of a stage |

@@ -53,7 +53,7 @@ The corners are those of `signoff/zephrc.limits.toml`, and every number of a cor
 | INVx3, NAND2xp5, AOI21xp5 in R, L and SL | every corner | INVx3 for temperature interpolation and receivers, and three cell functions in every library, because Yosys's ABC refuses a library with fewer |
 | BUFx4f_R | `tt_25c` | a cell with an internal node, so that the node method runs in CI |
 
-XOR2xp5 and MAJIxp5 are left out of CI, because in three flavours at `tt_25c` alone they took 1,702 s of ngspice time in 318 runs with the thinned node axes (`make library` on commit 53dd03c), against 1,150 s for the whole CI sample at all eight corners. The full run covers them, and BUFx4f in L and SL and away from `tt_25c`. signoff judges each of the 18 cells at every corner, so each cell and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_FLAVOUR/CORNER/present`, with `*` for the flavour where no flavour of the kind is built there, naming the full run. The test `verify::corners::tests::project_files_agree` holds those rows to `variants.toml`, and `characterise::variant::tests::every_ci_library_holds_three_functions` holds the sample to three functions a library. signoff's `rebuilt` check compares the R library of `tt_25c` with a committed sample of the same variant, `lib/ci/zephrc_R_tt_25c.lib` or `lib/full/zephrc_R_tt_25c.lib`.
+XOR2xp5 and MAJIxp5 are left out of CI, because in three flavours at `tt_25c` alone they took 1,702 s of ngspice time in 318 runs with the thinned node axes (`make library` on commit 53dd03c), against 1,150 s for the whole CI sample at all eight corners. The full run covers them, and BUFx4f in L and SL and away from `tt_25c`. signoff judges each of the 18 cells at every corner, so each cell and corner that the CI variant leaves out stands in `signoff/pending` as `zephrc-ci:liberty:KIND_ASAP7_75t_FLAVOUR/CORNER/present`, with `*` for the flavour where no flavour of the kind is built there, naming the full run. The test `verify::corners::tests::project_files_agree` holds those rows to `variants.toml`, and `catalogue::variant::tests::every_ci_library_holds_three_functions` holds the sample to three functions a library. signoff's `rebuilt` check compares the R library of `tt_25c` with a committed sample of the same variant, `lib/ci/zephrc_R_tt_25c.lib` or `lib/full/zephrc_R_tt_25c.lib`.
 
 Two more changes came with the corners. The solver's Newton iteration halves an update that leaves a model's tables, up to 40 times in one solve, because the DC operating point of BUFx4f_SL at `ff_0c` stepped its output to -0.4 V, past the table's -0.385 V, while the libraries were written. And `zephrc kit-error` draws one picture per corner and flavour.
 
@@ -157,7 +157,7 @@ Before the triangular solves were written out in `src/solver/mna.rs`, faer 0.24 
 
 A wire is a ladder of equal sections between its source and its far-end load. A gamma section places its whole capacitance at its far node, and a pi section places half at each end. Two coupled lines must have the same length, section count and section shape, and each coupling capacitor joins matching nodes of the two lines in the way the section shape places ground capacitance. The RC case format is described in `doc/case-format.md`.
 
-`zephrc verify rc` checks the solver against ngspice on identical linear netlists, which is the specification's first gate. For every run of every case in `tests/cases/rc/`, the solver's netlist is built by `src/wire/ladder.rs`, and an ngspice deck is written from the same case file through `templates/rc_ladder.sp`, with one subcircuit instance per section. The two paths share only the case parser, so a fault in the solver's ladder cannot move its reference. ngspice runs with `reltol=1e-5` and a largest step of 1/2000 of the stop time, and writes every node to an ASCII raw file. Both waveforms of every node are then put on the merged time grid of the two runs by linear interpolation, and the largest difference, divided by the `[rc_linear]` bound of `signoff/gates.toml` (1 % of VDD), is printed as `rc_linear`. The signoff spec row of that name holds it to at most 1. Each run also leaves a PNG in `build/verify/rc/` with the far-end waveforms of both simulators and the difference at the worst node.
+`zephrc verify rc` checks the solver against ngspice on identical linear netlists, which is the specification's first gate. For every run of every case in `tests/cases/rc/`, the solver's netlist is built by `src/analysis/ladder.rs`, and an ngspice deck is written from the same case file through `templates/rc_ladder.sp`, with one subcircuit instance per section. The two paths share only the case parser, so a fault in the solver's ladder cannot move its reference. ngspice runs with `reltol=1e-5` and a largest step of 1/2000 of the stop time, and writes every node to an ASCII raw file. Both waveforms of every node are then put on the merged time grid of the two runs by linear interpolation, and the largest difference, divided by the `[rc_linear]` bound of `signoff/gates.toml` (1 % of VDD), is printed as `rc_linear`. The signoff spec row of that name holds it to at most 1. Each run also leaves a PNG in `build/verify/rc/` with the far-end waveforms of both simulators and the difference at the worst node.
 
 | case | lines | runs | worst difference |
 |---|---|---|---|
