@@ -21,6 +21,9 @@ pub fn count(number: usize, noun: &str) -> String {
 }
 
 #[cfg(test)]
+mod layers;
+
+#[cfg(test)]
 mod tests {
     #[test]
     fn counts_take_the_plural_except_for_one() {
