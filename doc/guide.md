@@ -382,7 +382,9 @@ The CI sample was timed by `.ci/run` on a clean clone of commit 6f6345c with an 
 | histograms | 1 | |
 | total | 1,215 | 60 |
 
-The `lines` bench ran its decks in 47 to 132 s each beside the other checks, against 62 to 96 s when it ran alone on 2 cores, so it held its 3 minutes with 6 s to spare when it shared the cores, and a fourth line would not fit. It does not hold them in every run. In the clean-clone run of commit 04eb004, with the same bench code and nothing else of this project's running on the machine, the bench took 218 s (decks of 61 to 156 s), 38 s over its line, and the characterisation 576 s, 36 s over its 9 minutes, on 1,129 s of ngspice time against 787 s for the same runs in the table above; that run took 1,498 s in all and passed.
+The `lines` bench ran its decks in 47 to 132 s each beside the other checks, against 62 to 96 s when it ran alone on 2 cores, so it held its 3 minutes with 6 s to spare when it shared the cores. It does not hold them in every run. In the clean-clone run of commit 04eb004, with the same bench code and nothing else of this project's running on the machine, the bench took 218 s (decks of 61 to 156 s), 38 s over its line, and the characterisation 576 s, 36 s over its 9 minutes, on 1,129 s of ngspice time against 787 s for the same runs in the table above; that run took 1,498 s in all and passed.
+
+A fourth line, `corner_r`, joined the bench later, with runs of its own at `ss_100c` and `ff_0c`. In the clean-clone run of commit 2a79e52 under `taskset -c 0,1` (1,017 s in all: release build 97 s, tests 87 s, characterisation 353 s, Liberty 60 s, temperature 19 s, signoff 400 s), the bench at `tt_25c` ran its four decks in 50.2 to 93.9 s each, 282.2 s of ngspice time on 2 workers, and took about 152 s from its first file to its log, within its 3 minutes. Its runs at `ss_100c` and `ff_0c` took about 54 and 45 s, and the whole `spec` check, which runs them with the other benches, 180 s. These times come from the run folder's file times, not from a phase line.
 
 The characterisation held its 9-minute line in this run. In the run of commit 32e5445 before it, with the same characterisation code, it missed the line by 6 s (546 s, 1,069 s of ngspice time), and in the run of commit f4e98b4 by 75 s, with the same ngspice work but for the input-capacitance ceiling (615 s, 1,203 s of ngspice time). The library checks with their two faults took 278 s of wall time against 4 minutes, 38 s over their line, because the `spec` check ran the line bench's ngspice decks on the same two cores beside them; in the run of 32e5445, before the line bench, they took 242 s. signoff as a whole took 489 s against the 29 minutes of its three lines. Of the characterisation's 1,069 s of ngspice time in the run of 32e5445, 737 s were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes, and AOI21xp5's five arcs in three flavours at eight corners hold most of them. An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work takes different times from corner to corner and from run to run on this machine (in the run of f4e98b4, 112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`, and two earlier CI runs with the same characterisation code, on commits e56135e and 3cd6a2d, characterised in 785 and 652 s), so the machine's own speed moves these lines by as much as they are missed. Each fault's copy is built afresh with `cargo build --release`, which takes most of the first pair's time.
 
