@@ -2,6 +2,7 @@
 
 pub mod arc;
 pub mod driver;
+pub mod noise;
 pub mod syntax;
 pub mod table;
 

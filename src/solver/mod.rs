@@ -1,6 +1,7 @@
 //! Transient solver
 
 mod circuit;
+pub mod glitch;
 mod measure;
 mod mna;
 mod transient;
