@@ -3,6 +3,7 @@
 use anyhow::{Result, bail, ensure};
 
 use super::measure::crossing;
+use super::waveform::Waveform;
 
 /// Symmetric triangle on a quiet rail. The height is the peak excursion from the rail, positive
 /// towards the other rail, and the width (ps) is taken at half height, so the triangle rises for
@@ -31,6 +32,11 @@ impl Triangle {
 
     pub fn end(&self) -> f64 {
         self.start + 2.0 * self.width
+    }
+
+    /// Source that draws the triangle in the solver
+    pub fn source(&self) -> Waveform {
+        Waveform::Pwl(self.points())
     }
 
     /// Corner points (ps, V) of the source that draws the triangle from time zero
