@@ -195,6 +195,17 @@ enum Verify {
         #[command(flatten)]
         bench: Bench,
     },
+    /// Receiver immunity curves played back in ngspice against signoff's netlist, as a signoff bench
+    Noise {
+        /// Build variant whose noise sample is played back
+        #[arg(long, default_value = "ci")]
+        variant: String,
+        /// Variants file
+        #[arg(long, default_value = "variants.toml")]
+        variants: PathBuf,
+        #[command(flatten)]
+        bench: Bench,
+    },
     /// Stage cases on the solver against transistor-level ngspice, as a signoff bench
     Stages {
         /// Folder of stage case files
@@ -761,6 +772,23 @@ fn run(cli: Cli) -> Result<()> {
             stages::check_complete(&summary, &cases)?;
             bench.write(&options.output, &stages::report(&summary, &bench_header(options.workers))?)?;
             print!("{}", stages::figures(&summary)?);
+            Ok(())
+        }
+        Command::Verify { what: Verify::Noise { variant, variants, bench } } => {
+            use zephrc::verify::noise;
+            let signoff = zephrc::verify::bench::Signoff::from_env()?;
+            let options = noise::NoiseOptions {
+                variant,
+                variants,
+                gates: bench.gates.clone(),
+                limits: cli.limits.clone(),
+                build: cli.build.clone(),
+                output: bench.folder("noise", cli.build.join("verify").join("noise").join(&signoff.corner)),
+                workers: workers(bench.jobs),
+            };
+            let summary = noise::verify_noise(&options, &signoff, &Kit::open(&cli.kit)?)?;
+            bench.write(&options.output, &noise::report(&summary, &bench_header(options.workers))?)?;
+            print!("{}", noise::figures(&summary)?);
             Ok(())
         }
         Command::Verify { what: Verify::Lines { cases, bench } } => {

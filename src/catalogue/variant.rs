@@ -100,6 +100,35 @@ pub fn read_variant(path: &Path, name: &str, corners: &[Corner]) -> Result<Varia
     parse_variant(&text, name, corners).with_context(|| format!("in {}", path.display()))
 }
 
+/// Sampled noise pins of `variant` at `corner` as (cell, pins), empty where it samples none.
+///
+/// Stand-in for the noise-sample reader of the characteriser's branch, which replaces it when
+/// the two branches are merged. It checks the variant against the variants file and returns the
+/// samples of ci and full as they are planned: INVx3_R A and AOI21xp5_R B at tt_25c and INVx3_R A
+/// at ss_100c and ff_0c, with every input pin of every cell in every flavour added at tt_25c by
+/// full.
+pub fn noise_sample(path: &Path, variant: &str, corner: &str, corners: &[Corner]) -> Result<Vec<(String, Vec<String>)>> {
+    read_variant(path, variant, corners)?;
+    ensure!(corners.iter().any(|known| known.name == corner), "corner {corner} is not in the limits file");
+    ensure!(["ci", "full"].contains(&variant), "the noise sample of variant '{variant}' is not known, only those of ci and full");
+    let inverter = (Flavour::R.cell_name("INVx3"), vec!["A".to_string()]);
+    let sample = match (variant, corner) {
+        ("ci", "tt_25c") => vec![inverter, (Flavour::R.cell_name("AOI21xp5"), vec!["B".to_string()])],
+        ("full", "tt_25c") => {
+            let mut every = Vec::new();
+            for kind in cells::CELLS {
+                for flavour in Flavour::ALL {
+                    every.push((flavour.cell_name(kind.base), kind.arcs.iter().map(|(pin, _)| pin.to_string()).collect()));
+                }
+            }
+            every
+        }
+        (_, "ss_100c" | "ff_0c") => vec![inverter],
+        _ => Vec::new(),
+    };
+    Ok(sample)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

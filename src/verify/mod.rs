@@ -5,6 +5,7 @@ pub mod compare;
 pub mod corners;
 pub mod gates;
 pub mod lines;
+pub mod noise;
 pub mod rc;
 pub mod sta;
 pub mod stages;
