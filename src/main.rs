@@ -858,8 +858,19 @@ mod tests {
     }
 
     #[test]
+    fn noise_bench_takes_its_variant_and_workers() {
+        let Command::Verify { what: Verify::Noise { variant, variants, bench } } = parse(&["verify", "noise"]).unwrap().command else { panic!("not verify noise") };
+        assert_eq!((variant.as_str(), variants, bench.jobs), ("ci", PathBuf::from("variants.toml"), None));
+        let Command::Verify { what: Verify::Noise { variant, bench, .. } } = parse(&["verify", "noise", "--variant", "full", "--report", "noise.md", "-j", "2"]).unwrap().command
+        else {
+            panic!("not verify noise")
+        };
+        assert_eq!((variant.as_str(), bench.report, bench.jobs), ("full", Some(PathBuf::from("noise.md")), Some(2)));
+    }
+
+    #[test]
     fn worker_count_is_at_least_one() {
-        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"], &["verify", "stages"]] {
+        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"], &["verify", "stages"], &["verify", "noise"]] {
             let mut arguments = command.to_vec();
             arguments.extend(["-j", "0"]);
             let error = parse(&arguments).err().expect("-j 0 is refused").to_string();

@@ -22,17 +22,21 @@ use crate::spice::{Job, Pool, number, run_stop};
 use crate::write::plot;
 
 /// Bisection steps inside the interval that brackets the flip
-pub const STEPS: usize = 3;
+pub const STEPS: usize = 4;
 
 /// Start of every glitch (ps)
 const GLITCH_START_PS: f64 = 20.0;
 
-/// Run time past the end of the widest glitch (ps), so that a two-stage cell's output can peak
-const SETTLE_PS: f64 = 300.0;
+/// Run time past the end of the widest glitch (ps), so that a two-stage cell's output can peak.
+/// An output that still stands away from its quiet level in the last half of it fails the run.
+const SETTLE_PS: f64 = 150.0;
 
-/// Largest time step (ps), lowered to this share of the narrowest glitch width
+/// Largest time step (ps), and the share of a glitch's width that it may not pass
 const CEILING_PS: f64 = 1.0;
-const CEILING_SHARE: f64 = 0.2;
+const CEILING_SHARE: f64 = 0.05;
+
+/// Output excursion (share of VDD) below which an extreme late in the run is only the quiet level
+const QUIET_SHARE: f64 = 0.01;
 
 /// A model height this close below VDD (V) is the immune value, because a blend of entries equal
 /// to VDD can land a rounding step below it
@@ -293,6 +297,15 @@ pub fn flips(extreme: f64, vdd: f64, output_high: bool) -> Result<bool> {
     Ok(if output_high { extreme < middle } else { extreme > middle })
 }
 
+/// Largest time step (ps) of a deck whose narrowest glitch is `width` wide: a twentieth of the
+/// width, at most 1 ps, rounded down to a power of two so that glitches of near widths share a
+/// deck. A 5 ps glitch on INVx3_R into 0.5 fF dipped its output 7 mV further with a 1 ps ceiling
+/// than with 0.1 ps among glitches of other widths, and within 0.1 mV of it with 0.25 ps.
+pub fn ceiling(width: f64) -> f64 {
+    let raw = (CEILING_SHARE * width).min(CEILING_PS);
+    2f64.powf(raw.log2().floor())
+}
+
 /// One immunity table of the sample
 #[derive(Clone, Debug)]
 pub struct Subject {
@@ -404,15 +417,27 @@ fn write_deck(subject: &Subject, points: &[Point], copies: &[Copy], bench: &Stag
     fields.insert("vdd", format!("{vdd}"));
     fields.insert("side", side.into_iter().map(|(_, _, source)| source).collect::<Vec<_>>().join("\n"));
     fields.insert("receivers", receivers.join("\n"));
-    fields.insert("stop", run_stop(GLITCH_START_PS + 2.0 * widest + SETTLE_PS));
-    fields.insert("ceiling", format!("{:.4}", CEILING_PS.min(CEILING_SHARE * narrowest)));
+    fields.insert("stop", run_stop(stop_time(widest)));
+    fields.insert("ceiling", format!("{}", ceiling(narrowest)));
     fields.insert("measures", measures.join("\n"));
     crate::spice::deck("noise_playback", &subject.label(), &fields)
 }
 
-/// The output extreme (V) of each of `count` glitches from a playback deck's log. A missing,
-/// failed or garbled measure is an error.
-pub fn read_extremes(log: &str, count: usize) -> Result<Vec<f64>> {
+/// End (ps) of a deck whose widest glitch is `width` wide, before `run_stop` moves it off the grid
+fn stop_time(width: f64) -> f64 {
+    GLITCH_START_PS + 2.0 * width + SETTLE_PS
+}
+
+/// An output extreme as ngspice measured it: its value (V) and its time (ps)
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Extreme {
+    pub volts: f64,
+    pub at: f64,
+}
+
+/// The output extreme of each of `count` glitches from a playback deck's log. A missing, failed
+/// or garbled measure is an error.
+pub fn read_extremes(log: &str, count: usize) -> Result<Vec<Extreme>> {
     let mut extremes = Vec::with_capacity(count);
     for index in 0..count {
         let name = format!("ex{index}");
@@ -423,11 +448,38 @@ pub fn read_extremes(log: &str, count: usize) -> Result<Vec<f64>> {
         if let Some(line) = failed {
             bail!("measure {name} failed: '{}'", line.trim());
         }
-        let value = measure(log, &name)?;
-        ensure!(value.is_finite(), "measure {name} is {value}");
-        extremes.push(value);
+        let volts = measure(log, &name)?;
+        ensure!(volts.is_finite(), "measure {name} is {volts}");
+
+        // read the time after "at="
+        let line = log
+            .lines()
+            .find(|line| line.split('=').next().is_some_and(|key| key.trim().eq_ignore_ascii_case(&name)))
+            .with_context(|| format!("measure {name} is not in the log"))?;
+        let at = line
+            .split_once("at=")
+            .and_then(|(_, rest)| rest.split_whitespace().next())
+            .with_context(|| format!("measure {name} has no time: '{}'", line.trim()))?;
+        let seconds: f64 = at.parse().with_context(|| format!("measure {name} has no time: '{}'", line.trim()))?;
+        ensure!(seconds.is_finite(), "measure {name} has the time {seconds}");
+        extremes.push(Extreme { volts, at: seconds * 1e12 });
     }
     Ok(extremes)
+}
+
+/// Fails where an output still stands away from its quiet level in the last half of the settling
+/// time, since the run then ended before the output had peaked
+pub fn check_settled(extreme: Extreme, widest: f64, vdd: f64, output_high: bool) -> Result<()> {
+    let quiet = if output_high { vdd } else { 0.0 };
+    let late = stop_time(widest) - 0.5 * SETTLE_PS;
+    ensure!(
+        extreme.at <= late || (extreme.volts - quiet).abs() < QUIET_SHARE * vdd,
+        "the output reached its extreme of {:.4} V at {:.1} ps, in the last {} ps of the run, so the run may have ended before it peaked",
+        extreme.volts,
+        extreme.at,
+        0.5 * SETTLE_PS
+    );
+    Ok(())
 }
 
 /// One point after playback
@@ -472,6 +524,12 @@ pub fn worst(points: &[PointPlayback]) -> Option<&PointPlayback> {
     })
 }
 
+/// The glitches of one deck, and its job name
+struct Planned {
+    name: String,
+    copies: Vec<Copy>,
+}
+
 /// A table while it is played back
 struct Playing {
     subject: Subject,
@@ -479,7 +537,7 @@ struct Playing {
     output_high: bool,
     points: Vec<Point>,
     searches: Vec<Search>,
-    planned: Vec<Copy>,
+    planned: Vec<Planned>,
     decks: usize,
     glitches: usize,
     ngspice_seconds: f64,
@@ -502,34 +560,58 @@ impl Playing {
         })
     }
 
-    /// Plans the glitches of the next round, none once every point has found its flip
+    /// Plans the glitches of the next round, one deck for each step ceiling, none once every
+    /// point has found its flip
     fn plan(&mut self) -> Result<()> {
-        self.planned.clear();
+        let mut copies = Vec::new();
         for (index, search) in self.searches.iter_mut().enumerate() {
             let point = &self.points[index];
             let heights = search.next_heights().with_context(|| format!("{} at {} ps and {} fF", self.subject.label(), point.width, point.load))?;
-            self.planned.extend(heights.into_iter().map(|height| Copy { point: index, height }));
+            copies.extend(heights.into_iter().map(|height| Copy { point: index, height }));
         }
+        let mut ceilings: Vec<f64> = copies.iter().map(|copy| ceiling(self.points[copy.point].width)).collect();
+        ceilings.sort_by(f64::total_cmp);
+        ceilings.dedup();
+        self.planned = ceilings
+            .into_iter()
+            .map(|step| Planned {
+                name: format!("{}_step{step}p", self.name),
+                copies: copies.iter().copied().filter(|copy| ceiling(self.points[copy.point].width) == step).collect(),
+            })
+            .collect();
         Ok(())
     }
 
-    /// Hands each point the results of its glitches in a finished run
-    fn collect(&mut self, done: &crate::spice::Finished, vdd: f64) -> Result<()> {
-        let deck = done.folder.join("deck.sp");
-        let extremes = read_extremes(&done.log, self.planned.len()).with_context(|| format!("in {}", deck.display()))?;
+    fn jobs(&self, bench: &StageBench) -> Result<Vec<Job>> {
+        self.planned
+            .iter()
+            .map(|planned| Ok(Job { name: planned.name.clone(), deck: playback_deck(&self.subject, &self.points, &planned.copies, bench)? }))
+            .collect()
+    }
+
+    /// Hands each point the results of its glitches in the finished runs of this round
+    fn collect(&mut self, finished: &mut BTreeMap<String, crate::spice::Finished>, vdd: f64) -> Result<()> {
         let mut trials: Vec<Vec<Trial>> = vec![Vec::new(); self.points.len()];
-        for (copy, extreme) in self.planned.iter().zip(extremes) {
-            let flip = flips(extreme, vdd, self.output_high).with_context(|| format!("glitch of {} V at point {} in {}", copy.height, copy.point, deck.display()))?;
-            trials[copy.point].push(Trial { height: copy.height, extreme, flips: flip });
+        for planned in &self.planned {
+            let done = finished.remove(&planned.name).with_context(|| format!("no run came back for {}", planned.name))?;
+            let deck = done.folder.join("deck.sp");
+            let widest = planned.copies.iter().map(|copy| self.points[copy.point].width).fold(0.0, f64::max);
+            let extremes = read_extremes(&done.log, planned.copies.len()).with_context(|| format!("in {}", deck.display()))?;
+            for (copy, extreme) in planned.copies.iter().zip(extremes) {
+                let within = || format!("glitch of {} V at point {} in {}", copy.height, copy.point, deck.display());
+                check_settled(extreme, widest, vdd, self.output_high).with_context(within)?;
+                let flip = flips(extreme.volts, vdd, self.output_high).with_context(within)?;
+                trials[copy.point].push(Trial { height: copy.height, extreme: extreme.volts, flips: flip });
+            }
+            self.decks += 1;
+            self.glitches += planned.copies.len();
+            self.ngspice_seconds += done.elapsed.as_secs_f64();
         }
         for (search, found) in self.searches.iter_mut().zip(&trials) {
             if !found.is_empty() {
                 search.record(found);
             }
         }
-        self.decks += 1;
-        self.glitches += self.planned.len();
-        self.ngspice_seconds += done.elapsed.as_secs_f64();
         Ok(())
     }
 
@@ -555,25 +637,22 @@ pub fn play(subjects: Vec<Subject>, bench: &StageBench, pool: &Pool, bound: f64)
     }
 
     for round in 0..ROUNDS {
-        // Write each table's deck of this round
+        // Write each table's decks of this round
         let mut jobs = Vec::new();
         for table in &mut tables {
             table.plan()?;
-            if !table.planned.is_empty() {
-                jobs.push(Job { name: table.name.clone(), deck: playback_deck(&table.subject, &table.points, &table.planned, bench)? });
-            }
+            jobs.extend(table.jobs(bench)?);
         }
         if jobs.is_empty() {
             break;
         }
-        let glitches: usize = tables.iter().map(|table| table.planned.len()).sum();
+        let glitches: usize = tables.iter().flat_map(|table| &table.planned).map(|planned| planned.copies.len()).sum();
         eprintln!("verify noise round {round}: {} of {glitches} glitches", crate::count(jobs.len(), "deck"));
 
         // Run them and read every glitch
         let mut finished: BTreeMap<String, crate::spice::Finished> = pool.run(&format!("round{round}"), jobs)?.into_iter().map(|done| (done.name.clone(), done)).collect();
-        for table in tables.iter_mut().filter(|table| !table.planned.is_empty()) {
-            let done = finished.remove(&table.name).with_context(|| format!("no run came back for {}", table.subject.label()))?;
-            table.collect(&done, vdd)?;
+        for table in &mut tables {
+            table.collect(&mut finished, vdd)?;
         }
     }
     tables.into_iter().map(Playing::finish).collect()

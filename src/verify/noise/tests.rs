@@ -48,10 +48,10 @@ fn ratio_just_past_and_just_inside_the_bound() {
     // A flip 0.95 bounds above the model plays back inside, 1.05 bounds above past the bound
     let (found, ratio, verdict, _) = played(0.4, Some(0.4 + 0.95 * BOUND));
     assert!(ratio < 1.0 && verdict == Verdict::Inside);
-    assert!((found.estimate - (0.4 + 0.875 * BOUND)).abs() < 1e-12, "{found:?}");
+    assert!((found.estimate - (0.4 + 0.9375 * BOUND)).abs() < 1e-12, "{found:?}");
     let (found, ratio, verdict, _) = played(0.4, Some(0.4 + 1.05 * BOUND));
     assert!(ratio > 1.0 && verdict == Verdict::Inside);
-    assert!((found.estimate - (0.4 + 1.0625 * BOUND)).abs() < 1e-12, "{found:?}");
+    assert!((found.estimate - (0.4 + 1.03125 * BOUND)).abs() < 1e-12, "{found:?}");
 
     // and the same below
     let (_, ratio, _, _) = played(0.4, Some(0.4 - 0.95 * BOUND));
@@ -104,7 +104,7 @@ fn flips_outside_the_window_are_found_and_exceed_two_bounds() {
     // below the window
     let (found, ratio, verdict, rounds) = played(0.4, Some(0.4 - 3.3 * BOUND));
     assert_eq!(verdict, Verdict::Outside);
-    assert!(ratio > 2.0 && (ratio - 3.3).abs() <= 0.125 + 1e-9, "{ratio}");
+    assert!(ratio > 2.0 && (ratio - 3.3).abs() <= 0.0625 + 1e-9, "{ratio}");
     assert!(found.holds < 0.4 - 3.3 * BOUND && found.flips.unwrap() > 0.4 - 3.3 * BOUND);
     assert_eq!(rounds, 2 + STEPS);
 
@@ -115,7 +115,7 @@ fn flips_outside_the_window_are_found_and_exceed_two_bounds() {
     // above the window
     let (found, ratio, verdict, _) = played(0.4, Some(0.4 + 3.5 * BOUND));
     assert_eq!(verdict, Verdict::Outside);
-    assert!(ratio > 2.0 && (ratio - 3.5).abs() <= 0.125 + 1e-9, "{ratio}");
+    assert!(ratio > 2.0 && (ratio - 3.5).abs() <= 0.0625 + 1e-9, "{ratio}");
     assert!(found.flips.unwrap() > 0.4 + 3.5 * BOUND);
 
     // above the window and nothing flips up to VDD, which counts as immune, at VDD
@@ -141,7 +141,7 @@ fn immune_points_are_confirmed_or_judged_below_vdd() {
 
     // one that flips is judged by the window below VDD
     let (found, ratio, verdict, _) = played(VDD, Some(VDD - 0.5 * BOUND));
-    assert!(verdict == Verdict::Inside && (ratio - 0.5).abs() <= 0.0625 + 1e-9 && found.flips.is_some(), "{ratio}");
+    assert!(verdict == Verdict::Inside && (ratio - 0.5).abs() <= 0.03125 + 1e-9 && found.flips.is_some(), "{ratio}");
     let (_, ratio, verdict, rounds) = played(VDD, Some(VDD - 5.0 * BOUND));
     assert!(verdict == Verdict::Outside && ratio > 2.0);
     assert_eq!(rounds, ROUNDS);
@@ -233,12 +233,16 @@ const LOG: &str = "Circuit: zephrc noise playback\n\nMeasurements for Transient 
 #[test]
 fn extremes_are_read_and_broken_logs_fail() {
     let extremes = read_extremes(LOG, 2).unwrap();
-    assert_eq!(extremes, vec![0.65123, 0.2104]);
+    println!("{extremes:?}");
+    assert_eq!(extremes.iter().map(|extreme| extreme.volts).collect::<Vec<_>>(), vec![0.65123, 0.2104]);
+    assert!((extremes[1].at - 41.0).abs() < 1e-9);
     let cases = [
         ("ex1                 =  2.104000e-01 at=  4.100000e-11\n", "", "ex1 is not in the log"),
         ("=  2.104000e-01 at", "= failed", "ex1 has no number"),
         ("=  2.104000e-01 at", "=  2.1o4000e-01 at", "ex1 has no number"),
         ("=  2.104000e-01 at", "=  nan at", "ex1 is NaN"),
+        ("at=  4.100000e-11", "", "ex1 has no time"),
+        ("at=  4.100000e-11", "at=  4.1oe-11", "ex1 has no time"),
         (
             "ex1                 =  2.104000e-01 at=  4.100000e-11\n",
             " .meas tran ex1 max v(y1)   failed!\n",
@@ -253,6 +257,31 @@ fn extremes_are_read_and_broken_logs_fail() {
     }
     assert!(read_extremes("", 1).is_err());
     assert!(read_extremes(LOG, 3).unwrap_err().to_string().contains("ex2"));
+}
+
+#[test]
+fn ceilings_follow_the_narrowest_width() {
+    for (width, expected) in [(2.0, 0.0625), (5.0, 0.25), (7.5, 0.25), (10.0, 0.5), (15.0, 0.5), (19.9, 0.5), (20.0, 1.0), (320.0, 1.0)] {
+        println!("{width} ps: {} ps", ceiling(width));
+        assert_eq!(ceiling(width), expected, "{width} ps");
+    }
+}
+
+#[test]
+fn an_output_still_away_at_the_end_fails() {
+    // a 40 ps glitch runs to 20 + 80 + 150 ps, and the last 75 ps of it must find the output quiet
+    let late = stop_time(40.0) - 0.5 * SETTLE_PS;
+    for output_high in [true, false] {
+        let quiet = if output_high { VDD } else { 0.0 };
+        let away = if output_high { VDD - 0.0071 } else { 0.0071 };
+        let near = if output_high { VDD - 0.0069 } else { 0.0069 };
+        assert!(check_settled(Extreme { volts: away, at: late - 0.1 }, 40.0, VDD, output_high).is_ok());
+        assert!(check_settled(Extreme { volts: near, at: late + 0.1 }, 40.0, VDD, output_high).is_ok());
+        assert!(check_settled(Extreme { volts: quiet, at: stop_time(40.0) }, 40.0, VDD, output_high).is_ok());
+        let error = check_settled(Extreme { volts: away, at: late + 0.1 }, 40.0, VDD, output_high).unwrap_err();
+        println!("output {}: {error}", if output_high { "high" } else { "low" });
+        assert!(error.to_string().contains("last 75 ps"));
+    }
 }
 
 #[test]
@@ -361,8 +390,8 @@ fn decks_hold_one_copy_per_glitch() {
     assert!(deck.contains("c1 y1 0 2.500000e-15\n"));
     assert_eq!(deck.lines().filter(|line| line.starts_with(".meas")).count(), 3);
 
-    // the run outlasts the widest glitch, with a step of a fifth of the narrowest
-    assert!(deck.contains(&format!(".tran 0.1p {}p 0 1.0000p", run_stop(20.0 + 80.0 + 300.0))), "{deck}");
+    // the run outlasts the widest glitch, with a step of a twentieth of the narrowest
+    assert!(deck.contains(&format!(".tran 0.1p {}p 0 0.5p\n", run_stop(20.0 + 80.0 + SETTLE_PS))), "{deck}");
 
     // a glitch past VDD, a point that is not there or no glitch at all is refused
     for bad in [vec![Copy { point: 0, height: 0.71 }], vec![Copy { point: 9, height: 0.3 }], vec![]] {
@@ -477,7 +506,7 @@ fn a_small_table_plays_back_in_ngspice() {
         );
     }
     assert_eq!(table.points.len(), 5);
-    assert!(table.decks <= ROUNDS);
+    assert!(table.decks <= 2 * ROUNDS);
 
     // the immune corner holds at VDD, and the other grid points lie within the bound
     let immune = table.points.iter().find(|played| played.point.width == 10.0 && played.point.load == 4.0).unwrap();
