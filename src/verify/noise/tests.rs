@@ -531,3 +531,27 @@ fn a_small_table_plays_back_in_ngspice() {
     plot_errors(&root, &summary).unwrap();
     assert!(root.join("noise_tt_25c.png").is_file());
 }
+
+/// The noise bench names every cell that either variant samples, so that signoff's netlist has
+/// it, and the noise row runs only at corners where both variants sample something
+#[test]
+fn bench_and_row_hold_the_sampled_cells() {
+    let corners = crate::catalogue::corner::read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
+    let config: toml::Table = toml::from_str(&std::fs::read_to_string("signoff/zephrc.toml").unwrap()).unwrap();
+    let bench = config["bench"].as_array().unwrap().iter().find(|bench| bench["name"].as_str() == Some("noise")).expect("a noise bench");
+    assert_eq!(bench["command"].as_str(), Some("target/release/zephrc verify noise --variant $variant"));
+    let named: Vec<&str> = bench["cell"].as_array().unwrap().iter().map(|cell| cell.as_str().unwrap()).collect();
+    let row = config["spec"].as_array().unwrap().iter().find(|row| row["name"].as_str() == Some("noise")).expect("a noise row");
+    assert_eq!((row["figure"].as_str(), row["max"].as_integer()), (Some("noise.noise"), Some(1)));
+    let row_corners: Vec<&str> = row["corners"].as_array().unwrap().iter().map(|corner| corner.as_str().unwrap()).collect();
+    for variant in ["ci", "full"] {
+        for corner in &row_corners {
+            let sample = noise_sample(Path::new("variants.toml"), variant, corner, &corners).unwrap();
+            println!("{variant} at {corner}: {} cells", sample.len());
+            assert!(!sample.is_empty(), "variant {variant} samples nothing at {corner}");
+            for (cell, _) in &sample {
+                assert!(named.contains(&cell.as_str()), "the noise bench does not name {cell}");
+            }
+        }
+    }
+}
