@@ -28,13 +28,15 @@ CASE ?= tests/cases/stages/reversal_falling.toml
 release:
 	$(call timed,release build,$(CARGO) build --release)
 
-# characterise the variant's cells at each of its corners and write their libraries, once the
-# release build is current, only when the models are missing or older than what they are made from
+# characterise the variant's cells at each of its corners, write their libraries and build the
+# noise models of its noise sample, once the release build is current, only when the models are
+# missing or older than what they are made from
 MODELS_BUILT = build/models/$(VARIANT).built
 LIBRARIES_BUILT = build/lib/$(VARIANT).built
+NOISE_BUILT = build/models/$(VARIANT).noise.built
 
 models: release
-	@$(MAKE) --no-print-directory $(LIBRARIES_BUILT)
+	@$(MAKE) --no-print-directory $(LIBRARIES_BUILT) $(NOISE_BUILT)
 
 $(MODELS_BUILT): $(ZEPHRC) $(wildcard templates/*) variants.toml signoff/zephrc.limits.toml
 	@rm -f $@
@@ -48,9 +50,16 @@ $(LIBRARIES_BUILT): $(MODELS_BUILT) $(wildcard build/lib/*/zephrc_*.lib)
 	$(call timed,liberty,$(ZEPHRC) liberty --variant $(VARIANT) -j $(JOBS))
 	@touch $@
 
+# characterise the immunity curves of the variant's noise sample, which reads the kit netlists
+# and not the cell models
+$(NOISE_BUILT): $(ZEPHRC) $(wildcard templates/*) variants.toml signoff/zephrc.limits.toml
+	@rm -f $@
+	$(call timed,noise characterisation,$(ZEPHRC) noise --variant $(VARIANT) -j $(JOBS))
+	@mkdir -p $(@D) && touch $@
+
 # forget the last build of the models, so that the next `models` characterises afresh
 models-stale:
-	@rm -f $(MODELS_BUILT) $(LIBRARIES_BUILT)
+	@rm -f $(MODELS_BUILT) $(LIBRARIES_BUILT) $(NOISE_BUILT)
 
 # the main job: the variant's models, then one stage case solved on them
 stage: models

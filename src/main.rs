@@ -4,6 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use zephrc::catalogue::{cells, corner, grid, variant};
+use zephrc::characterise::immunity::{self, ReceiverPins};
 use zephrc::characterise::{self, Options, Request};
 use zephrc::kit::{Flavour, Kit};
 use zephrc::model::driver::CellModel;
@@ -52,6 +53,23 @@ enum Command {
         /// Characterise at this temperature (C) in place of the corner's, as corner PROCESS_TEMPc, to measure interpolation in temperature
         #[arg(long, conflicts_with = "variant", allow_negative_numbers = true)]
         temperature: Option<f64>,
+    },
+    /// Characterise the noise immunity of receiver pins with ngspice and write their noise models
+    Noise {
+        #[command(flatten)]
+        selection: NoiseSelection,
+        /// ngspice workers (default: one per core)
+        #[arg(short = 'j', long, value_parser = worker_count)]
+        jobs: Option<usize>,
+        /// Glitch widths (ps), comma separated, in place of the tables' own axis, for studies
+        #[arg(long, value_delimiter = ',')]
+        widths: Option<Vec<f64>>,
+        /// Output loads (fF), comma separated, in place of the tables' own axis, for studies
+        #[arg(long, value_delimiter = ',')]
+        loads: Option<Vec<f64>>,
+        /// Largest transient step (ps) in place of the tables' own, for studies
+        #[arg(long)]
+        ceiling: Option<f64>,
     },
     /// Write Liberty libraries from the cell models
     Liberty {
@@ -343,6 +361,98 @@ impl Selection {
     }
 }
 
+/// Receiver pins to characterise for noise: a variant's noise sample, or the cells given at one corner
+#[derive(clap::Args)]
+struct NoiseSelection {
+    /// Corner, as named in the limits file (tt_25c by default); with --variant, that corner of the variant only
+    #[arg(long)]
+    corner: Option<String>,
+    /// Build variant of the variants file whose noise sample is characterised at each of its corners
+    #[arg(long)]
+    variant: Option<String>,
+    /// Variants file
+    #[arg(long, default_value = "variants.toml")]
+    variants: PathBuf,
+    /// Cells by kind, comma separated (default: every kind); with --variant, those of its sample named here
+    #[arg(long, value_delimiter = ',')]
+    cells: Option<Vec<String>>,
+    /// Flavours, comma separated (default: R, L and SL); with --variant, those of its sample named here
+    #[arg(long, value_delimiter = ',')]
+    flavours: Option<Vec<String>>,
+    /// Input pins, comma separated (default: every input pin of each cell, or every pin of the sample)
+    #[arg(long, value_delimiter = ',')]
+    pins: Option<Vec<String>>,
+}
+
+impl NoiseSelection {
+    fn plan(&self, limits: &std::path::Path) -> Result<Vec<(corner::Corner, Vec<ReceiverPins>)>> {
+        let corners = corner::read_corners(limits)?;
+        let kinds = match &self.cells {
+            Some(names) => names.iter().map(|name| cells::find(name)).collect::<Result<Vec<_>>>()?,
+            None => cells::CELLS.iter().collect(),
+        };
+        let flavours = match &self.flavours {
+            Some(names) => parse_flavours(names)?,
+            None => Flavour::ALL.to_vec(),
+        };
+
+        // the variant's sample, or every pin of the cells given
+        let mut plan = Vec::new();
+        match &self.variant {
+            None => {
+                let corner = corner::find_corner(limits, self.corner.as_deref().unwrap_or("tt_25c"))?;
+                let mut receivers: Vec<ReceiverPins> = Vec::new();
+                for &flavour in &flavours {
+                    for &kind in &kinds {
+                        if !receivers.iter().any(|known| known.flavour == flavour && known.kind.base == kind.base) {
+                            receivers.push(ReceiverPins { flavour, kind, pins: kind.pins().iter().map(|pin| pin.to_string()).collect() });
+                        }
+                    }
+                }
+                plan.push((corner, receivers));
+            }
+            Some(name) => {
+                if let Some(only) = &self.corner {
+                    anyhow::ensure!(corners.iter().any(|known| &known.name == only), "corner '{only}' is not in {}", limits.display());
+                }
+                for corner in corners.iter().filter(|corner| self.corner.as_ref().is_none_or(|only| *only == corner.name)) {
+                    let mut receivers = Vec::new();
+                    for (cell, pins) in variant::noise_sample(&self.variants, name, &corner.name, &corners)? {
+                        let (kind, flavour) = cells::by_name(&cell)?;
+                        if kinds.iter().any(|known| known.base == kind.base) && flavours.contains(&flavour) {
+                            receivers.push(ReceiverPins { flavour, kind, pins });
+                        }
+                    }
+                    plan.push((corner.clone(), receivers));
+                }
+            }
+        }
+
+        // narrow to the pins given, each of which some cell must have
+        if let Some(pins) = &self.pins {
+            for pin in pins {
+                let known = plan.iter().flat_map(|(_, receivers)| receivers).any(|receiver| receiver.kind.pins().contains(&pin.as_str()));
+                anyhow::ensure!(known, "no selected cell has an input pin {pin}");
+            }
+            for (_, receivers) in plan.iter_mut() {
+                for receiver in receivers.iter_mut() {
+                    receiver.pins.retain(|pin| pins.contains(pin));
+                }
+            }
+        }
+        for (_, receivers) in plan.iter_mut() {
+            receivers.retain(|receiver| !receiver.pins.is_empty());
+        }
+        plan.retain(|(_, receivers)| !receivers.is_empty());
+        anyhow::ensure!(
+            !plan.is_empty(),
+            "the selection holds no receiver pin{}",
+            self.variant.as_ref().map(|name| format!(" of variant {name}'s noise sample")).unwrap_or_default()
+        );
+        Ok(plan)
+    }
+}
+
 fn parse_flavours(names: &[String]) -> Result<Vec<Flavour>> {
     names.iter().map(|name| Flavour::parse(name)).collect()
 }
@@ -505,6 +615,28 @@ fn run(cli: Cli) -> Result<()> {
                 count += written.len();
             }
             eprintln!("characterised {} in {:.1} s", zephrc::count(count, "cell"), started.elapsed().as_secs_f64());
+            Ok(())
+        }
+        Command::Noise { selection, jobs, widths, loads, ceiling } => {
+            let kit = Kit::open(&cli.kit)?;
+            let mut options = immunity::Options::new(&cli.build, workers(jobs));
+            if let Some(widths) = widths {
+                options.widths = widths;
+            }
+            if let Some(loads) = loads {
+                options.loads = loads;
+            }
+            if let Some(ceiling) = ceiling {
+                options.ceiling = ceiling;
+            }
+            let plan = selection.plan(&cli.limits)?;
+            for (corner, receivers) in &plan {
+                let named: Vec<String> = receivers.iter().map(|receiver| format!("{} {}", receiver.cell(), receiver.pins.join(" "))).collect();
+                eprintln!("noise at {}: {}", corner.label(), named.join(", "));
+            }
+            let started = std::time::Instant::now();
+            let written = immunity::characterise(&kit, &plan, &options)?;
+            eprintln!("wrote {} in {:.1} s", zephrc::count(written.len(), "noise model"), started.elapsed().as_secs_f64());
             Ok(())
         }
         Command::KitError { signoff, corner, pictures, report } => {
@@ -831,7 +963,7 @@ mod tests {
 
     #[test]
     fn worker_count_is_at_least_one() {
-        for command in [&["characterise"][..], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"], &["verify", "stages"]] {
+        for command in [&["characterise"][..], &["noise"], &["liberty"], &["verify", "arcs"], &["verify", "temperature"], &["verify", "rc"], &["verify", "stages"]] {
             let mut arguments = command.to_vec();
             arguments.extend(["-j", "0"]);
             let error = parse(&arguments).err().expect("-j 0 is refused").to_string();
@@ -909,6 +1041,57 @@ mod tests {
         println!("{:?}", runs.jobs.iter().map(|job| job.name.as_str()).collect::<Vec<_>>());
         assert!(ranks.windows(2).all(|pair| pair[0] <= pair[1]), "{ranks:?}");
         assert!(ranks.contains(&0) && ranks.contains(&1) && ranks.contains(&2));
+    }
+
+    #[test]
+    fn noise_selection_narrows_the_sample() {
+        let plan = |arguments: &[&str]| -> Result<Vec<(String, Vec<String>)>> {
+            let cli = parse(arguments).unwrap();
+            let Command::Noise { selection, .. } = cli.command else { panic!("not noise") };
+            let plan = selection.plan(&cli.limits)?;
+            Ok(plan
+                .into_iter()
+                .map(|(corner, receivers)| (corner.name, receivers.iter().map(|receiver| format!("{}:{}", receiver.cell(), receiver.pins.join("+"))).collect()))
+                .collect())
+        };
+        let named = |corner: &str, pins: &[&str]| (corner.to_string(), pins.iter().map(|pin| pin.to_string()).collect::<Vec<_>>());
+
+        // the CI sample at its three corners, then narrowed by cell, pin and corner
+        let sample = plan(&["noise", "--variant", "ci"]).unwrap();
+        println!("{sample:?}");
+        assert_eq!(
+            sample,
+            [
+                named("tt_25c", &["AOI21xp5_ASAP7_75t_R:B", "INVx3_ASAP7_75t_R:A"]),
+                named("ss_100c", &["INVx3_ASAP7_75t_R:A"]),
+                named("ff_0c", &["INVx3_ASAP7_75t_R:A"])
+            ]
+        );
+        assert_eq!(plan(&["noise", "--variant", "ci", "--cells", "AOI21xp5"]).unwrap(), [named("tt_25c", &["AOI21xp5_ASAP7_75t_R:B"])]);
+        assert_eq!(plan(&["noise", "--variant", "ci", "--corner", "ff_0c"]).unwrap(), [named("ff_0c", &["INVx3_ASAP7_75t_R:A"])]);
+        assert_eq!(plan(&["noise", "--variant", "ci", "--pins", "A"]).unwrap().len(), 3);
+
+        // without a variant, every pin of the cells given at one corner
+        assert_eq!(plan(&["noise", "--cells", "AOI21xp5", "--flavours", "L,L"]).unwrap(), [named("tt_25c", &["AOI21xp5_ASAP7_75t_L:A1+A2+B"])]);
+        assert_eq!(plan(&["noise", "--cells", "AOI21xp5,INVx3", "--flavours", "R", "--pins", "B"]).unwrap(), [named("tt_25c", &["AOI21xp5_ASAP7_75t_R:B"])]);
+
+        // names that select nothing, or that nothing has, fail
+        for (arguments, expected) in [
+            (&["noise", "--variant", "ci", "--corner", "tt_75c"][..], "holds no receiver pin"),
+            (&["noise", "--variant", "ci", "--flavours", "SL"], "holds no receiver pin"),
+            (&["noise", "--variant", "ci", "--pins", "Q"], "no selected cell has an input pin Q"),
+            (&["noise", "--variant", "ci", "--corner", "nokit_25c"], "nokit_25c"),
+            (&["noise", "--variant", "nokit"], "no variant 'nokit'"),
+            (&["noise", "--cells", "INVx9"], "INVx9"),
+        ] {
+            let error = format!("{:#}", plan(arguments).unwrap_err());
+            println!("{}: {error}", arguments.join(" "));
+            assert!(error.contains(expected), "{error}");
+        }
+        let Command::Noise { widths, loads, ceiling, .. } = parse(&["noise", "--widths", "5,10", "--loads", "0.5,64", "--ceiling", "2"]).unwrap().command else {
+            panic!("not noise")
+        };
+        assert_eq!((widths, loads, ceiling), (Some(vec![5.0, 10.0]), Some(vec![0.5, 64.0]), Some(2.0)));
     }
 
     #[test]

@@ -1,5 +1,6 @@
 //! The specification's cells
 
+use crate::kit::Flavour;
 use anyhow::{Result, bail};
 
 /// One cell kind, in every flavour
@@ -21,6 +22,22 @@ impl CellKind {
             .iter()
             .find(|(known, when, _)| *known == pin && (*when == "*" || *when == state))
             .map(|(_, _, node)| *node)
+    }
+
+    /// Input pins in the order of the cell's arcs
+    pub fn pins(&self) -> Vec<&'static str> {
+        let mut pins: Vec<&'static str> = Vec::new();
+        for (pin, _) in self.arcs {
+            if !pins.contains(pin) {
+                pins.push(pin);
+            }
+        }
+        pins
+    }
+
+    /// Side states of one input pin, as `when` texts
+    pub fn states(&self, pin: &str) -> &'static [&'static str] {
+        self.arcs.iter().find(|(known, _)| *known == pin).map_or(&[], |(_, states)| *states)
     }
 }
 
@@ -71,6 +88,18 @@ pub fn find(base: &str) -> Result<&'static CellKind> {
     }
 }
 
+/// Kind and flavour of a full cell name such as INVx3_ASAP7_75t_R
+pub fn by_name(cell: &str) -> Result<(&'static CellKind, Flavour)> {
+    for kind in &CELLS {
+        for flavour in Flavour::ALL {
+            if flavour.cell_name(kind.base) == cell {
+                return Ok((kind, flavour));
+            }
+        }
+    }
+    bail!("{cell} is not one of zephrc's cells ({} in flavours R, L and SL)", names().join(", "))
+}
+
 pub fn names() -> Vec<&'static str> {
     CELLS.iter().map(|kind| kind.base).collect()
 }
@@ -99,5 +128,19 @@ mod tests {
             }
         }
         assert!(find("NOR2xp33").is_err());
+    }
+
+    #[test]
+    fn pins_and_full_names() {
+        let aoi = find("AOI21xp5").unwrap();
+        assert_eq!(aoi.pins(), ["A1", "A2", "B"]);
+        assert_eq!(aoi.states("B").len(), 3);
+        assert!(aoi.states("C").is_empty());
+        let (kind, flavour) = by_name("MAJIxp5_ASAP7_75t_SL").unwrap();
+        assert_eq!((kind.base, flavour), ("MAJIxp5", Flavour::SL));
+        for wrong in ["MAJIxp5", "INVx3_ASAP7_75t_Q", "nokit_ASAP7_75t_R"] {
+            println!("{wrong}: {}", by_name(wrong).unwrap_err());
+            assert!(by_name(wrong).is_err());
+        }
     }
 }

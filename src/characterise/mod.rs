@@ -1,5 +1,6 @@
 //! Characterisation from ngspice runs
 
+pub mod immunity;
 pub mod measure;
 
 use crate::kit::{Flavour, Kit, netlist::CellNetlist};

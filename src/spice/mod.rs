@@ -27,6 +27,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "ac_node_capacitance" => Ok(include_str!("../../templates/ac_node_capacitance.sp")),
         "stage_transient" => Ok(include_str!("../../templates/stage_transient.sp")),
         "line_transient" => Ok(include_str!("../../templates/line_transient.sp")),
+        "noise_immunity" => Ok(include_str!("../../templates/noise_immunity.sp")),
         _ => bail!("no deck template named '{name}'"),
     }
 }

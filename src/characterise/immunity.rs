@@ -1,0 +1,721 @@
+// Noise immunity by bisection
+
+use super::Start;
+use crate::catalogue::{cells::CellKind, corner::Corner, logic::Expr};
+use crate::kit::{Flavour, Kit, netlist::CellNetlist};
+use crate::model::driver::parse_when;
+use crate::model::noise::{Curve, NoiseModel, PinNoise, Quiet, StateNoise, noise_path};
+use crate::model::table::Table;
+use crate::solver::glitch::Triangle;
+use crate::spice::{self, Job, Pool};
+use anyhow::{Context, Result, bail, ensure};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Bisection steps of every point between zero height and VDD
+pub const STEPS: usize = 20;
+
+// axes and step ceiling of every table, chosen in the report "Immunity axes and step ceiling"
+pub const WIDTHS: [f64; 8] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 240.0, 320.0];
+pub const LOADS: [f64; 8] = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0];
+pub const CEILING: f64 = 1.0;
+
+/// Time (ps) from the operating point to the glitches
+const QUIET_START: f64 = 20.0;
+
+/// Time (ps) from rest to the glitches. The heaviest load must charge through the weakest cell
+/// after the supply has ramped up, so the copies are given this long to settle.
+const REST_START: f64 = 2000.0;
+
+/// Run time (ps) after the end of the widest glitch
+const TAIL: f64 = 60.0;
+
+/// Largest distance of an output from its quiet rail when the glitches start, as a share of VDD
+const SETTLED: f64 = 0.1;
+
+/// Axes and run settings of an immunity characterisation
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub build: PathBuf,
+    pub workers: usize,
+    /// Glitch widths (ps) at half height
+    pub widths: Vec<f64>,
+    /// Output loads (fF)
+    pub loads: Vec<f64>,
+    /// Largest transient step (ps)
+    pub ceiling: f64,
+}
+
+impl Options {
+    pub fn new(build: &Path, workers: usize) -> Options {
+        Options { build: build.to_path_buf(), workers, widths: WIDTHS.to_vec(), loads: LOADS.to_vec(), ceiling: CEILING }
+    }
+
+    fn check(&self) -> Result<()> {
+        for (name, axis) in [("width", &self.widths), ("load", &self.loads)] {
+            ensure!(axis.len() >= 2, "an immunity table needs at least 2 {name}s, got {}", axis.len());
+            if let Some(bad) = axis.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+                bail!("{name}s must be positive, found {bad}");
+            }
+            if let Some(pair) = axis.windows(2).find(|pair| pair[1] <= pair[0]) {
+                bail!("{name}s must rise, found {} after {}", pair[1], pair[0]);
+            }
+        }
+        ensure!(self.ceiling.is_finite() && self.ceiling > 0.0, "the step ceiling must be positive, got {} ps", self.ceiling);
+        Ok(())
+    }
+
+    /// Points (width, load) of a table, width outermost as the table stores them
+    fn points(&self) -> Vec<(f64, f64)> {
+        self.widths.iter().flat_map(|&width| self.loads.iter().map(move |&load| (width, load))).collect()
+    }
+}
+
+/// Receiver pins of one cell to characterise at a corner
+#[derive(Clone, Debug)]
+pub struct ReceiverPins {
+    pub flavour: Flavour,
+    pub kind: &'static CellKind,
+    pub pins: Vec<String>,
+}
+
+impl ReceiverPins {
+    pub fn cell(&self) -> String {
+        self.flavour.cell_name(self.kind.base)
+    }
+}
+
+/// Glitch heights (V) that leave the output on its side (`low`) and that flip it (`high`)
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bracket {
+    pub low: f64,
+    pub high: f64,
+}
+
+impl Bracket {
+    pub fn middle(&self) -> f64 {
+        0.5 * (self.low + self.high)
+    }
+
+    /// Keeps the half whose ends still differ in outcome
+    pub fn step(&mut self, flipped: bool) {
+        let middle = self.middle();
+        if flipped {
+            self.high = middle;
+        } else {
+            self.low = middle;
+        }
+    }
+}
+
+/// Where the search of one point stands
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Search {
+    /// A full-VDD glitch left the output on its side
+    Immune,
+    Bracketed(Bracket),
+}
+
+impl Search {
+    /// Stored height: VDD for an immune point, else the middle of the bracket
+    pub fn value(&self, vdd: f64) -> f64 {
+        match self {
+            Search::Immune => vdd,
+            Search::Bracketed(bracket) => bracket.middle(),
+        }
+    }
+}
+
+/// One receiver copy of a deck
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Probe {
+    pub width: f64,
+    pub load: f64,
+    pub height: f64,
+}
+
+/// One immunity table: a pin of a cell in one side state at one quiet level and corner
+#[derive(Clone, Debug)]
+pub struct ImmunityTable {
+    pub corner: Corner,
+    pub cell: String,
+    pub pin: String,
+    pub when: String,
+    /// Position of the side state among the pin's states
+    pub state: usize,
+    pub side: Vec<(String, bool)>,
+    pub quiet: Quiet,
+    /// Level of the output while the input is quiet
+    pub output_high: bool,
+    pub output: String,
+    pub netlist: CellNetlist,
+    pub netlist_path: PathBuf,
+    pub models: PathBuf,
+}
+
+impl ImmunityTable {
+    /// Cell, pin, side state, quiet level and corner, for messages
+    pub fn label(&self) -> String {
+        let state = if self.when.is_empty() { String::new() } else { format!(" when '{}'", self.when) };
+        format!("{} pin {}{state} quiet {} at {}", self.cell, self.pin, self.quiet.name(), self.corner.name)
+    }
+
+    pub fn job_name(&self) -> String {
+        format!("{}_{}_{}{}_{}", self.corner.name, self.cell, self.pin, self.state, self.quiet.name())
+    }
+
+    /// Output rail while the input is quiet
+    fn output_rail(&self) -> f64 {
+        if self.output_high { self.corner.vdd } else { 0.0 }
+    }
+
+    /// Instance ports of copy `index`, the side pins on their shared sources
+    fn ports(&self, index: usize) -> Result<String> {
+        let mut nodes = Vec::new();
+        for port in &self.netlist.ports {
+            let node = match port.as_str() {
+                "VSS" => "vss".to_string(),
+                "VDD" => "vdd".to_string(),
+                name if name == self.pin => format!("in{index}"),
+                name if name == self.output => format!("out{index}"),
+                name => {
+                    ensure!(self.side.iter().any(|(side, _)| side == name), "{} port {name} has no side value", self.cell);
+                    format!("side_{name}")
+                }
+            };
+            nodes.push(node);
+        }
+        ensure!(
+            nodes.contains(&format!("in{index}")) && nodes.contains(&format!("out{index}")),
+            "{} has no port {} or {}",
+            self.cell,
+            self.pin,
+            self.output
+        );
+        Ok(nodes.join(" "))
+    }
+
+    /// Deck with one receiver copy per probe
+    pub fn deck(&self, probes: &[Probe], ceiling: f64, start: Start) -> Result<String> {
+        ensure!(!probes.is_empty(), "{}: a deck needs at least one probe", self.label());
+        let vdd = self.corner.vdd;
+        let (rail, other) = self.quiet.rails(vdd);
+        let (begin, end) = window(probes, start);
+        let extreme = if self.output_high { "min" } else { "max" };
+
+        // copies and their measures
+        let mut copies = String::new();
+        let mut measures = String::new();
+        for (index, probe) in probes.iter().enumerate() {
+            let triangle = Triangle::new(rail, other, probe.height, probe.width, begin)?;
+            let points: Vec<String> = triangle.points().iter().map(|(time, volts)| format!("{time}p {volts}")).collect();
+            copies.push_str(&format!("* copy {index}: {} ps, {} fF, {} V\n", probe.width, probe.load, probe.height));
+            copies.push_str(&format!("vin{index} in{index} 0 pwl({})\n", points.join(" ")));
+            copies.push_str(&format!("x{index} {} {}\n", self.ports(index)?, self.cell));
+            copies.push_str(&format!("cload{index} out{index} 0 {}f\n", probe.load));
+            measures.push_str(&format!(".meas tran peak{index} {extreme} v(out{index}) from={begin}p to={end}p\n"));
+            measures.push_str(&format!(".meas tran before{index} find v(out{index}) at={begin}p\n"));
+        }
+
+        let mut side_sources = String::new();
+        for (name, level) in &self.side {
+            side_sources.push_str(&format!("vside_{name} side_{name} 0 {}\n", if *level { vdd } else { 0.0 }));
+        }
+        let (supply, uic) = start.fields(vdd);
+        let arc = if self.when.is_empty() { format!("pin {}", self.pin) } else { format!("pin {} when {}", self.pin, self.when) };
+        let fields: BTreeMap<&str, String> = BTreeMap::from([
+            ("cell", self.cell.clone()),
+            ("arc", arc),
+            ("quiet", self.quiet.name().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("count", probes.len().to_string()),
+            ("models", self.models.display().to_string()),
+            ("netlist", self.netlist_path.display().to_string()),
+            ("temperature", format!("{}", self.corner.temp)),
+            ("supply", supply),
+            ("uic", uic),
+            ("side_sources", side_sources),
+            ("copies", copies),
+            ("stop", spice::run_stop(end)),
+            ("ceiling", format!("{ceiling}")),
+            ("measures", measures),
+        ]);
+        spice::deck("noise_immunity", &self.cell, &fields)
+    }
+
+    /// Whether each copy's output crossed VDD/2, from the log of its deck
+    pub fn read_flips(&self, log: &str, deck: &Path, probes: &[Probe], start: Start) -> Result<Vec<bool>> {
+        let vdd = self.corner.vdd;
+        let rail = self.output_rail();
+        let (_, end) = window(probes, start);
+        let heights: Vec<f64> = probes.iter().map(|probe| probe.height).collect();
+        let mut flips = Vec::with_capacity(probes.len());
+        for index in 0..probes.len() {
+            let read = |name: &str| {
+                spice::output::measure(log, &format!("{name}{index}")).with_context(|| format!("deck {} of {}", deck.display(), self.label()))
+            };
+            let before = read("before")?;
+            let (peak, at) = extreme(log, &format!("peak{index}")).with_context(|| format!("deck {} of {}", deck.display(), self.label()))?;
+            ensure!(
+                (before - rail).abs() <= SETTLED * vdd,
+                "deck {} of {}: copy {index} sits at {before} V when its glitch starts, off its quiet output level of {rail} V",
+                deck.display(),
+                self.label()
+            );
+            let flipped = if self.output_high { peak < 0.5 * vdd } else { peak > 0.5 * vdd };
+
+            // an output still heading away when the window closes leaves the copy undecided
+            ensure!(
+                flipped || heights[index] == 0.0 || at * 1e12 <= end - 0.5 * TAIL,
+                "deck {} of {}: copy {index} reaches its extreme of {peak} V at {:.1} ps, too near the end of the window at {end} ps to tell whether it flips",
+                deck.display(),
+                self.label(),
+                at * 1e12
+            );
+            flips.push(flipped);
+        }
+        Ok(flips)
+    }
+}
+
+/// Value and time (s) of an extreme measure, printed as `name = VALUE at= TIME`
+fn extreme(log: &str, name: &str) -> Result<(f64, f64)> {
+    let line = log
+        .lines()
+        .find(|line| line.split('=').next().is_some_and(|key| key.trim().eq_ignore_ascii_case(name)))
+        .with_context(|| format!("measure {name} is not in the log"))?;
+    let words: Vec<&str> = line.split_whitespace().collect();
+    match words.as_slice() {
+        [_, "=", value, "at=", time] => {
+            let value: f64 = value.parse().with_context(|| format!("measure {name} has no number: '{}'", line.trim()))?;
+            let time: f64 = time.parse().with_context(|| format!("measure {name} has no time: '{}'", line.trim()))?;
+            ensure!(value.is_finite() && time.is_finite(), "measure {name} is not finite: '{}'", line.trim());
+            Ok((value, time))
+        }
+        _ => bail!("cannot read measure {name} from '{}'", line.trim()),
+    }
+}
+
+/// Start of the glitches and end of the measured window (ps) of a deck
+fn window(probes: &[Probe], start: Start) -> (f64, f64) {
+    let begin = match start {
+        Start::OperatingPoint => QUIET_START,
+        Start::Rest => REST_START,
+    };
+    let widest = probes.iter().map(|probe| probe.width).fold(0.0, f64::max);
+    (begin, begin + 2.0 * widest + TAIL)
+}
+
+/// Tables of every pin, side state and quiet level of the cells asked for, corner by corner.
+/// The runtime netlists are written under `build`.
+pub fn plan_tables(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], build: &Path) -> Result<Vec<ImmunityTable>> {
+    let mut tables = Vec::new();
+    for (corner, cells) in plan {
+        let models = kit.models(corner.process()?)?;
+        for receiver in cells {
+            let cell = receiver.cell();
+            let (netlist, netlist_path) = crate::kit::runtime_netlist(kit, receiver.flavour, &cell, &build.join("kit"))?;
+            let expr = Expr::parse(receiver.kind.function)?;
+            for pin in &receiver.pins {
+                let states = receiver.kind.states(pin);
+                ensure!(!states.is_empty(), "{cell} has no input pin {pin} ({})", receiver.kind.pins().join(", "));
+                for (state, when) in states.iter().enumerate() {
+                    let side = parse_when(when, pin)?;
+                    for quiet in Quiet::BOTH {
+                        let output_high = expr.with(pin, quiet == Quiet::High, &side).with_context(|| format!("{cell} pin {pin} when '{when}'"))?;
+                        tables.push(ImmunityTable {
+                            corner: corner.clone(),
+                            cell: cell.clone(),
+                            pin: pin.clone(),
+                            when: when.to_string(),
+                            state,
+                            side: side.clone(),
+                            quiet,
+                            output_high,
+                            output: receiver.kind.output.to_string(),
+                            netlist: netlist.clone(),
+                            netlist_path: netlist_path.clone(),
+                            models: models.clone(),
+                        });
+                    }
+                }
+            }
+        }
+    }
+    Ok(tables)
+}
+
+/// Probes of the ends round: each point at zero height, then at the corner's VDD
+pub fn end_probes(points: &[(f64, f64)], vdd: f64) -> Vec<Probe> {
+    points.iter().flat_map(|&(width, load)| [Probe { width, load, height: 0.0 }, Probe { width, load, height: vdd }]).collect()
+}
+
+/// Searches of a table's points after the ends round, from the flips of its probes in the order of
+/// `end_probes`. A point that flips at zero height is an error, and one that does not flip at VDD
+/// is immune.
+pub fn ends(table: &ImmunityTable, points: &[(f64, f64)], flips: &[bool]) -> Result<Vec<Search>> {
+    ensure!(flips.len() == 2 * points.len(), "{}: {} results for the {} probes of the ends round", table.label(), flips.len(), 2 * points.len());
+    let mut searches = Vec::with_capacity(points.len());
+    for (&(width, load), pair) in points.iter().zip(flips.chunks(2)) {
+        ensure!(
+            !pair[0],
+            "{} flips its output with a glitch of zero height at {width} ps and {load} fF, so the point has no lower end",
+            table.label()
+        );
+        searches.push(if pair[1] { Search::Bracketed(Bracket { low: 0.0, high: table.corner.vdd }) } else { Search::Immune });
+    }
+    Ok(searches)
+}
+
+/// One deck per table, all in one batch of the pool, and the flips of each deck's copies
+fn run_round(pool: &Pool, batch: &str, work: &[(&ImmunityTable, Vec<Probe>)], ceiling: f64) -> Result<Vec<Vec<bool>>> {
+    let mut jobs = Vec::new();
+    let mut from_rest = BTreeMap::new();
+    for (table, probes) in work {
+        let name = table.job_name();
+        jobs.push(Job { name: name.clone(), deck: table.deck(probes, ceiling, Start::OperatingPoint)? });
+        from_rest.insert(name, table.deck(probes, ceiling, Start::Rest)?);
+    }
+    let finished = pool.run_with_fallbacks(batch, jobs, &from_rest)?;
+    finished
+        .iter()
+        .zip(work)
+        .map(|(run, (table, probes))| {
+            let start = if run.from_rest { Start::Rest } else { Start::OperatingPoint };
+            table.read_flips(&run.log, &run.folder.join("deck.sp"), probes, start)
+        })
+        .collect()
+}
+
+/// Characterise every table of the plan and write one noise model per cell and corner. Every
+/// table's bisection steps run in the same rounds, each round one batch of the pool.
+pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &Options) -> Result<Vec<PathBuf>> {
+    options.check()?;
+    std::fs::create_dir_all(&options.build)?;
+    let build = options.build.canonicalize().with_context(|| format!("cannot resolve build folder {}", options.build.display()))?;
+    let tables = plan_tables(kit, plan, &build)?;
+    ensure!(!tables.is_empty(), "the noise characterisation holds no table");
+    let points = options.points();
+    let pool = Pool::new(&build.join("runs"), &kit.osdi(), options.workers);
+    let rounds = STEPS + 1;
+    eprintln!(
+        "noise: {} of {} points ({} widths, {} loads), {} rounds on {} at a {} ps step ceiling",
+        crate::count(tables.len(), "table"),
+        points.len(),
+        options.widths.len(),
+        options.loads.len(),
+        rounds,
+        crate::count(options.workers, "worker"),
+        options.ceiling
+    );
+
+    // bracket every point between its ends
+    let started = std::time::Instant::now();
+    let work: Vec<(&ImmunityTable, Vec<Probe>)> = tables.iter().map(|table| (table, end_probes(&points, table.corner.vdd))).collect();
+    let flips = run_round(&pool, "noise_ends", &work, options.ceiling)?;
+    let mut searches: Vec<Vec<Search>> = tables.iter().zip(&flips).map(|(table, flips)| ends(table, &points, flips)).collect::<Result<_>>()?;
+    let immune = searches.iter().flatten().filter(|search| **search == Search::Immune).count();
+    eprintln!(
+        "noise round 1 of {rounds} (ends): {}, {} immune up to VDD, {:.1} s",
+        crate::count(tables.len(), "table"),
+        crate::count(immune, "point"),
+        started.elapsed().as_secs_f64()
+    );
+
+    // halve every bracket, all tables at once
+    for step in 1..=STEPS {
+        let round_started = std::time::Instant::now();
+        let mut work = Vec::new();
+        let mut owners = Vec::new();
+        for (index, (table, table_searches)) in tables.iter().zip(&searches).enumerate() {
+            let probes: Vec<Probe> = points
+                .iter()
+                .zip(table_searches)
+                .filter_map(|(&(width, load), search)| match search {
+                    Search::Bracketed(bracket) => Some(Probe { width, load, height: bracket.middle() }),
+                    Search::Immune => None,
+                })
+                .collect();
+            if !probes.is_empty() {
+                work.push((table, probes));
+                owners.push(index);
+            }
+        }
+        if work.is_empty() {
+            eprintln!("noise: every point is immune up to VDD, so no bisection runs");
+            break;
+        }
+        let flips = run_round(&pool, &format!("noise_step{step:02}"), &work, options.ceiling)?;
+        for (index, flips) in owners.iter().zip(flips) {
+            let mut flips = flips.into_iter();
+            for search in searches[*index].iter_mut() {
+                if let Search::Bracketed(bracket) = search {
+                    bracket.step(flips.next().context("a deck returned fewer results than it has copies")?);
+                }
+            }
+        }
+        eprintln!(
+            "noise round {} of {rounds} (step {step}): {}, {:.1} s",
+            step + 1,
+            crate::count(work.len(), "table"),
+            round_started.elapsed().as_secs_f64()
+        );
+    }
+    eprintln!("noise: {} rounds in {:.1} s", rounds, started.elapsed().as_secs_f64());
+
+    // one model per cell and corner
+    let mut models: Vec<NoiseModel> = Vec::new();
+    for (table, table_searches) in tables.iter().zip(&searches) {
+        let vdd = table.corner.vdd;
+        let values: Vec<f64> = table_searches.iter().map(|search| search.value(vdd)).collect();
+        let curve = Curve { quiet: table.quiet, table: Table::new(vec![options.widths.clone(), options.loads.clone()], values)? };
+        let position = match models.iter().position(|model| model.cell == table.cell && model.corner == table.corner.name) {
+            Some(position) => position,
+            None => {
+                models.push(NoiseModel {
+                    cell: table.cell.clone(),
+                    corner: table.corner.name.clone(),
+                    process: table.corner.process.clone(),
+                    voltage: vdd,
+                    temperature: table.corner.temp,
+                    pins: Vec::new(),
+                });
+                models.len() - 1
+            }
+        };
+        let model = &mut models[position];
+        let pin = match model.pins.iter().position(|known| known.pin == table.pin) {
+            Some(position) => &mut model.pins[position],
+            None => {
+                model.pins.push(PinNoise { pin: table.pin.clone(), states: Vec::new() });
+                model.pins.last_mut().expect("a pin was pushed")
+            }
+        };
+        match pin.states.iter_mut().find(|state| state.when == table.when) {
+            Some(state) => state.curves.push(curve),
+            None => pin.states.push(StateNoise { when: table.when.clone(), curves: vec![curve] }),
+        }
+    }
+    let mut written = Vec::new();
+    for model in &models {
+        let path = noise_path(&options.build, &model.corner, &model.cell);
+        model.write(&path)?;
+        NoiseModel::read(&path).with_context(|| format!("reading back {}", path.display()))?;
+        eprintln!("  wrote {}", path.display());
+        written.push(path);
+    }
+    Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::catalogue::cells;
+    use crate::scratch::Scratch;
+
+    fn corner() -> Corner {
+        Corner { name: "tt_25c".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None }
+    }
+
+    /// AOI21xp5_R pin B with A1 high and A2 low, on a made-up netlist of the cell's ports
+    fn aoi21(quiet: Quiet) -> ImmunityTable {
+        let side = parse_when("A1 & !A2", "B").unwrap();
+        let expr = Expr::parse(cells::find("AOI21xp5").unwrap().function).unwrap();
+        ImmunityTable {
+            corner: corner(),
+            cell: "AOI21xp5_ASAP7_75t_R".into(),
+            pin: "B".into(),
+            when: "A1 & !A2".into(),
+            state: 2,
+            output_high: expr.with("B", quiet == Quiet::High, &side).unwrap(),
+            side,
+            quiet,
+            output: "Y".into(),
+            netlist: CellNetlist {
+                cell: "AOI21xp5_ASAP7_75t_R".into(),
+                ports: ["VSS", "VDD", "A1", "A2", "B", "Y"].map(String::from).to_vec(),
+                text: String::new(),
+            },
+            netlist_path: PathBuf::from("kit/AOI21xp5_ASAP7_75t_R.sp"),
+            models: PathBuf::from("models/7nm_TT.pm"),
+        }
+    }
+
+    #[test]
+    fn a_bracket_keeps_the_half_that_holds_the_flip() {
+        // a flip lowers the top, no flip raises the bottom
+        let mut bracket = Bracket { low: 0.0, high: 0.7 };
+        bracket.step(true);
+        assert_eq!(bracket, Bracket { low: 0.0, high: 0.35 });
+        bracket.step(false);
+        assert_eq!(bracket, Bracket { low: 0.175, high: 0.35 });
+        assert!((bracket.middle() - 0.2625).abs() < 1e-15);
+
+        // twenty steps find a threshold near either end to VDD / 2^20
+        for threshold in [0.0123, 0.6871, 0.35] {
+            let mut bracket = Bracket { low: 0.0, high: 0.7 };
+            for _ in 0..STEPS {
+                let height = bracket.middle();
+                bracket.step(height >= threshold);
+            }
+            let error = (bracket.middle() - threshold).abs();
+            println!("threshold {threshold} V: {} V after {STEPS} steps, {error:.2e} V off", bracket.middle());
+            assert!(bracket.low < threshold && threshold <= bracket.high);
+            assert!(error <= 0.7 / f64::from(1 << STEPS));
+        }
+    }
+
+    #[test]
+    fn the_ends_round_brackets_flags_and_fails() {
+        let table = aoi21(Quiet::Low);
+        let points = [(5.0, 64.0), (40.0, 2.0)];
+        let probes = end_probes(&points, 0.7);
+        assert_eq!(probes.iter().map(|probe| probe.height).collect::<Vec<_>>(), [0.0, 0.7, 0.0, 0.7]);
+
+        // a VDD glitch that leaves the output alone is immune and stored as VDD
+        let searches = ends(&table, &points, &[false, false, false, true]).unwrap();
+        println!("{searches:?}");
+        assert_eq!(searches, [Search::Immune, Search::Bracketed(Bracket { low: 0.0, high: 0.7 })]);
+        assert_eq!(searches[0].value(0.7), 0.7);
+        assert_eq!(searches[1].value(0.7), 0.35);
+
+        // a flip at zero height is an error that names the table and the point
+        let error = ends(&table, &points, &[false, true, true, true]).unwrap_err().to_string();
+        println!("{error}");
+        for part in ["AOI21xp5_ASAP7_75t_R", "pin B", "A1 & !A2", "quiet low", "40 ps", "2 fF"] {
+            assert!(error.contains(part), "{part}: {error}");
+        }
+        assert!(ends(&table, &points, &[false, true, false]).is_err());
+    }
+
+    #[test]
+    fn a_deck_holds_one_copy_per_probe() {
+        // quiet-high B holds Y low with A1 high and A2 low, so each copy's maximum is measured
+        let table = aoi21(Quiet::High);
+        assert!(!table.output_high);
+        let probes = [Probe { width: 10.0, load: 0.5, height: 0.35 }, Probe { width: 320.0, load: 64.0, height: 0.6125 }];
+        let deck = table.deck(&probes, 1.0, Start::OperatingPoint).unwrap();
+        println!("{deck}");
+        assert!(deck.starts_with("zephrc noise immunity AOI21xp5_ASAP7_75t_R pin B when A1 & !A2 quiet high\n"));
+        assert!(deck.contains("vside_A1 side_A1 0 0.7\nvside_A2 side_A2 0 0\n"));
+        for (index, probe) in probes.iter().enumerate() {
+            let triangle = Triangle::new(0.7, 0.0, probe.height, probe.width, QUIET_START).unwrap();
+            let points: Vec<String> = triangle.points().iter().map(|(time, volts)| format!("{time}p {volts}")).collect();
+            assert!(deck.contains(&format!("vin{index} in{index} 0 pwl({})\n", points.join(" "))), "copy {index}");
+            assert!(deck.contains(&format!("x{index} vss vdd side_A1 side_A2 in{index} out{index} AOI21xp5_ASAP7_75t_R\n")));
+            assert!(deck.contains(&format!("cload{index} out{index} 0 {}f\n", probe.load)));
+            assert!(deck.contains(&format!(".meas tran peak{index} max v(out{index}) from=20p to=720p\n")));
+            assert!(deck.contains(&format!(".meas tran before{index} find v(out{index}) at=20p\n")));
+        }
+        assert!(deck.contains("vin0 in0 0 pwl(0p 0.7 20p 0.7 30p 0.35 40p 0.7)\n"));
+        assert_eq!(deck.matches("\nx").count(), 2);
+        assert!(deck.contains(".tran 0.1p 720.37p 0 1p\n") && deck.contains("vvdd vdd 0 0.7\n"));
+
+        // the deck from rest ramps the supply and starts the glitches late; a quiet-low pin has minimum measures
+        let rest = aoi21(Quiet::Low).deck(&probes[..1], 2.0, Start::Rest).unwrap();
+        assert!(rest.contains("vvdd vdd 0 pwl(0 0 10p 0.7)") && rest.contains(" 0 2p uic\n"));
+        assert!(rest.contains("vin0 in0 0 pwl(0p 0 2000p 0 2010p 0.35 2020p 0)"));
+        assert!(rest.contains(".meas tran peak0 min v(out0) from=2000p to=2080p\n"));
+
+        // a side pin without a level and an empty deck fail
+        let mut lacking = aoi21(Quiet::High);
+        lacking.side.pop();
+        assert!(lacking.deck(&probes, 1.0, Start::OperatingPoint).unwrap_err().to_string().contains("port A2 has no side value"));
+        assert!(table.deck(&[], 1.0, Start::OperatingPoint).is_err());
+    }
+
+    fn log(peaks: &[(f64, f64)], before: f64) -> String {
+        let mut text = String::from("Measurements for Transient Analysis\n\n");
+        for (index, (peak, at)) in peaks.iter().enumerate() {
+            text.push_str(&format!("peak{index}               =  {peak:e} at=  {:e}\nbefore{index}             =  {before:e}\n", at * 1e-12));
+        }
+        text
+    }
+
+    #[test]
+    fn flips_are_read_at_half_vdd_and_garbled_logs_fail() {
+        // Y quiet low: a maximum just past VDD/2 flips, one just inside does not, and the same on
+        // Y quiet high with the minimum
+        let deck = Path::new("noise_step01/deck.sp");
+        let probes = [Probe { width: 40.0, load: 2.0, height: 0.5 }; 2];
+        let low = aoi21(Quiet::High);
+        let flips = low.read_flips(&log(&[(0.3501, 70.0), (0.3499, 70.0)], 1e-7), deck, &probes, Start::OperatingPoint).unwrap();
+        assert_eq!(flips, [true, false]);
+        let high = aoi21(Quiet::Low);
+        assert!(high.output_high);
+        let flips = high.read_flips(&log(&[(0.3501, 70.0), (0.3499, 70.0)], 0.7), deck, &probes, Start::OperatingPoint).unwrap();
+        assert_eq!(flips, [false, true]);
+
+        // the window of these probes ends at 160 ps: an extreme that comes late is undecided, unless it flipped
+        let late = low.read_flips(&log(&[(0.3, 131.0)], 1e-7), deck, &probes[..1], Start::OperatingPoint).unwrap_err().to_string();
+        println!("{late}");
+        assert!(late.contains("too near the end") && late.contains("noise_step01/deck.sp"), "{late}");
+        assert_eq!(low.read_flips(&log(&[(0.3, 129.0)], 1e-7), deck, &probes[..1], Start::OperatingPoint).unwrap(), [false]);
+        assert_eq!(low.read_flips(&log(&[(0.4, 159.0)], 1e-7), deck, &probes[..1], Start::OperatingPoint).unwrap(), [true]);
+
+        // an output off its quiet level when the glitch starts fails
+        let off = low.read_flips(&log(&[(0.3, 70.0)], 0.071), deck, &probes[..1], Start::OperatingPoint).unwrap_err().to_string();
+        println!("{off}");
+        assert!(off.contains("off its quiet output level"), "{off}");
+        assert!(low.read_flips(&log(&[(0.3, 70.0)], 0.069), deck, &probes[..1], Start::OperatingPoint).is_ok());
+
+        // a missing, failed or garbled measure fails and names the deck
+        let good = log(&[(0.3, 70.0), (0.2, 70.0)], 1e-7);
+        let cases = [
+            ("missing copy", good.replace("peak1 ", "other1 "), "peak1 is not in the log"),
+            ("missing before", good.replace("before0 ", "other0 "), "before0 is not in the log"),
+            ("failed", good.replacen("3e-1 at=  7e-11", "failed", 1), "cannot read measure peak0"),
+            ("garbled value", good.replacen("3e-1", "3x-1", 1), "no number"),
+            ("garbled time", good.replacen("7e-11", "7e-1x", 1), "no time"),
+        ];
+        for (what, text, expected) in cases {
+            assert_ne!(text, good, "{what}: the case changed nothing");
+            let error = format!("{:#}", low.read_flips(&text, deck, &probes, Start::OperatingPoint).unwrap_err());
+            println!("{what}: {error}");
+            assert!(error.contains(expected) && error.contains("noise_step01/deck.sp"), "{what}: {error}");
+        }
+    }
+
+    #[test]
+    fn options_refuse_unusable_axes() {
+        let good = Options::new(Path::new("build"), 2);
+        good.check().unwrap();
+        assert_eq!(good.points().len(), WIDTHS.len() * LOADS.len());
+        assert_eq!(good.points()[1], (WIDTHS[0], LOADS[1]));
+        let cases = [
+            Options { widths: vec![10.0], ..good.clone() },
+            Options { widths: vec![10.0, 10.0], ..good.clone() },
+            Options { loads: vec![2.0, 1.0], ..good.clone() },
+            Options { loads: vec![0.0, 1.0], ..good.clone() },
+            Options { loads: vec![1.0, f64::NAN], ..good.clone() },
+            Options { ceiling: 0.0, ..good.clone() },
+        ];
+        for options in cases {
+            println!("{:?} {:?} {}: {}", options.widths, options.loads, options.ceiling, options.check().unwrap_err());
+        }
+    }
+
+    /// INVx3_R pin A at tt_25c on two widths and two loads, in ngspice
+    #[test]
+    fn invx3_small_table_in_ngspice() {
+        let kit = Kit::open("asap7").unwrap();
+        let build = Scratch::new("immunity-invx3").unwrap();
+        let options = Options { widths: vec![10.0, 320.0], loads: vec![0.5, 64.0], ..Options::new(&build, 2) };
+        let receivers = vec![ReceiverPins { flavour: Flavour::R, kind: cells::find("INVx3").unwrap(), pins: vec!["A".into()] }];
+        let written = characterise(&kit, &[(corner(), receivers)], &options).unwrap();
+        assert_eq!(written, [noise_path(&build, "tt_25c", "INVx3_ASAP7_75t_R")]);
+        let model = NoiseModel::read(&written[0]).unwrap();
+        assert_eq!(model.pins.len(), 1);
+        for quiet in Quiet::BOTH {
+            let table = model.curve("A", "", quiet).unwrap();
+            println!("{}: {:?}", quiet.table_name(), table.values);
+
+            // narrow and heavy is immune, wide and light flips lowest, and a load raises the height
+            let at = |width: f64, load: f64| table.at(&[width, load]).unwrap();
+            assert_eq!(at(10.0, 64.0), 0.7);
+            assert!(at(320.0, 0.5) < at(10.0, 0.5) && at(320.0, 0.5) < at(320.0, 64.0) && at(320.0, 64.0) < 0.7);
+            assert!(at(320.0, 0.5) > 0.3);
+        }
+        assert!(build.join("runs/noise_step20").is_dir() && !build.join("runs/noise_step21").exists());
+    }
+}
