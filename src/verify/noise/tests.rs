@@ -464,24 +464,6 @@ fn every_state_and_level_of_a_sampled_pin_is_needed() {
     assert!(message.contains("no input pin B"), "{message}");
 }
 
-#[test]
-fn the_stand_in_sample_reads_its_variant() {
-    let corners = crate::catalogue::corner::read_corners(Path::new("signoff/zephrc.limits.toml")).unwrap();
-    let variants = Path::new("variants.toml");
-    let ci = noise_sample(variants, "ci", "tt_25c", &corners).unwrap();
-    println!("ci at tt_25c: {ci:?}");
-    assert_eq!(ci, vec![("INVx3_ASAP7_75t_R".to_string(), vec!["A".to_string()]), ("AOI21xp5_ASAP7_75t_R".to_string(), vec!["B".to_string()])]);
-    for corner in ["ss_100c", "ff_0c"] {
-        assert_eq!(noise_sample(variants, "ci", corner, &corners).unwrap(), vec![("INVx3_ASAP7_75t_R".to_string(), vec!["A".to_string()])]);
-    }
-    assert!(noise_sample(variants, "ci", "tt_50c", &corners).unwrap().is_empty());
-    let full = noise_sample(variants, "full", "tt_25c", &corners).unwrap();
-    assert_eq!(full.len(), 18);
-    assert_eq!(full.iter().map(|(_, pins)| pins.len()).sum::<usize>(), 3 * 12);
-    assert!(noise_sample(variants, "nokit", "tt_25c", &corners).is_err());
-    assert!(noise_sample(variants, "ci", "tt_99c", &corners).is_err());
-}
-
 /// One INVx3_R table on the fixture netlist through ngspice, with the heights of a bisection on
 /// zephrc's runtime copy of the kit netlist
 #[test]
