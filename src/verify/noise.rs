@@ -288,13 +288,12 @@ pub fn error_ratio(estimate: f64, model: f64, bound: f64) -> f64 {
     (estimate - model).abs() / bound
 }
 
-/// Whether an output extreme (V) lies past VDD/2 from the output's quiet level. An extreme at
-/// VDD/2 exactly is undecided, and an error.
-pub fn flips(extreme: f64, vdd: f64, output_high: bool) -> Result<bool> {
-    ensure!(extreme.is_finite(), "output extreme {extreme} V is not a number");
-    let middle = 0.5 * vdd;
-    ensure!(extreme != middle, "output extreme {extreme} V sits at VDD/2 exactly, which decides nothing");
-    Ok(if output_high { extreme < middle } else { extreme > middle })
+/// Whether an output extreme, given as its offset from VDD/2 (V), lies past VDD/2 from the
+/// output's quiet level. An extreme at VDD/2 exactly is undecided, and an error.
+pub fn flips(offset: f64, output_high: bool) -> Result<bool> {
+    ensure!(offset.is_finite(), "output extreme {offset} V from VDD/2 is not a number");
+    ensure!(offset != 0.0, "the output extreme sits at VDD/2 exactly, which decides nothing");
+    Ok(if output_high { offset < 0.0 } else { offset > 0.0 })
 }
 
 /// Largest time step (ps) of a deck whose narrowest glitch is `width` wide: a twentieth of the
@@ -405,7 +404,8 @@ fn write_deck(subject: &Subject, points: &[Point], copies: &[Copy], bench: &Stag
         receivers.push(format!("v{input} {input} 0 pwl({})", corners.join(" ")));
         receivers.push(format!("x{index} {} {cell} dtemp=0", nodes.join(" ")));
         receivers.push(format!("c{index} {output} 0 {}", number(point.load * 1e-15)));
-        measures.push(format!(".meas tran ex{index} {extreme} v({output})"));
+        receivers.push(format!("e{index} d{index} 0 {output} half 1"));
+        measures.push(format!(".meas tran ex{index} {extreme} v(d{index})"));
         widest = widest.max(point.width);
         narrowest = narrowest.min(point.width);
     }
@@ -415,6 +415,7 @@ fn write_deck(subject: &Subject, points: &[Point], copies: &[Copy], bench: &Stag
     fields.insert("header", bench.header.display().to_string());
     fields.insert("cells", bench.cells.display().to_string());
     fields.insert("vdd", format!("{vdd}"));
+    fields.insert("half", format!("{}", 0.5 * vdd));
     fields.insert("side", side.into_iter().map(|(_, _, source)| source).collect::<Vec<_>>().join("\n"));
     fields.insert("receivers", receivers.join("\n"));
     fields.insert("stop", run_stop(stop_time(widest)));
@@ -428,10 +429,10 @@ fn stop_time(width: f64) -> f64 {
     GLITCH_START_PS + 2.0 * width + SETTLE_PS
 }
 
-/// An output extreme as ngspice measured it: its value (V) and its time (ps)
+/// An output extreme as ngspice measured it: its offset from VDD/2 (V) and its time (ps)
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Extreme {
-    pub volts: f64,
+    pub offset: f64,
     pub at: f64,
 }
 
@@ -448,8 +449,8 @@ pub fn read_extremes(log: &str, count: usize) -> Result<Vec<Extreme>> {
         if let Some(line) = failed {
             bail!("measure {name} failed: '{}'", line.trim());
         }
-        let volts = measure(log, &name)?;
-        ensure!(volts.is_finite(), "measure {name} is {volts}");
+        let offset = measure(log, &name)?;
+        ensure!(offset.is_finite(), "measure {name} is {offset}");
 
         // read the time after "at="
         let line = log
@@ -462,7 +463,7 @@ pub fn read_extremes(log: &str, count: usize) -> Result<Vec<Extreme>> {
             .with_context(|| format!("measure {name} has no time: '{}'", line.trim()))?;
         let seconds: f64 = at.parse().with_context(|| format!("measure {name} has no time: '{}'", line.trim()))?;
         ensure!(seconds.is_finite(), "measure {name} has the time {seconds}");
-        extremes.push(Extreme { volts, at: seconds * 1e12 });
+        extremes.push(Extreme { offset, at: seconds * 1e12 });
     }
     Ok(extremes)
 }
@@ -470,12 +471,12 @@ pub fn read_extremes(log: &str, count: usize) -> Result<Vec<Extreme>> {
 /// Fails where an output still stands away from its quiet level in the last half of the settling
 /// time, since the run then ended before the output had peaked
 pub fn check_settled(extreme: Extreme, widest: f64, vdd: f64, output_high: bool) -> Result<()> {
-    let quiet = if output_high { vdd } else { 0.0 };
+    let quiet = if output_high { 0.5 * vdd } else { -0.5 * vdd };
     let late = stop_time(widest) - 0.5 * SETTLE_PS;
     ensure!(
-        extreme.at <= late || (extreme.volts - quiet).abs() < QUIET_SHARE * vdd,
+        extreme.at <= late || (extreme.offset - quiet).abs() < QUIET_SHARE * vdd,
         "the output reached its extreme of {:.4} V at {:.1} ps, in the last {} ps of the run, so the run may have ended before it peaked",
-        extreme.volts,
+        extreme.offset + 0.5 * vdd,
         extreme.at,
         0.5 * SETTLE_PS
     );
@@ -600,8 +601,8 @@ impl Playing {
             for (copy, extreme) in planned.copies.iter().zip(extremes) {
                 let within = || format!("glitch of {} V at point {} in {}", copy.height, copy.point, deck.display());
                 check_settled(extreme, widest, vdd, self.output_high).with_context(within)?;
-                let flip = flips(extreme.volts, vdd, self.output_high).with_context(within)?;
-                trials[copy.point].push(Trial { height: copy.height, extreme: extreme.volts, flips: flip });
+                let flip = flips(extreme.offset, self.output_high).with_context(within)?;
+                trials[copy.point].push(Trial { height: copy.height, extreme: extreme.offset + 0.5 * vdd, flips: flip });
             }
             self.decks += 1;
             self.glitches += planned.copies.len();

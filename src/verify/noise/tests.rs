@@ -171,9 +171,10 @@ fn zero_height_flips_and_reversed_results_fail() {
 
 #[test]
 fn flip_decision_follows_the_output_level() {
-    assert!(flips(0.34, VDD, true).unwrap() && !flips(0.36, VDD, true).unwrap());
-    assert!(flips(0.36, VDD, false).unwrap() && !flips(0.34, VDD, false).unwrap());
-    assert!(flips(0.35, VDD, true).is_err() && flips(f64::NAN, VDD, false).is_err());
+    // offsets from VDD/2 just past it and just short of it, for both output levels
+    assert!(flips(-1e-9, true).unwrap() && !flips(1e-9, true).unwrap());
+    assert!(flips(1e-9, false).unwrap() && !flips(-1e-9, false).unwrap());
+    assert!(flips(0.0, true).is_err() && flips(0.0, false).is_err() && flips(f64::NAN, false).is_err());
 }
 
 fn point_playback(ratio: f64, width: f64) -> PointPlayback {
@@ -234,7 +235,7 @@ const LOG: &str = "Circuit: zephrc noise playback\n\nMeasurements for Transient 
 fn extremes_are_read_and_broken_logs_fail() {
     let extremes = read_extremes(LOG, 2).unwrap();
     println!("{extremes:?}");
-    assert_eq!(extremes.iter().map(|extreme| extreme.volts).collect::<Vec<_>>(), vec![0.65123, 0.2104]);
+    assert_eq!(extremes.iter().map(|extreme| extreme.offset).collect::<Vec<_>>(), vec![0.65123, 0.2104]);
     assert!((extremes[1].at - 41.0).abs() < 1e-9);
     let cases = [
         ("ex1                 =  2.104000e-01 at=  4.100000e-11\n", "", "ex1 is not in the log"),
@@ -272,13 +273,14 @@ fn an_output_still_away_at_the_end_fails() {
     // a 40 ps glitch runs to 20 + 80 + 150 ps, and the last 75 ps of it must find the output quiet
     let late = stop_time(40.0) - 0.5 * SETTLE_PS;
     for output_high in [true, false] {
-        let quiet = if output_high { VDD } else { 0.0 };
-        let away = if output_high { VDD - 0.0071 } else { 0.0071 };
-        let near = if output_high { VDD - 0.0069 } else { 0.0069 };
-        assert!(check_settled(Extreme { volts: away, at: late - 0.1 }, 40.0, VDD, output_high).is_ok());
-        assert!(check_settled(Extreme { volts: near, at: late + 0.1 }, 40.0, VDD, output_high).is_ok());
-        assert!(check_settled(Extreme { volts: quiet, at: stop_time(40.0) }, 40.0, VDD, output_high).is_ok());
-        let error = check_settled(Extreme { volts: away, at: late + 0.1 }, 40.0, VDD, output_high).unwrap_err();
+        let offset = |volts: f64| volts - 0.5 * VDD;
+        let quiet = offset(if output_high { VDD } else { 0.0 });
+        let away = offset(if output_high { VDD - 0.0071 } else { 0.0071 });
+        let near = offset(if output_high { VDD - 0.0069 } else { 0.0069 });
+        assert!(check_settled(Extreme { offset: away, at: late - 0.1 }, 40.0, VDD, output_high).is_ok());
+        assert!(check_settled(Extreme { offset: near, at: late + 0.1 }, 40.0, VDD, output_high).is_ok());
+        assert!(check_settled(Extreme { offset: quiet, at: stop_time(40.0) }, 40.0, VDD, output_high).is_ok());
+        let error = check_settled(Extreme { offset: away, at: late + 0.1 }, 40.0, VDD, output_high).unwrap_err();
         println!("output {}: {error}", if output_high { "high" } else { "low" });
         assert!(error.to_string().contains("last 75 ps"));
     }
@@ -386,7 +388,8 @@ fn decks_hold_one_copy_per_glitch() {
     assert!(deck.contains("vg0 g0 0 pwl(0.000000p 7.000000e-1 20.000000p 7.000000e-1 30.000000p 4.000000e-1 40.000000p 7.000000e-1)"));
     assert!(deck.contains("x0 vss vdd g0 side_B y0 NAND2xp5_ASAP7_75t_R dtemp=0\n"));
     assert!(deck.contains("vside_B side_B 0 0.7\n"));
-    assert!(deck.contains(".meas tran ex2 max v(y2)\n") && !deck.contains(" min "));
+    assert!(deck.contains("vhalf half 0 0.35\n") && deck.contains("e2 d2 0 y2 half 1\n"));
+    assert!(deck.contains(".meas tran ex2 max v(d2)\n") && !deck.contains(" min "));
     assert!(deck.contains("c1 y1 0 2.500000e-15\n"));
     assert_eq!(deck.lines().filter(|line| line.starts_with(".meas")).count(), 3);
 
