@@ -71,6 +71,28 @@ enum Command {
         #[arg(long)]
         ceiling: Option<f64>,
     },
+    /// Worst linear-interpolation error of coarse immunity axes, on and midway between their points, against dense noise models
+    NoiseAxes {
+        /// Dense noise models, whose axes hold every coarse point and every point midway between two
+        #[arg(required = true)]
+        dense: Vec<PathBuf>,
+        /// Coarse glitch widths (ps), comma separated
+        #[arg(long, value_delimiter = ',', required = true)]
+        widths: Vec<f64>,
+        /// Coarse output loads (fF), comma separated
+        #[arg(long, value_delimiter = ',', required = true)]
+        loads: Vec<f64>,
+        /// Locked accuracy bounds, for the [noise] immunity bound
+        #[arg(long, default_value = "signoff/gates.toml")]
+        gates: PathBuf,
+    },
+    /// Largest difference of each immunity curve from a reference noise model on the same axes
+    NoiseCompare {
+        /// Noise model compared
+        model: PathBuf,
+        /// Noise model of the same cell and corner taken as the reference
+        reference: PathBuf,
+    },
     /// Write Liberty libraries from the cell models
     Liberty {
         #[command(flatten)]
@@ -637,6 +659,53 @@ fn run(cli: Cli) -> Result<()> {
             let started = std::time::Instant::now();
             let written = immunity::characterise(&kit, &plan, &options)?;
             eprintln!("wrote {} in {:.1} s", zephrc::count(written.len(), "noise model"), started.elapsed().as_secs_f64());
+            Ok(())
+        }
+        Command::NoiseAxes { dense, widths, loads, gates } => {
+            use zephrc::model::noise::NoiseModel;
+            let percent = zephrc::verify::gates::bound(&gates, "noise", "immunity_pct_vdd")?;
+            println!("| cell | pin | side state | quiet | worst error (mV) | width (ps) | load (fF) | share of bound | points |");
+            println!("|---|---|---|---|---|---|---|---|---|");
+            let mut worst: f64 = 0.0;
+            for path in &dense {
+                let model = NoiseModel::read(path)?;
+                let bound = percent / 100.0 * model.voltage;
+                for error in immunity::axis_errors(&model, &widths, &loads).with_context(|| format!("dense model {}", path.display()))? {
+                    println!(
+                        "| {} | {} | {} | {} | {:+.2} | {} | {} | {:.3} | {} |",
+                        model.cell,
+                        error.pin,
+                        error.when,
+                        error.quiet.name(),
+                        1e3 * error.error,
+                        error.width,
+                        error.load,
+                        error.error.abs() / bound,
+                        error.points
+                    );
+                    worst = worst.max(error.error.abs() / bound);
+                }
+            }
+            println!("\nworst interpolation error = {worst:.3} of the [noise] immunity bound ({percent} % of VDD)");
+            Ok(())
+        }
+        Command::NoiseCompare { model, reference } => {
+            use zephrc::model::noise::NoiseModel;
+            let (compared, known) = (NoiseModel::read(&model)?, NoiseModel::read(&reference)?);
+            println!("| pin | side state | quiet | largest difference (mV) | width (ps) | load (fF) | immune in one only |");
+            println!("|---|---|---|---|---|---|---|");
+            for difference in immunity::differences(&compared, &known)? {
+                println!(
+                    "| {} | {} | {} | {:+.2} | {} | {} | {} |",
+                    difference.pin,
+                    difference.when,
+                    difference.quiet.name(),
+                    1e3 * difference.difference,
+                    difference.width,
+                    difference.load,
+                    difference.immune_in_one
+                );
+            }
             Ok(())
         }
         Command::KitError { signoff, corner, pictures, report } => {

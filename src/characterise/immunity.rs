@@ -367,8 +367,9 @@ pub fn ends(table: &ImmunityTable, points: &[(f64, f64)], flips: &[bool]) -> Res
     Ok(searches)
 }
 
-/// One deck per table, all in one batch of the pool, and the flips of each deck's copies
-fn run_round(pool: &Pool, batch: &str, work: &[(&ImmunityTable, Vec<Probe>)], ceiling: f64) -> Result<Vec<Vec<bool>>> {
+/// One deck per table, all in one batch of the pool: the flips of each deck's copies, and the
+/// ngspice time (s) of the batch
+fn run_round(pool: &Pool, batch: &str, work: &[(&ImmunityTable, Vec<Probe>)], ceiling: f64) -> Result<(Vec<Vec<bool>>, f64)> {
     let mut jobs = Vec::new();
     let mut from_rest = BTreeMap::new();
     for (table, probes) in work {
@@ -377,14 +378,16 @@ fn run_round(pool: &Pool, batch: &str, work: &[(&ImmunityTable, Vec<Probe>)], ce
         from_rest.insert(name, table.deck(probes, ceiling, Start::Rest)?);
     }
     let finished = pool.run_with_fallbacks(batch, jobs, &from_rest)?;
-    finished
+    let busy = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
+    let flips = finished
         .iter()
         .zip(work)
         .map(|(run, (table, probes))| {
             let start = if run.from_rest { Start::Rest } else { Start::OperatingPoint };
             table.read_flips(&run.log, &run.folder.join("deck.sp"), probes, start)
         })
-        .collect()
+        .collect::<Result<_>>()?;
+    Ok((flips, busy))
 }
 
 /// Characterise every table of the plan and write one noise model per cell and corner. Every
@@ -412,7 +415,7 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
     // bracket every point between its ends
     let started = std::time::Instant::now();
     let work: Vec<(&ImmunityTable, Vec<Probe>)> = tables.iter().map(|table| (table, end_probes(&points, table.corner.vdd))).collect();
-    let flips = run_round(&pool, "noise_ends", &work, options.ceiling)?;
+    let (flips, mut busy) = run_round(&pool, "noise_ends", &work, options.ceiling)?;
     let mut searches: Vec<Vec<Search>> = tables.iter().zip(&flips).map(|(table, flips)| ends(table, &points, flips)).collect::<Result<_>>()?;
     let immune = searches.iter().flatten().filter(|search| **search == Search::Immune).count();
     eprintln!(
@@ -423,6 +426,7 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
     );
 
     // halve every bracket, all tables at once
+    let mut made = 1;
     for step in 1..=STEPS {
         let round_started = std::time::Instant::now();
         let mut work = Vec::new();
@@ -445,7 +449,9 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
             eprintln!("noise: every point is immune up to VDD, so no bisection runs");
             break;
         }
-        let flips = run_round(&pool, &format!("noise_step{step:02}"), &work, options.ceiling)?;
+        let (flips, round_busy) = run_round(&pool, &format!("noise_step{step:02}"), &work, options.ceiling)?;
+        busy += round_busy;
+        made += 1;
         for (index, flips) in owners.iter().zip(flips) {
             let mut flips = flips.into_iter();
             for search in searches[*index].iter_mut() {
@@ -461,7 +467,7 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
             round_started.elapsed().as_secs_f64()
         );
     }
-    eprintln!("noise: {} rounds in {:.1} s", rounds, started.elapsed().as_secs_f64());
+    eprintln!("noise: {made} rounds in {:.1} s, {busy:.0} s of ngspice time in all", started.elapsed().as_secs_f64());
 
     // one model per cell and corner
     let mut models: Vec<NoiseModel> = Vec::new();
@@ -505,6 +511,133 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
         written.push(path);
     }
     Ok(written)
+}
+
+/// Worst error of one curve interpolated linearly on coarse axes, at the dense model's points on
+/// and midway between the coarse points
+#[derive(Clone, Debug, PartialEq)]
+pub struct AxisError {
+    pub pin: String,
+    pub when: String,
+    pub quiet: Quiet,
+    /// Interpolated less dense height (V) at the worst point
+    pub error: f64,
+    pub width: f64,
+    pub load: f64,
+    /// Points compared
+    pub points: usize,
+}
+
+/// Positions of `coarse` on `dense`, and of the middle of every coarse interval
+fn coarse_positions(dense: &[f64], coarse: &[f64], name: &str) -> Result<(Vec<usize>, Vec<usize>)> {
+    ensure!(coarse.len() >= 2, "coarse {name}s need at least 2 points");
+    let find = |value: f64, what: &str| {
+        dense
+            .iter()
+            .position(|point| (point - value).abs() <= 1e-9 * value.abs().max(1.0))
+            .with_context(|| format!("the dense {name} axis has no point at {value}, {what}"))
+    };
+    let on: Vec<usize> = coarse.iter().map(|&value| find(value, "a coarse point")).collect::<Result<_>>()?;
+    ensure!(on.windows(2).all(|pair| pair[1] > pair[0]), "coarse {name}s must rise");
+    let middles = coarse.windows(2).map(|pair| find(0.5 * (pair[0] + pair[1]), &format!("midway between {} and {}", pair[0], pair[1]))).collect::<Result<_>>()?;
+    Ok((on, middles))
+}
+
+/// Errors of every curve of `dense` interpolated on the coarse axes, each at its worst point
+pub fn axis_errors(dense: &NoiseModel, widths: &[f64], loads: &[f64]) -> Result<Vec<AxisError>> {
+    let mut errors = Vec::new();
+    for pin in &dense.pins {
+        for state in &pin.states {
+            for curve in &state.curves {
+                let table = &curve.table;
+                ensure!(table.axes.len() == 2, "{} pin {} holds a curve of {} axes", dense.cell, pin.pin, table.axes.len());
+                let (width_on, width_middles) = coarse_positions(&table.axes[0], widths, "width")?;
+                let (load_on, load_middles) = coarse_positions(&table.axes[1], loads, "load")?;
+                let value = |width: usize, load: usize| table.value(&[width, load]);
+                let values = width_on.iter().flat_map(|&width| load_on.iter().map(move |&load| value(width, load))).collect();
+                let coarse = Table::new(vec![widths.to_vec(), loads.to_vec()], values)?;
+
+                // every pairing of coarse and middle points but the coarse grid itself
+                let mut worst: Option<AxisError> = None;
+                let mut points = 0;
+                for (width, width_middle) in width_on.iter().map(|&index| (index, false)).chain(width_middles.iter().map(|&index| (index, true))) {
+                    for (load, load_middle) in load_on.iter().map(|&index| (index, false)).chain(load_middles.iter().map(|&index| (index, true))) {
+                        if !width_middle && !load_middle {
+                            continue;
+                        }
+                        let (at_width, at_load) = (table.axes[0][width], table.axes[1][load]);
+                        let error = coarse.at(&[at_width, at_load])? - value(width, load);
+                        points += 1;
+                        if worst.as_ref().is_none_or(|known| error.abs() > known.error.abs()) {
+                            worst = Some(AxisError { pin: pin.pin.clone(), when: state.when.clone(), quiet: curve.quiet, error, width: at_width, load: at_load, points: 0 });
+                        }
+                    }
+                }
+                let mut worst = worst.context("coarse axes leave no point between their own")?;
+                worst.points = points;
+                errors.push(worst);
+            }
+        }
+    }
+    ensure!(!errors.is_empty(), "{} holds no curve", dense.cell);
+    Ok(errors)
+}
+
+/// Largest difference of one curve from the same curve of a reference model on the same axes
+#[derive(Clone, Debug, PartialEq)]
+pub struct CurveDifference {
+    pub pin: String,
+    pub when: String,
+    pub quiet: Quiet,
+    /// Model less reference height (V) at the worst point
+    pub difference: f64,
+    pub width: f64,
+    pub load: f64,
+    /// Points immune up to VDD in one model only
+    pub immune_in_one: usize,
+}
+
+/// Differences of every curve of `reference` from the same curve of `model`
+pub fn differences(model: &NoiseModel, reference: &NoiseModel) -> Result<Vec<CurveDifference>> {
+    ensure!(
+        model.cell == reference.cell && model.corner == reference.corner,
+        "{} at {} cannot be compared with {} at {}",
+        model.cell,
+        model.corner,
+        reference.cell,
+        reference.corner
+    );
+    let mut found = Vec::new();
+    for pin in &reference.pins {
+        for state in &pin.states {
+            for curve in &state.curves {
+                let other = model.curve(&pin.pin, &state.when, curve.quiet)?;
+                ensure!(other.axes == curve.table.axes, "pin {} '{}' {} lies on other axes in the two models", pin.pin, state.when, curve.quiet.table_name());
+                let mut worst: Option<CurveDifference> = None;
+                let mut immune_in_one = 0;
+                let loads = curve.table.axes[1].len();
+                for (index, (value, known)) in other.values.iter().zip(&curve.table.values).enumerate() {
+                    immune_in_one += usize::from((*value >= model.voltage) != (*known >= reference.voltage));
+                    let difference = value - known;
+                    if worst.as_ref().is_none_or(|worst| difference.abs() > worst.difference.abs()) {
+                        worst = Some(CurveDifference {
+                            pin: pin.pin.clone(),
+                            when: state.when.clone(),
+                            quiet: curve.quiet,
+                            difference,
+                            width: curve.table.axes[0][index / loads],
+                            load: curve.table.axes[1][index % loads],
+                            immune_in_one: 0,
+                        });
+                    }
+                }
+                let mut worst = worst.context("a curve without values")?;
+                worst.immune_in_one = immune_in_one;
+                found.push(worst);
+            }
+        }
+    }
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -693,6 +826,77 @@ mod tests {
         for options in cases {
             println!("{:?} {:?} {}: {}", options.widths, options.loads, options.ceiling, options.check().unwrap_err());
         }
+    }
+
+    /// INVx3_R-like model of one quiet-low curve on widths 1 to 5 and loads 1 to 3
+    fn dense(values: Vec<f64>) -> NoiseModel {
+        let table = Table::new(vec![vec![1.0, 2.0, 3.0, 4.0, 5.0], vec![1.0, 2.0, 3.0]], values).unwrap();
+        NoiseModel {
+            cell: "INVx3_ASAP7_75t_R".into(),
+            corner: "tt_25c".into(),
+            process: "tt".into(),
+            voltage: 0.7,
+            temperature: 25.0,
+            pins: vec![PinNoise { pin: "A".into(), states: vec![StateNoise { when: String::new(), curves: vec![Curve { quiet: Quiet::Low, table }] }] }],
+        }
+    }
+
+    #[test]
+    fn axis_errors_take_the_worst_midpoint() {
+        // a plane interpolates exactly
+        let plane: Vec<f64> = (1..=5).flat_map(|width| (1..=3).map(move |load| 0.3 + 0.01 * f64::from(width) + 0.02 * f64::from(load))).collect();
+        let exact = axis_errors(&dense(plane), &[1.0, 3.0, 5.0], &[1.0, 3.0]).unwrap();
+        println!("{exact:?}");
+        assert!(exact[0].error.abs() < 1e-12 && exact[0].points == 9);
+
+        // bumps at two midpoints of unequal size, in both orders
+        for (bumps, width) in [([0.01, -0.02], 4.0), ([-0.02, 0.01], 2.0)] {
+            let mut values = vec![0.5; 15];
+            values[3] += bumps[0];
+            values[9] += bumps[1];
+            let found = axis_errors(&dense(values), &[1.0, 3.0, 5.0], &[1.0, 3.0]).unwrap();
+            println!("bumps {bumps:?}: {:?}", found[0]);
+            assert_eq!((found[0].width, found[0].load), (width, 1.0));
+            assert!((found[0].error - 0.02).abs() < 1e-12);
+        }
+
+        // a load midpoint counts too, and axes that miss the dense points fail
+        let mut values = vec![0.5; 15];
+        values[7] = 0.45;
+        let found = axis_errors(&dense(values), &[1.0, 3.0, 5.0], &[1.0, 3.0]).unwrap();
+        assert_eq!((found[0].width, found[0].load), (3.0, 2.0));
+        assert!((found[0].error - 0.05).abs() < 1e-12);
+        let plane = || dense(vec![0.5; 15]);
+        assert!(axis_errors(&plane(), &[1.0, 4.0], &[1.0, 3.0]).unwrap_err().to_string().contains("midway between 1 and 4"));
+        assert!(axis_errors(&plane(), &[1.0, 3.5], &[1.0, 3.0]).unwrap_err().to_string().contains("no point at 3.5"));
+        assert!(axis_errors(&plane(), &[1.0, 3.0], &[2.0]).is_err());
+    }
+
+    #[test]
+    fn differences_take_the_worst_point_and_count_immune_ones() {
+        let mut immune = vec![0.5; 15];
+        immune[14] = 0.7;
+        let reference = dense(immune);
+        for (first, second, load) in [(0.51, 0.47, 3.0), (0.47, 0.51, 2.0)] {
+            let mut values = vec![0.5; 15];
+            values[1] = first;
+            values[2] = second;
+            values[14] = 0.69;
+            let found = differences(&dense(values), &reference).unwrap();
+            println!("{first} and {second}: {:?}", found[0]);
+            assert_eq!((found[0].width, found[0].load, found[0].immune_in_one), (1.0, load, 1));
+            assert!((found[0].difference + 0.03).abs() < 1e-12);
+        }
+
+        // other axes, another cell or a missing curve fail
+        let mut moved = dense(vec![0.5; 15]);
+        moved.pins[0].states[0].curves[0].table.axes[1][2] = 4.0;
+        assert!(differences(&moved, &reference).is_err());
+        let other = NoiseModel { cell: "INVx3_ASAP7_75t_L".into(), ..dense(vec![0.5; 15]) };
+        assert!(differences(&other, &reference).is_err());
+        let mut high = dense(vec![0.5; 15]);
+        high.pins[0].states[0].curves[0].quiet = Quiet::High;
+        assert!(differences(&high, &reference).unwrap_err().to_string().contains("noise_immunity_low"));
     }
 
     /// INVx3_R pin A at tt_25c on two widths and two loads, in ngspice
