@@ -20,6 +20,13 @@ pub const WIDTHS: [f64; 8] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 240.0, 320.0];
 pub const LOADS: [f64; 8] = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0];
 pub const CEILING: f64 = 1.0;
 
+/// Widths that share a deck span at most this ratio, so that narrow glitches run short decks
+/// and wide ones run with a coarser step ceiling
+pub const GROUP_SPAN: f64 = 6.0;
+
+/// Step ceiling of a deck as a share of its narrowest width, where that exceeds `CEILING`
+pub const CEILING_SHARE: f64 = 0.1;
+
 /// Time (ps) from the operating point to the glitches
 const QUIET_START: f64 = 20.0;
 
@@ -69,6 +76,25 @@ impl Options {
     fn points(&self) -> Vec<(f64, f64)> {
         self.widths.iter().flat_map(|&width| self.loads.iter().map(move |&load| (width, load))).collect()
     }
+
+    /// Step ceiling (ps) of a deck whose narrowest glitch is `width` wide
+    pub fn ceiling_for(&self, width: f64) -> f64 {
+        self.ceiling.max(CEILING_SHARE * width)
+    }
+}
+
+/// Positions of the widths that share a deck: each group spans at most `GROUP_SPAN` from its
+/// narrowest width
+pub fn width_groups(widths: &[f64]) -> Vec<std::ops::Range<usize>> {
+    let mut groups = Vec::new();
+    let mut first = 0;
+    for index in 1..=widths.len() {
+        if index == widths.len() || widths[index] > GROUP_SPAN * widths[first] {
+            groups.push(first..index);
+            first = index;
+        }
+    }
+    groups
 }
 
 /// Receiver pins of one cell to characterise at a corner
@@ -345,49 +371,67 @@ pub fn plan_tables(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], build: &Path
     Ok(tables)
 }
 
-/// Probes of the ends round: each point at zero height, then at the corner's VDD
-pub fn end_probes(points: &[(f64, f64)], vdd: f64) -> Vec<Probe> {
-    points.iter().flat_map(|&(width, load)| [Probe { width, load, height: 0.0 }, Probe { width, load, height: vdd }]).collect()
+/// Probes of the ends round of some points: one copy per load at zero height, which needs no
+/// width of its own, then each point at the corner's VDD
+pub fn end_probes(points: &[(f64, f64)], loads: &[f64], vdd: f64) -> Vec<Probe> {
+    let width = points.first().map_or(1.0, |point| point.0);
+    let zero = loads.iter().map(|&load| Probe { width, load, height: 0.0 });
+    zero.chain(points.iter().map(|&(width, load)| Probe { width, load, height: vdd })).collect()
 }
 
-/// Searches of a table's points after the ends round, from the flips of its probes in the order of
-/// `end_probes`. A point that flips at zero height is an error, and one that does not flip at VDD
+/// Searches of some points after the ends round, from the flips of the probes of `end_probes`.
+/// A load whose output flips with no glitch is an error, and a point that does not flip at VDD
 /// is immune.
-pub fn ends(table: &ImmunityTable, points: &[(f64, f64)], flips: &[bool]) -> Result<Vec<Search>> {
-    ensure!(flips.len() == 2 * points.len(), "{}: {} results for the {} probes of the ends round", table.label(), flips.len(), 2 * points.len());
-    let mut searches = Vec::with_capacity(points.len());
-    for (&(width, load), pair) in points.iter().zip(flips.chunks(2)) {
-        ensure!(
-            !pair[0],
-            "{} flips its output with a glitch of zero height at {width} ps and {load} fF, so the point has no lower end",
-            table.label()
+pub fn ends(table: &ImmunityTable, points: &[(f64, f64)], loads: &[f64], flips: &[bool]) -> Result<Vec<Search>> {
+    ensure!(
+        flips.len() == loads.len() + points.len(),
+        "{}: {} results for the {} probes of the ends round",
+        table.label(),
+        flips.len(),
+        loads.len() + points.len()
+    );
+    let (zero, full) = flips.split_at(loads.len());
+    if let Some(position) = zero.iter().position(|flipped| *flipped) {
+        bail!(
+            "{} flips its output with a glitch of zero height at {} fF, so no point of that load has a lower end",
+            table.label(),
+            loads[position]
         );
-        searches.push(if pair[1] { Search::Bracketed(Bracket { low: 0.0, high: table.corner.vdd }) } else { Search::Immune });
     }
-    Ok(searches)
+    Ok(full.iter().map(|flipped| if *flipped { Search::Bracketed(Bracket { low: 0.0, high: table.corner.vdd }) } else { Search::Immune }).collect())
 }
 
-/// One deck per table, all in one batch of the pool: the flips of each deck's copies, and the
+/// Decks of one round, all in one batch of the pool: the flips of each deck's copies, and the
 /// ngspice time (s) of the batch
-fn run_round(pool: &Pool, batch: &str, work: &[(&ImmunityTable, Vec<Probe>)], ceiling: f64) -> Result<(Vec<Vec<bool>>, f64)> {
+fn run_round(pool: &Pool, batch: &str, work: &[Deck]) -> Result<(Vec<Vec<bool>>, f64)> {
     let mut jobs = Vec::new();
     let mut from_rest = BTreeMap::new();
-    for (table, probes) in work {
-        let name = table.job_name();
-        jobs.push(Job { name: name.clone(), deck: table.deck(probes, ceiling, Start::OperatingPoint)? });
-        from_rest.insert(name, table.deck(probes, ceiling, Start::Rest)?);
+    for deck in work {
+        let name = format!("{}_w{}", deck.table.job_name(), deck.group);
+        jobs.push(Job { name: name.clone(), deck: deck.table.deck(&deck.probes, deck.ceiling, Start::OperatingPoint)? });
+        from_rest.insert(name, deck.table.deck(&deck.probes, deck.ceiling, Start::Rest)?);
     }
     let finished = pool.run_with_fallbacks(batch, jobs, &from_rest)?;
     let busy = finished.iter().map(|run| run.elapsed.as_secs_f64()).sum();
     let flips = finished
         .iter()
         .zip(work)
-        .map(|(run, (table, probes))| {
+        .map(|(run, deck)| {
             let start = if run.from_rest { Start::Rest } else { Start::OperatingPoint };
-            table.read_flips(&run.log, &run.folder.join("deck.sp"), probes, start)
+            deck.table.read_flips(&run.log, &run.folder.join("deck.sp"), &deck.probes, start)
         })
         .collect::<Result<_>>()?;
     Ok((flips, busy))
+}
+
+/// One deck of a round: the probes of one width group of one table
+struct Deck<'a> {
+    table: &'a ImmunityTable,
+    /// Position of the table in the plan
+    index: usize,
+    group: usize,
+    probes: Vec<Probe>,
+    ceiling: f64,
 }
 
 /// Characterise every table of the plan and write one noise model per cell and corner. Every
@@ -412,15 +456,28 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
         options.ceiling
     );
 
-    // bracket every point between its ends
+    // bracket every point between its ends, one deck per table and width group
     let started = std::time::Instant::now();
-    let work: Vec<(&ImmunityTable, Vec<Probe>)> = tables.iter().map(|table| (table, end_probes(&points, table.corner.vdd))).collect();
-    let (flips, mut busy) = run_round(&pool, "noise_ends", &work, options.ceiling)?;
-    let mut searches: Vec<Vec<Search>> = tables.iter().zip(&flips).map(|(table, flips)| ends(table, &points, flips)).collect::<Result<_>>()?;
+    let groups = width_groups(&options.widths);
+    let loads = options.loads.len();
+    let group_points = |group: &std::ops::Range<usize>| &points[group.start * loads..group.end * loads];
+    let mut work = Vec::new();
+    for (index, table) in tables.iter().enumerate() {
+        for (group, widths) in groups.iter().enumerate() {
+            let probes = end_probes(group_points(widths), &options.loads, table.corner.vdd);
+            work.push(Deck { table, index, group, probes, ceiling: options.ceiling_for(options.widths[widths.start]) });
+        }
+    }
+    let (flips, mut busy) = run_round(&pool, "noise_ends", &work)?;
+    let mut searches: Vec<Vec<Search>> = vec![Vec::new(); tables.len()];
+    for (deck, flips) in work.iter().zip(&flips) {
+        searches[deck.index].extend(ends(deck.table, group_points(&groups[deck.group]), &options.loads, flips)?);
+    }
     let immune = searches.iter().flatten().filter(|search| **search == Search::Immune).count();
     eprintln!(
-        "noise round 1 of {rounds} (ends): {}, {} immune up to VDD, {:.1} s",
+        "noise round 1 of {rounds} (ends): {} in {}, {} immune up to VDD, {:.1} s",
         crate::count(tables.len(), "table"),
+        crate::count(work.len(), "deck"),
         crate::count(immune, "point"),
         started.elapsed().as_secs_f64()
     );
@@ -430,40 +487,43 @@ pub fn characterise(kit: &Kit, plan: &[(Corner, Vec<ReceiverPins>)], options: &O
     for step in 1..=STEPS {
         let round_started = std::time::Instant::now();
         let mut work = Vec::new();
-        let mut owners = Vec::new();
         for (index, (table, table_searches)) in tables.iter().zip(&searches).enumerate() {
-            let probes: Vec<Probe> = points
-                .iter()
-                .zip(table_searches)
-                .filter_map(|(&(width, load), search)| match search {
-                    Search::Bracketed(bracket) => Some(Probe { width, load, height: bracket.middle() }),
-                    Search::Immune => None,
-                })
-                .collect();
-            if !probes.is_empty() {
-                work.push((table, probes));
-                owners.push(index);
+            for (group, widths) in groups.iter().enumerate() {
+                let range = widths.start * loads..widths.end * loads;
+                let probes: Vec<Probe> = points[range.clone()]
+                    .iter()
+                    .zip(&table_searches[range])
+                    .filter_map(|(&(width, load), search)| match search {
+                        Search::Bracketed(bracket) => Some(Probe { width, load, height: bracket.middle() }),
+                        Search::Immune => None,
+                    })
+                    .collect();
+                if !probes.is_empty() {
+                    work.push(Deck { table, index, group, probes, ceiling: options.ceiling_for(options.widths[widths.start]) });
+                }
             }
         }
         if work.is_empty() {
             eprintln!("noise: every point is immune up to VDD, so no bisection runs");
             break;
         }
-        let (flips, round_busy) = run_round(&pool, &format!("noise_step{step:02}"), &work, options.ceiling)?;
+        let (flips, round_busy) = run_round(&pool, &format!("noise_step{step:02}"), &work)?;
         busy += round_busy;
         made += 1;
-        for (index, flips) in owners.iter().zip(flips) {
+        for (deck, flips) in work.iter().zip(flips) {
+            let widths = &groups[deck.group];
             let mut flips = flips.into_iter();
-            for search in searches[*index].iter_mut() {
+            for search in searches[deck.index][widths.start * loads..widths.end * loads].iter_mut() {
                 if let Search::Bracketed(bracket) = search {
                     bracket.step(flips.next().context("a deck returned fewer results than it has copies")?);
                 }
             }
         }
         eprintln!(
-            "noise round {} of {rounds} (step {step}): {}, {:.1} s",
+            "noise round {} of {rounds} (step {step}): {} in {}, {:.1} s",
             step + 1,
-            crate::count(work.len(), "table"),
+            crate::count(tables.len(), "table"),
+            crate::count(work.len(), "deck"),
             round_started.elapsed().as_secs_f64()
         );
     }
@@ -702,23 +762,35 @@ mod tests {
     fn the_ends_round_brackets_flags_and_fails() {
         let table = aoi21(Quiet::Low);
         let points = [(5.0, 64.0), (40.0, 2.0)];
-        let probes = end_probes(&points, 0.7);
-        assert_eq!(probes.iter().map(|probe| probe.height).collect::<Vec<_>>(), [0.0, 0.7, 0.0, 0.7]);
+        let loads = [2.0, 64.0];
+        let probes = end_probes(&points, &loads, 0.7);
+        assert_eq!(probes.iter().map(|probe| (probe.load, probe.height)).collect::<Vec<_>>(), [(2.0, 0.0), (64.0, 0.0), (64.0, 0.7), (2.0, 0.7)]);
 
         // a VDD glitch that leaves the output alone is immune and stored as VDD
-        let searches = ends(&table, &points, &[false, false, false, true]).unwrap();
+        let searches = ends(&table, &points, &loads, &[false, false, false, true]).unwrap();
         println!("{searches:?}");
         assert_eq!(searches, [Search::Immune, Search::Bracketed(Bracket { low: 0.0, high: 0.7 })]);
         assert_eq!(searches[0].value(0.7), 0.7);
         assert_eq!(searches[1].value(0.7), 0.35);
 
-        // a flip at zero height is an error that names the table and the point
-        let error = ends(&table, &points, &[false, true, true, true]).unwrap_err().to_string();
+        // a flip at zero height is an error that names the table and the load
+        let error = ends(&table, &points, &loads, &[false, true, true, true]).unwrap_err().to_string();
         println!("{error}");
-        for part in ["AOI21xp5_ASAP7_75t_R", "pin B", "A1 & !A2", "quiet low", "40 ps", "2 fF"] {
+        for part in ["AOI21xp5_ASAP7_75t_R", "pin B", "A1 & !A2", "quiet low", "64 fF"] {
             assert!(error.contains(part), "{part}: {error}");
         }
-        assert!(ends(&table, &points, &[false, true, false]).is_err());
+        assert!(ends(&table, &points, &loads, &[false, true, false]).is_err());
+    }
+
+    #[test]
+    fn widths_group_by_span_and_ceilings_scale() {
+        let widths = [10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 120.0, 160.0, 240.0, 320.0];
+        assert_eq!(width_groups(&widths), [0..6, 6..11]);
+        assert_eq!(width_groups(&[10.0, 60.0, 61.0]), [0..2, 2..3]);
+        assert_eq!(width_groups(&[10.0]), [0..1]);
+        let options = Options::new(Path::new("build"), 1);
+        assert_eq!(options.ceiling_for(10.0), 1.0);
+        assert!((options.ceiling_for(80.0) - 8.0).abs() < 1e-12);
     }
 
     #[test]
