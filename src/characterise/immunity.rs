@@ -16,8 +16,8 @@ use std::path::{Path, PathBuf};
 pub const STEPS: usize = 20;
 
 // axes and step ceiling of every table, chosen in the report "Immunity axes and step ceiling"
-pub const WIDTHS: [f64; 8] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 240.0, 320.0];
-pub const LOADS: [f64; 8] = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0];
+pub const WIDTHS: [f64; 19] = [10.0, 11.25, 12.5, 13.75, 15.0, 17.5, 20.0, 25.0, 30.0, 35.0, 40.0, 50.0, 60.0, 70.0, 80.0, 100.0, 120.0, 140.0, 160.0];
+pub const LOADS: [f64; 19] = [0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 14.0, 16.0];
 pub const CEILING: f64 = 1.0;
 
 /// Widths that share a deck span at most this ratio, so that narrow glitches run short decks

@@ -100,3 +100,65 @@ A file that does not parse, a missing attribute or table, a table whose rows do 
     build/models/tt_25c/INVx3_ASAP7_75t_R.csm:11: attribute rise_capacitance of pin (A) is -0.61, and a pin capacitance must be positive
 
 The Miller, output and coupling tables hold small-signal values of the AC runs and are not checked for sign. Each of them can hold negative entries.
+
+# Noise model files
+
+A noise model file (`build/models/CORNER/CELL.noise`) holds the immunity curves of one cell's receiver pins at one corner. `zephrc noise` writes it and `zephrc verify noise` plays it back in ngspice. It uses the same Liberty lexical syntax as a cell model file, with the top group `zephrc_noise` and Liberty's own names for the tables and their indices.
+
+## Example
+
+    zephrc_noise (AOI21xp5_ASAP7_75t_R) {
+      comment : "written by zephrc noise from its own ngspice runs";
+      corner : tt_25c;
+      process : tt;
+      voltage : 0.7;
+      temperature : 25;
+      noise_lut_template (noise_immunity) {
+        variable_1 : input_noise_width;
+        variable_2 : total_output_net_capacitance;
+      }
+      pin (B) {
+        direction : input;
+        timing () {
+          when : "!A1 & !A2";
+          noise_immunity_low (noise_immunity) {
+            index_1 ("5, 10, 20, ...");
+            index_2 ("0.5, 1, 2, ...");
+            values ( \
+              "0.5871, 0.654, 0.7, ...", \
+              ...
+            );
+          }
+          noise_immunity_high (noise_immunity) { ... }
+        }
+        timing () {
+          when : "!A1 & A2";
+          ...
+        }
+      }
+    }
+
+## The immunity curve
+
+A glitch is a symmetric triangle on the quiet rail of one input. Its height is the peak excursion from that rail towards the other rail, and its width is taken at half height, so the triangle rises for one width and falls for another. The other inputs sit at the side state's levels, and the cell's output carries a plain capacitor as its total output net capacitance. A glitch flips the receiver when the output's peak crosses VDD/2.
+
+Each entry of a table is the glitch height (V) at which the output's peak crosses VDD/2, at the glitch width of `index_1` (ps) and the output load of `index_2` (fF). An entry equal to the file's `voltage` means that a glitch of the full VDD left the output on its side, so the point is immune up to VDD. Every other entry is the middle of a bracket of 20 bisection steps between zero height and VDD, which resolves 0.7 V to under 1 uV.
+
+| group | attribute | meaning |
+|---|---|---|
+| `zephrc_noise` | `corner`, `process`, `voltage`, `temperature`, `extrapolated` | as in a cell model file |
+| `noise_lut_template` | `variable_1`, `variable_2` | `input_noise_width` and `total_output_net_capacitance`, the two indices of every table |
+| `pin` | `direction` | always `input` |
+| `timing` | `when` | side state of the other inputs, empty for a cell with one input |
+| | `noise_immunity_low` | curve of the input at 0 V, whose glitch rises towards VDD |
+| | `noise_immunity_high` | curve of the input at VDD, whose glitch falls towards 0 V |
+
+Every table carries its own indices, and each row of `values` runs over the loads of one width. A look-up between points is linear in each axis. A look-up outside a table is an error.
+
+A side state can change both the output's quiet level (XOR2xp5) and the strength that holds it (the parallel PMOS of AOI21xp5 pin B), so each state has its own curves. Where a caller names no side state, the least immune state at the queried width and load answers, and the first of equal ones.
+
+## Errors
+
+A file that does not parse, a missing template, a template whose variables are not `input_noise_width` and `total_output_net_capacitance`, a pin that is not an input, a side state that names the pin itself or another pin twice, a side state or table given twice, a table without two indices, and an index point or an entry that no run can give all stop the command that reads the model, with the file name and line number. An index point must be positive, and an entry must lie above 0 and at most VDD. For example:
+
+    build/models/tt_25c/AOI21xp5_ASAP7_75t_R.noise:19: noise_immunity_low of pin B holds 0.75 V, and an immunity lies above 0 and at most VDD (0.7 V)
