@@ -34,7 +34,7 @@ First review
      - The immunity bisection called a bracket that never flips an error, although a full-VDD glitch on an INVx3_R receiver at 92 fF and 40 ps reaches only 0.635 V. The bracket top was also fixed at 0.7 V.
      - high
      - Bracket each point from zero to the corner's VDD, store "immune up to VDD" as a documented value that playback confirms, and fail only a flip at zero height.
-     - ``unbuilt:immunity`` and ``unbuilt:fault_bisection_bracket``
+     - ``characterise::immunity::tests::the_ends_round_brackets_flags_and_fails``; the ``noise`` spec row, whose playback confirms every point stored as immune with a full-VDD glitch at ``tt_25c``, ``ss_100c`` and ``ff_0c`` (``verify::noise::tests::immune_points_are_confirmed_or_judged_below_vdd``); and the ``bisection_bracket`` fault failing ``spec:noise``
    * - 5
      - Victim and receiver nodes swing past the rails (0.823 V, 0.962 V and -0.215 V were seen), so clamped tables lose the holder's restoring current, and an unsigned glitch height picks the wrong curve.
      - high
@@ -79,7 +79,7 @@ These cases were found by reading the plan. Cases 10 and 11 were checked with on
      - Noise models without a side state. XOR2xp5 pin A quiet low drives Y up with B=0 and down with B=1, so one table cannot tell the next stage which quiet level it sees. For AOI21xp5_R pin B (40 ps glitch, 2 fF) an ngspice bisection gave flip heights of 0.612 V at A1 A2 = 00, 0.613 V at 01 and 0.618 V at 10. The spread is small and 00 is the least immune, but the state still matters.
      - medium
      - Noise models are stored per pin, side state and output quiet level. A case that names no state uses the least immune one, and playback covers every state.
-     - ``unbuilt:immunity``, ``unbuilt:propagation``, ``unbuilt:noise_playback``
+     - ``model::noise::tests::least_immune_state_answers_in_both_orders``, and the ``noise`` spec row, which plays back AOI21xp5_R pin B in each of its three states in CI and every state of every pin at ``tt_25c`` in the full run. The propagation tables stand as ``unbuilt:propagation`` and their playback as ``unbuilt:noise_playback``.
    * - 11
      - A propagated glitch loaded by a lumped capacitor. A 0.7 V, 600 ps triangle through 1.7 kOhm into 1 mm of M4 peaks at 0.563 V at the near end and 0.159 V at the far end in ngspice, while the same wire lumped at the near end peaks at 0.470 V. Both ends miss by far more than 3 % of VDD.
      - high
@@ -149,12 +149,12 @@ These cases were found by reading the CI sample and its budget, the path referen
      - The 2-core budget had no line for noise work. Fourteen immunity tables of 20 bisection steps take 5 to 10 minutes even with 48 receivers in a deck (4.3 s a step at a 2 ps ceiling). A 20-step playback takes as long again, and the ``bisection_bracket`` fault has to characterise again before it can be caught.
      - high
      - Noise characterisation, playback and the bracket fault each get a budget line. The CI noise sample is cut to INVx3_R pin A and AOI21xp5_R pin B at ``tt_25c`` and INVx3_R pin A at ``ss_100c`` and ``ff_0c``. Playback uses a short window search. Each issue holds its part to its line.
-     - ``unbuilt:immunity``, ``unbuilt:noise_playback`` and ``unbuilt:fault_bisection_bracket``. ``make check`` prints the wall time of each phase, which each issue quotes against its budget line.
+     - ``make check`` prints the wall time of each phase, and the user guide's Cost section quotes the noise characterisation, the playback and the ``bisection_bracket`` fault against their lines. The propagation tables, still to be built, stand as ``unbuilt:propagation``.
    * - 19
      - A playback reference made by a fresh bisection with the same step count calls the characteriser's own routine. With the bracket fault planted, INVx3_R at 9 fF and 40 ps (true flip height 0.598 V) converges to 0.69999 V in both the model and the reference, so ``spec:noise`` passes and the fault is missed.
      - high
      - The playback search shares no code with the characteriser. It runs at the model's height plus and minus one and two bounds, then takes a few steps inside that window. The fault's build characterises at least one table again. The rule that a reference shares only the case parser now extends to the characteriser's search routines.
-     - ``unbuilt:noise_playback`` and ``unbuilt:fault_bisection_bracket``
+     - The ``bisection_bracket`` fault, whose build characterises INVx3_R pin A at ``tt_25c`` again with the patched bisection, failing ``spec:noise``, and ``zephrc verify noise``, whose window search calls nothing in ``characterise``
    * - 20
      - The sample held stage drivers at ``tt_25c`` only, while TT profile cases put devices at 62 C or 150 C. The model's temperature range check then stops ``verify stages``, and the BUFx4f of the reversal case sits at 150 C.
      - high

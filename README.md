@@ -2,7 +2,7 @@
 
 zephrc is a delay and noise calculator for driver–wire–receiver stages on the ASAP7 kit. It characterises kit cells with ngspice and the kit's BSIM-CMG models, turns each cell arc into a current-source driver model, integrates stages with its own transient solver (modified nodal analysis on nalgebra, sparse from 16 solved nodes on), and writes Liberty that OpenSTA, Yosys and `signoff` read, and the Verilog, SPEF, SDF and slews of each stage that OpenSTA reads.
 
-This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. It solves repeated lines, sized once by Sakurai's closed forms from the repeater's typical models at 25 C or placed by the case, stage by stage with each repeater and piece of wire at its own temperature, and `zephrc verify lines` holds them whole to transistor-level ngspice (`reports/lines.md`, and the thermal study in `reports/line_study.md`). The specification asks for lines of 1 to 10 mm. The thermal study runs 1, 2, 5 and 10 mm and CI runs four lines of 1 mm, while a case file may give any length up to 20 mm. Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
+This release covers the six cells INVx3, BUFx4f, NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 cells in all, at the eight corners of the specification (TT at 25, 50, 75, 100, 125 and 150 C, SS at 100 C and FF at 0 C; 150 C is flagged as extrapolated), each input pin's receiver capacitance C(V), models that can be queried at any temperature between two characterised ones, and distributed RC ladders with coupling capacitance, which the solver integrates within 0.1 % of VDD of ngspice on the same netlists (`reports/rc_linear.md` names the run). It solves stages: one driver arc, a distributed wire whose per-layer R and C come from the platform's `setRC.tcl`, and its receivers, each part at its own temperature along a uniform, rising or falling profile of three regions, with the wire's temperature coefficient as an input of every case. `zephrc verify stages` holds them to transistor-level ngspice (`reports/stages.md` names the run) and sets OpenSTA's own delay calculators beside them (`reports/opensta_peer.md`). `zephrc verify sta` reads every stage's SDF, slews and SPEF back from OpenSTA, and `zephrc verify spef` its wire capacitance. It solves repeated lines, sized once by Sakurai's closed forms from the repeater's typical models at 25 C or placed by the case, stage by stage with each repeater and piece of wire at its own temperature, and `zephrc verify lines` holds them whole to transistor-level ngspice (`reports/lines.md`, and the thermal study in `reports/line_study.md`). The specification asks for lines of 1 to 10 mm. The thermal study runs 1, 2, 5 and 10 mm and CI runs four lines of 1 mm, while a case file may give any length up to 20 mm. `zephrc noise` characterises each receiver pin's immunity curves, the glitch height that flips its output against glitch width and output load, per side state and input quiet level, by a bisection of 20 steps in ngspice, into the noise model files of `doc/model-format.md`, and `zephrc verify noise` plays them back against transistor-level ngspice at and between grid points (`reports/immunity_axes.md` gives the choice of axes). Everything else that the specification asks for is listed in `signoff/pending`, one row per missing corner, part or planted fault.
 
 ## Quick start
 
@@ -58,6 +58,10 @@ Every corner of the limits file has a `lib` in the configuration. signoff judges
 | `zephrc verify lines [--cases DIR] [--report FILE] [-j N]` | line cases in `tests/cases/lines/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of each line's error (and of delay against length where the cases hold several lengths) and the ngspice runs in `$SIGNOFF_DIR/lines`; run it through signoff, as `signoff sim signoff/zephrc.toml lines --corner tt_25c` |
 | `zephrc verify sta [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | stage cases, the models and the Liberty of each corner | figures on standard output, `report.md` and each case's files in `build/verify/sta/` (in `$SIGNOFF_DIR/sta` under signoff); the corners are `tt_25c`, `ss_100c` and `ff_0c` unless given |
 | `zephrc verify spef [--cases DIR] [--corners C,..] [--report FILE] [-j N]` | the same | the same, in `build/verify/spef/` |
+| `zephrc noise [--variant V] [--corner C] [--cells K,..] [--flavours ..] [--pins P,..] [-j N]` | kit netlists and models, the variant's noise sample in `variants.toml` | `build/models/C/CELL.noise` for every sampled pin, side state and quiet level, run folders in `build/runs/`; `--widths`, `--loads` and `--ceiling` replace the axes and step ceiling for studies |
+| `zephrc verify noise [--variant V] [--report FILE] [-j N]` | the variant's noise models at signoff's corner, signoff's header and netlist, `signoff/gates.toml` | figures on standard output, `report.md`, a PNG of the errors and the ngspice runs in `$SIGNOFF_DIR/noise`; run it through signoff, as `signoff sim signoff/zephrc.toml noise --corner tt_25c` |
+| `zephrc noise-axes --widths W,.. --loads C,.. DENSE..` | dense noise models | the worst linear-interpolation error of the coarse axes against the dense tables, as a share of the `[noise]` bound |
+| `zephrc noise-compare MODEL REFERENCE` | two noise models on the same axes | the largest difference of each curve |
 | `zephrc verify stages [--cases DIR] [--report FILE] [-j N]` | stage cases in `tests/cases/stages/`, signoff's header and netlist, the models | figures on standard output, `report.md`, a PNG of every point's error and the ngspice runs in `$SIGNOFF_DIR/stages`; run it through signoff, as `signoff sim signoff/zephrc.toml stages --corner tt_25c` |
 | `zephrc draw-stages [--seed N] [--folder DIR]` | nothing | the stage cases drawn with a fixed seed, as committed in `tests/cases/stages/` |
 
@@ -76,7 +80,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `src/catalogue/` | the specification's cells and their logic functions, the corners, the build variants, the Liberty grid and the arc comparison's points |
 | `src/kit/` | kit paths, runtime netlist copies, LEF areas, the `setRC.tcl` reader |
 | `src/spice/` | deck templates, the worker pool, ngspice output parsing, the stage and line reference decks |
-| `src/characterise/` | DC and AC characterisation, input capacitance |
+| `src/characterise/` | DC and AC characterisation, input capacitance, immunity curves by bisection |
 | `src/model/` | tables and interpolation, Liberty syntax, the cell model files and their paths, one arc's timing on the solver |
 | `src/solver/` | the transient solver |
 | `src/case/` | case files |
@@ -90,6 +94,7 @@ The user guide in `doc/guide.md` describes the characterisation, the solver, the
 | `tests/first_cell.rs` | the quick start's commands as this file gives them, run in a folder of their own, and a comparison with the kit's own library |
 | `tests/case_folders.rs` | stage and line cases of one file name run one after the other into one build folder |
 | `tests/stage_reversal.rs` | ngspice's own separation of the two profile directions of the reversal case |
+| `tests/glitch_definition.rs` | one triangle glitch through an RC, measured alike on the solver's and ngspice's waveforms |
 | `tests/cases/` | case files that the project writes |
 | `tests/fixtures/` | files from elsewhere: signoff's netlist of INVx3_R and NAND2xp5_R at `tt_25c` |
 | `tests/faults/` | planted-fault patches |
