@@ -763,7 +763,18 @@ fn run(cli: Cli) -> Result<()> {
                 provenance(&command_line()),
                 signoff.display()
             );
-            let text = library_report::report(&json, &corners, &entries, &header)?;
+            let mut text = library_report::report(&json, &corners, &entries, &header)?;
+
+            // the noise bench's own report at each corner where it ran
+            let mut noise = Vec::new();
+            for corner in &corners {
+                let path = signoff.join("spec").join("noise").join(&corner.name).join("noise").join("report.md");
+                if path.exists() {
+                    noise.push((corner.name.clone(), read(path)?));
+                }
+            }
+            anyhow::ensure!(!noise.is_empty(), "the signoff run in {} holds no report of the noise bench", signoff.display());
+            text.push_str(&library_report::noise_section(&noise)?);
             emit(&text, report)?;
             Ok(())
         }

@@ -75,6 +75,59 @@ pub fn report(report: &str, corners: &[CornerInfo], entries: &BTreeMap<String, V
     Ok(text)
 }
 
+/// Worst playback error of one flavour at one corner, from the noise bench's report
+#[derive(Clone, Debug, PartialEq)]
+pub struct NoiseWorst {
+    pub flavour: String,
+    pub tables: usize,
+    pub ratio: f64,
+    pub table: String,
+}
+
+/// The worst table of each flavour in the table of the noise bench's `report.md`, R, L and SL in
+/// that order, leaving out flavours without a table
+pub fn noise_worst(report: &str) -> Result<Vec<NoiseWorst>> {
+    let mut rows = report.lines().skip_while(|line| !line.starts_with("| table | points | worst error (bounds) |")).skip(2);
+    let mut found: Vec<NoiseWorst> = Vec::new();
+    for line in rows.by_ref().take_while(|line| line.starts_with('|')) {
+        let cells: Vec<&str> = line.trim_matches('|').split('|').map(str::trim).collect();
+        ensure!(cells.len() == 10, "noise report row '{line}' holds {} cells, not 10", cells.len());
+        let table = cells[0].to_string();
+        let cell = table.split_whitespace().next().context("noise report row without a table")?;
+        let flavour = cell.rsplit('_').next().filter(|flavour| ["R", "L", "SL"].contains(flavour)).with_context(|| format!("cannot tell the flavour of {cell}"))?;
+        let ratio: f64 = cells[2].parse().with_context(|| format!("worst error '{}' of {table} is not a number", cells[2]))?;
+        ensure!(ratio.is_finite() && ratio >= 0.0, "worst error {ratio} of {table} is not a share of the bound");
+        match found.iter_mut().find(|known| known.flavour == flavour) {
+            Some(known) => {
+                known.tables += 1;
+                if ratio > known.ratio {
+                    known.ratio = ratio;
+                    known.table = table;
+                }
+            }
+            None => found.push(NoiseWorst { flavour: flavour.to_string(), tables: 1, ratio, table }),
+        }
+    }
+    ensure!(!found.is_empty(), "the noise report holds no table of played-back curves");
+    found.sort_by_key(|worst| ["R", "L", "SL"].iter().position(|flavour| *flavour == worst.flavour));
+    Ok(found)
+}
+
+/// Section of the report with the worst playback error per flavour at each corner
+pub fn noise_section(reports: &[(String, String)]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(
+        text,
+        "\n## Noise immunity\n\nThe worst distance between a flip height that `zephrc verify noise` found in ngspice and the immunity curve, over the played-back points of every table of the flavour, as a share of the `[noise]` bound (3 % of VDD).\n\n| corner | flavour | tables | worst error, share of the bound | table |\n|---|---|---|---|---|"
+    )?;
+    for (corner, report) in reports {
+        for worst in noise_worst(report).with_context(|| format!("noise bench report at {corner}"))? {
+            writeln!(text, "| {corner} | {} | {} | {:.3} | {} |", worst.flavour, worst.tables, worst.ratio, worst.table)?;
+        }
+    }
+    Ok(text)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -132,5 +185,35 @@ mod tests {
         let no_hot = json(&[item("INVx3_ASAP7_75t_R/tt_25c/delay/A-Y/rise", 11.0, 10.0)]);
         assert!(report(&no_hot, &corners(), &entries, "header").is_err());
         assert!(report("{", &corners(), &entries, "header").is_err());
+    }
+
+    const NOISE: &str = "# Noise immunity playback at tt_25c\n\n| table | points | worst error (bounds) | width (ps) | load (fF) | model (mV) | flip (mV) | decks | glitches | ngspice (s) |\n|---|---|---|---|---|---|---|---|---|---|\n| AOI21xp5_ASAP7_75t_R B when !A1 & !A2, quiet low | 25 | 0.437 | 12.5 | 0.75 | 672.1 | 691.8 | 10 | 101 | 12.2 |\n| INVx3_ASAP7_75t_SL A, quiet high | 25 | 0.2 | 50 | 7 | 566.5 | 562.6 | 10 | 137 | 15.9 |\n| INVx3_ASAP7_75t_R A, quiet low | 25 | 0.688 | 50 | 7 | 541.5 | 537.6 | 10 | 144 | 17.5 |\n\nThe worst point is elsewhere.\n";
+
+    #[test]
+    fn noise_worst_per_flavour_in_either_order() {
+        let worst = noise_worst(NOISE).unwrap();
+        println!("{worst:?}");
+        assert_eq!(worst.len(), 2);
+        assert_eq!((worst[0].flavour.as_str(), worst[0].tables, worst[0].ratio), ("R", 2, 0.688));
+        assert_eq!(worst[0].table, "INVx3_ASAP7_75t_R A, quiet low");
+        assert_eq!((worst[1].flavour.as_str(), worst[1].ratio), ("SL", 0.2));
+
+        // the larger of two unequal rows wins in both orders
+        let swapped = NOISE.replace("0.437", "0.9");
+        assert_eq!(noise_worst(&swapped).unwrap()[0].ratio, 0.9);
+        let section = noise_section(&[("tt_25c".to_string(), NOISE.to_string())]).unwrap();
+        assert!(section.contains("| tt_25c | R | 2 | 0.688 | INVx3_ASAP7_75t_R A, quiet low |"), "{section}");
+
+        // a garbled number, a short row, an unknown flavour and no table fail
+        for (bad, expected) in [
+            (NOISE.replace("0.688", "0.6x8"), "not a number"),
+            (NOISE.replace("| 25 | 0.2 |", "| 0.2 |"), "holds 9 cells"),
+            (NOISE.replace("INVx3_ASAP7_75t_SL", "INVx3_ASAP7_75t_XL"), "flavour"),
+            ("# Noise immunity playback\n".to_string(), "no table"),
+        ] {
+            let error = format!("{:#}", noise_worst(&bad).unwrap_err());
+            println!("{error}");
+            assert!(error.contains(expected), "{error}");
+        }
     }
 }
