@@ -7,6 +7,9 @@ zephrc noise playback {{table}}
 * found by a fine bisection) would read as VDD/2 itself.
 .include {{header}}
 .include {{cells}}
+* KLU and longer DC iteration limits, as in the characteriser's decks: with ngspice's default
+* solver, a deck of 47 AOI21xp5_R copies at tt_25c found no operating point.
+.options itl1=500 itl2=200 klu
 
 * supplies and side inputs
 vvdd vdd 0 {{vdd}}
