@@ -263,7 +263,7 @@ impl NoiseModel {
 }
 
 /// Whether two `when` texts name one side state, in any order of their terms
-fn same_state(first: &str, second: &str, pin: &str) -> bool {
+pub fn same_state(first: &str, second: &str, pin: &str) -> bool {
     let sorted = |text: &str| parse_when(text, pin).ok().map(|mut side| {
         side.sort();
         side

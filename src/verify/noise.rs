@@ -13,7 +13,7 @@ use crate::catalogue::logic::Expr;
 use crate::catalogue::variant::noise_sample;
 use crate::kit::{Flavour, Kit};
 use crate::model::driver::parse_when;
-use crate::model::noise::{NoiseModel, Quiet, noise_path};
+use crate::model::noise::{NoiseModel, Quiet, noise_path, same_state};
 use crate::model::table::Table;
 use crate::solver::glitch::Triangle;
 use crate::spice::output::measure;
@@ -689,16 +689,6 @@ pub fn sampled_tables(build: &Path, corner: &str, vdd: f64, sample: &[(String, V
         }
     }
     Ok(subjects)
-}
-
-fn same_state(first: &str, second: &str, pin: &str) -> bool {
-    let sorted = |text: &str| {
-        parse_when(text, pin).ok().map(|mut side| {
-            side.sort();
-            side
-        })
-    };
-    matches!((sorted(first), sorted(second)), (Some(first), Some(second)) if first == second)
 }
 
 /// Options of the noise bench
