@@ -308,6 +308,63 @@ Each stage of a line is a network of 15 to 25 solved nodes, which the solver sto
 
 Each entry is zephrc's delay and ngspice's for the rising input. Heating the whole line from 25 C to 150 C made it 18.8 to 19.2 % slower in ngspice. A rising or falling line lay at 48.7 to 53.6 % of the way from the cool uniform line to the hot one, and the rising line was the faster by 3.1 to 4.1 ps at every length, 0.83 % at 1 mm and 0.08 % at 10 mm. So a gradient along a repeated bus costs about half of what heating the whole bus to its hot end costs, and its direction matters by a few picoseconds that do not grow with the length. zephrc gave the same order and the same difference within 0.1 ps, and its worst error on the study's lines was 0.020 of the bound (+0.20 %, the 10 mm line at uniform 25 C). Sakurai's Delay_opt was 0.49 to 0.59 times ngspice's delays.
 
+## Noise immunity
+
+A receiver pin's immunity curve gives, for each glitch width and output load, the glitch height at which the output's peak crosses VDD/2. `zephrc noise` characterises it for every pin, side state and input quiet level of the cells it is given, at each corner, and writes one noise model file per cell and corner (`build/models/CORNER/CELL.noise`, described in `doc/model-format.md`). A build variant's noise sample in `variants.toml` names the pins, and `make models` builds it after the Liberty step.
+
+### Glitches
+
+A glitch is a symmetric triangle on the input's quiet rail, with its height taken as the peak excursion from that rail towards the other rail and its width at half height. The other inputs sit at the side state's levels and the output carries a plain capacitor. The same definitions (`solver::glitch`) measure glitches on the solver's and on ngspice's waveforms, and the test `glitch_definition` passes one triangle through 2 kOhm into 10 fF in both, where the two output glitches agree within 0.5 mV in height and 0.2 ps in width.
+
+### Bisection
+
+Each point is bracketed between zero height and the corner's VDD. An ends round first runs every point at VDD, and one copy per load with no glitch at all. A load whose output flips with no glitch is an error. A point that a full-VDD glitch does not flip is stored as immune up to VDD, the documented value equal to the file's `voltage`, which is common at narrow widths and heavy loads. Every other point then takes exactly 20 bisection steps, which resolve 0.7 V to under 1 uV, and stores the middle of its last bracket.
+
+All points of one table at one step run as receiver copies in the same deck, and all tables of a run share their rounds, so a table costs 21 rounds of ngspice whatever its size. A table's widths are split into groups that span at most a factor of 6, each a deck of its own, because a narrow glitch needs a fine step and a short run and a wide glitch the reverse. A group's deck stops 60 ps after its widest glitch and runs at a step ceiling of 1 ps or a tenth of its narrowest width, whichever is larger. ngspice's KLU solver is used, because its default sparse solver spent most of a deck of 128 AOI21xp5_R copies reordering the matrix. KLU has a hazard of its own. The first bisection step of NAND2xp5_SL pin A, quiet high, with its 97 copies of 10 to 60 ps, ran for 14 minutes under KLU before it was stopped, and took 5.8 s with the default solver, while NAND2xp5_L's deck of the same kind took about 50 s a step against 1 to 4 s for the other decks of its round. The playback decks need KLU the other way round, because with the default solver a deck of 47 AOI21xp5_R copies found no operating point. No limit by count stops a stalled deck, so such a run must be stopped by hand. `reports/immunity_axes.md` gives the runs behind these settings. Against one deck per table at a 1 ps ceiling the split cut the ngspice time of the eight CI tables at `tt_25c` from 2,590 s to 534 s, and moved no entry by more than 1.31 mV.
+
+### Axes
+
+Every table has 19 widths from 10 to 160 ps and 19 loads from 0.5 to 16 fF, densest at narrow widths and light loads. The immunity rises steeply towards the loads and widths at which a full-VDD glitch no longer flips the output, and that bend runs diagonally through the table, so a coarse axis in either direction misses it. In a dense run, axes of every other point missed by up to 1.17 of the `[noise]` bound between their points, and the chosen axes have half that spacing. A look-up past either axis is an error.
+
+### Side states
+
+A side state can change both the output's quiet level (XOR2xp5) and the strength that holds it (the parallel PMOS of AOI21xp5 pin B), so every state has its own curves. Where a caller names no side state, the least immune state at the queried width and load answers.
+
+### The ngspice playback
+
+`zephrc verify noise` plays the curves of the variant's noise sample back in ngspice at signoff's corner, on signoff's own netlist of each cell, for every side state and both quiet levels. Its search shares no code with the bisection, so that a fault in the bisection cannot move its own reference. At each point it runs glitches at the model's height less and plus one and two bounds (3 % of VDD), clamped to zero and VDD, and then 4 bisection steps inside the interval that brackets the flip. A flip outside that window is followed outward in steps of two bounds. A point stored as immune first takes one full-VDD glitch, which must not flip the output. The played-back points of a table are the grid points at both ends and near a third and two thirds of each axis, and the middles of the first, the middle and the last interval of each axis taken together. Its decks step at 1 ps or a twentieth of their narrowest width, whichever is smaller, one deck for each step size. The bench prints its worst error as a share of the bound, which the spec row `noise` holds to at most 1 at `tt_25c`, `ss_100c` and `ff_0c`.
+
+### Results
+
+The CI sample's curves at `tt_25c`, as the clean-clone CI run of commit 9c1cae0 wrote them, show what the tables hold. INVx3_R pin A at 6 fF, the load nearest the nominal 5.76 fF, is immune up to VDD for every glitch up to 15 ps wide at both quiet levels, and a quiet-high input holds out longer than a quiet-low one at every width.
+
+| width (ps) | quiet low (V) | quiet high (V) |
+|---|---|---|
+| 15 | immune | immune |
+| 17.5 | 0.682 | immune |
+| 20 | 0.655 | 0.692 |
+| 25 | 0.615 | 0.648 |
+| 30 | 0.586 | 0.616 |
+| 40 | 0.548 | 0.574 |
+| 60 | 0.505 | 0.525 |
+| 80 | 0.480 | 0.497 |
+| 120 | 0.452 | 0.466 |
+| 160 | 0.435 | 0.447 |
+
+The side state moves AOI21xp5_R pin B's curves little where its input is quiet low and much where it is quiet high. Quiet low, the three states differ by at most 12 mV over the table (0.685, 0.688 and 0.697 V at 10 ps and 0.5 fF for A1 A2 = 00, 01 and 10), and at 40 ps and 2 fF they give 0.612, 0.613 and 0.618 V, as the design review's bisection found. Of the 163 points where any state flips, 00 is the least immune at 112 and 01 at the other 51. Quiet high, the output is pulled up through the parallel PMOS of A1 and A2, and with both on (00) the pin is least immune at each of the 152 points where any state flips: at 15 ps and 0.5 fF the states give 0.617 V, 0.663 V and immune, a spread of 83 mV. A case that names no side state therefore takes the 00 curve there.
+
+The clean-clone CI run of commit 9c1cae0 played the CI sample back with these results (the `noise` row's values at its three corners, with the bench's own report of each).
+
+| corner | tables | points | worst error, share of the bound | worst point |
+|---|---|---|---|---|
+| `tt_25c` | 8 | 200 | 0.655 | AOI21xp5_R B `!A1 & !A2` quiet low, 10.625 ps and 0.625 fF, between grid points |
+| `ss_100c` | 2 | 50 | 0.063 | INVx3_R A quiet low, 10 ps and 0.5 fF |
+| `ff_0c` | 2 | 50 | 0.063 | INVx3_R A quiet low, 10 ps and 2 fF |
+
+A value of 0.063 is the resolution of the playback's four steps inside a one-bound window, so a model that the playback finds exact reads 0.0625. In the same run, the `bisection_bracket` fault characterised INVx3_R pin A at `tt_25c` again with a bisection that keeps the wrong end of its bracket. Every entry that flipped at VDD then closed in on VDD, and the playback found the worst point 15.3 bounds off (INVx3_R A quiet low at 160 ps and 0.5 fF), so `spec:noise` failed on the patched copy as it must.
+
+The full library's curves were run in part at `tt_25c` (`reports/noise_full.md`): INVx3 and AOI21xp5 in R, L and SL and NAND2xp5 in R and L, 44 tables, played back with the worst error per flavour at 0.655 of the bound (R), 0.876 (L) and 0.443 (SL), each at AOI21xp5 pin B. BUFx4f, XOR2xp5, MAJIxp5 and NAND2xp5_SL were not run, so `make library` was not run whole for this part and `unbuilt:full_library` stands.
+
 ## Liberty tables
 
 `zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. Every point that a cell's rounds solve is kept, so a midpoint that becomes a grid point is not solved again. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
@@ -388,9 +445,19 @@ A fourth line, `corner_r`, joined the bench later, with runs of its own at `ss_1
 
 The characterisation held its 9-minute line in this run. In the run of commit 32e5445 before it, with the same characterisation code, it missed the line by 6 s (546 s, 1,069 s of ngspice time), and in the run of commit f4e98b4 by 75 s, with the same ngspice work but for the input-capacitance ceiling (615 s, 1,203 s of ngspice time). The library checks with their two faults took 278 s of wall time against 4 minutes, 38 s over their line, because the `spec` check ran the line bench's ngspice decks on the same two cores beside them; in the run of 32e5445, before the line bench, they took 242 s. signoff as a whole took 489 s against the 29 minutes of its three lines. Of the characterisation's 1,069 s of ngspice time in the run of 32e5445, 737 s were the DC sweeps of the current tables, whose 10 mV grid over -VDD/2 to 1.5 VDD in both axes the design fixes, and AOI21xp5's five arcs in three flavours at eight corners hold most of them. An AOI21xp5_SL sweep of 19,881 points took 82,725 Newton iterations, 4.2 a point, and 5.0 of its 5.9 s went to loading the BSIM-CMG devices (`rusage` in ngspice). KLU in place of ngspice's sparse solver, `.save` of the one current and `bypass=1` did not change its time. The 175 mV capacitance grid cut the AC runs of a corner from about 42 s to 17 s of ngspice time. The same work takes different times from corner to corner and from run to run on this machine (in the run of f4e98b4, 112 s of ngspice time at `tt_100c` against 141 s at `tt_75c`, and two earlier CI runs with the same characterisation code, on commits e56135e and 3cd6a2d, characterised in 785 and 652 s), so the machine's own speed moves these lines by as much as they are missed. Each fault's copy is built afresh with `cargo build --release`, which takes most of the first pair's time.
 
+The noise work was timed in the clean-clone run of commit 9c1cae0 under `taskset -c 0,1` with an empty HOME, while a 6-worker `zephrc noise` of the full library ran on the machine's other six cores. That run took 1,924 s in all and passed (SIGNOFF OPEN on the `zephrc-ci:liberty:*` rows alone, `spec` 7 of 7, faults 5 of 5). The lines below are quoted from its phase times and, inside the signoff phase, from the times of the files in each bench's and fault's folder.
+
+| part | wall time (s) | budget (min) |
+|---|---|---|
+| noise characterisation of the 12 tables (1,674 s of ngspice time on 2 workers) | 894 | 5 in the issue that added it, 10 in the architecture for curves and propagation tables |
+| playback at `tt_25c`, `ss_100c` and `ff_0c` (8, 2 and 2 tables), inside the `spec` check | 42, 15 and 16 | about 3 |
+| the `bisection_bracket` fault: release build 52 s, the two tables of INVx3_R A characterised again 229 s, `spec:noise` at three corners 70 s | 350, beside another fault | about 4 |
+
+The noise characterisation missed its 5-minute line by 594 s, and the architecture's 10-minute line for curves and propagation tables by 294 s, before any propagation table exists. A round of 24 decks took 37 to 42 s on 2 workers, and the 21 rounds are fixed. The narrow-glitch decks of INVx3_R dominate, at 4 to 8 s a round each, because INVx3_R flips at more points than AOI21xp5_R and its group of 13 widths from 10 to 60 ps runs at the 1 ps ceiling. Coarser axes would be cheaper, but the dense run of `reports/immunity_axes.md` measured 1.11 to 1.74 bounds of interpolation error between their points, so the cost stands and is reported here. The fault missed its 4 minutes by about 110 s, most of it the characterisation again. signoff as a whole took 643 s, with the playback's 73 s and the fault inside it.
+
 ## Parts not built yet
 
 Every part of the specification that is not built stands in `signoff/pending`. The rules below were settled for parts that are not built yet, after a second review of the plan.
 
-- Noise models are stored per pin, side state and output quiet level. A case that names no side state uses the least immune one, and `verify noise` plays back every state.
+- The propagation tables are stored per pin, side state and quiet level, as the immunity curves are, and `verify noise` will play them back beside the curves.
 - A propagated glitch is computed by the solver through the next driver model, its distributed wire and its receivers. The propagation tables remain an exported model, and near-end and far-end heights are gated on one two-stage case.

@@ -122,10 +122,12 @@ A noise model file (`build/models/CORNER/CELL.noise`) holds the immunity curves 
         timing () {
           when : "!A1 & !A2";
           noise_immunity_low (noise_immunity) {
-            index_1 ("5, 10, 20, ...");
-            index_2 ("0.5, 1, 2, ...");
+            index_1 ("10, 11.25, 12.5, ...");
+            index_2 ("0.5, 0.75, 1, ...");
             values ( \
-              "0.5871, 0.654, 0.7, ...", \
+              "0.6850961, 0.7, 0.7, ...", \
+              "0.6598759, 0.7, 0.7, ...", \
+              "0.639533, 0.6918706, 0.7, ...", \
               ...
             );
           }
@@ -137,6 +139,8 @@ A noise model file (`build/models/CORNER/CELL.noise`) holds the immunity curves 
         }
       }
     }
+
+The entries shown are those that the clean-clone CI run of commit 9c1cae0 wrote for AOI21xp5_R at `tt_25c`.
 
 ## The immunity curve
 
