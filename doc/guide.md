@@ -314,7 +314,7 @@ A receiver pin's immunity curve gives, for each glitch width and output load, th
 
 ### Glitches
 
-A glitch is a symmetric triangle on the input's quiet rail, with its height taken as the peak excursion from that rail towards the other rail and its width at half height. The other inputs sit at the side state's levels and the output carries a plain capacitor. The same definitions (`solver::glitch`) measure glitches on the solver's and on ngspice's waveforms, and the test `glitch_definition` passes one triangle through 2 kOhm into 10 fF in both, where the two output glitches agree within 0.5 mV in height and 0.2 ps in width.
+A glitch is a symmetric triangle on the input's quiet rail, with its height taken as the peak excursion from that rail towards the other rail and its width at half height. The other inputs sit at the side state's levels and the output carries a plain capacitor. The same definitions (`solver::glitch`) measure glitches on the solver's and on ngspice's waveforms, and the test `glitch_definition` passes one triangle through 2 kOhm into 10 fF in both, where the two output glitches agree within 0.5 mV in height and 0.2 ps in width. The curves hold only for an output that ends on a plain capacitor. A receiver whose output drives gate inputs is less immune than its curve read at the sum of their pin capacitances, and zephrc offers no reading for such a load yet.
 
 ### Bisection
 
@@ -369,7 +369,7 @@ The full library's curves were run in part at `tt_25c` (`reports/noise_full.md`)
 
 `zephrc liberty` solves each arc with a straight-ramp input (10 to 90 % in the index slew) and a lumped load, and measures delay between 50 % crossings and slew between 10 % and 90 %, as the kit's libraries do. The base grid has 13 slews from 5 to 320 ps and 14 loads from 0.72 to 92.16 fF, which covers the kit's INVx3 range. Cells are solved on as many threads as `-j` gives. The solver then checks the interpolated tables at the midpoint of every interval of each axis. An interval whose midpoint misses by more than a quarter of the arc bound (5 % or 2 ps, whichever is larger) is split, for up to three rounds, and the worst midpoint error is printed. Every point that a cell's rounds solve is kept, so a midpoint that becomes a grid point is not solved again. For INVx3 at `tt_25c` no interval needed a split, and the worst midpoint error was 0.11 of the bound (`zephrc liberty` on commit 9c596f4). Of the six cells at `tt_25c`, only XOR2xp5 gains points, in one round for R and two for L and SL, after which its worst midpoint error is 0.21 to 0.25 of the bound (`make models` on commit ba65c17).
 
-Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state, and no `when` is written. XOR2xp5's pins are `non_unate`, so each of their tables takes, entry by entry, the slower of the two side states that give its output edge.
+Timing senses and edges are derived from the cell's logic function, never declared. Where an arc has several side states, each table entry holds the slowest state, and no `when` is written. XOR2xp5's pins are `non_unate`, so each of their tables takes, entry by entry, the slower of the two side states that give its output edge. OpenSTA's min-delay analysis reads the same tables, so a hold check through AOI21xp5 pin B or any pin of XOR2xp5 or MAJIxp5 takes the slowest state as the earliest arrival and is optimistic. Do not use these libraries for hold checks through those pins.
 
 ## Measured accuracy
 

@@ -144,7 +144,7 @@ The entries shown are those that the clean-clone CI run of commit 9c1cae0 wrote 
 
 ## The immunity curve
 
-A glitch is a symmetric triangle on the quiet rail of one input. Its height is the peak excursion from that rail towards the other rail, and its width is taken at half height, so the triangle rises for one width and falls for another. The other inputs sit at the side state's levels, and the cell's output carries a plain capacitor as its total output net capacitance. A glitch flips the receiver when the output's peak crosses VDD/2.
+A glitch is a symmetric triangle on the quiet rail of one input. Its height is the peak excursion from that rail towards the other rail, and its width is taken at half height, so the triangle rises for one width and falls for another. The other inputs sit at the side state's levels, and the cell's output carries a plain capacitor as its total output net capacitance. A glitch flips the receiver when the output's peak crosses VDD/2. The curves hold only for an output that ends on a plain capacitor. A receiver whose output drives gate inputs is less immune than its curve read at the sum of their pin capacitances, so no reading for such a load is offered yet.
 
 Each entry of a table is the glitch height (V) at which the output's peak crosses VDD/2, at the glitch width of `index_1` (ps) and the output load of `index_2` (fF). An entry equal to the file's `voltage` means that a glitch of the full VDD left the output on its side, so the point is immune up to VDD. Every other entry is the middle of a bracket of 20 bisection steps between zero height and VDD, which resolves 0.7 V to under 1 uV.
 
